@@ -1,0 +1,59 @@
+# murocor: `make run` (the main job at CI scale) and `make check` (the tests and sign-off).
+# Both install what they use first: a venv in .venv with the project and its test tools.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+JOBS ?= $(shell nproc)
+NOM_LIB := murocor_nom_tt_1p20V_25C
+CELLS := sg13g2_dfrbp_1
+export PDK_ROOT ?= /opt/pdk
+export MPLBACKEND := Agg
+
+.PHONY: all install tools run char lib check test signoff pending clean
+
+all: run
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "murocor needs Python 3.11, got " + sys.version'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+install: $(VENV)/.installed tools
+
+# the machine's tools this project runs; a missing one stops here
+tools:
+	@for t in ngspice yosys sta signoff; do \
+	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH; murocor needs it" >&2; exit 1; }; \
+	done
+
+# The main job at CI scale: today, char of the nominal library's first cell.
+run: install char
+
+char: install
+	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(JOBS) --build $(BUILD)
+
+comma := ,
+
+# Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.
+lib: install
+	$(PY) -m murocor.liberty --build $(BUILD)
+
+test: install
+	$(PY) -m pytest -q -ra
+
+signoff: install
+	signoff run signoff/murocor.toml 2>&1 | tee $(BUILD)/signoff-murocor.txt
+
+pending:
+	@echo "== signoff/pending: the unmet figures and what is not built yet =="
+	@cat signoff/pending
+
+check: install run test signoff pending
+
+clean:
+	rm -rf $(BUILD)

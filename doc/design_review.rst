@@ -1,0 +1,60 @@
+===================
+Design review cases
+===================
+
+The four cases of issue 6 ("Cases from a second review of the plan"), each held against the plan
+("murocor: architecture"). All four hold for the plan as written. None was simulated for this
+page. A part that is not built yet carries its rule here and a row on the pending list, under the
+key given.
+
+1. Die libraries named by die number only
+=========================================
+
+The case: two estimates of die 2 (from another campaign, or from ``inverse`` instead of ``mle``)
+write the same library name, the same per-cell char file and the same netlist folder. Where it
+bites: the architecture, section 4. char, and sections "Netlists" and "Sign-off and gates". A merge
+can then mix cells of two different dies, and sign-off still passes, because each cell is checked
+against its own overwritten netlist. The rule: char and netlist folders are keyed by campaign,
+method and estimate hash, and each cell file stores that hash. The merge refuses cells whose hashes
+or offsets differ, and only the main campaign's ``mle`` estimate may fill the die 2 sign-off paths.
+In place today: the char file records ``estimate_sha256``, and the merge refuses cells whose
+estimate hash or offsets differ.
+
+Status: not built yet for the folder keying (``plan:char:die-keying``).
+
+2. Reset checks of the synchroniser with no transistor failing point
+====================================================================
+
+The case: in the two-stage synchroniser, the second flop's D is 0 when reset is released, and the
+registers behind it are released by that flop's clock-to-Q. Bisecting the reset port's timing
+therefore finds no failing point for those RESET_B pins. Where it bites: the architecture, section
+5. correlate (transistor level and timed paths). The timed-path gate needs a real value for every
+constraint. The rule: every checked RESET_B pin gets its own transistor bench. It breaks the pin's
+D and reset connections, holds D at 1, and sweeps the reset edge against that pin's clock with the
+path's slews and loads.
+
+Status: not built yet (``plan:correlate:recovery-bench``).
+
+3. No setup, hold or D-to-Q arcs
+================================
+
+The case: the char groups have no setup or hold on D, and no D-to-Q delay for the transparent
+latch. Since no table is copied from the shipped library, OpenSTA then sees no check at D and no
+path through the open latch, and the own gates still pass. Where it bites: the architecture,
+section 4. char, Groups. The rule: setup and hold on D are characterised for every cell (on the
+falling GATE edge for the latch), as are the latch's D-to-Q delay and transition. The unseen-point
+and timed-path gates include them.
+
+Status: not built yet (``plan:char:setup-hold``, ``plan:char:latch-d-to-q``).
+
+4. Campaign names without sensor set or stage count
+===================================================
+
+The case: Table III needs two 31-die global-only campaigns, one for the best set and one for the
+worst. A CI-scale run can follow a paper-scale one. Both pairs get the same campaign name, so the
+second run overwrites the first's die files and estimates. Where it bites: the architecture,
+sections "Words" (campaign), 2. fab and "The paper, recomputed". The rule: a campaign name carries
+a short hash of all resolved inputs (stages, set, supplies, corner, sigmas, instances, seed). fab
+stores those inputs and refuses a folder whose stored inputs differ.
+
+Status: not built yet (``plan:fab:campaign-hash``).

@@ -1,0 +1,550 @@
+"""`murocor char`: measure a cell's timing, pin capacitance and leakage with ngspice.
+
+Measuring and writing are apart (the plan, section "4. char"): this module simulates and writes
+build/char/{lib}/{cell}.json with every measured point; murocor.liberty writes the Liberty from it.
+
+Conventions, from the shipped library's header: delays from the input's to the output's 50% point
+(input_threshold_pct_*, output_threshold_pct_*); transitions between 20% and 80% of the swing
+(slew_lower/upper_threshold_pct_*, slew_derate_from_library 1); an input slew s is a straight ramp
+whose 20-80% time is s, so the whole ramp takes s / 0.6.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import netlist as nl
+from .kit import Kit, KitError, sha256_file
+from .spice import Deck, Runner, render
+
+# Fixed time windows (counts of nanoseconds, never measured run time).
+SETTLE_NS = 6.0           # after an edge's ramp ends, before the next event: outputs settle
+FAST_NS = 0.05            # the 0-100% ramp of set-up edges that are not under test
+STEP_PS = 50              # .tran step, ngspice's largest internal step; with reltol=1e-4 and
+                          # trtol=1 in the decks, within 1 ps of 1 ps steps (reports/bench.md)
+CAP_SLEW_NS = 0.0966      # the input slew of the capacitance runs: the shipped grid's second point
+# Leakage: states are set within 6 ns; internal nodes that charge through devices in
+# subthreshold settle as 1/t, so the supply current is averaged long after, over a fixed window.
+LEAK_AVG_NS = (1500.0, 2000.0)
+LEAK_STEP_PS = 1000
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def lib_name(die: str, corner: str, vdd: float, temp: float) -> str:
+    tag = "nom" if die == "nominal" else die
+    v = f"{vdd:.2f}".replace(".", "p")
+    t = f"{temp:g}".replace("-", "m")
+    return f"murocor_{tag}_{corner}_{v}V_{t}C"
+
+
+def _f(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def pwl(points) -> str:
+    """PWL text from (t_ns, v) pairs; times must rise."""
+    out, last = [], -1.0
+    for t, v in points:
+        if t <= last:
+            raise CharError(f"PWL times do not rise: {points}")
+        last = t
+        out.append(f"{_f(t)}n {_f(v)}")
+    return " ".join(out)
+
+
+def ramp_ns(slew_ns: float, lo_pct: float, hi_pct: float) -> float:
+    """Whole 0-100% ramp time of a straight ramp whose lo-hi time is slew_ns."""
+    return slew_ns / ((hi_pct - lo_pct) / 100.0)
+
+
+# --------------------------------------------------------------------------------------------
+# What the shipped library says of the cell: pins, functions, its ff group, the arcs and senses
+# --------------------------------------------------------------------------------------------
+@dataclass
+class Thresholds:
+    in_rise: float
+    in_fall: float
+    out_rise: float
+    out_fall: float
+    slew_lo: float
+    slew_hi: float
+    derate: float
+
+    @classmethod
+    def of(cls, lib) -> "Thresholds":
+        def num(k):
+            v = lib.get(k)
+            if v is None:
+                raise CharError(f"shipped library has no {k}")
+            return float(v)
+        th = cls(num("input_threshold_pct_rise"), num("input_threshold_pct_fall"),
+                 num("output_threshold_pct_rise"), num("output_threshold_pct_fall"),
+                 num("slew_lower_threshold_pct_rise"), num("slew_upper_threshold_pct_rise"),
+                 num("slew_derate_from_library"))
+        lo_f, hi_f = num("slew_lower_threshold_pct_fall"), num("slew_upper_threshold_pct_fall")
+        if (lo_f, hi_f) != (th.slew_lo, th.slew_hi) or len({th.in_rise, th.in_fall, th.out_rise,
+                                                              th.out_fall}) != 1:
+            raise CharError("murocor measures with one delay threshold and one slew window; "
+                            "the shipped library uses several")
+        if th.derate != 1.0:
+            raise CharError(f"slew_derate_from_library {th.derate} is not supported (only 1)")
+        return th
+
+
+def _strip(v) -> str:
+    return str(v).strip().strip('"')
+
+
+def _floats(v) -> list:
+    s = v[0] if isinstance(v, list) else v
+    return [float(x) for x in _strip(s).replace("\\", "").split(",")]
+
+
+def template_axes(lib, name: str) -> dict:
+    """Axes of a lu_table_template by its own variables: {'slew': [...], 'load': [...]}."""
+    for g in lib.get_groups("lu_table_template"):
+        if _strip(g.args[0]) == name:
+            axes = {}
+            for k in ("1", "2", "3"):
+                var = g.get(f"variable_{k}")
+                if var is None:
+                    continue
+                var = _strip(var)
+                idx = _floats(g[f"index_{k}"])
+                if var in ("input_net_transition", "related_pin_transition",
+                           "constrained_pin_transition"):
+                    axes.setdefault("slew", idx)
+                    axes.setdefault("order", []).append(("slew", var))
+                elif var == "total_output_net_capacitance":
+                    axes["load"] = idx
+                    axes.setdefault("order", []).append(("load", var))
+                else:
+                    raise CharError(f"template {name}: variable {var} is not supported")
+            return axes
+    raise CharError(f"shipped library has no lu_table_template {name}")
+
+
+def cell_profile(lib, cell: str) -> dict:
+    """Pins, ff group and the timing arcs murocor builds, read from the shipped cell group."""
+    c = None
+    for g in lib.get_groups("cell"):
+        if _strip(g.args[0]) == cell:
+            c = g
+    if c is None:
+        raise CharError(f"cell {cell} is not in the shipped library")
+    ffs = c.get_groups("ff")
+    if len(ffs) != 1:
+        raise CharError(f"{cell}: murocor char handles flip-flops with one ff group so far")
+    ff = ffs[0]
+    state_pos, state_neg = (_strip(a) for a in ff.args)
+    clocked_on = _strip(ff["clocked_on"])
+    next_state = _strip(ff["next_state"])
+    clear = _strip(ff.get("clear") or "")
+    if not re.fullmatch(r"\w+", clocked_on) or not re.fullmatch(r"\w+", next_state):
+        raise CharError(f"{cell}: clocked_on {clocked_on!r} / next_state {next_state!r} not plain pins")
+    m = re.fullmatch(r"(!?)(\w+)", clear.replace(" ", ""))
+    if not m:
+        raise CharError(f"{cell}: clear {clear!r} is not a single pin")
+    clear_pin, clear_low = m.group(2), m.group(1) == "!"
+    if ff.get("preset") is not None:
+        raise CharError(f"{cell}: a preset pin is not handled yet")
+    pins, outputs, inputs = {}, {}, []
+    for p in c.get_groups("pin"):
+        name = _strip(p.args[0])
+        d = _strip(p["direction"])
+        pins[name] = p
+        if d == "output":
+            fn = _strip(p["function"])
+            if fn not in (state_pos, state_neg):
+                raise CharError(f"{cell}: output {name} function {fn} is not the ff state")
+            outputs[name] = {"function": fn, "positive": fn == state_pos, "arcs": []}
+            for t in p.get_groups("timing"):
+                arc = {"related_pin": _strip(t["related_pin"]),
+                       "timing_type": _strip(t["timing_type"]),
+                       "timing_sense": _strip(t["timing_sense"]),
+                       "tables": {}}
+                for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for g in t.get_groups(tab):
+                        arc["tables"][tab] = _strip(g.args[0])
+                outputs[name]["arcs"].append(arc)
+        elif d == "input":
+            inputs.append(name)
+        else:
+            raise CharError(f"{cell}: pin {name} direction {d} is not handled")
+    return {"cell": cell, "group": c, "ff": (state_pos, state_neg), "clock": clocked_on,
+            "data": next_state, "clear": clear_pin, "clear_low": clear_low, "pins": pins,
+            "outputs": outputs, "inputs": inputs, "area": float(c["area"])}
+
+
+# --------------------------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------------------------
+class CellChar:
+    """Plans the decks of one cell at one corner, runs them, and collects the measured points."""
+
+    def __init__(self, kit: Kit, cell: str, netlist: Path, vdd: float, temp: float,
+                 shipped=None):
+        self.kit = kit
+        self.cell = cell
+        self.netlist = Path(netlist).resolve()
+        self.vdd = vdd
+        self.temp = temp
+        self.lib = shipped if shipped is not None else kit.shipped_liberty()
+        self.th = Thresholds.of(self.lib)
+        self.prof = cell_profile(self.lib, cell)
+        sub = nl.parse_subckts(self.netlist.read_text())
+        if cell not in sub:
+            raise CharError(f"netlist {netlist} has no .subckt {cell}")
+        self.ports = sub[cell].ports
+        known = set(self.prof["pins"]) | {"VDD", "VSS"}
+        if set(self.ports) != known:
+            raise CharError(f"{cell}: netlist ports {self.ports} differ from Liberty pins {sorted(known)}")
+
+    # levels
+    @property
+    def mid(self) -> float:
+        return self.vdd * self.th.in_rise / 100.0
+
+    def common(self, slew_ns: float) -> dict:
+        return dict(cell=self.cell, netlist=str(self.netlist), models=self.kit.model_lib_line(),
+                    temp=_f(self.temp), vdd=_f(self.vdd), mid=_f(self.mid),
+                    lo=_f(self.vdd * self.th.slew_lo / 100), hi=_f(self.vdd * self.th.slew_hi / 100),
+                    slew_ns=_f(slew_ns), step_ps=STEP_PS, ports=self.ports)
+
+    def ramp(self, slew_ns: float) -> float:
+        return ramp_ns(slew_ns, self.th.slew_lo, self.th.slew_hi)
+
+    def _level(self, active: bool, low_active: bool) -> float:
+        return (0.0 if active else self.vdd) if low_active else (self.vdd if active else 0.0)
+
+    # ---- clock to Q -----------------------------------------------------------------------
+    def clk_to_q_deck(self, slew_ns: float, loads: list) -> Deck:
+        p = self.prof
+        r, V = self.ramp(slew_ns), self.vdd
+        act, rel = self._level(True, p["clear_low"]), self._level(False, p["clear_low"])
+        t_rel, t1 = 0.5, 2.0
+        t1e = t1 + r
+        t_fall = t1e + SETTLE_NS
+        t_fe = t_fall + r
+        t_d = t_fe + SETTLE_NS / 2
+        t2 = t_fe + SETTLE_NS
+        stop = t2 + r + SETTLE_NS
+        clock = pwl([(0, 0), (t1, 0), (t1e, V), (t_fall, V), (t_fe, 0), (t2, 0), (t2 + r, V)])
+        data = pwl([(0, V), (t_d, V), (t_d + FAST_NS, 0)])
+        clear = pwl([(0, act), (t_rel, act), (t_rel + FAST_NS, rel)])
+        copies = []
+        for j, c in enumerate(loads):
+            name = f"l{j}"
+            nodes = {pt: pt for pt in self.ports}
+            meas = []
+            for out, o in p["outputs"].items():
+                nodes[out] = f"{name}_{out}"
+                first = "RISE" if o["positive"] else "FALL"
+                second = "FALL" if o["positive"] else "RISE"
+                meas += [dict(name=f"{name}_{out}", node=nodes[out], dir=first, clock_rise=1),
+                         dict(name=f"{name}_{out}", node=nodes[out], dir=second, clock_rise=2)]
+            copies.append(dict(name=name, nodes=nodes, loaded=[nodes[o] for o in p["outputs"]],
+                               load=_f(c), meas=meas))
+        text = render("clk_to_q.sp.j2", **self.common(slew_ns), clock=p["clock"], data=p["data"],
+                      clear=p["clear"], clock_pwl=clock, data_pwl=data, clear_pwl=clear,
+                      copies=copies, stop_ns=_f(stop))
+        return Deck(f"{self.cell}.clk_to_q.s{slew_ns:g}", text)
+
+    # ---- clear to outputs -----------------------------------------------------------------
+    SIDES = [(0, 0), (0, 1), (1, 0), (1, 1)]     # (clock level, data level)
+
+    def reset_deck(self, slew_ns: float, loads: list, arcs: dict) -> Deck:
+        """arcs: output -> 'RISE' or 'FALL', the edge the shipped cell's clear/preset arc has."""
+        p = self.prof
+        r, V = self.ramp(slew_ns), self.vdd
+        act, rel = self._level(True, p["clear_low"]), self._level(False, p["clear_low"])
+        t_rel, t_cap = 0.5, 1.5
+        t_side = t_cap + FAST_NS + SETTLE_NS / 2
+        t_assert = t_side + FAST_NS + SETTLE_NS
+        stop = t_assert + r + SETTLE_NS
+        clear = pwl([(0, act), (t_rel, act), (t_rel + FAST_NS, rel), (t_assert, rel),
+                     (t_assert + r, act)])
+        sides, copies = [], []
+        for ck, d in self.SIDES:
+            sname = f"c{ck}d{d}"
+            cp = [(0, 0), (t_cap, 0), (t_cap + FAST_NS, V)]
+            if ck == 0:
+                cp += [(t_side, V), (t_side + FAST_NS, 0)]
+            dp = [(0, V)] + ([(t_side, V), (t_side + FAST_NS, 0)] if d == 0 else [])
+            sides.append(dict(name=sname, clock_pwl=pwl(cp), data_pwl=pwl(dp)))
+            for j, c in enumerate(loads):
+                name = f"{sname}_l{j}"
+                nodes = {pt: pt for pt in self.ports}
+                nodes[p["clock"]] = f"{p['clock']}{sname}"
+                nodes[p["data"]] = f"{p['data']}{sname}"
+                for out in p["outputs"]:
+                    nodes[out] = f"{name}_{out}"
+                meas = [dict(name=f"{name}_{out}", node=nodes[out], dir=edge)
+                        for out, edge in arcs.items()]
+                copies.append(dict(name=name, nodes=nodes, loaded=[nodes[o] for o in p["outputs"]],
+                                   load=_f(c), meas=meas))
+        text = render("reset_to_q.sp.j2", **self.common(slew_ns), clock=p["clock"],
+                      data=p["data"], clear=p["clear"], clear_pwl=clear,
+                      clear_dir="FALL" if p["clear_low"] else "RISE", sides=sides,
+                      copies=copies, stop_ns=_f(stop))
+        return Deck(f"{self.cell}.clear.s{slew_ns:g}", text)
+
+    # ---- input capacitance ----------------------------------------------------------------
+    def pin_cap_deck(self) -> Deck:
+        """One copy a pin. Side states: clock low, data low, clear released, outputs cleared,
+        so no edge of the pin under test changes the stored state."""
+        p, V = self.prof, self.vdd
+        r = self.ramp(CAP_SLEW_NS)
+        act, rel = self._level(True, p["clear_low"]), self._level(False, p["clear_low"])
+        t_rise, settle = 3.0, 2.0
+        t_fall = t_rise + r + settle + 1.0
+        stop = t_fall + r + settle + 0.5
+        copies = []
+        for pin in p["inputs"]:
+            name = f"c_{pin.lower()}"
+            base = {p["clock"]: 0.0, p["data"]: 0.0}
+            srcs, nodes = [], {pt: pt for pt in self.ports}
+            for other in p["outputs"]:
+                nodes[other] = f"{name}_{other}"
+            for q in p["inputs"]:
+                nodes[q] = f"{name}_{q}"
+                if q == pin:
+                    if q == p["clear"]:
+                        # clear pin: starts active (clears), released, then asserted again: the
+                        # measured edges are its release and its assertion
+                        lv0, lv1 = act, rel
+                    else:
+                        lv0, lv1 = 0.0, V
+                    pts = [(0, lv0), (t_rise, lv0), (t_rise + r, lv1), (t_fall, lv1),
+                           (t_fall + r, lv0)]
+                elif q == p["clear"]:
+                    pts = [(0, act), (1.0, act), (1.0 + FAST_NS, rel)]
+                else:
+                    pts = [(0, base[q]), (1.0, base[q])]
+                srcs.append(dict(pin=q, pwl=pwl(pts)))
+            # rising edge of the pin's voltage first, falling second (for an active-low clear
+            # the release is its rising edge)
+            rising_first = not (pin == p["clear"] and not p["clear_low"])
+            e1 = (t_rise, t_rise + r + settle)
+            e2 = (t_fall, t_fall + r + settle)
+            rise, fall = (e1, e2) if rising_first else (e2, e1)
+            copies.append(dict(name=name, pin=pin, sources=srcs, nodes=nodes,
+                               side_text=", ".join(f"{k}={v:g}" for k, v in base.items()
+                                                   if k != pin),
+                               rise_from=_f(rise[0]), rise_to=_f(rise[1]),
+                               fall_from=_f(fall[0]), fall_to=_f(fall[1])))
+        text = render("pin_cap.sp.j2", **self.common(CAP_SLEW_NS), copies=copies,
+                      settle_ns=_f(settle), stop_ns=_f(stop))
+        return Deck(f"{self.cell}.pin_cap", text)
+
+    # ---- leakage --------------------------------------------------------------------------
+    def leakage_states(self) -> list:
+        """The shipped cell's states: clear active with outputs cleared, and each stored value."""
+        p = self.prof
+        pos = next(o for o, v in p["outputs"].items() if v["positive"])
+        neg = [o for o, v in p["outputs"].items() if not v["positive"]]
+        states = []
+        for clr_active in (True, False):
+            for q in ((0,) if clr_active else (0, 1)):
+                for ck in (0, 1):
+                    for d in (0, 1):
+                        states.append(dict(clear_active=clr_active, q=q, clock=ck, data=d))
+        for s in states:
+            terms = [("" if s["clock"] else "!") + p["clock"], ("" if s["data"] else "!") + p["data"],
+                     ("!" if s["clear_active"] == p["clear_low"] else "") + p["clear"],
+                     ("" if s["q"] else "!") + pos] + [("!" if s["q"] else "") + n for n in neg]
+            s["when"] = "&".join(terms)
+            s["name"] = f"s{'r' if s['clear_active'] else 'n'}q{s['q']}c{s['clock']}d{s['data']}"
+        return states
+
+    def leakage_deck(self) -> Deck:
+        p, V = self.prof, self.vdd
+        act, rel = self._level(True, p["clear_low"]), self._level(False, p["clear_low"])
+        stop = LEAK_AVG_NS[1]
+        states = []
+        for s in self.leakage_states():
+            nodes = {pt: f"{s['name']}_{pt}" for pt in self.ports}
+            nodes["VDD"], nodes["VSS"] = f"VDD{s['name']}", "VSS"
+            q, ck, d = s["q"], s["clock"], s["data"]
+            clear = [(0, act), (0.5, act)] + ([] if s["clear_active"] else [(0.5 + FAST_NS, rel)])
+            clock = [(0, 0), (1.5, 0), (1.5 + FAST_NS, V), (2.5, V), (2.5 + FAST_NS, 0)]
+            if ck:
+                clock += [(3.5, 0), (3.5 + FAST_NS, V)]
+            data = [(0, V * q), (5.0, V * q), (5.0 + FAST_NS, V * d)]
+            srcs = [dict(pin=p["clear"], pwl=pwl(clear)), dict(pin=p["clock"], pwl=pwl(clock)),
+                    dict(pin=p["data"], pwl=pwl(data))]
+            states.append(dict(name=s["name"], when=s["when"], sources=srcs, nodes=nodes,
+                               outputs=list(p["outputs"])))
+        common = dict(self.common(0.0), step_ps=LEAK_STEP_PS)
+        text = render("leakage.sp.j2", **common, states=states,
+                      avg_from=_f(LEAK_AVG_NS[0]), stop_ns=_f(stop))
+        return Deck(f"{self.cell}.leakage", text)
+
+
+def slowest(values: dict) -> str:
+    """The side state with the greatest delay or transition (Liberty's table takes the slowest
+    side state its `when` allows). Ties go to the first name in sorted order, so the pick does not
+    depend on the order the states come in."""
+    if not values:
+        raise CharError("no side state to pick from")
+    return max(sorted(values), key=lambda k: values[k])
+
+
+# --------------------------------------------------------------------------------------------
+# The command
+# --------------------------------------------------------------------------------------------
+def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, vdd: float,
+                 temp: float, stream=None, slews=None, loads=None, out: Path | None = None) -> Path:
+    """Simulate one cell and write build/char/{lib}/{cell}.json. Returns the JSON's path.
+
+    The grid is the shipped template's points plus the points murocor/grid_points.json adds
+    (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
+    study, which writes to `out` instead of build/char."""
+    stream = stream if stream is not None else sys.stderr
+    if die != "nominal":
+        raise CharError("char --die takes 'nominal' so far; a die estimate (est/die{k}.json) "
+                        "needs `murocor estimate`, which is not built yet")
+    offsets = nl.Offsets()
+    lib = lib_name(die, kit.corner, vdd, temp)
+    netlist = nl.write_cell_netlist(kit, cell, offsets, build / "netlist" / "nom" / f"{cell}.sp",
+                                    header=f"die {die}, corner {kit.corner}")
+    shipped = kit.shipped_liberty()
+    if abs(float(shipped["nom_voltage"]) - vdd) > 1e-9 or abs(float(shipped["nom_temperature"]) - temp) > 1e-9:
+        raise CharError(f"the shipped library of corner {kit.corner} is at "
+                        f"{shipped['nom_voltage']} V, {shipped['nom_temperature']} C, not {vdd} V, {temp} C")
+    cc = CellChar(kit, cell, netlist, vdd, temp, shipped)
+    prof = cc.prof
+
+    # arcs of the shipped cell: which tables each carries, and their template
+    clk_arcs, clr_arcs = {}, {}
+    template = None
+    for out, o in prof["outputs"].items():
+        for a in o["arcs"]:
+            tmpl = set(a["tables"].values())
+            if len(tmpl) != 1:
+                raise CharError(f"{cell}/{out}: arc from {a['related_pin']} uses several templates")
+            template = template or next(iter(tmpl))
+            if next(iter(tmpl)) != template:
+                raise CharError(f"{cell}: delay arcs use more than one template")
+            if a["timing_type"] in ("rising_edge", "falling_edge"):
+                if a["related_pin"] != prof["clock"] or a["timing_type"] != "rising_edge":
+                    raise CharError(f"{cell}/{out}: clock arc {a} is not handled")
+                clk_arcs[out] = a
+            elif a["timing_type"] in ("clear", "preset"):
+                if a["related_pin"] != prof["clear"]:
+                    raise CharError(f"{cell}/{out}: {a['timing_type']} arc from {a['related_pin']}")
+                edges = {k.split("_")[1] for k in a["tables"] if k.startswith("cell_")}
+                if len(edges) != 1:
+                    raise CharError(f"{cell}/{out}: {a['timing_type']} arc has edges {edges}")
+                clr_arcs[out] = dict(a, edge=next(iter(edges)).upper())
+            else:
+                raise CharError(f"{cell}/{out}: timing_type {a['timing_type']} is not handled")
+    axes = template_axes(shipped, template)
+    from .grid import table_grid
+    grid = table_grid(cell, template, axes)
+    slews = list(slews) if slews is not None else grid["slew"]
+    loads = list(loads) if loads is not None else grid["load"]
+
+    decks = [cc.clk_to_q_deck(s, loads) for s in slews]
+    decks += [cc.reset_deck(s, loads, {o: a["edge"] for o, a in clr_arcs.items()}) for s in slews]
+    decks += [cc.pin_cap_deck(), cc.leakage_deck()]
+    print(f"[char] {cell} at {kit.corner}, {vdd:g} V, {temp:g} C: {len(decks)} decks "
+          f"({len(slews)} slews x {len(loads)} loads)", file=stream, flush=True)
+    runner = Runner(kit, build, jobs, label=f"char {cell}", stream=stream)
+    t0 = time.monotonic()
+    res = runner.run(decks)
+    ns = 1e9
+
+    n_s = len(slews)
+    arcs_out = []
+    for out, a in clk_arcs.items():
+        tables = {}
+        for tab in a["tables"]:
+            tables[tab] = [[res[i][f"l{j}_{out}_{tab}".lower()] * ns for j in range(len(loads))]
+                           for i in range(n_s)]
+        arcs_out.append(dict(pin=out, related_pin=a["related_pin"], timing_type=a["timing_type"],
+                             timing_sense=a["timing_sense"], template=template, slews=slews,
+                             loads=loads, tables=tables,
+                             loading="every output of the cell carries the table's load"))
+    for out, a in clr_arcs.items():
+        tables, by_side = {}, {}
+        for tab in a["tables"]:
+            grid, sides = [], {}
+            for i in range(n_s):
+                row = []
+                for j in range(len(loads)):
+                    vals = {f"c{ck}d{d}": res[n_s + i][f"c{ck}d{d}_l{j}_{out}_{tab}".lower()] * ns
+                            for ck, d in CellChar.SIDES}
+                    worst = slowest(vals)
+                    row.append(vals[worst])
+                    sides.setdefault(worst, 0)
+                    sides[worst] += 1
+                    by_side.setdefault(tab, []).append(vals)
+                grid.append(row)
+            tables[tab] = grid
+        arcs_out.append(dict(pin=out, related_pin=a["related_pin"], timing_type=a["timing_type"],
+                             timing_sense=a["timing_sense"], template=template, slews=slews,
+                             loads=loads, tables=tables,
+                             loading="every output of the cell carries the table's load",
+                             side_states="the slowest of (CLK, D) = (0,0), (0,1), (1,0), (1,1) at "
+                                         "each point; every side state is in 'by_side'",
+                             by_side=by_side))
+    capm = res[2 * n_s]
+    caps = {}
+    for pin in prof["inputs"]:
+        name = f"c_{pin.lower()}"
+        # charge into the pin: the source's current is measured from + to -, so negate
+        qr, qf = -capm[f"{name}_q_rise"], capm[f"{name}_q_fall"]
+        caps[pin] = {"rise_pF": qr / vdd * 1e12, "fall_pF": qf / vdd * 1e12,
+                     "slew_ns": CAP_SLEW_NS, "side": "clock low, data low, clear released"}
+        for k in ("rise_pF", "fall_pF"):
+            if not caps[pin][k] > 0:
+                raise CharError(f"{cell}/{pin}: {k} = {caps[pin][k]:.4g} is not positive; "
+                                f"deck {decks[2 * n_s].name}")
+    leak = []
+    lm = res[2 * n_s + 1]
+    for s in cc.leakage_states():
+        idd = -lm[f"{s['name']}_idd"]  # supply current out of VDD's + terminal
+        pos_out = next(o for o, v in prof["outputs"].items() if v["positive"])
+        qv = lm[f"{s['name']}_{pos_out}".lower()]
+        want_q = s["q"]
+        if (qv > vdd / 2) != bool(want_q):
+            raise CharError(f"{cell}: leakage state {s['when']} did not reach Q={want_q} "
+                            f"(Q = {qv:.3f} V); deck {decks[-1].name}")
+        leak.append({"when": s["when"], "value_pW": idd * vdd * 1e12})
+    elapsed = time.monotonic() - t0
+
+    record = {
+        "generated_by": "murocor char (murocor/char.py); do not edit",
+        "cell": cell, "lib": lib, "die": die, "kit": kit.name, "corner": kit.corner,
+        "vdd": vdd, "temp": temp, "offsets": offsets.as_dict(),
+        "estimate": None, "estimate_sha256": None,   # nominal: no die estimate behind it
+        "netlist": str(netlist.relative_to(build.parent)) if build.parent in netlist.parents
+        else str(netlist),
+        "netlist_sha256": sha256_file(netlist),
+        "shipped_liberty": str(kit.shipped_liberty_path().name),
+        "thresholds": {"delay_pct": cc.th.in_rise, "slew_pct": [cc.th.slew_lo, cc.th.slew_hi]},
+        "arcs": arcs_out, "capacitance": caps, "leakage": leak,
+        "run": {"decks": len(decks), "simulated": runner.stats["simulated"],
+                "cache_hits": runner.stats["hits"], "sim_seconds": round(runner.stats["seconds"], 2),
+                "wall_seconds": round(elapsed, 2), "jobs": runner.jobs},
+    }
+    record["grid"] = {"slews": slews, "loads": loads, "shipped_slews": axes["slew"],
+                      "shipped_loads": axes["load"]}
+    out = out or build / "char" / lib / f"{cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(record, indent=1))
+    tmp.replace(out)
+    print(f"[char] {cell}: {runner.stats['simulated']} decks simulated, "
+          f"{runner.stats['hits']} from cache, {runner.stats['seconds']:.1f} core-s; wrote {out}",
+          file=stream, flush=True)
+    return out

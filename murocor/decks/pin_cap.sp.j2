@@ -1,0 +1,23 @@
+* murocor: {{ cell }} input pin capacitance, charge over swing
+* One copy a pin; the pin is driven by its own source with {{ slew_ns }} ns (20-80%) ramps, the
+* other inputs hold the copy's side state. C = charge the pin's source delivers over the edge
+* and {{ settle_ns }} ns after it, divided by the swing.
+{{ models }}
+.include {{ netlist }}
+.options num_threads=1 reltol=1e-4 trtol=1
+.temp {{ temp }}
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+{% for c in copies %}
+* copy {{ c.name }}: pin {{ c.pin }} switches; {{ c.side_text }}
+{% for p in c.sources %}
+V{{ c.name }}_{{ p.pin }} {{ c.name }}_{{ p.pin }} 0 PWL({{ p.pwl }})
+{% endfor %}
+X{{ c.name }} {% for port in ports %}{{ c.nodes[port] }} {% endfor %}{{ cell }}
+{% endfor %}
+.tran {{ step_ps }}p {{ stop_ns }}n
+{% for c in copies %}
+.measure tran {{ c.name }}_q_rise INTEG i(V{{ c.name }}_{{ c.pin }}) FROM={{ c.rise_from }}n TO={{ c.rise_to }}n
+.measure tran {{ c.name }}_q_fall INTEG i(V{{ c.name }}_{{ c.pin }}) FROM={{ c.fall_from }}n TO={{ c.fall_to }}n
+{% endfor %}
+.end

@@ -1,0 +1,179 @@
+"""Table grids: the shipped template's points plus the points murocor adds (the plan, section
+"4. char", Grids; design review O5), and the study that chooses them.
+
+The shipped 7x7 delay grid is kept whole. Where linear interpolation between its points misses
+ngspice, points are added. They are chosen once, on the nominal cell, by
+
+    python -m murocor.grid --cell sg13g2_dfrbp_1
+
+which simulates every table on the shipped grid with each interval's midpoint added (in both
+axes), compares the bilinear interpolation of the shipped points with the simulated midpoints, and
+adds the midpoint of every interval where the worst miss exceeds `share` of the arcs allowance
+(5% or 2 ps, whichever is larger). It then checks the refined grid the same way once more, and
+writes murocor/grid_points.json (generated; do not edit) and the study's figures to
+reports/char.md's table via stdout.
+"""
+from __future__ import annotations
+
+import argparse
+import bisect
+import json
+import sys
+from pathlib import Path
+
+GRID_FILE = Path(__file__).with_name("grid_points.json")
+ALLOW_PCT, ALLOW_PS = 5.0, 2.0
+
+
+class GridError(RuntimeError):
+    pass
+
+
+def interp1_index(axis: list, x: float) -> tuple[int, float]:
+    """Interval i and weight t with x = axis[i] + t * (axis[i+1] - axis[i]); x must lie on the
+    axis's range (no extrapolation)."""
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise GridError(f"axis {axis} does not rise strictly")
+    if not axis[0] <= x <= axis[-1]:
+        raise GridError(f"{x} lies outside the axis {axis[0]} .. {axis[-1]}")
+    i = min(bisect.bisect_right(axis, x) - 1, len(axis) - 2)
+    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+
+
+def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:
+    """Liberty's table lookup inside the grid: linear in each axis. table[i][j] is at (xs[i], ys[j])."""
+    if len(table) != len(xs) or any(len(r) != len(ys) for r in table):
+        raise GridError(f"table is {len(table)} x {len(table[0]) if table else 0}, "
+                        f"axes {len(xs)} x {len(ys)}")
+    i, t = interp1_index(xs, x)
+    j, u = interp1_index(ys, y)
+    return ((1 - t) * (1 - u) * table[i][j] + t * (1 - u) * table[i + 1][j]
+            + (1 - t) * u * table[i][j + 1] + t * u * table[i + 1][j + 1])
+
+
+def miss_ratio(table_ns: float, sim_ns: float) -> float:
+    """A table value's miss as a share of the allowance: max(5% of ngspice, 2 ps)."""
+    allow = max(ALLOW_PCT / 100 * abs(sim_ns), ALLOW_PS * 1e-3)
+    return abs(table_ns - sim_ns) / allow
+
+
+def midpoints(axis: list) -> list:
+    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+
+
+def refine_study(coarse_x: list, coarse_y: list, dense_x: list, dense_y: list, tables: dict) -> dict:
+    """For each table measured on the dense grid, interpolate the coarse grid's points (a subset
+    of the dense grid) at every dense point that is not a coarse point; return, for each coarse
+    interval of each axis, the worst miss ratio found inside it."""
+    ix = [dense_x.index(v) for v in coarse_x]
+    iy = [dense_y.index(v) for v in coarse_y]
+    worst_x = [0.0] * (len(coarse_x) - 1)
+    worst_y = [0.0] * (len(coarse_y) - 1)
+    detail = []
+    for name, dense in tables.items():
+        coarse = [[dense[i][j] for j in iy] for i in ix]
+        for a, x in enumerate(dense_x):
+            for b, y in enumerate(dense_y):
+                if a in ix and b in iy:
+                    continue
+                r = miss_ratio(bilinear(coarse_x, coarse_y, coarse, x, y), dense[a][b])
+                i, _ = interp1_index(coarse_x, x)
+                j, _ = interp1_index(coarse_y, y)
+                # a point on a coarse grid line belongs to the intervals on both sides of it
+                xs_i = {i} | ({i - 1} if x in coarse_x and i > 0 else set())
+                ys_j = {j} | ({j - 1} if y in coarse_y and j > 0 else set())
+                if a not in ix:
+                    for k in xs_i:
+                        worst_x[k] = max(worst_x[k], r)
+                if b not in iy:
+                    for k in ys_j:
+                        worst_y[k] = max(worst_y[k], r)
+                detail.append((r, name, x, y))
+    detail.sort(reverse=True)
+    return {"worst_x": worst_x, "worst_y": worst_y, "top": detail[:8]}
+
+
+def load_points() -> dict:
+    if not GRID_FILE.exists():
+        return {}
+    try:
+        return json.loads(GRID_FILE.read_text())["added"]
+    except (ValueError, KeyError) as exc:
+        raise GridError(f"{GRID_FILE} is garbled: {exc}")
+
+
+def table_grid(cell: str, template: str, axes: dict) -> dict:
+    """The shipped template's axes with the recorded added points merged in."""
+    add = load_points().get(cell, {}).get(template, {})
+    out = {}
+    for ax in ("slew", "load"):
+        pts = sorted(set(axes[ax]) | set(add.get(ax, [])))
+        if not set(axes[ax]) <= set(pts):
+            raise GridError("a shipped point went missing")
+        out[ax] = pts
+    return out
+
+
+def _tables_of(rec: dict) -> dict:
+    out = {}
+    for a in rec["arcs"]:
+        for tab, grid in a["tables"].items():
+            out[f"{a['related_pin']}-{a['pin']}/{tab}"] = grid
+    return out
+
+
+def main(argv=None) -> int:
+    from .char import characterise, lib_name, template_axes, cell_profile
+    from .kit import Kit
+    ap = argparse.ArgumentParser(prog="python -m murocor.grid", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cell", default="sg13g2_dfrbp_1")
+    ap.add_argument("--share", type=float, default=0.5,
+                    help="add a midpoint where the worst miss exceeds this share of the allowance")
+    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    a = ap.parse_args(argv)
+    kit = Kit.from_env()
+    shipped = kit.shipped_liberty()
+    prof = cell_profile(shipped, a.cell)
+    first_arc = next(iter(prof["outputs"].values()))["arcs"][0]
+    template = next(iter(first_arc["tables"].values()))
+    axes = template_axes(shipped, template)
+    xs, ys = axes["slew"], axes["load"]
+    added = {"slew": [], "load": []}
+    lines = [f"grid study of {a.cell} ({template}), nominal, tt, 1.2 V, 25 C; "
+             f"a midpoint is added where the worst miss > {a.share:g} x max(5%, 2 ps)"]
+    for level in (1, 2):
+        dx = sorted(set(xs) | set(midpoints(xs)))
+        dy = sorted(set(ys) | set(midpoints(ys)))
+        out = a.build / "gridstudy" / f"{a.cell}.level{level}.json"
+        characterise(kit, a.cell, "nominal", a.build, a.jobs, 1.2, 25.0, slews=dx, loads=dy, out=out)
+        rec = json.loads(out.read_text())
+        st = refine_study(xs, ys, dx, dy, _tables_of(rec))
+        lines.append(f"level {level}: slews {len(xs)}, loads {len(ys)}; worst miss per slew interval "
+                     + ", ".join(f"{r:.2f}" for r in st["worst_x"]) + "; per load interval "
+                     + ", ".join(f"{r:.2f}" for r in st["worst_y"]))
+        for r, name, x, y in st["top"][:4]:
+            lines.append(f"  {name} at slew {x:g} ns, load {y:g} pF: {r:.2f} of the allowance")
+        new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
+        new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
+        if level == 2 or not (new_x or new_y):
+            lines.append(f"level {level}: {'no further point needed' if not (new_x or new_y) else 'still above: ' + str(new_x + new_y)}")
+            break
+        added["slew"] += new_x
+        added["load"] += new_y
+        xs, ys = sorted(set(xs) | set(new_x)), sorted(set(ys) | set(new_y))
+        lines.append(f"added slews {new_x}, loads {new_y}")
+    data = {"generated_by": "python -m murocor.grid (murocor/grid.py); do not edit",
+            "added": {a.cell: {template: {k: [round(v, 6) for v in vs] for k, vs in added.items()}}},
+            "study": lines}
+    old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}
+    old["added"].update(data["added"])
+    old["generated_by"] = data["generated_by"]
+    old.setdefault("study", {})[a.cell] = lines
+    GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

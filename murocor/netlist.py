@@ -1,0 +1,236 @@
+"""The one writer of every netlist murocor simulates (the plan, section "Netlists").
+
+Each `sg13_lv_nmos` / `sg13_lv_pmos` instance of a kit cell is rewritten with a series gate source
+for its Vth offset and an edited `l` for its L offset:
+
+    NMOS:  V{inst}_vt {gate} {inst}_g DC {dvth}     X{inst} d {inst}_g s b sg13_lv_nmos ... l={l+dl}
+    PMOS:  V{inst}_vt {inst}_g {gate} DC {dvth}     X{inst} d {inst}_g s b sg13_lv_pmos ... l={l+dl}
+
+Sign (the plan, "Words"): a positive offset makes the device weaker, NMOS and PMOS alike. The NMOS
+source lowers the gate the device sees by dvth; the PMOS source raises it by dvth, so |Vgs| drops
+by dvth for both. A positive dl makes the channel longer.
+
+Two forms: `cell_subckt` writes a per-cell `.subckt` with the kit's name and port order and one
+global offset per device type (for `char` and the die sign-off); `flat_subckt` writes one value a
+transistor (for `fab` samples and `correlate`'s transistor runs). The nominal netlist is the same
+writer with every offset zero.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+PARAMS = ("dvth_n_mV", "dvth_p_mV", "dl_n_nm", "dl_p_nm")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Offsets:
+    """Global offsets of one die, in the plan's order and units (mV, nm)."""
+    dvth_n_mV: float = 0.0
+    dvth_p_mV: float = 0.0
+    dl_n_nm: float = 0.0
+    dl_p_nm: float = 0.0
+
+    def vth_mV(self, kind: str) -> float:
+        return self.dvth_n_mV if kind == "n" else self.dvth_p_mV
+
+    def l_nm(self, kind: str) -> float:
+        return self.dl_n_nm if kind == "n" else self.dl_p_nm
+
+    def is_zero(self) -> bool:
+        return all(v == 0.0 for v in asdict(self).values())
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+@dataclass
+class Device:
+    inst: str          # the kit's instance name without its leading X, e.g. "N11"
+    kind: str          # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    params: list       # [(name, value-string)] in the kit's order
+    line_no: int
+
+    def param(self, name: str) -> str:
+        for k, v in self.params:
+            if k.lower() == name.lower():
+                return v
+        raise NetlistError(f"device X{self.inst} has no parameter {name}")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list                      # body lines, continuation lines joined
+    devices: list = field(default_factory=list)
+
+    @property
+    def text(self) -> str:
+        return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, ".ends"])
+
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix, e.g. '130.00n' -> 1.3e-07."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*\s*",
+                     text, re.I)
+    if not m:
+        raise NetlistError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def _logical_lines(text: str):
+    """Lines with '+' continuations joined; comments dropped. Yields (line_no, line)."""
+    buf, start = None, 0
+    for i, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if buf is None:
+                raise NetlistError(f"line {i}: continuation with nothing before it")
+            buf += " " + line.lstrip()[1:].strip()
+            continue
+        if buf is not None:
+            yield start, buf
+        buf, start = line.strip(), i
+    if buf is not None:
+        yield start, buf
+
+
+def parse_subckts(text: str) -> dict:
+    """Every `.subckt` of a SPICE file, with its MOS devices parsed."""
+    out, cur = {}, None
+    for no, line in _logical_lines(text):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            f = line.split()
+            if len(f) < 2:
+                raise NetlistError(f"line {no}: .subckt without a name")
+            ports = [p for p in f[2:] if "=" not in p]
+            cur = Subckt(name=f[1], ports=ports, lines=[])
+        elif low.startswith(".ends"):
+            if cur is None:
+                raise NetlistError(f"line {no}: .ends outside a .subckt")
+            out[cur.name] = cur
+            cur = None
+        elif cur is not None:
+            cur.lines.append(line)
+            f = line.split()
+            if f[0][0] in "xX":
+                model = next((t for t in f[1:] if "=" not in t and t.lower() in MOS_MODELS), None)
+                if model is not None:
+                    idx = f.index(model)
+                    if idx != 5:
+                        raise NetlistError(f"line {no}: MOS instance {f[0]} has {idx - 1} nodes, not 4")
+                    params = []
+                    for t in f[idx + 1:]:
+                        if "=" not in t:
+                            raise NetlistError(f"line {no}: unexpected token {t!r} in {f[0]}")
+                        k, v = t.split("=", 1)
+                        params.append((k, v))
+                    cur.devices.append(Device(inst=f[0][1:], kind=MOS_MODELS[model.lower()],
+                                              drain=f[1], gate=f[2], source=f[3], bulk=f[4],
+                                              model=model, params=params, line_no=no))
+    if cur is not None:
+        raise NetlistError(f".subckt {cur.name} has no .ends")
+    return out
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _device_lines(dev: Device, dvth_mV: float, dl_nm: float) -> list:
+    """The series gate source and the edited instance for one device."""
+    g_int = f"{dev.inst}_g"
+    if dev.kind == "n":
+        src = f"V{dev.inst}_vt {dev.gate} {g_int} DC {_fmt(dvth_mV * 1e-3)}"
+    else:
+        src = f"V{dev.inst}_vt {g_int} {dev.gate} DC {_fmt(dvth_mV * 1e-3)}"
+    params = []
+    for k, v in dev.params:
+        if k.lower() == "l":
+            l_nm = spice_number(v) * 1e9 + dl_nm
+            if l_nm <= 0:
+                raise NetlistError(f"X{dev.inst}: l + dl = {l_nm:.3f} nm is not positive")
+            v = f"{_fmt(l_nm)}n"
+        params.append(f"{k}={v}")
+    inst = f"X{dev.inst} {dev.drain} {g_int} {dev.source} {dev.bulk} {dev.model} {' '.join(params)}"
+    return [src, inst]
+
+
+def _rewrite(sub: Subckt, name: str, per_device) -> str:
+    """Rewrite every MOS instance of `sub`; other lines are kept as the kit has them."""
+    by_name = {f"x{d.inst}".lower(): d for d in sub.devices}
+    out, done = [f".subckt {name} {' '.join(sub.ports)}"], 0
+    for line in sub.lines:
+        d = by_name.get(line.split()[0].lower())
+        if d is None:
+            out.append(line)
+            continue
+        dvth, dl = per_device(d)
+        out.extend(_device_lines(d, dvth, dl))
+        done += 1
+    if done != len(sub.devices):
+        raise NetlistError(f"{sub.name}: rewrote {done} of {len(sub.devices)} devices")
+    out.append(".ends")
+    return "\n".join(out)
+
+
+def cell_subckt(sub: Subckt, offsets: Offsets, name: str | None = None) -> str:
+    """Per-cell form: the kit's name and ports, one global offset per device type."""
+    return _rewrite(sub, name or sub.name,
+                    lambda d: (offsets.vth_mV(d.kind), offsets.l_nm(d.kind)))
+
+
+def flat_subckt(sub: Subckt, name: str, per_transistor: dict, offsets: Offsets = Offsets()) -> str:
+    """Flat form: one value a transistor. per_transistor maps the kit's instance name (e.g. 'N11')
+    to (dvth_mV, dl_nm), added to the global offsets. An unknown instance name is an error."""
+    known = {d.inst for d in sub.devices}
+    unknown = set(per_transistor) - known
+    if unknown:
+        raise NetlistError(f"{sub.name} has no device(s) {', '.join(sorted(unknown))}")
+
+    def value(d):
+        dv, dl = per_transistor.get(d.inst, (0.0, 0.0))
+        return offsets.vth_mV(d.kind) + dv, offsets.l_nm(d.kind) + dl
+    return _rewrite(sub, name, value)
+
+
+def write_cell_netlist(kit, cell: str, offsets: Offsets, path: Path, header: str = "") -> Path:
+    """Write build/netlist/{nom|die{k}}/{cell}.sp: the cell's rewritten .subckt alone."""
+    subs = parse_subckts(kit.cells_spice.read_text())
+    if cell not in subs:
+        raise NetlistError(f"cell {cell} is not in {kit.cells_spice}")
+    text = cell_subckt(subs[cell], offsets)
+    head = [f"* {cell}: written by murocor.netlist (generated; do not edit)",
+            f"* global offsets: " + ", ".join(f"{k}={v:g}" for k, v in offsets.as_dict().items())]
+    if header:
+        head += [f"* {h}" for h in header.splitlines()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text("\n".join(head) + "\n" + text + "\n")
+    tmp.replace(path)
+    return path
+
+
+def kit_subckt(kit, cell: str) -> Subckt:
+    subs = parse_subckts(kit.cells_spice.read_text())
+    if cell not in subs:
+        raise NetlistError(f"cell {cell} is not in {kit.cells_spice}")
+    return subs[cell]

@@ -1,0 +1,63 @@
+"""Bilinear table lookup, tested off the grid in both axes and in the last interval, on a table
+whose corners all differ; and the refinement study on a known table."""
+import pytest
+
+from murocor import grid as gr
+
+XS = [0.0, 1.0, 3.0]
+YS = [10.0, 20.0, 50.0]
+T = [[1.0, 2.0, 7.0],
+     [3.0, 5.0, 11.0],
+     [4.0, 9.0, 20.0]]
+
+
+def test_on_grid_points():
+    for i, x in enumerate(XS):
+        for j, y in enumerate(YS):
+            assert gr.bilinear(XS, YS, T, x, y) == pytest.approx(T[i][j])
+
+
+def test_off_grid_first_interval_both_axes():
+    # x=0.25 (t=0.25), y=12.5 (u=0.25): by hand
+    v = 0.75 * 0.75 * 1 + 0.25 * 0.75 * 3 + 0.75 * 0.25 * 2 + 0.25 * 0.25 * 5
+    assert gr.bilinear(XS, YS, T, 0.25, 12.5) == pytest.approx(v)
+
+
+def test_off_grid_last_interval_both_axes():
+    # x=2.5 (interval 1, t=0.75), y=41 (interval 1, u=0.7)
+    t, u = 0.75, 0.7
+    v = (1 - t) * (1 - u) * 5 + t * (1 - u) * 9 + (1 - t) * u * 11 + t * u * 20
+    assert gr.bilinear(XS, YS, T, 2.5, 41.0) == pytest.approx(v)
+    # swapping the axes' roles gives another value: the orientation matters
+    assert gr.bilinear(XS, YS, T, 2.5, 41.0) != pytest.approx(
+        gr.bilinear(XS, YS, [list(r) for r in zip(*T)], 2.5, 41.0))
+
+
+def test_outside_and_bad_axes_fail():
+    with pytest.raises(gr.GridError):
+        gr.bilinear(XS, YS, T, 3.5, 20)
+    with pytest.raises(gr.GridError):
+        gr.bilinear(XS, YS, T, 1.0, 9.0)
+    with pytest.raises(gr.GridError):
+        gr.bilinear([0, 0, 1], YS, T, 0.5, 20)
+    with pytest.raises(gr.GridError):
+        gr.bilinear(XS, YS, T[:2], 0.5, 20)
+
+
+def test_miss_ratio_limits():
+    # 5% of 100 ps = 5 ps; 2 ps floor below 40 ps
+    assert gr.miss_ratio(105.01e-3, 100e-3) > 1 > gr.miss_ratio(104.99e-3, 100e-3)
+    assert gr.miss_ratio(12.01e-3, 10e-3) > 1 > gr.miss_ratio(11.99e-3, 10e-3)
+
+
+def test_refine_study_finds_the_bent_interval():
+    xs, ys = [0.0, 1.0, 2.0], [0.0, 1.0]
+    dx, dy = [0.0, 0.5, 1.0, 1.5, 2.0], [0.0, 0.5, 1.0]
+    # linear in the first x interval, a bend in the second (values in ns)
+    f = lambda x, y: 0.1 + 0.1 * x + (0.2 * (x - 1) ** 2 if x > 1 else 0) + 0.01 * y
+    dense = [[f(x, y) for y in dy] for x in dx]
+    st = gr.refine_study(xs, ys, dx, dy, {"t": dense})
+    assert st["worst_x"][0] < 0.05 < 0.5 < st["worst_x"][1]
+    # the order the tables come in does not change the worst
+    st2 = gr.refine_study(xs, ys, dx, dy, {"a": [[0.1] * 3 for _ in dx], "t": dense})
+    assert st2["worst_x"] == st["worst_x"]

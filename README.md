@@ -1,0 +1,61 @@
+# murocor
+
+murocor answers one question for a design group: can ring-oscillator sensors on a die predict
+that die's reset and clock-pulse timing better than the nominal library? It is a Python kit
+(NumPy, SciPy, pandas, matplotlib, liberty-parser, jinja2, pytest) that drives ngspice in batch
+mode on IHP SG13G2, estimates each die's global Vth and L offsets and their random spread by
+maximum likelihood, writes per-die Liberty for flip-flops and latches, and checks it against SPICE
+with Yosys and OpenSTA. The method follows "Device-Parameter Estimation with On-chip Variation
+Sensors Considering Random Variability".
+
+## Set-up: two commands
+
+On a fresh machine of this project's kind (ngspice, Yosys, OpenSTA, `signoff` and the IHP SG13G2
+kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
+
+    make run      # the main job at CI scale (today: char of the nominal library's first cell)
+    make check    # the tests, `signoff run signoff/murocor.toml`, and the pending list
+
+Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
+(`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
+the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
+signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL.
+
+Other targets: `make lib` rewrites every cell's Liberty from build/char/{lib}/{cell}.json and
+merges them into build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
+
+## The commands
+
+    murocor sensors   ...                            not built yet (exits 2)
+    murocor fab       ...                            not built yet (exits 2)
+    murocor estimate  ...                            not built yet (exits 2)
+    murocor char --die nominal --cells sg13g2_dfrbp_1 [--corner tt --vdd 1.2 --temp 25 --jobs N]
+    murocor correlate ...                            not built yet (exits 2)
+
+`char` writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
+measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
+(build/lib/murocor_nom_tt_1p20V_25C/{cell}.lib) and the merged library
+(build/lib/murocor_nom_tt_1p20V_25C.lib). Decks run on `--jobs` workers, one run folder each
+(build/run/wNN/); results are cached in build/cache/ keyed by the expanded deck, so a rerun
+simulates only what changed or is missing. A deck whose measure fails is kept in build/failed/.
+
+## Sign-off
+
+`signoff` (on the machine's PATH) is a tool this project needs: it judges the written Liberty
+against fresh ngspice runs of the kit's own SPICE. Its last line decides, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failing item stands on signoff/pending
+with its reason; `make check` prints that list. signoff/murocor.limits.toml and
+signoff/murocor-die.limits.toml are locked copies of the specification's limits
+(`signoff lock` compares them).
+
+signoff/pending is the one list of unmet figures and of every cell, arc, command, study, gate and
+fault of the plan not built yet; it is empty only when all is built.
+
+## Layout
+
+- murocor/kit.py: PDK_ROOT, PDK=ihp-sg13g2 for ngspice, the kit's .spiceinit, models, shipped Liberty
+- murocor/netlist.py: the one netlist writer (series gate source for Vth, edited l for L)
+- murocor/spice.py: deck templates (murocor/decks/*.sp.j2), workers, measure parsing, cache
+- murocor/char.py, murocor/liberty.py, murocor/grid.py: measuring, writing Liberty, table grids
+- tests/: pytest; tests/cases/ holds inputs the project writes itself, tests/faults/ planted bugs
+- reports/: short reports (review table, bench, char grid study); doc/: design notes
