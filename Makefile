@@ -11,6 +11,8 @@ NOM_LIB := murocor_nom_tt_1p20V_25C
 CELLS := sg13g2_dfrbp_1
 export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
+# the checkout's own sources come first, also in a copy of the project (sign-off's faults)
+export PYTHONPATH := $(CURDIR)
 
 .PHONY: all install tools run char lib check test signoff pending clean
 

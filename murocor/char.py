@@ -402,12 +402,13 @@ def slowest(values: dict) -> str:
 # The command
 # --------------------------------------------------------------------------------------------
 def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, vdd: float,
-                 temp: float, stream=None, slews=None, loads=None, out: Path | None = None) -> Path:
+                 temp: float, stream=None, slews=None, loads=None,
+                 out_path: Path | None = None) -> Path:
     """Simulate one cell and write build/char/{lib}/{cell}.json. Returns the JSON's path.
 
     The grid is the shipped template's points plus the points murocor/grid_points.json adds
     (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
-    study, which writes to `out` instead of build/char."""
+    study, which writes to `out_path` instead of build/char."""
     stream = stream if stream is not None else sys.stderr
     if die != "nominal":
         raise CharError("char --die takes 'nominal' so far; a die estimate (est/die{k}.json) "
@@ -535,11 +536,12 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
         "arcs": arcs_out, "capacitance": caps, "leakage": leak,
         "run": {"decks": len(decks), "simulated": runner.stats["simulated"],
                 "cache_hits": runner.stats["hits"], "sim_seconds": round(runner.stats["seconds"], 2),
-                "wall_seconds": round(elapsed, 2), "jobs": runner.jobs},
+                "wall_seconds": round(elapsed, 2), "jobs": runner.jobs,
+                "deck_seconds": runner.deck_seconds},
     }
     record["grid"] = {"slews": slews, "loads": loads, "shipped_slews": axes["slew"],
                       "shipped_loads": axes["load"]}
-    out = out or build / "char" / lib / f"{cell}.json"
+    out = out_path or build / "char" / lib / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(record, indent=1))

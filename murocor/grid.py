@@ -63,31 +63,29 @@ def midpoints(axis: list) -> list:
 
 def refine_study(coarse_x: list, coarse_y: list, dense_x: list, dense_y: list, tables: dict) -> dict:
     """For each table measured on the dense grid, interpolate the coarse grid's points (a subset
-    of the dense grid) at every dense point that is not a coarse point; return, for each coarse
-    interval of each axis, the worst miss ratio found inside it."""
+    of the dense grid) at every dense point that is not a coarse point. An axis's interval is
+    judged on the points that lie off the coarse grid in that axis alone (on a coarse line of the
+    other), so each axis answers for its own bends; points off the grid in both axes are scored
+    in `top` only. Returns the worst miss ratio in each coarse interval of each axis."""
     ix = [dense_x.index(v) for v in coarse_x]
     iy = [dense_y.index(v) for v in coarse_y]
     worst_x = [0.0] * (len(coarse_x) - 1)
     worst_y = [0.0] * (len(coarse_y) - 1)
     detail = []
-    for name, dense in tables.items():
+    for name in sorted(tables):
+        dense = tables[name]
         coarse = [[dense[i][j] for j in iy] for i in ix]
         for a, x in enumerate(dense_x):
             for b, y in enumerate(dense_y):
                 if a in ix and b in iy:
                     continue
                 r = miss_ratio(bilinear(coarse_x, coarse_y, coarse, x, y), dense[a][b])
-                i, _ = interp1_index(coarse_x, x)
-                j, _ = interp1_index(coarse_y, y)
-                # a point on a coarse grid line belongs to the intervals on both sides of it
-                xs_i = {i} | ({i - 1} if x in coarse_x and i > 0 else set())
-                ys_j = {j} | ({j - 1} if y in coarse_y and j > 0 else set())
-                if a not in ix:
-                    for k in xs_i:
-                        worst_x[k] = max(worst_x[k], r)
-                if b not in iy:
-                    for k in ys_j:
-                        worst_y[k] = max(worst_y[k], r)
+                if b in iy:
+                    i, _ = interp1_index(coarse_x, x)
+                    worst_x[i] = max(worst_x[i], r)
+                elif a in ix:
+                    j, _ = interp1_index(coarse_y, y)
+                    worst_y[j] = max(worst_y[j], r)
                 detail.append((r, name, x, y))
     detail.sort(reverse=True)
     return {"worst_x": worst_x, "worst_y": worst_y, "top": detail[:8]}
@@ -142,11 +140,11 @@ def main(argv=None) -> int:
     added = {"slew": [], "load": []}
     lines = [f"grid study of {a.cell} ({template}), nominal, tt, 1.2 V, 25 C; "
              f"a midpoint is added where the worst miss > {a.share:g} x max(5%, 2 ps)"]
-    for level in (1, 2):
+    for level in (1, 2, 3, 4):
         dx = sorted(set(xs) | set(midpoints(xs)))
         dy = sorted(set(ys) | set(midpoints(ys)))
         out = a.build / "gridstudy" / f"{a.cell}.level{level}.json"
-        characterise(kit, a.cell, "nominal", a.build, a.jobs, 1.2, 25.0, slews=dx, loads=dy, out=out)
+        characterise(kit, a.cell, "nominal", a.build, a.jobs, 1.2, 25.0, slews=dx, loads=dy, out_path=out)
         rec = json.loads(out.read_text())
         st = refine_study(xs, ys, dx, dy, _tables_of(rec))
         lines.append(f"level {level}: slews {len(xs)}, loads {len(ys)}; worst miss per slew interval "
@@ -156,7 +154,7 @@ def main(argv=None) -> int:
             lines.append(f"  {name} at slew {x:g} ns, load {y:g} pF: {r:.2f} of the allowance")
         new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
         new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
-        if level == 2 or not (new_x or new_y):
+        if level == 4 or not (new_x or new_y):
             lines.append(f"level {level}: {'no further point needed' if not (new_x or new_y) else 'still above: ' + str(new_x + new_y)}")
             break
         added["slew"] += new_x

@@ -164,6 +164,7 @@ class Runner:
         self.use_cache = use_cache
         self.stream = stream if stream is not None else sys.stderr
         self.stats = {"decks": 0, "hits": 0, "simulated": 0, "failed": 0, "seconds": 0.0}
+        self.deck_seconds: dict = {}   # ngspice seconds of each deck simulated (not cache hits)
 
     # -- cache --------------------------------------------------------------------------------
     def _cache_path(self, key: str) -> Path:
@@ -264,6 +265,7 @@ class Runner:
                     results[i] = meas
                     self.stats["simulated"] += 1
                     self.stats["seconds"] += secs
+                    self.deck_seconds[deck.name] = round(secs, 3)
             except SpiceError as exc:
                 with lock:
                     errors.append(str(exc))

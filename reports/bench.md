@@ -1,0 +1,28 @@
+# Bench: decks, seconds a deck and core-minutes, by step
+
+Each figure names the run that made it. Seconds are ngspice's wall seconds per deck, each deck on
+one thread (`.options num_threads=1`), so their sum is core-seconds.
+
+## char, murocor_nom, sg13g2_dfrbp_1 (issue 2)
+
+Run: `rm -rf build && make run JOBS=8` on 2026-12-19, on this project's 8-core machine (ngspice-45,
+ihp-sg13g2 in /opt/pdk), cold cache. Grid: the shipped 7 slews x (the shipped 7 loads + 3 added,
+murocor/grid_points.json).
+
+| decks | what one deck holds | seconds a deck | core-seconds |
+|---|---|---|---|
+| 7 clock-to-Q (one a CLK slew) | 10 copies of the cell, one a load, Q and Q_N both loaded | 7.8 to 10.1 | 61.5 |
+| 7 RESET_B to Q / Q_N (one a RESET_B slew) | 40 copies: 4 side states (CLK, D) x 10 loads | 35.3 to 43.4 | 267.9 |
+| 1 pin capacitance | 3 copies, one a pin | 0.85 | 0.85 |
+| 1 leakage | 12 copies, one a state, each on its own supply, 2 us | 20.9 | 20.9 |
+| **16** | | | **351.1 (5.9 core-minutes)** |
+
+Wall time of `make run` (venv already made in the same command: first `pip install` included):
+1 min 6 s; of the char step itself: 53 s on 8 workers. A rerun with the cache warm: 16 of 16 decks
+from the cache in under 1 s.
+
+## make check (issue 2)
+
+`signoff run signoff/murocor.toml` on the same machine after that run: 10 min 4 s wall, of which
+584 s are its faults check (the XP7 fault's build reruns char for the cell in a copy of the project;
+in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s.
