@@ -3,8 +3,9 @@ Design review cases
 ===================
 
 The four cases of issue 6 ("Cases from a second review of the plan"), each held against the plan
-("murocor: architecture"). All four hold for the plan as written. None was simulated for this
-page. A part that is not built yet carries its rule here and a row on the pending list, under the
+("murocor: architecture"). All four hold for the plan as written. Only case 3 could be shown on
+what is built so far (by a sign-off run, below); the parts the other three concern are not built,
+so nothing was simulated for them. A part that is not built yet carries its rule here and a row on the pending list, under the
 key given.
 
 1. Die libraries named by die number only
@@ -44,6 +45,10 @@ path through the open latch, and the own gates still pass. Where it bites: the a
 section 4. char, Groups. The rule: setup and hold on D are characterised for every cell (on the
 falling GATE edge for the latch), as are the latch's D-to-Q delay and transition. The unseen-point
 and timed-path gates include them.
+
+Shown: ``signoff run signoff/murocor.toml`` on murocor_nom (2026-12-19) notes "arcs that the
+library leaves out: sg13g2_dfrbp_1 (setup of D, hold of D)"; sign-off only notes this for Liberty
+from a characteriser, so nothing fails on it, and the project lists it itself.
 
 Status: not built yet (``plan:char:setup-hold``, ``plan:char:latch-d-to-q``).
 
