@@ -14,7 +14,7 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char lib check test signoff pending clean
+.PHONY: all install tools run char sensors sensors-study lib check test signoff pending clean
 
 all: run
 
@@ -33,13 +33,23 @@ tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH; murocor needs it" >&2; exit 1; }; \
 	done
 
-# The main job at CI scale: today, char of the nominal library's first cell.
-run: install char
+# The main job at CI scale: today, char of the nominal library's first cell and the sensors.
+run: install char sensors
 
 char: install
 	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(JOBS) --build $(BUILD)
 
 comma := ,
+
+# Sensitivities of ro1 to ro5 at the three supplies of the shipped Liberty, and the Eq. (4) set.
+sensors: install
+	$(VENV)/bin/murocor sensors --scale ci --vdd-from-liberty --jobs $(JOBS) --build $(BUILD)
+
+# The design studies behind the sensors (not run by CI; their results are committed):
+# the ro4/ro5 sizing sweep (murocor/ro_sizes.json), then the screening (murocor/ro_screening.json).
+sensors-study: install
+	$(PY) -m murocor.sensors --sweep --jobs $(JOBS) --build $(BUILD)
+	$(PY) -m murocor.sensors --screen --jobs $(JOBS) --build $(BUILD)
 
 # Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.
 lib: install

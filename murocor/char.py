@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist as nl
-from .kit import Kit, KitError, sha256_file
+from .kit import Kit, KitError, cell_group, sha256_file, unquote
 from .spice import Deck, Runner, render
 
 # Fixed time windows (counts of nanoseconds, never measured run time).
@@ -99,8 +99,7 @@ class Thresholds:
         return th
 
 
-def _strip(v) -> str:
-    return str(v).strip().strip('"')
+_strip = unquote
 
 
 def _floats(v) -> list:
@@ -134,12 +133,10 @@ def template_axes(lib, name: str) -> dict:
 
 def cell_profile(lib, cell: str) -> dict:
     """Pins, ff group and the timing arcs murocor builds, read from the shipped cell group."""
-    c = None
-    for g in lib.get_groups("cell"):
-        if _strip(g.args[0]) == cell:
-            c = g
-    if c is None:
-        raise CharError(f"cell {cell} is not in the shipped library")
+    try:
+        c = cell_group(lib, cell)
+    except KitError as exc:
+        raise CharError(str(exc))
     ffs = c.get_groups("ff")
     if len(ffs) != 1:
         raise CharError(f"{cell}: murocor char handles flip-flops with one ff group so far")

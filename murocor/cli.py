@@ -9,7 +9,6 @@ from pathlib import Path
 from .kit import Kit, KitError
 
 NOT_BUILT = {
-    "sensors": "issue 3 (`murocor sensors`)",
     "fab": "issue 4 (`murocor fab`)",
     "estimate": "a later issue (`murocor estimate`)",
     "correlate": "a later issue (`murocor correlate`)",
@@ -50,7 +49,9 @@ def _char(args) -> int:
 def build_parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="murocor", description=__doc__)
     sub = ap.add_subparsers(dest="command", required=True)
-    for name in ("sensors", "fab", "estimate"):
+    from .sensors import add_parser as add_sensors
+    add_sensors(sub)
+    for name in ("fab", "estimate"):
         p = sub.add_parser(name, help=f"not built yet ({NOT_BUILT[name]})")
         p.add_argument("rest", nargs=argparse.REMAINDER)
         p.set_defaults(func=_not_built(name))

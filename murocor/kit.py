@@ -152,6 +152,19 @@ def read_liberty(path: Path):
     return lib
 
 
+def unquote(v) -> str:
+    """A Liberty value as plain text, without its quotes."""
+    return str(v).strip().strip('"')
+
+
+def cell_group(lib, cell: str):
+    """The cell group named `cell` of a parsed library; KitError if it has none."""
+    for g in lib.get_groups("cell"):
+        if unquote(g.args[0]) == cell:
+            return g
+    raise KitError(f"cell {cell} is not in the shipped library")
+
+
 @lru_cache(maxsize=1)
 def ngspice_version() -> str:
     exe = shutil.which("ngspice")

@@ -14,7 +14,7 @@ import json
 import sys
 from pathlib import Path
 
-from .kit import Kit, KitError, read_liberty
+from .kit import Kit, KitError, cell_group, read_liberty, unquote
 
 # library attributes not taken from the shipped header: its own provenance, and the wire-load
 # models, which murocor does not measure
@@ -74,8 +74,7 @@ def _num(x: float) -> str:
     return f"{x:.6g}"
 
 
-def _strip(v) -> str:
-    return str(v).strip().strip('"')
+_strip = unquote
 
 
 def _table(name: str, template: str, arc: dict, grid: list, shipped, indent: str) -> list:
@@ -105,12 +104,10 @@ def _table(name: str, template: str, arc: dict, grid: list, shipped, indent: str
 def cell_text(rec: dict, shipped) -> list:
     """The Liberty cell group of one measured cell."""
     name = rec["cell"]
-    kit_cell = None
-    for g in shipped.get_groups("cell"):
-        if _strip(g.args[0]) == name:
-            kit_cell = g
-    if kit_cell is None:
-        raise LibertyError(f"cell {name} is not in the shipped library")
+    try:
+        kit_cell = cell_group(shipped, name)
+    except KitError as exc:
+        raise LibertyError(str(exc))
     I = "  "
     out = [f"{I}cell ({name}) {{"]
     for a in kit_cell.attributes:

@@ -163,7 +163,10 @@ class Runner:
         self.label = label
         self.use_cache = use_cache
         self.stream = stream if stream is not None else sys.stderr
-        self.stats = {"decks": 0, "hits": 0, "simulated": 0, "failed": 0, "seconds": 0.0}
+        # seconds: ngspice seconds of the decks simulated now; seconds_all adds the seconds the
+        # cache recorded for the decks it served, so a report can give a run's whole cost
+        self.stats = {"decks": 0, "hits": 0, "simulated": 0, "failed": 0, "seconds": 0.0,
+                      "seconds_all": 0.0}
         self.deck_seconds: dict = {}   # ngspice seconds of each deck simulated (not cache hits)
 
     # -- cache --------------------------------------------------------------------------------
@@ -176,8 +179,8 @@ class Runner:
             return None
         try:
             entry = json.loads(p.read_text())
-            return entry["measures"]
-        except (ValueError, KeyError):
+            return entry["measures"], float(entry["seconds"])
+        except (ValueError, KeyError, TypeError):
             return None  # a torn or foreign file is simply not a hit; it is rewritten
 
     def _cache_put(self, key: str, deck: Deck, measures: dict, seconds: float) -> None:
@@ -216,9 +219,13 @@ class Runner:
             raise
 
     # -- a batch ------------------------------------------------------------------------------
-    def run(self, decks: list[Deck]) -> list[dict]:
+    def run(self, decks: list[Deck], failures: str = "raise") -> list:
         """Measures of every deck, in order. Every deck is tried; then, if any failed, one
-        SpiceError lists them (the good ones are cached, so a rerun simulates only the rest)."""
+        SpiceError lists them (the good ones are cached, so a rerun simulates only the rest).
+        With failures="return", a failed deck's place holds its SpiceError instead (never a
+        number, never cached): for studies that count failures, such as a ring that stops."""
+        if failures not in ("raise", "return"):
+            raise ValueError(f"failures={failures!r}")
         names = [d.name for d in decks]
         if len(set(names)) != len(names):
             raise SpiceError("deck names repeat within one batch")
@@ -250,9 +257,11 @@ class Runner:
             hit = self._cache_get(key)
             if hit is not None:
                 # a cached entry must still hold every measure the deck declares
-                if set(hit) == set(deck.measures()):
+                measures, secs = hit
+                if set(measures) == set(deck.measures()):
                     with lock:
-                        results[i] = hit
+                        results[i] = measures
+                        self.stats["seconds_all"] += secs
                         done["n"] += 1
                         done["hits"] += 1
                         report_progress()
@@ -265,10 +274,12 @@ class Runner:
                     results[i] = meas
                     self.stats["simulated"] += 1
                     self.stats["seconds"] += secs
+                    self.stats["seconds_all"] += secs
                     self.deck_seconds[deck.name] = round(secs, 3)
             except SpiceError as exc:
                 with lock:
                     errors.append(str(exc))
+                    results[i] = exc
                     done["failed"] += 1
             finally:
                 free.put(folder)
@@ -282,7 +293,7 @@ class Runner:
         self.stats["decks"] += n
         self.stats["hits"] += done["hits"]
         self.stats["failed"] += done["failed"]
-        if errors:
+        if errors and failures == "raise":
             more = f" (and {len(errors) - 5} more)" if len(errors) > 5 else ""
             raise SpiceError(f"{len(errors)} of {n} decks failed; kept in {self.build / 'failed'}: "
                              + " || ".join(errors[:5]) + more)

@@ -1,0 +1,18 @@
+* murocor: {{ sensor }}, {{ stages }}-stage ring of {{ stage }} at {{ vdd }} V: {{ what }}
+* Frequency at the full-swing node {{ probe }} of stage 0: {{ settle }} periods dropped, then the
+* mean of {{ count }} periods between VDD/2 crossings. Time step {{ step_ps }} ps, a tenth or less
+* of the stage delay; {{ stop_ns }} ns is {{ window }} times the nominal ring's time for all periods.
+{{ models }}
+{{ netlist }}
+.options num_threads=1 reltol=1e-4 trtol=1
+.temp {{ temp }}
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+{% for k in range(stages) %}
+XS{{ k }} {% for port in ports %}{{ {"in": "n%d" % k, "out": "n%d" % ((k + 1) % stages), "VDD": "VDD", "VSS": "VSS"}[port] }} {% endfor %}{{ stage_of[k] }}
+{% endfor %}
+.ic v(n0)=0
+.tran {{ step_ps }}p {{ stop_ns }}n
+.measure tran t_first WHEN v({{ probe }})={{ mid }} RISE={{ settle + 1 }}
+.measure tran t_last WHEN v({{ probe }})={{ mid }} RISE={{ settle + count + 1 }}
+.end

@@ -1,0 +1,660 @@
+"""`murocor sensors`: ring-oscillator sensors at three supplies, their sensitivities, and the RO
+set of Eq. (4) (the plan, section "1. sensors"; the paper, Sec. II-B and IV-A).
+
+Every stage netlist comes out of murocor.netlist's writer: ro1 is the kit's sg13g2_inv_1; ro2 to
+ro5 and the screened-out candidates are transistor-level stages from murocor/decks/ro_stage.subckt.j2.
+A ring's frequency is read at a full-swing node (an inverter's output) after `SETTLE` periods, as
+the mean of `COUNT` periods; its time step is a tenth of its stage delay, taken from a driven chain
+of the same stages; every window is a fixed multiple of the nominal ring's time (counts, never
+seconds). A ring that does not complete its periods in its window raises an error, never a
+frequency; screening counts such rings instead.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import itertools
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist as nl
+from .kit import Kit, KitError, read_liberty
+from .roset import score_sets
+from .spice import Deck, Runner, SpiceError, render
+
+PARAMS = ("vth_n", "vth_p", "l_n", "l_p")          # the plan's order
+SIGMA_G = {"vth_n": 35.0, "vth_p": 35.0, "l_n": 1.0, "l_p": 1.0}   # mV, mV, nm, nm (Sec. IV-A)
+SIGMA_R = dict(SIGMA_G)
+BOX_G_SIGMAS = 3.0            # the trained box: G within +-3 sigma_G ...
+BOX_SIGMA_R_MAX = 2.0         # ... and sigma_R from 0 to 2 x the nominal sigma_R
+SCREEN_R_SIGMAS = 4.5         # one device at +4.5 sigma_R at the box's largest sigma_R
+SCREEN_SLOW_MAX = 3.0         # a candidate slower than this at a screening point is left out
+SETTLE, COUNT = 2, 5          # periods dropped, periods averaged
+WINDOW_NOMINAL = 1.3          # a deck's window: this many times the nominal ring's time ...
+WINDOW_SCREEN = 4.0           # ... and for screening points (so a 3x slower ring still counts)
+SENS_POINTS = (-1.0, -0.5, 0.5, 1.0)               # sigma_G, each parameter alone: 17 decks a sensor
+CHAIN_N, CHAIN_FIRST, CHAIN_M = 9, 2, 4            # driven chain: 9 stages, delay over stages 2..6
+SCALES = {"ci": 21, "paper": 101}
+INV = {"wn": 740, "wp": 1120}                      # sg13g2_inv_1's device widths, nm
+SIZES_FILE = Path(__file__).with_name("ro_sizes.json")
+
+
+class SensorError(RuntimeError):
+    pass
+
+
+def _diff(w_nm: float) -> dict:
+    """Drain area and perimeter as the kit's cells draw them (0.34 um diffusion length)."""
+    w = w_nm * 1e-9
+    return {"ad": f"{w * 0.34e-6:.4g}", "pd": f"{2 * (w + 0.34e-6):.4g}"}
+
+
+def _dev(wl):
+    """A device's w, l (nm) with its drain area and perimeter, or None."""
+    return dict(w=wl[0], l=wl[1], **_diff(wl[0])) if wl else None
+
+
+def _load(w_sw, l_sw, w_cap, l_cap) -> dict:
+    d, c = _diff(w_sw), _diff(w_cap)
+    return {"w_sw": w_sw, "l_sw": l_sw, "w_cap": w_cap, "l_cap": l_cap, "ad": d["ad"], "pd": d["pd"],
+            "adc": c["ad"], "pdc": c["pd"]}
+
+
+def default_sizes() -> dict:
+    """Sizes of the switched loads (nm). ro4/ro5's come from the sizing sweep when it has run."""
+    sizes = {"ro2": {"npass": [740, 130], "pullup": [300, 1000]},
+             "ro3": {"ppass": [1120, 130], "pulldown": [300, 2000]},
+             "ro4": {"nload": [740, 130, 1000, 130], "pload": [1120, 130, 1000, 130]},
+             "ro5": {"nload": [740, 130, 1000, 130], "pload": [1120, 130, 1000, 130]}}
+    if SIZES_FILE.exists():
+        try:
+            chosen = json.loads(SIZES_FILE.read_text())["chosen"]
+        except (ValueError, KeyError) as exc:
+            raise SensorError(f"{SIZES_FILE} is garbled: {exc}")
+        sizes.update(chosen)
+    return sizes
+
+
+@dataclass
+class RoType:
+    name: str
+    paper: str
+    about: str
+    kit_cell: str | None = None
+    nload: list | None = None
+    pload: list | None = None
+    npass: list | None = None
+    pullup: list | None = None
+    ppass: list | None = None
+    pulldown: list | None = None
+    candidate_only: bool = False     # screened, never a sensor
+    note: str = ""                   # why a candidate is not a sensor, for the report
+
+    def stage_text(self) -> str:
+        """The stage's .subckt as drawn (before the writer): the kit's cell or our template."""
+        if self.kit_cell:
+            return ""
+        inv = dict(INV, adn=_diff(INV["wn"])["ad"], pdn=_diff(INV["wn"])["pd"],
+                   adp=_diff(INV["wp"])["ad"], pdp=_diff(INV["wp"])["pd"])
+        return render("ro_stage.subckt.j2", name=f"{self.name}_stage", about=self.about, inv=inv,
+                      nload=_load(*self.nload) if self.nload else None,
+                      pload=_load(*self.pload) if self.pload else None,
+                      npass=_dev(self.npass),
+                      pullup=_dev(self.pullup), ppass=_dev(self.ppass),
+                      pulldown=_dev(self.pulldown))
+
+    def subckt(self, kit: Kit) -> nl.Subckt:
+        if self.kit_cell:
+            return nl.kit_subckt(kit, self.kit_cell)
+        return nl.parse_subckts(self.stage_text())[f"{self.name}_stage"]
+
+    def roles(self, sub: nl.Subckt) -> list:
+        """Port roles (in, out, VDD, VSS) in the subckt's port order."""
+        if self.kit_cell:
+            m = {"A": "in", "Y": "out", "VDD": "VDD", "VSS": "VSS"}
+            return [m[p] for p in sub.ports]
+        return list(sub.ports)
+
+    def probe(self, k: int, stages: int) -> str:
+        """The full-swing node at stage k's inverter output."""
+        return f"xs{k}.x" if self.has_pass else f"n{(k + 1) % stages if stages else k + 1}"
+
+    @property
+    def has_pass(self) -> bool:
+        return bool(self.npass or self.ppass)
+
+
+def ro_types(sizes: dict | None = None) -> dict:
+    s = sizes or default_sizes()
+    return {
+        "ro1": RoType("ro1", "RO#1", "sg13g2_inv_1 as the kit draws it", kit_cell="sg13g2_inv_1"),
+        "ro2": RoType("ro2", "RO#2", "an inverter followed by a series NMOS pass device (gate at "
+                      "VDD) whose output a weak always-on PMOS restores to VDD",
+                      npass=s["ro2"]["npass"], pullup=s["ro2"]["pullup"]),
+        "ro3": RoType("ro3", "RO#3", "an inverter followed by a series PMOS pass device (gate at "
+                      "VSS) whose output a weak always-on NMOS restores to VSS",
+                      ppass=s["ro3"]["ppass"], pulldown=s["ro3"]["pulldown"]),
+        "ro4": RoType("ro4", "RO#4", "an inverter followed by CMOS-controlled loads, sized for L_n",
+                      nload=s["ro4"]["nload"], pload=s["ro4"]["pload"]),
+        "ro5": RoType("ro5", "RO#5", "an inverter followed by CMOS-controlled loads, sized for L_p",
+                      nload=s["ro5"]["nload"], pload=s["ro5"]["pload"]),
+        "ro2pass": RoType("ro2pass", "RO#2 (Fig. 10 read literally)", "an inverter followed by a "
+                          "series NMOS pass device, gate at VDD",
+                          npass=[740, 130], candidate_only=True,
+                          note="stops or slows more than 3x in screening (design review L1); "
+                          "redesigned as ro2, whose weak PMOS restores the pass device's output"),
+        "ro2cap": RoType("ro2cap", "RO#2 candidate", "an inverter loaded by an NMOS-switched MOS "
+                         "capacitor (switch gate at VDD)", nload=[740, 130, 1000, 500],
+                         candidate_only=True,
+                         note="passes screening, but the switch loads the rising edge, so the ring "
+                         "leans on Vth_p, not Vth_n: k = -1.18 (vth_n), -5.02 (vth_p) % per sigma_G "
+                         "at 1.2 V, 21 stages (`make sensors` of 2026-12-19, when it was ro2); "
+                         "replaced by the restored pass device"),
+        "ro3cap": RoType("ro3cap", "RO#3 candidate", "an inverter loaded by a PMOS-switched MOS "
+                         "capacitor (switch gate at VSS)", pload=[1120, 130, 1000, 500],
+                         candidate_only=True,
+                         note="passes screening, but leans on Vth_n, not Vth_p: k = -6.03 "
+                         "(vth_n), -1.00 (vth_p) % per sigma_G at 1.2 V, 21 stages (`make sensors` "
+                         "of 2026-12-19, when it was ro3); replaced by the restored PMOS pass device"),
+    }
+
+
+def offsets_of(params: dict) -> nl.Offsets:
+    """Offsets from sigma counts of each parameter."""
+    return nl.Offsets(dvth_n_mV=params.get("vth_n", 0.0) * SIGMA_G["vth_n"],
+                      dvth_p_mV=params.get("vth_p", 0.0) * SIGMA_G["vth_p"],
+                      dl_n_nm=params.get("l_n", 0.0) * SIGMA_G["l_n"],
+                      dl_p_nm=params.get("l_p", 0.0) * SIGMA_G["l_p"])
+
+
+# --------------------------------------------------------------------------------------------
+# Supplies from the shipped Liberty
+# --------------------------------------------------------------------------------------------
+def supplies_from_liberty(kit: Kit, vds_max: float = 1.5) -> list:
+    """The lowest nom_voltage of the shipped libraries, the typical 1.20 V library's, and the
+    highest at or below the lv devices' 1.5 V: [(vdd, file), ...] low to high."""
+    files = kit.liberty_files()
+    if not files:
+        raise SensorError(f"no shipped Liberty (sg13g2_stdcell_*.lib) in {kit.liberty_dir}")
+    found = []
+    for f in files:
+        lib = read_liberty(f)   # a garbled file is an error
+        v = lib.get("nom_voltage")
+        if v is None:
+            raise SensorError(f"{f} has no nom_voltage")
+        found.append((float(v), f))
+    typ = [x for x in found if x[1].name == "sg13g2_stdcell_typ_1p20V_25C.lib"]
+    if not typ:
+        raise SensorError("the typical 1.20 V library sg13g2_stdcell_typ_1p20V_25C.lib is missing")
+    low = min(found, key=lambda x: (x[0], x[1].name))
+    high = max((x for x in found if x[0] <= vds_max + 1e-9), key=lambda x: (x[0], x[1].name))
+    out = sorted({low, typ[0], high}, key=lambda x: x[0])
+    if len({v for v, _ in out}) != 3:
+        raise SensorError(f"the shipped libraries give fewer than three supplies: {out}")
+    return out
+
+
+def vdd_tag(v: float) -> str:
+    return f"{v:.2f}".replace(".", "p")
+
+
+def sensor_name(t: str, vdd: float) -> str:
+    return f"{t}@{vdd:.2f}"
+
+
+# --------------------------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------------------------
+@dataclass
+class Bench:
+    kit: Kit
+    stages: int
+    temp: float = 25.0
+
+    def common(self, vdd: float) -> dict:
+        return dict(models=self.kit.model_lib_line(), temp=f"{self.temp:g}", vdd=f"{vdd:g}",
+                    mid=f"{vdd / 2:g}")
+
+    def chain_deck(self, t: RoType, vdd: float) -> Deck:
+        sub = t.subckt(self.kit)
+        stage = f"{t.name}_stage"
+        text_net = nl.cell_subckt(sub, nl.Offsets(), name=stage)
+        first, last = CHAIN_FIRST, CHAIN_FIRST + CHAIN_M
+
+        def probe(k):
+            return f"xs{k}.x" if t.has_pass else f"n{k + 1}"
+
+        def dirs(k, rising_input):
+            # output of stage k after a rising input edge: falls for even k
+            up = (k % 2 == 1) == rising_input
+            return "RISE" if up else "FALL"
+        text = render("chain.sp.j2", **self.common(vdd), stage=stage, netlist=text_net,
+                      ports=t.roles(sub), n=CHAIN_N, first=first, last=last, t_edge=0.5,
+                      t_back=10.5, step_ps=5, stop_ns=21, probe_first=probe(first),
+                      probe_last=probe(last), dir_first=dirs(first, True), dir_last=dirs(last, True),
+                      dir_first_b=dirs(first, False), dir_last_b=dirs(last, False))
+        return Deck(f"chain.{t.name}.{vdd_tag(vdd)}", text)
+
+    def ring_deck(self, t: RoType, vdd: float, name: str, what: str, step_ps: float,
+                  period_ns: float, window: float, offsets: nl.Offsets = nl.Offsets(),
+                  weak: dict | None = None) -> Deck:
+        """A ring; `weak` = {device: (dvth_mV, dl_nm)} puts those offsets on stage 0 only."""
+        sub = t.subckt(self.kit)
+        stage = f"{t.name}_stage"
+        texts = [nl.cell_subckt(sub, offsets, name=stage)]
+        stage_of = [stage] * self.stages
+        if weak:
+            texts.append(nl.flat_subckt(sub, f"{t.name}_weak", weak, offsets))
+            stage_of[0] = f"{t.name}_weak"
+        stop = window * (SETTLE + COUNT + 1) * period_ns
+        text = render("ring.sp.j2", **self.common(vdd), sensor=name, stages=self.stages,
+                      stage=stage, what=what, probe=t.probe(0, self.stages), settle=SETTLE,
+                      count=COUNT, step_ps=f"{step_ps:g}", stop_ns=f"{stop:.6g}",
+                      window=f"{window:g}", netlist="\n".join(texts), ports=t.roles(sub),
+                      stage_of=stage_of)
+        return Deck(name, text)
+
+
+def period_from(m: dict) -> float:
+    """Mean period (s) from a ring deck's measures."""
+    p = (m["t_last"] - m["t_first"]) / COUNT
+    if not p > 0:
+        raise SensorError(f"non-positive period {p}")
+    return p
+
+
+def time_step_ps(stage_delay_ps: float) -> float:
+    """At most a tenth of the stage delay, rounded down to 0.1 ps (never below 0.1 ps)."""
+    return max(0.1, math.floor(stage_delay_ps) / 10.0)
+
+
+def fit_sensitivity(points: dict) -> tuple[float, float]:
+    """Least-squares dF = k x + c x^2 through the origin, x in sigma_G; returns (k, c)."""
+    xs = np.array(sorted(points), float)
+    ys = np.array([points[x] for x in sorted(points)], float)
+    A = np.vstack([xs, xs ** 2]).T
+    (k, c), *_ = np.linalg.lstsq(A, ys, rcond=None)
+    return float(k), float(c)
+
+
+# --------------------------------------------------------------------------------------------
+# Phases
+# --------------------------------------------------------------------------------------------
+SCREEN_FILE = Path(__file__).with_name("ro_screening.json")
+SCREEN_STAGES = 21     # screening runs at CI scale: one weak device weighs most in a short ring
+
+
+def run_key(stages: int, vdds: list, corner: str) -> str:
+    return f"s{stages}-{'_'.join(vdd_tag(v) for v in vdds)}-{corner}"
+
+
+def design_hash(kit: Kit, t: RoType) -> str:
+    import hashlib
+    return hashlib.sha256(t.subckt(kit).text.encode()).hexdigest()[:16]
+
+
+class Study:
+    """Chains first (stage delays, time steps, predicted periods), then ring decks."""
+
+    def __init__(self, kit: Kit, stages: int, vdds: list, build: Path, jobs, stream, label: str):
+        self.kit, self.stages, self.vdds, self.build = kit, stages, list(vdds), Path(build)
+        self.stream = stream if stream is not None else sys.stderr
+        self.bench = Bench(kit, stages)
+        self.runner = Runner(kit, build, jobs, label=label, stream=self.stream)
+        self.nominal: dict = {}
+
+    def chains(self, types: list) -> None:
+        todo = [(t, v) for t in types for v in self.vdds if (t.name, v) not in self.nominal]
+        res = self.runner.run([self.bench.chain_deck(t, v) for t, v in todo])
+        for (t, v), m in zip(todo, res):
+            td_ps = (m["d_a"] + m["d_b"]) / (2 * CHAIN_M) * 1e12
+            self.nominal[(t.name, v)] = {"stage_delay_ps": td_ps, "step_ps": time_step_ps(td_ps),
+                                         "period_pred_ns": 2 * self.stages * td_ps * 1e-3}
+
+    def deck(self, t: RoType, v: float, tag: str, what: str, window=WINDOW_NOMINAL,
+             offsets=nl.Offsets(), weak=None, step=None) -> Deck:
+        n = self.nominal[(t.name, v)]
+        return self.bench.ring_deck(t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.{tag}", what,
+                                    step or n["step_ps"], n["period_pred_ns"], window, offsets, weak)
+
+    def estimate(self, plan: list) -> float:
+        """Core-hours: a ring deck costs about (its stages / a chain's) x (its steps / a chain's)
+        chains, from the chains' own seconds in this run (a chain: 21 ns at 5 ps)."""
+        secs = list(self.runner.deck_seconds.values())
+        chain_s = sum(secs) / len(secs) if secs else 3.0
+        est = 0.0
+        for d, window, t, v, step in plan:
+            n = self.nominal[(t.name, v)]
+            steps = window * (SETTLE + COUNT + 1) * n["period_pred_ns"] * 1e3 / (step or n["step_ps"])
+            est += chain_s * (self.stages / CHAIN_N) * steps / (21e3 / 5.0)
+        return est / 3600
+
+    def run_plan(self, plan: list, failures="raise") -> list:
+        print(f"[sensors] {len(plan)} ring decks, estimated {self.estimate(plan):.2f} core-hours "
+              f"(from this run's chains)", file=self.stream, flush=True)
+        return self.runner.run([p[0] for p in plan], failures=failures)
+
+
+def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
+    """Every candidate at the trained box's corners (G at +-3 sigma_G, all 16 sign patterns; each
+    device of stage 0 alone at +4.5 sigma_R at the box's largest sigma_R, on Vth and L), at each
+    supply, at SCREEN_STAGES stages. A point that stops, or slows more than 3x, fails it."""
+    st = Study(kit, SCREEN_STAGES, vdds, build, jobs, stream, "sensors screening")
+    types = list(ro_types().values())
+    st.chains(types)
+    plan, meta = [], []
+    for t in types:
+        for v in vdds:
+            plan.append((st.deck(t, v, "nom", "nominal"), WINDOW_NOMINAL, t, v, None))
+            meta.append((t, v, "nominal"))
+            for signs in itertools.product((-1, 1), repeat=4):
+                lab = "G" + "".join("+" if x > 0 else "-" for x in signs)
+                off = offsets_of(dict(zip(PARAMS, (x * BOX_G_SIGMAS for x in signs))))
+                plan.append((st.deck(t, v, f"screen.{lab}", f"screening at G {lab[1:]} 3 sigma_G "
+                                     "(vth_n, vth_p, l_n, l_p)", WINDOW_SCREEN, off),
+                             WINDOW_SCREEN, t, v, None))
+                meta.append((t, v, lab))
+            for d in t.subckt(kit).devices:
+                w = {d.inst: (SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"vth_{d.kind}"],
+                              SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"l_{d.kind}"])}
+                lab = f"X{d.inst}+{SCREEN_R_SIGMAS:g}R"
+                plan.append((st.deck(t, v, f"screen.{lab}", f"screening: X{d.inst} of stage 0 at "
+                                     f"+{SCREEN_R_SIGMAS:g} sigma_R, sigma_R = {BOX_SIGMA_R_MAX:g} x "
+                                     "nominal, on Vth and L", WINDOW_SCREEN, weak=w),
+                             WINDOW_SCREEN, t, v, None))
+                meta.append((t, v, lab))
+    res = st.run_plan(plan, failures="return")
+    f0 = {}
+    for (t, v, lab), r in zip(meta, res):
+        if lab == "nominal":
+            if isinstance(r, SpiceError):
+                raise SensorError(f"{t.name} at {v:g} V does not oscillate at nominal: {r}")
+            f0[(t.name, v)] = 1 / period_from(r)
+    rows, left_out = [], {}
+    for (t, v, lab), r in zip(meta, res):
+        if lab == "nominal":
+            continue
+        f = None if isinstance(r, SpiceError) else 1 / period_from(r)
+        slow = None if f is None else f0[(t.name, v)] / f
+        verdict = (f"stops, or slows more than {WINDOW_SCREEN:g}x (no {SETTLE + COUNT + 1} periods "
+                   f"in {WINDOW_SCREEN:g}x the nominal time)" if f is None
+                   else f"slows {slow:.2f}x" if slow > SCREEN_SLOW_MAX else "ok")
+        rows.append({"sensor": sensor_name(t.name, v), "point": lab,
+                     "freq_MHz": None if f is None else round(f / 1e6, 3),
+                     "f0_MHz": round(f0[(t.name, v)] / 1e6, 3),
+                     "slowdown": None if slow is None else round(slow, 4), "verdict": verdict})
+        if verdict != "ok":
+            left_out.setdefault(sensor_name(t.name, v), []).append(f"{lab}: {verdict}")
+    worst = {}
+    for row in rows:
+        k = row["sensor"]
+        s = row["slowdown"] if row["slowdown"] is not None else math.inf
+        if k not in worst or s > worst[k][0]:
+            worst[k] = (s, row["point"])
+    return {"generated_by": "python -m murocor.sensors --screen (murocor/sensors.py); do not edit",
+            "stages": SCREEN_STAGES, "supplies": vdds, "corner": kit.corner,
+            "designs": {t.name: design_hash(kit, t) for t in types},
+            "left_out": left_out,
+            "worst": {k: {"slowdown": None if math.isinf(s) else s, "point": p}
+                      for k, (s, p) in sorted(worst.items())},
+            "rows": rows, "decks": len(plan) + len(st.nominal),
+            "core_seconds": round(st.runner.stats["seconds_all"], 1)}
+
+
+def sweep(kit: Kit, vdd: float, build: Path, jobs, stream=None) -> dict:
+    """Sizes for ro4 (towards L_n) and ro5 (towards L_p): each candidate's sensitivity vector at
+    the typical supply from +-1 sigma_G central differences; the one with the largest share
+    |k_L| / |k| is chosen."""
+    grid = []
+    for wn, ln, wp, lp in itertools.product((300, 1000), (130, 500), (300, 1000), (130, 500)):
+        grid.append({"nload": [wn, 130, 1000, ln], "pload": [wp, 130, 1000, lp]})
+    types = [RoType(f"sz{i}", "RO#4/5 candidate", f"switched loads {g}", nload=g["nload"],
+                    pload=g["pload"]) for i, g in enumerate(grid)]
+    st = Study(kit, SCREEN_STAGES, [vdd], build, jobs, stream, "sensors sizing sweep")
+    st.chains(types)
+    plan, meta = [], []
+    for t in types:
+        plan.append((st.deck(t, vdd, "nom", "nominal"), WINDOW_NOMINAL, t, vdd, None))
+        meta.append((t, None, 0))
+        for p in PARAMS:
+            for x in (-1.0, 1.0):
+                plan.append((st.deck(t, vdd, f"sweep.{p}{x:+g}", f"{p} at {x:+g} sigma_G",
+                                     offsets=offsets_of({p: x})), WINDOW_NOMINAL, t, vdd, None))
+                meta.append((t, p, x))
+    res = st.run_plan(plan)
+    f = {}
+    for (t, p, x), r in zip(meta, res):
+        f[(t.name, p, x)] = 1 / period_from(r)
+    rows = []
+    for t, g in zip(types, grid):
+        f0 = f[(t.name, None, 0)]
+        k = [100 * (f[(t.name, p, 1.0)] - f[(t.name, p, -1.0)]) / (2 * f0) for p in PARAMS]
+        norm = float(np.linalg.norm(k))
+        rows.append({"sizes": g, "f0_MHz": f0 / 1e6, "k": k,
+                     "share_l_n": abs(k[2]) / norm, "share_l_p": abs(k[3]) / norm})
+    best_n = max(rows, key=lambda r: (r["share_l_n"], json.dumps(r["sizes"])))
+    best_p = max(rows, key=lambda r: (r["share_l_p"], json.dumps(r["sizes"])))
+    return {"generated_by": "python -m murocor.sensors --sweep (murocor/sensors.py); do not edit",
+            "stages": SCREEN_STAGES, "vdd": vdd, "corner": kit.corner,
+            "sizes_order": "[switch w, switch l, capacitor w, capacitor l] in nm",
+            "chosen": {"ro4": best_n["sizes"], "ro5": best_p["sizes"]}, "rows": rows,
+            "decks": len(plan) + len(types),
+            "core_seconds": round(st.runner.stats["seconds_all"], 1)}
+
+
+def load_screening(kit: Kit, types: list, vdds: list) -> dict:
+    """The recorded screening; it must cover these designs and supplies, or it is stale."""
+    if not SCREEN_FILE.exists():
+        raise SensorError(f"{SCREEN_FILE.name} is missing: run `python -m murocor.sensors --screen`")
+    try:
+        rec = json.loads(SCREEN_FILE.read_text())
+        designs, left_out, sup = rec["designs"], rec["left_out"], rec["supplies"]
+    except (ValueError, KeyError) as exc:
+        raise SensorError(f"{SCREEN_FILE} is garbled: {exc}")
+    for t in types:
+        if designs.get(t.name) != design_hash(kit, t):
+            raise SensorError(f"the screening in {SCREEN_FILE.name} is stale for {t.name} (its "
+                              f"design changed): rerun `python -m murocor.sensors --screen`")
+    if any(v not in sup for v in vdds):
+        raise SensorError(f"the screening covers supplies {sup}, not {vdds}")
+    return left_out
+
+
+def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_size: int = 4,
+        types: list | None = None, stream=None, estimate_only: bool = False) -> Path:
+    """Sensitivities of every sensor (type at supply) that passed screening, and the set."""
+    stream = stream if stream is not None else sys.stderr
+    if stages < 3 or stages % 2 == 0:
+        raise SensorError(f"--stages {stages}: a ring needs an odd number of stages, 3 or more")
+    all_types = ro_types()
+    names = types or [n for n, t in all_types.items() if not t.candidate_only]
+    unknown = [n for n in names if n not in all_types or all_types[n].candidate_only]
+    if unknown:
+        raise SensorError(f"unknown RO type(s) {unknown}; sensors: "
+                          f"{sorted(n for n, t in all_types.items() if not t.candidate_only)}")
+    tl = [all_types[n] for n in names]
+    left_out = load_screening(kit, tl, vdds)
+    key = run_key(stages, vdds, kit.corner)
+    out = build / "sensors" / key
+    out.mkdir(parents=True, exist_ok=True)
+    st = Study(kit, stages, vdds, build, jobs, stream, f"sensors {key}")
+    st.chains(tl)
+    plan, meta = [], []
+    typ = sorted(vdds)[len(vdds) // 2]
+    for t in tl:
+        for v in vdds:
+            if sensor_name(t.name, v) in left_out:
+                continue
+            plan.append((st.deck(t, v, "nom", "nominal"), WINDOW_NOMINAL, t, v, None))
+            meta.append((t, v, None, 0.0))
+            for p in PARAMS:
+                for x in SENS_POINTS:
+                    plan.append((st.deck(t, v, f"sens.{p}{x:+g}", f"{p} at {x:+g} sigma_G",
+                                         offsets=offsets_of({p: x})), WINDOW_NOMINAL, t, v, None))
+                    meta.append((t, v, p, x))
+        if sensor_name(t.name, typ) not in left_out:
+            plan.append((st.deck(t, typ, "step2ps", "time-step check at 2 ps", step=2.0),
+                         WINDOW_NOMINAL, t, typ, 2.0))
+            meta.append((t, typ, "step", 2.0))
+    print(f"[sensors] {key}: {len(plan) + len(st.nominal)} decks in all", file=stream)
+    if estimate_only:
+        print(f"[sensors] estimated {st.estimate(plan):.2f} core-hours; stopping (--estimate-only)",
+              file=stream)
+        return out
+    res = st.run_plan(plan)     # a ring that stops raises: it has no frequency
+    f = {(t.name, v, p, x): 1 / period_from(r) for (t, v, p, x), r in zip(meta, res)}
+
+    rows, vectors = [], {}
+    for t in tl:
+        for v in vdds:
+            name = sensor_name(t.name, v)
+            if name in left_out:
+                rows.append({"sensor": name, "type": t.name, "paper": t.paper, "vdd": v,
+                             "screening": "left out: " + "; ".join(left_out[name][:3])})
+                continue
+            f0 = f[(t.name, v, None, 0.0)]
+            row = {"sensor": name, "type": t.name, "paper": t.paper, "vdd": v,
+                   "f0_MHz": round(f0 / 1e6, 4),
+                   "stage_delay_ps": round(st.nominal[(t.name, v)]["stage_delay_ps"], 3),
+                   "step_ps": st.nominal[(t.name, v)]["step_ps"]}
+            vec = []
+            for p in PARAMS:
+                pts = {0.0: 0.0}
+                for x in SENS_POINTS:
+                    pts[x] = 100.0 * (f[(t.name, v, p, x)] / f0 - 1.0)
+                k, c = fit_sensitivity(pts)
+                row[f"k_{p}"], row[f"c_{p}"] = round(k, 5), round(c, 5)
+                vec.append(k)
+            for p in PARAMS:
+                for x in SENS_POINTS:
+                    row[f"dF_{p}_{x:+g}"] = round(100.0 * (f[(t.name, v, p, x)] / f0 - 1.0), 5)
+            row["screening"] = "ok"
+            rows.append(row)
+            vectors[name] = vec
+    fields = []
+    for r in rows:
+        fields += [k for k in r if k not in fields]
+    with open(out / "sensitivity.csv", "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=fields)
+        w.writeheader()
+        w.writerows(rows)
+    steps = []
+    for t in tl:
+        if (t.name, typ, "step", 2.0) in f:
+            a, b = f[(t.name, typ, None, 0.0)], f[(t.name, typ, "step", 2.0)]
+            steps.append({"type": t.name, "vdd": typ, "step_ps": st.nominal[(t.name, typ)]["step_ps"],
+                          "f_MHz": round(a / 1e6, 4), "f_2ps_MHz": round(b / 1e6, 4),
+                          "diff_pct": round(100 * (a / b - 1), 4)})
+    (out / "timestep.json").write_text(json.dumps(steps, indent=1) + "\n")
+
+    if len(vectors) < set_size:
+        raise SensorError(f"only {len(vectors)} sensors passed screening; a set needs {set_size}")
+    scored = score_sets(list(vectors), vectors, set_size)
+    best, worst = scored[0], scored[-1]
+    roset = {"generated_by": "murocor sensors (murocor/sensors.py)", "key": key,
+             "stages": stages, "supplies": vdds, "corner": kit.corner, "set_size": set_size,
+             "params": list(PARAMS), "units": "% frequency per sigma_G",
+             "sigma_G": SIGMA_G, "sigma_R": SIGMA_R,
+             "trained_box": {"G": {p: [-BOX_G_SIGMAS * SIGMA_G[p], BOX_G_SIGMAS * SIGMA_G[p]]
+                                   for p in PARAMS},
+                             "sigma_R": {p: [0.0, BOX_SIGMA_R_MAX * SIGMA_R[p]] for p in PARAMS},
+                             "units": "mV for vth, nm for l"},
+             "set": best["set"], "rmse_deg": best["rmse_deg"], "angles_deg": best["angles_deg"],
+             "cond_K": best["cond_K"], "worst": worst, "sets_scored": len(scored),
+             "left_out": left_out, "vectors": vectors,
+             "decks": len(plan) + len(st.nominal),
+             "core_seconds": round(st.runner.stats["seconds_all"], 1)}
+    (out / "roset.json").write_text(json.dumps(roset, indent=1) + "\n")
+    for label, s in (("best", best), ("worst", worst)):
+        print(f"[sensors] {label} set: {', '.join(s['set'])}: RMSE {s['rmse_deg']:.2f} deg, "
+              f"cond(K) {s['cond_K']:.3g}; angles "
+              + ", ".join(f"{k} {a:.1f}" for k, a in s["angles_deg"].items()), file=stream)
+    print(f"[sensors] wrote {out}/sensitivity.csv, roset.json, timestep.json "
+          f"({st.runner.stats['simulated']} decks simulated, {st.runner.stats['hits']} from cache, "
+          f"{st.runner.stats['seconds'] / 60:.1f} core-minutes)", file=stream)
+    return out
+
+
+def _supplies(args, kit) -> list:
+    if args.vdd_from_liberty:
+        sup = supplies_from_liberty(kit)
+        for v, f in sup:
+            print(f"[sensors] supply {v:g} V from {f}", file=sys.stderr)
+        return [v for v, _ in sup]
+    if args.vdd:
+        try:
+            return sorted(float(x) for x in args.vdd.split(","))
+        except ValueError:
+            raise SensorError(f"--vdd {args.vdd!r} is not a comma-separated list of volts")
+    raise SensorError("give --vdd-from-liberty or --vdd V1,V2,V3")
+
+
+def main_args(args) -> int:
+    try:
+        kit = Kit.from_env(name=args.kit, corner=args.corner)
+        stages = args.stages if args.stages is not None else SCALES[args.scale]
+        vdds = _supplies(args, kit)
+        types = args.types.split(",") if args.types else None
+        run(kit, stages, vdds, Path(args.build), args.jobs, args.set_size, types,
+            estimate_only=args.estimate_only)
+    except (KitError, SensorError, SpiceError, nl.NetlistError) as exc:
+        print(f"murocor sensors: error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def add_parser(sub) -> None:
+    import os
+    p = sub.add_parser("sensors", help="ring-oscillator sensors, sensitivities and the Eq. (4) set")
+    p.add_argument("--stages", type=int, default=None, help="odd; default from --scale")
+    p.add_argument("--scale", choices=sorted(SCALES), default="paper",
+                   help="ci: 21 stages; paper: 101 (an explicit --stages wins)")
+    p.add_argument("--vdd-from-liberty", action="store_true")
+    p.add_argument("--vdd", help="comma-separated supplies instead of --vdd-from-liberty")
+    p.add_argument("--types", help="comma-separated RO types (default: ro1 to ro5)")
+    p.add_argument("--set-size", type=int, default=4)
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--kit", default="ihp-sg13g2")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--build", default="build")
+    p.add_argument("--estimate-only", action="store_true",
+                   help="print the deck count and estimated core-hours, then stop")
+    p.set_defaults(func=main_args)
+
+
+def study_main(argv=None) -> int:
+    """python -m murocor.sensors --sweep | --screen: the design studies, recorded in
+    murocor/ro_sizes.json and murocor/ro_screening.json (generated; do not edit)."""
+    import os
+    ap = argparse.ArgumentParser(prog="python -m murocor.sensors", description=study_main.__doc__)
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--sweep", action="store_true")
+    g.add_argument("--screen", action="store_true")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    a = ap.parse_args(argv)
+    try:
+        kit = Kit.from_env()
+        vdds = [v for v, _ in supplies_from_liberty(kit)]
+        if a.sweep:
+            rec = sweep(kit, sorted(vdds)[1], a.build, a.jobs)
+            SIZES_FILE.write_text(json.dumps(rec, indent=1) + "\n")
+            print(f"chosen sizes: {rec['chosen']}")
+        else:
+            rec = screen(kit, vdds, a.build, a.jobs)
+            SCREEN_FILE.write_text(json.dumps(rec, indent=1) + "\n")
+            print(f"left out: {json.dumps(rec['left_out'], indent=1)}")
+    except (KitError, SensorError, SpiceError, nl.NetlistError) as exc:
+        print(f"murocor sensors study: error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(study_main())

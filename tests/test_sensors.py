@@ -1,0 +1,117 @@
+"""sensors: supplies from Liberty, a ring's frequency against a driven chain, the signs, a ring
+that stops, bad inputs."""
+import io
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from murocor import sensors as S
+from murocor.kit import Kit, KitError
+from murocor.spice import SpiceError
+
+
+def test_supplies_from_liberty(kit):
+    sup = S.supplies_from_liberty(kit)
+    assert [v for v, _ in sup] == [1.08, 1.2, 1.5]
+    assert [f.name for _, f in sup] == ["sg13g2_stdcell_slow_1p08V_125C.lib",
+                                        "sg13g2_stdcell_typ_1p20V_25C.lib",
+                                        "sg13g2_stdcell_typ_1p50V_25C.lib"]
+
+
+def _fake_kit(tmp_path, kit, garble=None, drop=None):
+    """A kit tree whose Liberty folder is a copy that can be garbled or thinned."""
+    root = tmp_path / "pdk"
+    k = root / kit.name
+    (k / "libs.tech").mkdir(parents=True)
+    os.symlink(kit.pdk_dir / "libs.tech" / "ngspice", k / "libs.tech" / "ngspice")
+    sc = k / "libs.ref" / "sg13g2_stdcell"
+    sc.mkdir(parents=True)
+    os.symlink(kit.cells_spice.parent, sc / "spice")
+    (sc / "lib").mkdir()
+    for f in kit.liberty_files():
+        if f.name == drop:
+            continue
+        text = f.read_text()
+        if f.name == garble:
+            text = text[: len(text) // 2]
+        (sc / "lib" / f.name).write_text(text)
+    return Kit.at(root)
+
+
+def test_missing_or_garbled_liberty_fails(tmp_path, kit):
+    with pytest.raises(KitError, match="could not be parsed"):
+        S.supplies_from_liberty(_fake_kit(tmp_path / "g", kit, garble="sg13g2_stdcell_typ_1p50V_25C.lib"))
+    with pytest.raises(S.SensorError, match="typ_1p20V"):
+        S.supplies_from_liberty(_fake_kit(tmp_path / "d", kit, drop="sg13g2_stdcell_typ_1p20V_25C.lib"))
+
+
+def test_fit_time_step_and_offsets():
+    k, c = S.fit_sensitivity({x: 2.5 * x - 0.4 * x * x for x in (-1, -0.5, 0, 0.5, 1)})
+    assert (k, c) == (pytest.approx(2.5), pytest.approx(-0.4))
+    assert S.time_step_ps(33.3) == 3.3 and S.time_step_ps(0.5) == 0.1
+    o = S.offsets_of({"vth_n": 1.0, "l_p": -0.5})
+    assert (o.dvth_n_mV, o.dvth_p_mV, o.dl_n_nm, o.dl_p_nm) == (35.0, 0.0, 0.0, -0.5)
+
+
+def _cli(*args):
+    return subprocess.run([sys.executable, "-m", "murocor", "sensors", *args], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_even_stages_and_nokit_fail(tmp_path):
+    r = _cli("--stages", "20", "--vdd", "1.2", "--build", str(tmp_path))
+    assert r.returncode == 1 and "odd" in r.stderr
+    r = _cli("--scale", "ci", "--vdd-from-liberty", "--kit", "nokit", "--build", str(tmp_path))
+    assert r.returncode == 1 and "nokit" in r.stderr
+    r = _cli("--scale", "ci", "--vdd", "1.2,abc", "--build", str(tmp_path))
+    assert r.returncode == 1 and "not a comma-separated" in r.stderr
+
+
+@pytest.mark.spice
+def test_ring_frequency_against_a_driven_chain(kit, tmp_path):
+    """The ring's period against 2N stage delays of a driven chain of the same stages: a second
+    simulation, within 2%."""
+    st = S.Study(kit, 21, [1.2], tmp_path, 4, io.StringIO(), "t")
+    t = S.ro_types()["ro1"]
+    st.chains([t])
+    n = st.nominal[("ro1", 1.2)]
+    r = st.run_plan([(st.deck(t, 1.2, "nom", "nominal"), 2.0, t, 1.2, None)])[0]
+    period = S.period_from(r) * 1e9
+    assert abs(period / n["period_pred_ns"] - 1) < 0.02, (period, n)
+
+
+@pytest.mark.spice
+def test_a_ring_that_stops_raises(kit, tmp_path):
+    st = S.Study(kit, 5, [1.08], tmp_path, 2, io.StringIO(), "t")
+    t = S.ro_types()["ro2pass"]
+    st.chains([t])
+    dead = st.deck(t, 1.08, "dead", "every NMOS at +600 mV", offsets=S.nl.Offsets(dvth_n_mV=600))
+    with pytest.raises(SpiceError, match="t_first"):
+        st.run_plan([(dead, 2.0, t, 1.08, None)])
+
+
+@pytest.fixture(scope="session")
+def ci_sensors(kit):
+    """The CI-scale sensors run, as `make run` makes it (through the project's cache)."""
+    vdds = [v for v, _ in S.supplies_from_liberty(kit)]
+    out = S.run(kit, 21, vdds, ROOT / "build", os.cpu_count(), stream=io.StringIO())
+    import csv
+    rows = {r["sensor"]: r for r in csv.DictReader(open(out / "sensitivity.csv"))}
+    return out, rows
+
+
+@pytest.mark.spice
+def test_signs(ci_sensors):
+    """+1 sigma on Vth_n or L_n lowers ro1's frequency; the NMOS-loaded ring leans on Vth_n more
+    than on Vth_p (a swapped N/P column fails this)."""
+    _, rows = ci_sensors
+    r1 = rows["ro1@1.20"]
+    assert float(r1["dF_vth_n_+1"]) < 0 and float(r1["dF_l_n_+1"]) < 0
+    assert float(r1["dF_vth_p_+1"]) < 0
+    r2 = rows["ro2@1.20"]
+    assert abs(float(r2["k_vth_n"])) > abs(float(r2["k_vth_p"]))

@@ -13,7 +13,8 @@ Sensors Considering Random Variability".
 On a fresh machine of this project's kind (ngspice, Yosys, OpenSTA, `signoff` and the IHP SG13G2
 kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 
-    make run      # the main job at CI scale (today: char of the nominal library's first cell)
+    make run      # the main job at CI scale (today: char of the nominal library's first cell,
+                  # and the sensors at 21 stages)
     make check    # the tests, `signoff run signoff/murocor.toml`, and the pending list
 
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
@@ -26,11 +27,19 @@ merges them into build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes
 
 ## The commands
 
-    murocor sensors   ...                            not built yet (exits 2)
+    murocor sensors --stages 101 --vdd-from-liberty  [--scale ci|paper --set-size 4 --jobs N]
     murocor fab       ...                            not built yet (exits 2)
     murocor estimate  ...                            not built yet (exits 2)
     murocor char --die nominal --cells sg13g2_dfrbp_1 [--corner tt --vdd 1.2 --temp 25 --jobs N]
     murocor correlate ...                            not built yet (exits 2)
+
+`sensors` builds rings of ro1 (sg13g2_inv_1) to ro5 at the three supplies it reads from the
+shipped Liberty, fits each one's frequency sensitivity to Vth_n, Vth_p, L_n and L_p (% per
+sigma_G), and prints the set of `--set-size` sensors with the least angle RMSE of the paper's
+Eq. (4): build/sensors/{key}/sensitivity.csv, roset.json, timestep.json. It uses only sensors that
+passed the recorded screening (murocor/ro_screening.json). The studies behind the designs are
+`make sensors-study` (the ro4/ro5 sizing sweep, then the screening; not run by CI, results
+committed), and `python -m murocor.report_sensors` writes reports/sensors.md from them.
 
 `char` writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
 measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell

@@ -26,3 +26,18 @@ from the cache in under 1 s.
 `signoff run signoff/murocor.toml` on the same machine after that run: 10 min 4 s wall, of which
 584 s are its faults check (the XP7 fault's build reruns char for the cell in a copy of the project;
 in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s.
+
+## sensors (issue 3)
+
+Seconds a deck are ngspice's, from build/cache's record of each deck; core-minutes count every
+deck of the step, whether this run simulated it or the cache served it. Same machine, 2026-12-19.
+
+| step | command | decks | seconds a deck | core-minutes |
+|---|---|---|---|---|
+| sensors at CI scale (in `make run` and `make check`) | `make sensors JOBS=8` | 275 (18 chains, 15 x 17 sensitivity decks, 2 ps checks) | 1 to 15 | 49.6 (wall 5 min 27 s on 8 workers, cold cache for all but the chains and ro1) |
+| screening (not in CI; committed as murocor/ro_screening.json) | `python -m murocor.sensors --screen --jobs 8` | 531 | up to about 60 (ring windows of 4 nominal times) | 272.5 |
+| ro4/ro5 sizing sweep (not in CI; murocor/ro_sizes.json) | `python -m murocor.sensors --sweep --jobs 8` | 160 | about 20 | 55.8 |
+
+A ring deck's cost grows with the square of its stages (more devices, a longer period at the same
+step); the 101-stage run is estimated at 12.98 core-hours by `--estimate-only`, which read low by
+1.5x on the CI-scale run.

@@ -8,7 +8,7 @@ review (issue 6) are in doc/design_review.rst.
 Columns: the finding; the test or run that shows its fix holds; that test's or run's result; the
 status. "Not built yet" names the issue that builds the part:
 
-- issue 3: `murocor sensors`
+- issue 3: `murocor sensors` (built but for its 101-stage run)
 - issue 4: `murocor fab`
 - a later issue: `murocor estimate`, char's constraint groups (recovery, removal, min_pulse_width,
   setup and hold), the die libraries, `murocor correlate`, the gates and three of the five planted faults
@@ -17,7 +17,8 @@ Built so far (issue 2) are the kit handling, the netlist writer, the ngspice run
 `murocor char --die nominal --cells sg13g2_dfrbp_1`. For this cell that covers clock-to-Q, RESET_B to
 Q and Q_N, pin capacitance and leakage, on the shipped grid with three added load points, and two
 of the plan's planted faults (reset timing_sense inverted; XP7 at double length). Nothing else is
-built yet. The "2026-12-19" results are from `make check` in a clean clone of main and from the
+built yet. Issue 3 added `murocor sensors` (ro1 to ro5, screening, sizing sweep,
+sensitivities, the Eq. (4) set) at CI scale. The "2026-12-19" results are from `make check` in a clean clone of main and from the
 sign-off run recorded in reports/bench.md.
 
 | finding | test or run that shows the fix | result | status |
@@ -27,7 +28,7 @@ sign-off run recorded in reports/bench.md.
 | O3: no RESET_B to Q arc | tests/test_char.py::test_written_points_match_a_hand_written_deck (one clock-to-Q and one RESET_B to Q point of the written table against tests/cases/dfrbp_1_points.sp, tight enough to catch a swapped edge or Q/Q_N); `signoff run signoff/murocor.toml`, arcs check on the clear and preset arcs; the XP7 double-length fault (tests/faults/xp7_double_length.patch), caught by arcs on RESET_B to Q (+21.3% at 96.6 ps, 12.2 fF). Not built yet: RESET_B pulse width at both CLK levels. | test passed in `make check` on 2026-12-19; arcs 31 of 31 items and the XP7 fault caught in the sign-off run of 2026-12-19 (SIGNOFF OPEN, reports/bench.md) | clear and preset arcs and the XP7 fault in issue 2; RESET_B pulse width not built yet (a later issue) |
 | O4: OpenSTA checks pulse width only on clock pins | The second STA mode with a clock on the reset port, and a class with no rows failing | none yet | not built yet (a later issue: correlate) |
 | O5: shipped grids too coarse for 5% or 2 ps between points | Added grid points for recovery, removal and min_pulse_width, chosen on nominal and recorded in reports/char.md, checked by the unseen-point gate. Issue 2's delay and slew tables keep the shipped 7x7 grid and add three load points (0.0038, 0.0066, 0.0122 pF) chosen by `python -m murocor.grid` (reports/char.md); tests/test_grid.py tests the interpolation. | delay and slew tables: the shipped grid alone failed arcs between points (75.1 against 70.7 ps); with the added points arcs passed 31 of 31 (2026-12-19); constraint tables: none yet | delay grid in issue 2; constraint grids not built yet (a later issue: char constraints) |
-| L1: ro2 stops inside the trained box | Issue 3: screening of every candidate at the trained box's corners, frequency at a full-swing node, and a test that a ring that stops raises an error (recorded in reports/sensors.md). Issue 4: stopped instances counted in the die file and the report. A later issue: MLE bounds set to the trained box. | none yet | not built yet (issue 3, issue 4, a later issue) |
+| L1: ro2 stops inside the trained box | Issue 3: `python -m murocor.sensors --screen` screens every candidate (16 G corners at +-3 sigma_G; each device of stage 0 alone at +4.5 sigma_R at sigma_R = 2x nominal) at the three supplies, frequency read at an inverter's full-swing output (reports/sensors.md); tests/test_sensors.py::test_a_ring_that_stops_raises. Issue 4: stopped instances counted in the die file. A later issue: MLE bounds set to the trained box (written to roset.json now). | screening run of 2026-12-19: the literal RO#2 (ro2pass, unrestored NMOS pass device) stops at +3 sigma_G on Vth_n at 1.08 and 1.2 V and slows 4.28x at 1.5 V, so it is left out; the redesigned ro2 (pass device restored by a weak PMOS) slows at most 1.63x; the test passed in `make check` on 2026-12-19 | screening and the stopping ring's error in issue 3; counted stops not built yet (issue 4); MLE bounds not built yet (a later issue) |
 | L2: double-length fault invisible to the named check | The XP7 fault, whose build (`make char`) reruns char for that cell in the copy; the cache key holds the netlist's bytes, so the patched writer is simulated. signoff/murocor.toml simulates the kit's own SPICE, not the writer's netlist; tests/test_netlist.py::test_zero_offset_cell_simulates_as_the_kits. Not built yet: nominal unseen-point runs on the kit's SPICE. | XP7 fault caught by arcs (sign-off run of 2026-12-19); test passed in `make check` on 2026-12-19; unseen points: none yet | fault in issue 2; unseen-point runs not built yet (a later issue) |
 | L3: constraint axes reversed | Partly in issue 2: tests/test_char.py::test_template_axes_follow_the_variables (axes read by variable name, CONSTRAINT_4x4 read as constrained then related), for the delay and slew tables. Not built yet: the CONSTRAINT_4x4 tables, and the unseen-point gate reading the written Liberty back at an asymmetric point. | delay tables: test passed in `make check` on 2026-12-19; constraints: none yet | partly in issue 2; the rest not built yet (a later issue) |
 | L4: no timing_sense on the reset side | The clear arc to Q and the preset arc to Q_N are written with the kit cell's senses; sign-off's liberty check (senses fit the function); the "reset timing_sense inverted" fault (tests/faults/reset_sense_inverted.patch), caught by liberty. | liberty 7 of 7 and the fault caught in the sign-off run of 2026-12-19 | built in issue 2 |
@@ -38,9 +39,9 @@ sign-off run recorded in reports/bench.md.
 | L-cache (also seen): models not keyed by scale | build/model/{key}/ keyed by stages, set, supplies, corner and scale | none yet | not built yet (a later issue: estimate) |
 | B1: CI over budget | Partly in issue 2: one thread per ngspice run (see B-threads), and reports/bench.md (decks, seconds a deck and core-minutes for char of sg13g2_dfrbp_1, from a named run). Not built yet: candidate skews as copies of the cell in one deck, and the budget of 60 minutes on 8 cores and 200 core-minutes for the whole `make check`. | char step: 16 decks, 5.9 core-minutes (reports/bench.md); whole flow: none yet | partly in issue 2; the rest not built yet (later issues) |
 | B2: training campaign too large, its check blind | Cut basis at CI scale said in the report, held-back chips on fresh draws (stream 5), each sample sigma's standard error in fit.json | none yet | not built yet (a later issue: estimate) |
-| B3: paper scale fits no issue | Issue 3: ring time step from its stage delay, checked once against a 2 ps run (recorded in reports/sensors.md). Issues 3 and 4: deck count and core-hours printed before a paper-scale run. | none yet | not built yet (issue 3, issue 4) |
+| B3: paper scale fits no issue | Issue 3: each ring's time step is a tenth of its stage delay from a driven chain, checked once against a 2 ps run (build/sensors/{key}/timestep.json, reports/sensors.md); `murocor sensors --estimate-only` and every run print the deck count and estimated core-hours before the rings run. Issue 4: the same for fab. | 21 stages, 1.2 V: every ring within 0.06% of its 2 ps run (steps 2.6 to 13.0 ps); the estimate reads low (0.56 core-hours printed, 0.83 taken for `make sensors`), said on signoff/pending | time step and estimate in issue 3; fab not built yet (issue 4) |
 | B4: the correlate finding rests on one die | The CI figure labelled "one die, no finding", and the study over at least 6 dies with paired differences | none yet | not built yet (a later issue: correlate) |
 | B5: the 3.5 mV bar can be decided by the seed | The estimate bar printed with each figure's standard error and marked marginal within two standard errors of the bar | none yet | not built yet (a later issue: estimate) |
-| B-threads (also seen): ngspice takes more than one core | tests/test_spice.py::test_every_template_runs_one_thread (every template in murocor/decks/ says `.options num_threads=1`). The ring decks come with issue 3, which names its own test or run. | passed in `make check` on 2026-12-19 | char decks in issue 2; ring decks not built yet (issue 3) |
+| B-threads (also seen): ngspice takes more than one core | tests/test_spice.py::test_every_template_runs_one_thread (every deck template in murocor/decks/*.sp.j2 says `.options num_threads=1`: char's and the sensors' ring and chain decks); the kit environment sets OMP_NUM_THREADS=1 too. | passed in `make check` on 2026-12-19 | built (issues 2 and 3) |
 | B-bisect (also seen): bisection to 1 ps too coarse near zero constraints | Constraint bisection to 0.1 ps | none yet | not built yet (a later issue: char constraints) |
 | O-sigma (a tag of the plan, with no entry in the design review's text): h_i needs sigma cross terms and no term free of sigma_R | The h_i model fit and its residuals in fit.json | none yet | not built yet (a later issue: estimate) |
