@@ -34,9 +34,9 @@ deck of the step, whether this run simulated it or the cache served it. Same mac
 
 | step | command | decks | seconds a deck | core-minutes |
 |---|---|---|---|---|
-| sensors at CI scale (in `make run` and `make check`) | `make sensors JOBS=8` | 275 (18 chains, 15 x 17 sensitivity decks, 2 ps checks) | 1 to 15 | 49.6 (wall 5 min 27 s on 8 workers, cold cache for all but the chains and ro1) |
-| screening (not in CI; committed as murocor/ro_screening.json) | `python -m murocor.sensors --screen --jobs 8` | 531 | up to about 60 (ring windows of 4 nominal times) | 272.5 |
-| ro4/ro5 sizing sweep (not in CI; murocor/ro_sizes.json) | `python -m murocor.sensors --sweep --jobs 8` | 160 | about 20 | 55.8 |
+| sensors at CI scale (in `make run` and `make check`) | `make sensors JOBS=8` | 275 (15 chains, 15 x 17 ring decks, 5 checks at 2 ps) | rings 4.4 to 53 (mean by type 5.5 for ro1 to 13.4 for ro5); chains 1 to 16.5 | 49.6 (a run with 98 decks to simulate took 3 min 23 s wall on 8 workers) |
+| screening (not in CI; committed as murocor/ro_screening.json) | `python -m murocor.sensors --screen --jobs 8` | 531 | 10.6 to 79 (mean by type 13 for ro1 to 50 for ro5) | 272.5 |
+| ro4/ro5 sizing sweep (not in CI; murocor/ro_sizes.json) | `python -m murocor.sensors --sweep --jobs 8` | 160 | about 19 to 29 for a nominal ring | 55.8 |
 
 A ring deck's cost grows with the square of its stages (more devices, a longer period at the same
 step); the 101-stage run is estimated at 12.98 core-hours by `--estimate-only`, which read low by
