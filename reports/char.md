@@ -16,9 +16,10 @@ nodes that charge through devices in subthreshold settle slowly: in a first run 
 0.38 nA).
 
 Decks run with `.options num_threads=1 reltol=1e-4 trtol=1` and a 50 ps largest step. On
-sg13g2_dfrbp_1's clock-to-Q decks at slews 0.0186 and 2.5074 ns this was within 0.7 ps of the same
-decks at a 1 ps step (delays and transitions at loads 1 fF, 64.8 fF, 300 fF), and 8 times faster
-(run by hand on 2026-12-19; not repeated by a test).
+sg13g2_dfrbp_1's clock-to-Q decks (an earlier form, in which a copy loaded only the measured
+output) at slews 0.0186 and 2.5074 ns this stayed within 0.86 ps of the same decks at a 1 ps step
+(delays and transitions at loads 1, 64.8 and 300 fF), and ran 5 to 7 times faster than at a 5 ps
+step (an exploratory run of those decks at each step on 2026-12-19; no test repeats it).
 
 ## Added grid points (the plan, "4. char", Grids; design review O5)
 
