@@ -189,11 +189,18 @@ def supplies_from_liberty(kit: Kit, vds_max: float = 1.5) -> list:
         if v is None:
             raise SensorError(f"{f} has no nom_voltage")
         found.append((float(v), f))
-    typ = [x for x in found if x[1].name == "sg13g2_stdcell_typ_1p20V_25C.lib"]
+    return pick_supplies(found, vds_max)
+
+
+def pick_supplies(found: list, vds_max: float = 1.5) -> list:
+    """From [(nom_voltage, file)]: the lowest, the typical 1.20 V library's, and the highest at
+    or below vds_max, low to high. Ties go to the file name first in order."""
+    typ = [x for x in found if Path(x[1]).name == "sg13g2_stdcell_typ_1p20V_25C.lib"]
     if not typ:
         raise SensorError("the typical 1.20 V library sg13g2_stdcell_typ_1p20V_25C.lib is missing")
-    low = min(found, key=lambda x: (x[0], x[1].name))
-    high = max((x for x in found if x[0] <= vds_max + 1e-9), key=lambda x: (x[0], x[1].name))
+    low = min(found, key=lambda x: (x[0], Path(x[1]).name))
+    allowed = [x for x in found if x[0] <= vds_max + 1e-9]
+    high = min(allowed, key=lambda x: (-x[0], Path(x[1]).name))
     out = sorted({low, typ[0], high}, key=lambda x: x[0])
     if len({v for v, _ in out}) != 3:
         raise SensorError(f"the shipped libraries give fewer than three supplies: {out}")
@@ -341,6 +348,34 @@ class Study:
         return self.runner.run([p[0] for p in plan], failures=failures)
 
 
+def screen_verdict(f0: float, f: float | None) -> tuple:
+    """(slowdown, verdict) of one screening point: a ring with no frequency stops (or is slower
+    than its window allows); one slower than SCREEN_SLOW_MAX fails; else ok."""
+    if f is None:
+        return None, (f"stops, or slows more than {WINDOW_SCREEN:g}x (no {SETTLE + COUNT + 1} "
+                      f"periods in {WINDOW_SCREEN:g}x the nominal time)")
+    slow = f0 / f
+    return slow, (f"slows {slow:.2f}x" if slow > SCREEN_SLOW_MAX else "ok")
+
+
+def worst_points(rows: list) -> dict:
+    """Each sensor's slowest screening point (a stop counts as infinitely slow); ties go to the
+    point name first in order."""
+    worst = {}
+    for row in sorted(rows, key=lambda r: r["point"]):
+        k = row["sensor"]
+        s = row["slowdown"] if row["slowdown"] is not None else math.inf
+        if k not in worst or s > worst[k][0]:
+            worst[k] = (s, row["point"])
+    return worst
+
+
+def pick_sizes(rows: list, share: str) -> dict:
+    """The sizes with the greatest share |k_L| / |k| (share = 'share_l_n' or 'share_l_p'); ties
+    go to the sizes first in order."""
+    return min(rows, key=lambda r: (-r[share], json.dumps(r["sizes"])))["sizes"]
+
+
 def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
     """Every candidate at the trained box's corners (G at +-3 sigma_G, all 16 sign patterns; each
     device of stage 0 alone at +4.5 sigma_R at the box's largest sigma_R, on Vth and L), at each
@@ -381,22 +416,14 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
         if lab == "nominal":
             continue
         f = None if isinstance(r, SpiceError) else 1 / period_from(r)
-        slow = None if f is None else f0[(t.name, v)] / f
-        verdict = (f"stops, or slows more than {WINDOW_SCREEN:g}x (no {SETTLE + COUNT + 1} periods "
-                   f"in {WINDOW_SCREEN:g}x the nominal time)" if f is None
-                   else f"slows {slow:.2f}x" if slow > SCREEN_SLOW_MAX else "ok")
+        slow, verdict = screen_verdict(f0[(t.name, v)], f)
         rows.append({"sensor": sensor_name(t.name, v), "point": lab,
                      "freq_MHz": None if f is None else round(f / 1e6, 3),
                      "f0_MHz": round(f0[(t.name, v)] / 1e6, 3),
                      "slowdown": None if slow is None else round(slow, 4), "verdict": verdict})
         if verdict != "ok":
             left_out.setdefault(sensor_name(t.name, v), []).append(f"{lab}: {verdict}")
-    worst = {}
-    for row in rows:
-        k = row["sensor"]
-        s = row["slowdown"] if row["slowdown"] is not None else math.inf
-        if k not in worst or s > worst[k][0]:
-            worst[k] = (s, row["point"])
+    worst = worst_points(rows)
     return {"generated_by": "python -m murocor.sensors --screen (murocor/sensors.py); do not edit",
             "stages": SCREEN_STAGES, "supplies": vdds, "corner": kit.corner,
             "designs": {t.name: design_hash(kit, t) for t in types},
@@ -438,12 +465,11 @@ def sweep(kit: Kit, vdd: float, build: Path, jobs, stream=None) -> dict:
         norm = float(np.linalg.norm(k))
         rows.append({"sizes": g, "f0_MHz": f0 / 1e6, "k": k,
                      "share_l_n": abs(k[2]) / norm, "share_l_p": abs(k[3]) / norm})
-    best_n = max(rows, key=lambda r: (r["share_l_n"], json.dumps(r["sizes"])))
-    best_p = max(rows, key=lambda r: (r["share_l_p"], json.dumps(r["sizes"])))
+    chosen = {"ro4": pick_sizes(rows, "share_l_n"), "ro5": pick_sizes(rows, "share_l_p")}
     return {"generated_by": "python -m murocor.sensors --sweep (murocor/sensors.py); do not edit",
             "stages": SCREEN_STAGES, "vdd": vdd, "corner": kit.corner,
             "sizes_order": "[switch w, switch l, capacitor w, capacitor l] in nm",
-            "chosen": {"ro4": best_n["sizes"], "ro5": best_p["sizes"]}, "rows": rows,
+            "chosen": chosen, "rows": rows,
             "decks": len(plan) + len(types),
             "core_seconds": round(st.runner.stats["seconds_all"], 1)}
 

@@ -115,3 +115,63 @@ def test_signs(ci_sensors):
     assert float(r1["dF_vth_p_+1"]) < 0
     r2 = rows["ro2@1.20"]
     assert abs(float(r2["k_vth_n"])) > abs(float(r2["k_vth_p"]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_supplies_in_either_order(order):
+    found = [(1.32, "sg13g2_stdcell_fast_1p32V_m40C.lib"), (1.08, "sg13g2_stdcell_slow_1p08V_125C.lib"),
+             (1.2, "sg13g2_stdcell_typ_1p20V_25C.lib"), (1.5, "sg13g2_stdcell_typ_1p50V_25C.lib"),
+             (1.65, "sg13g2_stdcell_fast_1p65V_m40C.lib"), (1.35, "sg13g2_stdcell_slow_1p35V_125C.lib")]
+    got = S.pick_supplies(found[::order])
+    assert [v for v, _ in got] == [1.08, 1.2, 1.5]
+    # just past the lv devices' 1.5 V: 1.51 is not taken, 1.5 is
+    got = S.pick_supplies(found[::order] + [(1.51, "x.lib")])
+    assert got[-1][0] == 1.5
+    with pytest.raises(S.SensorError, match="typ_1p20V"):
+        S.pick_supplies([f for f in found if "typ_1p20V" not in f[1]])
+
+
+def test_screen_verdict_limits():
+    assert S.screen_verdict(300.0, 100.0 / 0.999)[1] == "ok"           # 2.997x
+    assert S.screen_verdict(300.0, 99.9)[1].startswith("slows 3.00x")   # 3.003x
+    slow, v = S.screen_verdict(300.0, None)
+    assert slow is None and v.startswith("stops")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_and_sizes_in_either_order(order):
+    rows = [{"sensor": "a", "point": "G++++", "slowdown": 1.2},
+            {"sensor": "a", "point": "XN0", "slowdown": 1.5},
+            {"sensor": "a", "point": "G----", "slowdown": 0.8},
+            {"sensor": "b", "point": "G+---", "slowdown": None},
+            {"sensor": "b", "point": "G++++", "slowdown": 9.0}][::order]
+    w = S.worst_points(rows)
+    assert w["a"] == (1.5, "XN0") and w["b"][1] == "G+---"
+    sizes = [{"sizes": {"n": 1}, "share_l_n": 0.1, "share_l_p": 0.3},
+             {"sizes": {"n": 2}, "share_l_n": 0.4, "share_l_p": 0.2}][::order]
+    assert S.pick_sizes(sizes, "share_l_n") == {"n": 2}
+    assert S.pick_sizes(sizes, "share_l_p") == {"n": 1}
+
+
+@pytest.mark.spice
+def test_sensitivity_against_a_driven_chain(kit, tmp_path, ci_sensors):
+    """ro2's dF at +1 sigma_G on Vth_n (sensitivity.csv) against the period change of a driven
+    chain of the same stages at the same offset: a second simulation, within 10% (a factor of 2
+    fails it, and so does the Vth_p column, -1.4% against -14%)."""
+    _, rows = ci_sensors
+    t = S.ro_types()["ro2"]
+    b = S.Bench(kit, 21)
+    import re
+    nom = b.chain_deck(t, 1.2)
+    off = S.offsets_of({"vth_n": 1.0})
+    sub = t.subckt(kit)
+    shifted_net = S.nl.cell_subckt(sub, off, name="ro2_stage")
+    plain_net = S.nl.cell_subckt(sub, S.nl.Offsets(), name="ro2_stage")
+    assert plain_net in nom.text
+    shifted = S.Deck("chain.ro2.vthn+1", nom.text.replace(plain_net, shifted_net))
+    from murocor.spice import Runner
+    m0, m1 = Runner(kit, tmp_path, 2, stream=io.StringIO()).run([nom, shifted])
+    df_chain = 100 * ((m0["d_a"] + m0["d_b"]) / (m1["d_a"] + m1["d_b"]) - 1)
+    df_csv = float(rows["ro2@1.20"]["dF_vth_n_+1"])
+    assert abs(df_csv / df_chain - 1) < 0.10, (df_csv, df_chain)
+    assert abs(float(rows["ro2@1.20"]["dF_vth_p_+1"]) / df_chain - 1) > 0.5
