@@ -36,8 +36,10 @@ tools:
 # The main job at CI scale: today, char of the nominal library's first cell and the sensors.
 run: install char sensors
 
+# CHAR_GROUPS=delay leaves setup and hold out (the XP7 fault's build: they take most of char's time)
+CHAR_GROUPS ?= delay,constraints
 char: install
-	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(JOBS) --build $(BUILD)
+	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --groups $(CHAR_GROUPS) --jobs $(JOBS) --build $(BUILD)
 
 comma := ,
 

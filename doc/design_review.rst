@@ -46,11 +46,18 @@ section 4. char, Groups. The rule: setup and hold on D are characterised for eve
 falling GATE edge for the latch), as are the latch's D-to-Q delay and transition. The unseen-point
 and timed-path gates include them.
 
-Shown: ``signoff run signoff/murocor.toml`` on murocor_nom (2026-12-19) notes "arcs that the
-library leaves out: sg13g2_dfrbp_1 (setup of D, hold of D)"; sign-off only notes this for Liberty
-from a characteriser, so nothing fails on it, and the project lists it itself.
+Shown: ``signoff run signoff/murocor.toml`` on murocor_nom (2026-12-19, before the fix) noted
+"arcs that the library leaves out: sg13g2_dfrbp_1 (setup of D, hold of D)"; sign-off only notes
+this for Liberty from a characteriser, so nothing failed on it.
 
-Status: not built yet (``plan:char:setup-hold``, ``plan:char:latch-d-to-q``).
+Fixed in part: murocor char now measures setup_rising and hold_rising on D of sg13g2_dfrbp_1
+(rise and fall constraint, the kit's 4x4 constraint grid, bisected to 0.1 ps with 15 skews a
+deck; the least skew at which Q ends at the captured level within the relaxed clock-to-Q plus
+10%). In the sign-off run of 2026-12-19 its arcs check passed 35 of 35 items, those on setup and
+hold among them, and the constraints lay 4.6% from the kit's at the median.
+
+Status: fixed for sg13g2_dfrbp_1; still open for the other cells, the latch's D-to-Q arc and the
+gates (``plan:char:setup-hold``, ``plan:char:latch-d-to-q``).
 
 4. Campaign names without sensor set or stage count
 ===================================================

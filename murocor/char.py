@@ -28,6 +28,16 @@ FAST_NS = 0.05            # the 0-100% ramp of set-up edges that are not under t
 STEP_PS = 50              # .tran step, ngspice's largest internal step; with reltol=1e-4 and
                           # trtol=1 in the decks, within 1 ps of 1 ps steps (reports/bench.md)
 CAP_SLEW_NS = 0.0966      # the input slew of the capacitance runs: the shipped grid's second point
+# Setup and hold: each point is bisected with SPLIT copies of the cell in one deck (design
+# review B1) from a bracket of +-SKEW_RANGE_NS to RESOLUTION_PS; a copy passes when its output
+# ends at the captured level and has crossed 50% by the relaxed clock-to-Q plus PUSHOUT.
+SPLIT = 15
+SKEW_RANGE_NS = 3.0
+RESOLUTION_PS = 0.1
+MAX_ROUNDS = 8
+PUSHOUT = 0.10
+CONSTRAINT_LOAD_PF = 0.001   # every output, as the delay tables' first load
+GROUPS = ("delay", "constraints")
 # Leakage: states are set within 6 ns; internal nodes that charge through devices in
 # subthreshold settle as 1/t, so the supply current is averaged long after, over a fixed window.
 LEAK_AVG_NS = (1500.0, 2000.0)
@@ -131,6 +141,24 @@ def template_axes(lib, name: str) -> dict:
     raise CharError(f"shipped library has no lu_table_template {name}")
 
 
+def constraint_axes(lib, name: str) -> dict:
+    """A constraint template's axes by its own variables: {'constrained': [...], 'related':
+    [...], 'order': [variable_1, variable_2]} (design review L3)."""
+    for g in lib.get_groups("lu_table_template"):
+        if _strip(g.args[0]) == name:
+            out = {"order": []}
+            for k in ("1", "2"):
+                var = _strip(g.get(f"variable_{k}") or "")
+                key = {"constrained_pin_transition": "constrained",
+                       "related_pin_transition": "related"}.get(var)
+                if key is None:
+                    raise CharError(f"template {name}: variable_{k} {var!r} is not a constraint axis")
+                out[key] = _floats(g[f"index_{k}"])
+                out["order"].append(key)
+            return out
+    raise CharError(f"shipped library has no lu_table_template {name}")
+
+
 def cell_profile(lib, cell: str) -> dict:
     """Pins, ff group and the timing arcs murocor builds, read from the shipped cell group."""
     try:
@@ -153,7 +181,7 @@ def cell_profile(lib, cell: str) -> dict:
     clear_pin, clear_low = m.group(2), m.group(1) == "!"
     if ff.get("preset") is not None:
         raise CharError(f"{cell}: a preset pin is not handled yet")
-    pins, outputs, inputs = {}, {}, []
+    pins, outputs, inputs, constraints = {}, {}, [], []
     for p in c.get_groups("pin"):
         name = _strip(p.args[0])
         d = _strip(p["direction"])
@@ -174,11 +202,19 @@ def cell_profile(lib, cell: str) -> dict:
                 outputs[name]["arcs"].append(arc)
         elif d == "input":
             inputs.append(name)
+            for t in p.get_groups("timing"):
+                tt = _strip(t["timing_type"])
+                if tt in ("setup_rising", "hold_rising"):
+                    tabs = {g.group_name: _strip(g.args[0]) for g in t.groups
+                            if g.group_name in ("rise_constraint", "fall_constraint")}
+                    constraints.append({"pin": name, "related_pin": _strip(t["related_pin"]),
+                                        "timing_type": tt, "tables": tabs})
         else:
             raise CharError(f"{cell}: pin {name} direction {d} is not handled")
     return {"cell": cell, "group": c, "ff": (state_pos, state_neg), "clock": clocked_on,
             "data": next_state, "clear": clear_pin, "clear_low": clear_low, "pins": pins,
-            "outputs": outputs, "inputs": inputs, "area": float(c["area"])}
+            "outputs": outputs, "inputs": inputs, "constraints": constraints,
+            "area": float(c["area"])}
 
 
 # --------------------------------------------------------------------------------------------
@@ -294,6 +330,54 @@ class CellChar:
                       copies=copies, stop_ns=_f(stop))
         return Deck(f"{self.cell}.clear.s{slew_ns:g}", text)
 
+    # ---- setup and hold on the data pin ----------------------------------------------------
+    SH_CASES = {  # (kind, data edge): (stored level before the edge, captured level)
+        ("setup", "rise"): (0, 1), ("setup", "fall"): (1, 0),
+        ("hold", "rise"): (1, 0), ("hold", "fall"): (0, 1)}
+
+    def setup_hold_deck(self, kind: str, edge: str, dslew: float, cslew: float, skews: list,
+                        relaxed_ns: float, tag: str) -> Deck:
+        """One copy a skew (ns). Setup: the data edge's 50% point comes `skew` before the clock
+        edge's; hold: `skew` after it. Before the edge under test a fast clock pulse stores the
+        level opposite to the one the main edge should capture."""
+        p, V = self.prof, self.vdd
+        rd, rc = self.ramp(dslew), self.ramp(cslew)
+        init, capt = self.SH_CASES[(kind, edge)]
+        act, rel = self._level(True, p["clear_low"]), self._level(False, p["clear_low"])
+        t_set = 2.1                                   # data moves to the level the edge keeps
+        t50 = t_set + 0.5 + SKEW_RANGE_NS + rd / 2 + rc / 2
+        t_main = t50 - rc / 2
+        stop = t50 + SKEW_RANGE_NS + rd + SETTLE_NS
+        t_check = t50 + (1 + PUSHOUT) * relaxed_ns
+        clock = pwl([(0, 0), (1.0, 0), (1.0 + FAST_NS, V), (2.0, V), (2.0 + FAST_NS, 0),
+                     (t_main, 0), (t_main + rc, V)])
+        clear = pwl([(0, act), (0.5, act), (0.5 + FAST_NS, rel)])
+        pos = next(o for o, v in p["outputs"].items() if v["positive"])
+        copies = []
+        for k, sk in enumerate(skews):
+            name = f"k{k}"
+            t_edge = (t50 - sk if kind == "setup" else t50 + sk) - rd / 2
+            before = V * (init if kind == "setup" else capt)   # data level just before its edge
+            after = V - before
+            pts = [(0, V * init)]
+            if kind == "hold":
+                pts += [(t_set, V * init), (t_set + FAST_NS, before)]
+            if t_edge <= pts[-1][0] + 1e-6:
+                raise CharError(f"{kind} skew {sk} ns puts the data edge before its set-up")
+            pts += [(t_edge, before), (t_edge + rd, after)]
+            nodes = {pt: pt for pt in self.ports}
+            nodes[p["data"]] = f"{name}_{p['data']}"
+            for o in p["outputs"]:
+                nodes[o] = f"{name}_{o}"
+            copies.append(dict(name=name, nodes=nodes, data_pwl=pwl(pts), out_node=nodes[pos],
+                               loaded=[nodes[o] for o in p["outputs"]]))
+        text = render("setup_hold.sp.j2", **self.common(cslew), kind=kind, edge=edge,
+                      clock=p["clock"], data=p["data"], clear=p["clear"], out=pos,
+                      dslew_ns=_f(dslew), cslew_ns=_f(cslew), load=_f(CONSTRAINT_LOAD_PF),
+                      clear_pwl=clear, clock_pwl=clock, copies=copies, t_check_ns=_f(t_check),
+                      t_end_ns=_f(stop - 0.1), stop_ns=_f(stop))
+        return Deck(f"{self.cell}.{kind}_{edge}.d{dslew:g}.c{cslew:g}.{tag}", text), capt
+
     # ---- input capacitance ----------------------------------------------------------------
     def pin_cap_deck(self) -> Deck:
         """One copy a pin. Side states: clock low, data low, clear released, outputs cleared,
@@ -386,6 +470,68 @@ class CellChar:
         return Deck(f"{self.cell}.leakage", text)
 
 
+def passes(meas: dict, k: int, captured: int, vdd: float) -> bool:
+    """A copy passes when its output ends at the captured level and had crossed 50% by the check
+    time (for a falling output: below, for a rising one: above)."""
+    end, chk = meas[f"k{k}_end"], meas[f"k{k}_chk"]
+    mid = vdd / 2
+    return (end > mid and chk > mid) if captured else (end < mid and chk < mid)
+
+
+def next_bracket(skews: list, ok: list, deck: str) -> tuple:
+    """From copies in rising skew order: the last failing and the first passing skew. The
+    pattern must be fail...fail pass...pass; anything else is an error naming the deck."""
+    if not ok or len(ok) != len(skews):
+        raise CharError(f"deck {deck}: {len(ok)} results for {len(skews)} skews")
+    first = next((i for i, x in enumerate(ok) if x), None)
+    if first is None:
+        raise CharError(f"deck {deck}: no skew up to {skews[-1]:g} ns passes")
+    if not all(ok[first:]):
+        raise CharError(f"deck {deck}: pass/fail is not monotone in the skew: {ok}")
+    if first == 0:
+        raise CharError(f"deck {deck}: even the least skew {skews[0]:g} ns passes; no bracket")
+    return skews[first - 1], skews[first]
+
+
+def measure_setup_hold(cc: "CellChar", runner, slews_d: list, slews_c: list, relaxed) -> dict:
+    """Every (kind, edge, data slew, clock slew) point bisected to RESOLUTION_PS. `relaxed(edge,
+    cslew)` gives the relaxed clock-to-Q of the captured level. Returns {(kind, edge): grid}."""
+    import numpy as np
+    points = [(kind, edge, ds, cs) for (kind, edge) in CellChar.SH_CASES
+              for ds in slews_d for cs in slews_c]
+    bracket = {pt: (-SKEW_RANGE_NS, SKEW_RANGE_NS) for pt in points}
+    first = True
+    for rnd in range(MAX_ROUNDS):
+        todo = [pt for pt in points if bracket[pt][1] - bracket[pt][0] > RESOLUTION_PS * 1e-3]
+        if not todo:
+            break
+        decks, meta = [], []
+        for pt in todo:
+            lo, hi = bracket[pt]
+            sk = (list(np.linspace(lo, hi, SPLIT + 1)) if first else
+                  list(np.linspace(lo, hi, SPLIT + 2)[1:-1]))
+            kind, edge, ds, cs = pt
+            capt = CellChar.SH_CASES[(kind, edge)][1]
+            d, capt = cc.setup_hold_deck(kind, edge, ds, cs, sk, relaxed(capt, cs), f"r{rnd}")
+            decks.append(d)
+            meta.append((pt, sk, capt))
+        res = runner.run(decks)
+        for (pt, sk, capt), m, d in zip(meta, res, decks):
+            ok = [passes(m, k, capt, cc.vdd) for k in range(len(sk))]
+            if first:
+                bracket[pt] = next_bracket(sk, ok, d.name)
+            else:
+                lo, hi = bracket[pt]
+                bracket[pt] = next_bracket([lo] + sk + [hi], [False] + ok + [True], d.name)
+        first = False
+    else:
+        raise CharError(f"setup/hold did not reach {RESOLUTION_PS} ps in {MAX_ROUNDS} rounds")
+    out = {}
+    for (kind, edge) in CellChar.SH_CASES:
+        out[(kind, edge)] = [[bracket[(kind, edge, ds, cs)][1] for cs in slews_c] for ds in slews_d]
+    return out
+
+
 def slowest(values: dict) -> str:
     """The side state with the greatest delay or transition (Liberty's table takes the slowest
     side state its `when` allows). Ties go to the first name in sorted order, so the pick does not
@@ -400,12 +546,18 @@ def slowest(values: dict) -> str:
 # --------------------------------------------------------------------------------------------
 def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, vdd: float,
                  temp: float, stream=None, slews=None, loads=None,
-                 out_path: Path | None = None) -> Path:
+                 out_path: Path | None = None, groups: tuple = GROUPS) -> Path:
     """Simulate one cell and write build/char/{lib}/{cell}.json. Returns the JSON's path.
 
     The grid is the shipped template's points plus the points murocor/grid_points.json adds
     (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
-    study, which writes to `out_path` instead of build/char."""
+    study, which writes to `out_path` instead of build/char. `groups` picks what is measured:
+    "delay" (clock-to-Q, clear and preset, capacitance, leakage) and "constraints" (setup and
+    hold); a group left out is left out of the cell's JSON and so of its Liberty."""
+    unknown = set(groups) - set(GROUPS)
+    if unknown or "delay" not in groups:
+        raise CharError(f"--groups {','.join(groups)}: the groups are {', '.join(GROUPS)}, and "
+                        "delay is always measured")
     stream = stream if stream is not None else sys.stderr
     if die != "nominal":
         raise CharError("char --die takes 'nominal' so far; a die estimate (est/die{k}.json) "
@@ -518,6 +670,34 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
             raise CharError(f"{cell}: leakage state {s['when']} did not reach Q={want_q} "
                             f"(Q = {qv:.3f} V); deck {decks[-1].name}")
         leak.append({"when": s["when"], "value_pW": idd * vdd * 1e12})
+
+    # setup and hold on the data pin, where the shipped cell has them
+    constraints_out = []
+    sh = [c for c in prof["constraints"] if c["pin"] == prof["data"]
+          and c["related_pin"] == prof["clock"]]
+    if sh and "constraints" in groups:
+        tmpl = {t for c in sh for t in c["tables"].values()}
+        if len(tmpl) != 1:
+            raise CharError(f"{cell}: setup/hold tables use templates {tmpl}")
+        ctmpl = next(iter(tmpl))
+        cax = constraint_axes(shipped, ctmpl)
+        rel_decks = [cc.clk_to_q_deck(cs, [CONSTRAINT_LOAD_PF]) for cs in cax["related"]]
+        rel = dict(zip(cax["related"], runner.run(rel_decks)))
+        pos = next(o for o, v in prof["outputs"].items() if v["positive"])
+
+        def relaxed(capt, cs):
+            return rel[cs][f"l0_{pos}_cell_{'rise' if capt else 'fall'}".lower()] * ns
+        grids = measure_setup_hold(cc, runner, cax["constrained"], cax["related"], relaxed)
+        for c in sh:
+            kind = "setup" if c["timing_type"].startswith("setup") else "hold"
+            tables = {tab: grids[(kind, tab.split("_")[0])] for tab in c["tables"]}
+            constraints_out.append(dict(c, template=ctmpl, constrained_slews=cax["constrained"],
+                                        related_slews=cax["related"], tables=tables,
+                                        definition=f"least {kind} skew (data 50% to clock 50%) at "
+                                        f"which {pos} ends at the captured level and crosses 50% "
+                                        f"within the relaxed clock-to-Q plus {PUSHOUT:.0%}; "
+                                        f"bisected to {RESOLUTION_PS} ps; outputs at "
+                                        f"{CONSTRAINT_LOAD_PF} pF"))
     elapsed = time.monotonic() - t0
 
     record = {
@@ -530,8 +710,9 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
         "netlist_sha256": sha256_file(netlist),
         "shipped_liberty": str(kit.shipped_liberty_path().name),
         "thresholds": {"delay_pct": cc.th.in_rise, "slew_pct": [cc.th.slew_lo, cc.th.slew_hi]},
-        "arcs": arcs_out, "capacitance": caps, "leakage": leak,
-        "run": {"decks": len(decks), "simulated": runner.stats["simulated"],
+        "arcs": arcs_out, "constraints": constraints_out, "capacitance": caps, "leakage": leak,
+        "groups": list(groups),
+        "run": {"decks": runner.stats["decks"], "simulated": runner.stats["simulated"],
                 "cache_hits": runner.stats["hits"], "sim_seconds": round(runner.stats["seconds"], 2),
                 "wall_seconds": round(elapsed, 2), "jobs": runner.jobs,
                 "deck_seconds": runner.deck_seconds},

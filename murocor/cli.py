@@ -37,7 +37,8 @@ def _char(args) -> int:
         build = Path(args.build)
         libs = set()
         for cell in cells:
-            out = characterise(kit, cell, args.die, build, args.jobs, args.vdd, args.temp)
+            out = characterise(kit, cell, args.die, build, args.jobs, args.vdd, args.temp,
+                               groups=tuple(g for g in args.groups.split(",") if g))
             libs.add(out.parent.name)
         write_all(build, kit, sorted(libs))
     except (KitError, CharError, NetlistError, SpiceError, LibertyError) as exc:
@@ -64,6 +65,8 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--kit", default="ihp-sg13g2")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     p.add_argument("--build", default="build")
+    p.add_argument("--groups", default="delay,constraints",
+                   help="what to measure: delay (always) and constraints (setup and hold)")
     p.set_defaults(func=_char)
     p = sub.add_parser("correlate", help=f"not built yet ({NOT_BUILT['correlate']})")
     p.add_argument("rest", nargs=argparse.REMAINDER)

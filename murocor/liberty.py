@@ -134,6 +134,8 @@ def cell_text(rec: dict, shipped) -> list:
             out += [f"{I * 3}capacitance : {_num(c)};",
                     f"{I * 3}rise_capacitance : {_num(cap['rise_pF'])};",
                     f"{I * 3}fall_capacitance : {_num(cap['fall_pF'])};"]
+        for con in [c for c in rec.get("constraints", []) if c["pin"] == pname]:
+            out += _constraint_text(con, pin, shipped, I * 3)
         for arc in arcs_by_pin.get(pname, []):
             kit_t = _kit_timing(pin, arc)
             out.append(f"{I * 3}timing () {{")
@@ -152,6 +154,37 @@ def cell_text(rec: dict, shipped) -> list:
         if g.group_name in ("ff", "latch", "statetable"):
             out += _group_text(g, I * 2)
     out.append(f"{I}}}")
+    return out
+
+
+def _constraint_text(con: dict, pin, shipped, indent: str) -> list:
+    """A setup or hold timing group: tables in the template's own axis order (index_1 is the
+    constrained pin's transition for CONSTRAINT_4x4; design review L3)."""
+    from .char import constraint_axes
+    ax = constraint_axes(shipped, con["template"])
+    kit_t = _kit_timing(pin, con)
+    out = [f"{indent}timing () {{", f'{indent}  related_pin : "{con["related_pin"]}";']
+    if kit_t is not None and kit_t.get("sdf_edges") is not None:
+        out.append(f"{indent}  sdf_edges : {_val(kit_t['sdf_edges'])};")
+    out.append(f"{indent}  timing_type : {con['timing_type']};")
+    for tab in ("rise_constraint", "fall_constraint"):
+        if tab not in con["tables"]:
+            continue
+        grid = con["tables"][tab]        # grid[constrained][related]
+        cs, rs = con["constrained_slews"], con["related_slews"]
+        if ax["order"] == ["constrained", "related"]:
+            i1, i2, vals = cs, rs, grid
+        else:
+            i1, i2 = rs, cs
+            vals = [[grid[i][j] for i in range(len(cs))] for j in range(len(rs))]
+        rows = [f'{indent}    "{", ".join(_num(v) for v in r)}"' for r in vals]
+        out += [f"{indent}  {tab} ({con['template']}) {{",
+                f'{indent}    index_1 ("{", ".join(_num(v) for v in i1)}");',
+                f'{indent}    index_2 ("{", ".join(_num(v) for v in i2)}");',
+                f"{indent}    values ( \\"]
+        out += [r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
+        out += [f"{indent}    );", f"{indent}  }}"]
+    out.append(f"{indent}}}")
     return out
 
 

@@ -165,3 +165,45 @@ def test_char_refuses_bad_input(tmp_path):
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
     r = _cli("char", "--die", "nominal", "--cells", CELL, "--build", str(tmp_path), env=env)
     assert r.returncode == 1 and "PDK_ROOT" in r.stderr
+
+
+def test_next_bracket_and_passes():
+    sk = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert ch.next_bracket(sk, [False, False, True, True, True], "d") == (-0.1, 0.0)
+    assert ch.next_bracket(sk, [False, False, False, False, True], "d") == (0.1, 0.2)
+    with pytest.raises(ch.CharError, match="no skew"):
+        ch.next_bracket(sk, [False] * 5, "d")
+    with pytest.raises(ch.CharError, match="no bracket"):
+        ch.next_bracket(sk, [True] * 5, "d")
+    with pytest.raises(ch.CharError, match="not monotone"):
+        ch.next_bracket(sk, [False, True, False, True, True], "d")
+    with pytest.raises(ch.CharError, match="results"):
+        ch.next_bracket(sk, [True], "d")
+    m = {"k0_end": 1.19, "k0_chk": 0.61, "k1_end": 1.19, "k1_chk": 0.59, "k2_end": 0.01, "k2_chk": 0.59}
+    assert ch.passes(m, 0, 1, 1.2) and not ch.passes(m, 1, 1, 1.2)   # just either side of 50%
+    assert ch.passes(m, 2, 0, 1.2) and not ch.passes(m, 0, 0, 1.2)
+
+
+def test_constraint_axes_follow_the_variables(kit):
+    ax = ch.constraint_axes(kit.shipped_liberty(), "CONSTRAINT_4x4")
+    assert ax["order"] == ["constrained", "related"]
+    assert ax["constrained"] == [0.0186, 0.51636, 1.263, 2.5074]
+    with pytest.raises(ch.CharError, match="not a constraint axis"):
+        ch.constraint_axes(kit.shipped_liberty(), "TIMING_DELAY_7x7ds1")
+
+
+def test_setup_and_hold_written_with_the_kit_axes(nominal_char):
+    _, libfile = nominal_char
+    lib = read_liberty(libfile)
+    cell = lib.get_groups("cell")[0]
+    d = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "D"][0]
+    kinds = {str(t["timing_type"]): t for t in d.get_groups("timing")}
+    assert set(kinds) == {"setup_rising", "hold_rising"}
+    for t in kinds.values():
+        for tab in ("rise_constraint", "fall_constraint"):
+            g = t.get_groups(tab)[0]
+            assert g.get_array("values").shape == (4, 4)
+    # setup plus hold is the window the data must be stable in: positive at every point
+    s = kinds["setup_rising"].get_groups("rise_constraint")[0].get_array("values")
+    h = kinds["hold_rising"].get_groups("fall_constraint")[0].get_array("values")
+    assert (s + h > 0).all()

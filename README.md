@@ -30,7 +30,7 @@ merges them into build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes
     murocor sensors --stages 101 --vdd-from-liberty  [--scale ci|paper --set-size 4 --jobs N]
     murocor fab       ...                            not built yet (exits 2)
     murocor estimate  ...                            not built yet (exits 2)
-    murocor char --die nominal --cells sg13g2_dfrbp_1 [--corner tt --vdd 1.2 --temp 25 --jobs N]
+    murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,constraints --jobs N]
     murocor correlate ...                            not built yet (exits 2)
 
 `sensors` builds rings of ro1 (sg13g2_inv_1) to ro5 at the three supplies it reads from the
@@ -41,7 +41,9 @@ passed the recorded screening (murocor/ro_screening.json). The studies behind th
 `make sensors-study` (the ro4/ro5 sizing sweep, then the screening; not run by CI, results
 committed), and `python -m murocor.report_sensors` writes reports/sensors.md from them.
 
-`char` writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
+`char` measures clock-to-Q, RESET_B to Q and Q_N, pin capacitance and leakage on the shipped
+delay grid (with the load points murocor/grid_points.json adds), and setup and hold on D on the
+shipped constraint grid (reports/char.md says how). It writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
 measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
 (build/lib/murocor_nom_tt_1p20V_25C/{cell}.lib) and the merged library
 (build/lib/murocor_nom_tt_1p20V_25C.lib). Decks run on `--jobs` workers, one run folder each

@@ -21,11 +21,22 @@ Wall time of `make run` (venv already made in the same command: first `pip insta
 1 min 6 s; of the char step itself: 53 s on 8 workers. A rerun with the cache warm: 16 of 16 decks
 from the cache in under 1 s.
 
+Setup and hold on D, added later the same day (`make char JOBS=8`, the 16 decks above from the
+cache, the machine shared with two other runs):
+
+| decks | what one deck holds | seconds a deck | CPU |
+|---|---|---|---|
+| 4 clock-to-Q (one a CLK slew of the constraint grid) | 1 copy, outputs at 1 fF: the relaxed delays | a few | |
+| 256 setup/hold (64 points x 4 rounds) | 15 copies, one a skew | 12 to 16 with the machine shared | 58 CPU-minutes (user time of the command), 15 min 36 s wall |
+
 ## make check (issue 2)
 
 `signoff run signoff/murocor.toml` on the same machine after that run: 10 min 4 s wall, of which
 584 s are its faults check (the XP7 fault's build reruns char for the cell in a copy of the project;
-in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s.
+in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s. Since setup
+and hold were added, the XP7 fault's build reruns only the delay groups (`make char
+CHAR_GROUPS=delay`): setup and hold would add about an hour on one core, and the fault concerns
+RESET_B to Q.
 
 ## sensors (issue 3)
 

@@ -66,5 +66,22 @@ After it, `signoff run signoff/murocor.toml` passed all 31 items of its arcs che
 and between points; the worst at 0.44 of the allowance), in the run of 2026-12-19 recorded in
 reports/bench.md.
 
-Not built yet: constraint tables (setup, hold, recovery, removal, min_pulse_width) and their
-added points, which the unseen-point gate needs (signoff/pending).
+## Setup and hold on D
+
+setup_rising and hold_rising on D (related CLK), rise_constraint and fall_constraint, on the
+shipped CONSTRAINT_4x4 grid (index_1 the constrained pin's transition, index_2 the related pin's,
+as the template's variables say). A point is the least skew, data 50% to clock 50% (setup: data
+before the clock; hold: data change after it), at which Q ends at the captured level and has
+crossed 50% by the relaxed clock-to-Q (CLK slew as in the point, every output at 1 fF, from a
+clock-to-Q deck) plus 10%. Each point starts from a bracket of -3 to +3 ns and is bisected to
+0.1 ps with 15 skews as copies of the cell in one deck; the pass/fail pattern must be monotone in
+the skew, or the run stops with an error naming the deck. 64 points, 4 rounds, 256 decks (and 4
+clock-to-Q decks for the relaxed delays); the first run (`make char JOBS=8`, 2026-12-19, on a
+machine shared with two other runs) took 58 CPU-minutes (user time) and 15 min 36 s wall.
+
+In `signoff run signoff/murocor.toml` of 2026-12-19 its arcs check passed all 35 items, the setup
+and hold ones among them, and reported the constraints 4.6% from the kit's tables at the median
+(a recorded figure, kit_median_error_tt_constraints_pct, with no bound).
+
+Not built yet: recovery, removal and min_pulse_width, their added points and the unseen-point gate
+(signoff/pending).
