@@ -54,7 +54,10 @@ Fixed in part: murocor char now measures setup_rising and hold_rising on D of sg
 (rise and fall constraint, the kit's 4x4 constraint grid, bisected to 0.1 ps with 15 skews a
 deck; the least skew at which Q ends at the captured level within the relaxed clock-to-Q plus
 10%). In the sign-off run of 2026-12-19 its arcs check passed 35 of 35 items, those on setup and
-hold among them, and the constraints lay 4.6% from the kit's at the median.
+hold among them, and the constraints lay 4.6% from the kit's at the median. One setup point is
+checked against a separate deck on the kit's own cell
+(tests/test_char.py::test_a_setup_point_against_a_hand_written_deck: 3 ps more setup passes,
+3 ps less does not).
 
 Status: fixed for sg13g2_dfrbp_1; still open for the other cells, the latch's D-to-Q arc and the
 gates (``plan:char:setup-hold``, ``plan:char:latch-d-to-q``).

@@ -336,10 +336,10 @@ class CellChar:
         ("hold", "rise"): (1, 0), ("hold", "fall"): (0, 1)}
 
     def setup_hold_deck(self, kind: str, edge: str, dslew: float, cslew: float, skews: list,
-                        relaxed_ns: float, tag: str) -> Deck:
-        """One copy a skew (ns). Setup: the data edge's 50% point comes `skew` before the clock
-        edge's; hold: `skew` after it. Before the edge under test a fast clock pulse stores the
-        level opposite to the one the main edge should capture."""
+                        relaxed_ns: float, tag: str) -> tuple:
+        """(deck, captured level). One copy a skew (ns). Setup: the data edge's 50% point comes
+        `skew` before the clock edge's; hold: `skew` after it. Before the edge under test a fast
+        clock pulse stores the level opposite to the one the main edge should capture."""
         p, V = self.prof, self.vdd
         rd, rc = self.ramp(dslew), self.ramp(cslew)
         init, capt = self.SH_CASES[(kind, edge)]

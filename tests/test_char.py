@@ -207,3 +207,39 @@ def test_setup_and_hold_written_with_the_kit_axes(nominal_char):
     s = kinds["setup_rising"].get_groups("rise_constraint")[0].get_array("values")
     h = kinds["hold_rising"].get_groups("fall_constraint")[0].get_array("values")
     assert (s + h > 0).all()
+
+
+@pytest.mark.spice
+def test_a_setup_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """Setup of D rising at D slew 2.5074 ns, CLK slew 0.0186 ns, from the written table: 3 ps more
+    passes (Q rises within the relaxed clock-to-Q plus 10%), 3 ps less does not. Here the rise and
+    fall constraints lie 60 ps apart, so a swapped edge fails this."""
+    _, libfile = nominal_char
+    lib = read_liberty(libfile)
+    cell = lib.get_groups("cell")[0]
+    d = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "D"][0]
+    t = [t for t in d.get_groups("timing") if str(t["timing_type"]) == "setup_rising"][0]
+
+    def at(name):
+        g = t.get_groups(name)[0]
+        i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
+        return g.get_array("values")[i1.index(2.5074)][i2.index(0.0186)]
+    setup, other = at("rise_constraint"), at("fall_constraint")
+    assert abs(setup - other) > 0.02
+    relaxed_tab = [g for g in
+                   [x for x in cell.get_groups("pin") if str(x.args[0]).strip('"') == "Q"][0]
+                   .get_groups("timing") if str(g["timing_type"]) == "rising_edge"][0]
+    g = relaxed_tab.get_groups("cell_rise")[0]
+    i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
+    relaxed = g.get_array("values")[i1.index(0.0186)][i2.index(0.001)]
+    t50, ramp = 8.0155, 2.5074 / 0.6
+    s = {"a": 3.0, "b": setup + 0.003, "c": setup - 0.003}
+    fill = {f"setup_{k}": f"{v:.4f}" for k, v in s.items()}
+    for k, v in s.items():
+        fill[f"t{k}0"] = f"{t50 - v - ramp / 2:.5f}"
+        fill[f"t{k}1"] = f"{t50 - v + ramp / 2:.5f}"
+    fill["t_check"] = f"{t50 + 1.1 * relaxed:.5f}"
+    m = run_hand_deck(kit, tmp_path, "setup", (CASES / "dfrbp_1_setup.sp").read_text().format(**fill))
+    assert abs(m["relaxed"] * 1e9 / relaxed - 1) < 0.01          # the table's relaxed delay
+    assert m["b_end"] > 0.6 and m["b_at"] > 0.6                   # 3 ps more: passes
+    assert not (m["c_end"] > 0.6 and m["c_at"] > 0.6)             # 3 ps less: does not

@@ -52,3 +52,12 @@ deck of the step, whether this run simulated it or the cache served it. Same mac
 A ring deck's cost grows with the square of its stages (more devices, a longer period at the same
 step); the 101-stage run is estimated at 12.98 core-hours by `--estimate-only`, which read low by
 1.5x on the CI-scale run.
+
+## The whole of `.ci/run` (issues 2 and 3)
+
+`bash .ci/run` on a clean clone of main (commit 9639284) with the specification's lock beside it,
+an empty HOME and cold caches, 2026-12-20, on this 8-core machine while a niced 101-stage sensors
+run used what the CI left: about 24 minutes wall (venv and pip install; char with setup and hold;
+sensors at 21 stages, 47.9 core-minutes; pytest, 61 tests in 94 s; `signoff run`, whose faults
+check took 453 s). Its last sign-off line: SIGNOFF PASS murocor. The core-minutes of the whole
+run were not totalled.

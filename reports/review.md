@@ -25,7 +25,7 @@ sign-off run recorded in reports/bench.md.
 |---|---|---|---|
 | O1: outputs overwritten (a later method or campaign replaces the files char and correlate read) | Issue 4: a test that the global-only campaign leaves the main campaign's files untouched. A later issue: estimate file names that carry method, campaign and the fab file's sha256, and char and correlate refusing a mismatch. Issue 2 has only the merge side: tests/test_char.py::test_merge_refuses_other_estimates (the merge refuses cells whose lib, die, offsets or estimate hash disagree). | merge test: passed in `make check` on 2026-12-19; the rest: none yet | not built yet (issue 4, a later issue); merge refusal in issue 2 |
 | O2: timed-path gate on slack can't see a factor of 2 | The timed-path gate on each check's zero-slack point (5% or 2 ps; whole paths 10%) | none yet | not built yet (a later issue: correlate) |
-| O3: no RESET_B to Q arc | tests/test_char.py::test_written_points_match_a_hand_written_deck (one clock-to-Q and one RESET_B to Q point of the written table against tests/cases/dfrbp_1_points.sp, tight enough to catch a swapped edge or Q/Q_N); `signoff run signoff/murocor.toml`, arcs check on the clear and preset arcs; the XP7 double-length fault (tests/faults/xp7_double_length.patch), caught by arcs on RESET_B to Q (+21.3% at 96.6 ps, 12.2 fF). Not built yet: RESET_B pulse width at both CLK levels. | test passed in `make check` on 2026-12-19; arcs 31 of 31 items and the XP7 fault caught in the sign-off run of 2026-12-19 (SIGNOFF OPEN, reports/bench.md) | clear and preset arcs and the XP7 fault in issue 2; RESET_B pulse width not built yet (a later issue) |
+| O3: no RESET_B to Q arc | tests/test_char.py::test_written_points_match_a_hand_written_deck (one clock-to-Q and one RESET_B to Q point of the written table against tests/cases/dfrbp_1_points.sp, tight enough to catch a swapped edge or Q/Q_N); `signoff run signoff/murocor.toml`, arcs check on the clear and preset arcs; the XP7 double-length fault (tests/faults/xp7_double_length.patch), caught by arcs on RESET_B to Q (+21.3% at 96.6 ps, 12.2 fF). Not built yet: RESET_B pulse width at both CLK levels. | test passed in `make check` on 2026-12-19; arcs 31 of 31 items and the XP7 fault caught in the sign-off run of 2026-12-19 (then SIGNOFF OPEN on the constraint goal; SIGNOFF PASS in `bash .ci/run` on a clean clone once setup and hold were built, 2026-12-20) | clear and preset arcs and the XP7 fault in issue 2; RESET_B pulse width not built yet (a later issue) |
 | O4: OpenSTA checks pulse width only on clock pins | The second STA mode with a clock on the reset port, and a class with no rows failing | none yet | not built yet (a later issue: correlate) |
 | O5: shipped grids too coarse for 5% or 2 ps between points | Added grid points for recovery, removal and min_pulse_width, chosen on nominal and recorded in reports/char.md, checked by the unseen-point gate. Issue 2's delay and slew tables keep the shipped 7x7 grid and add three load points (0.0038, 0.0066, 0.0122 pF) chosen by `python -m murocor.grid` (reports/char.md); tests/test_grid.py tests the interpolation. | delay and slew tables: the shipped grid alone failed arcs between points (75.1 against 70.7 ps); with the added points arcs passed 31 of 31 (2026-12-19); constraint tables: none yet | delay grid in issue 2; constraint grids not built yet (a later issue: char constraints) |
 | L1: ro2 stops inside the trained box | Issue 3: `python -m murocor.sensors --screen` screens every candidate (16 G corners at +-3 sigma_G; each device of stage 0 alone at +4.5 sigma_R at sigma_R = 2x nominal) at the three supplies, frequency read at an inverter's full-swing output (reports/sensors.md); tests/test_sensors.py::test_a_ring_that_stops_raises and ::test_screen_verdict_limits (just either side of 3x). Issue 4: stopped instances counted in the die file. A later issue: MLE bounds set to the trained box (written to roset.json now). | screening run of 2026-12-19: the literal RO#2 (ro2pass, unrestored NMOS pass device) stops at +3 sigma_G on Vth_n at 1.08 and 1.2 V and slows 4.28x at 1.5 V, so it is left out; the redesigned ro2 (pass device restored by a weak PMOS) slows at most 1.63x; the test passed in `make check` on 2026-12-19 | screening and the stopping ring's error in issue 3; counted stops not built yet (issue 4); MLE bounds not built yet (a later issue) |
