@@ -20,7 +20,9 @@ kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
-signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL.
+signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. With cold caches `.ci/run` (that is,
+`make check`) took about 24 minutes on an 8-core machine (reports/bench.md); each step prints a
+progress line every 5% of its decks, and a rerun simulates only what changed.
 
 Other targets: `make lib` rewrites every cell's Liberty from build/char/{lib}/{cell}.json and
 merges them into build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
@@ -43,8 +45,8 @@ committed), and `python -m murocor.report_sensors` writes reports/sensors.md fro
 
 `char` measures clock-to-Q, RESET_B to Q and Q_N, pin capacitance and leakage on the shipped
 delay grid (with the load points murocor/grid_points.json adds), and setup and hold on D on the
-shipped constraint grid (reports/char.md says how). It writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
-measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
+shipped constraint grid (reports/char.md says how). It writes the cell netlist through the one
+netlist writer (build/netlist/nom/{cell}.sp), the measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
 (build/lib/murocor_nom_tt_1p20V_25C/{cell}.lib) and the merged library
 (build/lib/murocor_nom_tt_1p20V_25C.lib). Decks run on `--jobs` workers, one run folder each
 (build/run/wNN/); results are cached in build/cache/ keyed by the expanded deck, so a rerun
