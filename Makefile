@@ -6,6 +6,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
+# ngspice runs at once, one thread each; `make run JOBS=2` sets it
 JOBS ?= $(shell nproc)
 NOM_LIB := murocor_nom_tt_1p20V_25C
 CELLS := sg13g2_dfrbp_1
@@ -61,6 +62,7 @@ test: install
 	$(PY) -m pytest -q -ra
 
 signoff: install
+	mkdir -p $(BUILD)
 	signoff run signoff/murocor.toml 2>&1 | tee $(BUILD)/signoff-murocor.txt
 
 pending:

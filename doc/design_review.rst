@@ -1,75 +1,270 @@
-===================
-Design review cases
-===================
+=============
+Design review
+=============
 
-The four cases of issue 6 ("Cases from a second review of the plan"), each held against the plan
-("murocor: architecture"). All four hold for the plan as written. Only case 3 could be shown on
-what is built so far (by a sign-off run, below); the parts the other three concern are not built,
-so nothing was simulated for them. A part that is not built yet carries its rule here and a row on the pending list, under the
-key given.
+Every finding on the architecture is listed here, a row each: the three rounds of "murocor:
+design review" (O, L and B, then R2-1 to R2-5 and R3-1 to R3-5), the plan's own tag O-sigma, and
+the four cases of issue 6 ("Cases from a second review of the plan"). The fix of each is in the
+architecture under the same tag. A row names the test or run that covers the fix as far as it is
+built. Where the part is not built yet, the row names its line on signoff/pending, which holds
+it until it is.
 
-1. Die libraries named by die number only
-=========================================
+Severity is the harm if the finding had gone unfixed:
 
-The case: two estimates of die 2 (from another campaign, or from ``inverse`` instead of ``mle``)
-write the same library name, the same per-cell char file and the same netlist folder. Where it
-bites: the architecture, section 4. char, and sections "Netlists" and "Sign-off and gates". A merge
-can then mix cells of two different dies, and sign-off still passes, because each cell is checked
-against its own overwritten netlist. The rule: char and netlist folders are keyed by campaign,
-method and estimate hash, and each cell file stores that hash. The merge refuses cells whose hashes
-or offsets differ, and only the main campaign's ``mle`` estimate may fill the die 2 sign-off paths.
-In place today: the char file records ``estimate_sha256``, and the merge refuses cells whose
-estimate hash or offsets differ.
+- high: a wrong library, estimate or verdict would pass without any check failing;
+- medium: a check, a run or the CI budget would fail loudly, or a result would be lost;
+- low: a cost or a resolution, with no wrong result.
 
-Status: not built yet for the folder keying (``plan:char:die-keying``).
+"Sign-off" below is ``signoff run signoff/murocor.toml``, which ``make check`` runs on every
+landing.
 
-2. Reset checks of the synchroniser with no transistor failing point
-====================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
 
-The case: in the two-stage synchroniser, the second flop's D is 0 when reset is released, and the
-registers behind it are released by that flop's clock-to-Q. Bisecting the reset port's timing
-therefore finds no failing point for those RESET_B pins. Where it bites: the architecture, section
-5. correlate (transistor level and timed paths). The timed-path gate needs a real value for every
-constraint. The rule: every checked RESET_B pin gets its own transistor bench. It breaks the pin's
-D and reset connections, holds D at 1, and sweeps the reset edge against that pin's clock with the
-path's slews and loads.
-
-Status: not built yet (``plan:correlate:recovery-bench``).
-
-3. No setup, hold or D-to-Q arcs
-================================
-
-The case: the char groups have no setup or hold on D, and no D-to-Q delay for the transparent
-latch. Since no table is copied from the shipped library, OpenSTA then sees no check at D and no
-path through the open latch, and the own gates still pass. Where it bites: the architecture,
-section 4. char, Groups. The rule: setup and hold on D are characterised for every cell (on the
-falling GATE edge for the latch), as are the latch's D-to-Q delay and transition. The unseen-point
-and timed-path gates include them.
-
-Shown: ``signoff run signoff/murocor.toml`` on murocor_nom (2026-12-19, before the fix) noted
-"arcs that the library leaves out: sg13g2_dfrbp_1 (setup of D, hold of D)"; sign-off only notes
-this for Liberty from a characteriser, so nothing failed on it.
-
-Fixed in part: murocor char now measures setup_rising and hold_rising on D of sg13g2_dfrbp_1
-(rise and fall constraint, the kit's 4x4 constraint grid, bisected to 0.1 ps with 15 skews a
-deck; the least skew at which Q ends at the captured level within the relaxed clock-to-Q plus
-10%). In the sign-off run of 2026-12-19 its arcs check passed 35 of 35 items, those on setup and
-hold among them, and the constraints lay 4.6% from the kit's at the median. One setup point is
-checked against a separate deck on the kit's own cell
-(tests/test_char.py::test_a_setup_point_against_a_hand_written_deck: 3 ps more setup passes,
-3 ps less does not).
-
-Status: fixed for sg13g2_dfrbp_1; still open for the other cells, the latch's D-to-Q arc and the
-gates (``plan:char:setup-hold``, ``plan:char:latch-d-to-q``).
-
-4. Campaign names without sensor set or stage count
-===================================================
-
-The case: Table III needs two 31-die global-only campaigns, one for the best set and one for the
-worst. A CI-scale run can follow a paper-scale one. Both pairs get the same campaign name, so the
-second run overwrites the first's die files and estimates. Where it bites: the architecture,
-sections "Words" (campaign), 2. fab and "The paper, recomputed". The rule: a campaign name carries
-a short hash of all resolved inputs (stages, set, supplies, corner, sigmas, instances, seed). fab
-stores those inputs and refuses a folder whose stored inputs differ.
-
-Status: not built yet (``plan:fab:campaign-hash``).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - O1
+     - A later ``estimate`` method or fab campaign overwrites the files that char and correlate
+       read, so char builds the library of another die.
+     - high
+     - Campaign folders, estimate paths that carry method, campaign and set, and the fab file's
+       sha256, refused on a mismatch. The Liberty merge already refuses cells whose lib, die,
+       kit, corner, offsets or estimate hash differ.
+     - tests/test_liberty.py::test_merge_names_both_files (estimate hash, die, offsets, corner,
+       kit) and ::test_a_cell_of_another_library_is_refused. The rest is not built:
+       ``plan:fab:campaign-folders``, ``plan:estimate:outputs``.
+   * - O2
+     - A timed-path gate on slack cannot see a doubled recovery (5% of a 9.71 ns slack is more
+       than the library contributes).
+     - high
+     - Compare each check's zero-slack point, within 5% or 2 ps; whole paths within 10%.
+     - Not built: ``plan:correlate:zero-slack``, ``plan:gate:timed-paths``.
+   * - O3
+     - No RESET_B to Q arc, so the planted "reset timing_sense inverted" has nothing to invert
+       and the XP7 fault moves nothing that is checked.
+     - high
+     - Clear and preset arcs on the delay grid; the XP7 fault; RESET_B pulse width at both CLK
+       levels.
+     - tests/test_char.py::test_written_points_match_a_hand_written_deck; sign-off's arcs check
+       and its XP7 fault. RESET_B pulse width is not built:
+       ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_RESET_B``.
+   * - O4
+     - OpenSTA checks pulse width on clock pins only, so the RESET_B class would be empty.
+     - high
+     - A second STA mode with a clock on the reset port; a class with no rows fails.
+     - Not built: ``plan:correlate:sta``.
+   * - O5
+     - The shipped 4-point grids cannot meet 5% or 2 ps between points (41% at 0.1 ns for MPW).
+     - medium
+     - Keep the kit's points and add points where the gate needs them, chosen once on nominal.
+     - Delay grid: ``python -m murocor.grid`` (reports/char.md) and sign-off's arcs check
+       between points; tests/test_grid.py. Constraint grids are not built:
+       ``plan:char:added-grid-points``.
+   * - L1
+     - The literal RO#2 (an unrestored NMOS pass device) stops inside the trained box.
+     - high
+     - Screen every candidate at the box's corners; redesigned ro2 and ro3; frequency at a
+       full-swing node; a stopped instance counted; MLE bounds at the trained box.
+     - ``python -m murocor.sensors --screen`` (murocor/ro_screening.json, reports/sensors.md);
+       tests/test_sensors.py::test_a_ring_that_stops_raises, ::test_screen_verdict_limits,
+       ::test_screening_of_another_corner_is_refused. Not built:
+       ``plan:fab:stopped-instances``, ``plan:estimate:mle``.
+   * - L2
+     - A double-length fault in the writer is invisible to the named check, and the unseen-point
+       runs would use the same patched writer.
+     - high
+     - The XP7 fault with its build rerunning char; sign-off simulates the kit's SPICE; nominal
+       unseen-point runs on the kit's SPICE.
+     - Sign-off's faults check (XP7 caught by arcs);
+       tests/test_netlist.py::test_zero_offset_cell_simulates_as_the_kits. Not built:
+       ``plan:gate:unseen-points``.
+   * - L3
+     - Constraint axes reversed: recovery read at (0.0186, 2.5074) would be -0.029 instead of
+       0.566 ns.
+     - high
+     - Axes from each template's variable_1 and variable_2; the unseen-point gate reads the
+       written Liberty back at an asymmetric point.
+     - tests/test_char.py::test_template_axes_follow_the_variables,
+       ::test_constraint_axes_follow_the_variables, ::test_setup_and_hold_written_with_the_kit_axes;
+       sign-off's arcs check on setup and hold. Not built: ``plan:gate:unseen-points``.
+   * - L4
+     - Constraint groups carry no timing_sense (O3 from the sense side).
+     - medium
+     - Clear and preset arcs written with the kit cell's senses.
+     - Sign-off's liberty check and the "reset timing_sense inverted" fault.
+   * - L5
+     - A cache keyed by deck text goes stale when an included netlist changes.
+     - high
+     - Key on the expanded deck (included files' bytes, .spiceinit, OSDI, ngspice version);
+       atomic entries; no failed entry.
+     - tests/test_spice.py::test_rerun_hits_cache_and_changed_include_misses,
+       ::test_failed_measure_raises_naming_the_deck; sign-off's XP7 fault, whose build is
+       simulated in a copy that carries the cache.
+   * - L-netlist-path
+     - The die sign-off netlist path was named by corner while char wrote by library.
+     - medium
+     - One scheme, build/netlist/{nom|die{k}}/.
+     - tests/test_char.py::test_library_header_and_no_copied_table (nominal side). Not built:
+       ``plan:lib:murocor_die2``, ``plan:config:murocor-die``.
+   * - L-mpw
+     - MPW bisection at large slews reaches a zero-length flat top, which ngspice takes as never
+       falling.
+     - medium
+     - Width at the 50% points; a pulse narrower than its ramp is a triangle of explicit PWL
+       points.
+     - Not built: ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_CLK``.
+   * - L-converged
+     - ``converged`` is written but never read.
+     - medium
+     - char and correlate refuse an unconverged estimate.
+     - Not built: ``plan:command:char-die``.
+   * - L-cache
+     - Models are not keyed by scale, so a CI run could read a paper-scale model.
+     - medium
+     - One model key over every input that shapes the model, scale among them.
+     - Not built: ``plan:estimate:models``.
+   * - B1
+     - CI over budget: about 1,250 single-step bisection decks a cell and library.
+     - medium
+     - Candidate skews as copies in one deck; one thread a ngspice run; decks counted in
+       reports/bench.md.
+     - Setup and hold: 15 copies a deck (reports/bench.md, reports/char.md). The whole flow is
+       not measured: ``plan:budget:make-check``.
+   * - B2
+     - The training campaign is too large, and held-back chips that share its draws cannot see
+       a common error in each sample sigma.
+     - high
+     - A cut basis at CI scale, said in the report; held-back chips on fresh draws; the
+       standard error of each sample sigma in fit.json.
+     - Not built: ``plan:estimate:training``.
+   * - B3
+     - Paper scale fits no issue (9 to 87 core-hours for one fab run); a 50 ps step puts ro1's
+       period 20% off.
+     - medium
+     - Time step from each ring's stage delay, checked against 2 ps; deck count and core-hours
+       printed first.
+     - build/sensors/{key}/timestep.json (reports/sensors.md); ``murocor sensors
+       --estimate-only``. fab is not built: ``plan:command:scale``.
+   * - B4
+     - The correlate finding rests on one die (a sign-test p of 0.25 over three).
+     - high
+     - CI says "one die, no finding"; the finding is a study over at least 6 dies.
+     - Not built: ``plan:correlate:errors``, ``plan:study:six-die-correlate``.
+   * - B5
+     - The 3.5 mV bar can be decided by the seed (relative standard error about 14%).
+     - medium
+     - Each figure with its standard error, marked marginal within two of the bar.
+     - Not built: ``plan:gate:estimate-bar``.
+   * - B-threads
+     - ngspice takes more than one core without ``num_threads=1``.
+     - low
+     - ``.options num_threads=1`` in every deck; OMP_NUM_THREADS=1.
+     - tests/test_spice.py::test_every_template_runs_one_thread.
+   * - B-bisect
+     - Bisection to 1 ps spends half the 2 ps floor near zero constraints.
+     - low
+     - Bisect to 0.1 ps.
+     - tests/test_char.py::test_next_bracket_and_passes (setup and hold). Recovery and removal
+       are not built: ``plan:char:split-bisection``.
+   * - O-sigma
+     - A sum of single-parameter sigma terms overstates sigma when all four vary.
+     - medium
+     - h with sigma_R cross terms and no term free of sigma_R.
+     - Not built: ``plan:estimate:models``.
+   * - Issue 6, case 1
+     - Die libraries named by die number only: two estimates of die 2 write the same library,
+       char file and netlist folder, and a merge can mix them.
+     - high
+     - char and netlist folders keyed by campaign, method and estimate hash; the merge refuses
+       cells whose hashes or offsets differ.
+     - tests/test_liberty.py::test_merge_names_both_files. Folder keying is not built:
+       ``plan:char:die-keying``.
+   * - Issue 6, case 2
+     - The synchroniser's second flop has D = 0 at reset release, so its RESET_B pins have no
+       transistor failing point.
+     - high
+     - A bench for each checked RESET_B pin with D held at 1 and the reset edge swept.
+     - Not built: ``plan:correlate:recovery-bench``.
+   * - Issue 6, case 3
+     - No setup, hold or D-to-Q arcs, so OpenSTA sees no check at D and no path through the
+       open latch.
+     - high
+     - Setup and hold on D for every cell; the latch's D-to-Q arc; both in the gates.
+     - sg13g2_dfrbp_1: tests/test_char.py::test_a_setup_point_against_a_hand_written_deck and
+       sign-off's arcs check. The rest is not built: ``plan:char:setup-hold``,
+       ``plan:char:latch-d-to-q``.
+   * - Issue 6, case 4
+     - Campaign names without sensor set or stage count: a CI run after a paper run overwrites
+       its die files.
+     - high
+     - The campaign name carries a short hash of every resolved input; fab refuses a folder
+       whose stored inputs differ. sensors folders are keyed by every input already.
+     - tests/test_sensors.py::test_runs_with_other_inputs_keep_their_own_folders (sensors).
+       fab is not built: ``plan:fab:campaign-hash``.
+   * - R2-1
+     - The budget's shares were below measured costs (sensors 49.6 core-minutes, char about 308
+       for two cells in two libraries).
+     - medium
+     - Under 200 core-minutes in all; the models trained outside CI and committed; CI's fab on
+       the estimation set; Fig. 1 in ``make paper``; a smaller CI sample.
+     - reports/bench.md for char and sensors. Not built or not met:
+       ``plan:budget:make-check``, ``plan:estimate:training``.
+   * - R2-2
+     - The CI libraries hold two cells and the CI design all five: OpenSTA makes black boxes
+       and three cells' rows vanish.
+     - high
+     - CI's rst_sync.v uses sg13g2_dfrbp_1 alone; a black box or an unresolved module fails.
+     - Not built: ``plan:correlate:rst-sync``, ``plan:correlate:mapping``.
+   * - R2-3
+     - Three 16-way rounds reach 0.1 ps only from a 409.6 ps bracket, while MPW moves 0.75 to
+       2.07 ns between slew points.
+     - medium
+     - Centre each MPW bracket on the point's own ramp floor plus the neighbour's excess; count
+       widenings.
+     - Not built: ``plan:char:split-bisection``.
+   * - R2-4
+     - The latch's recovery pushout has no clock-to-Q to measure.
+     - high
+     - The latch's pushout is its RESET_B-to-Q rise, 10% over its relaxed value.
+     - Not built: ``plan:cell:sg13g2_dlhrq_1``.
+   * - R2-5
+     - Estimates of two sets overwrite each other, so murocor_die2 could come from a set with a
+       Vth gain of 12.78 sigma_G per %.
+     - high
+     - The set in the estimate path; est/die{k}.json holds the estimation set's mle alone; char
+       refuses another set.
+     - Not built: ``plan:estimate:outputs``, ``plan:command:char-die``.
+   * - R3-1
+     - A project test of what sign-off already checks (RESET_B to Q_N at four side states).
+     - low
+     - No such test is written: sign-off's arcs check judges each delay table at the slowest
+       side state. Capacitance and leakage get checks of their own, since sign-off compares
+       them only roughly.
+     - Sign-off's arcs check. The capacitance and leakage checks are not built yet (issue 9).
+   * - R3-2
+     - The CI check of the committed model would fail a perfect model (p = 0.047 over eight
+       figures), and a clean clone would retrain.
+     - medium
+     - Stream 5 at a fixed seed; three standard errors with the fit's residual scale; only
+       ``--train`` and ``make model`` train; one key.
+     - Not built: ``plan:estimate:models``.
+   * - R3-3
+     - Five chips cannot fit ten sigma terms, and one level cannot tell a term from its square.
+     - high
+     - 14 training chips (each parameter at two levels, each pair); all four together held back.
+     - Not built: ``plan:estimate:training``.
+   * - R3-4
+     - The unseen-point gate asked for two-axis points on one-axis MPW tables.
+     - medium
+     - Three off-grid slews for MPW tables; one-axis interpolation tests.
+     - Not built: ``plan:gate:unseen-points``.
+   * - R3-5
+     - A ramp-limited pulse width could fail sign-off with no allowed way out.
+     - medium
+     - The cell's own least width with slope-keeping edges and triangles; a 'tool:' row where
+       sign-off itself is wrong.
+     - Not built: ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_CLK``.

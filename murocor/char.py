@@ -38,6 +38,8 @@ MAX_ROUNDS = 8
 PUSHOUT = 0.10
 CONSTRAINT_LOAD_PF = 0.001   # every output, as the delay tables' first load
 GROUPS = ("delay", "constraints")
+GROUP_CONTENTS = {"delay": "clock-to-Q, clear and preset arcs, pin capacitance, leakage",
+                  "constraints": "setup and hold"}
 # Leakage: states are set within 6 ns; internal nodes that charge through devices in
 # subthreshold settle as 1/t, so the supply current is averaged long after, over a fixed window.
 LEAK_AVG_NS = (1500.0, 2000.0)
@@ -46,6 +48,23 @@ LEAK_STEP_PS = 1000
 
 class CharError(RuntimeError):
     pass
+
+
+# load points added to the shipped delay grid, chosen once by `python -m murocor.grid`
+GRID_FILE = Path(__file__).with_name("grid_points.json")
+
+
+def table_grid(cell: str, template: str, axes: dict) -> dict:
+    """The shipped template's axes with the points murocor/grid_points.json adds merged in."""
+    if not GRID_FILE.exists():
+        raise CharError(f"{GRID_FILE} is missing: run `python -m murocor.grid --cell {cell}`")
+    try:
+        add = json.loads(GRID_FILE.read_text())["added"].get(cell, {}).get(template, {})
+        out = {ax: sorted(set(axes[ax]) | {float(v) for v in add.get(ax, [])})
+               for ax in ("slew", "load")}
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise CharError(f"{GRID_FILE} is garbled: {type(exc).__name__}: {exc}") from None
+    return out
 
 
 def lib_name(die: str, corner: str, vdd: float, temp: float) -> str:
@@ -544,36 +563,10 @@ def slowest(values: dict) -> str:
 # --------------------------------------------------------------------------------------------
 # The command
 # --------------------------------------------------------------------------------------------
-def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, vdd: float,
-                 temp: float, stream=None, slews=None, loads=None,
-                 out_path: Path | None = None, groups: tuple = GROUPS) -> Path:
-    """Simulate one cell and write build/char/{lib}/{cell}.json. Returns the JSON's path.
-
-    The grid is the shipped template's points plus the points murocor/grid_points.json adds
-    (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
-    study, which writes to `out_path` instead of build/char. `groups` picks what is measured:
-    "delay" (clock-to-Q, clear and preset, capacitance, leakage) and "constraints" (setup and
-    hold); a group left out is left out of the cell's JSON and so of its Liberty."""
-    unknown = set(groups) - set(GROUPS)
-    if unknown or "delay" not in groups:
-        raise CharError(f"--groups {','.join(groups)}: the groups are {', '.join(GROUPS)}, and "
-                        "delay is always measured")
-    stream = stream if stream is not None else sys.stderr
-    if die != "nominal":
-        raise CharError("char --die takes 'nominal' so far; a die estimate (est/die{k}.json) "
-                        "needs `murocor estimate`, which is not built yet")
-    offsets = nl.Offsets()
-    lib = lib_name(die, kit.corner, vdd, temp)
-    netlist = nl.write_cell_netlist(kit, cell, offsets, build / "netlist" / "nom" / f"{cell}.sp",
-                                    header=f"die {die}, corner {kit.corner}")
-    shipped = kit.shipped_liberty()
-    if abs(float(shipped["nom_voltage"]) - vdd) > 1e-9 or abs(float(shipped["nom_temperature"]) - temp) > 1e-9:
-        raise CharError(f"the shipped library of corner {kit.corner} is at "
-                        f"{shipped['nom_voltage']} V, {shipped['nom_temperature']} C, not {vdd} V, {temp} C")
-    cc = CellChar(kit, cell, netlist, vdd, temp, shipped)
-    prof = cc.prof
-
-    # arcs of the shipped cell: which tables each carries, and their template
+def delay_arcs(prof: dict) -> tuple:
+    """The shipped cell's clock and clear/preset arcs ({output: arc}, {output: arc with its
+    edge}) and the one template their tables use."""
+    cell = prof["cell"]
     clk_arcs, clr_arcs = {}, {}
     template = None
     for out, o in prof["outputs"].items():
@@ -597,11 +590,97 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
                 clr_arcs[out] = dict(a, edge=next(iter(edges)).upper())
             else:
                 raise CharError(f"{cell}/{out}: timing_type {a['timing_type']} is not handled")
+    if template is None:
+        raise CharError(f"{cell}: the shipped cell has no delay arc")
+    return clk_arcs, clr_arcs, template
+
+
+def setup_hold_arcs(prof: dict) -> list:
+    """The shipped cell's setup and hold groups on its data pin, related to its clock."""
+    return [c for c in prof["constraints"] if c["pin"] == prof["data"]
+            and c["related_pin"] == prof["clock"]]
+
+
+def check_request(kit: Kit, cells: list, die: str, vdd: float, temp: float, groups,
+                  grid: bool = True) -> object:
+    """Every name and option of a char run, checked before its first deck (with `grid`, the
+    added grid points too). Returns the shipped library of the kit's corner."""
+    if die != "nominal":
+        raise CharError(f"--die {die}: char takes 'nominal' so far; a die estimate "
+                        "(est/die{k}.json) needs `murocor estimate`, which is not built yet")
+    unknown = [g for g in groups if g not in GROUPS]
+    if unknown or "delay" not in groups or len(set(groups)) != len(groups):
+        raise CharError(f"--groups {','.join(groups)}: the groups are {', '.join(GROUPS)}, each "
+                        "named once, and delay is always measured")
+    if not cells:
+        raise CharError("--cells names no cell")
+    repeated = sorted({c for c in cells if cells.count(c) > 1})
+    if repeated:
+        raise CharError(f"--cells names {', '.join(repeated)} more than once")
+    path = kit.shipped_liberty_path()
+    shipped = kit.shipped_liberty()
+    templates = {}
+    try:
+        if (abs(float(shipped["nom_voltage"]) - vdd) > 1e-9
+                or abs(float(shipped["nom_temperature"]) - temp) > 1e-9):
+            raise CharError(f"the shipped library of corner {kit.corner} is at "
+                            f"{shipped['nom_voltage']} V, {shipped['nom_temperature']} C, "
+                            f"not {vdd:g} V, {temp:g} C")
+        Thresholds.of(shipped)
+        for cell in cells:
+            prof = cell_profile(shipped, cell)
+            _, _, template = delay_arcs(prof)
+            templates[cell] = (template, template_axes(shipped, template))
+            sh = setup_hold_arcs(prof)
+            if sh and "constraints" in groups:
+                tmpl = {t for c in sh for t in c["tables"].values()}
+                if len(tmpl) != 1:
+                    raise CharError(f"{cell}: setup/hold tables use templates {tmpl}")
+                constraint_axes(shipped, next(iter(tmpl)))
+    except (CharError, KitError) as exc:
+        raise CharError(f"{path}: {exc}") from None
+    if grid:
+        for cell, (template, axes) in templates.items():
+            table_grid(cell, template, axes)
+    try:
+        subckts = nl.parse_subckts(kit.cells_spice.read_text())
+    except nl.NetlistError as exc:
+        raise CharError(f"{kit.cells_spice}: {exc}") from None
+    for cell in cells:
+        if cell not in subckts:
+            raise CharError(f"{kit.cells_spice}: cell {cell} has no .subckt")
+        known = set(cell_profile(shipped, cell)["pins"]) | {"VDD", "VSS"}
+        if set(subckts[cell].ports) != known:
+            raise CharError(f"{kit.cells_spice}: {cell}'s ports {subckts[cell].ports} differ "
+                            f"from the pins of {path.name} ({sorted(known)})")
+    return shipped
+
+
+def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, vdd: float,
+                 temp: float, stream=None, slews=None, loads=None,
+                 out_path: Path | None = None, groups: tuple = GROUPS) -> Path:
+    """Simulate one cell and write build/char/{lib}/{cell}.json. Returns the JSON's path.
+
+    The grid is the shipped template's points plus the points murocor/grid_points.json adds
+    (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
+    study, which writes to `out_path` instead of build/char. `groups` picks what is measured:
+    "delay" (clock-to-Q, clear and preset, capacitance, leakage) and "constraints" (setup and
+    hold); a group left out is left out of the cell's JSON and so of its Liberty."""
+    shipped = check_request(kit, [cell], die, vdd, temp, groups,
+                            grid=slews is None or loads is None)
+    stream = stream if stream is not None else sys.stderr
+    offsets = nl.Offsets()
+    lib = lib_name(die, kit.corner, vdd, temp)
+    netlist = nl.write_cell_netlist(kit, cell, offsets, build / "netlist" / "nom" / f"{cell}.sp",
+                                    header=f"die {die}, corner {kit.corner}")
+    cc = CellChar(kit, cell, netlist, vdd, temp, shipped)
+    prof = cc.prof
+    clk_arcs, clr_arcs, template = delay_arcs(prof)
     axes = template_axes(shipped, template)
-    from .grid import table_grid
-    grid = table_grid(cell, template, axes)
-    slews = list(slews) if slews is not None else grid["slew"]
-    loads = list(loads) if loads is not None else grid["load"]
+    if slews is None or loads is None:
+        grid = table_grid(cell, template, axes)
+        slews = list(slews) if slews is not None else grid["slew"]
+        loads = list(loads) if loads is not None else grid["load"]
 
     decks = [cc.clk_to_q_deck(s, loads) for s in slews]
     decks += [cc.reset_deck(s, loads, {o: a["edge"] for o, a in clr_arcs.items()}) for s in slews]
@@ -673,8 +752,7 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
 
     # setup and hold on the data pin, where the shipped cell has them
     constraints_out = []
-    sh = [c for c in prof["constraints"] if c["pin"] == prof["data"]
-          and c["related_pin"] == prof["clock"]]
+    sh = setup_hold_arcs(prof)
     if sh and "constraints" in groups:
         tmpl = {t for c in sh for t in c["tables"].values()}
         if len(tmpl) != 1:

@@ -1,17 +1,19 @@
-"""The `murocor` command and its five subcommands (the plan, section "The five commands")."""
+"""murocor: ring-oscillator sensors, per-die parameter estimates and per-die Liberty on IHP
+SG13G2, with ngspice. The commands run in the order listed, each reading what the one before
+wrote."""
 from __future__ import annotations
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
+from .cmdline import HelpFormatter, add_run_options, build_folder, guarded
 from .kit import Kit, KitError
 
-NOT_BUILT = {
-    "fab": "issue 4 (`murocor fab`)",
-    "estimate": "a later issue (`murocor estimate`)",
-    "correlate": "a later issue (`murocor correlate`)",
+NOT_BUILT = {"fab": "issue 10", "estimate": "issues 11 and 12", "correlate": "a later issue"}
+SUMMARY = {
+    "fab": "virtual dies with global and per-transistor offsets, one deck a sample",
+    "estimate": "each die's global offsets and random spread, by mle or the inverse",
+    "correlate": "STA on the die libraries against transistor-level failing points",
 }
 
 
@@ -24,56 +26,66 @@ def _not_built(name: str):
 
 
 def _char(args) -> int:
-    from .char import CharError, characterise
+    from .char import CharError, characterise, check_request
     from .netlist import NetlistError
     from .spice import SpiceError
     from .liberty import LibertyError, write_all
-    cells = [c for c in args.cells.split(",") if c]
-    if not cells:
-        print("murocor char: error: --cells names no cell", file=sys.stderr)
-        return 2
-    try:
+
+    def run() -> int:
+        cells = [c.strip() for c in args.cells.split(",") if c.strip()]
+        groups = tuple(g.strip() for g in args.groups.split(",") if g.strip())
         kit = Kit.from_env(name=args.kit, corner=args.corner)
-        build = Path(args.build)
+        check_request(kit, cells, args.die, args.vdd, args.temp, groups)
+        build = build_folder(args.build)
         libs = set()
         for cell in cells:
             out = characterise(kit, cell, args.die, build, args.jobs, args.vdd, args.temp,
-                               groups=tuple(g for g in args.groups.split(",") if g))
+                               groups=groups)
             libs.add(out.parent.name)
         write_all(build, kit, sorted(libs))
-    except (KitError, CharError, NetlistError, SpiceError, LibertyError) as exc:
-        print(f"murocor char: error: {exc}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return guarded("murocor char", run, (KitError, CharError, NetlistError, SpiceError, LibertyError))
 
 
 def build_parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="murocor", description=__doc__)
-    sub = ap.add_subparsers(dest="command", required=True)
+    sub = ap.add_subparsers(dest="command", required=True, metavar="command")
     from .sensors import add_parser as add_sensors
     add_sensors(sub)
     for name in ("fab", "estimate"):
-        p = sub.add_parser(name, help=f"not built yet ({NOT_BUILT[name]})")
-        p.add_argument("rest", nargs=argparse.REMAINDER)
-        p.set_defaults(func=_not_built(name))
-    p = sub.add_parser("char", help="characterise cells: build/char/{lib}/{cell}.json, build/lib/")
-    p.add_argument("--die", required=True, help="'nominal' (die estimates come with `estimate`)")
+        _add_not_built(sub, name)
+    fmt = HelpFormatter
+    p = sub.add_parser("char", formatter_class=fmt,
+                       help="characterise cells: build/char/{lib}/{cell}.json, build/lib/",
+                       description="Characterise kit cells with ngspice and write Liberty: "
+                       "build/char/{lib}/{cell}.json, build/lib/{lib}/{cell}.lib and the merged "
+                       "build/lib/{lib}.lib. Every option is checked before the first deck.")
+    p.add_argument("--die", required=True,
+                   help="'nominal' (die estimates come with `murocor estimate`, not built yet)")
     p.add_argument("--cells", required=True, help="comma-separated kit cell names")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--vdd", type=float, default=1.2)
-    p.add_argument("--temp", type=float, default=25.0)
-    p.add_argument("--kit", default="ihp-sg13g2")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    p.add_argument("--build", default="build")
+    p.add_argument("--vdd", type=float, default=1.2, help="supply, V: that of the corner's "
+                   "shipped library")
+    p.add_argument("--temp", type=float, default=25.0, help="temperature, C: that of the "
+                   "corner's shipped library")
     p.add_argument("--groups", default="delay,constraints",
-                   help="what to measure: delay (always) and constraints (setup and hold)")
+                   help="what to measure: delay (always: clock-to-Q, clear and preset, "
+                   "capacitance, leakage) and constraints (setup and hold)")
+    add_run_options(p)
     p.set_defaults(func=_char)
-    p = sub.add_parser("correlate", help=f"not built yet ({NOT_BUILT['correlate']})")
-    p.add_argument("rest", nargs=argparse.REMAINDER)
-    p.set_defaults(func=_not_built("correlate"))
+    _add_not_built(sub, "correlate")
     return ap
 
 
+def _add_not_built(sub, name: str) -> None:
+    text = f"not built yet ({NOT_BUILT[name]}): {SUMMARY[name]}; exits 2"
+    p = sub.add_parser(name, help=text, description=f"murocor {name}: {text}. Any option is "
+                       "accepted and ignored.")
+    p.set_defaults(func=_not_built(name), takes_anything=True)
+
+
 def main(argv=None) -> int:
-    args = build_parser().parse_args(argv)
+    ap = build_parser()
+    args, extra = ap.parse_known_args(argv)
+    if extra and not getattr(args, "takes_anything", False):
+        ap.error(f"unrecognized arguments: {' '.join(extra)}")
     return args.func(args)

@@ -21,7 +21,6 @@ import json
 import sys
 from pathlib import Path
 
-GRID_FILE = Path(__file__).with_name("grid_points.json")
 ALLOW_PCT, ALLOW_PS = 5.0, 2.0
 
 
@@ -91,27 +90,6 @@ def refine_study(coarse_x: list, coarse_y: list, dense_x: list, dense_y: list, t
     return {"worst_x": worst_x, "worst_y": worst_y, "top": detail[:8]}
 
 
-def load_points() -> dict:
-    if not GRID_FILE.exists():
-        return {}
-    try:
-        return json.loads(GRID_FILE.read_text())["added"]
-    except (ValueError, KeyError) as exc:
-        raise GridError(f"{GRID_FILE} is garbled: {exc}")
-
-
-def table_grid(cell: str, template: str, axes: dict) -> dict:
-    """The shipped template's axes with the recorded added points merged in."""
-    add = load_points().get(cell, {}).get(template, {})
-    out = {}
-    for ax in ("slew", "load"):
-        pts = sorted(set(axes[ax]) | set(add.get(ax, [])))
-        if not set(axes[ax]) <= set(pts):
-            raise GridError("a shipped point went missing")
-        out[ax] = pts
-    return out
-
-
 def _tables_of(rec: dict) -> dict:
     out = {}
     for a in rec["arcs"]:
@@ -121,15 +99,26 @@ def _tables_of(rec: dict) -> dict:
 
 
 def main(argv=None) -> int:
-    from .char import characterise, lib_name, template_axes, cell_profile
-    from .kit import Kit
-    ap = argparse.ArgumentParser(prog="python -m murocor.grid", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cell", default="sg13g2_dfrbp_1")
+    from .char import CharError
+    from .cmdline import build_folder, guarded, parser, positive_int
+    from .kit import KitError
+    from .netlist import NetlistError
+    from .spice import SpiceError
+    ap = parser("python -m murocor.grid", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cell", default="sg13g2_dfrbp_1", help="the kit cell to study")
     ap.add_argument("--share", type=float, default=0.5,
                     help="add a midpoint where the worst miss exceeds this share of the allowance")
-    ap.add_argument("--jobs", type=int, default=None)
-    ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--jobs", type=positive_int, default=None,
+                    help="ngspice runs at once (default: the core count)")
+    ap.add_argument("--build", default="build", help="folder for run folders and cache")
     a = ap.parse_args(argv)
+    return guarded("murocor grid study", lambda: study(a, build_folder(a.build)),
+                   (GridError, CharError, KitError, NetlistError, SpiceError))
+
+
+def study(a, build: Path) -> int:
+    from .char import GRID_FILE, cell_profile, characterise, template_axes
+    from .kit import Kit
     kit = Kit.from_env()
     shipped = kit.shipped_liberty()
     prof = cell_profile(shipped, a.cell)
@@ -143,8 +132,8 @@ def main(argv=None) -> int:
     for level in (1, 2, 3, 4):
         dx = sorted(set(xs) | set(midpoints(xs)))
         dy = sorted(set(ys) | set(midpoints(ys)))
-        out = a.build / "gridstudy" / f"{a.cell}.level{level}.json"
-        characterise(kit, a.cell, "nominal", a.build, a.jobs, 1.2, 25.0, slews=dx, loads=dy, out_path=out)
+        out = build / "gridstudy" / f"{a.cell}.level{level}.json"
+        characterise(kit, a.cell, "nominal", build, a.jobs, 1.2, 25.0, slews=dx, loads=dy, out_path=out)
         rec = json.loads(out.read_text())
         st = refine_study(xs, ys, dx, dy, _tables_of(rec))
         lines.append(f"level {level}: slews {len(xs)}, loads {len(ys)}; worst miss per slew interval "

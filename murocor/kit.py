@@ -11,7 +11,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -30,7 +30,6 @@ class Kit:
     root: Path                 # $PDK_ROOT
     name: str = KIT_NAME
     corner: str = "tt"
-    _liberty_cache: dict = field(default_factory=dict, repr=False)
 
     # ---- construction -------------------------------------------------------------------------
     @classmethod
@@ -123,11 +122,8 @@ class Kit:
 
     # ---- Liberty ------------------------------------------------------------------------------
     def shipped_liberty(self, corner_lib: str | None = None):
-        """The shipped Liberty library group, read with liberty-parser (cached per file)."""
-        path = self.shipped_liberty_path(corner_lib)
-        if path not in self._liberty_cache:
-            self._liberty_cache[path] = read_liberty(path)
-        return self._liberty_cache[path]
+        """The shipped Liberty library group, read with liberty-parser."""
+        return read_liberty(self.shipped_liberty_path(corner_lib))
 
     def cell_subckt_text(self, cell: str) -> str:
         from .netlist import parse_subckts
@@ -137,18 +133,27 @@ class Kit:
         return subckts[cell].text
 
 
+_PARSED: dict = {}
+
+
 def read_liberty(path: Path):
-    """Parse a Liberty file; a missing or garbled file raises KitError naming it."""
+    """Parse a Liberty file; a missing or garbled file raises KitError naming it. A file is parsed
+    once a process while its size and time stamp stay the same; callers only read the result."""
     from liberty.parser import parse_liberty
     path = Path(path)
     if not path.exists():
         raise KitError(f"Liberty file {path} is missing")
+    st = path.stat()
+    key = (str(path.resolve()), st.st_size, st.st_mtime_ns)
+    if key in _PARSED:
+        return _PARSED[key]
     try:
         lib = parse_liberty(path.read_text())
     except Exception as exc:  # liberty-parser raises its own parse errors
         raise KitError(f"Liberty file {path} could not be parsed: {exc}") from exc
     if getattr(lib, "group_name", None) != "library":
         raise KitError(f"Liberty file {path} holds no library group")
+    _PARSED[key] = lib
     return lib
 
 

@@ -214,10 +214,7 @@ def flat_subckt(sub: Subckt, name: str, per_transistor: dict, offsets: Offsets =
 
 def write_cell_netlist(kit, cell: str, offsets: Offsets, path: Path, header: str = "") -> Path:
     """Write build/netlist/{nom|die{k}}/{cell}.sp: the cell's rewritten .subckt alone."""
-    subs = parse_subckts(kit.cells_spice.read_text())
-    if cell not in subs:
-        raise NetlistError(f"cell {cell} is not in {kit.cells_spice}")
-    text = cell_subckt(subs[cell], offsets)
+    text = cell_subckt(kit_subckt(kit, cell), offsets)
     head = [f"* {cell}: written by murocor.netlist (generated; do not edit)",
             f"* global offsets: " + ", ".join(f"{k}={v:g}" for k, v in offsets.as_dict().items())]
     if header:
@@ -230,7 +227,10 @@ def write_cell_netlist(kit, cell: str, offsets: Offsets, path: Path, header: str
 
 
 def kit_subckt(kit, cell: str) -> Subckt:
-    subs = parse_subckts(kit.cells_spice.read_text())
+    try:
+        subs = parse_subckts(kit.cells_spice.read_text())
+    except NetlistError as exc:
+        raise NetlistError(f"{kit.cells_spice}: {exc}") from None
     if cell not in subs:
         raise NetlistError(f"cell {cell} is not in {kit.cells_spice}")
     return subs[cell]

@@ -8,13 +8,13 @@ so at its top; figures are copied from those files, never typed.
 """
 from __future__ import annotations
 
-import argparse
 import csv
 import json
 import sys
 from pathlib import Path
 
 from . import sensors as S
+from .cmdline import guarded, parser
 
 PAPER = {"best": 8.60, "worst": 89.3}
 
@@ -32,13 +32,45 @@ def _f(x, nd=2):
         return "-"
 
 
+class ReportError(RuntimeError):
+    pass
+
+
+def read_run(d: Path) -> tuple:
+    """(rows, roset, steps) of one run folder, which must hold one run: its name is the key of
+    the inputs roset.json records, and sensitivity.csv has a row for each of those sensors."""
+    try:
+        rows = list(csv.DictReader(open(d / "sensitivity.csv", newline="")))
+        ro = json.loads((d / "roset.json").read_text())
+        steps = json.loads((d / "timestep.json").read_text())
+        key = S.run_key(ro["stages"], ro["supplies"], ro["corner"], ro["types"], ro["set_size"])
+        sensors = [r["sensor"] for r in rows]
+    except FileNotFoundError as exc:
+        raise ReportError(f"{d}: {Path(exc.filename).name} is missing") from None
+    except (ValueError, KeyError, TypeError) as exc:
+        raise ReportError(f"{d}: garbled or from an older murocor ({type(exc).__name__}: {exc}); "
+                          "remove it or rerun `murocor sensors`") from None
+    if key != d.name or ro.get("key") != d.name:
+        raise ReportError(f"{d}: roset.json was written for {ro.get('key')!r}, not this folder")
+    want = [S.sensor_name(t, v) for t in ro["types"] for v in ro["supplies"]]
+    if sensors != want:
+        raise ReportError(f"{d}: sensitivity.csv has sensors {sensors}, roset.json's inputs give "
+                          f"{want}: the folder mixes runs")
+    return rows, ro, steps
+
+
 def run_section(d: Path) -> list:
-    rows = list(csv.DictReader(open(d / "sensitivity.csv")))
-    ro = json.loads((d / "roset.json").read_text())
-    steps = json.loads((d / "timestep.json").read_text())
+    rows, ro, steps = read_run(d)
+    flags = []
+    if ro["types"] != [n for n, t in S.ro_types().items() if not t.candidate_only]:
+        flags.append(f"--types {','.join(ro['types'])}")
+    if ro["set_size"] != 4:
+        flags.append(f"--set-size {ro['set_size']}")
+    extra = "".join(f" {f}" for f in flags)
+    supplies = ",".join(f"{v:g}" for v in ro["supplies"])
     how = ("`make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty`"
-           if ro["stages"] == S.SCALES["ci"] else
-           f"`murocor sensors --stages {ro['stages']} --vdd-from-liberty`")
+           if ro["stages"] == S.SCALES["ci"] and not flags else
+           f"`murocor sensors --stages {ro['stages']} --vdd {supplies}{extra}`")
     out = [f"### {ro['stages']} stages (`{d.name}`)", "",
            f"Run: {how} ({ro['decks']} decks, {ro['core_seconds'] / 60:.1f} core-minutes of "
            "ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per "
@@ -117,7 +149,8 @@ def write(build: Path, out: Path) -> None:
                          if lo else "kept"])
         lines += _table(["sensor", "worst slowdown", "at", "verdict"], body) + [""]
     lines += ["## Runs", ""]
-    runs = sorted((build / "sensors").glob("*/roset.json")) if (build / "sensors").exists() else []
+    runs = sorted(p for p in (build / "sensors").glob("*/roset.json")
+                  if not p.parent.name.startswith(".")) if (build / "sensors").exists() else []
     if not runs:
         lines += ["No run of `murocor sensors` was found in build/sensors/.", ""]
     for r in runs:
@@ -129,13 +162,16 @@ def write(build: Path, out: Path) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m murocor.report_sensors")
-    ap.add_argument("--build", type=Path, default=Path("build"))
-    ap.add_argument("--out", type=Path, default=Path("reports/sensors.md"))
+    ap = parser("python -m murocor.report_sensors", description="Write reports/sensors.md")
+    ap.add_argument("--build", default="build", help="the build folder sensors wrote to")
+    ap.add_argument("--out", default="reports/sensors.md", help="the report")
     a = ap.parse_args(argv)
-    write(a.build, a.out)
-    print(f"wrote {a.out}")
-    return 0
+
+    def go() -> int:
+        write(Path(a.build), Path(a.out))
+        print(f"wrote {a.out}")
+        return 0
+    return guarded("murocor report_sensors", go, (ReportError, S.SensorError, S.KitError))
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import io
 import itertools
 import json
 import math
@@ -24,8 +25,11 @@ from pathlib import Path
 import numpy as np
 
 from . import netlist as nl
+from .cmdline import (HelpFormatter, add_run_options, build_folder, default_jobs, guarded,
+                      parser, positive_int)
+from .files import replace_folder
 from .kit import Kit, KitError, read_liberty
-from .roset import score_sets
+from .roset import RoSetError, score_sets
 from .spice import Deck, Runner, SpiceError, render
 
 PARAMS = ("vth_n", "vth_p", "l_n", "l_p")          # the plan's order
@@ -297,8 +301,10 @@ SCREEN_FILE = Path(__file__).with_name("ro_screening.json")
 SCREEN_STAGES = 21     # screening runs at CI scale: one weak device weighs most in a short ring
 
 
-def run_key(stages: int, vdds: list, corner: str) -> str:
-    return f"s{stages}-{'_'.join(vdd_tag(v) for v in vdds)}-{corner}"
+def run_key(stages: int, vdds: list, corner: str, types: list, set_size: int) -> str:
+    """The run's folder name, from every input that shapes its outputs."""
+    return (f"s{stages}-{'_'.join(vdd_tag(v) for v in vdds)}-{corner}-{'_'.join(types)}"
+            f"-n{set_size}")
 
 
 def design_hash(kit: Kit, t: RoType) -> str:
@@ -481,34 +487,65 @@ def load_screening(kit: Kit, types: list, vdds: list) -> dict:
     try:
         rec = json.loads(SCREEN_FILE.read_text())
         designs, left_out, sup = rec["designs"], rec["left_out"], rec["supplies"]
-    except (ValueError, KeyError) as exc:
+        corner = rec["corner"]
+    except (ValueError, KeyError, TypeError) as exc:
         raise SensorError(f"{SCREEN_FILE} is garbled: {exc}")
+    where = f"the screening in murocor/{SCREEN_FILE.name}"
+    if corner != kit.corner:
+        raise SensorError(f"{where} was run at corner {corner}; sensors at corner {kit.corner} "
+                          "need a screening there first")
     for t in types:
         if designs.get(t.name) != design_hash(kit, t):
-            raise SensorError(f"the screening in {SCREEN_FILE.name} is stale for {t.name} (its "
+            raise SensorError(f"{where} is stale for {t.name} (its "
                               f"design changed): rerun `python -m murocor.sensors --screen`")
     if any(v not in sup for v in vdds):
-        raise SensorError(f"the screening covers supplies {sup}, not {vdds}")
+        raise SensorError(f"{where} covers supplies {sup}, not {vdds}")
     return left_out
+
+
+def check_options(stages: int, set_size: int, types: list | None) -> list:
+    """The counts and names of a sensors run; returns its RO types in their own order."""
+    if stages < 3 or stages % 2 == 0:
+        raise SensorError(f"--stages {stages}: a ring needs an odd number of stages, 3 or more")
+    all_types = ro_types()
+    sensors = [n for n, t in all_types.items() if not t.candidate_only]
+    names = types or sensors
+    unknown = [n for n in names if n not in sensors]
+    if unknown:
+        raise SensorError(f"unknown RO type(s) {unknown}; sensors: {sorted(sensors)}")
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise SensorError(f"--types names {', '.join(repeated)} more than once")
+    if set_size < len(PARAMS):
+        raise SensorError(f"--set-size {set_size}: {len(PARAMS)} parameters need at least "
+                          f"{len(PARAMS)} sensors (the paper, Sec. II)")
+    return [all_types[n] for n in sensors if n in names]
+
+
+def check_request(kit: Kit, stages: int, vdds: list, set_size: int, types: list | None) -> tuple:
+    """Every name, count and supply of a sensors run, checked before its first deck. Returns the
+    RO types in their own order and the screening's left-out sensors."""
+    tl = check_options(stages, set_size, types)
+    if not vdds or any(not v > 0 for v in vdds) or len(set(vdds)) != len(vdds):
+        raise SensorError(f"supplies {vdds}: give distinct positive volts")
+    left_out = load_screening(kit, tl, vdds)
+    kept = [sensor_name(t.name, v) for t in tl for v in vdds
+            if sensor_name(t.name, v) not in left_out]
+    if len(kept) < set_size:
+        raise SensorError(f"--set-size {set_size}: the run has only {len(kept)} sensors that "
+                          f"passed screening ({', '.join(kept) or 'none'})")
+    return tl, left_out
 
 
 def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_size: int = 4,
         types: list | None = None, stream=None, estimate_only: bool = False) -> Path:
-    """Sensitivities of every sensor (type at supply) that passed screening, and the set."""
+    """Sensitivities of every sensor (type at supply) that passed screening, and the set. The
+    outputs go to build/sensors/{key}/ together, once every deck has run."""
     stream = stream if stream is not None else sys.stderr
-    if stages < 3 or stages % 2 == 0:
-        raise SensorError(f"--stages {stages}: a ring needs an odd number of stages, 3 or more")
-    all_types = ro_types()
-    names = types or [n for n, t in all_types.items() if not t.candidate_only]
-    unknown = [n for n in names if n not in all_types or all_types[n].candidate_only]
-    if unknown:
-        raise SensorError(f"unknown RO type(s) {unknown}; sensors: "
-                          f"{sorted(n for n, t in all_types.items() if not t.candidate_only)}")
-    tl = [all_types[n] for n in names]
-    left_out = load_screening(kit, tl, vdds)
-    key = run_key(stages, vdds, kit.corner)
+    vdds = sorted(vdds)
+    tl, left_out = check_request(kit, stages, vdds, set_size, types)
+    key = run_key(stages, vdds, kit.corner, [t.name for t in tl], set_size)
     out = build / "sensors" / key
-    out.mkdir(parents=True, exist_ok=True)
     st = Study(kit, stages, vdds, build, jobs, stream, f"sensors {key}")
     st.chains(tl)
     plan, meta = [], []
@@ -566,10 +603,10 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
     fields = []
     for r in rows:
         fields += [k for k in r if k not in fields]
-    with open(out / "sensitivity.csv", "w", newline="") as fh:
-        w = csv.DictWriter(fh, fieldnames=fields)
-        w.writeheader()
-        w.writerows(rows)
+    table = io.StringIO(newline="")
+    w = csv.DictWriter(table, fieldnames=fields)
+    w.writeheader()
+    w.writerows(rows)
     steps = []
     for t in tl:
         if (t.name, typ, "step", 2.0) in f:
@@ -577,14 +614,12 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
             steps.append({"type": t.name, "vdd": typ, "step_ps": st.nominal[(t.name, typ)]["step_ps"],
                           "f_MHz": round(a / 1e6, 4), "f_2ps_MHz": round(b / 1e6, 4),
                           "diff_pct": round(100 * (a / b - 1), 4)})
-    (out / "timestep.json").write_text(json.dumps(steps, indent=1) + "\n")
 
-    if len(vectors) < set_size:
-        raise SensorError(f"only {len(vectors)} sensors passed screening; a set needs {set_size}")
     scored = score_sets(list(vectors), vectors, set_size)
     best, worst = scored[0], scored[-1]
     roset = {"generated_by": "murocor sensors (murocor/sensors.py)", "key": key,
-             "stages": stages, "supplies": vdds, "corner": kit.corner, "set_size": set_size,
+             "stages": stages, "supplies": vdds, "corner": kit.corner,
+             "types": [t.name for t in tl], "set_size": set_size,
              "params": list(PARAMS), "units": "% frequency per sigma_G",
              "sigma_G": SIGMA_G, "sigma_R": SIGMA_R,
              "trained_box": {"G": {p: [-BOX_G_SIGMAS * SIGMA_G[p], BOX_G_SIGMAS * SIGMA_G[p]]
@@ -596,7 +631,9 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
              "left_out": left_out, "vectors": vectors,
              "decks": len(plan) + len(st.nominal),
              "core_seconds": round(st.runner.stats["seconds_all"], 1)}
-    (out / "roset.json").write_text(json.dumps(roset, indent=1) + "\n")
+    replace_folder(out, {"sensitivity.csv": table.getvalue(),
+                         "timestep.json": json.dumps(steps, indent=1) + "\n",
+                         "roset.json": json.dumps(roset, indent=1) + "\n"})
     for label, s in (("best", best), ("worst", worst)):
         print(f"[sensors] {label} set: {', '.join(s['set'])}: RMSE {s['rmse_deg']:.2f} deg, "
               f"cond(K) {s['cond_K']:.3g}; angles "
@@ -608,6 +645,8 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
 
 
 def _supplies(args, kit) -> list:
+    if args.vdd_from_liberty and args.vdd:
+        raise SensorError("give --vdd-from-liberty or --vdd, not both")
     if args.vdd_from_liberty:
         sup = supplies_from_liberty(kit)
         for v, f in sup:
@@ -621,65 +660,74 @@ def _supplies(args, kit) -> list:
     raise SensorError("give --vdd-from-liberty or --vdd V1,V2,V3")
 
 
+ERRORS = (KitError, SensorError, SpiceError, nl.NetlistError, RoSetError)
+
+
 def main_args(args) -> int:
-    try:
+    def go() -> int:
         kit = Kit.from_env(name=args.kit, corner=args.corner)
         stages = args.stages if args.stages is not None else SCALES[args.scale]
+        types = [t.strip() for t in args.types.split(",")] if args.types else None
+        check_options(stages, args.set_size, types)
         vdds = _supplies(args, kit)
-        types = args.types.split(",") if args.types else None
-        run(kit, stages, vdds, Path(args.build), args.jobs, args.set_size, types,
+        check_request(kit, stages, sorted(vdds), args.set_size, types)
+        run(kit, stages, vdds, build_folder(args.build), args.jobs, args.set_size, types,
             estimate_only=args.estimate_only)
-    except (KitError, SensorError, SpiceError, nl.NetlistError) as exc:
-        print(f"murocor sensors: error: {exc}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return guarded("murocor sensors", go, ERRORS)
 
 
 def add_parser(sub) -> None:
-    import os
-    p = sub.add_parser("sensors", help="ring-oscillator sensors, sensitivities and the Eq. (4) set")
-    p.add_argument("--stages", type=int, default=None, help="odd; default from --scale")
+    p = sub.add_parser("sensors", formatter_class=HelpFormatter,
+                       help="ring-oscillator sensors, sensitivities and the Eq. (4) set",
+                       description="Rings of ro1 to ro5 at three supplies, each one's frequency "
+                       "sensitivity to Vth_n, Vth_p, L_n and L_p, and the Eq. (4) set: "
+                       "build/sensors/{key}/. Every option is checked before the first deck.")
+    p.add_argument("--stages", type=int, default=None, help="odd, 3 or more; default from --scale")
     p.add_argument("--scale", choices=sorted(SCALES), default="paper",
-                   help="ci: 21 stages; paper: 101 (an explicit --stages wins)")
-    p.add_argument("--vdd-from-liberty", action="store_true")
-    p.add_argument("--vdd", help="comma-separated supplies instead of --vdd-from-liberty")
+                   help="ci: 21 stages; paper: 101 stages, an overnight run (12.98 core-hours by "
+                   "`--stages 101 --vdd-from-liberty --estimate-only`, an estimate that read 1.5x "
+                   "low at 21 stages); an explicit --stages wins")
+    p.add_argument("--vdd-from-liberty", action="store_true",
+                   help="the lowest, the typical and the highest supply at or below 1.5 V of the "
+                   "shipped Liberty")
+    p.add_argument("--vdd", help="comma-separated supplies, V, instead of --vdd-from-liberty")
     p.add_argument("--types", help="comma-separated RO types (default: ro1 to ro5)")
-    p.add_argument("--set-size", type=int, default=4)
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--kit", default="ihp-sg13g2")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    p.add_argument("--build", default="build")
+    p.add_argument("--set-size", type=positive_int, default=4,
+                   help="sensors in a set, at least the four parameters")
     p.add_argument("--estimate-only", action="store_true",
                    help="print the deck count and estimated core-hours, then stop")
+    add_run_options(p)
     p.set_defaults(func=main_args)
 
 
 def study_main(argv=None) -> int:
     """python -m murocor.sensors --sweep | --screen: the design studies, recorded in
     murocor/ro_sizes.json and murocor/ro_screening.json (generated; do not edit)."""
-    import os
-    ap = argparse.ArgumentParser(prog="python -m murocor.sensors", description=study_main.__doc__)
+    ap = parser("python -m murocor.sensors", description=study_main.__doc__)
     g = ap.add_mutually_exclusive_group(required=True)
-    g.add_argument("--sweep", action="store_true")
-    g.add_argument("--screen", action="store_true")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    ap.add_argument("--build", type=Path, default=Path("build"))
+    g.add_argument("--sweep", action="store_true", help="the ro4/ro5 sizing sweep")
+    g.add_argument("--screen", action="store_true", help="every candidate at the trained box's "
+                   "corners, at the corner tt")
+    ap.add_argument("--jobs", type=positive_int, default=default_jobs(),
+                    help="ngspice runs at once (default: %(default)s, the core count)")
+    ap.add_argument("--build", default="build", help="folder for run folders and cache")
     a = ap.parse_args(argv)
-    try:
+
+    def go() -> int:
         kit = Kit.from_env()
+        build = build_folder(a.build)
         vdds = [v for v, _ in supplies_from_liberty(kit)]
         if a.sweep:
-            rec = sweep(kit, sorted(vdds)[1], a.build, a.jobs)
+            rec = sweep(kit, sorted(vdds)[1], build, a.jobs)
             SIZES_FILE.write_text(json.dumps(rec, indent=1) + "\n")
             print(f"chosen sizes: {rec['chosen']}")
         else:
-            rec = screen(kit, vdds, a.build, a.jobs)
+            rec = screen(kit, vdds, build, a.jobs)
             SCREEN_FILE.write_text(json.dumps(rec, indent=1) + "\n")
             print(f"left out: {json.dumps(rec['left_out'], indent=1)}")
-    except (KitError, SensorError, SpiceError, nl.NetlistError) as exc:
-        print(f"murocor sensors study: error: {exc}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+    return guarded("murocor sensors study", go, ERRORS)
 
 
 if __name__ == "__main__":

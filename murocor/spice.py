@@ -1,7 +1,8 @@
 """Thin job control for ngspice (the plan, section "Runner").
 
 - Decks are jinja2 templates in murocor/decks/*.sp.j2; every one says `.options num_threads=1`.
-- `jobs` workers, one run folder each (build/run/w{NN}/), one `ngspice -b` a deck.
+- `jobs` workers, one run folder each (build/run/p{pid}.*/w{NN}/, removed after the batch, so
+  two commands can share a build folder and its cache), one `ngspice -b` a deck.
 - Every `.measure` a deck declares must come back as a number: a failed, missing or non-numeric
   measure raises SpiceError naming the deck; the deck and its log are kept in build/failed/.
   No run gets a default value and no failed deck is cached.
@@ -9,6 +10,8 @@
   (netlists, model libraries, recursively), the .spiceinit and the OSDI models it loads, and the
   ngspice version (design review L5). Entries are written to a temporary file and renamed, so a
   stopped command started again reruns only what is missing.
+- Ctrl-C or SIGTERM stops the batch: running decks are killed and are not failed decks (neither
+  cached nor kept in build/failed/). A deck that passes removes its earlier build/failed/ copy.
 - Progress: one stderr line each 5% of a batch's decks (done, failed, cache hits, decks a second).
 """
 from __future__ import annotations
@@ -22,6 +25,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -40,6 +44,11 @@ DECK_TIMEOUT_S = 3600
 
 class SpiceError(RuntimeError):
     """A deck failed: ngspice's exit, or a measure that failed, is missing or is not a number."""
+
+
+class Interrupted(RuntimeError):
+    """The batch was stopped (Ctrl-C or SIGTERM). Decks that were running are not failed decks:
+    they are neither cached nor kept in build/failed/."""
 
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECK_DIR)),
@@ -108,7 +117,11 @@ def cache_key(kit: Kit, deck: Deck) -> str:
     h.update(deck.text.encode() + b"\0")
     for f in [kit.spiceinit, *kit.osdi_files()]:
         h.update(str(f.name).encode() + b"\0" + f.read_bytes() + b"\0")
-    for f in included_files(deck.text, kit.sourcepath()):
+    try:
+        included = included_files(deck.text, kit.sourcepath())
+    except SpiceError as exc:
+        raise SpiceError(f"deck {deck.name}: {exc}") from None
+    for f in included:
         h.update(str(f).encode() + b"\0" + f.read_bytes() + b"\0")
     return h.hexdigest()
 
@@ -159,7 +172,11 @@ class Runner:
                  use_cache: bool = True, stream=None):
         self.kit = kit
         self.build = Path(build)
-        self.jobs = max(1, int(jobs or os.cpu_count() or 1))
+        if jobs is None:
+            jobs = os.cpu_count() or 1
+        if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+            raise SpiceError(f"jobs {jobs!r}: give a count of 1 or more")
+        self.jobs = jobs
         self.label = label
         self.use_cache = use_cache
         self.stream = stream if stream is not None else sys.stderr
@@ -168,6 +185,9 @@ class Runner:
         self.stats = {"decks": 0, "hits": 0, "simulated": 0, "failed": 0, "seconds": 0.0,
                       "seconds_all": 0.0}
         self.deck_seconds: dict = {}   # ngspice seconds of each deck simulated (not cache hits)
+        self._stop = threading.Event()
+        self._running: set = set()
+        self._running_lock = threading.Lock()
 
     # -- cache --------------------------------------------------------------------------------
     def _cache_path(self, key: str) -> Path:
@@ -191,32 +211,61 @@ class Runner:
         tmp.replace(p)
 
     # -- one deck -----------------------------------------------------------------------------
-    def _simulate(self, deck: Deck, folder: Path) -> tuple[dict, float]:
+    def _failed_folder(self, deck: Deck) -> Path:
+        return self.build / "failed" / re.sub(r"[^\w.-]", "_", deck.name)
+
+    def _simulate(self, deck: Deck, folder: Path):
+        """(measures, seconds), or None when the batch was stopped while the deck ran."""
         if folder.exists():
             shutil.rmtree(folder)
         self.kit.prepare_run_folder(folder)
         (folder / "deck.sp").write_text(deck.text)
         t0 = time.monotonic()
+        # own session: Ctrl-C in a terminal reaches murocor alone, which stops its decks itself
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.kit.env(),
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True, start_new_session=True)
+        with self._running_lock:
+            self._running.add(proc)
         try:
-            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.kit.env(),
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                  timeout=DECK_TIMEOUT_S)
-            log, code = proc.stdout + "\n" + proc.stderr, proc.returncode
-        except subprocess.TimeoutExpired as exc:
-            log, code = f"{exc.stdout or ''}\n{exc.stderr or ''}\ntimed out", -1
+            if self._stop.is_set():
+                proc.kill()
+            try:
+                out, err = proc.communicate(timeout=DECK_TIMEOUT_S)
+                log, code = out + "\n" + err, proc.returncode
+            except subprocess.TimeoutExpired:
+                proc.kill()
+                out, err = proc.communicate()
+                log, code = f"{out}\n{err}\ntimed out", -1
+        finally:
+            with self._running_lock:
+                self._running.discard(proc)
         seconds = time.monotonic() - t0
+        if code != 0 and self._stop.is_set():
+            return None
         (folder / "deck.log").write_text(log)
+        keep = self._failed_folder(deck)
         try:
             if code != 0:
                 raise SpiceError(f"deck {deck.name}: ngspice exited {code}: "
                                  + " | ".join(l for l in log.splitlines() if "rror" in l)[:400])
-            return parse_measures(deck, log), seconds
+            measures = parse_measures(deck, log)
         except SpiceError:
-            keep = self.build / "failed" / re.sub(r"[^\w.-]", "_", deck.name)
             if keep.exists():
                 shutil.rmtree(keep)
             shutil.copytree(folder, keep)
             raise
+        # a deck that fails no more leaves no stale copy behind
+        if keep.exists():
+            shutil.rmtree(keep)
+        return measures, seconds
+
+    def _stop_all(self) -> None:
+        self._stop.set()
+        with self._running_lock:
+            for proc in self._running:
+                if proc.poll() is None:
+                    proc.kill()
 
     # -- a batch ------------------------------------------------------------------------------
     def run(self, decks: list[Deck], failures: str = "raise") -> list:
@@ -228,17 +277,23 @@ class Runner:
             raise ValueError(f"failures={failures!r}")
         names = [d.name for d in decks]
         if len(set(names)) != len(names):
-            raise SpiceError("deck names repeat within one batch")
+            repeated = sorted({x for x in names if names.count(x) > 1})
+            raise SpiceError(f"deck names repeat within one batch: {', '.join(repeated[:5])}")
         for d in decks:
             d.measures()  # a deck with repeated measure names fails before anything runs
         n = len(decks)
         results: list = [None] * n
         errors: list = []
+        # run folders of this batch alone: other murocor commands may share the build folder
+        (self.build / "run").mkdir(parents=True, exist_ok=True)
+        batch = Path(tempfile.mkdtemp(prefix=f"p{os.getpid()}.", dir=self.build / "run"))
         free: queue.Queue = queue.Queue()
         for w in range(self.jobs):
-            free.put(self.build / "run" / f"w{w:02d}")
+            free.put(batch / f"w{w:02d}")
         lock = threading.Lock()
         done = {"n": 0, "failed": 0, "hits": 0, "next": 0.05}
+        interrupted: list = []
+        self._stop.clear()
         t_start = time.monotonic()
 
         def report_progress():
@@ -266,9 +321,15 @@ class Runner:
                         done["hits"] += 1
                         report_progress()
                     return
+            if self._stop.is_set():
+                return
             folder = free.get()
             try:
-                meas, secs = self._simulate(deck, folder)
+                got = self._simulate(deck, folder)
+                if got is None:
+                    interrupted.append(deck.name)
+                    return
+                meas, secs = got
                 self._cache_put(key, deck, meas, secs)
                 with lock:
                     results[i] = meas
@@ -283,13 +344,31 @@ class Runner:
                     done["failed"] += 1
             finally:
                 free.put(folder)
-                with lock:
-                    done["n"] += 1
-                    report_progress()
+                if deck.name not in interrupted:
+                    with lock:
+                        done["n"] += 1
+                        if not self._stop.is_set():
+                            report_progress()
 
         if n:
-            with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-                list(pool.map(one, range(n)))
+            pool = ThreadPoolExecutor(max_workers=self.jobs)
+            futures = []
+            try:
+                futures += [pool.submit(one, i) for i in range(n)]
+                for f in futures:
+                    f.result()
+            except BaseException as exc:
+                self._stop_all()
+                pool.shutdown(wait=True, cancel_futures=True)
+                shutil.rmtree(batch, ignore_errors=True)
+                self.stats["decks"] += done["n"]
+                self.stats["hits"] += done["hits"]
+                if isinstance(exc, KeyboardInterrupt):
+                    raise Interrupted(f"{done['n']} of {n} decks of this batch were done, "
+                                      f"{len(interrupted)} stopped") from None
+                raise
+            pool.shutdown()
+        shutil.rmtree(batch, ignore_errors=True)
         self.stats["decks"] += n
         self.stats["hits"] += done["hits"]
         self.stats["failed"] += done["failed"]

@@ -243,3 +243,24 @@ def test_a_setup_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
     assert abs(m["relaxed"] * 1e9 / relaxed - 1) < 0.01          # the table's relaxed delay
     assert m["b_end"] > 0.6 and m["b_at"] > 0.6                   # 3 ps more: passes
     assert not (m["c_end"] > 0.6 and m["c_at"] > 0.6)             # 3 ps less: does not
+
+
+def test_added_grid_points_missing_or_garbled_fail(kit, tmp_path, monkeypatch):
+    axes = {"slew": [0.1, 0.2], "load": [0.001, 0.01]}
+    grid_file = tmp_path / "grid_points.json"
+    monkeypatch.setattr(ch, "GRID_FILE", grid_file)
+    grid_file.write_text(json.dumps({"added": {CELL: {"T": {"load": [0.005]}}}}))
+    assert ch.table_grid(CELL, "T", axes) == {"slew": [0.1, 0.2], "load": [0.001, 0.005, 0.01]}
+    assert ch.table_grid("other", "T", axes) == axes
+    for text in ("{ not json", json.dumps({"points": {}}), json.dumps({"added": [1]}),
+                 json.dumps({"added": {CELL: {"T": {"load": ["x"]}}}})):
+        grid_file.write_text(text)
+        with pytest.raises(ch.CharError, match="grid_points.json is garbled"):
+            ch.table_grid(CELL, "T", axes)
+    # refused by char's own check, before any deck
+    grid_file.write_text("{ not json")
+    with pytest.raises(ch.CharError, match="grid_points.json is garbled"):
+        ch.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))
+    grid_file.unlink()
+    with pytest.raises(ch.CharError, match="grid_points.json is missing"):
+        ch.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))

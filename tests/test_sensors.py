@@ -12,6 +12,7 @@ import pytest
 from conftest import ROOT
 from murocor import sensors as S
 from murocor.kit import Kit, KitError
+from murocor.roset import RoSetError
 from murocor.spice import SpiceError
 
 
@@ -175,3 +176,106 @@ def test_sensitivity_against_a_driven_chain(kit, tmp_path, ci_sensors):
     df_csv = float(rows["ro2@1.20"]["dF_vth_n_+1"])
     assert abs(df_csv / df_chain - 1) < 0.10, (df_csv, df_chain)
     assert abs(float(rows["ro2@1.20"]["dF_vth_p_+1"]) / df_chain - 1) > 0.5
+
+
+# a stand-in for ngspice at the level of the study: each sensor's dF is linear in the offsets,
+# with a vector of its own, so every set has its own angles
+FAKE_K = {"ro1": (-4.0, -3.0, -0.2, -0.3), "ro2": (-12.0, -1.5, -0.1, -0.4),
+          "ro3": (-1.2, -11.0, -0.3, -0.1), "ro4": (-6.0, -2.0, -0.9, -0.2),
+          "ro5": (-2.5, -6.5, -0.2, -1.0)}
+
+
+def _fake_study(monkeypatch, calls, fail=None, gain=1.0):
+    import re
+
+    def chains(self, types):
+        calls.append(("chains", len(types)))
+        for t in types:
+            for v in self.vdds:
+                self.nominal[(t.name, v)] = {"stage_delay_ps": 20.0, "step_ps": 2.0,
+                                             "period_pred_ns": 2 * self.stages * 0.02}
+
+    def run_plan(self, plan, failures="raise"):
+        calls.append(("rings", len(plan)))
+        if fail == "rings":
+            raise SpiceError("deck ring.ro1.1p20.s21.nom: ngspice exited 1")
+        out = []
+        for deck, _, t, v, _ in plan:
+            m = re.search(r"sens\.(\w+?)([+-][\d.]+)$", deck.name)
+            df = 0.0
+            if m:
+                k = FAKE_K[t.name][S.PARAMS.index(m.group(1))] * (1.2 / v) * gain
+                df = k * float(m.group(2))
+            period = self.nominal[(t.name, v)]["period_pred_ns"] * 1e-9 / (1 + df / 100)
+            out.append({"t_first": 1e-9, "t_last": 1e-9 + S.COUNT * period})
+        return out
+    monkeypatch.setattr(S.Study, "chains", chains)
+    monkeypatch.setattr(S.Study, "run_plan", run_plan)
+
+
+def _files(folder):
+    return {p.name: p.read_bytes() for p in sorted(folder.iterdir())}
+
+
+VDDS = [1.08, 1.2, 1.5]
+
+
+def test_runs_with_other_inputs_keep_their_own_folders(monkeypatch, tmp_path, kit):
+    """A run keyed by its stages, supplies, corner, types and set size: a later run with other
+    types or another set size leaves an earlier run's folder as it was, and each folder reads
+    back as one run."""
+    from murocor import report_sensors as R
+    calls = []
+    _fake_study(monkeypatch, calls)
+    a = S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro1", "ro2"], stream=io.StringIO())
+    before = _files(a)
+    b = S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro2", "ro1", "ro3"], stream=io.StringIO())
+    c = S.run(kit, 21, VDDS, tmp_path, 1, 5, ["ro1", "ro2"], stream=io.StringIO())
+    assert len({a, b, c}) == 3 and _files(a) == before
+    assert b.name == "s21-1p08_1p20_1p50-tt-ro1_ro2_ro3-n4"   # the types in their own order
+    for folder, types, size in ((a, ["ro1", "ro2"], 4), (b, ["ro1", "ro2", "ro3"], 4),
+                                (c, ["ro1", "ro2"], 5)):
+        rows, roset, _ = R.read_run(folder)
+        assert roset["types"] == types and roset["set_size"] == size
+        assert [r["sensor"] for r in rows] == [S.sensor_name(t, v) for t in types for v in VDDS]
+        assert len(roset["set"]) == size
+    assert not [p for p in tmp_path.glob("sensors/.*")]
+
+
+def test_a_failed_run_leaves_the_last_good_folder(monkeypatch, tmp_path, kit):
+    calls = []
+    _fake_study(monkeypatch, calls)
+    a = S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro1", "ro2"], stream=io.StringIO())
+    before = _files(a)
+    # other figures this time, and a failure once the sensitivities are in hand, as a set that
+    # can't be scored would fail
+    _fake_study(monkeypatch, calls, gain=1.5)
+
+    def no_sets(*args):
+        raise RoSetError("a sensitivity vector of length zero has no angle")
+    monkeypatch.setattr(S, "score_sets", no_sets)
+    with pytest.raises(RoSetError):
+        S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro1", "ro2"], stream=io.StringIO())
+    assert _files(a) == before
+    _fake_study(monkeypatch, calls, fail="rings", gain=1.5)
+    with pytest.raises(SpiceError):
+        S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro1", "ro2"], stream=io.StringIO())
+    assert _files(a) == before
+
+
+@pytest.mark.parametrize("size, types, message", [
+    (4, ["ro1"], "the run has only 3 sensors"), (3, None, "4 parameters need at least 4"),
+    (0, None, "4 parameters"), (16, None, "the run has only 15 sensors")])
+def test_set_size_is_refused_before_any_deck(monkeypatch, tmp_path, kit, size, types, message):
+    calls = []
+    _fake_study(monkeypatch, calls)
+    with pytest.raises(S.SensorError, match=message):
+        S.run(kit, 21, VDDS, tmp_path, 1, size, types, stream=io.StringIO())
+    assert calls == [] and not (tmp_path / "sensors").exists()
+
+
+def test_screening_of_another_corner_is_refused(kit):
+    ss = Kit.at(kit.root, corner="ss")
+    with pytest.raises(S.SensorError, match="was run at corner tt; sensors at corner ss"):
+        S.load_screening(ss, [S.ro_types()["ro1"]], VDDS)
+    assert S.load_screening(kit, [S.ro_types()["ro1"]], VDDS) is not None

@@ -107,3 +107,79 @@ def test_every_template_runs_one_thread():
     for t in Path(spice.DECK_DIR).glob("*.sp.j2"):
         text = t.read_text()
         assert re.search(r"^\.options num_threads=1\b", text, re.M), t.name
+
+
+def test_jobs_must_be_a_count(kit, tmp_path):
+    for bad in (0, -1, 1.5, "2", True):
+        with pytest.raises(SpiceError, match="give a count of 1 or more"):
+            Runner(kit, tmp_path, jobs=bad, stream=io.StringIO())
+    assert Runner(kit, tmp_path, jobs=1).jobs == 1
+    assert Runner(kit, tmp_path, jobs=None).jobs == (__import__("os").cpu_count() or 1)
+
+
+@pytest.mark.spice
+def test_a_deck_that_passes_removes_its_failed_copy(kit, tmp_path):
+    with pytest.raises(SpiceError):
+        Runner(kit, tmp_path, jobs=1, stream=io.StringIO()).run([_deck(tmp_path, "t", val=2)])
+    assert (tmp_path / "failed" / "tiny_t" / "deck.log").exists()
+    Runner(kit, tmp_path, jobs=1, stream=io.StringIO()).run([_deck(tmp_path, "t", val=0.5)])
+    assert not (tmp_path / "failed" / "tiny_t").exists()
+
+
+@pytest.mark.spice
+def test_batches_have_their_own_run_folders(kit, tmp_path):
+    """Run folders belong to one batch and are gone after it, so two commands sharing a build
+    folder never simulate in each other's folders."""
+    (tmp_path / "run" / "w00").mkdir(parents=True)
+    (tmp_path / "run" / "w00" / "deck.sp").write_text("another command's deck\n")
+    (tmp_path / "rc.sp").write_text(RC.format(c=1))
+    r = Runner(kit, tmp_path, jobs=2, stream=io.StringIO())
+    r.run([_deck(tmp_path, f"b{k}", c=None) for k in range(3)])
+    assert r.stats["simulated"] == 3
+    assert sorted(p.name for p in (tmp_path / "run").iterdir()) == ["w00"]
+    assert (tmp_path / "run" / "w00" / "deck.sp").read_text() == "another command's deck\n"
+
+
+def _ngspice_under(folder: Path) -> list:
+    out = []
+    for proc in Path("/proc").iterdir():
+        if not proc.name.isdigit():
+            continue
+        try:
+            if (proc / "comm").read_text().strip() == "ngspice" and \
+                    str(folder) in str((proc / "cwd").resolve()):
+                out.append(proc.name)
+        except OSError:
+            pass
+    return out
+
+
+@pytest.mark.spice
+def test_ctrl_c_stops_char_cleanly(tmp_path):
+    """SIGINT while char's first decks run: one line and exit 130, no traceback; the running
+    decks are stopped, neither cached nor kept as failed, and their run folders are removed."""
+    import signal
+    import subprocess
+    import sys
+    import time
+    from conftest import CELL, ROOT
+    build = tmp_path / "build"
+    p = subprocess.Popen([sys.executable, "-m", "murocor", "char", "--die", "nominal", "--cells",
+                          CELL, "--groups", "delay", "--jobs", "2", "--build", str(build)],
+                         cwd=ROOT, stderr=subprocess.PIPE, text=True)
+    for _ in range(600):
+        if _ngspice_under(build):
+            break
+        time.sleep(0.1)
+    assert _ngspice_under(build), "no deck started"
+    time.sleep(1.0)
+    p.send_signal(signal.SIGINT)
+    _, err = p.communicate(timeout=120)
+    assert p.returncode == 130, err
+    assert "Traceback" not in err
+    assert err.strip().splitlines()[-1].startswith("murocor char: interrupted: 0 of 16 decks")
+    time.sleep(0.5)
+    assert not _ngspice_under(build)
+    assert not (build / "failed").exists() or not any((build / "failed").iterdir())
+    assert not list((build / "cache").rglob("*.json")) if (build / "cache").exists() else True
+    assert not any((build / "run").iterdir())

@@ -1,0 +1,269 @@
+"""Bad input on the command line: each case gets one line on stderr and an exit status, before any
+deck runs, never a traceback. `python tests/test_bad_input.py` runs every case and writes
+reports/bad_input.md from what the commands print."""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import CELL, NOM_LIB, ROOT, cell_record
+CHAR = ["char", "--die", "nominal", "--cells", CELL]
+SENS = ["sensors", "--scale", "ci"]
+LIB = ["-m", "murocor.liberty"]
+
+
+def _a_file(tmp):
+    """--build names a file"""
+    (tmp / "afile").write_text("")
+
+
+def _empty_pdk(tmp):
+    """PDK_ROOT names an empty folder"""
+    (tmp / "pdk").mkdir()
+
+
+def _char_json(tmp, text):
+    d = tmp / "build" / "char" / NOM_LIB
+    d.mkdir(parents=True)
+    (d / f"{CELL}.json").write_text(text)
+
+
+def _garbled_json(tmp):
+    """a cell's JSON cut short"""
+    _char_json(tmp, "{ not json")
+
+
+def _short_table(tmp):
+    """a table of a cell's JSON with 7 loads where the grid has 10"""
+    rec = cell_record()
+    rec["arcs"][0]["tables"]["cell_rise"] = [row[:7] for row in rec["arcs"][0]["tables"]["cell_rise"]]
+    _char_json(tmp, json.dumps(rec))
+
+
+def _no_capacitance(tmp):
+    """a cell's JSON with no capacitance"""
+    _char_json(tmp, json.dumps(cell_record(capacitance={})))
+
+
+def _mixed_sensors(tmp):
+    """a sensors folder whose roset.json is of another run than its sensitivity.csv"""
+    key = "s21-1p08_1p20_1p50-tt-ro1_ro2-n4"
+    d = tmp / "build" / "sensors" / key
+    d.mkdir(parents=True)
+    (d / "sensitivity.csv").write_text("sensor,type\nro1@1.08,ro1\nro1@1.20,ro1\nro1@1.50,ro1\n")
+    (d / "timestep.json").write_text("[]\n")
+    (d / "roset.json").write_text(json.dumps({"key": key, "stages": 21, "supplies": [1.08, 1.2, 1.5],
+                                              "corner": "tt", "types": ["ro1", "ro2"], "set_size": 4}))
+
+
+def _old_sensors(tmp):
+    """a sensors folder written before runs were keyed by types and set size"""
+    d = tmp / "build" / "sensors" / "s21-1p08_1p20_1p50-tt"
+    d.mkdir(parents=True)
+    for name in ("sensitivity.csv", "timestep.json"):
+        (d / name).write_text("sensor\n" if name.endswith("csv") else "[]\n")
+    (d / "roset.json").write_text(json.dumps({"key": d.name, "stages": 21,
+                                              "supplies": [1.08, 1.2, 1.5], "corner": "tt"}))
+
+
+# (id, arguments, set-up, exit status, message on stderr); {tmp} is the case's own folder
+CASES = [
+    ("fab", ["fab", "--chips", "3", "--instances", "100", "--seed", "11"], None, 2,
+     r"murocor fab: not built yet"),
+    ("estimate-die", ["estimate", "--die", "x"], None, 2, r"murocor estimate: not built yet"),
+    ("correlate", ["correlate", "--design", "tests/cases/rst_sync.v"], None, 2,
+     r"murocor correlate: not built yet"),
+    ("no-such-command", ["nosuch"], None, 2, r"invalid choice: 'nosuch'"),
+    ("char-no-die", ["char", "--cells", CELL], None, 2, r"required: --die"),
+    ("char-no-cell", ["char", "--die", "nominal", "--cells", ","], None, 1, r"--cells names no cell"),
+    ("char-unknown-cell-last", [*CHAR[:-1], f"{CELL},nokit"], None, 1,
+     r"typ_1p20V_25C\.lib: cell nokit is not in the shipped library"),
+    ("char-cell-twice", [*CHAR[:-1], f"{CELL},{CELL}"], None, 1, r"names sg13g2_dfrbp_1 more than once"),
+    ("char-not-a-flip-flop", [*CHAR[:-1], "sg13g2_inv_1"], None, 1,
+     r"sg13g2_inv_1: murocor char handles flip-flops"),
+    ("char-die-estimate", ["char", "--die", "est/die2.json", "--cells", CELL], None, 1,
+     r"--die est/die2\.json: char takes 'nominal' so far"),
+    ("char-groups-no-delay", [*CHAR, "--groups", "constraints"], None, 1, r"delay is always measured"),
+    ("char-groups-unknown", [*CHAR, "--groups", "delay,power"], None, 1,
+     r"--groups delay,power: the groups are delay, constraints"),
+    ("char-corner-ss", [*CHAR, "--corner", "ss"], None, 1, r"no shipped Liberty is known for corner ss"),
+    ("char-corner-unknown", [*CHAR, "--corner", "xx"], None, 1, r"corner 'xx' is not one of"),
+    ("char-kit-nokit", [*CHAR, "--kit", "nokit"], None, 1, r"kit 'nokit' is not supported"),
+    ("char-vdd", [*CHAR, "--vdd", "1.5"], None, 1, r"is at 1\.2 V, 25 C, not 1\.5 V, 25 C"),
+    ("char-temp", [*CHAR, "--temp", "125"], None, 1, r"not 1\.2 V, 125 C"),
+    ("char-jobs-0", [*CHAR, "--jobs", "0"], None, 2, r"argument --jobs: 0 is not a count"),
+    ("char-jobs-negative", [*CHAR, "--jobs", "-1"], None, 2, r"argument --jobs: -1 is not a count"),
+    ("char-jobs-word", [*CHAR, "--jobs", "two"], None, 2, r"argument --jobs: 'two' is not a whole number"),
+    ("char-build-file", [*CHAR, "--build", "{tmp}/afile"], _a_file, 1, r"afile: this is a file, not a folder"),
+    ("char-build-unwritable", [*CHAR, "--build", "/proc/murocor-build"], None, 1,
+     r"--build /proc/murocor-build: can't write there"),
+    ("char-no-pdk-root", CHAR, None, 1, r"PDK_ROOT is not set"),
+    ("char-empty-pdk-root", CHAR, _empty_pdk, 1, r"kit ihp-sg13g2 is missing under PDK_ROOT="),
+    ("sensors-even-stages", [*SENS, "--stages", "20", "--vdd-from-liberty"], None, 1,
+     r"--stages 20: a ring needs an odd number of stages"),
+    ("sensors-one-stage", [*SENS, "--stages", "1", "--vdd-from-liberty"], None, 1, r"3 or more"),
+    ("sensors-set-size-0", [*SENS, "--vdd-from-liberty", "--set-size", "0"], None, 2,
+     r"argument --set-size: 0 is not a count"),
+    ("sensors-set-size-negative", [*SENS, "--vdd-from-liberty", "--set-size", "-1"], None, 2,
+     r"argument --set-size: -1 is not a count"),
+    ("sensors-set-size-3", [*SENS, "--vdd-from-liberty", "--set-size", "3"], None, 1,
+     r"--set-size 3: 4 parameters need at least 4 sensors"),
+    ("sensors-set-size-16", [*SENS, "--vdd-from-liberty", "--set-size", "16"], None, 1,
+     r"--set-size 16: the run has only 15 sensors"),
+    ("sensors-one-type", [*SENS, "--vdd-from-liberty", "--types", "ro1"], None, 1,
+     r"--set-size 4: the run has only 3 sensors that passed screening \(ro1@1\.08, ro1@1\.20, ro1@1\.50\)"),
+    ("sensors-unknown-type", [*SENS, "--vdd-from-liberty", "--types", "ro9"], None, 1,
+     r"unknown RO type\(s\) \['ro9'\]"),
+    ("sensors-candidate-type", [*SENS, "--vdd-from-liberty", "--types", "ro2pass,ro1"], None, 1,
+     r"unknown RO type\(s\) \['ro2pass'\]"),
+    ("sensors-type-twice", [*SENS, "--vdd-from-liberty", "--types", "ro1,ro2,ro1"], None, 1,
+     r"--types names ro1 more than once"),
+    ("sensors-vdd-word", [*SENS, "--vdd", "1.2,abc"], None, 1, r"is not a comma-separated list of volts"),
+    ("sensors-vdd-unscreened", [*SENS, "--vdd", "0.9,1.2,1.5"], None, 1,
+     r"murocor/ro_screening\.json covers supplies \[1\.08, 1\.2, 1\.5\], not \[0\.9, 1\.2, 1\.5\]"),
+    ("sensors-vdd-twice", [*SENS, "--vdd", "1.2,1.2,1.5"], None, 1, r"give distinct positive volts"),
+    ("sensors-vdd-negative", [*SENS, "--vdd", "-1.2"], None, 1, r"give distinct positive volts"),
+    ("sensors-no-supply", SENS, None, 1, r"give --vdd-from-liberty or --vdd V1,V2,V3"),
+    ("sensors-two-supply-options", [*SENS, "--vdd-from-liberty", "--vdd", "1.2"], None, 1,
+     r"not both"),
+    ("sensors-corner-ss", [*SENS, "--vdd-from-liberty", "--corner", "ss"], None, 1,
+     r"was run at corner tt; sensors at corner ss need a screening there first"),
+    ("sensors-scale-unknown", ["sensors", "--scale", "huge"], None, 2, r"invalid choice: 'huge'"),
+    ("sensors-jobs-0", [*SENS, "--vdd-from-liberty", "--jobs", "0"], None, 2, r"0 is not a count"),
+    ("sensors-build-file", [*SENS, "--vdd-from-liberty", "--build", "{tmp}/afile"], _a_file, 1,
+     r"this is a file, not a folder"),
+    ("study-jobs-0", ["-m", "murocor.sensors", "--screen", "--jobs", "0"], None, 2, r"0 is not a count"),
+    ("grid-jobs-0", ["-m", "murocor.grid", "--jobs", "0"], None, 2, r"0 is not a count"),
+    ("lib-nothing-measured", [*LIB, "--build", "{tmp}/build"], None, 1, r"nothing measured under"),
+    ("lib-garbled-json", [*LIB, "--build", "{tmp}/build"], _garbled_json, 1,
+     r"sg13g2_dfrbp_1\.json is not valid JSON"),
+    ("lib-short-table", [*LIB, "--build", "{tmp}/build"], _short_table, 1,
+     r"sg13g2_dfrbp_1\.json: CLK to Q cell_rise: 7 rows of \[7, 7, 7, 7, 7, 7, 7\] values for 7 x 10"),
+    ("lib-no-capacitance", [*LIB, "--build", "{tmp}/build"], _no_capacitance, 1,
+     r"sg13g2_dfrbp_1\.json: sg13g2_dfrbp_1/CLK: no measured capacitance"),
+    ("report-mixed-folder", ["-m", "murocor.report_sensors", "--build", "{tmp}/build", "--out",
+                             "{tmp}/sensors.md"], _mixed_sensors, 1, r"the folder mixes runs"),
+    ("report-older-folder", ["-m", "murocor.report_sensors", "--build", "{tmp}/build", "--out",
+                             "{tmp}/sensors.md"], _old_sensors, 1, r"from an older murocor"),
+]
+
+
+def _entry(module: str):
+    from murocor import cli, grid, liberty, report_sensors, sensors
+    return {"murocor": cli.main, "murocor.liberty": liberty.main, "murocor.sensors": sensors.study_main,
+            "murocor.grid": grid.main, "murocor.report_sensors": report_sensors.main}[module]
+
+
+def run_case(case, tmp: Path) -> tuple:
+    """(exit status, stderr) of one case, run in this process as `python -m MODULE ARGS` runs."""
+    import contextlib
+    import io
+    cid, args, setup, _, _ = case
+    if setup:
+        setup(tmp)
+    args = [a.format(tmp=tmp) for a in args]
+    if args[0] != "-m":
+        args = ["-m", "murocor", *args]
+    if "--build" not in args and args[2] in ("char", "sensors", "murocor.sensors", "murocor.grid"):
+        args += ["--build", str(tmp / "build")]
+    saved = os.environ.get("PDK_ROOT")
+    if cid == "char-no-pdk-root":
+        os.environ.pop("PDK_ROOT", None)
+    if cid == "char-empty-pdk-root":
+        os.environ["PDK_ROOT"] = str(tmp / "pdk")
+    err = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(err), contextlib.redirect_stdout(io.StringIO()):
+            try:
+                code = _entry(args[1])(args[2:])
+            except SystemExit as exc:
+                code = exc.code
+    finally:
+        if saved is None:
+            os.environ.pop("PDK_ROOT", None)
+        else:
+            os.environ["PDK_ROOT"] = saved
+    return code, err.getvalue()
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c[0] for c in CASES])
+def test_bad_input(case, tmp_path):
+    _, args, _, code, message = case
+    got, stderr = run_case(case, tmp_path)
+    assert got == code, stderr
+    assert re.search(message, stderr), stderr
+    # refused before its first deck: nothing simulated, nothing cached
+    assert not list(tmp_path.rglob("deck.sp")) and not (tmp_path / "build" / "cache").exists()
+
+
+@pytest.mark.parametrize("args", [["char", "--die", "nominal", "--cells", f"{CELL},nokit"],
+                                  ["sensors", "--vdd", "1.2", "--set-size", "0"]])
+def test_the_command_itself_answers_in_one_line(args, tmp_path):
+    """The installed entry point, in a process of its own: a one-line error that names its
+    command, and no traceback."""
+    r = subprocess.run([sys.executable, "-m", "murocor", *args, "--build", str(tmp_path)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert r.returncode in (1, 2) and "Traceback" not in r.stderr
+    last = r.stderr.strip().splitlines()[-1]
+    assert re.match(rf"murocor {args[0]}: error: ", last), r.stderr
+
+
+def write_report(out: Path) -> None:
+    import tempfile
+    lines = ["# Bad input", "",
+             "Generated by `python tests/test_bad_input.py` (tests/test_bad_input.py); do not edit.",
+             "Each input was run from the project's root, in the process as `python -m` runs it,",
+             "with PDK_ROOT set (but where the case says otherwise) and a build folder of its own.",
+             "The message is the last line the command printed on stderr.",
+             "tests/test_bad_input.py::test_bad_input[id] holds each case: its exit status, its",
+             "message, and no deck run.", "",
+             "| id | input | exit | message |", "|---|---|---|---|"]
+    for case in CASES:
+        with tempfile.TemporaryDirectory() as tmp:
+            code, stderr = run_case(case, Path(tmp))
+            msg = stderr.strip().splitlines()[-1].replace(tmp, "{tmp}")
+            msg = msg.replace(os.environ["PDK_ROOT"], "$PDK_ROOT")
+        args = " ".join(case[1])
+        cmd = f"python {args}" if case[1][0] == "-m" else f"murocor {args}"
+        how = case[2].__doc__ if case[2] else ("PDK_ROOT unset" if case[0] == "char-no-pdk-root" else "")
+        lines.append(f"| {case[0]} | `{cmd}`{f' ({how})' if how else ''} | {code} | "
+                     f"{msg.replace('|', '/')} |")
+    lines += ["", "Interrupts and reruns are held by their own tests:", "",
+              "| input | what happens | test |", "|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} |" for a, b, c in OTHER]
+    out.write_text("\n".join(lines) + "\n")
+
+
+OTHER = [
+    ("Ctrl-C during `murocor char`",
+     "one line, `interrupted: N of M decks of this batch were done, K stopped`, exit 130; running "
+     "decks are killed, neither cached nor kept in build/failed/",
+     "tests/test_spice.py::test_ctrl_c_stops_char_cleanly"),
+    ("a deck that failed once and passes on a rerun", "its build/failed/ copy is removed",
+     "tests/test_spice.py::test_a_deck_that_passes_removes_its_failed_copy"),
+    ("two commands sharing one build folder", "each batch has run folders of its own",
+     "tests/test_spice.py::test_batches_have_their_own_run_folders"),
+    ("`murocor sensors` after a run with other types or set size",
+     "a folder of its own (the key holds stages, supplies, corner, types and set size)",
+     "tests/test_sensors.py::test_runs_with_other_inputs_keep_their_own_folders"),
+    ("`murocor sensors` failing part-way", "the last good folder is left as it was",
+     "tests/test_sensors.py::test_a_failed_run_leaves_the_last_good_folder"),
+    ("`make lib` failing on a changed JSON", "the earlier Liberty of that library is removed",
+     "tests/test_liberty.py::test_a_failed_write_removes_the_library"),
+    ("`make char CHAR_GROUPS=delay`", "the library keeps its name and says which groups it holds",
+     "tests/test_liberty.py::test_library_says_which_groups_it_holds"),
+    ("`make signoff` on a fresh clone", "build/ is made before the report is written to it",
+     "tests/test_package.py::test_make_signoff_makes_the_build_folder"),
+    ("a non-editable install", "every data file of murocor/ is in the package setuptools builds, "
+     "murocor/ro_screening.json and ro_sizes.json among them",
+     "tests/test_package.py::test_package_holds_every_data_file"),
+]
+
+
+if __name__ == "__main__":
+    write_report(ROOT / "reports" / "bad_input.md")
+    print("wrote reports/bad_input.md")

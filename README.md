@@ -24,8 +24,10 @@ signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. 
 `make check`) took about 24 minutes on an 8-core machine (reports/bench.md); each step prints a
 progress line every 5% of its decks, and a rerun simulates only what changed.
 
-Other targets: `make lib` rewrites every cell's Liberty from build/char/{lib}/{cell}.json and
-merges them into build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
+`JOBS=N` sets the number of ngspice runs at once (`make run JOBS=2`); it defaults to the core
+count, as each command's `--jobs` does. Zero or a negative count is refused. Other targets:
+`make lib` rewrites every cell's Liberty from build/char/{lib}/{cell}.json and merges them into
+build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
 
 ## The commands
 
@@ -35,22 +37,38 @@ merges them into build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes
     murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,constraints --jobs N]
     murocor correlate ...                            not built yet (exits 2)
 
+`murocor COMMAND --help` gives every option with its default. Every name, count and option is
+checked before the first deck, and a bad one ends the command with a one-line error
+(reports/bad_input.md lists the inputs tried and what each now gets). Ctrl-C stops a run: the
+decks that finished are cached, the running ones are dropped (never kept as failed), and a rerun
+simulates only the rest.
+
 `sensors` builds rings of ro1 (sg13g2_inv_1) to ro5 at the three supplies it reads from the
 shipped Liberty, fits each one's frequency sensitivity to Vth_n, Vth_p, L_n and L_p (% per
-sigma_G), and prints the set of `--set-size` sensors with the least angle RMSE of the paper's
-Eq. (4): build/sensors/{key}/sensitivity.csv, roset.json, timestep.json. It uses only sensors that
-passed the recorded screening (murocor/ro_screening.json). The studies behind the designs are
-`make sensors-study` (the ro4/ro5 sizing sweep, then the screening; not run by CI, results
-committed), and `python -m murocor.report_sensors` writes reports/sensors.md from them.
+sigma_G), and prints the set of `--set-size` sensors (at least four, one a parameter) with the
+least angle RMSE of the paper's Eq. (4). Its outputs, sensitivity.csv, roset.json and
+timestep.json, go to build/sensors/{key}/, where the key holds every input that shapes them
+(stages, supplies, corner, types, set size), for example `s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4`.
+They are written together once every deck has run, so a failed run leaves the last good folder
+as it was. `sensors` uses only sensors that passed the recorded screening
+(murocor/ro_screening.json), which was run at the tt corner; another corner is refused until it
+is screened there. The studies behind the designs are `make sensors-study` (the ro4/ro5 sizing
+sweep, then the screening; not run by CI, results committed), and `python -m
+murocor.report_sensors` writes reports/sensors.md from them.
 
 `char` measures clock-to-Q, RESET_B to Q and Q_N, pin capacitance and leakage on the shipped
 delay grid (with the load points murocor/grid_points.json adds), and setup and hold on D on the
-shipped constraint grid (reports/char.md says how). It writes the cell netlist through the one
-netlist writer (build/netlist/nom/{cell}.sp), the measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
+shipped constraint grid (reports/char.md says how). `--groups delay` leaves setup and hold out;
+the library keeps its name and says in its header and its `comment` which groups it holds. char
+writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
+measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
 (build/lib/murocor_nom_tt_1p20V_25C/{cell}.lib) and the merged library
-(build/lib/murocor_nom_tt_1p20V_25C.lib). Decks run on `--jobs` workers, one run folder each
-(build/run/wNN/); results are cached in build/cache/ keyed by the expanded deck, so a rerun
-simulates only what changed or is missing. A deck whose measure fails is kept in build/failed/.
+(build/lib/murocor_nom_tt_1p20V_25C.lib). A library that can't be written from its JSON is
+removed, so sign-off never reads Liberty that no longer matches it. Decks run on `--jobs`
+workers, one run folder each (build/run/, removed after each batch); results are cached in
+build/cache/ keyed by the expanded deck, so a rerun simulates only what changed or is missing,
+and two commands can share one build folder. A deck whose measure fails is kept in
+build/failed/ until it passes.
 
 ## Sign-off
 
@@ -70,5 +88,8 @@ fault of the plan not built yet; it is empty only when all is built.
 - murocor/netlist.py: the one netlist writer (series gate source for Vth, edited l for L)
 - murocor/spice.py: deck templates (murocor/decks/*.sp.j2), workers, measure parsing, cache
 - murocor/char.py, murocor/liberty.py, murocor/grid.py: measuring, writing Liberty, table grids
+- murocor/sensors.py, murocor/roset.py, murocor/report_sensors.py: rings, sets, their report
+- murocor/cmdline.py, murocor/files.py: what the commands share, and writing results whole
 - tests/: pytest; tests/cases/ holds inputs the project writes itself, tests/faults/ planted bugs
-- reports/: short reports (review table, bench, char grid study); doc/: design notes
+- reports/: short reports (bench, char grid study, sensors, bad input); doc/design_review.rst:
+  every design review finding with its fix and the test or run that covers it
