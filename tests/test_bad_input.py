@@ -212,6 +212,32 @@ def test_the_command_itself_answers_in_one_line(args, tmp_path):
     assert re.match(rf"murocor {args[0]}: error: ", last), r.stderr
 
 
+@pytest.mark.parametrize("args", [["sensors"], ["char"], ["-m", "murocor.sensors"],
+                                  ["-m", "murocor.grid"], ["-m", "murocor.liberty"]])
+def test_help_gives_the_defaults(args, capsys):
+    entry, argv = (_entry(args[1]), args[2:]) if args[0] == "-m" else (_entry("murocor"), args)
+    with pytest.raises(SystemExit) as e:
+        entry([*argv, "--help"])
+    assert e.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert "(default: build)" in text
+    if "--jobs" in text:
+        assert "the core count)" in text
+    if args == ["sensors"]:
+        assert "(default: paper)" in text and "12.98 core-hours" in text and "(default: 4)" in text
+
+
+@pytest.mark.parametrize("command", ["fab", "estimate", "correlate"])
+def test_unbuilt_commands_say_so_in_their_help(command, capsys):
+    from murocor import cli
+    with pytest.raises(SystemExit):
+        cli.main([command, "--help"])
+    assert f"murocor {command}: not built yet" in " ".join(capsys.readouterr().out.split())
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    assert f"{command} not built yet" in " ".join(capsys.readouterr().out.split())
+
+
 def write_report(out: Path) -> None:
     import tempfile
     lines = ["# Bad input", "",

@@ -230,16 +230,21 @@ def test_runs_with_other_inputs_keep_their_own_folders(monkeypatch, tmp_path, ki
     a = S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro1", "ro2"], stream=io.StringIO())
     before = _files(a)
     b = S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro2", "ro1", "ro3"], stream=io.StringIO())
-    c = S.run(kit, 21, VDDS, tmp_path, 1, 5, ["ro1", "ro2"], stream=io.StringIO())
+    # a set of all six sensors: exactly as many as passed screening
+    c = S.run(kit, 21, VDDS, tmp_path, 1, 6, ["ro1", "ro2"], stream=io.StringIO())
     assert len({a, b, c}) == 3 and _files(a) == before
     assert b.name == "s21-1p08_1p20_1p50-tt-ro1_ro2_ro3-n4"   # the types in their own order
     for folder, types, size in ((a, ["ro1", "ro2"], 4), (b, ["ro1", "ro2", "ro3"], 4),
-                                (c, ["ro1", "ro2"], 5)):
+                                (c, ["ro1", "ro2"], 6)):
         rows, roset, _ = R.read_run(folder)
         assert roset["types"] == types and roset["set_size"] == size
         assert [r["sensor"] for r in rows] == [S.sensor_name(t, v) for t in types for v in VDDS]
         assert len(roset["set"]) == size
     assert not [p for p in tmp_path.glob("sensors/.*")]
+    # a folder renamed after its run no longer reads as that run
+    a.rename(a.with_name("s21-1p08_1p20_1p50-tt-ro1_ro2_ro4-n4"))
+    with pytest.raises(R.ReportError, match="roset.json was written for 's21-1p08_1p20_1p50-tt-ro1_ro2-n4'"):
+        R.read_run(a.with_name("s21-1p08_1p20_1p50-tt-ro1_ro2_ro4-n4"))
 
 
 def test_a_failed_run_leaves_the_last_good_folder(monkeypatch, tmp_path, kit):

@@ -155,26 +155,38 @@ def _ngspice_under(folder: Path) -> list:
 
 
 @pytest.mark.spice
-def test_ctrl_c_stops_char_cleanly(tmp_path):
-    """SIGINT while char's first decks run: one line and exit 130, no traceback; the running
-    decks are stopped, neither cached nor kept as failed, and their run folders are removed."""
+@pytest.mark.parametrize("signum", ["SIGINT", "SIGTERM"])
+def test_ctrl_c_stops_char_cleanly(tmp_path, signum):
+    """SIGINT (Ctrl-C) or SIGTERM while char's first decks run: one line and exit 130, no
+    traceback; the running decks are stopped, neither cached nor kept as failed, and their run
+    folders are removed."""
     import signal
     import subprocess
     import sys
     import time
     from conftest import CELL, ROOT
+
+    def default_sigint():
+        # a job started in the background by a shell without job control inherits SIGINT
+        # ignored, and Python then never raises KeyboardInterrupt; a terminal's child does not
+        signal.signal(signal.SIGINT, signal.SIG_DFL)
     build = tmp_path / "build"
     p = subprocess.Popen([sys.executable, "-m", "murocor", "char", "--die", "nominal", "--cells",
                           CELL, "--groups", "delay", "--jobs", "2", "--build", str(build)],
-                         cwd=ROOT, stderr=subprocess.PIPE, text=True)
-    for _ in range(600):
-        if _ngspice_under(build):
-            break
-        time.sleep(0.1)
-    assert _ngspice_under(build), "no deck started"
-    time.sleep(1.0)
-    p.send_signal(signal.SIGINT)
-    _, err = p.communicate(timeout=120)
+                         cwd=ROOT, stderr=subprocess.PIPE, text=True, preexec_fn=default_sigint)
+    try:
+        for _ in range(600):
+            if _ngspice_under(build):
+                break
+            time.sleep(0.1)
+        assert _ngspice_under(build), "no deck started"
+        time.sleep(1.0)
+        p.send_signal(getattr(signal, signum))
+        _, err = p.communicate(timeout=120)
+    finally:
+        if p.poll() is None:
+            p.terminate()
+            p.wait(timeout=60)
     assert p.returncode == 130, err
     assert "Traceback" not in err
     assert err.strip().splitlines()[-1].startswith("murocor char: interrupted: 0 of 16 decks")
