@@ -61,3 +61,26 @@ run used what the CI left: about 24 minutes wall (venv and pip install; char wit
 sensors at 21 stages, 47.9 core-minutes; pytest, 61 tests in 94 s; `signoff run`, whose faults
 check took 453 s). Its last sign-off line: SIGNOFF PASS murocor. The core-minutes of the whole
 run were not totalled.
+
+## The whole of `.ci/run` at commit ca1dcf5 (issue 8)
+
+`bash .ci/run` on a clean clone of main at commit ca1dcf5, beside the specification's lock, with
+an empty HOME and cold caches, on an 8-core machine (Intel Xeon at 2.00 GHz, one thread a core),
+with nothing else running but short offline checks: 2591 s wall, exit 0, last sign-off line
+SIGNOFF PASS murocor. Its steps, as they printed them:
+
+| step | decks | figure |
+|---|---|---|
+| char, sg13g2_dfrbp_1, delay and setup/hold groups | 276 | 5357.5 core-seconds (89.3 core-minutes) |
+| sensors at 21 stages | 275 | 91.4 core-minutes |
+| pytest | | 153 tests in 215 s wall |
+| `signoff run signoff/murocor.toml` | | arcs 35 of 35 in 23 s; faults 2 of 2 in 809 s |
+
+The core-minutes of the whole run were not totalled. The decks are the same as in the runs above
+(reports/sensors.md gives the same sensitivities to the last digit), but this machine runs each
+deck about 1.5 to 2 times slower: the 21-stage ro1 ring at 1.2 V alone on the idle machine took
+7.7 to 8.5 s (three runs of `ngspice -b` on the deck murocor writes), against a mean of 5.5 s
+for ro1's decks above, and the mean ring deck of ro5 took 27.4 s against 13.4 s. An earlier run
+of the same tests at commit facc3d4 stopped at pytest: its Ctrl-C test sent SIGINT to a child
+that had inherited SIGINT ignored from the backgrounded CI shell; the test now restores the
+default in the child.
