@@ -19,6 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist as nl
+from .files import write_atomic
 from .kit import Kit, KitError, cell_group, sha256_file, unquote
 from .spice import Deck, Runner, render
 
@@ -798,10 +799,7 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
     record["grid"] = {"slews": slews, "loads": loads, "shipped_slews": axes["slew"],
                       "shipped_loads": axes["load"]}
     out = out_path or build / "char" / lib / f"{cell}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(record, indent=1))
-    tmp.replace(out)
+    write_atomic(out, json.dumps(record, indent=1))
     print(f"[char] {cell}: {runner.stats['simulated']} decks simulated, "
           f"{runner.stats['hits']} from cache, {runner.stats['seconds']:.1f} core-s; wrote {out}",
           file=stream, flush=True)

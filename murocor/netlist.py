@@ -21,6 +21,8 @@ import re
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
+from .files import write_atomic
+
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 PARAMS = ("dvth_n_mV", "dvth_p_mV", "dl_n_nm", "dl_p_nm")
 
@@ -219,10 +221,7 @@ def write_cell_netlist(kit, cell: str, offsets: Offsets, path: Path, header: str
             f"* global offsets: " + ", ".join(f"{k}={v:g}" for k, v in offsets.as_dict().items())]
     if header:
         head += [f"* {h}" for h in header.splitlines()]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text("\n".join(head) + "\n" + text + "\n")
-    tmp.replace(path)
+    write_atomic(path, "\n".join(head) + "\n" + text + "\n")
     return path
 
 

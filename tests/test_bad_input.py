@@ -133,6 +133,8 @@ CASES = [
     ("sensors-corner-ss", [*SENS, "--vdd-from-liberty", "--corner", "ss"], None, 1,
      r"was run at corner tt; sensors at corner ss need a screening there first"),
     ("sensors-scale-unknown", ["sensors", "--scale", "huge"], None, 2, r"invalid choice: 'huge'"),
+    ("sensors-unknown-option", [*SENS, "--vdd-from-liberty", "--bogus"], None, 2,
+     r"unrecognized arguments: --bogus"),
     ("sensors-jobs-0", [*SENS, "--vdd-from-liberty", "--jobs", "0"], None, 2, r"0 is not a count"),
     ("sensors-build-file", [*SENS, "--vdd-from-liberty", "--build", "{tmp}/afile"], _a_file, 1,
      r"this is a file, not a folder"),

@@ -51,6 +51,7 @@ message, and no deck run.
 | sensors-two-supply-options | `murocor sensors --scale ci --vdd-from-liberty --vdd 1.2` | 1 | murocor sensors: error: give --vdd-from-liberty or --vdd, not both |
 | sensors-corner-ss | `murocor sensors --scale ci --vdd-from-liberty --corner ss` | 1 | murocor sensors: error: the screening in murocor/ro_screening.json was run at corner tt; sensors at corner ss need a screening there first |
 | sensors-scale-unknown | `murocor sensors --scale huge` | 2 | murocor sensors: error: argument --scale: invalid choice: 'huge' (choose from 'ci', 'paper') |
+| sensors-unknown-option | `murocor sensors --scale ci --vdd-from-liberty --bogus` | 2 | murocor: error: unrecognized arguments: --bogus |
 | sensors-jobs-0 | `murocor sensors --scale ci --vdd-from-liberty --jobs 0` | 2 | murocor sensors: error: argument --jobs: 0 is not a count: give 1 or more |
 | sensors-build-file | `murocor sensors --scale ci --vdd-from-liberty --build {tmp}/afile` (--build names a file) | 1 | murocor sensors: error: --build {tmp}/afile: this is a file, not a folder |
 | study-jobs-0 | `python -m murocor.sensors --screen --jobs 0` | 2 | python -m murocor.sensors: error: argument --jobs: 0 is not a count: give 1 or more |
