@@ -62,7 +62,9 @@ landing.
      - medium
      - Keep the kit's points and add points where the gate needs them, chosen once on nominal.
      - Delay grid: ``python -m murocor.grid`` (reports/char.md) and sign-off's arcs check
-       between points; tests/test_grid.py. Constraint grids are not built:
+       between points; tests/test_grid.py (lookups off the grid, each axis's bent interval found)
+       and tests/test_limits.py::test_a_lookup_just_past_each_end_fails. Constraint grids are
+       not built:
        ``plan:char:added-grid-points``.
    * - L1
      - The literal RO#2 (an unrestored NMOS pass device) stops inside the trained box.
@@ -90,6 +92,9 @@ landing.
        written Liberty back at an asymmetric point.
      - tests/test_char.py::test_template_axes_follow_the_variables,
        ::test_constraint_axes_follow_the_variables, ::test_setup_and_hold_written_with_the_kit_axes;
+       tests/test_limits.py::test_tables_follow_the_template_axis_order (a template with its
+       variables swapped); tests/test_char.py::test_a_hold_point_against_a_hand_written_deck
+       (the written index_1, and an off-diagonal point 6 ps or more from its transpose);
        sign-off's arcs check on setup and hold. Not built: ``plan:gate:unseen-points``.
    * - L4
      - Constraint groups carry no timing_sense (O3 from the sense side).
@@ -168,8 +173,10 @@ landing.
      - Bisection to 1 ps spends half the 2 ps floor near zero constraints.
      - low
      - Bisect to 0.1 ps.
-     - tests/test_char.py::test_next_bracket_and_passes (setup and hold). Recovery and removal
-       are not built: ``plan:char:split-bisection``.
+     - tests/test_search.py: the search to 0.1 ps on a stand-in runner, a search that finds no
+       pass or does not narrow in its rounds, a non-monotone pattern, the pass rule either side
+       of 50% (setup and hold). Recovery and removal are not built:
+       ``plan:char:split-bisection``.
    * - O-sigma
      - A sum of single-parameter sigma terms overstates sigma when all four vary.
      - medium
@@ -194,8 +201,8 @@ landing.
        open latch.
      - high
      - Setup and hold on D for every cell; the latch's D-to-Q arc; both in the gates.
-     - sg13g2_dfrbp_1: tests/test_char.py::test_a_setup_point_against_a_hand_written_deck and
-       sign-off's arcs check. The rest is not built: ``plan:char:setup-hold``,
+     - sg13g2_dfrbp_1: tests/test_char.py::test_a_setup_point_against_a_hand_written_deck,
+       ::test_a_hold_point_against_a_hand_written_deck and sign-off's arcs check. The rest is not built: ``plan:char:setup-hold``,
        ``plan:char:latch-d-to-q``.
    * - Issue 6, case 4
      - Campaign names without sensor set or stage count: a CI run after a paper run overwrites
@@ -244,7 +251,9 @@ landing.
      - No such test is written: sign-off's arcs check judges each delay table at the slowest
        side state. Capacitance and leakage get checks of their own, since sign-off compares
        them only roughly.
-     - Sign-off's arcs check. The capacitance and leakage checks are not built yet (issue 9).
+     - Sign-off's arcs check; tests/test_char.py::test_clock_capacitance_against_a_hand_written_deck
+       and ::test_leakage_against_hand_written_decks (a DC operating point and a separate
+       deck on the kit's cell).
    * - R3-2
      - The CI check of the committed model would fail a perfect model (p = 0.047 over eight
        figures), and a clean clone would retrain.

@@ -19,15 +19,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist as nl
-from .files import write_atomic
+from .files import source_commit, write_atomic
 from .kit import Kit, KitError, cell_group, sha256_file, unquote
 from .spice import Deck, Runner, render
 
 # Fixed time windows (counts of nanoseconds, never measured run time).
 SETTLE_NS = 6.0           # after an edge's ramp ends, before the next event: outputs settle
 FAST_NS = 0.05            # the 0-100% ramp of set-up edges that are not under test
-STEP_PS = 50              # .tran step, ngspice's largest internal step; with reltol=1e-4 and
-                          # trtol=1 in the decks, within 1 ps of 1 ps steps (reports/bench.md)
+# .tran step, ngspice's largest internal step. With reltol=1e-4 and trtol=1 it stayed within
+# 0.86 ps of a 1 ps step on an earlier form of the clock-to-Q decks (reports/char.md,
+# Conventions); no test repeats that comparison.
+STEP_PS = 50
 CAP_SLEW_NS = 0.0966      # the input slew of the capacitance runs: the shipped grid's second point
 # Setup and hold: each point is bisected with SPLIT copies of the cell in one deck (design
 # review B1) from a bracket of +-SKEW_RANGE_NS to RESOLUTION_PS; a copy passes when its output
@@ -793,7 +795,7 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
         "groups": list(groups),
         "run": {"decks": runner.stats["decks"], "simulated": runner.stats["simulated"],
                 "cache_hits": runner.stats["hits"], "sim_seconds": round(runner.stats["seconds"], 2),
-                "wall_seconds": round(elapsed, 2), "jobs": runner.jobs,
+                "wall_seconds": round(elapsed, 2), "jobs": runner.jobs, "commit": source_commit(),
                 "deck_seconds": runner.deck_seconds},
     }
     record["grid"] = {"slews": slews, "loads": loads, "shipped_slews": axes["slew"],

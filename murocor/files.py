@@ -3,8 +3,11 @@ from __future__ import annotations
 
 import os
 import shutil
+import subprocess
 import threading
 from pathlib import Path
+
+SOURCE_ROOT = Path(__file__).resolve().parents[1]
 
 
 def write_atomic(path: Path, text: str) -> None:
@@ -37,3 +40,19 @@ def replace_folder(dest: Path, files: dict) -> None:
         raise
     if old.exists():
         shutil.rmtree(old)
+
+
+def source_commit(root: Path = SOURCE_ROOT) -> str:
+    """The commit the sources were run at, for naming a run in the reports: the short hash, with
+    '+changes' when tracked files differ from it, or 'no git checkout'."""
+    def git(*args):
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                              timeout=60)
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+        if head.returncode != 0:
+            return "no git checkout"
+        changes = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.TimeoutExpired):
+        return "no git checkout"
+    return head.stdout.strip() + ("+changes" if changes.stdout.strip() else "")

@@ -10,6 +10,7 @@ figure is copied from the shipped library; its wire-load models are left out.
 from __future__ import annotations
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -72,6 +73,8 @@ def _group_text(group, indent="  ") -> list:
 
 
 def _num(x: float) -> str:
+    if not math.isfinite(x):
+        raise LibertyError(f"{x} is not a number the library can hold")
     return f"{x:.6g}"
 
 
@@ -116,6 +119,10 @@ def cell_text(rec: dict, shipped) -> list:
         if a.name in ("area", "cell_footprint", "dont_use", "dont_touch"):
             out += _attr_lines_from([a], I * 2)
     leak = rec.get("leakage") or []
+    for l in leak:
+        if not l["value_pW"] >= 0:
+            raise LibertyError(f"{name}: leakage of state {l['when']} is {l['value_pW']} pW, "
+                               "not zero or above")
     if leak:
         out.append(f"{I * 2}cell_leakage_power : {_num(sum(l['value_pW'] for l in leak) / len(leak))};")
         for l in leak:
@@ -132,6 +139,9 @@ def cell_text(rec: dict, shipped) -> list:
         if _strip(pin["direction"]) == "input":
             if cap is None:
                 raise LibertyError(f"{name}/{pname}: no measured capacitance")
+            if not (cap["rise_pF"] > 0 and cap["fall_pF"] > 0):
+                raise LibertyError(f"{name}/{pname}: capacitance {cap['rise_pF']} / "
+                                   f"{cap['fall_pF']} pF is not positive")
             c = (cap["rise_pF"] + cap["fall_pF"]) / 2
             out += [f"{I * 3}capacitance : {_num(c)};",
                     f"{I * 3}rise_capacitance : {_num(cap['rise_pF'])};",
@@ -289,7 +299,7 @@ def _library_texts(char_dir: Path, lib: str, kit: Kit) -> dict:
             texts[r["cell"]] = library_text(lib, [r], shipped, gen)
         except LibertyError as exc:
             raise LibertyError(f"{f}: {exc}") from None
-        except (KeyError, IndexError, TypeError, ValueError) as exc:
+        except (KeyError, IndexError, TypeError, ValueError, AttributeError) as exc:
             raise LibertyError(f"{f}: garbled cell record ({type(exc).__name__}: {exc})") from None
     texts[None] = library_text(lib, records, shipped, gen)
     return texts

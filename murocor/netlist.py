@@ -83,12 +83,13 @@ class Subckt:
         return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, ".ends"])
 
 
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "mil": 25.4e-6,
+           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def spice_number(text: str) -> float:
     """A SPICE number with its scale suffix, e.g. '130.00n' -> 1.3e-07."""
-    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*\s*",
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[afpnumkgt])?[a-zA-Z]*\s*",
                      text, re.I)
     if not m:
         raise NetlistError(f"not a SPICE number: {text!r}")

@@ -4,7 +4,8 @@
 
 It reads murocor/ro_sizes.json (sizing sweep), murocor/ro_screening.json (screening) and every
 build/sensors/{key}/ run there is (sensitivity.csv, roset.json, timestep.json). The report says
-so at its top; figures are copied from those files, never typed.
+so at its top. Its figures are copied from those files, but for the screened-out candidates'
+notes (murocor/sensors.py), which quote the earlier run they name.
 """
 from __future__ import annotations
 
@@ -71,8 +72,9 @@ def run_section(d: Path) -> list:
     how = ("`make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty`"
            if ro["stages"] == S.SCALES["ci"] and not flags else
            f"`murocor sensors --stages {ro['stages']} --vdd {supplies}{extra}`")
+    at = ro.get("commit", "not recorded")
     out = [f"### {ro['stages']} stages (`{d.name}`)", "",
-           f"Run: {how} ({ro['decks']} decks, {ro['core_seconds'] / 60:.1f} core-minutes of "
+           f"Run: {how} at commit {at} ({ro['decks']} decks, {ro['core_seconds'] / 60:.1f} core-minutes of "
            "ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per "
            "sigma_G (35 mV, 1 nm), least-squares slope k through dF at -1, -0.5, +0.5, +1 "
            "sigma_G; c is the curvature (% per sigma_G^2).", ""]

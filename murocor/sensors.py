@@ -27,7 +27,7 @@ import numpy as np
 from . import netlist as nl
 from .cmdline import (HelpFormatter, add_run_options, build_folder, default_jobs, guarded,
                       parser, positive_int)
-from .files import replace_folder
+from .files import replace_folder, source_commit
 from .kit import Kit, KitError, read_liberty
 from .roset import RoSetError, score_sets
 from .spice import Deck, Runner, SpiceError, render
@@ -79,7 +79,10 @@ def default_sizes() -> dict:
     if SIZES_FILE.exists():
         try:
             chosen = json.loads(SIZES_FILE.read_text())["chosen"]
-        except (ValueError, KeyError) as exc:
+            for k, v in chosen.items():
+                if {d: len(x) for d, x in v.items()} != {d: len(x) for d, x in sizes[k].items()}:
+                    raise ValueError(f"{k} is {v}, not of the form {sizes[k]}")
+        except (ValueError, KeyError, TypeError, AttributeError) as exc:
             raise SensorError(f"{SIZES_FILE} is garbled: {exc}")
         sizes.update(chosen)
     return sizes
@@ -158,14 +161,16 @@ def ro_types(sizes: dict | None = None) -> dict:
                          candidate_only=True,
                          note="passes screening, but the switch loads the rising edge, so the ring "
                          "leans on Vth_p, not Vth_n: k = -1.18 (vth_n), -5.02 (vth_p) % per sigma_G "
-                         "at 1.2 V, 21 stages (`make sensors` of 2026-12-19, when it was ro2); "
+                         "at 1.2 V, 21 stages (`make sensors` on the tree before commit cc17804, when "
+                         "it was ro2); "
                          "replaced by the restored pass device"),
         "ro3cap": RoType("ro3cap", "RO#3 candidate", "an inverter loaded by a PMOS-switched MOS "
                          "capacitor (switch gate at VSS)", pload=[1120, 130, 1000, 500],
                          candidate_only=True,
                          note="passes screening, but leans on Vth_n, not Vth_p: k = -6.03 "
                          "(vth_n), -1.00 (vth_p) % per sigma_G at 1.2 V, 21 stages (`make sensors` "
-                         "of 2026-12-19, when it was ro3); replaced by the restored PMOS pass device"),
+                         "on the tree before commit cc17804, when it was ro3); replaced by the "
+                         "restored PMOS pass device"),
     }
 
 
@@ -488,6 +493,11 @@ def load_screening(kit: Kit, types: list, vdds: list) -> dict:
         rec = json.loads(SCREEN_FILE.read_text())
         designs, left_out, sup = rec["designs"], rec["left_out"], rec["supplies"]
         corner = rec["corner"]
+        if not (isinstance(designs, dict) and isinstance(left_out, dict) and isinstance(sup, list)):
+            raise TypeError("designs and left_out must be maps, supplies a list")
+        if not all(isinstance(v, list) and all(isinstance(x, str) for x in v)
+                   for v in left_out.values()):
+            raise TypeError("each left-out sensor must have a list of reasons")
     except (ValueError, KeyError, TypeError) as exc:
         raise SensorError(f"{SCREEN_FILE} is garbled: {exc}")
     where = f"the screening in murocor/{SCREEN_FILE.name}"
@@ -630,7 +640,8 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
              "cond_K": best["cond_K"], "worst": worst, "sets_scored": len(scored),
              "left_out": left_out, "vectors": vectors,
              "decks": len(plan) + len(st.nominal),
-             "core_seconds": round(st.runner.stats["seconds_all"], 1)}
+             "core_seconds": round(st.runner.stats["seconds_all"], 1),
+             "commit": source_commit()}
     replace_folder(out, {"sensitivity.csv": table.getvalue(),
                          "timestep.json": json.dumps(steps, indent=1) + "\n",
                          "roset.json": json.dumps(roset, indent=1) + "\n"})

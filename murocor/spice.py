@@ -279,6 +279,12 @@ class Runner:
         if len(set(names)) != len(names):
             repeated = sorted({x for x in names if names.count(x) > 1})
             raise SpiceError(f"deck names repeat within one batch: {', '.join(repeated[:5])}")
+        folders = {}
+        for d in decks:
+            other = folders.setdefault(self._failed_folder(d).name, d.name)
+            if other != d.name:
+                raise SpiceError(f"decks {other} and {d.name} would share the failed-deck folder "
+                                 f"{self._failed_folder(d)}")
         for d in decks:
             d.measures()  # a deck with repeated measure names fails before anything runs
         n = len(decks)

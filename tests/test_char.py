@@ -1,6 +1,8 @@
 """char and the Liberty writer: points of the written library against a hand-written deck, the
 worst-side pick, the library's header and structure, and bad inputs."""
+import io
 import json
+import re
 import subprocess
 import sys
 
@@ -30,6 +32,10 @@ def _at(tab, slew, load):
 
 @pytest.mark.spice
 def test_written_points_match_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """At slew 0.174 ns and 39 fF: CLK to Q rise and fall, each within 0.5% of a separate deck
+    (and 3x that apart, so swapping them fails), and RESET_B to Q's clear within 0.5% of the
+    slowest of the deck's four side states. Q_N's preset is only bounded from below by two side
+    states and shown to differ from Q's clear; its value is left to sign-off's arcs check."""
     _, libfile = nominal_char
     lib = read_liberty(libfile)
     m = run_hand_deck(kit, tmp_path, "hand", (CASES / "dfrbp_1_points.sp").read_text())
@@ -48,6 +54,60 @@ def test_written_points_match_a_hand_written_deck(kit, tmp_path, nominal_char):
     preset = _at(_table(lib, "Q_N", "RESET_B", "preset", "cell_rise"), s, c)
     assert abs(preset - hand) > 3 * tol(clear)  # Q's clear and Q_N's preset can't be swapped
     assert preset + tol(preset) >= max(m["rst_qn_rise_c0d0"], m["rst_qn_rise_c1d1"])
+
+
+def _pins(lib):
+    cell = lib.get_groups("cell")[0]
+    return {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+
+
+@pytest.mark.spice
+def test_clock_capacitance_against_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """CLK's rise capacitance against the charge its source delivers over one rising edge in a
+    hand-written deck, over the swing: within 0.5%. Every written capacitance of D and RESET_B lies
+    further off, so a figure measured on the wrong pin fails, and so does half or twice it."""
+    _, libfile = nominal_char
+    pins = _pins(read_liberty(libfile))
+    m = run_hand_deck(kit, tmp_path, "clk_cap", (CASES / "dfrbp_1_pin_cap.sp").read_text())
+    assert m["q_end"] < 0.1                       # the edge left Q at 0
+    hand = -m["q_rise"] / 1.2 * 1e12
+    written = float(pins["CLK"]["rise_capacitance"])
+    assert abs(written / hand - 1) < 0.005, (written, hand)
+    for pin in ("D", "RESET_B"):
+        for k in ("rise_capacitance", "fall_capacitance"):
+            assert abs(float(pins[pin][k]) / hand - 1) > 0.005, (pin, k)
+
+
+def _leakage(lib):
+    assert str(lib["leakage_power_unit"]).strip('"') == "1pW"
+    cell = lib.get_groups("cell")[0]
+    return {str(g["when"]).strip('"'): float(g["value"]) * 1e-12
+            for g in cell.get_groups("leakage_power")}
+
+
+@pytest.mark.spice
+def test_leakage_against_hand_written_decks(kit, tmp_path, nominal_char):
+    """!CLK&D&!RESET_B: the power its DC operating point draws lies within 3% of the written
+    figure, so half or twice it fails. Neighbouring states are written within 3% of it as well, so
+    a second deck averages the four RESET_B-low states over char's window: each lies within 0.1% of
+    its written figure, and every other written state further off."""
+    _, libfile = nominal_char
+    leak = _leakage(read_liberty(libfile))
+    assert len(leak) == 12
+    m = run_hand_deck(kit, tmp_path, "leak_op", (CASES / "dfrbp_1_leakage.sp").read_text())
+    assert m["q"] < 0.01 and m["qn"] > 1.19
+    dc = -m["idd"] * 1.2
+    state = "!CLK&D&!RESET_B&!Q&Q_N"
+    assert abs(leak[state] / dc - 1) < 0.03, (leak[state], dc)
+
+    window = (CASES / "dfrbp_1_leakage_window.sp").read_text()
+    w = run_hand_deck(kit, tmp_path, "leak_window", window)
+    for c in (0, 1):
+        for d in (0, 1):
+            when = f"{'' if c else '!'}CLK&{'' if d else '!'}D&!RESET_B&!Q&Q_N"
+            hand = -w[f"idd_c{c}d{d}"] * 1.2
+            assert abs(leak[when] / hand - 1) < 0.001, (when, leak[when], hand)
+            assert all(abs(v / hand - 1) > 0.001 for k, v in leak.items() if k != when), when
 
 
 @pytest.mark.parametrize("order", [["c0d0", "c1d1", "c0d1"], ["c0d1", "c1d1", "c0d0"]])
@@ -82,6 +142,7 @@ def test_template_axes_follow_the_variables(kit):
         ch.template_axes(lib, "NOPE")
 
 
+@pytest.mark.spice
 def test_library_header_and_no_copied_table(kit, nominal_char):
     rec_path, libfile = nominal_char
     text = libfile.read_text()
@@ -110,6 +171,7 @@ def test_library_header_and_no_copied_table(kit, nominal_char):
     assert rec["netlist"].endswith("netlist/nom/sg13g2_dfrbp_1.sp")
 
 
+@pytest.mark.spice
 def test_merge_refuses_other_estimates(tmp_path, kit, nominal_char):
     rec_path, _ = nominal_char
     rec = json.loads(rec_path.read_text())
@@ -167,23 +229,6 @@ def test_char_refuses_bad_input(tmp_path):
     assert r.returncode == 1 and "PDK_ROOT" in r.stderr
 
 
-def test_next_bracket_and_passes():
-    sk = [-0.2, -0.1, 0.0, 0.1, 0.2]
-    assert ch.next_bracket(sk, [False, False, True, True, True], "d") == (-0.1, 0.0)
-    assert ch.next_bracket(sk, [False, False, False, False, True], "d") == (0.1, 0.2)
-    with pytest.raises(ch.CharError, match="no skew"):
-        ch.next_bracket(sk, [False] * 5, "d")
-    with pytest.raises(ch.CharError, match="no bracket"):
-        ch.next_bracket(sk, [True] * 5, "d")
-    with pytest.raises(ch.CharError, match="not monotone"):
-        ch.next_bracket(sk, [False, True, False, True, True], "d")
-    with pytest.raises(ch.CharError, match="results"):
-        ch.next_bracket(sk, [True], "d")
-    m = {"k0_end": 1.19, "k0_chk": 0.61, "k1_end": 1.19, "k1_chk": 0.59, "k2_end": 0.01, "k2_chk": 0.59}
-    assert ch.passes(m, 0, 1, 1.2) and not ch.passes(m, 1, 1, 1.2)   # just either side of 50%
-    assert ch.passes(m, 2, 0, 1.2) and not ch.passes(m, 0, 0, 1.2)
-
-
 def test_constraint_axes_follow_the_variables(kit):
     ax = ch.constraint_axes(kit.shipped_liberty(), "CONSTRAINT_4x4")
     assert ax["order"] == ["constrained", "related"]
@@ -192,6 +237,7 @@ def test_constraint_axes_follow_the_variables(kit):
         ch.constraint_axes(kit.shipped_liberty(), "TIMING_DELAY_7x7ds1")
 
 
+@pytest.mark.spice
 def test_setup_and_hold_written_with_the_kit_axes(nominal_char):
     _, libfile = nominal_char
     lib = read_liberty(libfile)
@@ -203,6 +249,7 @@ def test_setup_and_hold_written_with_the_kit_axes(nominal_char):
         for tab in ("rise_constraint", "fall_constraint"):
             g = t.get_groups(tab)[0]
             assert g.get_array("values").shape == (4, 4)
+            assert g.get_array("index_1")[0].tolist() == [0.0186, 0.51636, 1.263, 2.5074]
     # setup plus hold is the window the data must be stable in: positive at every point
     s = kinds["setup_rising"].get_groups("rise_constraint")[0].get_array("values")
     h = kinds["hold_rising"].get_groups("fall_constraint")[0].get_array("values")
@@ -245,6 +292,52 @@ def test_a_setup_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
     assert not (m["c_end"] > 0.6 and m["c_at"] > 0.6)             # 3 ps less: does not
 
 
+@pytest.mark.spice
+def test_a_hold_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """Hold of D falling and of D rising at D slew 2.5074 ns, CLK slew 0.0186 ns, from the written
+    tables: 3 ps more passes (Q keeps the captured level and crosses 50% within the relaxed
+    clock-to-Q plus 10%), 3 ps less does not. index_1 is D's slew, and the transposed entry, the
+    other edge and setup at the same point each lie more than 6 ps away, so a transposed or
+    swapped table fails this."""
+    _, libfile = nominal_char
+    pins = _pins(read_liberty(libfile))
+    timing = {str(t["timing_type"]): t for t in pins["D"].get_groups("timing")}
+    slews = [0.0186, 0.51636, 1.263, 2.5074]
+
+    def at(kind, name, d_slew, clk_slew):
+        g = timing[kind].get_groups(name)[0]
+        i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
+        assert i1 == slews, (kind, name, i1)
+        return g.get_array("values")[i1.index(d_slew)][i2.index(clk_slew)]
+    hold = {e: at("hold_rising", f"{e}_constraint", 2.5074, 0.0186) for e in ("fall", "rise")}
+    for e, v in hold.items():
+        assert abs(v - at("hold_rising", f"{e}_constraint", 0.0186, 2.5074)) > 0.006, e
+        assert abs(v - at("setup_rising", f"{e}_constraint", 2.5074, 0.0186)) > 0.006, e
+    assert abs(hold["fall"] - hold["rise"]) > 0.006
+
+    relaxed = {}
+    for e in ("rise", "fall"):
+        g = [t for t in pins["Q"].get_groups("timing")
+             if str(t["timing_type"]) == "rising_edge"][0].get_groups(f"cell_{e}")[0]
+        i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
+        relaxed[e] = g.get_array("values")[i1.index(0.0186)][i2.index(0.001)]
+    t50, ramp = 8.0155, 2.5074 / 0.6
+    fill = {"t_check_f": f"{t50 + 1.1 * relaxed['rise']:.5f}",
+            "t_check_r": f"{t50 + 1.1 * relaxed['fall']:.5f}"}
+    for e, copy in (("fall", "f"), ("rise", "r")):
+        for k, v in (("b", hold[e] + 0.003), ("c", hold[e] - 0.003)):
+            fill[f"hold_{copy}{k}"] = f"{v:.4f}"
+            fill[f"t{copy}{k}0"] = f"{t50 + v - ramp / 2:.5f}"
+            fill[f"t{copy}{k}1"] = f"{t50 + v + ramp / 2:.5f}"
+    m = run_hand_deck(kit, tmp_path, "hold", (CASES / "dfrbp_1_hold.sp").read_text().format(**fill))
+    for e in ("rise", "fall"):
+        assert abs(m[f"relaxed_{e}"] * 1e9 / relaxed[e] - 1) < 0.01, e     # the table's delay
+    assert m["fb_end"] > 0.6 and m["fb_at"] > 0.6, m              # D falls 3 ps later: passes
+    assert not (m["fc_end"] > 0.6 and m["fc_at"] > 0.6), m        # 3 ps earlier: does not
+    assert m["rb_end"] < 0.6 and m["rb_at"] < 0.6, m
+    assert not (m["rc_end"] < 0.6 and m["rc_at"] < 0.6), m
+
+
 def test_added_grid_points_missing_or_garbled_fail(kit, tmp_path, monkeypatch):
     axes = {"slew": [0.1, 0.2], "load": [0.001, 0.01]}
     grid_file = tmp_path / "grid_points.json"
@@ -264,3 +357,71 @@ def test_added_grid_points_missing_or_garbled_fail(kit, tmp_path, monkeypatch):
     grid_file.unlink()
     with pytest.raises(ch.CharError, match="grid_points.json is missing"):
         ch.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))
+
+
+class _FakeRunner:
+    """Stands in for the ngspice runner: every measure a deck declares comes back as a plausible
+    figure, and `change` overrides any by name."""
+    change: dict = {}
+
+    def __init__(self, kit, build, jobs=None, label="", use_cache=True, stream=None):
+        self.jobs = 1
+        self.stats = {"decks": 0, "simulated": 0, "hits": 0, "seconds": 0.0}
+        self.deck_seconds = {}
+
+    def run(self, decks, failures="raise"):
+        out = []
+        for d in decks:
+            m = {}
+            for name in d.measures():
+                state = re.fullmatch(r"s[rn]q(\d)c\dd\d_(q|q_n)", name)
+                if state:
+                    q = int(state.group(1))
+                    m[name] = 1.2 * (q if state.group(2) == "q" else 1 - q)
+                elif name.endswith("_idd"):
+                    m[name] = -1e-10
+                elif name.endswith("_q_rise"):
+                    m[name] = -2e-15      # into the pin: the source's current is negative
+                elif name.endswith("_q_fall"):
+                    m[name] = 2e-15
+                else:
+                    m[name] = 1e-10
+            m.update({k: v for k, v in self.change.items() if k in m})
+            out.append(m)
+        return out
+
+
+def _fake_char(kit, tmp_path, monkeypatch, change):
+    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,), {"change": change}))
+    return ch.characterise(kit, CELL, "nominal", tmp_path / "build", 1, 1.2, 25.0,
+                           stream=io.StringIO(), slews=[0.0966], loads=[0.0066],
+                           groups=("delay",))
+
+
+@pytest.mark.parametrize("charge, refused", [(1e-20, False), (0.0, True), (-1e-16, True)])
+def test_a_pin_capacitance_not_above_zero_is_refused(kit, tmp_path, monkeypatch, charge, refused):
+    """D's charge over its rising edge: 1e-20 C into the pin is a capacitance above zero and is
+    written, zero and a charge out of the pin are refused with the pin named."""
+    change = {"c_d_q_rise": -charge}
+    if refused:
+        with pytest.raises(ch.CharError, match=f"{CELL}/D: rise_pF = .* is not positive"):
+            _fake_char(kit, tmp_path, monkeypatch, change)
+    else:
+        rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
+        assert 0 < rec["capacitance"]["D"]["rise_pF"] < 1e-7
+        assert rec["capacitance"]["CLK"]["rise_pF"] == pytest.approx(2e-15 / 1.2 * 1e12)
+
+
+@pytest.mark.parametrize("q, refused", [(0.61, False), (0.59, True), (0.0, True)])
+def test_a_leakage_state_that_missed_q_is_refused(kit, tmp_path, monkeypatch, q, refused):
+    """The state !CLK&D&RESET_B&Q&!Q_N must end with Q above half the supply: 0.61 V is taken,
+    0.59 V and 0 V are refused with the state named."""
+    change = {"snq1c0d1_q": q}
+    if refused:
+        message = re.escape("state !CLK&D&RESET_B&Q&!Q_N did not reach Q=1")
+        with pytest.raises(ch.CharError, match=message):
+            _fake_char(kit, tmp_path, monkeypatch, change)
+    else:
+        rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
+        assert len(rec["leakage"]) == 12
+        assert "!CLK&D&RESET_B&Q&!Q_N" in {l["when"] for l in rec["leakage"]}

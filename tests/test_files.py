@@ -1,8 +1,10 @@
-"""Results written whole: a folder replaced in one rename, and the old one kept when it can't be."""
+"""Results written whole: a folder replaced in one rename, and the old one kept when it can't be;
+the commit a run names."""
 from pathlib import Path
 
 import pytest
 
+from murocor import files
 from murocor.files import replace_folder, write_atomic
 
 
@@ -33,3 +35,23 @@ def test_write_atomic_leaves_no_partial_file(tmp_path):
     p = tmp_path / "x" / "lib.lib"
     write_atomic(p, "library (x) {}\n")
     assert p.read_text() == "library (x) {}\n" and [q.name for q in p.parent.iterdir()] == ["lib.lib"]
+
+
+def test_source_commit_names_the_commit_and_its_changes(tmp_path):
+    import subprocess
+    assert files.source_commit(tmp_path) == "no git checkout"
+
+    def git(*args):
+        return subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=t",
+                               "-c", "user.email=t@t", *args], check=True, capture_output=True,
+                              text=True).stdout.strip()
+    git("init", "-q")
+    (tmp_path / "a.txt").write_text("1\n")
+    git("add", "a.txt")
+    git("commit", "-q", "-m", "a")
+    head = git("rev-parse", "--short", "HEAD")
+    assert files.source_commit(tmp_path) == head
+    (tmp_path / "b.txt").write_text("untracked files are not changes\n")
+    assert files.source_commit(tmp_path) == head
+    (tmp_path / "a.txt").write_text("2\n")
+    assert files.source_commit(tmp_path) == head + "+changes"

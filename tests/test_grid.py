@@ -58,6 +58,21 @@ def test_refine_study_finds_the_bent_interval():
     dense = [[f(x, y) for y in dy] for x in dx]
     st = gr.refine_study(xs, ys, dx, dy, {"t": dense})
     assert st["worst_x"][0] < 0.05 < 0.5 < st["worst_x"][1]
-    # the order the tables come in does not change the worst
-    st2 = gr.refine_study(xs, ys, dx, dy, {"a": [[0.1] * 3 for _ in dx], "t": dense})
-    assert st2["worst_x"] == st["worst_x"]
+    # a flat table before or after the bent one does not change the worst
+    for flat in ("a", "z"):
+        st2 = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 3 for _ in dx], "t": dense})
+        assert st2["worst_x"] == st["worst_x"]
+
+
+def test_refine_study_finds_the_bent_load_interval():
+    # the load axis is judged on its own: linear in the first load interval, a bend in the second
+    xs, ys = [0.0, 1.0], [0.0, 1.0, 2.0]
+    dx, dy = [0.0, 0.5, 1.0], [0.0, 0.5, 1.0, 1.5, 2.0]
+    f = lambda x, y: 0.1 + 0.01 * x + 0.1 * y + (0.2 * (y - 1) ** 2 if y > 1 else 0)
+    dense = [[f(x, y) for y in dy] for x in dx]
+    st = gr.refine_study(xs, ys, dx, dy, {"t": dense})
+    assert st["worst_y"][0] < 0.05 < 0.5 < st["worst_y"][1]
+    assert max(st["worst_x"]) < 0.05
+    for flat in ("a", "z"):
+        st2 = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 5 for _ in dx], "t": dense})
+        assert st2["worst_y"] == st["worst_y"]

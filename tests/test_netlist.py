@@ -71,16 +71,16 @@ def test_l_edit_by_second_simulation(kit, tmp_path, model):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_l_sign_near_threshold(kit, tmp_path, model):
-    """A probe kept as a record: the plan's sign says a longer L is weaker. At |Vgs| = 0.6 V the
-    kit's models draw this much more (positive) or less (negative) current at l=132n than at
-    130n; printed for the sensors' design, asserted only to be finite."""
+@pytest.mark.parametrize("model, recorded", [("sg13_lv_nmos", 2.14), ("sg13_lv_pmos", -2.69)])
+def test_l_sign_near_threshold(kit, tmp_path, model, recorded):
+    """At |Vgs| = 0.6 V a longer L need not be weaker: from l=130n to 132n the kit's NMOS draws
+    2.14% more current and its PMOS 2.69% less. Each change is held within 0.5 percentage points
+    of that record, so a flipped sign or a doubled change fails."""
     w = _writer_device(model, 0.0, 2.0)
     m = run_hand_deck(kit, tmp_path, f"lt_{model}", _id_deck(kit, model, w, [0.6]))
-    change = abs(m["idw"]) / abs(m["id0"]) - 1
-    print(f"{model}: l 130n -> 132n at |Vgs| 0.6 V changes |Id| by {100 * change:+.2f}%")
-    assert abs(change) < 0.5
+    change = 100 * (abs(m["idw"]) / abs(m["id0"]) - 1)
+    print(f"{model}: l 130n -> 132n at |Vgs| 0.6 V changes |Id| by {change:+.2f}%")
+    assert abs(change - recorded) < 0.5, change
 
 
 def test_writer_text_sign_and_nodes():

@@ -155,27 +155,28 @@ def test_worst_point_and_sizes_in_either_order(order):
 
 
 @pytest.mark.spice
-def test_sensitivity_against_a_driven_chain(kit, tmp_path, ci_sensors):
-    """ro2's dF at +1 sigma_G on Vth_n (sensitivity.csv) against the period change of a driven
-    chain of the same stages at the same offset: a second simulation, within 10% (a factor of 2
-    fails it, and so does the Vth_p column, -1.4% against -14%)."""
+@pytest.mark.parametrize("ro, param, other", [("ro2", "vth_n", "vth_p"), ("ro3", "vth_p", "vth_n"),
+                                              ("ro1", "l_p", "l_n")])
+def test_sensitivity_against_a_driven_chain(kit, tmp_path, ci_sensors, ro, param, other):
+    """A ring's dF at +1 sigma_G (sensitivity.csv) against the period change of a driven chain of
+    the same stages at the same offset, through the same writer: a second simulation, within 10%.
+    A factor of 2 fails it, and so does the row's other column named here."""
     _, rows = ci_sensors
-    t = S.ro_types()["ro2"]
-    b = S.Bench(kit, 21)
-    import re
-    nom = b.chain_deck(t, 1.2)
-    off = S.offsets_of({"vth_n": 1.0})
+    t = S.ro_types()[ro]
+    nom = S.Bench(kit, 21).chain_deck(t, 1.2)
     sub = t.subckt(kit)
-    shifted_net = S.nl.cell_subckt(sub, off, name="ro2_stage")
-    plain_net = S.nl.cell_subckt(sub, S.nl.Offsets(), name="ro2_stage")
-    assert plain_net in nom.text
-    shifted = S.Deck("chain.ro2.vthn+1", nom.text.replace(plain_net, shifted_net))
+    plain_net = S.nl.cell_subckt(sub, S.nl.Offsets(), name=f"{ro}_stage")
+    shifted_net = S.nl.cell_subckt(sub, S.offsets_of({param: 1.0}), name=f"{ro}_stage")
+    assert plain_net in nom.text and shifted_net != plain_net
+    shifted = S.Deck(f"chain.{ro}.{param}+1", nom.text.replace(plain_net, shifted_net))
     from murocor.spice import Runner
     m0, m1 = Runner(kit, tmp_path, 2, stream=io.StringIO()).run([nom, shifted])
     df_chain = 100 * ((m0["d_a"] + m0["d_b"]) / (m1["d_a"] + m1["d_b"]) - 1)
-    df_csv = float(rows["ro2@1.20"]["dF_vth_n_+1"])
+    row = rows[f"{ro}@1.20"]
+    df_csv = float(row[f"dF_{param}_+1"])
+    print(f"{ro} {param}: ring {df_csv:+.3f}%, chain {df_chain:+.3f}%")
     assert abs(df_csv / df_chain - 1) < 0.10, (df_csv, df_chain)
-    assert abs(float(rows["ro2@1.20"]["dF_vth_p_+1"]) / df_chain - 1) > 0.5
+    assert abs(float(row[f"dF_{other}_+1"]) / df_chain - 1) > 0.5, (row[f"dF_{other}_+1"], df_chain)
 
 
 # a stand-in for ngspice at the level of the study: each sensor's dF is linear in the offsets,

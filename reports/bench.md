@@ -1,11 +1,12 @@
 # Bench: decks, seconds a deck and core-minutes, by step
 
-Each figure names the run that made it. Seconds are ngspice's wall seconds per deck, each deck on
+Each figure names the run that made it. A run "at commit X" was made on the working tree that was
+then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
 ## char, murocor_nom, sg13g2_dfrbp_1 (issue 2)
 
-Run: `rm -rf build && make run JOBS=8` on 2026-12-19, on this project's 8-core machine (ngspice-45,
+Run: `rm -rf build && make run JOBS=8` at commit 6d57905, on an 8-core machine (ngspice-45,
 ihp-sg13g2 in /opt/pdk), cold cache. Grid: the shipped 7 slews x (the shipped 7 loads + 3 added,
 murocor/grid_points.json).
 
@@ -21,8 +22,8 @@ Wall time of `make run` (venv already made in the same command: first `pip insta
 1 min 6 s; of the char step itself: 53 s on 8 workers. A rerun with the cache warm: 16 of 16 decks
 from the cache in under 1 s.
 
-Setup and hold on D, added later the same day (`make char JOBS=8`, the 16 decks above from the
-cache, the machine shared with two other runs):
+Setup and hold on D (`make char JOBS=8` at commit 9639284, the 16 decks above from the cache, the
+machine shared with two other runs):
 
 | decks | what one deck holds | seconds a deck | CPU |
 |---|---|---|---|
@@ -31,7 +32,7 @@ cache, the machine shared with two other runs):
 
 ## make check (issue 2)
 
-`signoff run signoff/murocor.toml` on the same machine after that run: 10 min 4 s wall, of which
+`signoff run signoff/murocor.toml` at commit 6d57905, on the same machine after that run: 10 min 4 s wall, of which
 584 s are its faults check (the XP7 fault's build reruns char for the cell in a copy of the project;
 in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s. Since setup
 and hold were added, the XP7 fault's build reruns only the delay groups (`make char
@@ -41,7 +42,8 @@ RESET_B to Q.
 ## sensors (issue 3)
 
 Seconds a deck are ngspice's, from build/cache's record of each deck; core-minutes count every
-deck of the step, whether this run simulated it or the cache served it. Same machine, 2026-12-19.
+deck of the step, whether this run simulated it or the cache served it. Same machine, at commit
+cc17804.
 
 | step | command | decks | seconds a deck | core-minutes |
 |---|---|---|---|---|
@@ -56,7 +58,7 @@ step); the 101-stage run is estimated at 12.98 core-hours by `--estimate-only`, 
 ## The whole of `.ci/run` (issues 2 and 3)
 
 `bash .ci/run` on a clean clone of main (commit 9639284) with the specification's lock beside it,
-an empty HOME and cold caches, 2026-12-20, on this 8-core machine while a niced 101-stage sensors
+an empty HOME and cold caches, on an 8-core machine while a niced 101-stage sensors
 run used what the CI left: about 24 minutes wall (venv and pip install; char with setup and hold;
 sensors at 21 stages, 47.9 core-minutes; pytest, 61 tests in 94 s; `signoff run`, whose faults
 check took 453 s). Its last sign-off line: SIGNOFF PASS murocor. The core-minutes of the whole
