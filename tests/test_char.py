@@ -257,26 +257,29 @@ def test_setup_and_hold_written_with_the_kit_axes(nominal_char):
 
 
 @pytest.mark.spice
-def test_a_setup_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
-    """Setup of D rising at D slew 2.5074 ns, CLK slew 0.0186 ns, from the written table: 3 ps more
-    passes (Q rises within the relaxed clock-to-Q plus 10%), 3 ps less does not. Here the rise and
-    fall constraints lie 60 ps apart, so a swapped edge fails this."""
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_setup_point_against_a_hand_written_deck(kit, tmp_path, nominal_char, edge):
+    """Setup of D rising and of D falling at D slew 2.5074 ns, CLK slew 0.0186 ns, from the written
+    table: 3 ps more passes (Q reaches the captured level within the relaxed clock-to-Q plus 10%
+    and stays), 3 ps less does not. Here the rise and fall constraints lie 60 ps apart, so a
+    swapped edge fails this."""
     _, libfile = nominal_char
     lib = read_liberty(libfile)
     cell = lib.get_groups("cell")[0]
     d = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "D"][0]
     t = [t for t in d.get_groups("timing") if str(t["timing_type"]) == "setup_rising"][0]
+    other_edge = "fall" if edge == "rise" else "rise"
 
     def at(name):
         g = t.get_groups(name)[0]
         i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
         return g.get_array("values")[i1.index(2.5074)][i2.index(0.0186)]
-    setup, other = at("rise_constraint"), at("fall_constraint")
+    setup, other = at(f"{edge}_constraint"), at(f"{other_edge}_constraint")
     assert abs(setup - other) > 0.02
     relaxed_tab = [g for g in
                    [x for x in cell.get_groups("pin") if str(x.args[0]).strip('"') == "Q"][0]
                    .get_groups("timing") if str(g["timing_type"]) == "rising_edge"][0]
-    g = relaxed_tab.get_groups("cell_rise")[0]
+    g = relaxed_tab.get_groups(f"cell_{edge}")[0]
     i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
     relaxed = g.get_array("values")[i1.index(0.0186)][i2.index(0.001)]
     t50, ramp = 8.0155, 2.5074 / 0.6
@@ -286,10 +289,14 @@ def test_a_setup_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
         fill[f"t{k}0"] = f"{t50 - v - ramp / 2:.5f}"
         fill[f"t{k}1"] = f"{t50 - v + ramp / 2:.5f}"
     fill["t_check"] = f"{t50 + 1.1 * relaxed:.5f}"
-    m = run_hand_deck(kit, tmp_path, "setup", (CASES / "dfrbp_1_setup.sp").read_text().format(**fill))
+    deck = "dfrbp_1_setup.sp" if edge == "rise" else "dfrbp_1_setup_fall.sp"
+    m = run_hand_deck(kit, tmp_path, f"setup_{edge}", (CASES / deck).read_text().format(**fill))
     assert abs(m["relaxed"] * 1e9 / relaxed - 1) < 0.01          # the table's relaxed delay
-    assert m["b_end"] > 0.6 and m["b_at"] > 0.6                   # 3 ps more: passes
-    assert not (m["c_end"] > 0.6 and m["c_at"] > 0.6)             # 3 ps less: does not
+
+    def captured(v):
+        return v > 0.6 if edge == "rise" else v < 0.6
+    assert captured(m["b_end"]) and captured(m["b_at"]), m        # 3 ps more: passes
+    assert not (captured(m["c_end"]) and captured(m["c_at"])), m  # 3 ps less: does not
 
 
 @pytest.mark.spice

@@ -13,7 +13,15 @@ it, over the swing, with CLK low, D low and RESET_B released. Leakage is the sup
 each of the shipped cell's 12 states, averaged from 1.5 to 2 us after the state is set (internal
 nodes that charge through devices in subthreshold settle slowly: in a first run a window at 14 to
 16 ns read 2.75 nA in state !CLK&D&!RESET_B, where a DC operating point of that state gives
-0.38 nA).
+0.38 nA). The 1.5 to 2 us window has not settled fully either. Against a DC operating point of
+the kit's cell, the written figures of the four RESET_B-low states lie -0.25% (!CLK&!D), +2.3%
+(!CLK&D), +1.0% (CLK&!D) and +3.7% (CLK&D) off. Those were one-off runs of
+tests/cases/dfrbp_1_leakage.sp with CLK and D set for each state, made while that test was
+written, against the library of char as committed in 8835b69. Only the !CLK&D state is
+repeated by a test (tests/test_char.py::test_leakage_against_hand_written_decks, within 3%), and
+the RESET_B-high states were not compared with a DC point. CLK's rise capacitance lies within
+0.05% of the charge a separate deck on the kit's cell draws
+(::test_clock_capacitance_against_a_hand_written_deck, within 0.5%).
 
 Decks run with `.options num_threads=1 reltol=1e-4 trtol=1` and a 50 ps largest step. On
 sg13g2_dfrbp_1's clock-to-Q decks (an earlier form, in which a copy loaded only the measured
@@ -80,9 +88,16 @@ the skew, or the run stops with an error naming the deck. 64 points, 4 rounds, 2
 clock-to-Q decks for the relaxed delays); the first run (`make char JOBS=8` at commit 9639284, on a
 machine shared with two other runs) took 58 CPU-minutes (user time) and 15 min 36 s wall.
 
-In `signoff run signoff/murocor.toml` of 2026-12-19 its arcs check passed all 35 items, the setup
-and hold ones among them, and reported the constraints 4.6% from the kit's tables at the median
-(a recorded figure, kit_median_error_tt_constraints_pct, with no bound).
+`make run` then `make signoff` at commit 8835b69 (char from the cache, in a checkout whose cache
+was filled at that commit's tree): the arcs check passed all 35 items, the setup and hold ones
+among them, and the reference check put the constraints 4.56% from the kit's tables at the median
+(kit_median_error_tt_constraints_pct, a recorded figure with no bound).
+
+Each setup and hold table has one point checked against a separate deck on the kit's cell, at D
+slew 2.5074 ns and CLK slew 0.0186 ns: setup and hold of D rising and of D falling, each passing
+3 ps past the written value and failing 3 ps short of it
+(tests/test_char.py::test_a_setup_point_against_a_hand_written_deck and
+::test_a_hold_point_against_a_hand_written_deck).
 
 Not built yet: recovery, removal and min_pulse_width, their added points and the unseen-point gate
 (signoff/pending).
