@@ -80,6 +80,8 @@ def default_sizes() -> dict:
         try:
             chosen = json.loads(SIZES_FILE.read_text())["chosen"]
             for k, v in chosen.items():
+                if k not in sizes:
+                    raise ValueError(f"{k} is not a sized RO type ({', '.join(sizes)})")
                 if {d: len(x) for d, x in v.items()} != {d: len(x) for d, x in sizes[k].items()}:
                     raise ValueError(f"{k} is {v}, not of the form {sizes[k]}")
         except (ValueError, KeyError, TypeError, AttributeError) as exc:

@@ -95,6 +95,9 @@ def test_garbled_sizes_are_refused(tmp_path, monkeypatch, text):
     monkeypatch.setattr(S, "SIZES_FILE", path)
     with pytest.raises(S.SensorError, match=re.escape(f"{path} is garbled")):
         S.default_sizes()
+    if "ro9" in text:
+        with pytest.raises(S.SensorError, match="ro9 is not a sized RO type"):
+            S.default_sizes()
 
 
 # cell records

@@ -86,3 +86,22 @@ for ro1's decks above, and the mean ring deck of ro5 took 27.4 s against 13.4 s.
 of the same tests at commit facc3d4 stopped at pytest: its Ctrl-C test sent SIGINT to a child
 that had inherited SIGINT ignored from the backgrounded CI shell; the test now restores the
 default in the child.
+
+## The whole of `.ci/run` at commit a7885ed (issue 9)
+
+The same recipe at commit a7885ed, on the same machine, with nothing else running: 2805 s wall,
+exit 0, last sign-off line SIGNOFF PASS murocor.
+
+| step | decks | figure |
+|---|---|---|
+| char, sg13g2_dfrbp_1, delay and setup/hold groups | 276 | 5318.9 core-seconds (88.6 core-minutes) |
+| sensors at 21 stages | 275 | 91.2 core-minutes |
+| pytest | | 292 tests in 371 s wall |
+| `signoff run signoff/murocor.toml` | | arcs 35 of 35 in 24 s; faults 2 of 2 in 877 s |
+
+pytest grew by 139 tests and 156 s since ca1dcf5. Of that, the two hand-written decks this issue
+added at 1 ps steps take most. In `pytest --durations=15` on a checkout of a7885ed (with only the
+sizes-file message of the next commit added) and its cache warm, the hold deck (D rising and
+falling, six copies of the cell) took 81 s and the setup deck of D falling 34 s, each on one
+core, and the leakage and capacitance decks took 7 and 5 s. The core-minutes of the whole run
+were not totalled.
