@@ -348,3 +348,11 @@ def ngspice_reads(kit, tmp_path_factory):
 @pytest.mark.parametrize("text", SUFFIXED)
 def test_numbers_read_as_ngspice_reads_them(ngspice_reads, text):
     assert nl.spice_number(text) == pytest.approx(ngspice_reads[text], rel=1e-6, abs=0)
+
+
+def test_a_leakage_of_zero_is_written(tmp_path, kit):
+    rec = cell_record(leakage=[{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 0.0},
+                               {"when": "CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 2.0}])
+    _put(tmp_path / "build", rec)
+    merged, = lw.write_all(tmp_path / "build", kit)
+    assert float(read_liberty(merged).get_groups("cell")[0]["cell_leakage_power"]) == 1.0
