@@ -15,7 +15,7 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char sensors sensors-study lib check test signoff pending clean
+.PHONY: all install tools run char sensors sensors-study fab paper lib check test signoff pending clean
 
 all: run
 
@@ -34,8 +34,9 @@ tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH; murocor needs it" >&2; exit 1; }; \
 	done
 
-# The main job at CI scale: today, char of the nominal library's first cell and the sensors.
-run: install char sensors
+# The main job at CI scale: today, char of the nominal library's first cell, the sensors and
+# the two fab campaigns.
+run: install char sensors fab
 
 # CHAR_GROUPS=delay leaves setup and hold out (the XP7 fault's build: they take most of char's time)
 CHAR_GROUPS ?= delay,constraints
@@ -47,6 +48,31 @@ comma := ,
 # Sensitivities of ro1 to ro5 at the three supplies of the shipped Liberty, and the Eq. (4) set.
 sensors: install
 	$(VENV)/bin/murocor sensors --scale ci --vdd-from-liberty --jobs $(JOBS) --build $(BUILD)
+
+# Virtual dies on the estimation set (needs the sensors run): the main campaign, 3 dies of 20
+# instances, and the 31-die global-only campaign of the estimate bar.
+SEED := 11
+fab: install sensors
+	$(VENV)/bin/murocor fab --scale ci --chips 3 --seed $(SEED) --jobs $(JOBS) --build $(BUILD)
+	$(VENV)/bin/murocor fab --scale ci --chips 31 --seed $(SEED) --global-only --jobs $(JOBS) --build $(BUILD)
+
+# The paper's figures, recomputed outside CI: `make paper` at CI scale, `make paper SCALE=paper`
+# overnight. Fig. 1 is one die at G = 0 with `samples` instances of ro1 and ro2 at the lowest
+# supply that --vdd-from-liberty reads (1.08 V); the Eq. (4) sets' campaigns are for Tables III
+# and IV.
+SCALE ?= ci
+SAMPLES_ci := 50
+SAMPLES_paper := 500
+LOWEST_VDD := 1.08
+paper: install
+	$(VENV)/bin/murocor fab --scale $(SCALE) --chips 1 --instances $(SAMPLES_$(SCALE)) --seed $(SEED) \
+	  --sensors ro1@$(LOWEST_VDD),ro2@$(LOWEST_VDD) --sigma-g-vth 0 --sigma-g-l 0 --jobs $(JOBS) --build $(BUILD)
+	$(VENV)/bin/murocor sensors --scale $(SCALE) --vdd-from-liberty --jobs $(JOBS) --build $(BUILD)
+	$(VENV)/bin/murocor fab --scale $(SCALE) --chips 3 --seed $(SEED) --sets estimation,eq4-best \
+	  --jobs $(JOBS) --build $(BUILD)
+	$(VENV)/bin/murocor fab --scale $(SCALE) --chips 31 --seed $(SEED) --global-only \
+	  --sets estimation,eq4-best,eq4-worst --jobs $(JOBS) --build $(BUILD)
+	$(PY) -m murocor.report_paper --build $(BUILD)
 
 # The design studies behind the sensors (not run by CI; their results are committed):
 # the ro4/ro5 sizing sweep (murocor/ro_sizes.json), then the screening (murocor/ro_screening.json).

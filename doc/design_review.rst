@@ -35,8 +35,10 @@ landing.
        sha256, refused on a mismatch. The Liberty merge already refuses cells whose lib, die,
        kit, corner, offsets or estimate hash differ.
      - tests/test_liberty.py::test_merge_names_both_files (estimate hash, die, offsets, corner,
-       kit) and ::test_a_cell_of_another_library_is_refused. The rest is not built:
-       ``plan:fab:campaign-folders``, ``plan:estimate:outputs``.
+       kit) and ::test_a_cell_of_another_library_is_refused; fab campaign folders:
+       tests/test_fab.py::test_global_only_leaves_the_main_campaign_alone and
+       ::test_a_folder_of_other_inputs_is_refused. The estimate paths are not built:
+       ``plan:estimate:outputs``.
    * - O2
      - A timed-path gate on slack cannot see a doubled recovery (5% of a 9.71 ns slack is more
        than the library contributes).
@@ -73,8 +75,10 @@ landing.
        full-swing node; a stopped instance counted; MLE bounds at the trained box.
      - ``python -m murocor.sensors --screen`` (murocor/ro_screening.json, reports/sensors.md);
        tests/test_sensors.py::test_a_ring_that_stops_raises, ::test_screen_verdict_limits,
-       ::test_screening_of_another_corner_is_refused. Not built:
-       ``plan:fab:stopped-instances``, ``plan:estimate:mle``.
+       ::test_screening_of_another_corner_is_refused; a stopped fab instance counted, kept and
+       given no frequency: tests/test_fab.py::test_an_instance_that_stops_is_counted, and another
+       failure is an error: ::test_a_deck_that_fails_otherwise_is_an_error. Not built:
+       ``plan:estimate:mle``.
    * - L2
      - A double-length fault in the writer is invisible to the named check, and the unseen-point
        runs would use the same patched writer.
@@ -153,7 +157,8 @@ landing.
      - Time step from each ring's stage delay, checked against 2 ps; deck count and core-hours
        printed first.
      - build/sensors/{key}/timestep.json (reports/sensors.md); ``murocor sensors
-       --estimate-only``. fab is not built: ``plan:command:scale``.
+       --estimate-only`` and ``murocor fab --estimate-only``. The later commands:
+       ``plan:command:scale``.
    * - B4
      - The correlate finding rests on one die (a sign-test p of 0.25 over three).
      - high
@@ -210,16 +215,18 @@ landing.
      - high
      - The campaign name carries a short hash of every resolved input; fab refuses a folder
        whose stored inputs differ. sensors folders are keyed by every input already.
-     - tests/test_sensors.py::test_runs_with_other_inputs_keep_their_own_folders (sensors).
-       fab is not built: ``plan:fab:campaign-hash``.
+     - tests/test_sensors.py::test_runs_with_other_inputs_keep_their_own_folders (sensors);
+       tests/test_fab.py::test_a_folder_of_other_inputs_is_refused (other inputs, no or a
+       garbled campaign.json) and tests/test_bad_input.py::test_bad_input[fab-other-campaign].
    * - R2-1
      - The budget's shares were below measured costs (sensors 49.6 core-minutes, char about 308
        for two cells in two libraries).
      - medium
      - Under 200 core-minutes in all; the models trained outside CI and committed; CI's fab on
        the estimation set; Fig. 1 in ``make paper``; a smaller CI sample.
-     - reports/bench.md for char and sensors. Not built or not met:
-       ``plan:budget:make-check``, ``plan:estimate:training``.
+     - reports/bench.md for char, sensors and fab (sensors and fab over their shares of 20 and
+       25 core-minutes, with the reason). Not built or not met: ``plan:budget:make-check``,
+       ``plan:estimate:training``.
    * - R2-2
      - The CI libraries hold two cells and the CI design all five: OpenSTA makes black boxes
        and three cells' rows vanish.
@@ -244,7 +251,9 @@ landing.
      - high
      - The set in the estimate path; est/die{k}.json holds the estimation set's mle alone; char
        refuses another set.
-     - Not built: ``plan:estimate:outputs``, ``plan:command:char-die``.
+     - Fig. 1's die takes an explicit sensor list: ``make paper`` runs ``murocor fab --sensors
+       ro1@1.08,ro2@1.08``, tests/test_reports.py::test_fig1_is_found_only_when_its_inputs_match.
+       Not built: ``plan:estimate:outputs``, ``plan:command:char-die``.
    * - R3-1
      - A project test of what sign-off already checks (RESET_B to Q_N at four side states).
      - low

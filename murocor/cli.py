@@ -9,9 +9,8 @@ import sys
 from .cmdline import HelpFormatter, add_run_options, build_folder, guarded
 from .kit import Kit, KitError
 
-NOT_BUILT = {"fab": "issue 10", "estimate": "issues 11 and 12", "correlate": "a later issue"}
+NOT_BUILT = {"estimate": "issues 11 and 12", "correlate": "a later issue"}
 SUMMARY = {
-    "fab": "virtual dies with global and per-transistor offsets, one deck a sample",
     "estimate": "each die's global offsets and random spread, by mle or the inverse",
     "correlate": "STA on the die libraries against transistor-level failing points",
 }
@@ -52,8 +51,9 @@ def build_parser() -> argparse.ArgumentParser:
     sub = ap.add_subparsers(dest="command", required=True, metavar="command")
     from .sensors import add_parser as add_sensors
     add_sensors(sub)
-    for name in ("fab", "estimate"):
-        _add_not_built(sub, name)
+    from .fab import add_parser as add_fab
+    add_fab(sub)
+    _add_not_built(sub, "estimate")
     fmt = HelpFormatter
     p = sub.add_parser("char", formatter_class=fmt,
                        help="characterise cells: build/char/{lib}/{cell}.json, build/lib/",

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import signal
 import sys
@@ -22,14 +23,47 @@ class HelpFormatter(argparse.ArgumentDefaultsHelpFormatter):
         return super()._get_help_string(action)
 
 
-def positive_int(text: str) -> int:
+def _whole(text: str, least: int, what: str) -> int:
     try:
         n = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
-    if n < 1:
-        raise argparse.ArgumentTypeError(f"{n} is not a count: give 1 or more")
+    if n < least:
+        raise argparse.ArgumentTypeError(f"{n} {what}: give {least} or more")
     return n
+
+
+def positive_int(text: str) -> int:
+    return _whole(text, 1, "is not a count")
+
+
+def non_negative_int(text: str) -> int:
+    return _whole(text, 0, "is below zero")
+
+
+def non_negative_number(text: str) -> float:
+    try:
+        v = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    if not (math.isfinite(v) and v >= 0):
+        raise argparse.ArgumentTypeError(f"{text}: give a finite value, 0 or more")
+    return v
+
+
+def report_main(name: str, out: str, write, errors: tuple, argv=None) -> int:
+    """The command line of a report writer: --build and --out, then write(build, out)."""
+    from pathlib import Path as _Path
+    ap = parser(f"python -m murocor.{name}", description=f"Write {out}")
+    ap.add_argument("--build", default="build", help="the build folder the runs wrote to")
+    ap.add_argument("--out", default=out, help="the report")
+    a = ap.parse_args(argv)
+
+    def go() -> int:
+        write(_Path(a.build), _Path(a.out))
+        print(f"wrote {a.out}")
+        return 0
+    return guarded(f"murocor {name}", go, errors)
 
 
 def default_jobs() -> int:

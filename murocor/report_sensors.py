@@ -46,6 +46,8 @@ def read_run(d: Path) -> tuple:
         steps = json.loads((d / "timestep.json").read_text())
         key = S.run_key(ro["stages"], ro["supplies"], ro["corner"], ro["types"], ro["set_size"])
         sensors = [r["sensor"] for r in rows]
+        for name in ("estimation", "eq4-best", "eq4-worst"):
+            ro["sets"][name]["set"], ro["sets"][name]["vth_gain"]
     except FileNotFoundError as exc:
         raise ReportError(f"{d}: {Path(exc.filename).name} is missing") from None
     except (ValueError, KeyError, TypeError) as exc:
@@ -87,14 +89,20 @@ def run_section(d: Path) -> list:
                      *(f"{_f(r[f'k_{p}'])} ({_f(r[f'c_{p}'])})" for p in S.PARAMS), "ok"])
     out += _table(["sensor", "paper", "f0 MHz", "k vth_n (c)", "k vth_p (c)", "k l_n (c)",
                    "k l_p (c)", "screening"], body)
-    out += ["", f"Best set of {ro['set_size']} (of {ro['sets_scored']} scored): "
-            f"**{', '.join(ro['set'])}**, RMSE {ro['rmse_deg']:.2f} degrees, cond(K) "
-            f"{ro['cond_K']:.3g}; pairwise angles: "
-            + ", ".join(f"{k} {a:.1f}" for k, a in ro["angles_deg"].items()) + ".",
-            f"Worst set: **{', '.join(ro['worst']['set'])}**, RMSE {ro['worst']['rmse_deg']:.2f} "
-            f"degrees, cond(K) {ro['worst']['cond_K']:.3g}.",
-            f"The paper's (Sec. IV-A, 101 stages, its 65 nm process and eight RO types): best "
-            f"{PAPER['best']} degrees, worst {PAPER['worst']} degrees; a comparison, not a mark.", "",
+    sets = ro["sets"]
+    best = sets["eq4-best"]
+    out += ["", f"Sets of {ro['set_size']} ({ro['sets_scored']} scored). The estimation set has the "
+            "least Vth error gain: the larger of the 2-norms of the vth_n and vth_p rows of its "
+            "least-squares inverse K+, in sigma_G of Vth per % of dF. The Eq. (4) sets have the "
+            "least and the greatest RMSE of pairwise angles from 90 degrees.", ""]
+    out += _table(["set", "sensors", "Vth gain, sigma_G per %", "RMSE degrees", "cond(K)"],
+                  [[name, ", ".join(x["set"]), _f(x["vth_gain"], 3), _f(x["rmse_deg"]),
+                    f"{x['cond_K']:.3g}"] for name, x in sets.items()])
+    out += ["", "Pairwise angles of the Eq. (4) best set: "
+            + ", ".join(f"{k} {a:.1f}" for k, a in best["angles_deg"].items()) + ".",
+            f"The paper's Eq. (4) sets (Sec. IV-A, 101 stages, its 65 nm process and eight RO "
+            f"types): best {PAPER['best']} degrees, worst {PAPER['worst']} degrees; a comparison, "
+            "not a mark.", "",
             "Time step against a 2 ps run (nominal ring at the typical supply):", ""]
     out += _table(["type", "vdd", "step ps", "f MHz", "f at 2 ps MHz", "difference %"],
                   [[s["type"], s["vdd"], s["step_ps"], s["f_MHz"], s["f_2ps_MHz"],
@@ -163,13 +171,48 @@ def write(build: Path, out: Path) -> None:
     out.write_text("\n".join(lines) + "\n")
 
 
+def compare(before: Path, after: Path, limit_ppm: float = 50.0) -> list:
+    """Markdown rows comparing two sensitivity.csv files of the same sensors: each sensor's
+    nominal frequency and the largest change of its 16 dF figures, in ppm of frequency."""
+    def rows(path):
+        try:
+            return {r["sensor"]: r for r in csv.DictReader(open(path, newline=""))
+                    if r.get("screening", "ok") == "ok"}
+        except (OSError, KeyError) as exc:
+            raise ReportError(f"{path}: {exc}") from None
+    a, b = rows(before), rows(after)
+    if set(a) != set(b) or not a:
+        raise ReportError(f"{before} and {after} hold other sensors: {sorted(a)} against {sorted(b)}")
+    columns = [f"dF_{p}_{x:+g}" for p in S.PARAMS for x in S.SENS_POINTS]
+    out = _table(["sensor", "f0 before MHz", "f0 after MHz", "f0 change ppm",
+                  "largest dF change ppm", "at", f"within {limit_ppm:g} ppm"], [])
+    worst_all = 0.0
+    for name in sorted(a):
+        try:
+            f0a, f0b = float(a[name]["f0_MHz"]), float(b[name]["f0_MHz"])
+            change = {c: 1e4 * abs(float(b[name][c]) - float(a[name][c])) for c in columns}
+        except (KeyError, ValueError) as exc:
+            raise ReportError(f"{name}: {exc}") from None
+        at = max(sorted(change), key=lambda c: change[c])
+        worst_all = max(worst_all, change[at])
+        out.append(f"| {name} | {f0a} | {f0b} | {1e6 * (f0b / f0a - 1):+.1f} | {change[at]:.1f} | "
+                   f"{at} | {'yes' if change[at] <= limit_ppm else 'no'} |")
+    return out + ["", f"Largest dF change over every sensor: {worst_all:.1f} ppm."]
+
+
 def main(argv=None) -> int:
-    ap = parser("python -m murocor.report_sensors", description="Write reports/sensors.md")
+    ap = parser("python -m murocor.report_sensors", description="Write reports/sensors.md, or "
+                "with --compare print how two runs' figures differ")
     ap.add_argument("--build", default="build", help="the build folder sensors wrote to")
     ap.add_argument("--out", default="reports/sensors.md", help="the report")
+    ap.add_argument("--compare", nargs=2, metavar=("BEFORE", "AFTER"),
+                    help="two sensitivity.csv files of the same sensors")
     a = ap.parse_args(argv)
 
     def go() -> int:
+        if a.compare:
+            print("\n".join(compare(Path(a.compare[0]), Path(a.compare[1]))))
+            return 0
         write(Path(a.build), Path(a.out))
         print(f"wrote {a.out}")
         return 0

@@ -29,7 +29,7 @@ from .cmdline import (HelpFormatter, add_run_options, build_folder, default_jobs
                       parser, positive_int)
 from .files import replace_folder, source_commit
 from .kit import Kit, KitError, read_liberty
-from .roset import RoSetError, score_sets
+from .roset import RoSetError, estimation_set, score_sets
 from .spice import Deck, Runner, SpiceError, render
 
 PARAMS = ("vth_n", "vth_p", "l_n", "l_p")          # the plan's order
@@ -39,7 +39,7 @@ BOX_G_SIGMAS = 3.0            # the trained box: G within +-3 sigma_G ...
 BOX_SIGMA_R_MAX = 2.0         # ... and sigma_R from 0 to 2 x the nominal sigma_R
 SCREEN_R_SIGMAS = 4.5         # one device at +4.5 sigma_R at the box's largest sigma_R
 SCREEN_SLOW_MAX = 3.0         # a candidate slower than this at a screening point is left out
-SETTLE, COUNT = 2, 5          # periods dropped, periods averaged
+SETTLE, COUNT = 2, 3          # periods dropped, periods averaged (reports/bench.md: against 2 and 5)
 WINDOW_NOMINAL = 1.3          # a deck's window: this many times the nominal ring's time ...
 WINDOW_SCREEN = 4.0           # ... and for screening points (so a 3x slower ring still counts)
 SENS_POINTS = (-1.0, -0.5, 0.5, 1.0)               # sigma_G, each parameter alone: 17 decks a sensor
@@ -261,12 +261,20 @@ class Bench:
 
     def ring_deck(self, t: RoType, vdd: float, name: str, what: str, step_ps: float,
                   period_ns: float, window: float, offsets: nl.Offsets = nl.Offsets(),
-                  weak: dict | None = None) -> Deck:
-        """A ring; `weak` = {device: (dvth_mV, dl_nm)} puts those offsets on stage 0 only."""
+                  weak: dict | None = None, per_stage: list | None = None) -> Deck:
+        """A ring with global `offsets`. `weak` = {device: (dvth_mV, dl_nm)} adds offsets to
+        stage 0 only; `per_stage` (one such map a stage) gives every stage its own."""
         sub = t.subckt(self.kit)
         stage = f"{t.name}_stage"
-        texts = [nl.cell_subckt(sub, offsets, name=stage)]
         stage_of = [stage] * self.stages
+        if per_stage is not None:
+            if len(per_stage) != self.stages:
+                raise SensorError(f"{name}: offsets for {len(per_stage)} stages, the ring has "
+                                  f"{self.stages}")
+            stage_of = [f"{t.name}_s{k}" for k in range(self.stages)]
+            texts = [nl.flat_subckt(sub, own, draw, offsets) for own, draw in zip(stage_of, per_stage)]
+        else:
+            texts = [nl.cell_subckt(sub, offsets, name=stage)]
         if weak:
             texts.append(nl.flat_subckt(sub, f"{t.name}_weak", weak, offsets))
             stage_of[0] = f"{t.name}_weak"
@@ -281,7 +289,7 @@ class Bench:
 
 def period_from(m: dict) -> float:
     """Mean period (s) from a ring deck's measures."""
-    p = (m["t_last"] - m["t_first"]) / COUNT
+    p = m["span"] / COUNT
     if not p > 0:
         raise SensorError(f"non-positive period {p}")
     return p
@@ -338,10 +346,11 @@ class Study:
                                          "period_pred_ns": 2 * self.stages * td_ps * 1e-3}
 
     def deck(self, t: RoType, v: float, tag: str, what: str, window=WINDOW_NOMINAL,
-             offsets=nl.Offsets(), weak=None, step=None) -> Deck:
+             offsets=nl.Offsets(), weak=None, step=None, per_stage=None) -> Deck:
         n = self.nominal[(t.name, v)]
         return self.bench.ring_deck(t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.{tag}", what,
-                                    step or n["step_ps"], n["period_pred_ns"], window, offsets, weak)
+                                    step or n["step_ps"], n["period_pred_ns"], window, offsets, weak,
+                                    per_stage)
 
     def estimate(self, plan: list) -> float:
         """Core-hours: a ring deck costs about (its stages / a chain's) x (its steps / a chain's)
@@ -351,7 +360,8 @@ class Study:
         est = 0.0
         for d, window, t, v, step in plan:
             n = self.nominal[(t.name, v)]
-            steps = window * (SETTLE + COUNT + 1) * n["period_pred_ns"] * 1e3 / (step or n["step_ps"])
+            # autostop ends a ring at its last counted crossing, not at its window
+            steps = (SETTLE + COUNT + 1) * n["period_pred_ns"] * 1e3 / (step or n["step_ps"])
             est += chain_s * (self.stages / CHAIN_N) * steps / (21e3 / 5.0)
         return est / 3600
 
@@ -628,7 +638,7 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
                           "diff_pct": round(100 * (a / b - 1), 4)})
 
     scored = score_sets(list(vectors), vectors, set_size)
-    best, worst = scored[0], scored[-1]
+    sets = {"estimation": estimation_set(scored), "eq4-best": scored[0], "eq4-worst": scored[-1]}
     roset = {"generated_by": "murocor sensors (murocor/sensors.py)", "key": key,
              "stages": stages, "supplies": vdds, "corner": kit.corner,
              "types": [t.name for t in tl], "set_size": set_size,
@@ -638,19 +648,19 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
                                    for p in PARAMS},
                              "sigma_R": {p: [0.0, BOX_SIGMA_R_MAX * SIGMA_R[p]] for p in PARAMS},
                              "units": "mV for vth, nm for l"},
-             "set": best["set"], "rmse_deg": best["rmse_deg"], "angles_deg": best["angles_deg"],
-             "cond_K": best["cond_K"], "worst": worst, "sets_scored": len(scored),
-             "left_out": left_out, "vectors": vectors,
+             "sets": sets, "gain_units": "sigma_G of Vth per % of dF",
+             "sets_scored": len(scored), "left_out": left_out, "vectors": vectors,
+             "nominal_MHz": {r["sensor"]: r["f0_MHz"] for r in rows if "f0_MHz" in r},
+             "settle_count": [SETTLE, COUNT],
              "decks": len(plan) + len(st.nominal),
              "core_seconds": round(st.runner.stats["seconds_all"], 1),
              "commit": source_commit()}
     replace_folder(out, {"sensitivity.csv": table.getvalue(),
                          "timestep.json": json.dumps(steps, indent=1) + "\n",
                          "roset.json": json.dumps(roset, indent=1) + "\n"})
-    for label, s in (("best", best), ("worst", worst)):
-        print(f"[sensors] {label} set: {', '.join(s['set'])}: RMSE {s['rmse_deg']:.2f} deg, "
-              f"cond(K) {s['cond_K']:.3g}; angles "
-              + ", ".join(f"{k} {a:.1f}" for k, a in s["angles_deg"].items()), file=stream)
+    for label, x in sets.items():
+        print(f"[sensors] {label} set: {', '.join(x['set'])}: Vth gain {x['vth_gain']:.3g} sigma_G "
+              f"per %, RMSE {x['rmse_deg']:.2f} deg, cond(K) {x['cond_K']:.3g}", file=stream)
     print(f"[sensors] wrote {out}/sensitivity.csv, roset.json, timestep.json "
           f"({st.runner.stats['simulated']} decks simulated, {st.runner.stats['hits']} from cache, "
           f"{st.runner.stats['seconds'] / 60:.1f} core-minutes)", file=stream)

@@ -46,6 +46,21 @@ class SpiceError(RuntimeError):
     """A deck failed: ngspice's exit, or a measure that failed, is missing or is not a number."""
 
 
+class MeasureError(SpiceError):
+    """ngspice ran to its end but measures failed, are missing or are not numbers. `failed`
+    names the measures whose condition was never met (a ring that stopped, for one)."""
+
+    def __init__(self, text: str, failed: list, problems: list):
+        super().__init__(text)
+        self.failed = list(failed)
+        self.problems = list(problems)
+
+    @property
+    def only_unmet(self) -> bool:
+        """Every problem is a measure whose condition was never met."""
+        return bool(self.problems) and len(self.failed) == len(self.problems)
+
+
 class Interrupted(RuntimeError):
     """The batch was stopped (Ctrl-C or SIGTERM). Decks that were running are not failed decks:
     they are neither cached nor kept in build/failed/."""
@@ -139,10 +154,11 @@ def parse_measures(deck: Deck, log: str) -> dict:
         failed.add(m.group(1).lower())
     for m in re.finditer(r"^\s*Error:\s*measure\s+(\S+)\s", log, re.I | re.M):
         failed.add(m.group(1).lower())
-    out, problems = {}, []
+    out, problems, unmet = {}, [], []
     for name in wanted:
         if name in failed:
             problems.append(f"{name}: failed")
+            unmet.append(name)
             continue
         lines = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*)$", log, re.I | re.M)
         if not lines:
@@ -161,7 +177,7 @@ def parse_measures(deck: Deck, log: str) -> dict:
             continue
         out[name] = v
     if problems:
-        raise SpiceError(f"deck {deck.name}: " + "; ".join(problems))
+        raise MeasureError(f"deck {deck.name}: " + "; ".join(problems), unmet, problems)
     return out
 
 
@@ -185,6 +201,7 @@ class Runner:
         self.stats = {"decks": 0, "hits": 0, "simulated": 0, "failed": 0, "seconds": 0.0,
                       "seconds_all": 0.0}
         self.deck_seconds: dict = {}   # ngspice seconds of each deck simulated (not cache hits)
+        self.recorded_seconds: dict = {}   # the same, with the seconds the cache recorded for hits
         self._stop = threading.Event()
         self._running: set = set()
         self._running_lock = threading.Lock()
@@ -323,6 +340,7 @@ class Runner:
                     with lock:
                         results[i] = measures
                         self.stats["seconds_all"] += secs
+                        self.recorded_seconds[deck.name] = round(secs, 3)
                         done["n"] += 1
                         done["hits"] += 1
                         report_progress()
@@ -343,6 +361,7 @@ class Runner:
                     self.stats["seconds"] += secs
                     self.stats["seconds_all"] += secs
                     self.deck_seconds[deck.name] = round(secs, 3)
+                    self.recorded_seconds[deck.name] = round(secs, 3)
             except SpiceError as exc:
                 with lock:
                     errors.append(str(exc))

@@ -13,6 +13,7 @@ import pytest
 from conftest import CELL, NOM_LIB, ROOT, cell_record
 CHAR = ["char", "--die", "nominal", "--cells", CELL]
 SENS = ["sensors", "--scale", "ci"]
+FAB = ["fab", "--stages", "3"]
 LIB = ["-m", "murocor.liberty"]
 
 
@@ -57,7 +58,9 @@ def _mixed_sensors(tmp):
     (d / "sensitivity.csv").write_text("sensor,type\nro1@1.08,ro1\nro1@1.20,ro1\nro1@1.50,ro1\n")
     (d / "timestep.json").write_text("[]\n")
     (d / "roset.json").write_text(json.dumps({"key": key, "stages": 21, "supplies": [1.08, 1.2, 1.5],
-                                              "corner": "tt", "types": ["ro1", "ro2"], "set_size": 4}))
+                                              "corner": "tt", "types": ["ro1", "ro2"], "set_size": 4,
+                                              "sets": {n: {"set": [], "vth_gain": 0.0}
+                                                       for n in ("estimation", "eq4-best", "eq4-worst")}}))
 
 
 def _old_sensors(tmp):
@@ -70,10 +73,55 @@ def _old_sensors(tmp):
                                               "supplies": [1.08, 1.2, 1.5], "corner": "tt"}))
 
 
+def _other_campaign(tmp):
+    """build/fab/ holds a campaign of that name whose campaign.json gives seed 12"""
+    from murocor import fab, sensors
+    from murocor.kit import Kit
+    build = tmp / "build"
+    inputs = fab.resolve(Kit.from_env(), build, 3, 2, 3, 11, dict(sensors.SIGMA_G),
+                         dict(sensors.SIGMA_R), False, None, ["ro1@1.20"])
+    folder = build / "fab" / inputs.name
+    folder.mkdir(parents=True)
+    (folder / "campaign.json").write_text(json.dumps({"inputs": {**inputs.as_dict(), "seed": 12}}))
+
+
 # (id, arguments, set-up, exit status, message on stderr); {tmp} is the case's own folder
 CASES = [
-    ("fab", ["fab", "--chips", "3", "--instances", "100", "--seed", "11"], None, 2,
-     r"murocor fab: not built yet"),
+    ("fab-chips-0", [*FAB, "--chips", "0", "--sensors", "ro1@1.20"], None, 2,
+     r"argument --chips: 0 is not a count"),
+    ("fab-seed-negative", [*FAB, "--seed", "-1", "--sensors", "ro1@1.20"], None, 2,
+     r"argument --seed: -1 is below zero: give 0 or more"),
+    ("fab-instances-0", [*FAB, "--instances", "0", "--sensors", "ro1@1.20"], None, 2,
+     r"argument --instances: 0 is not a count"),
+    ("fab-unknown-set", [*FAB, "--sets", "estimation,eq4-middle"], None, 1,
+     r"unknown set\(s\) eq4-middle; sets: estimation, eq4-best, eq4-worst"),
+    ("fab-sensor-malformed", [*FAB, "--sensors", "ro1@1.20,ro2-1.2"], None, 1,
+     r"sensor 'ro2-1\.2' is not of the form <RO type>@<volts>"),
+    ("fab-candidate-type", [*FAB, "--sensors", "ro2pass@1.08"], None, 1,
+     r"sensor 'ro2pass@1\.08': ro2pass is not a sensor type"),
+    ("fab-sensor-twice", [*FAB, "--sensors", "ro1@1.2,ro1@1.20"], None, 1,
+     r"--sensors names ro1@1\.20 more than once"),
+    ("fab-sets-and-sensors", [*FAB, "--sets", "estimation", "--sensors", "ro1@1.20"], None, 1,
+     r"give --sets or --sensors, not both"),
+    ("fab-global-only-sigma-r", [*FAB, "--sensors", "ro1@1.20", "--global-only", "--sigma-r-vth",
+                                 "35"], None, 1,
+     r"--global-only sets sigma_R to 0: leave out --sigma-r-vth and --sigma-r-l"),
+    ("fab-sigma-negative", [*FAB, "--sensors", "ro1@1.20", "--sigma-g-vth", "-5"], None, 2,
+     r"argument --sigma-g-vth: -5: give a finite value, 0 or more"),
+    ("fab-sigma-nan", [*FAB, "--sensors", "ro1@1.20", "--sigma-r-l", "nan"], None, 2,
+     r"argument --sigma-r-l: nan: give a finite value, 0 or more"),
+    ("fab-sigma-r-zero", [*FAB, "--sensors", "ro1@1.20", "--sigma-r-vth", "0", "--sigma-r-l", "0"],
+     None, 1, r"sigma_R is 0 on every parameter: give --global-only"),
+    ("fab-supply-unscreened", [*FAB, "--sensors", "ro1@1.00"], None, 1,
+     r"ro_screening\.json covers supplies \[1\.08, 1\.2, 1\.5\], not \[1\.0\]"),
+    ("fab-stages-4", ["fab", "--stages", "4", "--sensors", "ro1@1.20"], None, 1,
+     r"--stages 4: a ring needs an odd number of stages, 3 or more"),
+    ("fab-no-sensors-run", ["fab", "--scale", "ci", "--chips", "2"], None, 1,
+     r"s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset\.json is missing: run `murocor sensors "
+     r"--stages 21 --vdd-from-liberty --set-size 4` first"),
+    ("fab-other-campaign", [*FAB, "--chips", "2", "--instances", "3", "--sensors", "ro1@1.20"],
+     _other_campaign, 1,
+     r"holds a campaign of other inputs \(seed differ\): it is never overwritten"),
     ("estimate-die", ["estimate", "--die", "x"], None, 2, r"murocor estimate: not built yet"),
     ("correlate", ["correlate", "--design", "tests/cases/rst_sync.v"], None, 2,
      r"murocor correlate: not built yet"),
@@ -170,7 +218,8 @@ def run_case(case, tmp: Path) -> tuple:
     args = [a.format(tmp=tmp) for a in args]
     if args[0] != "-m":
         args = ["-m", "murocor", *args]
-    if "--build" not in args and args[2] in ("char", "sensors", "murocor.sensors", "murocor.grid"):
+    if "--build" not in args and args[2] in ("char", "sensors", "fab", "murocor.sensors",
+                                              "murocor.grid"):
         args += ["--build", str(tmp / "build")]
     saved = os.environ.get("PDK_ROOT")
     if cid == "char-no-pdk-root":
@@ -203,7 +252,8 @@ def test_bad_input(case, tmp_path):
 
 
 @pytest.mark.parametrize("args", [["char", "--die", "nominal", "--cells", f"{CELL},nokit"],
-                                  ["sensors", "--vdd", "1.2", "--set-size", "0"]])
+                                  ["sensors", "--vdd", "1.2", "--set-size", "0"],
+                                  ["fab", "--stages", "4", "--sensors", "ro1@1.20"]])
 def test_the_command_itself_answers_in_one_line(args, tmp_path):
     """The installed entry point, in a process of its own: a one-line error that names its
     command, and no traceback."""
@@ -214,7 +264,7 @@ def test_the_command_itself_answers_in_one_line(args, tmp_path):
     assert re.match(rf"murocor {args[0]}: error: ", last), r.stderr
 
 
-@pytest.mark.parametrize("args", [["sensors"], ["char"], ["-m", "murocor.sensors"],
+@pytest.mark.parametrize("args", [["sensors"], ["fab"], ["char"], ["-m", "murocor.sensors"],
                                   ["-m", "murocor.grid"], ["-m", "murocor.liberty"]])
 def test_help_gives_the_defaults(args, capsys):
     entry, argv = (_entry(args[1]), args[2:]) if args[0] == "-m" else (_entry("murocor"), args)
@@ -227,9 +277,18 @@ def test_help_gives_the_defaults(args, capsys):
         assert "the core count)" in text
     if args == ["sensors"]:
         assert "(default: paper)" in text and "12.98 core-hours" in text and "(default: 4)" in text
+    if args == ["fab"]:
+        for default in ("dies, numbered from 1 (default: 3)", "the campaign's seed (default: 11)",
+                        "(default from --scale: ci 20, paper 100)", "(default: paper)",
+                        "default: estimation)", "sigma_G of Vth_n and Vth_p, mV (default: 35.0)",
+                        "sigma_G of L_n and L_p, nm (default: 1.0)",
+                        "sigma_R of Vth_n and Vth_p, mV (default 35)",
+                        "sigma_R of L_n and L_p, nm (default 1)"):
+            assert default in text, default
+        assert "not built yet" not in text
 
 
-@pytest.mark.parametrize("command", ["fab", "estimate", "correlate"])
+@pytest.mark.parametrize("command", ["estimate", "correlate"])
 def test_unbuilt_commands_say_so_in_their_help(command, capsys):
     from murocor import cli
     with pytest.raises(SystemExit):
@@ -280,6 +339,21 @@ OTHER = [
      "tests/test_sensors.py::test_runs_with_other_inputs_keep_their_own_folders"),
     ("`murocor sensors` failing part-way", "the last good folder is left as it was",
      "tests/test_sensors.py::test_a_failed_run_leaves_the_last_good_folder"),
+    ("`murocor fab` stopped part-way and run again",
+     "only the decks missing from the cache are simulated; the campaign folder is written once, "
+     "at the end", "tests/test_fab.py::test_a_rerun_simulates_only_what_is_missing"),
+    ("a ring instance that misses its counted crossings in its window",
+     "a CSV row of status stopped with no frequency, listed and counted in die{k}.json",
+     "tests/test_fab.py::test_an_instance_that_stops_is_counted"),
+    ("a sample deck that fails for another reason (ngspice exits 1)",
+     "one error naming the deck; no campaign folder is written",
+     "tests/test_fab.py::test_a_deck_that_fails_otherwise_is_an_error"),
+    ("`murocor fab --global-only` beside a campaign of the same dies",
+     "a folder of its own; the other campaign's files keep their bytes and times",
+     "tests/test_fab.py::test_global_only_leaves_the_main_campaign_alone"),
+    ("a die file cut short or missing, or a die table that lacks, repeats or garbles a row",
+     "`fab.read_die` fails naming the file (and the line)",
+     "tests/test_fab.py::test_a_garbled_die_file_fails"),
     ("`make lib` failing on a changed JSON", "the earlier Liberty of that library is removed",
      "tests/test_liberty.py::test_a_failed_write_removes_the_library"),
     ("`make char CHAR_GROUPS=delay`", "the library keeps its name and says which groups it holds",

@@ -282,11 +282,11 @@ def test_char_refuses_a_kit_netlist_that_does_not_fit(kit, tmp_path, old, new, m
 
 
 # a ring's period
-@pytest.mark.parametrize("t_last", [1e-9, 0.9e-9, math.nan], ids=["zero", "negative", "nan"])
-def test_a_period_that_is_not_positive_is_refused(t_last):
+@pytest.mark.parametrize("span", [0.0, -1e-10, math.nan], ids=["zero", "negative", "nan"])
+def test_a_period_that_is_not_positive_is_refused(span):
     with pytest.raises(S.SensorError, match="non-positive period"):
-        S.period_from({"t_first": 1e-9, "t_last": t_last})
-    assert S.period_from({"t_first": 1e-9, "t_last": 1e-9 + S.COUNT * 1e-15}) > 0
+        S.period_from({"span": span})
+    assert S.period_from({"span": S.COUNT * 1e-15}) > 0
 
 
 # deck names of a batch

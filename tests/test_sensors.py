@@ -92,8 +92,45 @@ def test_a_ring_that_stops_raises(kit, tmp_path):
     t = S.ro_types()["ro2pass"]
     st.chains([t])
     dead = st.deck(t, 1.08, "dead", "every NMOS at +600 mV", offsets=S.nl.Offsets(dvth_n_mV=600))
-    with pytest.raises(SpiceError, match="t_first"):
+    with pytest.raises(SpiceError, match="span"):
         st.run_plan([(dead, 2.0, t, 1.08, None)])
+
+
+@pytest.mark.spice
+def test_short_ring_against_the_long_one(kit, tmp_path, monkeypatch):
+    """ro2 at 1.20 V, 21 stages, nominal: the ring deck as murocor writes it (2 periods dropped,
+    3 counted, the run ending at the last counted crossing) against one with 5 counted that runs
+    to the end of its window: within 50 ppm. The long deck also measures the short deck's span,
+    which reads the same to the printed digits, so ending the run early moves no figure."""
+    st = S.Study(kit, 21, [1.2], tmp_path, 2, io.StringIO(), "t")
+    t = S.ro_types()["ro2"]
+    st.chains([t])
+    short = st.deck(t, 1.2, "short", "nominal")
+    monkeypatch.setattr(S, "COUNT", 5)
+    long = st.deck(t, 1.2, "long", "nominal")
+    monkeypatch.undo()
+
+    assert " autostop\n" in short.text and "RISE=3" in short.text and "RISE=6" in short.text
+    assert "RISE=8" in long.text
+    spans = [line.replace(" span ", " short_span ") for line in short.text.splitlines()
+             if line.startswith(".measure")]
+    body, end = long.text.replace(" autostop\n", "\n").rsplit(".end\n", 1)
+    long = S.Deck(long.name, body + "\n".join(spans) + "\n.end\n" + end)
+    options = [line for line in long.text.splitlines() if line.startswith(".options")]
+    assert options == [".options num_threads=1 reltol=1e-4 trtol=1"] and len(long.measures()) == 2
+    m_short, m_long = st.runner.run([short, long])
+
+    f_short = 1 / S.period_from(m_short)
+    f_long = 5 / m_long["span"]
+    seconds = st.runner.deck_seconds
+    print(f"\nshort {f_short / 1e6:.5f} MHz, long {f_long / 1e6:.5f} MHz, "
+          f"{1e6 * (f_short / f_long - 1):+.1f} ppm; ngspice seconds long / short "
+          f"{seconds[long.name]:.2f} / {seconds[short.name]:.2f} = "
+          f"{seconds[long.name] / seconds[short.name]:.2f}")
+    print(f"short deck span {m_short['span']!r}; long deck over the same crossings "
+          f"{m_long['short_span']!r}")
+    assert abs(f_short / f_long - 1) < 50e-6
+    assert m_short["span"] == m_long["short_span"]
 
 
 @pytest.fixture(scope="session")
@@ -205,10 +242,13 @@ def _fake_study(monkeypatch, calls, fail=None, gain=1.0):
             m = re.search(r"sens\.(\w+?)([+-][\d.]+)$", deck.name)
             df = 0.0
             if m:
-                k = FAKE_K[t.name][S.PARAMS.index(m.group(1))] * (1.2 / v) * gain
+                # each parameter leans on the supply its own way, so the vectors of one type
+                # at three supplies are not parallel
+                j = S.PARAMS.index(m.group(1))
+                k = FAKE_K[t.name][j] * (1.2 / v) ** (1 + j) * gain
                 df = k * float(m.group(2))
             period = self.nominal[(t.name, v)]["period_pred_ns"] * 1e-9 / (1 + df / 100)
-            out.append({"t_first": 1e-9, "t_last": 1e-9 + S.COUNT * period})
+            out.append({"span": S.COUNT * period})
         return out
     monkeypatch.setattr(S.Study, "chains", chains)
     monkeypatch.setattr(S.Study, "run_plan", run_plan)
@@ -240,7 +280,8 @@ def test_runs_with_other_inputs_keep_their_own_folders(monkeypatch, tmp_path, ki
         rows, roset, _ = R.read_run(folder)
         assert roset["types"] == types and roset["set_size"] == size
         assert [r["sensor"] for r in rows] == [S.sensor_name(t, v) for t in types for v in VDDS]
-        assert len(roset["set"]) == size
+        assert all(len(roset["sets"][x]["set"]) == size
+                   for x in ("estimation", "eq4-best", "eq4-worst"))
     assert not [p for p in tmp_path.glob("sensors/.*")]
     # a folder renamed after its run no longer reads as that run
     a.rename(a.with_name("s21-1p08_1p20_1p50-tt-ro1_ro2_ro4-n4"))

@@ -1,10 +1,12 @@
 * murocor: {{ sensor }}, {{ stages }}-stage ring of {{ stage }} at {{ vdd }} V: {{ what }}
 * Frequency at the full-swing node {{ probe }} of stage 0: {{ settle }} periods dropped, then the
-* mean of {{ count }} periods between VDD/2 crossings. Time step {{ step_ps }} ps, a tenth or less
-* of the stage delay; {{ stop_ns }} ns is {{ window }} times the nominal ring's time for all periods.
+* mean of {{ count }} periods between VDD/2 crossings, measured as one span so that the printed
+* digits of two crossing times do not limit it. Time step {{ step_ps }} ps, a tenth or less
+* of the stage delay. The run ends at the last counted crossing (autostop); a ring that has not
+* reached it by {{ stop_ns }} ns, {{ window }} times the nominal ring's time, has no frequency.
 {{ models }}
 {{ netlist }}
-.options num_threads=1 reltol=1e-4 trtol=1
+.options num_threads=1 reltol=1e-4 trtol=1 autostop
 .temp {{ temp }}
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0
@@ -13,6 +15,5 @@ XS{{ k }} {% for port in ports %}{{ {"in": "n%d" % k, "out": "n%d" % ((k + 1) % 
 {% endfor %}
 .ic v(n0)=0
 .tran {{ step_ps }}p {{ stop_ns }}n
-.measure tran t_first WHEN v({{ probe }})={{ mid }} RISE={{ settle + 1 }}
-.measure tran t_last WHEN v({{ probe }})={{ mid }} RISE={{ settle + count + 1 }}
+.measure tran span TRIG v({{ probe }}) VAL={{ mid }} RISE={{ settle + 1 }} TARG v({{ probe }}) VAL={{ mid }} RISE={{ settle + count + 1 }}
 .end

@@ -14,7 +14,7 @@ On a fresh machine of this project's kind (ngspice, Yosys, OpenSTA, `signoff` an
 kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 
     make run      # the main job at CI scale (today: char of the nominal library's first cell,
-                  # and the sensors at 21 stages)
+                  # the sensors at 21 stages and the two fab campaigns)
     make check    # the tests, `signoff run signoff/murocor.toml`, and the pending list
 
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
@@ -33,7 +33,7 @@ build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
 ## The commands
 
     murocor sensors --stages 101 --vdd-from-liberty  [--scale ci|paper --set-size 4 --jobs N]
-    murocor fab       ...                            not built yet (exits 2)
+    murocor fab --chips 3 --instances 100 --seed 11  [--scale ci|paper --sets estimation --global-only]
     murocor estimate  ...                            not built yet (exits 2)
     murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,constraints --jobs N]
     murocor correlate ...                            not built yet (exits 2)
@@ -47,7 +47,8 @@ simulates only the rest.
 `sensors` builds rings of ro1 (sg13g2_inv_1) to ro5 at the three supplies it reads from the
 shipped Liberty, fits each one's frequency sensitivity to Vth_n, Vth_p, L_n and L_p (% per
 sigma_G), and prints the set of `--set-size` sensors (at least four, one a parameter) with the
-least angle RMSE of the paper's Eq. (4). Its outputs, sensitivity.csv, roset.json and
+least angle RMSE of the paper's Eq. (4), the worst by the same measure, and the estimation set,
+the one whose least-squares inverse turns an error in dF into the least error of Vth. Its outputs, sensitivity.csv, roset.json and
 timestep.json, go to build/sensors/{key}/, where the key holds every input that shapes them
 (stages, supplies, corner, types, set size), for example `s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4`.
 They are written together once every deck has run, so a failed run leaves the last good folder
@@ -56,6 +57,34 @@ as it was. `sensors` uses only sensors that passed the recorded screening
 is screened there. The studies behind the designs are `make sensors-study` (the ro4/ro5 sizing
 sweep, then the screening; not run by CI, results committed), and `python -m
 murocor.report_sensors` writes reports/sensors.md from them.
+
+A ring's frequency is the mean of 3 periods after 2 are dropped, and each ring deck ends at its
+last counted crossing (ngspice's `autostop`); reports/bench.md gives the check against the
+earlier 2 and 5 periods on every sensor's decks.
+
+`fab` builds virtual dies 1 to `--chips`. Each die gets one global offset G on every transistor,
+drawn with sigma_G (35 mV on Vth, 1 nm on L unless `--sigma-g-vth` or `--sigma-g-l` says
+otherwise), and each ring instance a random offset on each transistor, with sigma_R
+(`--sigma-r-vth`, `--sigma-r-l`), used at every supply of its RO type. Each sample is one ring
+deck. The draws come from numpy's SeedSequence([seed, stream, die, RO type, instance]), stream 1
+for G and 2 for instances, so they never depend on `--jobs` or on the order in which decks
+finish, and `murocor.fab.offsets()` regenerates any instance's offsets. `--sets` names the sets
+of the sensors run whose sensors are simulated (default: the estimation set), `--sensors` gives
+an explicit list instead, and `--global-only` sets sigma_R to 0, so one deck a sensor a die is
+given to every instance. Results go to build/fab/{campaign}/ (campaign.json, die{k}.json and
+die{k}.csv with sensor, instance, freq_MHz, dF_pct and status), where the campaign's name carries
+its flags and a hash of every resolved input, for example `c3-i20-s11-r35-3f9a2c`. A folder of
+other inputs is refused, never overwritten. A ring that does not finish its counted periods
+within 4 times its nominal time is a stopped instance: its row is kept with no frequency, and
+the die file counts it. The deck count and estimated core-hours are printed before the samples
+run; `--estimate-only` stops there. `make run` runs the main campaign (3 dies, 20 instances,
+seed 11) and the 31-die global-only campaign at CI scale. `python -m murocor.report_fab` writes
+reports/fab.md from build/fab/.
+
+`make paper` recomputes the paper's figures outside CI (`SCALE=ci` by default, `SCALE=paper`
+overnight): today Fig. 1, one die at G = 0 with 50 (500) instances of ro1 and ro2 at 1.08 V,
+written to reports/paper.md by `python -m murocor.report_paper`, and the fab campaigns of the
+Eq. (4) sets for the tables that come with `estimate`.
 
 `char` measures clock-to-Q, RESET_B to Q and Q_N, pin capacitance and leakage on the shipped
 delay grid (with the load points murocor/grid_points.json adds), and setup and hold on D on the
@@ -90,7 +119,9 @@ fault of the plan not built yet; it is empty only when all is built.
 - murocor/spice.py: deck templates (murocor/decks/*.sp.j2), workers, measure parsing, cache
 - murocor/char.py, murocor/liberty.py, murocor/grid.py: measuring, writing Liberty, table grids
 - murocor/sensors.py, murocor/roset.py, murocor/report_sensors.py: rings, sets, their report
+- murocor/fab.py, murocor/report_fab.py, murocor/report_paper.py: virtual dies, their report, the
+  paper's figures
 - murocor/cmdline.py, murocor/files.py: what the commands share, and writing results whole
 - tests/: pytest; tests/cases/ holds inputs the project writes itself, tests/faults/ planted bugs
-- reports/: short reports (bench, char grid study, sensors, bad input); doc/design_review.rst:
+- reports/: short reports (bench, char grid study, sensors, fab, paper, bad input); doc/design_review.rst:
   every design review finding with its fix and the test or run that covers it

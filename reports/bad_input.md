@@ -9,7 +9,22 @@ message, and no deck run.
 
 | id | input | exit | message |
 |---|---|---|---|
-| fab | `murocor fab --chips 3 --instances 100 --seed 11` | 2 | murocor fab: not built yet; it comes with issue 10 and stands on signoff/pending |
+| fab-chips-0 | `murocor fab --stages 3 --chips 0 --sensors ro1@1.20` | 2 | murocor fab: error: argument --chips: 0 is not a count: give 1 or more |
+| fab-seed-negative | `murocor fab --stages 3 --seed -1 --sensors ro1@1.20` | 2 | murocor fab: error: argument --seed: -1 is below zero: give 0 or more |
+| fab-instances-0 | `murocor fab --stages 3 --instances 0 --sensors ro1@1.20` | 2 | murocor fab: error: argument --instances: 0 is not a count: give 1 or more |
+| fab-unknown-set | `murocor fab --stages 3 --sets estimation,eq4-middle` | 1 | murocor fab: error: unknown set(s) eq4-middle; sets: estimation, eq4-best, eq4-worst |
+| fab-sensor-malformed | `murocor fab --stages 3 --sensors ro1@1.20,ro2-1.2` | 1 | murocor fab: error: sensor 'ro2-1.2' is not of the form <RO type>@<volts>, e.g. ro2@1.20 |
+| fab-candidate-type | `murocor fab --stages 3 --sensors ro2pass@1.08` | 1 | murocor fab: error: sensor 'ro2pass@1.08': ro2pass is not a sensor type (ro1, ro2, ro3, ro4, ro5) |
+| fab-sensor-twice | `murocor fab --stages 3 --sensors ro1@1.2,ro1@1.20` | 1 | murocor fab: error: --sensors names ro1@1.20 more than once |
+| fab-sets-and-sensors | `murocor fab --stages 3 --sets estimation --sensors ro1@1.20` | 1 | murocor fab: error: give --sets or --sensors, not both |
+| fab-global-only-sigma-r | `murocor fab --stages 3 --sensors ro1@1.20 --global-only --sigma-r-vth 35` | 1 | murocor fab: error: --global-only sets sigma_R to 0: leave out --sigma-r-vth and --sigma-r-l |
+| fab-sigma-negative | `murocor fab --stages 3 --sensors ro1@1.20 --sigma-g-vth -5` | 2 | murocor fab: error: argument --sigma-g-vth: -5: give a finite value, 0 or more |
+| fab-sigma-nan | `murocor fab --stages 3 --sensors ro1@1.20 --sigma-r-l nan` | 2 | murocor fab: error: argument --sigma-r-l: nan: give a finite value, 0 or more |
+| fab-sigma-r-zero | `murocor fab --stages 3 --sensors ro1@1.20 --sigma-r-vth 0 --sigma-r-l 0` | 1 | murocor fab: error: sigma_R is 0 on every parameter: give --global-only, which simulates one deck a sensor instead of one an instance |
+| fab-supply-unscreened | `murocor fab --stages 3 --sensors ro1@1.00` | 1 | murocor fab: error: the screening in murocor/ro_screening.json covers supplies [1.08, 1.2, 1.5], not [1.0] |
+| fab-stages-4 | `murocor fab --stages 4 --sensors ro1@1.20` | 1 | murocor fab: error: --stages 4: a ring needs an odd number of stages, 3 or more |
+| fab-no-sensors-run | `murocor fab --scale ci --chips 2` | 1 | murocor fab: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty --set-size 4` first |
+| fab-other-campaign | `murocor fab --stages 3 --chips 2 --instances 3 --sensors ro1@1.20` (build/fab/ holds a campaign of that name whose campaign.json gives seed 12) | 1 | murocor fab: error: {tmp}/build/fab/c2-i3-s11-r35-24e42c holds a campaign of other inputs (seed differ): it is never overwritten; remove it or change a flag |
 | estimate-die | `murocor estimate --die x` | 2 | murocor estimate: not built yet; it comes with issues 11 and 12 and stands on signoff/pending |
 | correlate | `murocor correlate --design tests/cases/rst_sync.v` | 2 | murocor correlate: not built yet; it comes with a later issue and stands on signoff/pending |
 | no-such-command | `murocor nosuch` | 2 | murocor: error: argument command: invalid choice: 'nosuch' (choose from 'sensors', 'fab', 'estimate', 'char', 'correlate') |
@@ -72,6 +87,11 @@ Interrupts and reruns are held by their own tests:
 | two commands sharing one build folder | each batch has run folders of its own | tests/test_spice.py::test_batches_have_their_own_run_folders |
 | `murocor sensors` after a run with other types or set size | a folder of its own (the key holds stages, supplies, corner, types and set size) | tests/test_sensors.py::test_runs_with_other_inputs_keep_their_own_folders |
 | `murocor sensors` failing part-way | the last good folder is left as it was | tests/test_sensors.py::test_a_failed_run_leaves_the_last_good_folder |
+| `murocor fab` stopped part-way and run again | only the decks missing from the cache are simulated; the campaign folder is written once, at the end | tests/test_fab.py::test_a_rerun_simulates_only_what_is_missing |
+| a ring instance that misses its counted crossings in its window | a CSV row of status stopped with no frequency, listed and counted in die{k}.json | tests/test_fab.py::test_an_instance_that_stops_is_counted |
+| a sample deck that fails for another reason (ngspice exits 1) | one error naming the deck; no campaign folder is written | tests/test_fab.py::test_a_deck_that_fails_otherwise_is_an_error |
+| `murocor fab --global-only` beside a campaign of the same dies | a folder of its own; the other campaign's files keep their bytes and times | tests/test_fab.py::test_global_only_leaves_the_main_campaign_alone |
+| a die file cut short or missing, or a die table that lacks, repeats or garbles a row | `fab.read_die` fails naming the file (and the line) | tests/test_fab.py::test_a_garbled_die_file_fails |
 | `make lib` failing on a changed JSON | the earlier Liberty of that library is removed | tests/test_liberty.py::test_a_failed_write_removes_the_library |
 | `make char CHAR_GROUPS=delay` | the library keeps its name and says which groups it holds | tests/test_liberty.py::test_library_says_which_groups_it_holds |
 | `make signoff` on a fresh clone | build/ is made before the report is written to it | tests/test_package.py::test_make_signoff_makes_the_build_folder |
