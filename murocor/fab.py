@@ -288,7 +288,8 @@ class Campaign:
         for s, m in zip(inputs.sensors, self.study.runner.run(nominal_decks)):
             nominal[s] = 1 / S.period_from(m)
         plan = self.plan()
-        print(f"[fab] {inputs.name}: {len(plan)} sample decks ({inputs.chips} dies, "
+        print(f"[fab] {inputs.name}: {len(plan)} sample decks ({inputs.chips} "
+              f"{'die' if inputs.chips == 1 else 'dies'}, "
               f"{len(inputs.sensors)} sensors, "
               + ("one deck a sensor a die, sigma_R = 0" if inputs.global_only else
                  f"{inputs.instances} instances") + f"), estimated "

@@ -450,7 +450,7 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
     return {"generated_by": "python -m murocor.sensors --screen (murocor/sensors.py); do not edit",
             "stages": SCREEN_STAGES, "supplies": vdds, "corner": kit.corner,
             "designs": {t.name: design_hash(kit, t) for t in types},
-            "left_out": left_out,
+            "settle_count": [SETTLE, COUNT], "left_out": left_out,
             "worst": {k: {"slowdown": None if math.isinf(s) else s, "point": p}
                       for k, (s, p) in sorted(worst.items())},
             "rows": rows, "decks": len(plan) + len(st.nominal),
