@@ -114,7 +114,11 @@ def write(build: Path, out: Path) -> None:
              "Mean shift and sample sigma of dF over the instances that ran, with their standard "
              "errors (sigma/sqrt(n) and sigma/sqrt(2(n-1))). Instances that stopped are counted "
              f"and left out. The paper's figures are at {PAPER_SCALE['stages']} stages and "
-             f"{PAPER_SCALE['samples']} samples.", ""]
+             f"{PAPER_SCALE['samples']} samples. murocor's ro2 differs from the paper's RO#2: its "
+             "pass device's output is restored by a weak PMOS, because the unrestored stage "
+             "stopped inside the trained box in screening (reports/sensors.md). The sigma of a "
+             "ring's mean period falls with more stages, since each stage's offsets average out.",
+             ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     figure = out.with_name(f"{out.stem}_fig1.png")
     folders = fig1_folders(build)

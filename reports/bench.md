@@ -105,3 +105,88 @@ sizes-file message of the next commit added) and its cache warm, the hold deck (
 falling, six copies of the cell) took 81 s and the setup deck of D falling 34 s, each on one
 core, and the leakage and capacitance decks took 7 and 5 s. The core-minutes of the whole run
 were not totalled.
+
+## Ring decks, sensors and fab (issue 10)
+
+Ring decks used to drop 2 periods, count 5 and run to 1.3 times the nominal ring's time. They now
+drop 2 and count 3, read the 3 periods as one span between two rising crossings (a TRIG/TARG
+measure, so the printed digits of two crossing times do not limit it), and end at the last
+counted crossing (ngspice's `.options autostop`, which batch mode honours). The same deck timed
+side by side, `ngspice -b` on the nominal ro2 ring at 1.20 V, 21 stages, as murocor writes it at
+commit 1b211eb and at commit 9aa294b, alternated five times after a warm-up on an otherwise idle
+machine: median 14.94 s before and 8.15 s after, a ratio of 1.95 (1.68 to 2.12).
+
+Before it was adopted, the shorter window was checked on every sensor's 17 decks:
+`murocor sensors --scale ci --vdd-from-liberty` with the new decks (the run of commit 9aa294b
+below) against the run at commit 8835b69, compared by `python -m murocor.report_sensors --compare BEFORE AFTER` (ppm of frequency;
+a dF change of 0.001% is 10 ppm).
+
+| sensor | f0 before MHz | f0 after MHz | f0 change ppm | largest dF change ppm | at | within 50 ppm |
+|---|---|---|---|---|---|---|
+| ro1@1.08 | 715.0293 | 715.0338 | +6.3 | 12.4 | dF_l_n_-0.5 | yes |
+| ro1@1.20 | 901.941 | 901.9431 | +2.3 | 8.5 | dF_l_p_-1 | yes |
+| ro1@1.50 | 1339.696 | 1339.6954 | -0.4 | 9.4 | dF_vth_p_-1 | yes |
+| ro2@1.08 | 132.769 | 132.7693 | +2.3 | 17.6 | dF_l_n_-1 | yes |
+| ro2@1.20 | 182.5231 | 182.5219 | -6.6 | 22.6 | dF_l_p_-0.5 | yes |
+| ro2@1.50 | 348.1334 | 348.1362 | +8.0 | 21.3 | dF_vth_n_-1 | yes |
+| ro3@1.08 | 152.6275 | 152.6264 | -7.2 | 21.6 | dF_l_p_-1 | yes |
+| ro3@1.20 | 194.5934 | 194.5934 | +0.0 | 12.5 | dF_vth_p_+1 | yes |
+| ro3@1.50 | 312.6415 | 312.6417 | +0.6 | 24.4 | dF_l_p_-1 | yes |
+| ro4@1.08 | 385.251 | 385.2493 | -4.4 | 6.8 | dF_l_p_-0.5 | yes |
+| ro4@1.20 | 471.9751 | 471.9763 | +2.5 | 8.6 | dF_l_p_-1 | yes |
+| ro4@1.50 | 660.9481 | 660.9524 | +6.5 | 9.8 | dF_l_p_+1 | yes |
+| ro5@1.08 | 326.2949 | 326.2942 | -2.1 | 6.5 | dF_vth_p_-1 | yes |
+| ro5@1.20 | 396.8336 | 396.8334 | -0.5 | 5.5 | dF_vth_n_+1 | yes |
+| ro5@1.50 | 550.0689 | 550.0701 | +2.2 | 7.9 | dF_l_n_-1 | yes |
+
+Largest dF change over every sensor: 24.4 ppm.
+
+The window an earlier probe proposed, 1 period dropped and 2 counted, was tried first and not adopted:
+read from two crossing times it moved dF by up to 69.4 ppm (ro3@1.08), and 3 of the 15 sensors
+went past 50 ppm. A probe then measured the spans of several windows in one deck each, on the 85
+decks of ro2@1.20, ro2@1.50, ro3@1.08, ro3@1.20 and ro3@1.50 (a throw-away script, not kept in
+the project), against the same run at 8835b69. Largest dF change in ppm:
+
+| dropped, counted | periods simulated | largest dF change, ppm |
+|---|---|---|
+| 2, 5 (the old window, as a span) | 8 | 5.4 |
+| 1, 2 | 4 | 64.0 |
+| 2, 2 | 5 | 71.1 |
+| 1, 3 | 5 | 52.8 |
+| 1, 4 | 6 | 33.8 |
+| 2, 3 | 6 | 24.4 |
+| 3, 2 | 6 | 89.0 |
+| 1, 5 | 7 | 41.9 |
+
+The remaining change comes from the time step (a tenth of a stage delay), whose error on one
+crossing averages out only over more counted periods; a tolerance looser than the deck's
+(reltol 1e-4) was not tried, since the probe quoted in the plan's section "CI and set-up" found
+such changes move rings by up to 1734 ppm.
+
+Sensors at CI scale with the new decks (`murocor sensors --scale ci --vdd-from-liberty --jobs 8`
+on the tree committed as 9aa294b, part of the time beside two test runs of about 4 ngspice jobs
+each): 260 ring decks simulated in 482 s wall, 57.9 core-minutes; with the 15 chains from the
+cache, 59.0 core-minutes for the step's 275 decks. The same step took 83.0 core-minutes at commit
+8835b69 and 91.2 in the clean-clone run at a7885ed.
+
+fab at CI scale, the two campaigns of `make run`, at commit 9aa294b on the same machine with
+nothing else running, each with its decks not yet in the cache:
+
+| campaign | command | decks simulated | wall | core-minutes |
+|---|---|---|---|---|
+| main, c3-i20-s11-r35-23f494 | `murocor fab --scale ci --chips 3 --seed 11 --jobs 8` | 240 samples, 4 nominal rings | 339 s | 41.3 |
+| global-only, c31-i20-s11-r0-g-3581ec | `murocor fab --scale ci --chips 31 --seed 11 --global-only --jobs 8` | 124 (nominal rings from the cache) | 196 s | 22.9 |
+| **both** | | **368** | **535 s** | **64.2** |
+
+Each printed its estimate before its samples ran: 0.65 and 0.34 core-hours, from the seconds of
+its own nominal rings. A sample deck took 10 core-seconds on average (the estimation set's ro2,
+ro3 and ro5 rings, 4 to 6 devices a stage, 21 stages, about 6 periods of 420 time points).
+
+The budget's shares are not met: sensors took 59.0 core-minutes against 20, and fab 64.2 against
+25. Each step runs no more decks than the plan asks for (15 sensors of 17 decks with 5 step
+checks; 368 samples), and the one shorter window that would have met more of the share moved
+figures past the 50 ppm limit above. The design review (R2-1) had itself counted at least 24
+core-minutes for sensors with that window, and at least 54.5 for fab with the Fig. 1 die, which now
+runs in `make paper` (12.6 core-minutes at CI scale). With 8 decks at once a deck runs about 1.24
+times slower than alone: the ro2@1.20 samples took 8.8 to 11.8 s (mean 10.1 s), against 8.15 s for
+the nominal deck alone. The figures stand on signoff/pending (plan:budget:make-check).
