@@ -131,8 +131,8 @@ def parse_sensor(name: str) -> tuple:
 
 
 def roset_of(build: Path, kit: Kit, stages: int, set_size: int) -> tuple:
-    """(roset, folder) of the sensors run at these stages, the shipped Liberty's supplies, every
-    RO type and this set size."""
+    """({set name: sensors}, roset.json's path) of the sensors run at these stages, the shipped
+    Liberty's supplies, every RO type and this set size."""
     vdds = [v for v, _ in S.supplies_from_liberty(kit)]
     types = [n for n, t in S.ro_types().items() if not t.candidate_only]
     key = S.run_key(stages, sorted(vdds), kit.corner, types, set_size)

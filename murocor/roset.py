@@ -40,7 +40,7 @@ def vth_gain(K) -> float:
         K = np.asarray(K, float)
     except (ValueError, TypeError) as exc:
         raise RoSetError(f"sensitivities are not a table of numbers ({exc})") from None
-    if K.ndim != 2 or K.shape[1] < 2 or not np.all(np.isfinite(K)):
+    if K.ndim != 2 or K.shape[0] < 1 or K.shape[1] < 2 or not np.all(np.isfinite(K)):
         raise RoSetError(f"sensitivities of shape {K.shape}: give finite rows of vth_n, vth_p, ...")
     if np.linalg.matrix_rank(K) < K.shape[1]:
         return math.inf
@@ -55,6 +55,10 @@ def score_sets(names: list, vectors: dict, size: int) -> list:
     names = sorted(names)
     if size > len(names):
         raise RoSetError(f"set size {size} is larger than the {len(names)} sensors")
+    lengths = {len(vectors[n]) for n in names}
+    if len(lengths) > 1:
+        raise RoSetError(f"sensitivity vectors of {sorted(lengths)} parameters: every sensor needs "
+                         "the same parameters")
     out = []
     for combo in itertools.combinations(names, size):
         r, ang = rmse_deg([vectors[c] for c in combo])

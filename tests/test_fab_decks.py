@@ -35,7 +35,7 @@ def _per_stage(offsets):
 @pytest.mark.spice
 def test_sample_deck_against_a_hand_written_ring(kit, tmp_path):
     """A sample deck with two transistors offset (the rest at zero, G zero) lies within 0.1% of
-    the hand-written ring of the kit's cell with those two stages drawn by hand. The nominal ring,
+    the hand-written ring of the kit's cell with those two stages written out in the deck. The nominal ring,
     the offsets with their signs flipped, either gate source the wrong way round, and the offsets
     on the other device type each lie more than 0.1% from it; each of the two transistors alone
     moves the frequency by more than 0.1%."""

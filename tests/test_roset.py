@@ -4,6 +4,7 @@ import itertools
 import math
 import random
 
+import numpy as np
 import pytest
 
 from murocor.roset import RoSetError, angle_deg, estimation_set, rmse_deg, score_sets, vth_gain
@@ -83,7 +84,8 @@ def test_a_set_blind_to_a_parameter_has_infinite_gain(K):
     [[[10, 0, 0, 0]]],
     [[10, 0, 0, 0], [0, 10, 0], [0, 0, 1, 0], [0, 0, 0, 1]],
     [["ten", 0, 0, 0], [0, 10, 0, 0], [0, 0, 1, 0], [0, 0, 0, 1]],
-], ids=["nan", "inf", "flat", "one-column", "three-axes", "ragged", "word"])
+    np.zeros((0, 4)),
+], ids=["nan", "inf", "flat", "one-column", "three-axes", "ragged", "word", "no-sensor"])
 def test_garbled_sensitivities_are_refused(K):
     with pytest.raises(RoSetError, match="sensitivities"):
         vth_gain(K)
@@ -141,3 +143,9 @@ def test_no_set_that_tells_every_parameter_apart_fails():
             estimation_set(score_sets(order, {k: blind[k] for k in order}, 4))
     with pytest.raises(RoSetError, match="no sets"):
         estimation_set([])
+
+
+def test_vectors_of_other_lengths_are_refused():
+    vectors = {"a": [1, 0, 0, 0], "b": [0, 1, 0, 0], "c": [0, 0, 1, 0], "d": [0, 0, 1], "e": [0, 0, 0, 1]}
+    with pytest.raises(RoSetError, match=r"vectors of \[3, 4\] parameters"):
+        score_sets(list(vectors), vectors, 4)

@@ -21,7 +21,7 @@ Both first make a venv in .venv with Python 3.11 and install the project into it
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
 signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. With cold caches `.ci/run` (that is,
-`make check`) took about 24 minutes on one 8-core machine and 43 to 47 minutes on a slower one
+`make check`) took about 24 minutes on one 8-core machine and 43 to 48 minutes on a slower one
 (reports/bench.md names both runs); each step prints a progress line every 5% of its decks, and a
 rerun simulates only what changed.
 

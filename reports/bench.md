@@ -182,11 +182,31 @@ Each printed its estimate before its samples ran: 0.65 and 0.34 core-hours, from
 its own nominal rings. A sample deck took 10 core-seconds on average (the estimation set's ro2,
 ro3 and ro5 rings, 4 to 6 devices a stage, 21 stages, about 6 periods of 420 time points).
 
-The budget's shares are not met: sensors took 59.0 core-minutes against 20, and fab 64.2 against
-25. Each step runs no more decks than the plan asks for (15 sensors of 17 decks with 5 step
+The budget's shares are not met: sensors took 44.4 core-minutes against 20 in the clean-clone run
+at db07a26 below (59.0 in the run above, with other runs beside it), and fab 63.6 against 25 there
+(64.2 above). Each step runs no more decks than the plan asks for (15 sensors of 17 decks with 5 step
 checks; 368 samples), and the one shorter window that would have met more of the share moved
 figures past the 50 ppm limit above. The design review (R2-1) had itself counted at least 24
 core-minutes for sensors with that window, and at least 54.5 for fab with the Fig. 1 die, which now
 runs in `make paper` (12.6 core-minutes at CI scale). With 8 decks at once a deck runs about 1.24
 times slower than alone: the ro2@1.20 samples took 8.8 to 11.8 s (mean 10.1 s), against 8.15 s for
 the nominal deck alone. The figures stand on signoff/pending (plan:budget:make-check).
+
+## The whole of `.ci/run` at commit db07a26 (issue 10)
+
+The same recipe at commit db07a26 (a clean clone beside the specification's lock, an empty HOME,
+cold caches, nothing else running): 2861 s wall, exit 0, last sign-off line SIGNOFF PASS murocor.
+
+| step | decks simulated | figure |
+|---|---|---|
+| char, sg13g2_dfrbp_1, delay and setup/hold groups | 276 | 4948.5 core-seconds (82.5 core-minutes) |
+| sensors at 21 stages | 275 | 44.4 core-minutes |
+| fab, main campaign c3-i20-s11-r35-23f494 | 244 (240 samples, 4 nominal rings) | 43.0 core-minutes |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | 124 | 20.6 core-minutes |
+| pytest | | 383 tests in 388 s wall |
+| `signoff run signoff/murocor.toml` | | arcs 35 of 35 in 20 s; faults 2 of 2 in 822 s |
+
+The ngspice decks of char, sensors and fab alone came to 190.5 core-minutes; pytest and sign-off
+were not counted in core-minutes. Against the same run at a7885ed (2805 s), sensors took 46.8
+core-minutes less and fab, new in this run, 63.6 more.
+
