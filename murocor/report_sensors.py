@@ -100,8 +100,8 @@ def run_section(d: Path) -> list:
                     f"{x['cond_K']:.3g}"] for name, x in sets.items()])
     out += ["", "Pairwise angles of the Eq. (4) best set: "
             + ", ".join(f"{k} {a:.1f}" for k, a in best["angles_deg"].items()) + ".",
-            f"The paper's Eq. (4) sets (Sec. IV-A, 101 stages, its 65 nm process and eight RO "
-            f"types): best {PAPER['best']} degrees, worst {PAPER['worst']} degrees; a comparison, "
+            f"The paper's Eq. (4) sets (Sec. IV-A, 101 stages, eight RO types, HSPICE runs of "
+            f"its own process): best {PAPER['best']} degrees, worst {PAPER['worst']} degrees; a comparison, "
             "not a mark.", "",
             "Time step against a 2 ps run (nominal ring at the typical supply):", ""]
     out += _table(["type", "vdd", "step ps", "f MHz", "f at 2 ps MHz", "difference %"],

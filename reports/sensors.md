@@ -105,7 +105,7 @@ Sets of 4 (1365 scored). The estimation set has the least Vth error gain: the la
 | eq4-worst | ro1@1.08, ro1@1.20, ro5@1.08, ro5@1.20 | 38.817 | 86.94 | 776 |
 
 Pairwise angles of the Eq. (4) best set: ro2@1.08|ro2@1.50 15.2, ro2@1.08|ro3@1.50 77.7, ro2@1.08|ro4@1.50 57.6, ro2@1.50|ro3@1.50 92.8, ro2@1.50|ro4@1.50 71.9, ro3@1.50|ro4@1.50 23.6.
-The paper's Eq. (4) sets (Sec. IV-A, 101 stages, its 65 nm process and eight RO types): best 8.6 degrees, worst 89.3 degrees; a comparison, not a mark.
+The paper's Eq. (4) sets (Sec. IV-A, 101 stages, eight RO types, HSPICE runs of its own process): best 8.6 degrees, worst 89.3 degrees; a comparison, not a mark.
 
 Time step against a 2 ps run (nominal ring at the typical supply):
 
