@@ -15,7 +15,7 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char sensors sensors-study fab paper lib check test signoff pending clean
+.PHONY: all install tools run char sensors sensors-study ring-check fab paper lib check test signoff pending clean
 
 all: run
 
@@ -79,6 +79,11 @@ paper: install
 sensors-study: install
 	$(PY) -m murocor.sensors --sweep --jobs $(JOBS) --build $(BUILD)
 	$(PY) -m murocor.sensors --screen --jobs $(JOBS) --build $(BUILD)
+
+# The ring decks' reading and the three-level sensitivities against their references (not run
+# by CI): reports/ring_check.md.
+ring-check: install
+	$(PY) -m murocor.ring_check --jobs $(JOBS) --build $(BUILD)
 
 # Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.
 lib: install

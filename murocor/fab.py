@@ -237,19 +237,20 @@ class Campaign:
                              f"fab {inputs.name}")
 
     def sample_deck(self, sensor: str, die: int, instance: int | None, per_stage=None,
-                    offsets: nl.Offsets | None = None):
+                    offsets: nl.Offsets | None = None, reading: S.Reading = S.READING):
         """One sample, or with instance None the die's one deck of a global-only campaign."""
         t, v = parse_sensor(sensor)
         g = offsets if offsets is not None else global_offsets(self.inputs.seed, die,
                                                                self.inputs.sigma_g)
         # named by its draw, not its campaign, so campaigns that share draws share cached decks
         tag = (f"fab.s{self.inputs.seed}.die{die}."
-               + ("all" if instance is None else f"i{instance}"))
+               + ("all" if instance is None else f"i{instance}")
+               + S.reading_suffix(reading))
         what = (f"die {die}, G ({g.dvth_n_mV:.4g} mV, {g.dvth_p_mV:.4g} mV, {g.dl_n_nm:.4g} nm, "
                 f"{g.dl_p_nm:.4g} nm)"
                 + (", every instance (sigma_R = 0)" if instance is None else f", instance {instance}"))
         return self.study.deck(self.types[t], v, tag, what, window=WINDOW, offsets=g,
-                               per_stage=per_stage)
+                               per_stage=per_stage, reading=reading)
 
     def instance_offsets(self, die: int, ro: str, instance: int) -> list:
         return offsets(self.inputs.seed, die, ro, instance, self.inputs.stages,
@@ -286,7 +287,7 @@ class Campaign:
         nominal_decks = self.nominal_decks()
         nominal = {}
         for s, m in zip(inputs.sensors, self.study.runner.run(nominal_decks)):
-            nominal[s] = 1 / S.period_from(m)
+            nominal[s] = self.study.frequency(m)
         plan = self.plan()
         print(f"[fab] {inputs.name}: {len(plan)} sample decks ({inputs.chips} "
               f"{'die' if inputs.chips == 1 else 'dies'}, "
@@ -314,7 +315,7 @@ class Campaign:
                         rows.append({"sensor": sensor, "instance": i, "freq_MHz": "",
                                      "dF_pct": "", "status": "stopped"})
                         continue
-                    f = 1 / S.period_from(r)
+                    f = self.study.frequency(r)
                     rows.append({"sensor": sensor, "instance": i, "freq_MHz": f"{f / 1e6:.6f}",
                                  "dF_pct": f"{100 * (f / nominal[sensor] - 1):.6f}", "status": "ok"})
             table = io.StringIO(newline="")

@@ -78,8 +78,8 @@ def run_section(d: Path) -> list:
     out = [f"### {ro['stages']} stages (`{d.name}`)", "",
            f"Run: {how} at commit {at} ({ro['decks']} decks, {ro['core_seconds'] / 60:.1f} core-minutes of "
            "ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per "
-           "sigma_G (35 mV, 1 nm), least-squares slope k through dF at -1, -0.5, +0.5, +1 "
-           "sigma_G; c is the curvature (% per sigma_G^2).", ""]
+           "sigma_G (35 mV, 1 nm): k is the central difference of dF at -1 and +1 sigma_G, and c "
+           "the curvature from the same three points (% per sigma_G^2).", ""]
     body = []
     for r in rows:
         if r.get("screening", "ok") != "ok":
@@ -150,10 +150,11 @@ def write(build: Path, out: Path) -> None:
                   f"patterns; each device of stage 0 alone at +{S.SCREEN_R_SIGMAS:g} sigma_R at "
                   f"sigma_R = {S.BOX_SIGMA_R_MAX:g} x nominal, on Vth and L together. A sensor "
                   f"that stops or slows more than {S.SCREEN_SLOW_MAX:g}x at any point is left out."
-                  + ("" if sc.get("settle_count") == [S.SETTLE, S.COUNT] else
-                     f" Its rings dropped {sc.get('settle_count', [2, 5])[0]} periods and counted "
-                     f"{sc.get('settle_count', [2, 5])[1]}, where today's drop {S.SETTLE} and count "
-                     f"{S.COUNT}; it has not been run again since."),
+                  + ("" if sc.get("reading") == S.reading_record() else
+                     " Its rings were read the earlier way ("
+                     + (f"{sc['settle_count'][0]} periods dropped and {sc['settle_count'][1]} "
+                        "counted at stage 0's node" if "settle_count" in sc else "not recorded")
+                     + "), not as today's decks read them; it has not been run again since."),
                   ""]
         body = []
         for k, w in sc["worst"].items():

@@ -3,10 +3,10 @@ set of Eq. (4) (the plan, section "1. sensors"; the paper, Sec. II-B and IV-A).
 
 Every stage netlist comes out of murocor.netlist's writer: ro1 is the kit's sg13g2_inv_1; ro2 to
 ro5 and the screened-out candidates are transistor-level stages from murocor/decks/ro_stage.subckt.j2.
-A ring's frequency is read at a full-swing node (an inverter's output) after `SETTLE` periods, as
-the mean of `COUNT` periods; its time step is a tenth of its stage delay, taken from a driven chain
-of the same stages; every window is a fixed multiple of the nominal ring's time (counts, never
-seconds). A ring that does not complete its periods in its window raises an error, never a
+A ring's frequency is read at the full-swing node (an inverter's output) of stage 0: two periods
+dropped, then three counted as one span (READING). Its time step is a tenth of its stage delay,
+taken from a driven chain of the same stages; every window is a fixed multiple of the nominal
+ring's time (counts, never seconds). A ring that does not complete its periods in its window raises an error, never a
 frequency; screening counts such rings instead.
 """
 from __future__ import annotations
@@ -39,10 +39,9 @@ BOX_G_SIGMAS = 3.0            # the trained box: G within +-3 sigma_G ...
 BOX_SIGMA_R_MAX = 2.0         # ... and sigma_R from 0 to 2 x the nominal sigma_R
 SCREEN_R_SIGMAS = 4.5         # one device at +4.5 sigma_R at the box's largest sigma_R
 SCREEN_SLOW_MAX = 3.0         # a candidate slower than this at a screening point is left out
-SETTLE, COUNT = 2, 3          # periods dropped, periods averaged (reports/bench.md: against 2 and 5)
 WINDOW_NOMINAL = 1.3          # a deck's window: this many times the nominal ring's time ...
 WINDOW_SCREEN = 4.0           # ... and for screening points (so a 3x slower ring still counts)
-SENS_POINTS = (-1.0, -0.5, 0.5, 1.0)               # sigma_G, each parameter alone: 17 decks a sensor
+SENS_POINTS = (-1.0, 1.0)                          # sigma_G, each parameter alone: 9 decks a sensor
 CHAIN_N, CHAIN_FIRST, CHAIN_M = 9, 2, 4            # driven chain: 9 stages, delay over stages 2..6
 SCALES = {"ci": 21, "paper": 101}
 INV = {"wn": 740, "wp": 1120}                      # sg13g2_inv_1's device widths, nm
@@ -51,6 +50,27 @@ SIZES_FILE = Path(__file__).with_name("ro_sizes.json")
 
 class SensorError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Reading:
+    """How a ring deck reads its period: `settle` periods dropped and `count` counted as one
+    span at the full-swing node of every stage, or of stage 0 alone."""
+    settle: int
+    count: int
+    every_stage: bool
+
+    @property
+    def periods(self) -> int:
+        """Periods a deck's window allows for: read at every stage, the latest node's first
+        rising crossing comes up to a period after the run starts."""
+        return self.settle + self.count + 2
+
+
+READING = Reading(settle=2, count=3, every_stage=False)
+# checked against REFERENCE by python -m murocor.ring_check and not adopted (reports/ring_check.md)
+EVERY_STAGE = Reading(settle=1, count=1, every_stage=True)
+REFERENCE = Reading(settle=4, count=12, every_stage=False)
 
 
 def _diff(w_nm: float) -> dict:
@@ -261,7 +281,8 @@ class Bench:
 
     def ring_deck(self, t: RoType, vdd: float, name: str, what: str, step_ps: float,
                   period_ns: float, window: float, offsets: nl.Offsets = nl.Offsets(),
-                  weak: dict | None = None, per_stage: list | None = None) -> Deck:
+                  weak: dict | None = None, per_stage: list | None = None,
+                  reading: Reading = READING) -> Deck:
         """A ring with global `offsets`. `weak` = {device: (dvth_mV, dl_nm)} adds offsets to
         stage 0 only; `per_stage` (one such map a stage) gives every stage its own."""
         sub = t.subckt(self.kit)
@@ -278,26 +299,55 @@ class Bench:
         if weak:
             texts.append(nl.flat_subckt(sub, f"{t.name}_weak", weak, offsets))
             stage_of[0] = f"{t.name}_weak"
-        stop = window * (SETTLE + COUNT + 1) * period_ns
+        stop = window * reading.periods * period_ns
+        probes = [t.probe(k, self.stages) for k in range(self.stages if reading.every_stage else 1)]
         text = render("ring.sp.j2", **self.common(vdd), sensor=name, stages=self.stages,
-                      stage=stage, what=what, probe=t.probe(0, self.stages), settle=SETTLE,
-                      count=COUNT, step_ps=f"{step_ps:g}", stop_ns=f"{stop:.6g}",
+                      stage=stage, what=what, probes=probes, settle=reading.settle,
+                      count=reading.count, step_ps=f"{step_ps:g}", stop_ns=f"{stop:.6g}",
                       window=f"{window:g}", netlist="\n".join(texts), ports=t.roles(sub),
                       stage_of=stage_of)
         return Deck(name, text)
 
 
-def period_from(m: dict) -> float:
-    """Mean period (s) from a ring deck's measures."""
-    p = m["span"] / COUNT
-    if not p > 0:
-        raise SensorError(f"non-positive period {p}")
-    return p
+def period_from(m: dict, nodes: int, reading: Reading = READING) -> float:
+    """Mean period (s) from a ring deck's measures: the span of each of `nodes` nodes over the
+    reading's counted periods. Every node's span must be there, and none else."""
+    want = [f"span{k}" for k in range(nodes)]
+    if sorted(m) != sorted(want):
+        missing = [k for k in want if k not in m]
+        raise SensorError(f"ring measures {sorted(m)}: expected span0 to span{nodes - 1}"
+                          + (f", {', '.join(missing[:3])} missing" if missing else ""))
+    periods = [m[k] / reading.count for k in want]
+    bad = [p for p in periods if not p > 0]
+    if bad:
+        raise SensorError(f"non-positive period {bad[0]}")
+    return math.fsum(periods) / nodes
+
+
+def reading_suffix(reading: Reading) -> str:
+    """What a deck's name adds for a reading other than murocor's own."""
+    return {READING: "", EVERY_STAGE: ".stages", REFERENCE: ".ref"}[reading]
+
+
+def reading_record(reading: Reading = READING) -> dict:
+    """The reading as run records state it."""
+    return {"dropped": reading.settle, "counted": reading.count,
+            "nodes": "every stage" if reading.every_stage else "stage 0"}
 
 
 def time_step_ps(stage_delay_ps: float) -> float:
     """At most a tenth of the stage delay, rounded down to 0.1 ps (never below 0.1 ps)."""
     return max(0.1, math.floor(stage_delay_ps) / 10.0)
+
+
+def central_sensitivity(points: dict) -> tuple[float, float]:
+    """(k, c) from dF at -1, 0 and +1 sigma_G: the central difference and the curvature
+    (% per sigma_G and per sigma_G^2). A missing level is an error."""
+    missing = [x for x in (-1.0, 0.0, 1.0) if x not in points]
+    if missing:
+        raise SensorError(f"dF at {missing} sigma_G is missing: three levels are needed")
+    lo, mid, hi = points[-1.0], points[0.0], points[1.0]
+    return (hi - lo) / 2.0, (hi + lo) / 2.0 - mid
 
 
 def fit_sensitivity(points: dict) -> tuple[float, float]:
@@ -346,11 +396,16 @@ class Study:
                                          "period_pred_ns": 2 * self.stages * td_ps * 1e-3}
 
     def deck(self, t: RoType, v: float, tag: str, what: str, window=WINDOW_NOMINAL,
-             offsets=nl.Offsets(), weak=None, step=None, per_stage=None) -> Deck:
+             offsets=nl.Offsets(), weak=None, step=None, per_stage=None,
+             reading: Reading = READING) -> Deck:
         n = self.nominal[(t.name, v)]
         return self.bench.ring_deck(t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.{tag}", what,
                                     step or n["step_ps"], n["period_pred_ns"], window, offsets, weak,
-                                    per_stage)
+                                    per_stage, reading)
+
+    def frequency(self, m: dict, reading: Reading = READING) -> float:
+        """Hz, from a ring deck's measures."""
+        return 1 / period_from(m, self.stages if reading.every_stage else 1, reading)
 
     def estimate(self, plan: list) -> float:
         """Core-hours: a ring deck costs about (its stages / a chain's) x (its steps / a chain's)
@@ -361,7 +416,7 @@ class Study:
         for d, window, t, v, step in plan:
             n = self.nominal[(t.name, v)]
             # autostop ends a ring at its last counted crossing, not at its window
-            steps = (SETTLE + COUNT + 1) * n["period_pred_ns"] * 1e3 / (step or n["step_ps"])
+            steps = READING.periods * n["period_pred_ns"] * 1e3 / (step or n["step_ps"])
             est += chain_s * (self.stages / CHAIN_N) * steps / (21e3 / 5.0)
         return est / 3600
 
@@ -375,7 +430,7 @@ def screen_verdict(f0: float, f: float | None) -> tuple:
     """(slowdown, verdict) of one screening point: a ring with no frequency stops (or is slower
     than its window allows); one slower than SCREEN_SLOW_MAX fails; else ok."""
     if f is None:
-        return None, (f"stops, or slows more than {WINDOW_SCREEN:g}x (no {SETTLE + COUNT + 1} "
+        return None, (f"stops, or slows more than {WINDOW_SCREEN:g}x (no {READING.periods} "
                       f"periods in {WINDOW_SCREEN:g}x the nominal time)")
     slow = f0 / f
     return slow, (f"slows {slow:.2f}x" if slow > SCREEN_SLOW_MAX else "ok")
@@ -399,6 +454,21 @@ def pick_sizes(rows: list, share: str) -> dict:
     return min(rows, key=lambda r: (-r[share], json.dumps(r["sizes"])))["sizes"]
 
 
+def weak_decks(kit: Kit, st: "Study", t: RoType, v: float, reading: Reading = READING) -> list:
+    """The screening's weak-device points of one sensor: each device of stage 0 alone at
+    +SCREEN_R_SIGMAS sigma_R at the box's largest sigma_R, on Vth and L. [(label, deck)]"""
+    out = []
+    for d in t.subckt(kit).devices:
+        w = {d.inst: (SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"vth_{d.kind}"],
+                      SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"l_{d.kind}"])}
+        lab = f"X{d.inst}+{SCREEN_R_SIGMAS:g}R"
+        tag = f"screen.{lab}" + reading_suffix(reading)
+        out.append((lab, st.deck(t, v, tag, f"screening: X{d.inst} of stage 0 at "
+                                 f"+{SCREEN_R_SIGMAS:g} sigma_R, sigma_R = {BOX_SIGMA_R_MAX:g} x "
+                                 "nominal, on Vth and L", WINDOW_SCREEN, weak=w, reading=reading)))
+    return out
+
+
 def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
     """Every candidate at the trained box's corners (G at +-3 sigma_G, all 16 sign patterns; each
     device of stage 0 alone at +4.5 sigma_R at the box's largest sigma_R, on Vth and L), at each
@@ -418,14 +488,8 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
                                      "(vth_n, vth_p, l_n, l_p)", WINDOW_SCREEN, off),
                              WINDOW_SCREEN, t, v, None))
                 meta.append((t, v, lab))
-            for d in t.subckt(kit).devices:
-                w = {d.inst: (SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"vth_{d.kind}"],
-                              SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"l_{d.kind}"])}
-                lab = f"X{d.inst}+{SCREEN_R_SIGMAS:g}R"
-                plan.append((st.deck(t, v, f"screen.{lab}", f"screening: X{d.inst} of stage 0 at "
-                                     f"+{SCREEN_R_SIGMAS:g} sigma_R, sigma_R = {BOX_SIGMA_R_MAX:g} x "
-                                     "nominal, on Vth and L", WINDOW_SCREEN, weak=w),
-                             WINDOW_SCREEN, t, v, None))
+            for lab, deck in weak_decks(kit, st, t, v):
+                plan.append((deck, WINDOW_SCREEN, t, v, None))
                 meta.append((t, v, lab))
     res = st.run_plan(plan, failures="return")
     f0 = {}
@@ -433,12 +497,12 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
         if lab == "nominal":
             if isinstance(r, SpiceError):
                 raise SensorError(f"{t.name} at {v:g} V does not oscillate at nominal: {r}")
-            f0[(t.name, v)] = 1 / period_from(r)
+            f0[(t.name, v)] = st.frequency(r)
     rows, left_out = [], {}
     for (t, v, lab), r in zip(meta, res):
         if lab == "nominal":
             continue
-        f = None if isinstance(r, SpiceError) else 1 / period_from(r)
+        f = None if isinstance(r, SpiceError) else st.frequency(r)
         slow, verdict = screen_verdict(f0[(t.name, v)], f)
         rows.append({"sensor": sensor_name(t.name, v), "point": lab,
                      "freq_MHz": None if f is None else round(f / 1e6, 3),
@@ -450,7 +514,7 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
     return {"generated_by": "python -m murocor.sensors --screen (murocor/sensors.py); do not edit",
             "stages": SCREEN_STAGES, "supplies": vdds, "corner": kit.corner,
             "designs": {t.name: design_hash(kit, t) for t in types},
-            "settle_count": [SETTLE, COUNT], "left_out": left_out,
+            "reading": reading_record(), "left_out": left_out,
             "worst": {k: {"slowdown": None if math.isinf(s) else s, "point": p}
                       for k, (s, p) in sorted(worst.items())},
             "rows": rows, "decks": len(plan) + len(st.nominal),
@@ -480,7 +544,7 @@ def sweep(kit: Kit, vdd: float, build: Path, jobs, stream=None) -> dict:
     res = st.run_plan(plan)
     f = {}
     for (t, p, x), r in zip(meta, res):
-        f[(t.name, p, x)] = 1 / period_from(r)
+        f[(t.name, p, x)] = st.frequency(r)
     rows = []
     for t, g in zip(types, grid):
         f0 = f[(t.name, None, 0)]
@@ -593,7 +657,7 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
               file=stream)
         return out
     res = st.run_plan(plan)     # a ring that stops raises: it has no frequency
-    f = {(t.name, v, p, x): 1 / period_from(r) for (t, v, p, x), r in zip(meta, res)}
+    f = {(t.name, v, p, x): st.frequency(r) for (t, v, p, x), r in zip(meta, res)}
 
     rows, vectors = [], {}
     for t in tl:
@@ -613,7 +677,7 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
                 pts = {0.0: 0.0}
                 for x in SENS_POINTS:
                     pts[x] = 100.0 * (f[(t.name, v, p, x)] / f0 - 1.0)
-                k, c = fit_sensitivity(pts)
+                k, c = central_sensitivity(pts)
                 row[f"k_{p}"], row[f"c_{p}"] = round(k, 5), round(c, 5)
                 vec.append(k)
             for p in PARAMS:
@@ -651,7 +715,7 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
              "sets": sets, "gain_units": "sigma_G of Vth per % of dF",
              "sets_scored": len(scored), "left_out": left_out, "vectors": vectors,
              "nominal_MHz": {r["sensor"]: r["f0_MHz"] for r in rows if "f0_MHz" in r},
-             "settle_count": [SETTLE, COUNT],
+             "reading": reading_record(), "levels_sigma_G": [-1.0, 0.0, 1.0],
              "decks": len(plan) + len(st.nominal),
              "core_seconds": round(st.runner.stats["seconds_all"], 1),
              "commit": source_commit()}

@@ -48,18 +48,19 @@ def test_sample_deck_against_a_hand_written_ring(kit, tmp_path):
              for i, o in enumerate(cases.values(), 1)]
     nominal = campaign.nominal_decks()[0]
     results = campaign.study.runner.run(decks + [nominal])
-    freq = {name: 1 / S.period_from(m) for name, m in zip(list(cases) + ["nominal"], results)}
+    freq = {name: campaign.study.frequency(m) for name, m in zip(list(cases) + ["nominal"], results)}
 
     n = campaign.study.nominal[("ro1", 1.2)]
     step = n["step_ps"]
-    stop = fab.WINDOW * (S.SETTLE + S.COUNT + 1) * n["period_pred_ns"]
-    tran = f".tran {step:g}p {stop:.6g}n"
+    tran = f".tran {step:g}p {fab.WINDOW * S.READING.periods * n['period_pred_ns']:.6g}n"
     assert tran in decks[0].text, tran
-    assert (S.SETTLE, S.COUNT) == (2, 3), "the hand deck drops 2 periods and counts 3"
+    # the hand deck reads stage 0's node alone, over the reference's 12 periods after 4
+    assert (S.REFERENCE.settle, S.REFERENCE.count) == (4, 12)
+    stop = fab.WINDOW * S.REFERENCE.periods * n["period_pred_ns"]
     text = (CASES / "ro1_two_offsets.sp").read_text().format(step_ps=f"{step:g}",
                                                               stop_ns=f"{stop:.6g}")
     m = run_hand_deck(kit, tmp_path / "hand", "ro1_two_offsets", text)
-    hand = 3 / m["span"]
+    hand = 12 / m["span"]
 
     print(f"\nhand deck {hand / 1e6:.4f} MHz ({tran})")
     for name, f in freq.items():

@@ -284,9 +284,10 @@ def test_char_refuses_a_kit_netlist_that_does_not_fit(kit, tmp_path, old, new, m
 # a ring's period
 @pytest.mark.parametrize("span", [0.0, -1e-10, math.nan], ids=["zero", "negative", "nan"])
 def test_a_period_that_is_not_positive_is_refused(span):
+    good = {"span0": 1e-9, "span1": 1e-9, "span2": 1e-9}
     with pytest.raises(S.SensorError, match="non-positive period"):
-        S.period_from({"span": span})
-    assert S.period_from({"span": S.COUNT * 1e-15}) > 0
+        S.period_from({**good, "span1": span}, 3)
+    assert S.period_from({**good, "span1": 1e-15}, 3) > 0
 
 
 # deck names of a batch

@@ -82,7 +82,7 @@ def test_ring_frequency_against_a_driven_chain(kit, tmp_path):
     st.chains([t])
     n = st.nominal[("ro1", 1.2)]
     r = st.run_plan([(st.deck(t, 1.2, "nom", "nominal"), 2.0, t, 1.2, None)])[0]
-    period = S.period_from(r) * 1e9
+    period = 1e9 / st.frequency(r)
     assert abs(period / n["period_pred_ns"] - 1) < 0.02, (period, n)
 
 
@@ -97,40 +97,52 @@ def test_a_ring_that_stops_raises(kit, tmp_path):
 
 
 @pytest.mark.spice
-def test_short_ring_against_the_long_one(kit, tmp_path, monkeypatch):
-    """ro2 at 1.20 V, 21 stages, nominal: the ring deck as murocor writes it (2 periods dropped,
-    3 counted, the run ending at the last counted crossing) against one with 5 counted that runs
-    to the end of its window: within 50 ppm. The long deck also measures the short deck's span,
-    which reads the same to the printed digits, so ending the run early moves no figure."""
+def test_ring_reading_against_the_reference(kit, tmp_path):
+    """ro2 at 1.20 V, 21 stages, nominal: the ring deck as murocor writes it (2 periods dropped
+    and 3 counted at stage 0's node, the run ending at the last counted crossing) against the
+    reference reading of the same ring (4 dropped and 12 counted): a second simulation, within
+    50 ppm."""
     st = S.Study(kit, 21, [1.2], tmp_path, 2, io.StringIO(), "t")
     t = S.ro_types()["ro2"]
     st.chains([t])
-    short = st.deck(t, 1.2, "short", "nominal")
-    monkeypatch.setattr(S, "COUNT", 5)
-    long = st.deck(t, 1.2, "long", "nominal")
-    monkeypatch.undo()
+    deck = st.deck(t, 1.2, "nom", "nominal")
+    reference = st.deck(t, 1.2, "nom.ref", "nominal, reference", reading=S.REFERENCE)
 
-    assert " autostop\n" in short.text and "RISE=3" in short.text and "RISE=6" in short.text
-    assert "RISE=8" in long.text
-    spans = [line.replace(" span ", " short_span ") for line in short.text.splitlines()
-             if line.startswith(".measure")]
-    body, end = long.text.replace(" autostop\n", "\n").rsplit(".end\n", 1)
-    long = S.Deck(long.name, body + "\n".join(spans) + "\n.end\n" + end)
-    options = [line for line in long.text.splitlines() if line.startswith(".options")]
-    assert options == [".options num_threads=1 reltol=1e-4 trtol=1"] and len(long.measures()) == 2
-    m_short, m_long = st.runner.run([short, long])
+    assert " autostop\n" in deck.text and deck.measures() == ["span0"]
+    assert "RISE=3 TARG v(xs0.x) VAL=0.6 RISE=6" in deck.text
+    assert reference.measures() == ["span0"] and "RISE=5 TARG v(xs0.x) VAL=0.6 RISE=17" in reference.text
+    m, m_ref = st.runner.run([deck, reference])
+    f, f_ref = st.frequency(m), st.frequency(m_ref, S.REFERENCE)
+    print(f"\nreading {f / 1e6:.5f} MHz, reference {f_ref / 1e6:.5f} MHz, "
+          f"{1e6 * (f / f_ref - 1):+.1f} ppm")
+    assert abs(f / f_ref - 1) < 50e-6
 
-    f_short = 1 / S.period_from(m_short)
-    f_long = 5 / m_long["span"]
-    seconds = st.runner.deck_seconds
-    print(f"\nshort {f_short / 1e6:.5f} MHz, long {f_long / 1e6:.5f} MHz, "
-          f"{1e6 * (f_short / f_long - 1):+.1f} ppm; ngspice seconds long / short "
-          f"{seconds[long.name]:.2f} / {seconds[short.name]:.2f} = "
-          f"{seconds[long.name] / seconds[short.name]:.2f}")
-    print(f"short deck span {m_short['span']!r}; long deck over the same crossings "
-          f"{m_long['short_span']!r}")
-    assert abs(f_short / f_long - 1) < 50e-6
-    assert m_short["span"] == m_long["short_span"]
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_averaged_period(order):
+    """The period is the mean over every stage's span, whatever order the measures come in; a
+    stage whose crossing is missing, or a span of a stage the ring does not have, fails."""
+    spans = {"span0": 3.0e-9, "span1": 3.3e-9, "span2": 2.4e-9}
+    m = dict(list(spans.items())[::order])
+    one = S.Reading(1, 1, True)
+    assert S.period_from(m, 3, one) == pytest.approx(2.9e-9, rel=1e-12)
+    assert S.period_from({k: 2 * v for k, v in m.items()}, 3, S.Reading(1, 2, True)) == \
+        pytest.approx(2.9e-9, rel=1e-12)
+    with pytest.raises(S.SensorError, match="span1 missing"):
+        S.period_from({k: v for k, v in m.items() if k != "span1"}, 3, one)
+    with pytest.raises(S.SensorError, match="expected span0 to span1"):
+        S.period_from(m, 2, one)
+
+
+def test_central_difference_and_curvature_by_hand():
+    """dF of +3.1% at +1 sigma_G and -2.5% at -1: k = (3.1 + 2.5) / 2 = 2.8, c = (3.1 - 2.5) / 2 =
+    0.3; a missing level fails."""
+    k, c = S.central_sensitivity({-1.0: -2.5, 0.0: 0.0, 1.0: 3.1})
+    assert (k, c) == (pytest.approx(2.8), pytest.approx(0.3))
+    k, c = S.central_sensitivity({-1.0: 3.1, 0.0: 0.0, 1.0: -2.5})
+    assert (k, c) == (pytest.approx(-2.8), pytest.approx(0.3))
+    with pytest.raises(S.SensorError, match="missing"):
+        S.central_sensitivity({-1.0: -2.5, 1.0: 3.1})
 
 
 @pytest.fixture(scope="session")
@@ -248,7 +260,8 @@ def _fake_study(monkeypatch, calls, fail=None, gain=1.0):
                 k = FAKE_K[t.name][j] * (1.2 / v) ** (1 + j) * gain
                 df = k * float(m.group(2))
             period = self.nominal[(t.name, v)]["period_pred_ns"] * 1e-9 / (1 + df / 100)
-            out.append({"span": S.COUNT * period})
+            nodes = self.stages if S.READING.every_stage else 1
+            out.append({f"span{k}": S.READING.count * period for k in range(nodes)})
         return out
     monkeypatch.setattr(S.Study, "chains", chains)
     monkeypatch.setattr(S.Study, "run_plan", run_plan)

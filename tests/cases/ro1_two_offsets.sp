@@ -1,8 +1,8 @@
 * Hand-written check deck for ro1 (murocor tests): a 21-stage ring of the kit's sg13g2_inv_1 at
 * 1.20 V in which two stages are written out in this deck: stage 3's NMOS at +70 mV Vth and
 * +5 nm L, stage 11's PMOS at -40 mV Vth and +12 nm L. The period is read at n1 (stage 0's
-* output) as the mean between its 3rd and 6th rising VDD/2 crossings, {step_ps} ps steps, the
-* run ending at the 6th.
+* output) as the mean between its 5th and 17th rising VDD/2 crossings, {step_ps} ps steps, the
+* run ending at the 17th.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 
@@ -47,5 +47,5 @@ XS19 n20 n19 VDD VSS sg13g2_inv_1
 XS20 n0 n20 VDD VSS sg13g2_inv_1
 .ic v(n0)=0
 .tran {step_ps}p {stop_ns}n
-.measure tran span TRIG v(n1) VAL=0.6 RISE=3 TARG v(n1) VAL=0.6 RISE=6
+.measure tran span TRIG v(n1) VAL=0.6 RISE=5 TARG v(n1) VAL=0.6 RISE=17
 .end

@@ -1,0 +1,291 @@
+"""The check behind the ring decks' reading and the three-level sensitivities:
+
+    python -m murocor.ring_check [--jobs N] [--build build] [--out reports/ring_check.md]
+
+Every deck of the check runs three times: as murocor writes it (2 periods dropped, 3 counted at
+stage 0's node), read at every stage (1 dropped, 1 counted at the full-swing node of every stage,
+averaged), and with the reference reading (4 dropped, 12 counted at stage 0's node), each from
+its own nominal ring. The decks are those of every sensor at 21 stages (nominal, and each
+parameter alone at -1, -0.5, +0.5 and +1 sigma_G), die 1's random-offset samples of every
+estimation-set sensor in the main campaign (seed 11, 20 instances), and the screening's
+weak-device points of ro4 and ro5 at 1.08 V. The every-stage reading may replace murocor's only
+when every dF lies within 50 ppm of frequency (0.005% of dF) of the reference's.
+
+From the sensor decks as murocor reads them, each k from -1, 0 and +1 sigma_G (central
+difference) is set beside the least-squares fit through all four levels; three levels are kept
+when every k lies within 2% (relative) or 0.01% per sigma_G of the fit and the estimation set and
+both Eq. (4) sets come out the same.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+from pathlib import Path
+
+from . import fab
+from . import sensors as S
+from .cmdline import build_folder, default_jobs, guarded, parser, positive_int
+from .files import source_commit, write_atomic
+from .kit import Kit, KitError
+from .roset import RoSetError, estimation_set, score_sets
+from .spice import SpiceError
+
+STAGES = 21
+LIMIT_PPM = 50.0
+K_REL, K_ABS = 0.02, 0.01
+FOUR_LEVELS = (-1.0, -0.5, 0.5, 1.0)
+WEAK_TYPES, WEAK_VDD = ("ro4", "ro5"), 1.08
+MAIN = {"chips": 3, "instances": 20, "seed": 11, "die": 1}
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def ppm(df_new: float, df_ref: float) -> float:
+    """A dF difference (both in %) in ppm of frequency."""
+    return 1e4 * abs(df_new - df_ref)
+
+
+def k_within(k3: float, k4: float) -> bool:
+    return abs(k3 - k4) <= max(K_REL * abs(k4), K_ABS)
+
+
+def sets_of(vectors: dict, size: int = 4) -> dict:
+    scored = score_sets(list(vectors), vectors, size)
+    return {"estimation": estimation_set(scored)["set"], "eq4-best": scored[0]["set"],
+            "eq4-worst": scored[-1]["set"]}
+
+
+def worst(rows: list, reading: str) -> dict:
+    """The row whose dF in `reading` lies furthest from the reference's; ties go to the first
+    deck name in order."""
+    if not rows:
+        raise CheckError("no rows to pick the worst from")
+    return max(sorted(rows, key=lambda r: r["deck"]), key=lambda r: r[f"ppm_{reading}"])
+
+
+READINGS = {"today": S.READING, "stages": S.EVERY_STAGE, "ref": S.REFERENCE}
+COMPARED = ("today", "stages")
+
+
+def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
+    stream = stream if stream is not None else sys.stderr
+    vdds = sorted(v for v, _ in S.supplies_from_liberty(kit))
+    types, left_out = S.check_request(kit, STAGES, vdds, 4, None)
+    st = S.Study(kit, STAGES, vdds, build, jobs, stream, "ring check")
+    st.chains(types)
+    decks, meta = [], []
+
+    def add(key, make):
+        for name, reading in READINGS.items():
+            decks.append(make(reading))
+            meta.append((key, name, reading))
+
+    sensors = [(t, v) for t in types for v in vdds if S.sensor_name(t.name, v) not in left_out]
+    for t, v in sensors:
+        name = S.sensor_name(t.name, v)
+        add((name, "nom"), lambda r, t=t, v=v: st.deck(t, v, "nom" + S.reading_suffix(r),
+                                                       "nominal", reading=r))
+        for p in S.PARAMS:
+            for x in FOUR_LEVELS:
+                add((name, f"{p}{x:+g}"), lambda r, t=t, v=v, p=p, x=x: st.deck(
+                    t, v, f"sens.{p}{x:+g}" + S.reading_suffix(r), f"{p} at {x:+g} sigma_G",
+                    offsets=S.offsets_of({p: x}), reading=r))
+    by_type = {t.name: t for t in types}
+    for ro in WEAK_TYPES:
+        name = S.sensor_name(ro, WEAK_VDD)
+        if name in left_out or ro not in by_type:
+            raise CheckError(f"{name} is not a sensor of this run")
+        for reading_name, reading in READINGS.items():
+            for lab, deck in S.weak_decks(kit, st, by_type[ro], WEAK_VDD, reading):
+                decks.append(deck)
+                meta.append(((name, f"weak.{lab}"), reading_name, reading))
+    print(f"[ring check] {len(decks)} sensor and screening decks", file=stream, flush=True)
+    res = st.runner.run(decks)
+    freq = {(key, name): st.frequency(m, r) for (key, name, r), m in zip(meta, res)}
+
+    def df(key, name, nominal_key):
+        return 100.0 * (freq[(key, name)] / freq[(nominal_key, name)] - 1.0)
+
+    def compared(row: dict, figures: dict) -> dict:
+        for name in COMPARED:
+            row[f"df_{name}"] = figures[name]
+            row[f"ppm_{name}"] = ppm(figures[name], figures["ref"])
+        row["df_ref"] = figures["ref"]
+        return row
+
+    rows, k_rows, vectors = [], [], {"k3": {}, "k4": {}, "ref4": {}}
+    for t, v in sensors:
+        name = S.sensor_name(t.name, v)
+        nom = (name, "nom")
+        rows.append({"part": "nominal", "sensor": name, "deck": "nominal",
+                     **{f"f0_{r}_MHz": freq[(nom, r)] / 1e6 for r in READINGS}})
+        for p in S.PARAMS:
+            pts = {r: {0.0: 0.0} for r in READINGS}
+            for x in FOUR_LEVELS:
+                key = (name, f"{p}{x:+g}")
+                for r in pts:
+                    pts[r][x] = df(key, r, nom)
+                rows.append(compared({"part": "sensors", "sensor": name,
+                                      "deck": f"{p} {x:+g} sigma_G"},
+                                     {r: pts[r][x] for r in READINGS}))
+            k4, c4 = S.fit_sensitivity(pts["today"])
+            k3, c3 = S.central_sensitivity({x: pts["today"][x] for x in (-1.0, 0.0, 1.0)})
+            vectors["k4"].setdefault(name, []).append(k4)
+            vectors["k3"].setdefault(name, []).append(k3)
+            vectors["ref4"].setdefault(name, []).append(S.fit_sensitivity(pts["ref"])[0])
+            k_rows.append({"sensor": name, "param": p, "k4": k4, "k3": k3, "c4": c4, "c3": c3,
+                           "within": k_within(k3, k4)})
+    for ro in WEAK_TYPES:
+        name = S.sensor_name(ro, WEAK_VDD)
+        for lab, _ in S.weak_decks(kit, st, by_type[ro], WEAK_VDD):
+            key = (name, f"weak.{lab}")
+            rows.append(compared({"part": "screening", "sensor": name, "deck": lab},
+                                 {r: df(key, r, (name, "nom")) for r in READINGS}))
+
+    sets = {k: sets_of(vec) for k, vec in vectors.items()}
+    chosen = sets["k3"]["estimation"]
+    inputs = fab.resolve(kit, build, STAGES, MAIN["chips"], MAIN["instances"], MAIN["seed"],
+                         S.SIGMA_G, S.SIGMA_R, False, None, chosen)
+    campaign = fab.Campaign(kit, inputs, build, jobs, stream)
+    campaign.study.nominal.update(st.nominal)
+    fdecks, fmeta = [], []
+    die = MAIN["die"]
+    for sensor in inputs.sensors:
+        ro, _ = fab.parse_sensor(sensor)
+        for i in range(1, inputs.instances + 1):
+            offsets = campaign.instance_offsets(die, ro, i)
+            for name, reading in READINGS.items():
+                fdecks.append(campaign.sample_deck(sensor, die, i, offsets, reading=reading))
+                fmeta.append((sensor, i, name, reading))
+    print(f"[ring check] {len(fdecks)} sample decks of die {die} ({', '.join(chosen)})",
+          file=stream, flush=True)
+    fres = campaign.study.runner.run(fdecks)
+    got = {}
+    for (sensor, i, name, reading), m in zip(fmeta, fres):
+        got[(sensor, i, name)] = campaign.study.frequency(m, reading)
+    for sensor in inputs.sensors:
+        for i in range(1, inputs.instances + 1):
+            rows.append(compared({"part": "fab", "sensor": sensor, "deck": f"die {die} instance {i}"},
+                                 {r: 100.0 * (got[(sensor, i, r)] / freq[((sensor, "nom"), r)] - 1.0)
+                                  for r in READINGS}))
+
+    gated = [r for r in rows if r["part"] != "nominal"]
+    seconds = {r: [] for r in READINGS}
+    for runner, dl, ml in ((st.runner, decks, meta), (campaign.study.runner, fdecks, fmeta)):
+        for d, m in zip(dl, ml):
+            s = runner.recorded_seconds.get(d.name)
+            if s is not None:
+                seconds[m[-2]].append(s)
+    return {"generated_by": "python -m murocor.ring_check (murocor/ring_check.py)",
+            "commit": source_commit(), "stages": STAGES, "supplies": vdds,
+            "readings": {r: S.reading_record(x) for r, x in READINGS.items()},
+            "limit_ppm": LIMIT_PPM, "rows": rows, "k_rows": k_rows, "sets": sets,
+            "estimation_set_sampled": chosen,
+            "every_stage_kept": all(r["ppm_stages"] <= LIMIT_PPM for r in gated),
+            "three_levels_kept": (all(r["within"] for r in k_rows)
+                                  and sets["k3"] == sets["k4"]),
+            "decks": len(decks) + len(fdecks),
+            "core_seconds": {k: round(math.fsum(v), 1) for k, v in seconds.items()}}
+
+
+def _table(header: list, body: list) -> list:
+    return (["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            + ["| " + " | ".join(str(c) for c in r) + " |" for r in body])
+
+
+def _reading(rec: dict, name: str) -> str:
+    r = rec["readings"][name]
+    return f"{r['dropped']} dropped and {r['counted']} counted at the node of {r['nodes']}"
+
+
+def report(rec: dict) -> str:
+    gated = [r for r in rec["rows"] if r["part"] != "nominal"]
+    cs = rec["core_seconds"]
+    out = ["# Ring decks: the reading and the three-level sensitivities, checked", "",
+           f"Generated by `{rec['generated_by'].split(' (')[0]}` at commit {rec['commit']} "
+           f"({rec['decks']} decks, {rec['stages']} stages, supplies "
+           f"{', '.join(f'{v:g}' for v in rec['supplies'])} V); do not edit.", "",
+           f"Each deck ran three times: as murocor reads it ({_reading(rec, 'today')}), read at "
+           f"every stage ({_reading(rec, 'stages')}, the periods averaged over the nodes) and "
+           f"with the reference ({_reading(rec, 'ref')}). dF is taken from each reading's own "
+           f"nominal ring. The every-stage reading may replace murocor's only when every dF lies "
+           f"within {rec['limit_ppm']:g} ppm of frequency of the reference's. CPU of ngspice: "
+           f"{cs['today'] / 60:.1f} core-minutes as murocor reads, {cs['stages'] / 60:.1f} read "
+           f"at every stage, {cs['ref'] / 60:.1f} with the reference.", ""]
+    body = []
+    for part, what in (("sensors", "16 offset decks"), ("fab", "20 instances of die 1"),
+                       ("screening", "weak-device points")):
+        for sensor in dict.fromkeys(r["sensor"] for r in gated if r["part"] == part):
+            mine = [r for r in gated if r["part"] == part and r["sensor"] == sensor]
+            cells = [part, sensor, f"{len(mine)} ({what})"]
+            for name in COMPARED:
+                w = worst(mine, name)
+                cells += [f"{w[f'ppm_{name}']:.1f}", w["deck"]]
+            body.append(cells)
+    out += _table(["part", "sensor", "decks", "murocor's reading: largest dF change ppm", "at",
+                   "every stage: largest dF change ppm", "at"], body)
+    out += [""]
+    for name, label in (("today", "As murocor reads"), ("stages", "Read at every stage")):
+        w = worst(gated, name)
+        over = [r for r in gated if r[f"ppm_{name}"] > rec["limit_ppm"]]
+        out.append(f"{label}, the largest dF change over all {len(gated)} decks is "
+                   f"{w[f'ppm_{name}']:.1f} ppm ({w['sensor']}, {w['deck']}); "
+                   f"{len(over)} deck{'s' if len(over) != 1 else ''} lie beyond "
+                   f"{rec['limit_ppm']:g} ppm.")
+    out += ["", "The every-stage reading is " + ("kept." if rec["every_stage_kept"] else
+                                                "not kept."), ""]
+    body = []
+    for r in rec["rows"]:
+        if r["part"] == "nominal":
+            body.append([r["sensor"], f"{r['f0_today_MHz']:.4f}", f"{r['f0_stages_MHz']:.4f}",
+                         f"{r['f0_ref_MHz']:.4f}",
+                         f"{1e6 * (r['f0_today_MHz'] / r['f0_ref_MHz'] - 1):+.1f}",
+                         f"{1e6 * (r['f0_stages_MHz'] / r['f0_ref_MHz'] - 1):+.1f}"])
+    out += ["Nominal frequencies (MHz) and their change from the reference (ppm):", ""]
+    out += _table(["sensor", "murocor's", "every stage", "reference", "murocor's ppm",
+                   "every stage ppm"], body)
+    out += ["", "## k from three levels against four", "",
+            f"From the decks as murocor reads them; k in % per sigma_G, c in % per sigma_G^2; "
+            f"limit {K_REL:.0%} of the four-level k or {K_ABS:g} % per sigma_G, whichever is "
+            "larger.", ""]
+    body = []
+    for r in rec["k_rows"]:
+        body.append([r["sensor"], r["param"], f"{r['k4']:.4f}", f"{r['k3']:.4f}",
+                     f"{r['k3'] - r['k4']:+.4f}", f"{r['c4']:.4f}", f"{r['c3']:.4f}",
+                     "yes" if r["within"] else "no"])
+    out += _table(["sensor", "parameter", "k, four levels", "k, three levels", "difference",
+                   "c, four", "c, three", "within"], body)
+    out += ["", "Sets from each table, and from the reference reading's four-level fit:", ""]
+    out += _table(["set", "four levels", "three levels", "reference, four levels"],
+                  [[n, ", ".join(rec["sets"]["k4"][n]), ", ".join(rec["sets"]["k3"][n]),
+                    ", ".join(rec["sets"]["ref4"][n])] for n in rec["sets"]["k4"]])
+    out += ["", "Three levels are " + ("kept." if rec["three_levels_kept"] else "not kept."), ""]
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = parser("python -m murocor.ring_check", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--jobs", type=positive_int, default=default_jobs(),
+                    help="ngspice runs at once (default: %(default)s, the core count)")
+    ap.add_argument("--build", default="build", help="folder for run folders and cache")
+    ap.add_argument("--out", default="reports/ring_check.md", help="the report")
+    a = ap.parse_args(argv)
+
+    def go() -> int:
+        build = build_folder(a.build)
+        rec = run(Kit.from_env(), build, a.jobs)
+        write_atomic(build / "ring_check" / "check.json", json.dumps(rec, indent=1) + "\n")
+        write_atomic(Path(a.out), report(rec) + "\n")
+        print(f"wrote {a.out}; every-stage reading "
+              f"{'kept' if rec['every_stage_kept'] else 'not kept'}, three levels "
+              f"{'kept' if rec['three_levels_kept'] else 'not kept'}")
+        return 0
+    return guarded("murocor ring_check", go, (CheckError, KitError, S.SensorError, SpiceError,
+                                              fab.FabError, RoSetError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

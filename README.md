@@ -45,8 +45,9 @@ decks that finished are cached, the running ones are dropped (never kept as fail
 simulates only the rest.
 
 `sensors` builds rings of ro1 (sg13g2_inv_1) to ro5 at the three supplies it reads from the
-shipped Liberty, fits each one's frequency sensitivity to Vth_n, Vth_p, L_n and L_p (% per
-sigma_G), and prints the set of `--set-size` sensors (at least four, one a parameter) with the
+shipped Liberty, takes each one's frequency sensitivity to Vth_n, Vth_p, L_n and L_p (% per
+sigma_G) as the central difference of dF at -1 and +1 sigma_G of that parameter alone, with the
+curvature from the same three points (9 decks a sensor), and prints the set of `--set-size` sensors (at least four, one a parameter) with the
 least angle RMSE of the paper's Eq. (4), the worst by the same measure, and the estimation set,
 the one whose least-squares inverse turns an error in dF into the least error of Vth. Its outputs, sensitivity.csv, roset.json and
 timestep.json, go to build/sensors/{key}/, where the key holds every input that shapes them
@@ -58,9 +59,14 @@ is screened there. The studies behind the designs are `make sensors-study` (the 
 sweep, then the screening; not run by CI, results committed), and `python -m
 murocor.report_sensors` writes reports/sensors.md from them.
 
-A ring's frequency is the mean of 3 periods after 2 are dropped, and each ring deck ends at its
-last counted crossing (ngspice's `autostop`); reports/bench.md gives the check against the
-earlier 2 and 5 periods on every sensor's decks.
+A ring's frequency is the mean of 3 periods after 2 are dropped, read as one span at the
+full-swing node of stage 0, and each ring deck ends at its last counted crossing (ngspice's
+`autostop`). `make ring-check` (`python -m murocor.ring_check`, not run by CI) runs every
+sensor's decks, die 1's samples of the main campaign and the screening's weak-device points of
+ro4 and ro5 three ways: as murocor reads them, read at every stage (one period dropped and one
+counted at each stage's node), and against 4 dropped and 12 counted periods. It also sets the
+three-level k beside a least-squares fit through four levels. reports/ring_check.md holds its
+tables; the every-stage reading was not adopted.
 
 `fab` builds virtual dies 1 to `--chips`. Each die gets one global offset G on every transistor,
 drawn with sigma_G (35 mV on Vth, 1 nm on L unless `--sigma-g-vth` or `--sigma-g-l` says
