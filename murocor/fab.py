@@ -134,21 +134,45 @@ def roset_of(build: Path, kit: Kit, stages: int, set_size: int) -> tuple:
     """({set name: sensors}, roset.json's path) of the sensors run at these stages, the shipped
     Liberty's supplies, every RO type and this set size."""
     vdds = [v for v, _ in S.supplies_from_liberty(kit)]
-    types = [n for n, t in S.ro_types().items() if not t.candidate_only]
+    all_types = S.ro_types()
+    types = [n for n, t in all_types.items() if not t.candidate_only]
     key = S.run_key(stages, sorted(vdds), kit.corner, types, set_size)
     path = build / "sensors" / key / "roset.json"
+    command = f"murocor sensors --stages {stages} --vdd-from-liberty --set-size {set_size}"
     if not path.exists():
-        raise FabError(f"{path} is missing: run `murocor sensors --stages {stages} "
-                       f"--vdd-from-liberty --set-size {set_size}` first")
+        raise FabError(f"{path} is missing: run `{command}` first")
     try:
         ro = json.loads(path.read_text())
         sets = {n: list(ro["sets"][n]["set"]) for n in SET_NAMES}
         if ro["key"] != key:
             raise ValueError(f"written for {ro['key']!r}")
+        designs = ro.get("designs")
+        if designs is not None and not isinstance(designs, dict):
+            raise TypeError("designs is not a map")
     except (ValueError, KeyError, TypeError) as exc:
-        raise FabError(f"{path} is garbled or from an older murocor ({exc}); rerun `murocor "
-                       f"sensors --stages {stages} --vdd-from-liberty`") from None
+        raise FabError(f"{path} is garbled or from an older murocor ({exc}); rerun "
+                       f"`{command}`") from None
+    if designs is None:
+        raise FabError(f"{path} has no record of the ring designs (an older murocor): rerun "
+                       f"`{command}`")
+    changed = [n for n in types if designs.get(n) != S.design_hash(kit, all_types[n])]
+    if changed:
+        raise FabError(f"{path} was made on other designs of {', '.join(changed)}: rerun "
+                       f"`{command}`")
     return sets, path
+
+
+def check_screening(kit: Kit, names: list, what: str) -> None:
+    """Every sensor named must have passed the recorded screening, which must cover its design
+    and supply."""
+    parsed = [parse_sensor(n) for n in names]
+    types = S.ro_types()
+    left_out = S.load_screening(kit, [types[t] for t in sorted({t for t, _ in parsed})],
+                                sorted({v for _, v in parsed}))
+    refused = [n for n in names if n in left_out]
+    if refused:
+        raise FabError(f"{what}: {', '.join(refused)} failed screening "
+                       f"({'; '.join(left_out[refused[0]][:2])})")
 
 
 def resolve(kit: Kit, build: Path, stages: int, chips: int, instances: int, seed: int,
@@ -181,24 +205,19 @@ def resolve(kit: Kit, build: Path, stages: int, chips: int, instances: int, seed
         repeated = sorted({x for x in names if names.count(x) > 1})
         if repeated:
             raise FabError(f"--sensors names {', '.join(repeated)} more than once")
-        types = S.ro_types()
-        left_out = S.load_screening(kit, [types[t] for t in sorted({t for t, _ in parsed})],
-                                    sorted({v for _, v in parsed}))
-        refused = [n for n in names if n in left_out]
-        if refused:
-            raise FabError(f"--sensors: {', '.join(refused)} failed screening "
-                           f"({'; '.join(left_out[refused[0]][:2])})")
+        check_screening(kit, names, "--sensors")
         sets = {"sensors": names}
     else:
         chosen = set_names or ["estimation"]
         unknown = [x for x in chosen if x not in SET_NAMES]
         if unknown:
             raise FabError(f"unknown set(s) {', '.join(unknown)}; sets: {', '.join(SET_NAMES)}")
-        found, _ = roset_of(build, kit, stages, set_size)
+        found, path = roset_of(build, kit, stages, set_size)
         sets = {x: found[x] for x in chosen}
         names = []
         for x in chosen:
             names += [n for n in sets[x] if n not in names]
+        check_screening(kit, names, f"--sets {','.join(chosen)} ({path})")
     supplies = sorted({parse_sensor(n)[1] for n in names})
     return Inputs(stages=stages, sensors=tuple(names), supplies=tuple(supplies), corner=kit.corner,
                   sigma_g=dict(sigma_g), sigma_r=dict(sigma_r), instances=instances, seed=seed,

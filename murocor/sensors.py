@@ -427,7 +427,11 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
                                      "nominal, on Vth and L", WINDOW_SCREEN, weak=w),
                              WINDOW_SCREEN, t, v, None))
                 meta.append((t, v, lab))
+    from .spice import MeasureError
     res = st.run_plan(plan, failures="return")
+    for r in res:
+        if isinstance(r, SpiceError) and not (isinstance(r, MeasureError) and r.only_unmet):
+            raise SensorError(f"a screening deck failed, and not because its ring stopped: {r}")
     f0 = {}
     for (t, v, lab), r in zip(meta, res):
         if lab == "nominal":
@@ -642,6 +646,7 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
     roset = {"generated_by": "murocor sensors (murocor/sensors.py)", "key": key,
              "stages": stages, "supplies": vdds, "corner": kit.corner,
              "types": [t.name for t in tl], "set_size": set_size,
+             "designs": {t.name: design_hash(kit, t) for t in tl},
              "params": list(PARAMS), "units": "% frequency per sigma_G",
              "sigma_G": SIGMA_G, "sigma_R": SIGMA_R,
              "trained_box": {"G": {p: [-BOX_G_SIGMAS * SIGMA_G[p], BOX_G_SIGMAS * SIGMA_G[p]]

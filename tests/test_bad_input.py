@@ -85,6 +85,33 @@ def _other_campaign(tmp):
     (folder / "campaign.json").write_text(json.dumps({"inputs": {**inputs.as_dict(), "seed": 12}}))
 
 
+def _roset(tmp, designs):
+    from murocor import sensors
+    from murocor.kit import Kit
+    kit = Kit.from_env()
+    types = {n: t for n, t in sensors.ro_types().items() if not t.candidate_only}
+    vdds = sorted(v for v, _ in sensors.supplies_from_liberty(kit))
+    key = sensors.run_key(3, vdds, kit.corner, list(types), 4)
+    d = tmp / "build" / "sensors" / key
+    d.mkdir(parents=True)
+    record = {"key": key, "sets": {n: {"set": ["ro1@1.08", "ro2@1.20", "ro3@1.50", "ro4@1.20"]}
+                                   for n in ("estimation", "eq4-best", "eq4-worst")}}
+    if designs:
+        record["designs"] = {n: sensors.design_hash(kit, t) for n, t in types.items()}
+        record["designs"].update(designs)
+    (d / "roset.json").write_text(json.dumps(record))
+
+
+def _roset_other_design(tmp):
+    """the sensors run's roset.json was made on another ro2"""
+    _roset(tmp, {"ro2": "0" * 16})
+
+
+def _roset_no_designs(tmp):
+    """the sensors run's roset.json has no record of the ring designs"""
+    _roset(tmp, None)
+
+
 # (id, arguments, set-up, exit status, message on stderr); {tmp} is the case's own folder
 CASES = [
     ("fab-chips-0", [*FAB, "--chips", "0", "--sensors", "ro1@1.20"], None, 2,
@@ -119,6 +146,16 @@ CASES = [
     ("fab-no-sensors-run", ["fab", "--scale", "ci", "--chips", "2"], None, 1,
      r"s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset\.json is missing: run `murocor sensors "
      r"--stages 21 --vdd-from-liberty --set-size 4` first"),
+    ("fab-sets-other-design",
+     [*FAB, "--chips", "1", "--instances", "1", "--jobs", "2", "--sets", "estimation"],
+     _roset_other_design, 1,
+     r"s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset\.json was made on other designs of ro2: "
+     r"rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4`"),
+    ("fab-sets-no-designs",
+     [*FAB, "--chips", "1", "--instances", "1", "--jobs", "2", "--sets", "estimation"],
+     _roset_no_designs, 1,
+     r"s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset\.json has no record of the ring designs "
+     r"\(an older murocor\): rerun `murocor sensors --stages 3"),
     ("fab-other-campaign", [*FAB, "--chips", "2", "--instances", "3", "--sensors", "ro1@1.20"],
      _other_campaign, 1,
      r"holds a campaign of other inputs \(seed differ\): it is never overwritten"),

@@ -1,5 +1,6 @@
 """fab: the draws, whatever the job count and the order decks run in; a die's offsets in its
-decks; reruns, stopped rings, global-only campaigns and refused folders; die files read back."""
+decks; reruns, stopped rings, global-only campaigns and refused folders; die files read back; the
+sets of a sensors run."""
 import csv
 import io
 import json
@@ -494,3 +495,155 @@ def test_a_deck_that_fails_otherwise_is_an_error(kit, chains, tmp_path, monkeypa
                                            r"exited 1"):
         c.run()
     assert not c.folder.exists()
+
+
+# global-only decks
+def _stub_chains(campaign):
+    """The chains' nominal figures without ngspice: a deck is written, never run."""
+    for sensor in campaign.inputs.sensors:
+        t, v = fab.parse_sensor(sensor)
+        campaign.study.nominal[(t, v)] = {"stage_delay_ps": 20.0, "step_ps": 2.0,
+                                          "period_pred_ns": 2 * campaign.inputs.stages * 0.02}
+
+
+def _stage_values(text, stage):
+    """{device: (dvth_mV, l_nm)} of the .subckt `stage` in a deck."""
+    out, vt, inside = {}, {}, False
+    for line in text.splitlines():
+        f = line.split()
+        if f[:2] == [".subckt", stage]:
+            inside = True
+        elif inside and f and f[0] == ".ends":
+            break
+        elif inside and f and re.fullmatch(r"V\w+_vt", f[0]):
+            vt[f[0][1:-3]] = float(f[-1]) * 1e3
+        elif inside and f and f[0].startswith("X"):
+            l_nm = next(float(x[2:-1]) for x in f if x.startswith("l=") and x.endswith("n"))
+            out[f[0][1:]] = (vt[f[0][1:]], l_nm)
+    return out
+
+
+def test_a_global_only_deck_carries_its_dies_g(kit, tmp_path):
+    """One deck a sensor a die, standing for every instance; every device of its stage carries
+    the die's G, read back from the deck's gate sources and lengths, for two dies."""
+    c = _campaign(kit, tmp_path, global_only=True, sigma_r={p: 0.0 for p in S.PARAMS})
+    _stub_chains(c)
+    plan = c.plan()
+    assert [(die, sensor, insts) for _, die, sensor, insts in plan] == [
+        (die, sensor, [1, 2, 3]) for die in (1, 2) for sensor in SENSORS]
+    g1, g2 = (fab.global_offsets(11, die, S.SIGMA_G) for die in (1, 2))
+    assert all(abs(a) > 1e-3 and a != b for a, b in zip(g1.as_dict().values(),
+                                                        g2.as_dict().values()))
+    for deck, die, sensor, _ in plan:
+        ro = fab.parse_sensor(sensor)[0]
+        g = g1 if die == 1 else g2
+        devices = c.types[ro].subckt(kit).devices
+        got = _stage_values(deck.text, f"{ro}_stage")
+        assert sorted(got) == sorted(d.inst for d in devices), deck.name
+        for d in devices:
+            nominal_l = nl.spice_number(d.param("l")) * 1e9
+            assert got[d.inst][0] == pytest.approx(g.vth_mV(d.kind), abs=1e-4), (deck.name, d.inst)
+            assert got[d.inst][1] == pytest.approx(nominal_l + g.l_nm(d.kind), abs=0.006), (
+                deck.name, d.inst)
+
+
+# --sets from a sensors run
+SET_SIZE = 4
+
+
+def _roset_path(kit, build, stages=3):
+    vdds = sorted(v for v, _ in S.supplies_from_liberty(kit))
+    types = [n for n, t in S.ro_types().items() if not t.candidate_only]
+    return Path(build) / "sensors" / S.run_key(stages, vdds, kit.corner, types, SET_SIZE) / "roset.json"
+
+
+def _designs(kit):
+    return {n: S.design_hash(kit, t) for n, t in S.ro_types().items() if not t.candidate_only}
+
+
+def _write_roset(kit, build, sets, designs):
+    """A roset.json as `murocor sensors` writes it, with only what fab reads: its key, its sets
+    and the designs it was made on (None: no record)."""
+    path = _roset_path(kit, build)
+    record = {"key": path.parent.name,
+              "sets": {name: {"set": list(names), "vth_gain": 0.1} for name, names in sets.items()}}
+    if designs is not None:
+        record["designs"] = designs
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
+    return path
+
+
+SETS = {"estimation": ["ro1@1.08", "ro2@1.20", "ro3@1.50", "ro4@1.20"],
+        "eq4-best": ["ro3@1.50", "ro5@1.08", "ro1@1.08", "ro2@1.50"],
+        "eq4-worst": ["ro2@1.08", "ro2@1.20", "ro2@1.50", "ro4@1.50"]}
+
+
+@pytest.mark.parametrize("chosen, sensors", [
+    (["estimation", "eq4-best"], SETS["estimation"] + ["ro5@1.08", "ro2@1.50"]),
+    (["eq4-best", "estimation"], SETS["eq4-best"] + ["ro2@1.20", "ro4@1.20"]),
+    (["eq4-worst", "estimation"], SETS["eq4-worst"] + ["ro1@1.08", "ro3@1.50", "ro4@1.20"]),
+], ids=["estimation-first", "eq4-best-first", "eq4-worst-first"])
+def test_sets_resolve_to_their_union_in_order(kit, tmp_path, chosen, sensors):
+    _write_roset(kit, tmp_path, SETS, _designs(kit))
+    inputs = _inputs(kit, tmp_path, sensors=None, set_names=chosen)
+    assert list(inputs.sensors) == sensors
+    assert inputs.sets == {name: SETS[name] for name in chosen}
+    assert inputs.supplies == tuple(sorted({float(s.split("@")[1]) for s in sensors}))
+
+
+@pytest.mark.parametrize("designs, message", [
+    ("ro3", "was made on other designs of ro3: rerun `murocor sensors --stages 3 "
+            "--vdd-from-liberty --set-size 4`"),
+    ("ro5", "was made on other designs of ro5: rerun `murocor sensors --stages 3 "),
+    ("gone", "has no record of the ring designs (an older murocor): rerun `murocor sensors "),
+    ("a-list", "is garbled or from an older murocor (designs is not a map)"),
+], ids=["ro3-changed", "ro5-changed", "no-record", "a-list"])
+def test_a_roset_of_other_designs_is_refused(kit, tmp_path, designs, message):
+    now = _designs(kit)
+    record = {"gone": None, "a-list": list(now.values())}.get(designs, dict(now))
+    if designs in now:
+        record[designs] = "0" * 16
+    path = _write_roset(kit, tmp_path, SETS, record)
+    with pytest.raises(fab.FabError) as e:
+        _inputs(kit, tmp_path, sensors=None, set_names=["eq4-best"])
+    assert str(e.value).startswith(f"{path} ") and message in str(e.value), str(e.value)
+    assert "\n" not in str(e.value)
+
+
+def _screening_leaving_out(tmp_path, monkeypatch, sensor):
+    record = json.loads(S.SCREEN_FILE.read_text())
+    record["left_out"][sensor] = ["G+-+-: slows 3.20x"]
+    path = tmp_path / "ro_screening.json"
+    path.write_text(json.dumps(record))
+    monkeypatch.setattr(S, "SCREEN_FILE", path)
+
+
+def test_a_set_naming_a_sensor_left_out_by_screening_is_refused(kit, tmp_path, monkeypatch):
+    """ro5@1.08, in eq4-best only, failed a screening newer than the sensors run: --sets
+    refuses eq4-best as --sensors refuses the sensor, and takes the estimation set."""
+    path = _write_roset(kit, tmp_path, SETS, _designs(kit))
+    _screening_leaving_out(tmp_path, monkeypatch, "ro5@1.08")
+    for chosen in (["eq4-best"], ["estimation", "eq4-best"]):
+        with pytest.raises(fab.FabError, match=re.escape(
+                f"--sets {','.join(chosen)} ({path}): ro5@1.08 failed screening (G+-+-: slows "
+                "3.20x)")):
+            _inputs(kit, tmp_path, sensors=None, set_names=chosen)
+    with pytest.raises(fab.FabError, match=re.escape("--sensors: ro5@1.08 failed screening")):
+        _inputs(kit, tmp_path, sensors=["ro1@1.08", "ro5@1.08"])
+    inputs = _inputs(kit, tmp_path, sensors=None, set_names=["estimation"])
+    assert list(inputs.sensors) == SETS["estimation"]
+
+
+def test_sets_check_the_screenings_designs(kit, tmp_path, monkeypatch):
+    """A screening made on another ro4 is stale for --sets as for --sensors."""
+    _write_roset(kit, tmp_path, SETS, _designs(kit))
+    record = json.loads(S.SCREEN_FILE.read_text())
+    record["designs"]["ro4"] = "0" * 16
+    path = tmp_path / "ro_screening.json"
+    path.write_text(json.dumps(record))
+    monkeypatch.setattr(S, "SCREEN_FILE", path)
+    with pytest.raises(S.SensorError, match=r"is stale for ro4 \(its design changed\)"):
+        _inputs(kit, tmp_path, sensors=None, set_names=["estimation"])
+    assert list(_inputs(kit, tmp_path, sensors=None, set_names=["eq4-best"]).sensors) == \
+        SETS["eq4-best"]

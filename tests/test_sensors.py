@@ -1,19 +1,23 @@
 """sensors: supplies from Liberty, a ring's frequency against a driven chain, the signs, a ring
 that stops, bad inputs."""
 import io
+import itertools
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
 from murocor import sensors as S
 from murocor.kit import Kit, KitError
 from murocor.roset import RoSetError
-from murocor.spice import SpiceError
+from murocor.spice import MeasureError, SpiceError
 
 
 def test_supplies_from_liberty(kit):
@@ -326,3 +330,85 @@ def test_screening_of_another_corner_is_refused(kit):
     with pytest.raises(S.SensorError, match="was run at corner tt; sensors at corner ss"):
         S.load_screening(ss, [S.ro_types()["ro1"]], VDDS)
     assert S.load_screening(kit, [S.ro_types()["ro1"]], VDDS) is not None
+
+
+def _least_gain_set(vectors):
+    """The 4-sensor set whose least-squares inverse gives the least Vth error, from numpy's
+    pseudo-inverse of every subset."""
+    best = None
+    for combo in itertools.combinations(sorted(vectors), 4):
+        K = np.array([vectors[n] for n in combo], float)
+        if np.linalg.matrix_rank(K) < 4:
+            continue
+        inverse = np.linalg.pinv(K)
+        gain = max(np.linalg.norm(inverse[0]), np.linalg.norm(inverse[1]))
+        if best is None or gain < best[0]:
+            best = (gain, list(combo))
+    return best
+
+
+def test_the_estimation_set_is_the_least_gain_set(monkeypatch, tmp_path, kit):
+    """Every type at three supplies: roset.json's estimation set is the least-gain set of its
+    own vectors, which here is not the Eq. (4) best set, and fab's `--sets estimation,eq4-best`
+    takes the estimation set's sensors, then eq4-best's not already named."""
+    _fake_study(monkeypatch, [])
+    out = S.run(kit, 21, VDDS, tmp_path, 1, 4, None, stream=io.StringIO())
+    roset = json.loads((out / "roset.json").read_text())
+    gain, least = _least_gain_set(roset["vectors"])
+    sets = {name: roset["sets"][name]["set"] for name in ("estimation", "eq4-best")}
+    assert len(roset["vectors"]) == 15 and sets["eq4-best"] != least
+    assert sets["estimation"] == least
+    assert roset["sets"]["estimation"]["vth_gain"] == pytest.approx(gain)
+
+    from murocor import fab
+    inputs = fab.resolve(kit, tmp_path, 21, 1, 1, 11, dict(S.SIGMA_G), dict(S.SIGMA_R), False,
+                         ["estimation", "eq4-best"], None)
+    extra = [n for n in sets["eq4-best"] if n not in sets["estimation"]]
+    assert 0 < len(extra) < 4
+    assert list(inputs.sensors) == sets["estimation"] + extra
+    assert inputs.sets == sets
+
+
+def test_roset_records_the_designs_of_its_types(monkeypatch, tmp_path, kit):
+    _fake_study(monkeypatch, [])
+    out = S.run(kit, 21, VDDS, tmp_path, 1, 4, ["ro1", "ro3"], stream=io.StringIO())
+    roset = json.loads((out / "roset.json").read_text())
+    types = S.ro_types()
+    assert roset["designs"] == {n: S.design_hash(kit, types[n]) for n in ("ro1", "ro3")}
+    assert roset["designs"]["ro1"] != roset["designs"]["ro3"]
+
+
+def _ring_measures(period_s):
+    """A ring deck's measures for a ring of this period."""
+    return {"span": S.COUNT * period_s}
+
+
+FAILED_DECK = "ring.ro3.1p20.s21.screen.G+-+-"
+
+
+@pytest.mark.parametrize("failure, stopped", [
+    (MeasureError(f"deck {FAILED_DECK}: span: failed", ["span"], ["span: failed"]), True),
+    (SpiceError(f"deck {FAILED_DECK}: ngspice exited 1"), False),
+    (MeasureError(f"deck {FAILED_DECK}: span: not a number ('x')", [],
+                  ["span: not a number ('x')"]), False),
+], ids=["misses-its-crossings", "ngspice-exits-1", "not-a-number"])
+def test_screening_counts_only_a_ring_that_misses_its_crossings(monkeypatch, tmp_path, kit,
+                                                                failure, stopped):
+    """Every screening deck runs at its nominal period but one, which fails: a ring that misses
+    its crossings is left out as a stop; a deck that fails otherwise is an error naming it."""
+    _fake_study(monkeypatch, [])
+
+    def run_plan(self, plan, failures="raise"):
+        assert failures == "return"
+        return [failure if deck.name == FAILED_DECK
+                else _ring_measures(self.nominal[(t.name, v)]["period_pred_ns"] * 1e-9)
+                for deck, _, t, v, _ in plan]
+    monkeypatch.setattr(S.Study, "run_plan", run_plan)
+    if not stopped:
+        with pytest.raises(S.SensorError, match=re.escape(f"deck {FAILED_DECK}: ")):
+            S.screen(kit, [1.2], tmp_path, 1, io.StringIO())
+        return
+    rec = S.screen(kit, [1.2], tmp_path, 1, io.StringIO())
+    assert list(rec["left_out"]) == ["ro3@1.20"]
+    assert rec["left_out"]["ro3@1.20"] == ["G+-+-: " + S.screen_verdict(1.0, None)[1]]
+    assert rec["worst"]["ro3@1.20"] == {"slowdown": None, "point": "G+-+-"}
