@@ -117,8 +117,7 @@ def write(build: Path, out: Path) -> None:
              f"and left out. The paper's figures are at {PAPER_SCALE['stages']} stages, "
              f"{PAPER_SCALE['samples']} samples and {PAPER_SCALE['vdd']:g} V. murocor's ro2 differs from the paper's RO#2: its "
              "pass device's output is restored by a weak PMOS, because the unrestored stage "
-             "stopped inside the trained box in screening (reports/sensors.md). The sigma of a "
-             "ring's mean period falls with more stages, since each stage's offsets average out.",
+             "stopped inside the trained box in screening (reports/sensors.md).",
              ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     figure = out.with_name(f"{out.stem}_fig1.png")

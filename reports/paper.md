@@ -6,7 +6,7 @@ Each of the paper's figures is recomputed from murocor's own campaigns on IHP SG
 
 ## Fig. 1: random variability of RO#1 and RO#2
 
-Mean shift and sample sigma of dF over the instances that ran, with their standard errors (sigma/sqrt(n) and sigma/sqrt(2(n-1))). Instances that stopped are counted and left out. The paper's figures are at 101 stages, 500 samples and 0.9 V. murocor's ro2 differs from the paper's RO#2: its pass device's output is restored by a weak PMOS, because the unrestored stage stopped inside the trained box in screening (reports/sensors.md). The sigma of a ring's mean period falls with more stages, since each stage's offsets average out.
+Mean shift and sample sigma of dF over the instances that ran, with their standard errors (sigma/sqrt(n) and sigma/sqrt(2(n-1))). Instances that stopped are counted and left out. The paper's figures are at 101 stages, 500 samples and 0.9 V. murocor's ro2 differs from the paper's RO#2: its pass device's output is restored by a weak PMOS, because the unrestored stage stopped inside the trained box in screening (reports/sensors.md).
 
 ### 21 stages, 50 instances at 1.08 V (`c1-i50-s11-r35-f9440b`)
 
