@@ -288,6 +288,7 @@ def test_no_fig1_campaign_says_it_has_not_been_run(tmp_path):
     assert "The Fig. 1 campaign has not been run" in text and "| ro1@1.08 |" not in text
 
 
+@pytest.mark.spice
 def test_a_real_fig1_campaign(tmp_path):
     """A 3-stage Fig. 1 campaign from `murocor fab`: the report's figures are those of its CSV,
     and its command line is the one that ran."""
