@@ -30,7 +30,7 @@ from .cmdline import (HelpFormatter, add_run_options, build_folder, default_jobs
 from .files import replace_folder, source_commit
 from .kit import Kit, KitError, read_liberty
 from .roset import RoSetError, estimation_set, score_sets
-from .spice import Deck, Runner, SpiceError, render
+from .spice import Deck, MeasureError, Runner, SpiceError, render
 
 PARAMS = ("vth_n", "vth_p", "l_n", "l_p")          # the plan's order
 SIGMA_G = {"vth_n": 35.0, "vth_p": 35.0, "l_n": 1.0, "l_p": 1.0}   # mV, mV, nm, nm (Sec. IV-A)
@@ -491,7 +491,6 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
             for lab, deck in weak_decks(kit, st, t, v):
                 plan.append((deck, WINDOW_SCREEN, t, v, None))
                 meta.append((t, v, lab))
-    from .spice import MeasureError
     res = st.run_plan(plan, failures="return")
     for r in res:
         if isinstance(r, SpiceError) and not (isinstance(r, MeasureError) and r.only_unmet):

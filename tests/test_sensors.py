@@ -393,17 +393,17 @@ def test_roset_records_the_designs_of_its_types(monkeypatch, tmp_path, kit):
 
 def _ring_measures(period_s):
     """A ring deck's measures for a ring of this period."""
-    return {"span": S.COUNT * period_s}
+    return {"span0": S.READING.count * period_s}
 
 
 FAILED_DECK = "ring.ro3.1p20.s21.screen.G+-+-"
 
 
 @pytest.mark.parametrize("failure, stopped", [
-    (MeasureError(f"deck {FAILED_DECK}: span: failed", ["span"], ["span: failed"]), True),
+    (MeasureError(f"deck {FAILED_DECK}: span0: failed", ["span0"], ["span0: failed"]), True),
     (SpiceError(f"deck {FAILED_DECK}: ngspice exited 1"), False),
-    (MeasureError(f"deck {FAILED_DECK}: span: not a number ('x')", [],
-                  ["span: not a number ('x')"]), False),
+    (MeasureError(f"deck {FAILED_DECK}: span0: not a number ('x')", [],
+                  ["span0: not a number ('x')"]), False),
 ], ids=["misses-its-crossings", "ngspice-exits-1", "not-a-number"])
 def test_screening_counts_only_a_ring_that_misses_its_crossings(monkeypatch, tmp_path, kit,
                                                                 failure, stopped):
