@@ -76,7 +76,8 @@ deck. The draws come from numpy's SeedSequence([seed, stream, die, RO type, inst
 for G and 2 for instances, so they never depend on `--jobs` or on the order in which decks
 finish, and `murocor.fab.offsets()` regenerates any instance's offsets. `--sets` names the sets
 of the sensors run whose sensors are simulated (default: the estimation set), `--sensors` gives
-an explicit list instead, and `--global-only` sets sigma_R to 0, so one deck a sensor a die is
+an explicit list instead (either way every sensor must have passed the screening, and a
+roset.json made on other ring designs than today's is refused), and `--global-only` sets sigma_R to 0, so one deck a sensor a die is
 given to every instance. Results go to build/fab/{campaign}/ (campaign.json, die{k}.json and
 die{k}.csv with sensor, instance, freq_MHz, dF_pct and status), where the campaign's name carries
 its flags and a hash of every resolved input, for example `c3-i20-s11-r35-3f9a2c`. A folder of

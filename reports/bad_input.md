@@ -24,6 +24,8 @@ message, and no deck run.
 | fab-supply-unscreened | `murocor fab --stages 3 --sensors ro1@1.00` | 1 | murocor fab: error: the screening in murocor/ro_screening.json covers supplies [1.08, 1.2, 1.5], not [1.0] |
 | fab-stages-4 | `murocor fab --stages 4 --sensors ro1@1.20` | 1 | murocor fab: error: --stages 4: a ring needs an odd number of stages, 3 or more |
 | fab-no-sensors-run | `murocor fab --scale ci --chips 2` | 1 | murocor fab: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty --set-size 4` first |
+| fab-sets-other-design | `murocor fab --stages 3 --chips 1 --instances 1 --jobs 2 --sets estimation` (the sensors run's roset.json was made on another ro2) | 1 | murocor fab: error: {tmp}/build/sensors/s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json was made on other designs of ro2: rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4` |
+| fab-sets-no-designs | `murocor fab --stages 3 --chips 1 --instances 1 --jobs 2 --sets estimation` (the sensors run's roset.json has no record of the ring designs) | 1 | murocor fab: error: {tmp}/build/sensors/s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json has no record of the ring designs (an older murocor): rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4` |
 | fab-other-campaign | `murocor fab --stages 3 --chips 2 --instances 3 --sensors ro1@1.20` (build/fab/ holds a campaign of that name whose campaign.json gives seed 12) | 1 | murocor fab: error: {tmp}/build/fab/c2-i3-s11-r35-24e42c holds a campaign of other inputs (seed differ): it is never overwritten; remove it or change a flag |
 | estimate-die | `murocor estimate --die x` | 2 | murocor estimate: not built yet; it comes with issues 11 and 12 and stands on signoff/pending |
 | correlate | `murocor correlate --design tests/cases/rst_sync.v` | 2 | murocor correlate: not built yet; it comes with a later issue and stands on signoff/pending |
