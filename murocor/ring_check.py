@@ -173,6 +173,8 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
                                   for r in READINGS}))
 
     gated = [r for r in rows if r["part"] != "nominal"]
+    half = half_step(st, sensors, [r for r in gated if r["part"] == "sensors"
+                                   and r["ppm_stages"] > LIMIT_PPM])
     seconds = {r: [] for r in READINGS}
     for runner, dl, ml in ((st.runner, decks, meta), (campaign.study.runner, fdecks, fmeta)):
         for d, m in zip(dl, ml):
@@ -183,12 +185,38 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
             "commit": source_commit(), "stages": STAGES, "supplies": vdds,
             "readings": {r: S.reading_record(x) for r, x in READINGS.items()},
             "limit_ppm": LIMIT_PPM, "rows": rows, "k_rows": k_rows, "sets": sets,
+            "half_step": half,
             "estimation_set_sampled": chosen,
             "every_stage_kept": all(r["ppm_stages"] <= LIMIT_PPM for r in gated),
             "three_levels_kept": (all(r["within"] for r in k_rows)
                                   and sets["k3"] == sets["k4"]),
             "decks": len(decks) + len(fdecks),
             "core_seconds": {k: round(math.fsum(v), 1) for k, v in seconds.items()}}
+
+
+def half_step(st: S.Study, sensors: list, misses: list) -> list:
+    """Each sensor deck that the every-stage reading misses, run again with its nominal ring at
+    half the time step, every-stage and reference alike: a second simulation of the pair."""
+    out = []
+    by_name = {S.sensor_name(t.name, v): (t, v) for t, v in sensors}
+    for row in misses:
+        t, v = by_name[row["sensor"]]
+        p, x = row["deck"].split()[:2]
+        step = st.nominal[(t.name, v)]["step_ps"] / 2
+        decks = []
+        for reading in (S.EVERY_STAGE, S.REFERENCE):
+            suffix = f".half{S.reading_suffix(reading)}"
+            decks += [st.deck(t, v, "nom" + suffix, "nominal at half step", step=step,
+                              reading=reading),
+                      st.deck(t, v, f"sens.{p}{x}{suffix}", f"{p} at {x} sigma_G, half step",
+                              offsets=S.offsets_of({p: float(x)}), step=step, reading=reading)]
+        res = st.runner.run(decks)
+        f = [st.frequency(m, r) for m, r in zip(res, (S.EVERY_STAGE,) * 2 + (S.REFERENCE,) * 2)]
+        stages, ref = 100 * (f[1] / f[0] - 1), 100 * (f[3] / f[2] - 1)
+        out.append({"sensor": row["sensor"], "deck": row["deck"], "step_ps": step,
+                    "df_stages": stages, "df_ref": ref, "ppm": ppm(stages, ref),
+                    "df_stages_full": row["df_stages"], "df_ref_full": row["df_ref"]})
+    return out
 
 
 def _table(header: list, body: list) -> list:
@@ -232,11 +260,21 @@ def report(rec: dict) -> str:
         w = worst(gated, name)
         over = [r for r in gated if r[f"ppm_{name}"] > rec["limit_ppm"]]
         out.append(f"{label}, the largest dF change over all {len(gated)} decks is "
-                   f"{w[f'ppm_{name}']:.1f} ppm ({w['sensor']}, {w['deck']}); "
-                   f"{len(over)} deck{'s' if len(over) != 1 else ''} lie beyond "
-                   f"{rec['limit_ppm']:g} ppm.")
+                   f"{w[f'ppm_{name}']:.1f} ppm ({w['sensor']}, {w['deck']}), and "
+                   + (f"{len(over)} decks lie" if len(over) != 1 else "1 deck lies")
+                   + f" beyond {rec['limit_ppm']:g} ppm.")
     out += ["", "The every-stage reading is " + ("kept." if rec["every_stage_kept"] else
                                                 "not kept."), ""]
+    if rec["half_step"]:
+        out += ["Each sensor deck the every-stage reading misses was run again, with its "
+                "nominal ring, at half the time step in both readings:", ""]
+        out += _table(["sensor", "deck", "half step ps", "dF every stage %", "dF reference %",
+                       "change ppm", "at the deck's own step: every stage %, reference %"],
+                      [[h["sensor"], h["deck"], f"{h['step_ps']:g}", f"{h['df_stages']:.5f}",
+                        f"{h['df_ref']:.5f}", f"{h['ppm']:.1f}",
+                        f"{h['df_stages_full']:.5f}, {h['df_ref_full']:.5f}"]
+                       for h in rec["half_step"]])
+        out += [""]
     body = []
     for r in rec["rows"]:
         if r["part"] == "nominal":
