@@ -38,8 +38,9 @@ tools:
 # the two fab campaigns.
 run: install char sensors fab
 
-# CHAR_GROUPS=delay leaves setup and hold out (the XP7 fault's build: they take most of char's time)
-CHAR_GROUPS ?= delay,constraints
+# Every group by default. CHAR_GROUPS=reset measures RESET_B to Q and Q_N alone (the XP7 fault's
+# build); groups measured earlier on the same netlist are kept, those of another netlist dropped.
+CHAR_GROUPS ?= clock,reset,pins,constraints
 char: install
 	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --groups $(CHAR_GROUPS) --jobs $(JOBS) --build $(BUILD)
 

@@ -40,9 +40,13 @@ RESOLUTION_PS = 0.1
 MAX_ROUNDS = 8
 PUSHOUT = 0.10
 CONSTRAINT_LOAD_PF = 0.001   # every output, as the delay tables' first load
-GROUPS = ("delay", "constraints")
-GROUP_CONTENTS = {"delay": "clock-to-Q, clear and preset arcs, pin capacitance, leakage",
-                  "constraints": "setup and hold"}
+GROUPS = ("clock", "reset", "pins", "constraints")
+GROUP_CONTENTS = {"clock": "clock-to-Q arcs", "reset": "clear and preset arcs",
+                  "pins": "pin capacitance and leakage", "constraints": "setup and hold"}
+SHORTHANDS = {"delay": ("clock", "reset", "pins")}
+# fields a kept group's record must share with this run's, besides its netlist
+SAME_RUN_KEYS = ("cell", "lib", "die", "kit", "corner", "vdd", "temp", "offsets",
+                 "estimate_sha256", "shipped_liberty", "thresholds")
 # Leakage: states are set within 6 ns; internal nodes that charge through devices in
 # subthreshold settle as 1/t, so the supply current is averaged long after, over a fixed window.
 LEAK_AVG_NS = (1500.0, 2000.0)
@@ -604,6 +608,96 @@ def setup_hold_arcs(prof: dict) -> list:
             and c["related_pin"] == prof["clock"]]
 
 
+def expand_groups(names) -> tuple:
+    """The groups that --groups names, in GROUPS order, with `delay` read as clock, reset and
+    pins. One group or more, each named once; anything else is refused."""
+    names = list(names)
+    text = ",".join(names)
+    known = f"the groups are {', '.join(GROUPS)}, and delay stands for clock, reset and pins"
+    if not names or not all(names):
+        raise CharError(f"--groups {text!r}: a group name is empty; {known}")
+    unknown = [n for n in names if n not in GROUPS and n not in SHORTHANDS]
+    if unknown:
+        raise CharError(f"--groups {text}: {', '.join(unknown)} is not a group; {known}")
+    wanted = [g for n in names for g in SHORTHANDS.get(n, (n,))]
+    repeated = [g for g in GROUPS if wanted.count(g) > 1]
+    if repeated:
+        raise CharError(f"--groups {text}: {', '.join(repeated)} is named more than once; {known}")
+    return tuple(g for g in GROUPS if g in wanted)
+
+
+def arc_group(arc: dict) -> str:
+    """The group a measured arc belongs to, by its timing_type."""
+    kind = arc.get("timing_type")
+    if kind in ("rising_edge", "falling_edge"):
+        return "clock"
+    if kind in ("clear", "preset"):
+        return "reset"
+    raise CharError(f"arc {arc.get('related_pin')} to {arc.get('pin')}: timing_type {kind!r} is "
+                    "in no group")
+
+
+def group_fields(record: dict, group: str) -> dict:
+    """The fields of a cell record that one group fills."""
+    if group in ("clock", "reset"):
+        return {"arcs": [a for a in record["arcs"] if arc_group(a) == group]}
+    if group == "pins":
+        return {"capacitance": dict(record["capacitance"]), "leakage": list(record["leakage"])}
+    return {"constraints": list(record["constraints"])}
+
+
+def earlier_groups(path: Path, run: dict, groups: tuple, stream) -> dict:
+    """{group: fields} of the cell's record already at `path` that this run keeps: the groups it
+    does not measure again, measured on the same netlist (sha256 equal to run['netlist_sha256'])
+    and for the same SAME_RUN_KEYS. The groups dropped, and why, go to `stream`. A record that
+    can't be read is an error: it is never overwritten unread, so its groups are not lost
+    without a word."""
+    if not path.exists():
+        return {}
+    cell = run["cell"]
+    try:
+        old = json.loads(path.read_text())
+        if not isinstance(old, dict):
+            raise TypeError("not an object")
+        held = old["groups"]
+        if not isinstance(held, list):
+            raise TypeError("groups is not a list")
+        if "measured" not in old:
+            others = [g for g in held if g not in groups]
+            if others:
+                print(f"[char] {cell}: drops {', '.join(map(str, others))} of {path}: that record "
+                      "carries no netlist sha256 per group", file=stream, flush=True)
+            return {}
+        measured = old["measured"]
+        if (not isinstance(measured, dict) or sorted(measured) != sorted(held)
+                or any(g not in GROUPS for g in held)
+                or not all(isinstance(h, str) for h in measured.values())):
+            raise ValueError(f"groups {held} and netlist hashes {measured} do not fit")
+        others = [g for g in GROUPS if g in held and g not in groups]
+        if not others:
+            return {}
+        other_run = [k for k in SAME_RUN_KEYS if old[k] != run[k]]
+        if other_run:
+            k = other_run[0]
+            print(f"[char] {cell}: drops {', '.join(others)} of {path}: measured with {k} "
+                  f"{old[k]!r}, this run has {run[k]!r}", file=stream, flush=True)
+            return {}
+        kept = {g: dict(group_fields(old, g), netlist_sha256=measured[g]) for g in others
+                if measured[g] == run["netlist_sha256"]}
+    except (ValueError, KeyError, TypeError, AttributeError, CharError) as exc:
+        raise CharError(f"{path}: garbled cell record ({type(exc).__name__}: {exc}); remove it "
+                        "to measure the cell afresh") from None
+    for g in others:
+        if g not in kept:
+            print(f"[char] {cell}: drops {g} of {path}: measured on netlist sha256 "
+                  f"{measured[g][:12]}, this run's is {run['netlist_sha256'][:12]}",
+                  file=stream, flush=True)
+    if kept:
+        print(f"[char] {cell}: keeps {', '.join(kept)} of {path}: measured on this run's "
+              "netlist", file=stream, flush=True)
+    return kept
+
+
 def check_request(kit: Kit, cells: list, die: str, vdd: float, temp: float, groups,
                   grid: bool = True) -> object:
     """Every name and option of a char run, checked before its first deck (with `grid`, the
@@ -611,10 +705,7 @@ def check_request(kit: Kit, cells: list, die: str, vdd: float, temp: float, grou
     if die != "nominal":
         raise CharError(f"--die {die}: char takes 'nominal' so far; a die estimate "
                         "(est/die{k}.json) needs `murocor estimate`, which is not built yet")
-    unknown = [g for g in groups if g not in GROUPS]
-    if unknown or "delay" not in groups or len(set(groups)) != len(groups):
-        raise CharError(f"--groups {','.join(groups)}: the groups are {', '.join(GROUPS)}, each "
-                        "named once, and delay is always measured")
+    groups = expand_groups(groups)
     if not cells:
         raise CharError("--cells names no cell")
     repeated = sorted({c for c in cells if cells.count(c) > 1})
@@ -667,10 +758,14 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
     The grid is the shipped template's points plus the points murocor/grid_points.json adds
     (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
     study, which writes to `out_path` instead of build/char. `groups` picks what is measured:
-    "delay" (clock-to-Q, clear and preset, capacitance, leakage) and "constraints" (setup and
-    hold); a group left out is left out of the cell's JSON and so of its Liberty."""
+    clock (clock-to-Q), reset (clear and preset), pins (capacitance, leakage) and constraints
+    (setup and hold), with delay standing for the first three. Every group in the JSON carries
+    the sha256 of the netlist it was measured on ('measured'). The groups of the JSON already
+    there that this run does not measure are kept only when they were measured on this run's
+    netlist (earlier_groups); the rest are left out of the JSON and so of its Liberty."""
     shipped = check_request(kit, [cell], die, vdd, temp, groups,
                             grid=slews is None or loads is None)
+    groups = expand_groups(groups)
     stream = stream if stream is not None else sys.stderr
     offsets = nl.Offsets()
     lib = lib_name(die, kit.corner, vdd, temp)
@@ -685,122 +780,160 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
         slews = list(slews) if slews is not None else grid["slew"]
         loads = list(loads) if loads is not None else grid["load"]
 
-    decks = [cc.clk_to_q_deck(s, loads) for s in slews]
-    decks += [cc.reset_deck(s, loads, {o: a["edge"] for o, a in clr_arcs.items()}) for s in slews]
-    decks += [cc.pin_cap_deck(), cc.leakage_deck()]
-    print(f"[char] {cell} at {kit.corner}, {vdd:g} V, {temp:g} C: {len(decks)} decks "
-          f"({len(slews)} slews x {len(loads)} loads)", file=stream, flush=True)
+    # what any kept group must share with this run
+    same = {"cell": cell, "lib": lib, "die": die, "kit": kit.name, "corner": kit.corner,
+            "vdd": vdd, "temp": temp, "offsets": offsets.as_dict(), "estimate_sha256": None,
+            "shipped_liberty": str(kit.shipped_liberty_path().name),
+            "thresholds": {"delay_pct": cc.th.in_rise, "slew_pct": [cc.th.slew_lo, cc.th.slew_hi]},
+            "netlist_sha256": sha256_file(netlist)}
+    out = out_path or build / "char" / lib / f"{cell}.json"
+    fields = earlier_groups(out, same, groups, stream)
+
+    decks = {}
+    if "clock" in groups:
+        decks["clock"] = [cc.clk_to_q_deck(s, loads) for s in slews]
+    if "reset" in groups:
+        edges = {o: a["edge"] for o, a in clr_arcs.items()}
+        decks["reset"] = [cc.reset_deck(s, loads, edges) for s in slews]
+    if "pins" in groups:
+        decks["pins"] = [cc.pin_cap_deck(), cc.leakage_deck()]
+    batch = [d for ds in decks.values() for d in ds]
+    print(f"[char] {cell} at {kit.corner}, {vdd:g} V, {temp:g} C: {len(batch)} decks "
+          f"({len(slews)} slews x {len(loads)} loads) for {', '.join(groups)}",
+          file=stream, flush=True)
     runner = Runner(kit, build, jobs, label=f"char {cell}", stream=stream)
     t0 = time.monotonic()
-    res = runner.run(decks)
+    results = runner.run(batch) if batch else []
+    res, k = {}, 0
+    for g, ds in decks.items():
+        res[g] = results[k:k + len(ds)]
+        k += len(ds)
     ns = 1e9
 
-    n_s = len(slews)
-    arcs_out = []
-    for out, a in clk_arcs.items():
-        tables = {}
-        for tab in a["tables"]:
-            tables[tab] = [[res[i][f"l{j}_{out}_{tab}".lower()] * ns for j in range(len(loads))]
-                           for i in range(n_s)]
-        arcs_out.append(dict(pin=out, related_pin=a["related_pin"], timing_type=a["timing_type"],
-                             timing_sense=a["timing_sense"], template=template, slews=slews,
-                             loads=loads, tables=tables,
-                             loading="every output of the cell carries the table's load"))
-    for out, a in clr_arcs.items():
-        tables, by_side = {}, {}
-        for tab in a["tables"]:
-            grid, sides = [], {}
-            for i in range(n_s):
-                row = []
-                for j in range(len(loads)):
-                    vals = {f"c{ck}d{d}": res[n_s + i][f"c{ck}d{d}_l{j}_{out}_{tab}".lower()] * ns
-                            for ck, d in CellChar.SIDES}
-                    worst = slowest(vals)
-                    row.append(vals[worst])
-                    sides.setdefault(worst, 0)
-                    sides[worst] += 1
-                    by_side.setdefault(tab, []).append(vals)
-                grid.append(row)
-            tables[tab] = grid
-        arcs_out.append(dict(pin=out, related_pin=a["related_pin"], timing_type=a["timing_type"],
-                             timing_sense=a["timing_sense"], template=template, slews=slews,
-                             loads=loads, tables=tables,
-                             loading="every output of the cell carries the table's load",
-                             side_states="the slowest of (CLK, D) = (0,0), (0,1), (1,0), (1,1) at "
-                                         "each point; every side state is in 'by_side'",
-                             by_side=by_side))
-    capm = res[2 * n_s]
-    caps = {}
-    for pin in prof["inputs"]:
-        name = f"c_{pin.lower()}"
-        # charge into the pin: the source's current is measured from + to -, so negate
-        qr, qf = -capm[f"{name}_q_rise"], capm[f"{name}_q_fall"]
-        caps[pin] = {"rise_pF": qr / vdd * 1e12, "fall_pF": qf / vdd * 1e12,
-                     "slew_ns": CAP_SLEW_NS, "side": "clock low, data low, clear released"}
-        for k in ("rise_pF", "fall_pF"):
-            if not caps[pin][k] > 0:
-                raise CharError(f"{cell}/{pin}: {k} = {caps[pin][k]:.4g} is not positive; "
-                                f"deck {decks[2 * n_s].name}")
-    leak = []
-    lm = res[2 * n_s + 1]
-    for s in cc.leakage_states():
-        idd = -lm[f"{s['name']}_idd"]  # supply current out of VDD's + terminal
-        pos_out = next(o for o, v in prof["outputs"].items() if v["positive"])
-        qv = lm[f"{s['name']}_{pos_out}".lower()]
-        want_q = s["q"]
-        if (qv > vdd / 2) != bool(want_q):
-            raise CharError(f"{cell}: leakage state {s['when']} did not reach Q={want_q} "
-                            f"(Q = {qv:.3f} V); deck {decks[-1].name}")
-        leak.append({"when": s["when"], "value_pW": idd * vdd * 1e12})
+    if "clock" in groups:
+        arcs_out = []
+        for out_pin, a in clk_arcs.items():
+            tables = {}
+            for tab in a["tables"]:
+                tables[tab] = [[m[f"l{j}_{out_pin}_{tab}".lower()] * ns for j in range(len(loads))]
+                               for m in res["clock"]]
+            arcs_out.append(dict(pin=out_pin, related_pin=a["related_pin"],
+                                 timing_type=a["timing_type"], timing_sense=a["timing_sense"],
+                                 template=template, slews=slews, loads=loads, tables=tables,
+                                 loading="every output of the cell carries the table's load"))
+        fields["clock"] = {"arcs": arcs_out, "netlist_sha256": same["netlist_sha256"]}
+
+    if "reset" in groups:
+        arcs_out = []
+        for out_pin, a in clr_arcs.items():
+            tables, by_side = {}, {}
+            for tab in a["tables"]:
+                grid, sides = [], {}
+                for m in res["reset"]:
+                    row = []
+                    for j in range(len(loads)):
+                        vals = {f"c{ck}d{d}": m[f"c{ck}d{d}_l{j}_{out_pin}_{tab}".lower()] * ns
+                                for ck, d in CellChar.SIDES}
+                        worst = slowest(vals)
+                        row.append(vals[worst])
+                        sides.setdefault(worst, 0)
+                        sides[worst] += 1
+                        by_side.setdefault(tab, []).append(vals)
+                    grid.append(row)
+                tables[tab] = grid
+            arcs_out.append(dict(pin=out_pin, related_pin=a["related_pin"],
+                                 timing_type=a["timing_type"], timing_sense=a["timing_sense"],
+                                 template=template, slews=slews, loads=loads, tables=tables,
+                                 loading="every output of the cell carries the table's load",
+                                 side_states="the slowest of (CLK, D) = (0,0), (0,1), (1,0), "
+                                             "(1,1) at each point; every side state is in "
+                                             "'by_side'",
+                                 by_side=by_side))
+        fields["reset"] = {"arcs": arcs_out, "netlist_sha256": same["netlist_sha256"]}
+
+    if "pins" in groups:
+        cap_deck, leak_deck = decks["pins"]
+        capm, lm = res["pins"]
+        caps = {}
+        for pin in prof["inputs"]:
+            name = f"c_{pin.lower()}"
+            # charge into the pin: the source's current is measured from + to -, so negate
+            qr, qf = -capm[f"{name}_q_rise"], capm[f"{name}_q_fall"]
+            caps[pin] = {"rise_pF": qr / vdd * 1e12, "fall_pF": qf / vdd * 1e12,
+                         "slew_ns": CAP_SLEW_NS, "side": "clock low, data low, clear released"}
+            for k in ("rise_pF", "fall_pF"):
+                if not caps[pin][k] > 0:
+                    raise CharError(f"{cell}/{pin}: {k} = {caps[pin][k]:.4g} is not positive; "
+                                    f"deck {cap_deck.name}")
+        leak = []
+        for s in cc.leakage_states():
+            idd = -lm[f"{s['name']}_idd"]  # supply current out of VDD's + terminal
+            pos_out = next(o for o, v in prof["outputs"].items() if v["positive"])
+            qv = lm[f"{s['name']}_{pos_out}".lower()]
+            want_q = s["q"]
+            if (qv > vdd / 2) != bool(want_q):
+                raise CharError(f"{cell}: leakage state {s['when']} did not reach Q={want_q} "
+                                f"(Q = {qv:.3f} V); deck {leak_deck.name}")
+            leak.append({"when": s["when"], "value_pW": idd * vdd * 1e12})
+        fields["pins"] = {"capacitance": caps, "leakage": leak,
+                          "netlist_sha256": same["netlist_sha256"]}
 
     # setup and hold on the data pin, where the shipped cell has them
-    constraints_out = []
     sh = setup_hold_arcs(prof)
-    if sh and "constraints" in groups:
-        tmpl = {t for c in sh for t in c["tables"].values()}
-        if len(tmpl) != 1:
-            raise CharError(f"{cell}: setup/hold tables use templates {tmpl}")
-        ctmpl = next(iter(tmpl))
-        cax = constraint_axes(shipped, ctmpl)
-        rel_decks = [cc.clk_to_q_deck(cs, [CONSTRAINT_LOAD_PF]) for cs in cax["related"]]
-        rel = dict(zip(cax["related"], runner.run(rel_decks)))
-        pos = next(o for o, v in prof["outputs"].items() if v["positive"])
+    if "constraints" in groups:
+        constraints_out = []
+        if sh:
+            tmpl = {t for c in sh for t in c["tables"].values()}
+            if len(tmpl) != 1:
+                raise CharError(f"{cell}: setup/hold tables use templates {tmpl}")
+            ctmpl = next(iter(tmpl))
+            cax = constraint_axes(shipped, ctmpl)
+            rel_decks = [cc.clk_to_q_deck(cs, [CONSTRAINT_LOAD_PF]) for cs in cax["related"]]
+            rel = dict(zip(cax["related"], runner.run(rel_decks)))
+            pos = next(o for o, v in prof["outputs"].items() if v["positive"])
 
-        def relaxed(capt, cs):
-            return rel[cs][f"l0_{pos}_cell_{'rise' if capt else 'fall'}".lower()] * ns
-        grids = measure_setup_hold(cc, runner, cax["constrained"], cax["related"], relaxed)
-        for c in sh:
-            kind = "setup" if c["timing_type"].startswith("setup") else "hold"
-            tables = {tab: grids[(kind, tab.split("_")[0])] for tab in c["tables"]}
-            constraints_out.append(dict(c, template=ctmpl, constrained_slews=cax["constrained"],
-                                        related_slews=cax["related"], tables=tables,
-                                        definition=f"least {kind} skew (data 50% to clock 50%) at "
-                                        f"which {pos} ends at the captured level and crosses 50% "
-                                        f"within the relaxed clock-to-Q plus {PUSHOUT:.0%}; "
-                                        f"bisected to {RESOLUTION_PS} ps; outputs at "
-                                        f"{CONSTRAINT_LOAD_PF} pF"))
+            def relaxed(capt, cs):
+                return rel[cs][f"l0_{pos}_cell_{'rise' if capt else 'fall'}".lower()] * ns
+            grids = measure_setup_hold(cc, runner, cax["constrained"], cax["related"], relaxed)
+            for c in sh:
+                kind = "setup" if c["timing_type"].startswith("setup") else "hold"
+                tables = {tab: grids[(kind, tab.split("_")[0])] for tab in c["tables"]}
+                constraints_out.append(dict(c, template=ctmpl, constrained_slews=cax["constrained"],
+                                            related_slews=cax["related"], tables=tables,
+                                            definition=f"least {kind} skew (data 50% to clock 50%) "
+                                            f"at which {pos} ends at the captured level and "
+                                            f"crosses 50% within the relaxed clock-to-Q plus "
+                                            f"{PUSHOUT:.0%}; bisected to {RESOLUTION_PS} ps; "
+                                            f"outputs at {CONSTRAINT_LOAD_PF} pF"))
+        fields["constraints"] = {"constraints": constraints_out,
+                                 "netlist_sha256": same["netlist_sha256"]}
     elapsed = time.monotonic() - t0
 
+    held = [g for g in GROUPS if g in fields]
+    measured = {g: fields[g]["netlist_sha256"] for g in held}
     record = {
         "generated_by": "murocor char (murocor/char.py); do not edit",
         "cell": cell, "lib": lib, "die": die, "kit": kit.name, "corner": kit.corner,
-        "vdd": vdd, "temp": temp, "offsets": offsets.as_dict(),
+        "vdd": vdd, "temp": temp, "offsets": same["offsets"],
         "estimate": None, "estimate_sha256": None,   # nominal: no die estimate behind it
         "netlist": str(netlist.relative_to(build.parent)) if build.parent in netlist.parents
         else str(netlist),
-        "netlist_sha256": sha256_file(netlist),
-        "shipped_liberty": str(kit.shipped_liberty_path().name),
-        "thresholds": {"delay_pct": cc.th.in_rise, "slew_pct": [cc.th.slew_lo, cc.th.slew_hi]},
-        "arcs": arcs_out, "constraints": constraints_out, "capacitance": caps, "leakage": leak,
-        "groups": list(groups),
-        "run": {"decks": runner.stats["decks"], "simulated": runner.stats["simulated"],
-                "cache_hits": runner.stats["hits"], "sim_seconds": round(runner.stats["seconds"], 2),
+        "netlist_sha256": same["netlist_sha256"],
+        "shipped_liberty": same["shipped_liberty"],
+        "thresholds": same["thresholds"],
+        "arcs": [a for g in ("clock", "reset") if g in fields for a in fields[g]["arcs"]],
+        "constraints": fields.get("constraints", {}).get("constraints", []),
+        "capacitance": fields.get("pins", {}).get("capacitance", {}),
+        "leakage": fields.get("pins", {}).get("leakage", []),
+        "groups": held, "measured": measured,
+        "run": {"groups": list(groups), "decks": runner.stats["decks"],
+                "simulated": runner.stats["simulated"], "cache_hits": runner.stats["hits"],
+                "sim_seconds": round(runner.stats["seconds"], 2),
                 "wall_seconds": round(elapsed, 2), "jobs": runner.jobs, "commit": source_commit(),
                 "deck_seconds": runner.deck_seconds},
     }
     record["grid"] = {"slews": slews, "loads": loads, "shipped_slews": axes["slew"],
                       "shipped_loads": axes["load"]}
-    out = out_path or build / "char" / lib / f"{cell}.json"
     write_atomic(out, json.dumps(record, indent=1))
     print(f"[char] {cell}: {runner.stats['simulated']} decks simulated, "
           f"{runner.stats['hits']} from cache, {runner.stats['seconds']:.1f} core-s; wrote {out}",

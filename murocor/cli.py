@@ -32,7 +32,7 @@ def _char(args) -> int:
 
     def run() -> int:
         cells = [c.strip() for c in args.cells.split(",") if c.strip()]
-        groups = tuple(g.strip() for g in args.groups.split(",") if g.strip())
+        groups = tuple(g.strip() for g in args.groups.split(","))
         kit = Kit.from_env(name=args.kit, corner=args.corner)
         check_request(kit, cells, args.die, args.vdd, args.temp, groups)
         build = build_folder(args.build)
@@ -67,9 +67,11 @@ def build_parser() -> argparse.ArgumentParser:
                    "shipped library")
     p.add_argument("--temp", type=float, default=25.0, help="temperature, C: that of the "
                    "corner's shipped library")
-    p.add_argument("--groups", default="delay,constraints",
-                   help="what to measure: delay (always: clock-to-Q, clear and preset, "
-                   "capacitance, leakage) and constraints (setup and hold)")
+    p.add_argument("--groups", default="clock,reset,pins,constraints",
+                   help="comma-separated groups to measure: clock (clock-to-Q arcs), reset "
+                   "(RESET_B to Q and Q_N, the clear and preset arcs), pins (pin capacitance "
+                   "and leakage), constraints (setup and hold); delay stands for clock,reset,pins. "
+                   "Groups already measured on the same cell netlist are kept, the others dropped")
     add_run_options(p)
     p.set_defaults(func=_char)
     _add_not_built(sub, "correlate")

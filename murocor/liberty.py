@@ -106,9 +106,46 @@ def _table(name: str, template: str, arc: dict, grid: list, shipped, indent: str
             + [f"{indent}  );", f"{indent}}}"])
 
 
+def held_groups(rec: dict) -> list:
+    """The record's groups, once each is known to have been measured on the record's own
+    netlist. A record whose groups carry two netlists or more is refused, so no library ever mixes
+    them."""
+    from .char import GROUPS
+    groups, measured = rec["groups"], rec["measured"]
+    unknown = [g for g in groups if g not in GROUPS]
+    if unknown:
+        raise LibertyError(f"unknown group(s) {unknown} in a cell record")
+    if not groups:
+        raise LibertyError(f"{rec['cell']}: the record holds no group")
+    if sorted(measured) != sorted(groups):
+        raise LibertyError(f"{rec['cell']}: groups {groups} but netlist hashes for "
+                           f"{sorted(measured)}")
+    hashes = sorted(set(measured.values()))
+    if len(hashes) > 1:
+        by = ", ".join(f"{g} {measured[g][:12]}" for g in GROUPS if g in measured)
+        raise LibertyError(f"{rec['cell']}: groups measured on {len(hashes)} netlists ({by}); "
+                           "one library never mixes netlists")
+    if hashes and hashes[0] != rec["netlist_sha256"]:
+        raise LibertyError(f"{rec['cell']}: groups measured on netlist {hashes[0][:12]}, the "
+                           f"record's is {rec['netlist_sha256'][:12]}")
+    return groups
+
+
 def cell_text(rec: dict, shipped) -> list:
-    """The Liberty cell group of one measured cell."""
+    """The Liberty cell group of one measured cell: only what its groups hold."""
+    from .char import CharError, arc_group
     name = rec["cell"]
+    groups = held_groups(rec)
+    try:
+        stray = [a for a in rec["arcs"] if arc_group(a) not in groups]
+    except CharError as exc:
+        raise LibertyError(f"{name}: {exc}") from None
+    extra = ([f"{a['related_pin']} to {a['pin']} arc" for a in stray]
+             + (["capacitance"] if rec["capacitance"] and "pins" not in groups else [])
+             + (["leakage"] if rec.get("leakage") and "pins" not in groups else [])
+             + (["constraints"] if rec.get("constraints") and "constraints" not in groups else []))
+    if extra:
+        raise LibertyError(f"{name}: holds {', '.join(extra)} outside its groups {groups}")
     try:
         kit_cell = cell_group(shipped, name)
     except KitError as exc:
@@ -136,7 +173,7 @@ def cell_text(rec: dict, shipped) -> list:
         out.append(f"{I * 2}pin ({pname}) {{")
         out += _attr_lines(pin, skip=SKIP_PIN_ATTRS, indent=I * 3)
         cap = rec["capacitance"].get(pname)
-        if _strip(pin["direction"]) == "input":
+        if _strip(pin["direction"]) == "input" and "pins" in groups:
             if cap is None:
                 raise LibertyError(f"{name}/{pname}: no measured capacitance")
             if not (cap["rise_pF"] > 0 and cap["fall_pF"] > 0):
@@ -273,7 +310,8 @@ def load_record(path: Path) -> dict:
         raise LibertyError(f"{path} is not valid JSON: {exc}")
     if not isinstance(rec, dict):
         raise LibertyError(f"{path} holds no cell record")
-    for k in ("cell", "lib", "arcs", "capacitance", "kit", "corner", "die", "groups"):
+    for k in ("cell", "lib", "arcs", "capacitance", "kit", "corner", "die", "groups", "measured",
+              "netlist_sha256"):
         if k not in rec:
             raise LibertyError(f"{path} has no '{k}'")
     return rec

@@ -39,11 +39,13 @@ def nominal_char(kit):
 
 def cell_record(cell=CELL, **change) -> dict:
     """A cell record of the form char writes (build/char/{lib}/{cell}.json), with made-up
-    figures: one clock-to-Q table, every input's capacitance, no leakage."""
+    figures: one clock-to-Q table, every input's capacitance, no leakage. Unless `measured` is
+    given, every group was measured on the record's own netlist."""
     slews = [0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.3294, 2.5074]
     loads = [0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.0648, 0.1, 0.2, 0.3]
     rec = {"cell": cell, "lib": NOM_LIB, "die": "nominal", "kit": "ihp-sg13g2", "corner": "tt",
-           "vdd": 1.2, "temp": 25.0, "estimate_sha256": None, "groups": ["delay"],
+           "vdd": 1.2, "temp": 25.0, "estimate_sha256": None, "groups": ["clock", "pins"],
+           "netlist_sha256": "a" * 64,
            "offsets": {"dvth_n_mV": 0.0, "dvth_p_mV": 0.0, "dl_n_nm": 0.0, "dl_p_nm": 0.0},
            "shipped_liberty": "sg13g2_stdcell_typ_1p20V_25C.lib", "leakage": [],
            "capacitance": {p: {"rise_pF": 0.002, "fall_pF": 0.002} for p in ("CLK", "D", "RESET_B")},
@@ -54,4 +56,5 @@ def cell_record(cell=CELL, **change) -> dict:
                      "tables": {"cell_rise": [[0.1 + 0.01 * i + 0.5 * c for c in loads]
                                               for i in range(len(slews))]}}]}
     rec.update(change)
+    rec.setdefault("measured", {g: rec["netlist_sha256"] for g in rec["groups"]})
     return rec

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, CELL, ROOT, run_hand_deck
+from conftest import CASES, CELL, NOM_LIB, ROOT, run_hand_deck
 from murocor import char as ch
 from murocor import liberty as lw
 from murocor.kit import Kit, KitError, read_liberty
@@ -370,6 +370,7 @@ class _FakeRunner:
     """Stands in for the ngspice runner: every measure a deck declares comes back as a plausible
     figure, and `change` overrides any by name."""
     change: dict = {}
+    ran: list = []
 
     def __init__(self, kit, build, jobs=None, label="", use_cache=True, stream=None):
         self.jobs = 1
@@ -379,6 +380,7 @@ class _FakeRunner:
     def run(self, decks, failures="raise"):
         out = []
         for d in decks:
+            self.ran.append(d.name)
             m = {}
             for name in d.measures():
                 state = re.fullmatch(r"s[rn]q(\d)c\dd\d_(q|q_n)", name)
@@ -432,3 +434,157 @@ def test_a_leakage_state_that_missed_q_is_refused(kit, tmp_path, monkeypatch, q,
         rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
         assert len(rec["leakage"]) == 12
         assert "!CLK&D&RESET_B&Q&!Q_N" in {l["when"] for l in rec["leakage"]}
+
+
+def _fake_run(kit, build, monkeypatch, groups, change=None, comment=None):
+    """A stand-in char run of `groups` into `build`: (record, stderr, names of the decks run).
+    With `comment`, the cell netlist gets that comment line, so its sha256 differs."""
+    ran = []
+    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,),
+                                           {"change": change or {}, "ran": ran}))
+    if comment:
+        real = ch.nl.write_cell_netlist
+
+        def write(*args, **kwargs):
+            path = real(*args, **kwargs)
+            path.write_text(path.read_text() + f"* {comment}\n")
+            return path
+        monkeypatch.setattr(ch.nl, "write_cell_netlist", write)
+    err = io.StringIO()
+    out = ch.characterise(kit, CELL, "nominal", build, 1, 1.2, 25.0, stream=err, slews=[0.0966],
+                          loads=[0.0066], groups=groups)
+    monkeypatch.undo()
+    return json.loads(out.read_text()), err.getvalue(), ran
+
+
+RESET_CHANGE = {"c0d0_l0_q_cell_fall": 2e-10, "c1d1_l0_q_n_cell_rise": 3e-10}
+
+
+def _clear_value(rec):
+    arc = next(a for a in rec["arcs"] if a["timing_type"] == "clear")
+    return arc["tables"]["cell_fall"][0][0]
+
+
+def test_a_run_of_one_group_on_the_same_netlist_keeps_the_others(kit, tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    first, _, _ = _fake_run(kit, build, monkeypatch, ("delay",))
+    assert first["groups"] == ["clock", "reset", "pins"] and _clear_value(first) == 0.1
+    rec, err, ran = _fake_run(kit, build, monkeypatch, ("reset",), RESET_CHANGE)
+    assert ran == [f"{CELL}.clear.s0.0966"]
+    assert rec["groups"] == ["clock", "reset", "pins"] and _clear_value(rec) == 0.2
+    assert rec["measured"] == {g: first["netlist_sha256"] for g in rec["groups"]}
+    for key in ("capacitance", "leakage"):
+        assert rec[key] == first[key]
+    clock = [a for a in rec["arcs"] if a["timing_type"] == "rising_edge"]
+    assert clock == [a for a in first["arcs"] if a["timing_type"] == "rising_edge"]
+    assert len(clock) == 2 and len(rec["arcs"]) == 4
+    assert "keeps clock, pins of" in err and "drops" not in err
+
+
+def test_a_run_of_one_group_on_another_netlist_drops_the_others(kit, tmp_path, monkeypatch):
+    """The reset group measured again on a netlist whose text differs: the clock and pins groups
+    of the earlier netlist go, and the library holds RESET_B's arcs alone."""
+    build = tmp_path / "build"
+    first, _, _ = _fake_run(kit, build, monkeypatch, ("delay",))
+    rec, err, ran = _fake_run(kit, build, monkeypatch, ("reset",), RESET_CHANGE, "another netlist")
+    assert ran == [f"{CELL}.clear.s0.0966"]
+    assert rec["netlist_sha256"] != first["netlist_sha256"]
+    assert rec["groups"] == ["reset"] and rec["measured"] == {"reset": rec["netlist_sha256"]}
+    assert {a["timing_type"] for a in rec["arcs"]} == {"clear", "preset"}
+    assert _clear_value(rec) == 0.2
+    assert rec["capacitance"] == {} and rec["leakage"] == [] and rec["constraints"] == []
+    for g in ("clock", "pins"):
+        assert f"drops {g} of {build / 'char' / NOM_LIB / CELL}.json: measured on netlist" in err
+    assert "keeps" not in err
+    merged, = lw.write_all(build, kit, stream=io.StringIO())
+    text = merged.read_text()
+    assert 'related_pin : "CLK"' not in text and 'related_pin : "RESET_B"' in text
+    assert not re.search(r"^\s+(rise_|fall_)?capacitance :", text, re.M)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("vdd", 1.08), ("temp", 125.0), ("die", "die2"), ("kit", "nokit"), ("corner", "ss"),
+    ("cell", "sg13g2_dfrbp_2"), ("lib", "murocor_die2_tt_1p20V_25C"),
+    ("offsets", {"dvth_n_mV": 1.0, "dvth_p_mV": 0.0, "dl_n_nm": 0.0, "dl_p_nm": 0.0}),
+    ("estimate_sha256", "0" * 64), ("shipped_liberty", "sg13g2_stdcell_slow_1p08V_125C.lib"),
+    ("thresholds", {"delay_pct": 50.0, "slew_pct": [10.0, 90.0]})])
+def test_groups_of_another_run_are_never_kept(kit, tmp_path, monkeypatch, key, value):
+    """An earlier record on the same netlist, but of another lib, cell, die, kit, corner, supply
+    or temperature (or offsets, estimate, shipped library, thresholds): none of its groups is
+    kept."""
+    build = tmp_path / "build"
+    _fake_run(kit, build, monkeypatch, ("delay",))
+    path = build / "char" / NOM_LIB / f"{CELL}.json"
+    old = json.loads(path.read_text())
+    assert old[key] != value
+    path.write_text(json.dumps(dict(old, **{key: value})))
+    rec, err, _ = _fake_run(kit, build, monkeypatch, ("reset",))
+    assert rec["groups"] == ["reset"] and rec[key] == old[key]
+    assert f"drops clock, pins of {path}: measured with {key}" in err
+
+
+def test_an_earlier_record_without_netlist_hashes_is_dropped(kit, tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    _fake_run(kit, build, monkeypatch, ("delay",))
+    path = build / "char" / NOM_LIB / f"{CELL}.json"
+    old = json.loads(path.read_text())
+    del old["measured"]
+    path.write_text(json.dumps(dict(old, groups=["delay"])))
+    rec, err, _ = _fake_run(kit, build, monkeypatch, ("reset",))
+    assert rec["groups"] == ["reset"]
+    assert f"drops delay of {path}: that record carries no netlist sha256 per group" in err
+
+
+@pytest.mark.parametrize("edit", [
+    lambda r: "{ not json", lambda r: "[1, 2]",
+    lambda r: json.dumps(dict(r, groups="clock")),
+    lambda r: json.dumps(dict(r, measured={"clock": r["netlist_sha256"]})),
+    lambda r: json.dumps(dict(r, groups=r["groups"] + ["power"],
+                              measured=dict(r["measured"], power=r["netlist_sha256"]))),
+    lambda r: json.dumps(dict(r, measured=dict(r["measured"], pins=None))),
+    lambda r: json.dumps({k: v for k, v in r.items() if k != "vdd"}),
+    lambda r: json.dumps({k: v for k, v in r.items() if k != "arcs"}),
+], ids=["not-json", "a-list", "groups-a-string", "a-group-without-hash", "unknown-group",
+        "hash-not-text", "no-vdd", "no-arcs"])
+def test_a_garbled_earlier_record_stops_the_run_before_any_deck(kit, tmp_path, monkeypatch, edit):
+    build = tmp_path / "build"
+    _fake_run(kit, build, monkeypatch, ("delay",))
+    path = build / "char" / NOM_LIB / f"{CELL}.json"
+    path.write_text(edit(json.loads(path.read_text())))
+    ran = []
+    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,), {"change": {}, "ran": ran}))
+    with pytest.raises(ch.CharError, match=re.escape(f"{path}: garbled cell record")):
+        ch.characterise(kit, CELL, "nominal", build, 1, 1.2, 25.0, stream=io.StringIO(),
+                        slews=[0.0966], loads=[0.0066], groups=("reset",))
+    assert ran == []
+
+
+@pytest.mark.parametrize("names, groups", [
+    (["reset"], ("reset",)), (["constraints", "clock"], ("clock", "constraints")),
+    (["delay"], ("clock", "reset", "pins")), (["delay", "constraints"], ch.GROUPS),
+    (["pins", "reset", "constraints", "clock"], ch.GROUPS)])
+def test_groups_named_once_are_taken_in_their_order(names, groups):
+    assert ch.expand_groups(names) == groups
+
+
+@pytest.mark.parametrize("value, message", [
+    ("", "--groups '': a group name is empty"),
+    ("reset,,clock", "--groups 'reset,,clock': a group name is empty"),
+    ("reset,", "--groups 'reset,': a group name is empty"),
+    ("power", "--groups power: power is not a group"),
+    ("reset,power", "--groups reset,power: power is not a group"),
+    ("reset,reset", "--groups reset,reset: reset is named more than once"),
+    ("delay,clock", "--groups delay,clock: clock is named more than once"),
+    ("clock,delay", "--groups clock,delay: clock is named more than once"),
+], ids=["empty", "empty-item", "trailing-comma", "unknown", "unknown-last", "repeated",
+        "repeated-in-delay", "repeated-in-delay-last"])
+def test_bad_groups_are_refused_before_any_deck(tmp_path, capsys, value, message):
+    from murocor import cli
+    build = tmp_path / "build"
+    code = cli.main(["char", "--die", "nominal", "--cells", CELL, "--groups", value,
+                     "--build", str(build)])
+    err = capsys.readouterr().err
+    assert code == 1 and err.count("\n") == 1
+    assert err.startswith(f"murocor char: error: {message}; the groups are clock, reset, pins, "
+                          "constraints, and delay stands for clock, reset and pins"), err
+    assert not list(tmp_path.rglob("deck.sp")) and not (build / "cache").exists()

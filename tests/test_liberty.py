@@ -1,6 +1,7 @@
 """The Liberty writer on made-up cell records: what the library says of its groups, and what a
 failed write leaves behind."""
 import json
+import re
 import shutil
 
 import pytest
@@ -19,13 +20,14 @@ def _put(build, rec, name=None):
 
 def test_library_says_which_groups_it_holds(tmp_path, kit):
     build = tmp_path / "build"
-    _put(build, cell_record(groups=["delay"]))
+    _put(build, cell_record(groups=["clock", "pins"]))
     merged, = lw.write_all(build, kit)
-    assert merged.name == f"{NOM_LIB}.lib"     # a delay-only run keeps the library's name
+    assert merged.name == f"{NOM_LIB}.lib"     # a run of some groups keeps the library's name
     comment = str(read_liberty(merged)["comment"])
-    assert "groups: delay (" in comment and "left out: constraints (setup and hold)" in comment
-    assert "left out: constraints" in merged.read_text().split("library (")[0]
-    _put(build, cell_record(groups=["delay", "constraints"]))
+    assert ("groups: clock (clock-to-Q arcs); pins (pin capacitance and leakage); left out: "
+            "reset (clear and preset arcs); constraints (setup and hold)") in comment
+    assert "left out: reset" in merged.read_text().split("library (")[0]
+    _put(build, cell_record(groups=["clock", "reset", "pins", "constraints"]))
     merged, = lw.write_all(build, kit)
     comment = str(read_liberty(merged)["comment"])
     assert "constraints (setup and hold)" in comment and "left out" not in comment
@@ -33,14 +35,108 @@ def test_library_says_which_groups_it_holds(tmp_path, kit):
 
 def test_cells_with_other_groups_are_named_each(tmp_path, kit):
     build = tmp_path / "build"
-    _put(build, cell_record(groups=["delay"]))
-    _put(build, cell_record(cell="sg13g2_dfrbp_2", groups=["delay", "constraints"]))
+    _put(build, cell_record(groups=["clock", "pins"]))
+    _put(build, cell_record(cell="sg13g2_dfrbp_2", groups=["clock", "pins", "constraints"]))
     merged, = lw.write_all(build, kit)
     comment = str(read_liberty(merged)["comment"])
-    assert "groups by cell: sg13g2_dfrbp_1: delay" in comment
-    assert "sg13g2_dfrbp_2: delay" in comment and comment.count("left out") == 1
-    with pytest.raises(lw.LibertyError, match="unknown group"):
-        lw.groups_note([cell_record(groups=["delay", "power"])])
+    assert "groups by cell: sg13g2_dfrbp_1: clock (" in comment
+    assert "sg13g2_dfrbp_2: clock" in comment and comment.count("left out") == 2
+    assert comment.count("left out: reset (clear and preset arcs); constraints") == 1
+    for groups in (["clock", "power"], ["delay"]):
+        with pytest.raises(lw.LibertyError, match="unknown group"):
+            lw.groups_note([cell_record(groups=groups)])
+
+
+A, B = "a" * 64, "b" * 64
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"measured": {"clock": A, "pins": B}}, "groups measured on 2 netlists (clock aaaaaaaaaaaa, "
+                                            "pins bbbbbbbbbbbb)"),
+    ({"measured": {"clock": B, "pins": A}}, "groups measured on 2 netlists (clock bbbbbbbbbbbb, "
+                                            "pins aaaaaaaaaaaa)"),
+    ({"measured": {"clock": B, "pins": B}}, "groups measured on netlist bbbbbbbbbbbb, the "
+                                            "record's is aaaaaaaaaaaa"),
+    ({"measured": {"clock": A}}, "groups ['clock', 'pins'] but netlist hashes for ['clock']"),
+    ({"groups": [], "measured": {}}, "the record holds no group"),
+], ids=["two-netlists", "two-netlists-swapped", "another-netlist", "a-group-without-hash",
+        "no-group"])
+def test_a_record_of_two_netlists_never_becomes_a_library(tmp_path, kit, change, message):
+    """Groups that carry two netlist hashes (in either order), or a hash other than the record's
+    own netlist, are refused with the file named, and the library written before is removed."""
+    build = tmp_path / "build"
+    path = _put(build, cell_record())
+    merged, = lw.write_all(build, kit)
+    cell_lib = build / "lib" / NOM_LIB / f"{CELL}.lib"
+    assert merged.exists() and cell_lib.exists()
+    path.write_text(json.dumps(cell_record(**change)))
+    with pytest.raises(lw.LibertyError, match=re.escape(f"{path}: {CELL}: {message}")) as e:
+        lw.write_all(build, kit)
+    assert "removed" in str(e.value)
+    assert not merged.exists() and not cell_lib.exists()
+
+
+def _reset_arcs():
+    slews = [0.0186, 0.0966]
+    loads = [0.001, 0.0038, 0.0122]
+    arcs = []
+    for k, (pin, kind, table) in enumerate((("Q", "clear", "cell_fall"),
+                                            ("Q_N", "preset", "cell_rise"))):
+        edge = table.split("_")[1]
+        arcs.append({"pin": pin, "related_pin": "RESET_B", "timing_type": kind,
+                     "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
+                     "template": "TIMING_DELAY_7x7ds1", "slews": slews, "loads": loads,
+                     "tables": {table: [[k + 0.2 + i / 10 + j / 100 for j in range(len(loads))]
+                                        for i in range(len(slews))],
+                                f"{edge}_transition": [[k + 0.5 + i / 10 + j / 100
+                                                        for j in range(len(loads))]
+                                                       for i in range(len(slews))]}})
+    return arcs
+
+
+def test_a_reset_only_library_holds_only_the_reset_arcs(tmp_path, kit):
+    """A record of the reset group alone: RESET_B to Q and Q_N as measured, and no clock arc, no
+    pin capacitance and no leakage in the library; its header names the groups held and those
+    left out."""
+    build = tmp_path / "build"
+    arcs = _reset_arcs()
+    _put(build, cell_record(groups=["reset"], arcs=arcs, capacitance={}))
+    merged, = lw.write_all(build, kit)
+    text = merged.read_text()
+    note = ("groups: reset (clear and preset arcs); left out: clock (clock-to-Q arcs); pins (pin "
+            "capacitance and leakage); constraints (setup and hold)")
+    assert note in text.split("library (")[0] and note in str(read_liberty(merged)["comment"])
+    cell = read_liberty(merged).get_groups("cell")[0]
+    assert cell.get("cell_leakage_power") is None and not cell.get_groups("leakage_power")
+    timing = {}
+    for pin in cell.get_groups("pin"):
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert pin.get(k) is None, (pin.args[0], k)
+        for t in pin.get_groups("timing"):
+            timing[(str(pin.args[0]).strip('"'), str(t["related_pin"]).strip('"'),
+                    str(t["timing_type"]))] = t
+    assert sorted(timing) == [("Q", "RESET_B", "clear"), ("Q_N", "RESET_B", "preset")]
+    for arc in arcs:
+        t = timing[(arc["pin"], "RESET_B", arc["timing_type"])]
+        assert sorted(g.group_name for g in t.groups) == sorted(arc["tables"])
+        for name, grid in arc["tables"].items():
+            written = t.get_groups(name)[0].get_array("values").tolist()
+            assert [pytest.approx(r) for r in grid] == written, name
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(arcs=_reset_arcs() + cell_record()["arcs"]), "holds CLK to Q arc outside"),
+    (dict(capacitance=cell_record()["capacitance"]), "holds capacitance outside"),
+    (dict(capacitance={}, leakage=[{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 400.0}]),
+     "holds leakage outside"),
+    (dict(capacitance={}, constraints=[{"pin": "D"}]), "holds constraints outside"),
+], ids=["clock-arc", "capacitance", "leakage", "constraints"])
+def test_figures_outside_the_record_groups_are_refused(tmp_path, kit, change, message):
+    rec = cell_record(groups=["reset"], **dict({"arcs": _reset_arcs(), "capacitance": {}}, **change))
+    path = _put(tmp_path / "build", rec)
+    with pytest.raises(lw.LibertyError, match=re.escape(f"{path}: {CELL}: {message} its groups "
+                                                        "['reset']")):
+        lw.write_all(tmp_path / "build", kit)
 
 
 def test_a_failed_write_removes_the_library(tmp_path, kit):

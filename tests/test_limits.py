@@ -194,7 +194,7 @@ def _written(cell, pin, timing_type, table):
 def test_tables_follow_the_template_axis_order(kit, tmp_path, swapped):
     """Every value of each table differs (1 + row + column / 100), so the value at row 1, column
     3 (counting from 0) tells a transposed table from one that is not."""
-    rec = cell_record(groups=["delay", "constraints"])
+    rec = cell_record(groups=["clock", "pins", "constraints"])
     arc = rec["arcs"][0]
     slews, loads = arc["slews"], arc["loads"]
     arc["tables"] = {"cell_rise": [[1 + i + j / 100 for j in range(len(loads))]

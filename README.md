@@ -86,19 +86,27 @@ overnight): today Fig. 1, one die at G = 0 with 50 (500) instances of ro1 and ro
 written to reports/paper.md by `python -m murocor.report_paper`, and the fab campaigns of the
 Eq. (4) sets for the tables that come with `estimate`.
 
-`char` measures clock-to-Q, RESET_B to Q and Q_N, pin capacitance and leakage on the shipped
-delay grid (with the load points murocor/grid_points.json adds), and setup and hold on D on the
-shipped constraint grid (reports/char.md says how). `--groups delay` leaves setup and hold out;
-the library keeps its name and says in its header and its `comment` which groups it holds. char
-writes the cell netlist through the one netlist writer (build/netlist/nom/{cell}.sp), the
-measured points (build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
+`char` measures a cell in four groups, all of them by default: `clock` (the clock-to-Q arcs),
+`reset` (RESET_B to Q and Q_N, the clear and preset arcs) and `pins` (pin capacitance and leakage)
+on the shipped delay grid with the load points murocor/grid_points.json adds, and `constraints`
+(setup and hold on D) on the shipped constraint grid (reports/char.md says how). `--groups` names
+any of them, each once, and `delay` stands for clock, reset and pins. Every group in the cell's
+JSON carries the sha256 of the netlist it was measured on. A run keeps the groups of the JSON
+already there that it does not measure again only when they were measured on the same netlist for
+the same library, cell, die, kit, corner and supply. The others are dropped, and char says on
+stderr which groups went and why. A JSON already there that can't be read stops the run before its
+first deck. The Liberty holds only the groups its JSON holds (a library of the reset group alone
+has no clock-to-Q arc and no pin capacitance), and a JSON whose groups carry two netlists is
+refused. The library keeps its name and says in its header and its `comment` which groups it holds
+and which were left out. char writes the cell netlist through the one netlist writer
+(build/netlist/nom/{cell}.sp), the measured points
+(build/char/murocor_nom_tt_1p20V_25C/{cell}.json), one library a cell
 (build/lib/murocor_nom_tt_1p20V_25C/{cell}.lib) and the merged library
-(build/lib/murocor_nom_tt_1p20V_25C.lib). A library that can't be written from its JSON is
-removed, so sign-off never reads Liberty that no longer matches it. Decks run on `--jobs`
-workers, one run folder each (build/run/, removed after each batch); results are cached in
-build/cache/ keyed by the expanded deck, so a rerun simulates only what changed or is missing,
-and two commands can share one build folder. A deck whose measure fails is kept in
-build/failed/ until it passes.
+(build/lib/murocor_nom_tt_1p20V_25C.lib). A library that can't be written from its JSON is removed,
+so sign-off never reads Liberty that no longer matches it. Decks run on `--jobs` workers, one run
+folder each (build/run/, removed after each batch); results are cached in build/cache/ keyed by the
+expanded deck, so a rerun simulates only what changed or is missing, and two commands can share one
+build folder. A deck whose measure fails is kept in build/failed/ until it passes.
 
 ## Sign-off
 
