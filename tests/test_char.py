@@ -578,13 +578,15 @@ def test_groups_named_once_are_taken_in_their_order(names, groups):
     ("clock,delay", "--groups clock,delay: clock is named more than once"),
 ], ids=["empty", "empty-item", "trailing-comma", "unknown", "unknown-last", "repeated",
         "repeated-in-delay", "repeated-in-delay-last"])
-def test_bad_groups_are_refused_before_any_deck(tmp_path, capsys, value, message):
+def test_bad_groups_are_refused_before_any_deck(tmp_path, capsys, monkeypatch, value, message):
     from murocor import cli
+    ran = []
+    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,), {"change": {}, "ran": ran}))
     build = tmp_path / "build"
     code = cli.main(["char", "--die", "nominal", "--cells", CELL, "--groups", value,
-                     "--build", str(build)])
+                     "--jobs", "1", "--build", str(build)])
     err = capsys.readouterr().err
     assert code == 1 and err.count("\n") == 1
     assert err.startswith(f"murocor char: error: {message}; the groups are clock, reset, pins, "
                           "constraints, and delay stands for clock, reset and pins"), err
-    assert not list(tmp_path.rglob("deck.sp")) and not (build / "cache").exists()
+    assert ran == [] and not build.exists()
