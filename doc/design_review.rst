@@ -2,8 +2,8 @@
 Design review
 =============
 
-Every finding on the architecture is listed here, a row each: the three rounds of "murocor:
-design review" (O, L and B, then R2-1 to R2-5 and R3-1 to R3-5), the plan's own tag O-sigma, and
+Every finding on the architecture is listed here, a row each: the four rounds of "murocor:
+design review" (O, L and B, then R2-1 to R2-5, R3-1 to R3-5 and R4-1 to R4-5), the plan's own tag O-sigma, and
 the four cases of issue 6 ("Cases from a second review of the plan"). The fix of each is in the
 architecture under the same tag. A row names the test or run that covers the fix as far as it is
 built. Where the part is not built yet, the row names its line on signoff/pending, which holds
@@ -286,3 +286,55 @@ landing.
      - The cell's own least width with slope-keeping edges and triangles; a 'tool:' row where
        sign-off itself is wrong.
      - Not built: ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_CLK``.
+   * - R4-1
+     - The budget's shares did not add up from measured deck counts and seconds a deck (fab's
+       364 decks alone needed 31 to 45 core-minutes against a share of 30).
+     - medium
+     - Shares re-totalled from measured ratios; ``make check`` prints its own core-minutes and
+       the seconds of one reference deck timed alone, so runs on other machines compare by
+       ratio; reports/bench.md gives each step's decks, seconds a deck and core-minutes.
+     - ``python -m murocor.corebench`` in ``make check``; tests/test_corebench.py (a child's
+       CPU time counted, a missing or garbled reference timing fails); reports/bench.md. Not
+       met: ``plan:budget:make-check``.
+   * - R4-2
+     - The budget was set against the workplace's 120-minute stop, so the user's 60 minutes
+       would be missed on 2 cores.
+     - medium
+     - A target of 110 core-minutes with sign-off's one-core tail; the 2-core projection stays
+       on the list until met; no time-out is added.
+     - reports/bench.md (the 2-core projection of the clean-clone run). Not met:
+       ``plan:budget:make-check``.
+   * - R4-3
+     - A fault build that re-measures RESET_B to Q alone would have written a library mixing
+       the patched cell's arcs with the unpatched cell's capacitance.
+     - high
+     - char's groups (clock, reset, pins, constraints) each carry the hash of the netlist they
+       were measured on; a run on another netlist drops the other groups; the writer refuses a
+       record of two netlists and writes only the groups held; the XP7 fault builds the reset
+       group alone.
+     - tests/test_char.py::test_a_run_of_one_group_on_another_netlist_drops_the_others,
+       ::test_a_run_of_one_group_on_the_same_netlist_keeps_the_others,
+       ::test_groups_of_another_run_are_never_kept; tests/test_liberty.py::
+       test_a_record_of_two_netlists_never_becomes_a_library and
+       ::test_a_reset_only_library_holds_only_the_reset_arcs; sign-off's faults check (the XP7
+       fault caught by arcs on RESET_B to Q).
+   * - R4-4
+     - Tests running beside sign-off could write into the build folder sign-off copies for a
+       fault.
+     - medium
+     - Tests run in parallel among themselves (pytest-xdist, one worker a job), read the main
+       job's outputs without writing there, and write only into folders of their own; ``make
+       check`` runs the tests and sign-off one after the other.
+     - The ``check`` and ``check-steps`` targets of the Makefile; tests/conftest.py
+       (``own_build``, and ``nominal_char`` refusing a missing or stale main-job record).
+   * - R4-5
+     - The 50 ppm check of the every-stage ring reading covered only one ring sample, not the
+       per-transistor samples and weak devices where an unsettled start would show.
+     - medium
+     - The check runs every sensor's decks, die 1's samples of every estimation-set sensor and
+       the screening's weak-device points of ro4 and ro5 at 1.08 V against 4 dropped and 12
+       counted periods, before the four-level decks went.
+     - ``make ring-check`` (reports/ring_check.md): the every-stage reading missed on one deck
+       (68.4 ppm, ro2@1.20 at -1 sigma_G of Vth_p; 3.5 ppm at half the time step) and was not
+       adopted; murocor's own reading stayed within 32.8 ppm on all 332 decks. Three levels
+       passed and were adopted.
