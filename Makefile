@@ -15,7 +15,8 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char sensors sensors-study fab paper lib check test signoff pending clean
+.PHONY: all install tools run char sensors sensors-study fab paper lib check check-steps test signoff \
+  pending clean
 
 all: run
 
@@ -84,8 +85,10 @@ sensors-study: install
 lib: install
 	$(PY) -m murocor.liberty --build $(BUILD)
 
-test: install
-	$(PY) -m pytest -q -ra
+# The tests read what `run` wrote to build/ (a rerun is served by the cache) and write only into
+# folders of their own, one pytest-xdist worker a job.
+test: install run
+	$(PY) -m pytest -q -ra -n $(JOBS)
 
 signoff: install
 	mkdir -p $(BUILD)
@@ -95,7 +98,17 @@ pending:
 	@echo "== signoff/pending: the unmet figures and what is not built yet =="
 	@cat signoff/pending
 
-check: install run test signoff pending
+# The steps run one after the other, also under `make -j`: sign-off copies build/ for each planted
+# fault, so nothing may write there meanwhile. The wrapper runs on the system Python to count the
+# venv's creation as well, and then times the reference deck.
+check:
+	$(PYTHON) -m murocor.corebench --name "make check" --python $(PY) --build $(BUILD) -- \
+	  $(MAKE) --no-print-directory check-steps
+
+check-steps:
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf $(BUILD)

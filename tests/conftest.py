@@ -1,9 +1,10 @@
-import os
+import json
 import shutil
 from pathlib import Path
 
 import pytest
 
+from murocor.files import source_commit
 from murocor.kit import Kit
 from murocor.spice import Deck, Runner
 
@@ -11,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 NOM_LIB = "murocor_nom_tt_1p20V_25C"
 CELL = "sg13g2_dfrbp_1"
+# what `make run` wrote: the tests only read it
+MAIN_BUILD = ROOT / "build"
 
 
 @pytest.fixture(scope="session")
@@ -26,15 +29,81 @@ def run_hand_deck(kit, tmp_path, name, text):
 
 
 @pytest.fixture(scope="session")
-def nominal_char(kit):
-    """The nominal library's measured cell, made as `make run` makes it (through the cache in
-    the project's build/, so after `make run` this costs seconds)."""
-    from murocor.char import characterise
+def own_build(tmp_path_factory):
+    """A build folder of this worker's own (pytest-xdist gives each worker its own tmp root)."""
+    return tmp_path_factory.mktemp("build")
+
+
+def main_job_file(path: Path) -> Path:
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: the tests read the main job's outputs, so run `make run` "
+                    "first", pytrace=False)
+    return path
+
+
+def main_job_json(path: Path) -> dict:
+    try:
+        rec = json.loads(main_job_file(path).read_text())
+    except (ValueError, UnicodeDecodeError) as exc:
+        pytest.fail(f"{path} is not valid JSON ({exc}): run `make run` again", pytrace=False)
+    if not isinstance(rec, dict):
+        pytest.fail(f"{path} holds no record: run `make run` again", pytrace=False)
+    return rec
+
+
+def expect_fresh(path: Path, what: str, found, now) -> None:
+    if found != now:
+        pytest.fail(f"{path} is stale: its {what} is {found!r}, the sources give {now!r} now; "
+                    "run `make run` again", pytrace=False)
+
+
+def main_job_char(kit, own: Path) -> Path:
+    """The nominal cell's record from the main job, checked against the netlist char would
+    write now (written into `own`), the sources' commit and the groups."""
+    from murocor import char as ch
+    from murocor import netlist as nl
+    from murocor.kit import sha256_file
+    path = MAIN_BUILD / "char" / NOM_LIB / f"{CELL}.json"
+    rec = main_job_json(path)
+    netlist = nl.write_cell_netlist(kit, CELL, nl.Offsets(), own / "netlist" / "nom" / f"{CELL}.sp",
+                                    header=f"die nominal, corner {kit.corner}")
+    expect_fresh(path, "netlist_sha256", rec.get("netlist_sha256"), sha256_file(netlist))
+    run = rec.get("run")
+    expect_fresh(path, "commit", run.get("commit") if isinstance(run, dict) else None,
+                 source_commit())
+    groups = rec.get("groups")
+    expect_fresh(path, "groups", sorted(groups) if isinstance(groups, list) else groups,
+                 sorted(ch.GROUPS))
+    return path
+
+
+def main_job_sensors(kit) -> tuple:
+    """The CI-scale sensors run's folder and its rows by sensor, if the sources give the same run
+    key and commit now."""
+    import csv
+    from murocor import sensors as S
+    vdds = sorted(v for v, _ in S.supplies_from_liberty(kit))
+    types, _ = S.check_request(kit, 21, vdds, 4, None)
+    key = S.run_key(21, vdds, kit.corner, [t.name for t in types], 4)
+    out = MAIN_BUILD / "sensors" / key
+    roset = main_job_json(out / "roset.json")
+    expect_fresh(out / "roset.json", "key", roset.get("key"), key)
+    expect_fresh(out / "roset.json", "commit", roset.get("commit"), source_commit())
+    with open(main_job_file(out / "sensitivity.csv"), newline="") as f:
+        rows = {r["sensor"]: r for r in csv.DictReader(f)}
+    return out, rows
+
+
+@pytest.fixture(scope="session")
+def nominal_char(kit, own_build):
+    """The nominal library's measured cell from `make run`, with its Liberty written anew into
+    this worker's own build folder (seconds, no ngspice)."""
     from murocor.liberty import write_all
-    build = ROOT / "build"
-    out = characterise(kit, CELL, "nominal", build, os.cpu_count(), 1.2, 25.0)
-    write_all(build, kit, [NOM_LIB])
-    return out, build / "lib" / f"{NOM_LIB}.lib"
+    rec = own_build / "char" / NOM_LIB / f"{CELL}.json"
+    rec.parent.mkdir(parents=True)
+    shutil.copyfile(main_job_char(kit, own_build), rec)
+    merged, = write_all(own_build, kit, [NOM_LIB])
+    return rec, merged
 
 
 def cell_record(cell=CELL, **change) -> dict:

@@ -135,12 +135,9 @@ def test_short_ring_against_the_long_one(kit, tmp_path, monkeypatch):
 
 @pytest.fixture(scope="session")
 def ci_sensors(kit):
-    """The CI-scale sensors run, as `make run` makes it (through the project's cache)."""
-    vdds = [v for v, _ in S.supplies_from_liberty(kit)]
-    out = S.run(kit, 21, vdds, ROOT / "build", os.cpu_count(), stream=io.StringIO())
-    import csv
-    rows = {r["sensor"]: r for r in csv.DictReader(open(out / "sensitivity.csv"))}
-    return out, rows
+    """The CI-scale sensors run, read where `make run` wrote it."""
+    from conftest import main_job_sensors
+    return main_job_sensors(kit)
 
 
 @pytest.mark.spice

@@ -25,8 +25,23 @@ signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. 
 (reports/bench.md names both runs); each step prints a progress line every 5% of its decks, and a
 rerun simulates only what changed.
 
-`JOBS=N` sets the number of ngspice runs at once (`make run JOBS=2`); it defaults to the core
-count, as each command's `--jobs` does. Zero or a negative count is refused. Other targets:
+`make check` runs `make test`, `make signoff` and the pending list one after the other, also under
+`make -j`, because sign-off copies build/ for each planted fault and nothing may write there
+meanwhile. `make test` runs `make run` first (seconds when its decks are cached) and then pytest
+with one pytest-xdist worker a job. The tests read the main job's outputs in build/ (char's cell
+record and the sensors run) and write only into pytest's temporary folders, which are each
+worker's own. A test that reads an output `make run` has not written, or one made from other
+sources (another cell netlist, commit, char groups or sensors run key), fails with an error naming
+`make run`.
+
+`make check` ends with one line: its core-minutes (the user plus system CPU time of every process
+it started and waited for, the venv's creation included) and the seconds of the reference deck, the
+nominal ro1 ring at 1.20 V with 21 stages, simulated alone on one job outside the cache after
+everything else. Both are kept in build/bench/check.json. Neither is a pass mark, but a reference
+timing that is missing or can't be read fails `make check`.
+
+`JOBS=N` sets the number of ngspice runs at once (`make run JOBS=2`) and of test workers; it
+defaults to the core count, as each command's `--jobs` does. Zero or a negative count is refused. Other targets:
 `make lib` rewrites every cell's Liberty from build/char/{lib}/{cell}.json and merges them into
 build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
 
