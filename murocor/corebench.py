@@ -89,16 +89,15 @@ def wrap(name: str, command: list, python: str, build: Path) -> int:
     step = [python, "-m", "murocor.corebench", "reference", "--build", str(build),
             "--out", str(reference_json)]
     try:
-        step_status = exit_status(subprocess.run(step).returncode)
+        how = f"the reference step exited {exit_status(subprocess.run(step).returncode)}"
     except KeyboardInterrupt:
         return 130
     except OSError as exc:
-        step_status = 127
-        print(f"corebench: error: can't start {python}: {exc.strerror or exc}", file=sys.stderr)
+        how = f"{python} could not be started: {exc.strerror or exc}"
     try:
         reference, problem = read_reference(reference_json), None
     except BenchError as exc:
-        reference, problem = None, f"{exc} (the reference step exited {step_status})"
+        reference, problem = None, f"{exc} ({how})"
 
     cpu = core_seconds()
     line = f"{name}: {cpu / 60:.1f} core-minutes (user+sys of every process it started)"
