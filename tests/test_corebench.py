@@ -155,7 +155,7 @@ def _char_record(kit, tmp_path, **change):
     netlist = nl.write_cell_netlist(kit, CELL, nl.Offsets(), tmp_path / "today.sp",
                                     header=f"die nominal, corner {kit.corner}")
     rec = {"netlist_sha256": sha256_file(netlist), "run": {"commit": source_commit()},
-           "groups": ["delay", "constraints"]}
+           "groups": ["clock", "reset", "pins", "constraints"]}
     rec.update(change)
     path = tmp_path / "main" / "char" / NOM_LIB / f"{CELL}.json"
     path.parent.mkdir(parents=True)
@@ -168,10 +168,10 @@ def _char_record(kit, tmp_path, **change):
     ({"netlist_sha256": "0" * 64}, "netlist_sha256"),
     ({"run": {"commit": "0000000"}}, "commit"),
     ({"run": None}, "commit"),
-    ({"groups": ["delay"]}, "groups"),
-    ({"groups": ["constraints", "delay"]}, None),
+    ({"groups": ["clock", "reset", "pins"]}, "groups"),
+    ({"groups": ["constraints", "pins", "reset", "clock"]}, None),
     ({"groups": None}, "groups"),
-], ids=["today", "other-netlist", "other-commit", "no-run", "delay-only", "groups-reordered",
+], ids=["today", "other-netlist", "other-commit", "no-run", "no-constraints", "groups-reordered",
                     "no-groups"])
 def test_a_stale_char_record_fails_naming_what_differs(kit, tmp_path, monkeypatch, change, what):
     path = _char_record(kit, tmp_path, **change)
