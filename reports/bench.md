@@ -141,27 +141,10 @@ a dF change of 0.001% is 10 ppm).
 
 Largest dF change over every sensor: 24.4 ppm.
 
-The window an earlier probe proposed, 1 period dropped and 2 counted, was tried first and not adopted:
-read from two crossing times it moved dF by up to 69.4 ppm (ro3@1.08), and 3 of the 15 sensors
-went past 50 ppm. A probe then measured the spans of several windows in one deck each, on the 85
-decks of ro2@1.20, ro2@1.50, ro3@1.08, ro3@1.20 and ro3@1.50 (a throw-away script, not kept in
-the project), against the same run at 8835b69. Largest dF change in ppm:
-
-| dropped, counted | periods simulated | largest dF change, ppm |
-|---|---|---|
-| 2, 5 (the old window, as a span) | 8 | 5.4 |
-| 1, 2 | 4 | 64.0 |
-| 2, 2 | 5 | 71.1 |
-| 1, 3 | 5 | 52.8 |
-| 1, 4 | 6 | 33.8 |
-| 2, 3 | 6 | 24.4 |
-| 3, 2 | 6 | 89.0 |
-| 1, 5 | 7 | 41.9 |
-
-The remaining change comes from the time step (a tenth of a stage delay), whose error on one
-crossing averages out only over more counted periods; a tolerance looser than the deck's
-(reltol 1e-4) was not tried, since the probe quoted in the plan's section "CI and set-up" found
-such changes move rings by up to 1734 ppm.
+The window an earlier probe proposed, 1 period dropped and 2 counted, was tried first and not
+adopted: read from two crossing times it moved dF by up to 69.4 ppm (ro3@1.08), and 3 of the 15
+sensors went past 50 ppm. The table of other windows that stood here came from a script that was
+not kept; `make ring-check` (issue 18, below) replaces it.
 
 Sensors at CI scale with the new decks (`murocor sensors --scale ci --vdd-from-liberty --jobs 8`
 on the tree committed as 9aa294b, part of the time beside two test runs of about 4 ngspice jobs

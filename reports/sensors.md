@@ -43,7 +43,7 @@ Supplies (`--vdd-from-liberty`): 1.08 V (sg13g2_stdcell_slow_1p08V_125C.lib), 1.
 
 ## Screening at the trained box's corners
 
-`python -m murocor.sensors --screen`, 21 stages, supplies [1.08, 1.2, 1.5] (531 decks, 272.5 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Points: G at +-3 sigma_G in all 16 sign patterns; each device of stage 0 alone at +4.5 sigma_R at sigma_R = 2 x nominal, on Vth and L together. A sensor that stops or slows more than 3x at any point is left out. Its rings dropped 2 periods and counted 5, where today's drop 2 and count 3; it has not been run again since.
+`python -m murocor.sensors --screen`, 21 stages, supplies [1.08, 1.2, 1.5] (531 decks, 77.8 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Points: G at +-3 sigma_G in all 16 sign patterns; each device of stage 0 alone at +4.5 sigma_R at sigma_R = 2 x nominal, on Vth and L together. A sensor that stops or slows more than 3x at any point is left out.
 
 | sensor | worst slowdown | at | verdict |
 |---|---|---|---|
@@ -56,8 +56,8 @@ Supplies (`--vdd-from-liberty`): 1.08 V (sg13g2_stdcell_slow_1p08V_125C.lib), 1.
 | ro2cap@1.08 | 1.35 | G++++ | kept |
 | ro2cap@1.20 | 1.27 | G++++ | kept |
 | ro2cap@1.50 | 1.17 | G++++ | kept |
-| ro2pass@1.08 | stops | G+--- | left out: G+---: stops, or slows more than 4x (no 8 periods in 4x the nominal time); G+--+: stops, or slows more than 4x (no 8 periods in 4x the nominal time) (+7 more) |
-| ro2pass@1.20 | stops | G+--- | left out: G+---: stops, or slows more than 4x (no 8 periods in 4x the nominal time); G+--+: stops, or slows more than 4x (no 8 periods in 4x the nominal time) (+7 more) |
+| ro2pass@1.08 | stops | G++++ | left out: G+---: stops, or slows more than 4x (no 7 periods in 4x the nominal time); G+--+: stops, or slows more than 4x (no 7 periods in 4x the nominal time) (+7 more) |
+| ro2pass@1.20 | stops | G+-++ | left out: G+---: stops, or slows more than 4x (no 7 periods in 4x the nominal time); G+--+: stops, or slows more than 4x (no 7 periods in 4x the nominal time) (+7 more) |
 | ro2pass@1.50 | 4.28 | G+--- | left out: G+---: slows 4.28x; G+--+: slows 4.08x (+2 more) |
 | ro3@1.08 | 1.46 | G++++ | kept |
 | ro3@1.20 | 1.42 | G++++ | kept |
@@ -76,23 +76,23 @@ Supplies (`--vdd-from-liberty`): 1.08 V (sg13g2_stdcell_slow_1p08V_125C.lib), 1.
 
 ### 21 stages (`s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4`)
 
-Run: `make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty` at commit 89b2258 (275 decks, 59.0 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per sigma_G (35 mV, 1 nm), least-squares slope k through dF at -1, -0.5, +0.5, +1 sigma_G; c is the curvature (% per sigma_G^2).
+Run: `make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty` at commit aeb4994 (155 decks, 18.8 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per sigma_G (35 mV, 1 nm): k is the central difference of dF at -1 and +1 sigma_G, and c the curvature from the same three points (% per sigma_G^2).
 
 | sensor | paper | f0 MHz | k vth_n (c) | k vth_p (c) | k l_n (c) | k l_p (c) | screening |
 |---|---|---|---|---|---|---|---|
 | ro1@1.08 | RO#1 | 715.0 | -5.33 (-0.07) | -4.96 (-0.09) | -0.05 (0.00) | -0.84 (0.01) | ok |
 | ro1@1.20 | RO#1 | 901.9 | -4.34 (-0.05) | -4.02 (-0.07) | -0.11 (0.00) | -0.86 (0.01) | ok |
 | ro1@1.50 | RO#1 | 1339.7 | -2.89 (-0.02) | -2.58 (-0.04) | -0.20 (0.00) | -0.87 (0.01) | ok |
-| ro2@1.08 | RO#2 | 132.8 | -13.68 (2.12) | -3.04 (-0.19) | 0.28 (0.01) | -0.31 (0.01) | ok |
-| ro2@1.20 | RO#2 | 182.5 | -14.64 (1.94) | -1.38 (-0.17) | 0.27 (0.01) | -0.31 (0.01) | ok |
-| ro2@1.50 | RO#2 | 348.1 | -13.48 (0.77) | 0.63 (-0.13) | 0.09 (0.01) | -0.29 (0.00) | ok |
-| ro3@1.08 | RO#3 | 152.6 | -2.60 (-0.08) | -9.38 (0.76) | -0.06 (0.00) | -0.74 (0.01) | ok |
+| ro2@1.08 | RO#2 | 132.8 | -13.72 (2.12) | -3.04 (-0.19) | 0.28 (0.01) | -0.31 (0.01) | ok |
+| ro2@1.20 | RO#2 | 182.5 | -14.65 (1.93) | -1.37 (-0.17) | 0.27 (0.01) | -0.31 (0.01) | ok |
+| ro2@1.50 | RO#2 | 348.1 | -13.47 (0.77) | 0.62 (-0.13) | 0.09 (0.01) | -0.29 (-0.00) | ok |
+| ro3@1.08 | RO#3 | 152.6 | -2.60 (-0.08) | -9.39 (0.76) | -0.06 (0.00) | -0.74 (0.01) | ok |
 | ro3@1.20 | RO#3 | 194.6 | -1.70 (-0.09) | -9.27 (0.80) | -0.08 (0.00) | -0.83 (0.02) | ok |
 | ro3@1.50 | RO#3 | 312.6 | 0.04 (-0.12) | -8.58 (0.44) | -0.14 (0.00) | -1.05 (0.02) | ok |
 | ro4@1.08 | RO#4 | 385.2 | -3.03 (-0.26) | -4.49 (-0.15) | -0.13 (0.00) | -0.75 (0.01) | ok |
 | ro4@1.20 | RO#4 | 472.0 | -2.15 (-0.18) | -3.69 (-0.11) | -0.19 (0.00) | -0.76 (0.01) | ok |
 | ro4@1.50 | RO#4 | 661.0 | -0.95 (-0.08) | -2.45 (-0.05) | -0.28 (0.00) | -0.77 (0.01) | ok |
-| ro5@1.08 | RO#5 | 326.3 | -3.48 (-0.18) | -3.25 (-0.20) | -0.09 (0.00) | -0.78 (0.01) | ok |
+| ro5@1.08 | RO#5 | 326.3 | -3.48 (-0.18) | -3.26 (-0.20) | -0.09 (0.00) | -0.78 (0.01) | ok |
 | ro5@1.20 | RO#5 | 396.8 | -2.69 (-0.13) | -2.53 (-0.13) | -0.15 (0.00) | -0.79 (0.01) | ok |
 | ro5@1.50 | RO#5 | 550.1 | -1.50 (-0.07) | -1.51 (-0.07) | -0.24 (0.00) | -0.78 (0.01) | ok |
 
@@ -100,11 +100,11 @@ Sets of 4 (1365 scored). The estimation set has the least Vth error gain: the la
 
 | set | sensors | Vth gain, sigma_G per % | RMSE degrees | cond(K) |
 |---|---|---|---|---|
-| estimation | ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08 | 0.243 | 50.51 | 216 |
-| eq4-best | ro2@1.08, ro2@1.50, ro3@1.50, ro4@1.50 | 25.126 | 43.86 | 1.06e+04 |
-| eq4-worst | ro1@1.08, ro1@1.20, ro5@1.08, ro5@1.20 | 38.817 | 86.94 | 776 |
+| estimation | ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08 | 0.242 | 50.50 | 213 |
+| eq4-best | ro2@1.08, ro2@1.50, ro3@1.50, ro4@1.50 | 31.866 | 43.86 | 1.35e+04 |
+| eq4-worst | ro1@1.08, ro1@1.20, ro5@1.08, ro5@1.20 | 39.136 | 86.94 | 792 |
 
-Pairwise angles of the Eq. (4) best set: ro2@1.08|ro2@1.50 15.2, ro2@1.08|ro3@1.50 77.7, ro2@1.08|ro4@1.50 57.6, ro2@1.50|ro3@1.50 92.8, ro2@1.50|ro4@1.50 71.9, ro3@1.50|ro4@1.50 23.6.
+Pairwise angles of the Eq. (4) best set: ro2@1.08|ro2@1.50 15.2, ro2@1.08|ro3@1.50 77.8, ro2@1.08|ro4@1.50 57.7, ro2@1.50|ro3@1.50 92.8, ro2@1.50|ro4@1.50 71.9, ro3@1.50|ro4@1.50 23.6.
 The paper's Eq. (4) sets (Sec. IV-A, 101 stages, eight RO types, HSPICE runs of its own process): best 8.6 degrees, worst 89.3 degrees; a comparison, not a mark.
 
 Time step against a 2 ps run (nominal ring at the typical supply):
