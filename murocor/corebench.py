@@ -81,6 +81,7 @@ def wrap(name: str, command: list, python: str, build: Path) -> int:
         proc.wait()
         return 130
     wall = time.monotonic() - started
+    cpu = core_seconds()
 
     # reference deck, alone and last; an earlier run's timing must not stand in for it
     bench.mkdir(parents=True, exist_ok=True)
@@ -99,7 +100,6 @@ def wrap(name: str, command: list, python: str, build: Path) -> int:
     except BenchError as exc:
         reference, problem = None, f"{exc} ({how})"
 
-    cpu = core_seconds()
     line = f"{name}: {cpu / 60:.1f} core-minutes (user+sys of every process it started)"
     if reference is not None:
         line += f"; reference deck {reference['deck']}: {reference['seconds']:.2f} s alone"
@@ -131,7 +131,8 @@ def reference(build: Path, out: Path, stream=None) -> dict:
     measures, = runner.run([deck])
     record = {"deck": deck.name, "seconds": runner.deck_seconds[deck.name],
               "stages": len(re.findall(r"^XS\d+ ", deck.text, re.M)), "vdd": REFERENCE_VDD,
-              "span_ns": measures["span"] * 1e9, "jobs": runner.jobs, "cache": runner.use_cache,
+              "period_ns": 1e9 / study.frequency(measures), "jobs": runner.jobs,
+              "cache": runner.use_cache,
               "simulated": runner.stats["simulated"], "ngspice": ngspice_version(),
               "host_cores": os.cpu_count()}
     out = Path(out)
