@@ -86,9 +86,10 @@ lib: install
 	$(PY) -m murocor.liberty --build $(BUILD)
 
 # The tests read what `run` wrote to build/ (a rerun is served by the cache) and write only into
-# folders of their own, one pytest-xdist worker a job.
+# folders of their own, one pytest-xdist worker a job. Idle workers take tests queued on busy
+# ones (worksteal), so the few tests of a minute don't end the run on one worker.
 test: install run
-	$(PY) -m pytest -q -ra -n $(JOBS)
+	$(PY) -m pytest -q -ra -n $(JOBS) --dist worksteal
 
 signoff: install
 	mkdir -p $(BUILD)

@@ -27,9 +27,9 @@ rerun simulates only what changed.
 
 `make check` runs `make test`, `make signoff` and the pending list one after the other, also under
 `make -j`, because sign-off copies build/ for each planted fault and nothing may write there
-meanwhile. `make test` runs `make run` first (seconds when its decks are cached) and then pytest
-with one pytest-xdist worker a job. The tests read the main job's outputs in build/ (char's cell
-record and the sensors run) and write only into pytest's temporary folders, which are each
+meanwhile. `make test` runs `make run` first (under a minute when its decks are cached) and then
+pytest with one pytest-xdist worker a job. The tests read the main job's outputs in build/ (char's
+cell record and the sensors run) and write only into pytest's temporary folders, which are each
 worker's own. A test that reads an output `make run` has not written, or one made from other
 sources (another cell netlist, commit, char groups or sensors run key), fails with an error naming
 `make run`.
