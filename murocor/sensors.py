@@ -776,8 +776,8 @@ def add_parser(sub) -> None:
                        "build/sensors/{key}/. Every option is checked before the first deck.")
     p.add_argument("--stages", type=int, default=None, help="odd, 3 or more; default from --scale")
     p.add_argument("--scale", choices=sorted(SCALES), default="paper",
-                   help="ci: 21 stages; paper: 101 stages, an overnight run (7.49 core-hours by "
-                   "`--stages 101 --vdd-from-liberty --estimate-only`, an estimate that read 2.3x "
+                   help="ci: 21 stages; paper: 101 stages, an overnight run (4.92 core-hours by "
+                   "`--stages 101 --vdd-from-liberty --estimate-only`, an estimate that read 1.6x "
                    "low at 21 stages); an explicit --stages wins")
     p.add_argument("--vdd-from-liberty", action="store_true",
                    help="the lowest, the typical and the highest supply at or below 1.5 V of the "

@@ -20,9 +20,10 @@ kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
-signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. With cold caches `.ci/run` (that is,
-`make check`) took about 24 minutes on one 8-core machine and 43 to 48 minutes on a slower one
-(reports/bench.md names both runs); each step prints a progress line every 5% of its decks, and a
+signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. With cold caches
+`.ci/run` (that is, `make check`) took 23 minutes and 117.9 core-minutes on an 8-core machine in
+the clean-clone run at commit e14d3de, which reports/bench.md names with its steps; on 2 cores
+that projects to about 61 minutes. Each step prints a progress line every 5% of its decks, and a
 rerun simulates only what changed.
 
 `make check` runs `make test`, `make signoff` and the pending list one after the other, also under
@@ -148,10 +149,12 @@ fault of the plan not built yet; it is empty only when all is built.
 - murocor/netlist.py: the one netlist writer (series gate source for Vth, edited l for L)
 - murocor/spice.py: deck templates (murocor/decks/*.sp.j2), workers, measure parsing, cache
 - murocor/char.py, murocor/liberty.py, murocor/grid.py: measuring, writing Liberty, table grids
-- murocor/sensors.py, murocor/roset.py, murocor/report_sensors.py: rings, sets, their report
+- murocor/sensors.py, murocor/roset.py, murocor/report_sensors.py: rings, sets, their report;
+  murocor/ring_check.py: the check of the ring reading and of three levels (`make ring-check`)
 - murocor/fab.py, murocor/report_fab.py, murocor/report_paper.py: virtual dies, their report, the
   paper's figures
-- murocor/cmdline.py, murocor/files.py: what the commands share, and writing results whole
+- murocor/cmdline.py, murocor/files.py: what the commands share, and writing results whole;
+  murocor/corebench.py: `make check`'s core-minutes and the reference deck's seconds
 - tests/: pytest; tests/cases/ holds inputs the project writes itself, tests/faults/ planted bugs
-- reports/: short reports (bench, char grid study, sensors, fab, paper, bad input); doc/design_review.rst:
+- reports/: short reports (bench, char grid study, sensors, ring check, fab, paper, bad input); doc/design_review.rst:
   every design review finding with its fix and the test or run that covers it

@@ -4,6 +4,94 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## The budget at CI scale (issue 18)
+
+`make check` aims at 110 core-minutes in all, so that a 2-core machine ends it within 60 minutes,
+and sign-off's fault builds run on one core on every machine. The table sets each step of the
+clean-clone run at commit d670c06 (before) beside the one at commit e14d3de (after). Both are
+`bash .ci/run` on a clean clone of main beside the specification's lock, with an empty HOME and
+cold caches, on an 8-core machine (Intel Xeon at 2.00 GHz). The figures of d670c06 are those its
+steps printed; for the run at e14d3de the machine was shared during its first ten minutes, while
+char ran, with a test run of another checkout (load 3 to 10 on 8 cores).
+
+| step | target, core-minutes | decks before | seconds a deck before | core-minutes before | decks after | seconds a deck after | core-minutes after |
+|---|---|---|---|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group | 35 with the whole CI sample | 276 | 17.7 | 81.3 | 276 | 14.2 | 65.5 |
+| sensors, 21 stages | 10 | 275 | 9.4 | 43.2 | 155 | 7.7 | 19.8 |
+| fab, main campaign c3-i20-s11-r35-23f494 | | 244 | 8.3 | 33.8 | 244 | 6.3 | 25.8 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 124 | 9.1 | 18.9 | 124 | 6.5 | 13.4 |
+| fab, both | 25 | 368 | | 52.7 | 368 | | 39.2 |
+| pytest | 6 with install | 385 tests | | 385 s wall, serial | 481 tests | | 120 s wall on 8 workers |
+| sign-off's faults check, one core | under 300 s | | | 632 s wall | | | 214.5 s wall |
+
+Steps before and after ran the same decks but where this issue changed them. Sensors take each k
+from three levels (-1, 0 and +1 sigma_G of one parameter) instead of five, 9 ring decks a sensor
+instead of 17, adopted after `make ring-check` (below). The RESET_B-to-Q decks solve with KLU
+(below). The XP7 fault's build measures the 7 RESET_B decks of the patched cell
+(`make char CHAR_GROUPS=reset`) instead of its 16 delay decks. fab ran the same 368 decks, and its
+seconds a deck fell from 8.3 and 9.1 to 6.3 and 6.5 with no change to its decks but the window's
+end (7 periods instead of 6, which `autostop` never reaches on a ring that runs). The difference
+is the machine's, which ran the ring decks of both runs at other speeds: issue 10's fab decks took
+10 core-seconds on average.
+
+The whole run at e14d3de took 1398 s wall (23 min 18 s) and ended with `make check: 117.9
+core-minutes (user+sys of every process it started); reference deck ring.ro1.1p20.s21.nom: 2.87 s
+alone`. Its exit status was 0, its last sign-off line `SIGNOFF PASS murocor`, with arcs 35 of 35
+and faults 2 of 2 (XP7 caught by arcs on RESET_B to Q fall, 367.7 ps in the table against 303.3 ps
+from ngspice). The run at d670c06 came to 225 core-minutes (the shell's user and system time) in
+50 minutes of wall time in another clean-clone run of that commit; its reference deck was not
+timed.
+
+On 2 cores the run projects to about 61 minutes: the 114.3 core-minutes outside sign-off's faults
+check halved, plus that check's 3.6 minutes on one core. A machine whose reference deck takes
+longer than 2.87 s scales both by the ratio.
+
+Targets missed, and why:
+
+- The whole run, 117.9 against 110 core-minutes. It is still over while sensors and fab are.
+- Sensors, 19.8 against 10. The every-stage ring reading, which a probe put at 0.58 to 0.67 of a
+  ring deck's time, was not adopted: it missed the 50 ppm limit on one deck of 332 (below).
+- fab, 39.2 against 25, for the same reason: its 368 decks are ring decks read the earlier way.
+
+These figures stand on signoff/pending as plan:budget:make-check.
+
+## Ring decks: the reading and three levels, checked (issue 18)
+
+`make ring-check` (`python -m murocor.ring_check --jobs 8`, not run by CI) writes
+reports/ring_check.md; its run at commit d4c796d is the one quoted here. It ran 1041 decks: every
+sensor's 17 decks at 21 stages, die 1's 20 random-offset samples of each estimation-set sensor
+(main campaign) and the screening's weak-device points of ro4 and ro5 at 1.08 V, each read three
+ways, and 4 more at half the time step for the one miss. Their ngspice time came to 41.6 core-minutes
+as murocor reads them (2 periods dropped and 3 counted at stage 0's node), 25.1 read at every
+stage (one dropped and one counted at each stage's node), and 188.7 with the reference (4 dropped
+and 12 counted at stage 0's node).
+
+| reading | largest dF change against the reference, ppm | at | decks beyond 50 ppm |
+|---|---|---|---|
+| murocor's (2 dropped, 3 counted at stage 0) | 32.8 | ro3@1.08, die 1 instance 4 | 0 of 332 |
+| every stage (1 dropped, 1 counted at each) | 68.4 | ro2@1.20, Vth_p at -1 sigma_G | 1 of 332 |
+
+The every-stage reading was therefore not adopted. On the one deck it missed, both readings were
+run again with their nominal ring at half the time step (6.45 ps): there they lie 3.5 ppm apart,
+where at the deck's own 12.9 ps step the reference's later periods run about 60 ppm longer than
+its first ones. The reference, not the every-stage reading, is the one that moves with the step on
+that deck, but the limit is set against the reference, and it was not met.
+
+Three levels against the four-level fit, from the decks as murocor reads them: every k of the 15
+sensors lies within 2% (relative) or 0.01% per sigma_G of the fit (the largest difference 0.043%
+per sigma_G, ro2@1.08's Vth_n, 0.32% of its k), and the estimation set and both Eq. (4) sets come
+out the same. Three levels were adopted.
+
+## RESET_B-to-Q decks with KLU (issue 18)
+
+The 40-copy RESET_B deck at 0.174 ns slew, as char writes it, timed whole as a process with and
+without `klu` on its `.options` line, three pairs alternated on the machine at load 5 to 6: cpu
+seconds with KLU 23.9 / 28.6 / 35.1 (min / median / max), without it 35.9 / 36.6 / 40.3, a ratio
+of 0.65 / 0.80 / 0.87. Every one of its 160 measures printed the same digits. `make char
+CHAR_GROUPS=reset JOBS=7` at commit c02f9bc without KLU and again with it (commit aeb4994) wrote
+the same 1400 values of the reset group (every table entry and side state of both arcs), in 349.1
+and 257.2 core-seconds of ngspice for the 7 decks.
+
 ## char, murocor_nom, sg13g2_dfrbp_1 (issue 2)
 
 Run: `rm -rf build && make run JOBS=8` at commit 6d57905, on an 8-core machine (ngspice-45,
@@ -35,9 +123,9 @@ machine shared with two other runs):
 `signoff run signoff/murocor.toml` at commit 6d57905, on the same machine after that run: 10 min 4 s wall, of which
 584 s are its faults check (the XP7 fault's build reruns char for the cell in a copy of the project;
 in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s. Since setup
-and hold were added, the XP7 fault's build reruns only the delay groups (`make char
+and hold were added, the XP7 fault's build reran only the delay groups (`make char
 CHAR_GROUPS=delay`): setup and hold would add about an hour on one core, and the fault concerns
-RESET_B to Q.
+RESET_B to Q. Since issue 18 it measures the reset group alone.
 
 ## sensors (issue 3)
 
