@@ -52,6 +52,13 @@ def k_within(k3: float, k4: float) -> bool:
     return abs(k3 - k4) <= max(K_REL * abs(k4), K_ABS)
 
 
+def within_limit(rows: list, reading: str) -> bool:
+    """Every row's dF in `reading` lies within LIMIT_PPM of the reference's."""
+    if not rows:
+        raise CheckError("no decks to judge")
+    return all(r[f"ppm_{reading}"] <= LIMIT_PPM for r in rows)
+
+
 def sets_of(vectors: dict, size: int = 4) -> dict:
     scored = score_sets(list(vectors), vectors, size)
     return {"estimation": estimation_set(scored)["set"], "eq4-best": scored[0]["set"],
@@ -187,7 +194,7 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
             "limit_ppm": LIMIT_PPM, "rows": rows, "k_rows": k_rows, "sets": sets,
             "half_step": half,
             "estimation_set_sampled": chosen,
-            "every_stage_kept": all(r["ppm_stages"] <= LIMIT_PPM for r in gated),
+            "every_stage_kept": within_limit(gated, "stages"),
             "three_levels_kept": (all(r["within"] for r in k_rows)
                                   and sets["k3"] == sets["k4"]),
             "decks": len(decks) + len(fdecks),
