@@ -6,8 +6,8 @@ ro5 and the screened-out candidates are transistor-level stages from murocor/dec
 A ring's frequency is read at the full-swing node (an inverter's output) of stage 0: two periods
 dropped, then three counted as one span (READING). Its time step is a tenth of its stage delay,
 taken from a driven chain of the same stages; every window is a fixed multiple of the nominal
-ring's time (counts, never seconds). A ring that does not complete its periods in its window raises an error, never a
-frequency; screening counts such rings instead.
+ring's time (counts, never seconds). A ring that does not complete its periods in its window
+raises an error, never a frequency; screening counts such rings instead.
 """
 from __future__ import annotations
 

@@ -314,7 +314,7 @@ def test_help_gives_the_defaults(args, capsys):
     if "--jobs" in text:
         assert "the core count)" in text
     if args == ["sensors"]:
-        assert "(default: paper)" in text and "7.49 core-hours" in text and "(default: 4)" in text
+        assert "(default: paper)" in text and "4.92 core-hours" in text and "(default: 4)" in text
     if args == ["fab"]:
         for default in ("dies, numbered from 1 (default: 3)", "the campaign's seed (default: 11)",
                         "(default from --scale: ci 20, paper 100)", "(default: paper)",
