@@ -30,9 +30,12 @@ instead of 17, adopted after `make ring-check` (below). The RESET_B-to-Q decks s
 (below). The XP7 fault's build measures the 7 RESET_B decks of the patched cell
 (`make char CHAR_GROUPS=reset`) instead of its 16 delay decks. fab ran the same 368 decks, and its
 seconds a deck fell from 8.3 and 9.1 to 6.3 and 6.5 with no change to its decks but the window's
-end (7 periods instead of 6, which `autostop` never reaches on a ring that runs). The difference
-is the machine's, which ran the ring decks of both runs at other speeds: issue 10's fab decks took
-10 core-seconds on average.
+end (7 periods instead of 6, which `autostop` never reaches on a ring that runs). The same decks
+vary that much from run to run on this machine: issue 10's fab decks took 10 core-seconds on
+average, and the next clean-clone run of this issue's tree, at commit 585ee0d with nothing else
+running, took 30.8 and 14.3 core-minutes for the two campaigns (7.6 and 6.9 s a deck), 18.5 for
+sensors, 48.5 for char, and 121.7 core-minutes for the whole of `make check` (reference deck 2.09 s
+alone, sign-off's faults check 206 s, exit 0, SIGNOFF PASS murocor).
 
 The whole run at e14d3de took 1398 s wall (23 min 18 s) and ended with `make check: 117.9
 core-minutes (user+sys of every process it started); reference deck ring.ro1.1p20.s21.nom: 2.87 s
@@ -72,10 +75,10 @@ and 12 counted at stage 0's node).
 | every stage (1 dropped, 1 counted at each) | 68.4 | ro2@1.20, Vth_p at -1 sigma_G | 1 of 332 |
 
 The every-stage reading was therefore not adopted. On the one deck it missed, both readings were
-run again with their nominal ring at half the time step (6.45 ps): there they lie 3.5 ppm apart,
-where at the deck's own 12.9 ps step the reference's later periods run about 60 ppm longer than
-its first ones. The reference, not the every-stage reading, is the one that moves with the step on
-that deck, but the limit is set against the reference, and it was not met.
+run again with their nominal ring at half the time step (6.5 ps instead of 13 ps): there they lie
+3.5 ppm apart. Halving the step moved that deck's dF by 87.6 ppm in the every-stage reading and by
+152.5 ppm in the reference, so the reference moves more with the step there; the limit is set
+against the reference, though, and it was not met.
 
 Three levels against the four-level fit, from the decks as murocor reads them: every k of the 15
 sensors lies within 2% (relative) or 0.01% per sigma_G of the fit (the largest difference 0.043%
