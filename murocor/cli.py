@@ -25,7 +25,8 @@ def _not_built(name: str):
 
 
 def _char(args) -> int:
-    from .char import CharError, characterise, check_request
+    from .char.profile import CharError
+    from .char.run import characterise, check_request
     from .netlist import NetlistError
     from .spice import SpiceError
     from .liberty import LibertyError, write_all

@@ -90,6 +90,33 @@ def refine_study(coarse_x: list, coarse_y: list, dense_x: list, dense_y: list, t
     return {"worst_x": worst_x, "worst_y": worst_y, "top": detail[:8]}
 
 
+def linear(xs: list, values: list, x: float) -> float:
+    """Liberty's lookup of a one-axis table (min_pulse_width) inside its grid."""
+    if len(values) != len(xs):
+        raise GridError(f"{len(values)} values for an axis of {len(xs)} points")
+    i, t = interp1_index(xs, x)
+    return (1 - t) * values[i] + t * values[i + 1]
+
+
+def refine_line(coarse_x: list, dense_x: list, tables: dict) -> dict:
+    """refine_study for one-axis tables: the worst miss ratio in each coarse interval."""
+    ix = [dense_x.index(v) for v in coarse_x]
+    worst = [0.0] * (len(coarse_x) - 1)
+    detail = []
+    for name in sorted(tables):
+        dense = tables[name]
+        coarse = [dense[i] for i in ix]
+        for a, x in enumerate(dense_x):
+            if a in ix:
+                continue
+            r = miss_ratio(linear(coarse_x, coarse, x), dense[a])
+            i, _ = interp1_index(coarse_x, x)
+            worst[i] = max(worst[i], r)
+            detail.append((r, name, x, None))
+    detail.sort(reverse=True)
+    return {"worst_x": worst, "worst_y": [], "top": detail[:8]}
+
+
 def _tables_of(rec: dict) -> dict:
     out = {}
     for a in rec["arcs"]:
@@ -99,7 +126,7 @@ def _tables_of(rec: dict) -> dict:
 
 
 def main(argv=None) -> int:
-    from .char import CharError
+    from .char.profile import CharError
     from .cmdline import build_folder, guarded, parser, positive_int
     from .kit import KitError
     from .netlist import NetlistError
@@ -117,7 +144,8 @@ def main(argv=None) -> int:
 
 
 def study(a, build: Path) -> int:
-    from .char import GRID_FILE, cell_profile, characterise, template_axes
+    from .char.profile import GRID_FILE, cell_profile, template_axes
+    from .char.run import characterise
     from .kit import Kit
     kit = Kit.from_env()
     shipped = kit.shipped_liberty()

@@ -83,7 +83,7 @@ _strip = unquote
 
 def _table(name: str, template: str, arc: dict, grid: list, shipped, indent: str) -> list:
     """A 2-D table in the template's own axis order (variable_1 is index_1)."""
-    from .char import template_axes
+    from .char.profile import template_axes
     axes = template_axes(shipped, template)
     order = [k for k, _ in axes["order"]]
     slews, loads = arc["slews"], arc["loads"]
@@ -110,7 +110,7 @@ def held_groups(rec: dict) -> list:
     """The record's groups, once each is known to have been measured on the record's own
     netlist. A record whose groups carry two netlists or more is refused, so no library ever mixes
     them."""
-    from .char import GROUPS
+    from .char.run import GROUPS
     groups, measured = rec["groups"], rec["measured"]
     unknown = [g for g in groups if g not in GROUPS]
     if unknown:
@@ -133,17 +133,19 @@ def held_groups(rec: dict) -> list:
 
 def cell_text(rec: dict, shipped) -> list:
     """The Liberty cell group of one measured cell: only what its groups hold."""
-    from .char import CharError, arc_group
+    from .char.profile import CharError
+    from .char.run import arc_group, con_group
     name = rec["cell"]
     groups = held_groups(rec)
     try:
         stray = [a for a in rec["arcs"] if arc_group(a) not in groups]
+        extra = ([f"{a['related_pin']} to {a['pin']} arc" for a in stray]
+                 + (["capacitance"] if rec["capacitance"] and "pins" not in groups else [])
+                 + (["leakage"] if rec.get("leakage") and "pins" not in groups else [])
+                 + [f"{c['timing_type']} of {c['pin']}" for c in rec.get("constraints", [])
+                    if con_group(c) not in groups])
     except CharError as exc:
         raise LibertyError(f"{name}: {exc}") from None
-    extra = ([f"{a['related_pin']} to {a['pin']} arc" for a in stray]
-             + (["capacitance"] if rec["capacitance"] and "pins" not in groups else [])
-             + (["leakage"] if rec.get("leakage") and "pins" not in groups else [])
-             + (["constraints"] if rec.get("constraints") and "constraints" not in groups else []))
     if extra:
         raise LibertyError(f"{name}: holds {', '.join(extra)} outside its groups {groups}")
     try:
@@ -207,9 +209,10 @@ def cell_text(rec: dict, shipped) -> list:
 
 
 def _constraint_text(con: dict, pin, shipped, indent: str) -> list:
-    """A setup or hold timing group: tables in the template's own axis order (index_1 is the
-    constrained pin's transition for CONSTRAINT_4x4; design review L3)."""
-    from .char import constraint_axes
+    """A constraint timing group (setup, hold, recovery, removal, min_pulse_width): tables in
+    the template's own axis order (index_1 is the constrained pin's transition for
+    CONSTRAINT_4x4; design review L3); a pulse-width template has that axis alone."""
+    from .char.profile import constraint_axes
     ax = constraint_axes(shipped, con["template"])
     kit_t = _kit_timing(pin, con)
     out = [f"{indent}timing () {{", f'{indent}  related_pin : "{con["related_pin"]}";']
@@ -219,8 +222,18 @@ def _constraint_text(con: dict, pin, shipped, indent: str) -> list:
     for tab in ("rise_constraint", "fall_constraint"):
         if tab not in con["tables"]:
             continue
-        grid = con["tables"][tab]        # grid[constrained][related]
-        cs, rs = con["constrained_slews"], con["related_slews"]
+        grid = con["tables"][tab]        # grid[constrained][related], or one row
+        cs = con["constrained_slews"]
+        if ax["order"] == ["constrained"]:
+            if len(grid) != len(cs) or any(isinstance(v, list) for v in grid):
+                raise LibertyError(f"{con['pin']} {con['timing_type']} {tab}: {len(grid)} values "
+                                   f"for {len(cs)} points")
+            out += [f"{indent}  {tab} ({con['template']}) {{",
+                    f'{indent}    index_1 ("{", ".join(_num(v) for v in cs)}");',
+                    f'{indent}    values ("{", ".join(_num(v) for v in grid)}");',
+                    f"{indent}  }}"]
+            continue
+        rs = con["related_slews"]
         if ax["order"] == ["constrained", "related"]:
             i1, i2, vals = cs, rs, grid
         else:
@@ -258,7 +271,7 @@ def _kit_timing(pin, arc):
 
 def groups_note(records: list) -> str:
     """Which of char's groups the library holds, and which were left out."""
-    from .char import GROUP_CONTENTS, GROUPS
+    from .char.run import GROUP_CONTENTS, GROUPS
 
     def held(groups) -> str:
         unknown = [g for g in groups if g not in GROUPS]

@@ -285,11 +285,12 @@ class Runner:
                     proc.kill()
 
     # -- a batch ------------------------------------------------------------------------------
-    def run(self, decks: list[Deck], failures: str = "raise") -> list:
+    def run(self, decks: list[Deck], failures: str = "raise", progress: bool = True) -> list:
         """Measures of every deck, in order. Every deck is tried; then, if any failed, one
         SpiceError lists them (the good ones are cached, so a rerun simulates only the rest).
         With failures="return", a failed deck's place holds its SpiceError instead (never a
-        number, never cached): for studies that count failures, such as a ring that stops."""
+        number, never cached): for studies that count failures, such as a ring that stops.
+        progress=False leaves the progress lines to the caller (a search of many short rounds)."""
         if failures not in ("raise", "return"):
             raise ValueError(f"failures={failures!r}")
         names = [d.name for d in decks]
@@ -320,6 +321,8 @@ class Runner:
         t_start = time.monotonic()
 
         def report_progress():
+            if not progress:
+                return
             frac = done["n"] / n
             if frac + 1e-12 >= done["next"] or done["n"] == n:
                 while done["next"] <= frac + 1e-12:

@@ -60,8 +60,8 @@ def expect_fresh(path: Path, what: str, found, now) -> None:
 def main_job_char(kit, own: Path) -> Path:
     """The nominal cell's record from the main job, checked against the netlist char would
     write now (written into `own`), the sources' commit and the groups."""
-    from murocor import char as ch
     from murocor import netlist as nl
+    from murocor.char.run import GROUPS
     from murocor.kit import sha256_file
     path = MAIN_BUILD / "char" / NOM_LIB / f"{CELL}.json"
     rec = main_job_json(path)
@@ -73,7 +73,7 @@ def main_job_char(kit, own: Path) -> Path:
                  source_commit())
     groups = rec.get("groups")
     expect_fresh(path, "groups", sorted(groups) if isinstance(groups, list) else groups,
-                 sorted(ch.GROUPS))
+                 sorted(GROUPS))
     return path
 
 

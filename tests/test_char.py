@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import CASES, CELL, NOM_LIB, ROOT, run_hand_deck
-from murocor import char as ch
+from murocor.char import delay, profile, run
 from murocor import liberty as lw
 from murocor.kit import Kit, KitError, read_liberty
 
@@ -113,33 +113,33 @@ def test_leakage_against_hand_written_decks(kit, tmp_path, nominal_char):
 @pytest.mark.parametrize("order", [["c0d0", "c1d1", "c0d1"], ["c0d1", "c1d1", "c0d0"]])
 def test_slowest_picks_the_greatest_in_either_order(order):
     vals = {"c0d0": 1.0, "c0d1": 3.0, "c1d1": 2.0}
-    assert ch.slowest({k: vals[k] for k in order}) == "c0d1"
-    assert ch.slowest({"b": 2.0, "a": 2.0}) == "a"
-    with pytest.raises(ch.CharError):
-        ch.slowest({})
+    assert delay.slowest({k: vals[k] for k in order}) == "c0d1"
+    assert delay.slowest({"b": 2.0, "a": 2.0}) == "a"
+    with pytest.raises(profile.CharError):
+        delay.slowest({})
 
 
 def test_lib_name():
-    assert ch.lib_name("nominal", "tt", 1.2, 25) == "murocor_nom_tt_1p20V_25C"
-    assert ch.lib_name("die2", "ss", 1.08, -40) == "murocor_die2_ss_1p08V_m40C"
+    assert profile.lib_name("nominal", "tt", 1.2, 25) == "murocor_nom_tt_1p20V_25C"
+    assert profile.lib_name("die2", "ss", 1.08, -40) == "murocor_die2_ss_1p08V_m40C"
 
 
 def test_ramp_of_a_slew():
-    assert ch.ramp_ns(0.174, 20, 80) == pytest.approx(0.29)
-    assert "0.1n 0.6" in ch.pwl([(0, 0), (0.1, 0.6)])
-    with pytest.raises(ch.CharError):
-        ch.pwl([(0, 0), (0, 1)])
+    assert profile.ramp_ns(0.174, 20, 80) == pytest.approx(0.29)
+    assert "0.1n 0.6" in profile.pwl([(0, 0), (0.1, 0.6)])
+    with pytest.raises(profile.CharError):
+        profile.pwl([(0, 0), (0, 1)])
 
 
 def test_template_axes_follow_the_variables(kit):
     lib = kit.shipped_liberty()
-    ax = ch.template_axes(lib, "TIMING_DELAY_7x7ds1")
+    ax = profile.template_axes(lib, "TIMING_DELAY_7x7ds1")
     assert [k for k, _ in ax["order"]] == ["slew", "load"]
     assert ax["slew"][0] == 0.0186 and ax["load"][-1] == 0.3
-    ax = ch.template_axes(lib, "CONSTRAINT_4x4")
+    ax = profile.template_axes(lib, "CONSTRAINT_4x4")
     assert [v for _, v in ax["order"]] == ["constrained_pin_transition", "related_pin_transition"]
-    with pytest.raises(ch.CharError, match="no lu_table_template"):
-        ch.template_axes(lib, "NOPE")
+    with pytest.raises(profile.CharError, match="no lu_table_template"):
+        profile.template_axes(lib, "NOPE")
 
 
 @pytest.mark.spice
@@ -230,11 +230,11 @@ def test_char_refuses_bad_input(tmp_path):
 
 
 def test_constraint_axes_follow_the_variables(kit):
-    ax = ch.constraint_axes(kit.shipped_liberty(), "CONSTRAINT_4x4")
+    ax = profile.constraint_axes(kit.shipped_liberty(), "CONSTRAINT_4x4")
     assert ax["order"] == ["constrained", "related"]
     assert ax["constrained"] == [0.0186, 0.51636, 1.263, 2.5074]
-    with pytest.raises(ch.CharError, match="not a constraint axis"):
-        ch.constraint_axes(kit.shipped_liberty(), "TIMING_DELAY_7x7ds1")
+    with pytest.raises(profile.CharError, match="not a constraint axis"):
+        profile.constraint_axes(kit.shipped_liberty(), "TIMING_DELAY_7x7ds1")
 
 
 @pytest.mark.spice
@@ -348,22 +348,22 @@ def test_a_hold_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
 def test_added_grid_points_missing_or_garbled_fail(kit, tmp_path, monkeypatch):
     axes = {"slew": [0.1, 0.2], "load": [0.001, 0.01]}
     grid_file = tmp_path / "grid_points.json"
-    monkeypatch.setattr(ch, "GRID_FILE", grid_file)
+    monkeypatch.setattr(profile, "GRID_FILE", grid_file)
     grid_file.write_text(json.dumps({"added": {CELL: {"T": {"load": [0.005]}}}}))
-    assert ch.table_grid(CELL, "T", axes) == {"slew": [0.1, 0.2], "load": [0.001, 0.005, 0.01]}
-    assert ch.table_grid("other", "T", axes) == axes
+    assert profile.table_grid(CELL, "T", axes) == {"slew": [0.1, 0.2], "load": [0.001, 0.005, 0.01]}
+    assert profile.table_grid("other", "T", axes) == axes
     for text in ("{ not json", json.dumps({"points": {}}), json.dumps({"added": [1]}),
                  json.dumps({"added": {CELL: {"T": {"load": ["x"]}}}})):
         grid_file.write_text(text)
-        with pytest.raises(ch.CharError, match="grid_points.json is garbled"):
-            ch.table_grid(CELL, "T", axes)
+        with pytest.raises(profile.CharError, match="grid_points.json is garbled"):
+            profile.table_grid(CELL, "T", axes)
     # refused by char's own check, before any deck
     grid_file.write_text("{ not json")
-    with pytest.raises(ch.CharError, match="grid_points.json is garbled"):
-        ch.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))
+    with pytest.raises(profile.CharError, match="grid_points.json is garbled"):
+        run.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))
     grid_file.unlink()
-    with pytest.raises(ch.CharError, match="grid_points.json is missing"):
-        ch.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))
+    with pytest.raises(profile.CharError, match="grid_points.json is missing"):
+        run.check_request(kit, [CELL], "nominal", 1.2, 25.0, ("delay",))
 
 
 class _FakeRunner:
@@ -401,8 +401,8 @@ class _FakeRunner:
 
 
 def _fake_char(kit, tmp_path, monkeypatch, change):
-    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,), {"change": change}))
-    return ch.characterise(kit, CELL, "nominal", tmp_path / "build", 1, 1.2, 25.0,
+    monkeypatch.setattr(run, "Runner", type("Runner", (_FakeRunner,), {"change": change}))
+    return run.characterise(kit, CELL, "nominal", tmp_path / "build", 1, 1.2, 25.0,
                            stream=io.StringIO(), slews=[0.0966], loads=[0.0066],
                            groups=("delay",))
 
@@ -413,7 +413,7 @@ def test_a_pin_capacitance_not_above_zero_is_refused(kit, tmp_path, monkeypatch,
     written, zero and a charge out of the pin are refused with the pin named."""
     change = {"c_d_q_rise": -charge}
     if refused:
-        with pytest.raises(ch.CharError, match=f"{CELL}/D: rise_pF = .* is not positive"):
+        with pytest.raises(profile.CharError, match=f"{CELL}/D: rise_pF = .* is not positive"):
             _fake_char(kit, tmp_path, monkeypatch, change)
     else:
         rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
@@ -428,7 +428,7 @@ def test_a_leakage_state_that_missed_q_is_refused(kit, tmp_path, monkeypatch, q,
     change = {"snq1c0d1_q": q}
     if refused:
         message = re.escape("state !CLK&D&RESET_B&Q&!Q_N did not reach Q=1")
-        with pytest.raises(ch.CharError, match=message):
+        with pytest.raises(profile.CharError, match=message):
             _fake_char(kit, tmp_path, monkeypatch, change)
     else:
         rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
@@ -440,18 +440,18 @@ def _fake_run(kit, build, monkeypatch, groups, change=None, comment=None):
     """A stand-in char run of `groups` into `build`: (record, stderr, names of the decks run).
     With `comment`, the cell netlist gets that comment line, so its sha256 differs."""
     ran = []
-    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,),
+    monkeypatch.setattr(run, "Runner", type("Runner", (_FakeRunner,),
                                            {"change": change or {}, "ran": ran}))
     if comment:
-        real = ch.nl.write_cell_netlist
+        real = run.nl.write_cell_netlist
 
         def write(*args, **kwargs):
             path = real(*args, **kwargs)
             path.write_text(path.read_text() + f"* {comment}\n")
             return path
-        monkeypatch.setattr(ch.nl, "write_cell_netlist", write)
+        monkeypatch.setattr(run.nl, "write_cell_netlist", write)
     err = io.StringIO()
-    out = ch.characterise(kit, CELL, "nominal", build, 1, 1.2, 25.0, stream=err, slews=[0.0966],
+    out = run.characterise(kit, CELL, "nominal", build, 1, 1.2, 25.0, stream=err, slews=[0.0966],
                           loads=[0.0066], groups=groups)
     monkeypatch.undo()
     return json.loads(out.read_text()), err.getvalue(), ran
@@ -552,19 +552,21 @@ def test_a_garbled_earlier_record_stops_the_run_before_any_deck(kit, tmp_path, m
     path = build / "char" / NOM_LIB / f"{CELL}.json"
     path.write_text(edit(json.loads(path.read_text())))
     ran = []
-    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,), {"change": {}, "ran": ran}))
-    with pytest.raises(ch.CharError, match=re.escape(f"{path}: garbled cell record")):
-        ch.characterise(kit, CELL, "nominal", build, 1, 1.2, 25.0, stream=io.StringIO(),
+    monkeypatch.setattr(run, "Runner", type("Runner", (_FakeRunner,), {"change": {}, "ran": ran}))
+    with pytest.raises(profile.CharError, match=re.escape(f"{path}: garbled cell record")):
+        run.characterise(kit, CELL, "nominal", build, 1, 1.2, 25.0, stream=io.StringIO(),
                         slews=[0.0966], loads=[0.0066], groups=("reset",))
     assert ran == []
 
 
 @pytest.mark.parametrize("names, groups", [
     (["reset"], ("reset",)), (["constraints", "clock"], ("clock", "constraints")),
-    (["delay"], ("clock", "reset", "pins")), (["delay", "constraints"], ch.GROUPS),
-    (["pins", "reset", "constraints", "clock"], ch.GROUPS)])
+    (["delay"], ("clock", "reset", "pins")),
+    (["delay", "constraints"], ("clock", "reset", "pins", "constraints")),
+    (["pulse", "pins", "reset", "recovery", "constraints", "clock"], run.GROUPS),
+    (["recovery", "delay"], ("clock", "reset", "pins", "recovery"))])
 def test_groups_named_once_are_taken_in_their_order(names, groups):
-    assert ch.expand_groups(names) == groups
+    assert run.expand_groups(names) == groups
 
 
 @pytest.mark.parametrize("value, message", [
@@ -581,12 +583,13 @@ def test_groups_named_once_are_taken_in_their_order(names, groups):
 def test_bad_groups_are_refused_before_any_deck(tmp_path, capsys, monkeypatch, value, message):
     from murocor import cli
     ran = []
-    monkeypatch.setattr(ch, "Runner", type("Runner", (_FakeRunner,), {"change": {}, "ran": ran}))
+    monkeypatch.setattr(run, "Runner", type("Runner", (_FakeRunner,), {"change": {}, "ran": ran}))
     build = tmp_path / "build"
     code = cli.main(["char", "--die", "nominal", "--cells", CELL, "--groups", value,
                      "--jobs", "1", "--build", str(build)])
     err = capsys.readouterr().err
     assert code == 1 and err.count("\n") == 1
     assert err.startswith(f"murocor char: error: {message}; the groups are clock, reset, pins, "
-                          "constraints, and delay stands for clock, reset and pins"), err
+                          "constraints, recovery, pulse, and delay stands for clock, reset and "
+                          "pins"), err
     assert ran == [] and not build.exists()

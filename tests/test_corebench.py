@@ -155,7 +155,7 @@ def _char_record(kit, tmp_path, **change):
     netlist = nl.write_cell_netlist(kit, CELL, nl.Offsets(), tmp_path / "today.sp",
                                     header=f"die nominal, corner {kit.corner}")
     rec = {"netlist_sha256": sha256_file(netlist), "run": {"commit": source_commit()},
-           "groups": ["clock", "reset", "pins", "constraints"]}
+           "groups": ["clock", "reset", "pins", "constraints", "recovery", "pulse"]}
     rec.update(change)
     path = tmp_path / "main" / "char" / NOM_LIB / f"{CELL}.json"
     path.parent.mkdir(parents=True)
@@ -169,7 +169,7 @@ def _char_record(kit, tmp_path, **change):
     ({"run": {"commit": "0000000"}}, "commit"),
     ({"run": None}, "commit"),
     ({"groups": ["clock", "reset", "pins"]}, "groups"),
-    ({"groups": ["constraints", "pins", "reset", "clock"]}, None),
+    ({"groups": ["pulse", "constraints", "pins", "recovery", "reset", "clock"]}, None),
     ({"groups": None}, "groups"),
 ], ids=["today", "other-netlist", "other-commit", "no-run", "no-constraints", "groups-reordered",
                     "no-groups"])

@@ -25,9 +25,11 @@ def test_library_says_which_groups_it_holds(tmp_path, kit):
     assert merged.name == f"{NOM_LIB}.lib"     # a run of some groups keeps the library's name
     comment = str(read_liberty(merged)["comment"])
     assert ("groups: clock (clock-to-Q arcs); pins (pin capacitance and leakage); left out: "
-            "reset (clear and preset arcs); constraints (setup and hold)") in comment
+            "reset (clear and preset arcs); constraints (setup and hold); recovery (recovery and "
+            "removal); pulse (min_pulse_width)") in comment
     assert "left out: reset" in merged.read_text().split("library (")[0]
-    _put(build, cell_record(groups=["clock", "reset", "pins", "constraints"]))
+    _put(build, cell_record(groups=["clock", "reset", "pins", "constraints", "recovery",
+                                    "pulse"]))
     merged, = lw.write_all(build, kit)
     comment = str(read_liberty(merged)["comment"])
     assert "constraints (setup and hold)" in comment and "left out" not in comment
@@ -129,8 +131,13 @@ def test_a_reset_only_library_holds_only_the_reset_arcs(tmp_path, kit):
     (dict(capacitance=cell_record()["capacitance"]), "holds capacitance outside"),
     (dict(capacitance={}, leakage=[{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 400.0}]),
      "holds leakage outside"),
-    (dict(capacitance={}, constraints=[{"pin": "D"}]), "holds constraints outside"),
-], ids=["clock-arc", "capacitance", "leakage", "constraints"])
+    (dict(capacitance={}, constraints=[{"pin": "D", "timing_type": "setup_rising"}]),
+     "holds setup_rising of D outside"),
+    (dict(capacitance={}, constraints=[{"pin": "RESET_B", "timing_type": "removal_rising"}]),
+     "holds removal_rising of RESET_B outside"),
+    (dict(capacitance={}, constraints=[{"pin": "CLK", "timing_type": "min_pulse_width"}]),
+     "holds min_pulse_width of CLK outside"),
+], ids=["clock-arc", "capacitance", "leakage", "setup", "removal", "pulse-width"])
 def test_figures_outside_the_record_groups_are_refused(tmp_path, kit, change, message):
     rec = cell_record(groups=["reset"], **dict({"arcs": _reset_arcs(), "capacitance": {}}, **change))
     path = _put(tmp_path / "build", rec)

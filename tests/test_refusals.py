@@ -11,7 +11,7 @@ import re
 import pytest
 
 from conftest import CELL, NOM_LIB, cell_record, run_hand_deck
-from murocor import char as ch
+from murocor.char import profile, run
 from murocor import liberty as lw
 from murocor import netlist as nl
 from murocor import sensors as S
@@ -176,7 +176,7 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
 
 
 def test_thresholds_of_the_cut_library(kit, tmp_path):
-    th = ch.Thresholds.of(_edited(tmp_path, kit, cell=False))
+    th = profile.Thresholds.of(_edited(tmp_path, kit, cell=False))
     assert (th.in_rise, th.slew_lo, th.slew_hi, th.derate) == (50, 20, 80, 1)
 
 
@@ -184,8 +184,8 @@ def test_thresholds_of_the_cut_library(kit, tmp_path):
 def test_a_missing_threshold_is_refused(kit, tmp_path, name):
     line = next(l for l in kit.shipped_liberty_path().read_text().splitlines()
                 if l.strip().startswith(f"{name} :"))
-    with pytest.raises(ch.CharError, match=f"shipped library has no {name}$"):
-        ch.Thresholds.of(_edited(tmp_path, kit, (f"\n{line}", ""), cell=False))
+    with pytest.raises(profile.CharError, match=f"shipped library has no {name}$"):
+        profile.Thresholds.of(_edited(tmp_path, kit, (f"\n{line}", ""), cell=False))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -197,8 +197,8 @@ def test_a_missing_threshold_is_refused(kit, tmp_path, name):
      r"slew_derate_from_library 0\.5 is not supported \(only 1\)")],
     ids=["input-rise", "output-fall", "slew-window", "derate"])
 def test_thresholds_murocor_does_not_measure_are_refused(kit, tmp_path, old, new, message):
-    with pytest.raises(ch.CharError, match=message):
-        ch.Thresholds.of(_edited(tmp_path, kit, (old, new), cell=False))
+    with pytest.raises(profile.CharError, match=message):
+        profile.Thresholds.of(_edited(tmp_path, kit, (old, new), cell=False))
 
 
 FF = ('    ff (IQ,IQN) {\n      clear : "!RESET_B";\n      clocked_on : "CLK";\n'
@@ -206,7 +206,7 @@ FF = ('    ff (IQ,IQN) {\n      clear : "!RESET_B";\n      clocked_on : "CLK";\n
 
 
 def test_profile_of_the_cut_cell(kit, tmp_path):
-    prof = ch.cell_profile(_edited(tmp_path, kit), CELL)
+    prof = profile.cell_profile(_edited(tmp_path, kit), CELL)
     assert (prof["clock"], prof["data"], prof["clear"], prof["clear_low"]) == ("CLK", "D",
                                                                               "RESET_B", True)
     assert set(prof["outputs"]) == {"Q", "Q_N"} and prof["inputs"] == ["CLK", "D", "RESET_B"]
@@ -229,8 +229,8 @@ def test_profile_of_the_cut_cell(kit, tmp_path):
          "output-function", "inout-pin"])
 def test_cells_char_does_not_handle_are_refused(kit, tmp_path, old, new, message):
     lib = _edited(tmp_path, kit, (old, new))
-    with pytest.raises(ch.CharError, match=f"{CELL}: .*{message}"):
-        ch.cell_profile(lib, CELL)
+    with pytest.raises(profile.CharError, match=f"{CELL}: .*{message}"):
+        profile.cell_profile(lib, CELL)
 
 
 # ports of the cell netlist against the Liberty pins
@@ -246,12 +246,12 @@ def test_netlist_ports_that_differ_from_the_pins_are_refused(kit, tmp_path, port
     good, bad = tmp_path / "good.sp", tmp_path / "bad.sp"
     good.write_text(text)
     bad.write_text(text.replace(PORTS, ports))
-    assert ch.CellChar(kit, CELL, good, 1.2, 25.0, lib).ports == PORTS.split()[2:]
-    with pytest.raises(ch.CharError, match=rf"{CELL}: netlist ports \[.*\] differ from Liberty pins"):
-        ch.CellChar(kit, CELL, bad, 1.2, 25.0, lib)
+    assert profile.Cell(kit, CELL, good, 1.2, 25.0, lib).ports == PORTS.split()[2:]
+    with pytest.raises(profile.CharError, match=rf"{CELL}: netlist ports \[.*\] differ from Liberty pins"):
+        profile.Cell(kit, CELL, bad, 1.2, 25.0, lib)
     bad.write_text(text.replace(PORTS, PORTS.replace(CELL, "other")))
-    with pytest.raises(ch.CharError, match=re.escape(f"netlist {bad} has no .subckt {CELL}")):
-        ch.CellChar(kit, CELL, bad, 1.2, 25.0, lib)
+    with pytest.raises(profile.CharError, match=re.escape(f"netlist {bad} has no .subckt {CELL}")):
+        profile.Cell(kit, CELL, bad, 1.2, 25.0, lib)
 
 
 def _kit_with_cells(tmp_path, kit, old, new):
@@ -277,8 +277,8 @@ def _kit_with_cells(tmp_path, kit, old, new):
      r"line \d+: unexpected token 'bogus' in XN11")], ids=["port-renamed", "no-subckt", "token"])
 def test_char_refuses_a_kit_netlist_that_does_not_fit(kit, tmp_path, old, new, message):
     other = _kit_with_cells(tmp_path, kit, old, new)
-    with pytest.raises(ch.CharError, match=re.escape(f"{other.cells_spice}: ") + message):
-        ch.check_request(other, [CELL], "nominal", 1.2, 25.0, ("delay",))
+    with pytest.raises(profile.CharError, match=re.escape(f"{other.cells_spice}: ") + message):
+        run.check_request(other, [CELL], "nominal", 1.2, 25.0, ("delay",))
 
 
 # a ring's period

@@ -1,0 +1,129 @@
+from __future__ import annotations
+
+from ..spice import Deck, render
+from .profile import FAST_NS, SETTLE_NS, Cell, CharError, number, pwl
+
+NS = 1e9
+
+
+def clk_to_q_deck(cell: Cell, slew_ns: float, loads: list) -> Deck:
+    p = cell.prof
+    r, V = cell.ramp(slew_ns), cell.vdd
+    act, rel = cell.clear_levels()
+    t_rel, t1 = 0.5, 2.0
+    t1e = t1 + r
+    t_fall = t1e + SETTLE_NS
+    t_fe = t_fall + r
+    t_d = t_fe + SETTLE_NS / 2
+    t2 = t_fe + SETTLE_NS
+    stop = t2 + r + SETTLE_NS
+    clock = pwl([(0, 0), (t1, 0), (t1e, V), (t_fall, V), (t_fe, 0), (t2, 0), (t2 + r, V)])
+    data = pwl([(0, V), (t_d, V), (t_d + FAST_NS, 0)])
+    clear = pwl([(0, act), (t_rel, act), (t_rel + FAST_NS, rel)])
+    copies = []
+    for j, c in enumerate(loads):
+        name = f"l{j}"
+        nodes = {pt: pt for pt in cell.ports}
+        meas = []
+        for out, o in p["outputs"].items():
+            nodes[out] = f"{name}_{out}"
+            first = "RISE" if o["positive"] else "FALL"
+            second = "FALL" if o["positive"] else "RISE"
+            meas += [dict(name=f"{name}_{out}", node=nodes[out], dir=first, clock_rise=1),
+                     dict(name=f"{name}_{out}", node=nodes[out], dir=second, clock_rise=2)]
+        copies.append(dict(name=name, nodes=nodes, loaded=[nodes[o] for o in p["outputs"]],
+                           load=number(c), meas=meas))
+    text = render("clk_to_q.sp.j2", **cell.common(slew_ns), clock=p["clock"], data=p["data"],
+                  clear=p["clear"], clock_pwl=clock, data_pwl=data, clear_pwl=clear,
+                  copies=copies, stop_ns=number(stop))
+    return Deck(f"{cell.cell}.clk_to_q.s{slew_ns:g}", text)
+
+SIDES = [(0, 0), (0, 1), (1, 0), (1, 1)]     # (clock level, data level)
+
+def reset_deck(cell: Cell, slew_ns: float, loads: list, arcs: dict) -> Deck:
+    """arcs: output -> 'RISE' or 'FALL', the edge the shipped cell's clear/preset arc has."""
+    p = cell.prof
+    r, V = cell.ramp(slew_ns), cell.vdd
+    act, rel = cell.clear_levels()
+    t_rel, t_cap = 0.5, 1.5
+    t_side = t_cap + FAST_NS + SETTLE_NS / 2
+    t_assert = t_side + FAST_NS + SETTLE_NS
+    stop = t_assert + r + SETTLE_NS
+    clear = pwl([(0, act), (t_rel, act), (t_rel + FAST_NS, rel), (t_assert, rel),
+                 (t_assert + r, act)])
+    sides, copies = [], []
+    for ck, d in SIDES:
+        sname = f"c{ck}d{d}"
+        cp = [(0, 0), (t_cap, 0), (t_cap + FAST_NS, V)]
+        if ck == 0:
+            cp += [(t_side, V), (t_side + FAST_NS, 0)]
+        dp = [(0, V)] + ([(t_side, V), (t_side + FAST_NS, 0)] if d == 0 else [])
+        sides.append(dict(name=sname, clock_pwl=pwl(cp), data_pwl=pwl(dp)))
+        for j, c in enumerate(loads):
+            name = f"{sname}_l{j}"
+            nodes = {pt: pt for pt in cell.ports}
+            nodes[p["clock"]] = f"{p['clock']}{sname}"
+            nodes[p["data"]] = f"{p['data']}{sname}"
+            for out in p["outputs"]:
+                nodes[out] = f"{name}_{out}"
+            meas = [dict(name=f"{name}_{out}", node=nodes[out], dir=edge)
+                    for out, edge in arcs.items()]
+            copies.append(dict(name=name, nodes=nodes, loaded=[nodes[o] for o in p["outputs"]],
+                               load=number(c), meas=meas))
+    text = render("reset_to_q.sp.j2", **cell.common(slew_ns), clock=p["clock"],
+                  data=p["data"], clear=p["clear"], clear_pwl=clear,
+                  clear_dir="FALL" if p["clear_low"] else "RISE", sides=sides,
+                  copies=copies, stop_ns=number(stop))
+    return Deck(f"{cell.cell}.clear.s{slew_ns:g}", text)
+
+
+def slowest(values: dict) -> str:
+    """The side state with the greatest delay or transition (Liberty's table takes the slowest
+    side state its `when` allows). Ties go to the first name in sorted order, so the pick does not
+    depend on the order the states come in."""
+    if not values:
+        raise CharError("no side state to pick from")
+    return max(sorted(values), key=lambda k: values[k])
+
+
+def clock_fields(clk_arcs: dict, template: str, slews: list, loads: list, results: list) -> list:
+    """The clock-to-Q arcs from the decks of clk_to_q_deck, one a slew."""
+    arcs_out = []
+    for out_pin, a in clk_arcs.items():
+        tables = {}
+        for tab in a["tables"]:
+            tables[tab] = [[m[f"l{j}_{out_pin}_{tab}".lower()] * NS for j in range(len(loads))]
+                           for m in results]
+        arcs_out.append(dict(pin=out_pin, related_pin=a["related_pin"],
+                             timing_type=a["timing_type"], timing_sense=a["timing_sense"],
+                             template=template, slews=slews, loads=loads, tables=tables,
+                             loading="every output of the cell carries the table's load"))
+    return arcs_out
+
+
+def reset_fields(clr_arcs: dict, template: str, slews: list, loads: list, results: list) -> list:
+    """The clear and preset arcs from the decks of reset_deck: at each point the slowest side
+    state, with every side state kept in 'by_side'."""
+    arcs_out = []
+    for out_pin, a in clr_arcs.items():
+        tables, by_side = {}, {}
+        for tab in a["tables"]:
+            grid = []
+            for m in results:
+                row = []
+                for j in range(len(loads)):
+                    vals = {f"c{ck}d{d}": m[f"c{ck}d{d}_l{j}_{out_pin}_{tab}".lower()] * NS
+                            for ck, d in SIDES}
+                    row.append(vals[slowest(vals)])
+                    by_side.setdefault(tab, []).append(vals)
+                grid.append(row)
+            tables[tab] = grid
+        arcs_out.append(dict(pin=out_pin, related_pin=a["related_pin"],
+                             timing_type=a["timing_type"], timing_sense=a["timing_sense"],
+                             template=template, slews=slews, loads=loads, tables=tables,
+                             loading="every output of the cell carries the table's load",
+                             side_states="the slowest of (CLK, D) = (0,0), (0,1), (1,0), "
+                                         "(1,1) at each point; every side state is in "
+                                         "'by_side'",
+                             by_side=by_side))
+    return arcs_out
