@@ -41,7 +41,7 @@ run: install char sensors fab
 
 # Every group by default. CHAR_GROUPS=reset measures RESET_B to Q and Q_N alone (the XP7 fault's
 # build); groups measured earlier on the same netlist are kept, those of another netlist dropped.
-CHAR_GROUPS ?= clock,reset,pins,constraints
+CHAR_GROUPS ?= clock,reset,pins,constraints,recovery,pulse
 char: install
 	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --groups $(CHAR_GROUPS) --jobs $(JOBS) --build $(BUILD)
 
