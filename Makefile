@@ -15,8 +15,8 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char sensors sensors-study ring-check fab paper lib check check-steps \
-  test signoff pending clean
+.PHONY: all install tools run char sensors sensors-study ring-check fab paper lib gate grid-study \
+  check check-steps test signoff pending clean
 
 all: run
 
@@ -87,6 +87,17 @@ sensors-study: install
 ring-check: install
 	$(PY) -m murocor.ring_check --jobs $(JOBS) --build $(BUILD)
 
+# The points added to the shipped grids, chosen once on nominal (not run by CI; the result is
+# committed in murocor/grid_points.json): the delay grid, then recovery, removal and pulse widths.
+grid-study: install
+	$(PY) -m murocor.grid --cell $(CELLS) --jobs $(JOBS) --build $(BUILD)
+	$(PY) -m murocor.grid --cell $(CELLS) --constraints --jobs $(JOBS) --build $(BUILD)
+
+# The unseen-point gate: recovery, removal and min_pulse_width read back from the written library
+# at three off-grid points a table, against direct runs on the kit's own SPICE.
+gate: install run
+	$(PY) -m murocor.char.unseen --jobs $(JOBS) --build $(BUILD)
+
 # Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.
 lib: install
 	$(PY) -m murocor.liberty --build $(BUILD)
@@ -114,6 +125,7 @@ check:
 
 check-steps:
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory gate
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 

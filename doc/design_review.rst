@@ -52,8 +52,9 @@ landing.
      - Clear and preset arcs on the delay grid; the XP7 fault; RESET_B pulse width at both CLK
        levels.
      - tests/test_char.py::test_written_points_match_a_hand_written_deck; sign-off's arcs check
-       and its XP7 fault. RESET_B pulse width is not built:
-       ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_RESET_B``.
+       and its XP7 fault. RESET_B pulse width at both CLK levels, the worse written:
+       tests/test_search.py::test_the_worse_of_two_pulse_widths_in_either_order and sign-off's
+       arcs check on the written table.
    * - O4
      - OpenSTA checks pulse width on clock pins only, so the RESET_B class would be empty.
      - high
@@ -65,9 +66,9 @@ landing.
      - Keep the kit's points and add points where the gate needs them, chosen once on nominal.
      - Delay grid: ``python -m murocor.grid`` (reports/char.md) and sign-off's arcs check
        between points; tests/test_grid.py (lookups off the grid, each axis's bent interval found)
-       and tests/test_limits.py::test_a_lookup_just_past_each_end_fails. Constraint grids are
-       not built:
-       ``plan:char:added-grid-points``.
+       and tests/test_limits.py::test_a_lookup_just_past_each_end_fails. Recovery, removal and
+       min_pulse_width: ``python -m murocor.grid --constraints`` (reports/char.md) and the
+       unseen-point gate, ``make gate``, which ``make check`` runs.
    * - L1
      - The literal RO#2 (an unrestored NMOS pass device) stops inside the trained box.
      - high
@@ -86,8 +87,8 @@ landing.
      - The XP7 fault with its build rerunning char; sign-off simulates the kit's SPICE; nominal
        unseen-point runs on the kit's SPICE.
      - Sign-off's faults check (XP7 caught by arcs);
-       tests/test_netlist.py::test_zero_offset_cell_simulates_as_the_kits. Not built:
-       ``plan:gate:unseen-points``.
+       tests/test_netlist.py::test_zero_offset_cell_simulates_as_the_kits; the unseen-point
+       gate's direct runs on the kit's SPICE (``make gate``).
    * - L3
      - Constraint axes reversed: recovery read at (0.0186, 2.5074) would be -0.029 instead of
        0.566 ns.
@@ -99,7 +100,10 @@ landing.
        tests/test_limits.py::test_tables_follow_the_template_axis_order (a template with its
        variables swapped); tests/test_char.py::test_a_hold_point_against_a_hand_written_deck
        (the written index_1, and an off-diagonal point 6 ps or more from its transpose);
-       sign-off's arcs check on setup and hold. Not built: ``plan:gate:unseen-points``.
+       sign-off's arcs check on setup and hold; the unseen-point gate reads recovery and removal
+       back from the written Liberty at an asymmetric point (``make gate``, tests/test_unseen.py)
+       and tests/test_char.py::test_a_recovery_point_against_a_hand_written_deck checks a written
+       value at an asymmetric grid point.
    * - L4
      - Constraint groups carry no timing_sense (O3 from the sense side).
      - medium
@@ -125,7 +129,9 @@ landing.
      - medium
      - Width at the 50% points; a pulse narrower than its ramp is a triangle of explicit PWL
        points.
-     - Not built: ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_CLK``.
+     - tests/test_search.py::test_a_pulse_is_its_width_wide_at_50_percent_with_the_ramps_slope
+       (triangles and trapezoids, times that always rise) and ::test_a_low_pulse_falls_first;
+       tests/test_char.py::test_a_pulse_width_against_a_hand_written_deck.
    * - L-converged
      - ``converged`` is written but never read.
      - medium
@@ -141,8 +147,9 @@ landing.
      - medium
      - Candidate skews as copies in one deck; one thread a ngspice run; decks counted in
        reports/bench.md.
-     - Setup and hold: 15 copies a deck (reports/bench.md, reports/char.md). The whole flow is
-       not measured: ``plan:budget:make-check``.
+     - Setup, hold, recovery, removal and min_pulse_width: 3 copies a deck, each round a 4-way
+       split of a bracket taken from the measured neighbours (reports/bench.md, reports/char.md).
+       The whole flow is over its budget: ``plan:budget:make-check``.
    * - B2
      - The training campaign is too large, and held-back chips that share its draws cannot see
        a common error in each sample sigma.
@@ -178,10 +185,10 @@ landing.
      - Bisection to 1 ps spends half the 2 ps floor near zero constraints.
      - low
      - Bisect to 0.1 ps.
-     - tests/test_search.py: the search to 0.1 ps on a stand-in runner, a search that finds no
-       pass or does not narrow in its rounds, a non-monotone pattern, the pass rule either side
-       of 50% (setup and hold). Recovery and removal are not built:
-       ``plan:char:split-bisection``.
+     - tests/test_search.py: every point to 0.1 ps on a stand-in runner, a bracket that misses
+       widened and counted, too many widenings, a search that does not narrow in its rounds, a
+       non-monotone pattern in one deck or against an earlier round, the pass rules of setup,
+       hold, recovery, removal and pulse widths either side of their limits.
    * - O-sigma
      - A sum of single-parameter sigma terms overstates sigma when all four vary.
      - medium
@@ -238,8 +245,13 @@ landing.
        2.07 ns between slew points.
      - medium
      - Centre each MPW bracket on the point's own ramp floor plus the neighbour's excess; count
-       widenings.
-     - Not built: ``plan:char:split-bisection``.
+       widenings. Built otherwise: with the cell's own least width (triangles below the full
+       ramp) the widths do not follow the ramp (0.53 ns at 2.5074 ns, whose ramp is 4.18 ns), so
+       a pulse width's bracket comes from its measured neighbours like every other constraint's,
+       one step from the first point 409.6 ps wide, and every widening is counted.
+     - tests/test_search.py::test_a_one_axis_table_runs_along_its_axis,
+       ::test_a_bracket_that_misses_is_widened_and_counted; the widenings of each table in the
+       cell JSON's ``search`` and in reports/bench.md.
    * - R2-4
      - The latch's recovery pushout has no clock-to-Q to measure.
      - high
@@ -285,7 +297,9 @@ landing.
      - medium
      - The cell's own least width with slope-keeping edges and triangles; a 'tool:' row where
        sign-off itself is wrong.
-     - Not built: ``plan:arc:sg13g2_dfrbp_1/min_pulse_width_CLK``.
+     - tests/test_search.py::test_a_pulse_is_its_width_wide_at_50_percent_with_the_ramps_slope
+       (triangles and trapezoids, times that always rise) and ::test_a_low_pulse_falls_first;
+       tests/test_char.py::test_a_pulse_width_against_a_hand_written_deck.
    * - R4-1
      - The budget's shares did not add up from measured deck counts and seconds a deck (fab's
        364 decks alone needed 31 to 45 core-minutes against a share of 30).

@@ -68,11 +68,13 @@ def build_parser() -> argparse.ArgumentParser:
                    "shipped library")
     p.add_argument("--temp", type=float, default=25.0, help="temperature, C: that of the "
                    "corner's shipped library")
-    p.add_argument("--groups", default="clock,reset,pins,constraints",
+    p.add_argument("--groups", default="clock,reset,pins,constraints,recovery,pulse",
                    help="comma-separated groups to measure: clock (clock-to-Q arcs), reset "
                    "(RESET_B to Q and Q_N, the clear and preset arcs), pins (pin capacitance "
-                   "and leakage), constraints (setup and hold); delay stands for clock,reset,pins. "
-                   "Groups already measured on the same cell netlist are kept, the others dropped")
+                   "and leakage), constraints (setup and hold), recovery (recovery and removal "
+                   "on RESET_B), pulse (min_pulse_width on CLK and RESET_B); delay stands for "
+                   "clock,reset,pins. Groups already measured on the same cell netlist are kept, "
+                   "the others dropped")
     add_run_options(p)
     p.set_defaults(func=_char)
     _add_not_built(sub, "correlate")

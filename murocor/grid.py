@@ -12,6 +12,11 @@ adds the midpoint of every interval where the worst miss exceeds `share` of the 
 (5% or 2 ps, whichever is larger). It then checks the refined grid the same way once more, and
 writes murocor/grid_points.json (generated; do not edit) and the study's figures to
 reports/char.md's table via stdout.
+
+    python -m murocor.grid --cell sg13g2_dfrbp_1 --constraints
+
+does the same for the recovery and removal tables (both axes) and the min_pulse_width tables
+(their one axis), as written: the greater criterion and the worst case.
 """
 from __future__ import annotations
 
@@ -133,13 +138,16 @@ def main(argv=None) -> int:
     from .spice import SpiceError
     ap = parser("python -m murocor.grid", description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", default="sg13g2_dfrbp_1", help="the kit cell to study")
+    ap.add_argument("--constraints", action="store_true",
+                    help="study the recovery, removal and min_pulse_width grids instead")
     ap.add_argument("--share", type=float, default=0.5,
                     help="add a midpoint where the worst miss exceeds this share of the allowance")
     ap.add_argument("--jobs", type=positive_int, default=None,
                     help="ngspice runs at once (default: the core count)")
     ap.add_argument("--build", default="build", help="folder for run folders and cache")
     a = ap.parse_args(argv)
-    return guarded("murocor grid study", lambda: study(a, build_folder(a.build)),
+    go = constraint_study if a.constraints else study
+    return guarded("murocor grid study", lambda: go(a, build_folder(a.build)),
                    (GridError, CharError, KitError, NetlistError, SpiceError))
 
 
@@ -185,6 +193,78 @@ def study(a, build: Path) -> int:
     old["added"].update(data["added"])
     old["generated_by"] = data["generated_by"]
     old.setdefault("study", {})[a.cell] = lines
+    GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+def _constraint_tables(rec: dict) -> tuple:
+    """({name: 2-D table}, {name: 1-D table}) of the recovery, removal and pulse-width tables
+    as written (the greater criterion, the worst case)."""
+    two, one = {}, {}
+    for c in rec["constraints"]:
+        for tab, grid in c["tables"].items():
+            name = f"{c['pin']}/{c['timing_type']}/{tab}"
+            (two if c["timing_type"] != "min_pulse_width" else one)[name] = grid
+    return two, one
+
+
+def constraint_study(a, build: Path) -> int:
+    """The recovery, removal and min_pulse_width grids, refined as the delay grid is: every
+    table on the grid with each interval's midpoint added, the midpoint of each interval whose
+    worst miss exceeds `share` of the allowance added, then checked again."""
+    from .char.profile import GRID_FILE, cell_profile
+    from .char.run import characterise, constraint_grids
+    from .kit import Kit
+    kit = Kit.from_env()
+    shipped = kit.shipped_liberty()
+    prof = cell_profile(shipped, a.cell)
+    base = constraint_grids(shipped, prof, a.cell, ("recovery", "pulse"), added=False)
+    xs, ys = base["recovery"]["constrained"], base["recovery"]["related"]
+    px = base["pulse"]["constrained"]
+    added = {"recovery": {"constrained": [], "related": []}, "pulse": {"constrained": []}}
+    lines = [f"constraint grid study of {a.cell} (recovery and removal on "
+             f"{base['recovery']['template']}, min_pulse_width on {base['pulse']['template']}), "
+             f"nominal, tt, 1.2 V, 25 C; a midpoint is added where the worst miss > "
+             f"{a.share:g} x max(5%, 2 ps)"]
+    for level in (1, 2, 3):
+        dx, dy = sorted(set(xs) | set(midpoints(xs))), sorted(set(ys) | set(midpoints(ys)))
+        dp = sorted(set(px) | set(midpoints(px)))
+        out = build / "gridstudy" / f"{a.cell}.constraints.level{level}.json"
+        characterise(kit, a.cell, "nominal", build, a.jobs, 1.2, 25.0, out_path=out,
+                     groups=("recovery", "pulse"),
+                     constraint_axes_of={"recovery": {"constrained": dx, "related": dy},
+                                         "pulse": {"constrained": dp}})
+        two, one = _constraint_tables(json.loads(out.read_text()))
+        st = refine_study(xs, ys, dx, dy, two)
+        sp = refine_line(px, dp, one)
+        lines.append(f"level {level}: recovery and removal {len(xs)} x {len(ys)}, worst miss per "
+                     "constrained interval " + ", ".join(f"{r:.2f}" for r in st["worst_x"])
+                     + "; per related interval " + ", ".join(f"{r:.2f}" for r in st["worst_y"])
+                     + f"; min_pulse_width {len(px)} slews, per interval "
+                     + ", ".join(f"{r:.2f}" for r in sp["worst_x"]))
+        for r, name, x, y in sorted(st["top"][:3] + sp["top"][:3], reverse=True)[:4]:
+            at = f"constrained {x:g} ns" + (f", related {y:g} ns" if y is not None else "")
+            lines.append(f"  {name} at {at}: {r:.2f} of the allowance")
+        new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
+        new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
+        new_p = [m for m, r in zip(midpoints(px), sp["worst_x"]) if r > a.share]
+        if level == 3 or not (new_x or new_y or new_p):
+            lines.append(f"level {level}: " + ("no further point needed" if not (new_x or new_y or new_p)
+                                               else f"still above: {new_x + new_y + new_p}"))
+            break
+        added["recovery"]["constrained"] += new_x
+        added["recovery"]["related"] += new_y
+        added["pulse"]["constrained"] += new_p
+        xs, ys, px = sorted(set(xs) | set(new_x)), sorted(set(ys) | set(new_y)), sorted(set(px) | set(new_p))
+        lines.append(f"added recovery constrained slews {new_x}, related slews {new_y}; "
+                     f"min_pulse_width slews {new_p}")
+    old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}
+    cell_added = old["added"].setdefault(a.cell, {})
+    for g, axes in added.items():
+        cell_added[g] = {k: [round(v, 6) for v in vs] for k, vs in axes.items()}
+    old["generated_by"] = "python -m murocor.grid (murocor/grid.py); do not edit"
+    old.setdefault("study", {})[f"{a.cell} constraints"] = lines
     GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
     print("\n".join(lines))
     return 0

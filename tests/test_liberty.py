@@ -220,3 +220,64 @@ def test_a_record_without_its_fields_names_the_file(tmp_path, kit):
     path.write_text(json.dumps(rec))
     with pytest.raises(lw.LibertyError, match=rf"{CELL}\.json: garbled cell record \(KeyError"):
         lw.write_all(build, kit)
+
+
+def _pin_timing(cell, pin, timing_type):
+    p = [g for g in cell.get_groups("pin") if str(g.args[0]).strip('"') == pin][0]
+    return [t for t in p.get_groups("timing") if str(t["timing_type"]) == timing_type]
+
+
+def test_recovery_removal_and_pulse_widths_are_written_on_their_own_grids(tmp_path, kit):
+    """Recovery and removal carry one added constrained slew (five rows) and differ at every
+    point, so a table written under the other's name, or transposed, reads back wrong; the
+    pulse-width tables have one axis and no index_2."""
+    constrained, related = [0.0186, 0.2675, 0.51636, 1.263, 2.5074], [0.0186, 0.51636, 1.263, 2.5074]
+    recovery = [[0.1 + 0.2 * i - 0.04 * j for j in range(4)] for i in range(5)]
+    removal = [[-0.1 - 0.2 * i + 0.03 * j for j in range(4)] for i in range(5)]
+    slews = [0.0186, 0.2675, 0.51636, 1.263, 2.5074]
+    common = dict(related_pin="CLK", template="CONSTRAINT_4x4", constrained_slews=constrained,
+                  related_slews=related)
+    cons = [dict(common, pin="RESET_B", timing_type="recovery_rising",
+                 tables={"rise_constraint": recovery}),
+            dict(common, pin="RESET_B", timing_type="removal_rising",
+                 tables={"rise_constraint": removal}),
+            dict(pin="CLK", related_pin="CLK", timing_type="min_pulse_width",
+                 template="mpw_CONSTRAINT_4x4", constrained_slews=slews,
+                 tables={"rise_constraint": [0.11, 0.2, 0.27, 0.4, 0.53],
+                         "fall_constraint": [0.13, 0.19, 0.25, 0.35, 0.44]}),
+            dict(pin="RESET_B", related_pin="RESET_B", timing_type="min_pulse_width",
+                 template="mpw_CONSTRAINT_4x4", constrained_slews=slews,
+                 tables={"fall_constraint": [0.1, 0.25, 0.37, 0.55, 0.75]})]
+    build = tmp_path / "build"
+    _put(build, cell_record(groups=["clock", "pins", "recovery", "pulse"], constraints=cons))
+    merged, = lw.write_all(build, kit)
+    cell = read_liberty(merged).get_groups("cell")[0]
+    for kind, want in (("recovery_rising", recovery), ("removal_rising", removal)):
+        t, = _pin_timing(cell, "RESET_B", kind)
+        assert str(t["related_pin"]).strip('"') == "CLK"
+        g, = t.get_groups("rise_constraint")
+        assert g.get_array("index_1")[0].tolist() == pytest.approx(constrained)
+        assert g.get_array("index_2")[0].tolist() == pytest.approx(related)
+        assert g.get_array("values").tolist() == [pytest.approx(r) for r in want]
+    widths = {("CLK", "rise_constraint"): [0.11, 0.2, 0.27, 0.4, 0.53],
+              ("CLK", "fall_constraint"): [0.13, 0.19, 0.25, 0.35, 0.44],
+              ("RESET_B", "fall_constraint"): [0.1, 0.25, 0.37, 0.55, 0.75]}
+    for (pin, tab), want in widths.items():
+        t, = _pin_timing(cell, pin, "min_pulse_width")
+        g, = t.get_groups(tab)
+        assert g.get("index_2") is None
+        assert g.get_array("index_1")[0].tolist() == pytest.approx(slews)
+        assert g.get_array("values")[0].tolist() == pytest.approx(want)
+    t, = _pin_timing(cell, "RESET_B", "min_pulse_width")
+    assert not t.get_groups("rise_constraint")
+
+
+def test_a_pulse_width_table_of_another_length_is_refused(tmp_path, kit):
+    con = dict(pin="CLK", related_pin="CLK", timing_type="min_pulse_width",
+               template="mpw_CONSTRAINT_4x4", constrained_slews=[0.0186, 0.51636, 1.263, 2.5074],
+               tables={"rise_constraint": [0.11, 0.2, 0.27]})
+    build = tmp_path / "build"
+    _put(build, cell_record(groups=["clock", "pins", "pulse"], constraints=[con]))
+    with pytest.raises(lw.LibertyError, match=r"CLK min_pulse_width rise_constraint: 3 values "
+                                              r"for 4 points"):
+        lw.write_all(build, kit)

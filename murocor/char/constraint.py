@@ -17,7 +17,7 @@ FIRST_STEP_NS = 0.2048    # half-width of a step from one point, where no trend 
 WIDEN = 4                 # a bracket that misses grows this many times, on the side it missed
 MAX_ROUNDS = 14           # a point's decks, widenings included
 MAX_WIDENINGS = 5
-WIDE_NS = 0.8192          # first point of a table: +-0.82 ns (pulse widths 0 .. 1.64 ns)
+WIDE_NS = 0.8192          # first point of a table: +-0.82 ns (pulse widths 0 .. 0.41 ns)
 
 # decks
 END_NS = 4.0              # every deck ends this long after its last edge under test
@@ -277,7 +277,7 @@ class ConstraintDecks:
                       values=", ".join(f"{v:.6f}" for v in values), notes=notes,
                       shared=[dict(pin=pin, pwl=pwl(pts)) for pin, pts in shared.items()],
                       copies=copies, load=number(CONSTRAINT_LOAD_PF), measures=measures,
-                      stop_ns=number(stop), klu=True)
+                      stop_ns=number(stop))
         return Deck(name, text)
 
     def _find(self, k: int, what: str, at: float) -> str:
@@ -457,7 +457,7 @@ def pulse_tables(decks: ConstraintDecks, cases: list, slews: list) -> list:
 
         def ok(idx, m, n, case=case):
             return decks.pulse_ok(case, m, n)
-        tables.append(Table(f"pulse.{case}", [slews], deck, ok, wide=(0.0, 2 * WIDE_NS),
+        tables.append(Table(f"pulse.{case}", [slews], deck, ok, wide=(0.0, WIDE_NS / 2),
                             floor=0.0))
     return tables
 

@@ -281,8 +281,8 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
             fields[g] = {"constraints": [], "netlist_sha256": same["netlist_sha256"]}
     if any(g in groups for g in CONSTRAINT_GROUPS):
         grids = constraint_grids(shipped, prof, cell, groups)
-        for g, axes in (constraint_axes_of or {}).items():
-            grids[g].update(axes)
+        for g, given in (constraint_axes_of or {}).items():
+            grids[g].update(given)
         for con in constraint.measure(bench, shipped, runner, groups, grids, stream):
             fields[con_group(con)]["constraints"].append(con)
     elapsed = time.monotonic() - t0

@@ -4,7 +4,7 @@
 * the first rise of {{ clock }}, {{ data }}=0 on the second.
 {{ models }}
 .include {{ netlist }}
-.options num_threads=1 reltol=1e-4 trtol=1
+.options num_threads=1 reltol=1e-4 trtol=1 klu
 .temp {{ temp }}
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0

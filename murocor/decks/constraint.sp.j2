@@ -5,7 +5,7 @@
 {% endfor %}
 {{ models }}
 .include {{ netlist }}
-.options num_threads=1 reltol=1e-4 trtol=1{{ " klu" if klu }}
+.options num_threads=1 reltol=1e-4 trtol=1 klu
 .temp {{ temp }}
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0

@@ -3,7 +3,7 @@
 * the supply current is averaged over a quiet window.
 {{ models }}
 .include {{ netlist }}
-.options num_threads=1 reltol=1e-4 trtol=1
+.options num_threads=1 reltol=1e-4 trtol=1 klu
 .temp {{ temp }}
 VSS VSS 0 0
 {% for s in states %}

@@ -4,7 +4,7 @@
 * and {{ settle_ns }} ns after it, divided by the swing.
 {{ models }}
 .include {{ netlist }}
-.options num_threads=1 reltol=1e-4 trtol=1
+.options num_threads=1 reltol=1e-4 trtol=1 klu
 .temp {{ temp }}
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0

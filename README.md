@@ -15,18 +15,19 @@ kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 
     make run      # the main job at CI scale (today: char of the nominal library's first cell,
                   # the sensors at 21 stages and the two fab campaigns)
-    make check    # the tests, `signoff run signoff/murocor.toml`, and the pending list
+    make check    # the tests, the unseen-point gate, `signoff run signoff/murocor.toml`,
+                  # and the pending list
 
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
-signoff that is missing. `make check` fails on a failed test or a SIGNOFF FAIL. With cold caches
+signoff that is missing. `make check` fails on a failed test, a miss of the unseen-point gate or a SIGNOFF FAIL. With cold caches
 `.ci/run` (that is, `make check`) took 23 minutes and 117.9 core-minutes on an 8-core machine in
 the clean-clone run at commit e14d3de, which reports/bench.md names with its steps; on 2 cores
 that projects to about 61 minutes. Each step prints a progress line every 5% of its decks, and a
 rerun simulates only what changed.
 
-`make check` runs `make test`, `make signoff` and the pending list one after the other, also under
+`make check` runs `make test`, `make gate`, `make signoff` and the pending list one after the other, also under
 `make -j`, because sign-off copies build/ for each planted fault and nothing may write there
 meanwhile. `make test` runs `make run` first (under a minute when its decks are cached) and then
 pytest with one pytest-xdist worker a job. The tests read the main job's outputs in build/ (char's
@@ -51,7 +52,7 @@ build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
     murocor sensors --stages 101 --vdd-from-liberty  [--scale ci|paper --set-size 4 --jobs N]
     murocor fab --chips 3 --instances 100 --seed 11  [--scale ci|paper --sets estimation --global-only]
     murocor estimate  ...                            not built yet (exits 2)
-    murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,constraints --jobs N]
+    murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,recovery --jobs N]
     murocor correlate ...                            not built yet (exits 2)
 
 `murocor COMMAND --help` gives every option with its default. Every name, count and option is
@@ -109,11 +110,13 @@ overnight): today Fig. 1, one die at G = 0 with 50 (500) instances of ro1 and ro
 written to reports/paper.md by `python -m murocor.report_paper`, and the fab campaigns of the
 Eq. (4) sets for the tables that come with `estimate`.
 
-`char` measures a cell in four groups, all of them by default: `clock` (the clock-to-Q arcs),
+`char` measures a cell in six groups, all of them by default: `clock` (the clock-to-Q arcs),
 `reset` (RESET_B to Q and Q_N, the clear and preset arcs) and `pins` (pin capacitance and leakage)
-on the shipped delay grid with the load points murocor/grid_points.json adds, and `constraints`
-(setup and hold on D) on the shipped constraint grid (reports/char.md says how). `--groups` names
-any of them, each once, and `delay` stands for clock, reset and pins. Every group in the cell's
+on the shipped delay grid with the load points murocor/grid_points.json adds; `constraints`
+(setup and hold on D) on the shipped constraint grid; `recovery` (recovery and removal on RESET_B)
+and `pulse` (min_pulse_width on CLK and RESET_B) on the shipped grids with the points
+murocor/grid_points.json adds. reports/char.md gives each definition. `--groups` names any of
+them, each once, and `delay` stands for clock, reset and pins. Every group in the cell's
 JSON carries the sha256 of the netlist it was measured on. A run keeps the groups of the JSON
 already there that it does not measure again only when they were measured on the same netlist for
 the same library, cell, die, kit, corner and supply. The others are dropped, and char says on
@@ -148,7 +151,10 @@ fault of the plan not built yet; it is empty only when all is built.
 - murocor/kit.py: PDK_ROOT, PDK=ihp-sg13g2 for ngspice, the kit's .spiceinit, models, shipped Liberty
 - murocor/netlist.py: the one netlist writer (series gate source for Vth, edited l for L)
 - murocor/spice.py: deck templates (murocor/decks/*.sp.j2), workers, measure parsing, cache
-- murocor/char.py, murocor/liberty.py, murocor/grid.py: measuring, writing Liberty, table grids
+- murocor/char/: measuring a cell (profile.py, what the shipped library says of it; delay.py,
+  constraint.py with the one constraint search, pins.py; run.py, the command; unseen.py, the
+  unseen-point gate, `make gate`); murocor/liberty.py, writing Liberty; murocor/grid.py, the
+  study of the table grids (`make grid-study`, not run by CI)
 - murocor/sensors.py, murocor/roset.py, murocor/report_sensors.py: rings, sets, their report;
   murocor/ring_check.py: the check of the ring reading and of three levels (`make ring-check`)
 - murocor/fab.py, murocor/report_fab.py, murocor/report_paper.py: virtual dies, their report, the

@@ -36,8 +36,8 @@ message, and no deck run.
 | char-cell-twice | `murocor char --die nominal --cells sg13g2_dfrbp_1,sg13g2_dfrbp_1` | 1 | murocor char: error: --cells names sg13g2_dfrbp_1 more than once |
 | char-not-a-flip-flop | `murocor char --die nominal --cells sg13g2_inv_1` | 1 | murocor char: error: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib: sg13g2_inv_1: murocor char handles flip-flops with one ff group so far |
 | char-die-estimate | `murocor char --die est/die2.json --cells sg13g2_dfrbp_1` | 1 | murocor char: error: --die est/die2.json: char takes 'nominal' so far; a die estimate (est/die{k}.json) needs `murocor estimate`, which is not built yet |
-| char-groups-repeated | `murocor char --die nominal --cells sg13g2_dfrbp_1 --groups reset,reset` | 1 | murocor char: error: --groups reset,reset: reset is named more than once; the groups are clock, reset, pins, constraints, and delay stands for clock, reset and pins |
-| char-groups-unknown | `murocor char --die nominal --cells sg13g2_dfrbp_1 --groups delay,power` | 1 | murocor char: error: --groups delay,power: power is not a group; the groups are clock, reset, pins, constraints, and delay stands for clock, reset and pins |
+| char-groups-repeated | `murocor char --die nominal --cells sg13g2_dfrbp_1 --groups reset,reset` | 1 | murocor char: error: --groups reset,reset: reset is named more than once; the groups are clock, reset, pins, constraints, recovery, pulse, and delay stands for clock, reset and pins |
+| char-groups-unknown | `murocor char --die nominal --cells sg13g2_dfrbp_1 --groups delay,power` | 1 | murocor char: error: --groups delay,power: power is not a group; the groups are clock, reset, pins, constraints, recovery, pulse, and delay stands for clock, reset and pins |
 | char-corner-ss | `murocor char --die nominal --cells sg13g2_dfrbp_1 --corner ss` | 1 | murocor char: error: no shipped Liberty is known for corner ss |
 | char-corner-unknown | `murocor char --die nominal --cells sg13g2_dfrbp_1 --corner xx` | 1 | murocor char: error: corner 'xx' is not one of tt, ss, ff, sf, fs |
 | char-kit-nokit | `murocor char --die nominal --cells sg13g2_dfrbp_1 --kit nokit` | 1 | murocor char: error: kit 'nokit' is not supported: murocor runs on ihp-sg13g2 only |

@@ -82,16 +82,15 @@ shipped CONSTRAINT_4x4 grid (index_1 the constrained pin's transition, index_2 t
 as the template's variables say). A point is the least skew, data 50% to clock 50% (setup: data
 before the clock; hold: data change after it), at which Q ends at the captured level and has
 crossed 50% by the relaxed clock-to-Q (CLK slew as in the point, every output at 1 fF, from a
-clock-to-Q deck) plus 10%. Each point starts from a bracket of -3 to +3 ns and is bisected to
-0.1 ps with 15 skews as copies of the cell in one deck; the pass/fail pattern must be monotone in
-the skew, or the run stops with an error naming the deck. 64 points, 4 rounds, 256 decks (and 4
-clock-to-Q decks for the relaxed delays); the first run (`make char JOBS=8` at commit 9639284, on a
-machine shared with two other runs) took 58 CPU-minutes (user time) and 15 min 36 s wall.
+clock-to-Q deck) plus 10%. A fast clock pulse first stores the level opposite to the one the edge
+under test captures. The search is the one described under "Constraint searches" below.
 
 `make run` then `make signoff` at commit 8835b69 (char from the cache, in a checkout whose cache
 was filled at that commit's tree): the arcs check passed all 35 items, the setup and hold ones
 among them, and the reference check put the constraints 4.56% from the kit's tables at the median
-(kit_median_error_tt_constraints_pct, a recorded figure with no bound).
+(kit_median_error_tt_constraints_pct, a recorded figure with no bound). Those tables came from an
+earlier search (15 copies a deck from a bracket of -3 to +3 ns, 4 rounds a point) with the same
+definition.
 
 Each setup and hold table has one point checked against a separate deck on the kit's cell, at D
 slew 2.5074 ns and CLK slew 0.0186 ns: setup and hold of D rising and of D falling, each passing
@@ -99,5 +98,78 @@ slew 2.5074 ns and CLK slew 0.0186 ns: setup and hold of D rising and of D falli
 (tests/test_char.py::test_a_setup_point_against_a_hand_written_deck and
 ::test_a_hold_point_against_a_hand_written_deck).
 
-Not built yet: recovery, removal and min_pulse_width, their added points and the unseen-point gate
-(signoff/pending).
+## Recovery and removal on RESET_B
+
+recovery_rising and removal_rising on RESET_B (related CLK), rise_constraint, on CONSTRAINT_4x4
+with index_1 RESET_B's transition and index_2 CLK's, plus the points of "Added constraint grid
+points" below. Every copy starts with RESET_B asserted (Q cleared) and D held at 1; RESET_B is
+released with its slew and CLK rises with its own.
+
+- Recovery is the least time from RESET_B's 50% point to CLK's at which Q captures the 1. Under
+  the pass-fail criterion Q ends at 1; under the pushout criterion it has also crossed 50% by
+  CLK's 50% point plus the relaxed clock-to-Q (Q rising, that CLK slew, outputs at 1 fF) plus 10%.
+- Removal is the least time from CLK's 50% point to RESET_B's at which Q stays cleared. Under the
+  pass-fail criterion Q ends at 0; under the pushout criterion it stays within 10% of its rail
+  (at most 0.12 V) from the start of the clock edge to the end of the deck.
+
+The table holds the greater of the two criteria at each point, and the cell's JSON keeps both
+(`criteria`) and which was taken (`taken_from`). In `make char JOBS=4` at commit 48ac00d (its
+working tree, with the machine shared), recovery's pushout value lay 3.9 to 67.9 ps above its
+pass-fail value at the 16 shipped points, so every recovery point is the pushout one; removal's
+two criteria gave the same value at all 16 (a copy whose Q leaves its rail by 10% goes on to
+capture the 1).
+
+## min_pulse_width on CLK and RESET_B
+
+The width is taken between the pulse's 50% points, and each edge keeps the slope of the pin's
+slew (a full ramp of slew / 0.6). A pulse narrower than its full ramp is a triangle of three PWL
+points whose apex stops short of the far rail at V/2 (1 + width / ramp). A flat top is drawn only
+when it is longer than 1 fs, because ngspice takes a zero-length top as an edge that never turns.
+A pulse passes when the cell ends as it would after a long pulse, judged 4 ns after the pulse's
+last edge.
+
+| table | Liberty | set-up | a long pulse | cases, the worse written |
+|---|---|---|---|---|
+| CLK high | CLK rise_constraint | CLK low, Q holds the opposite of D | Q captures D | D = 1, D = 0 |
+| CLK low | CLK fall_constraint | CLK high, Q holds the opposite of D | the rising edge after it captures D | D = 1, D = 0 |
+| RESET_B low | RESET_B fall_constraint | Q holds 1, D at 1, CLK at rest | Q cleared | CLK high, CLK low |
+
+The table therefore holds the cell's own least width, so a pulse 30% shorter disturbs the cell.
+The shipped library's widths follow a different definition: from 0.516 ns of slew up they sit at
+0.99 of the full ramp (0.852, 2.085 and 4.138 ns against ramps of 0.861, 2.105 and 4.179 ns),
+the width of a pulse that reaches both rails. The two part there. In the same run as above,
+murocor's CLK high widths were 108.8, 271.1, 399.1 and 534.6 ps at the four shipped slews, its
+RESET_B widths 98.0, 365.9, 549.2 and 745.8 ps; at the first slew (0.0186 ns) both definitions
+meet, and the kit gives 111.8 ps for CLK high and RESET_B and 131.1 ps for CLK low against
+murocor's 108.8, 98.0 and 126.8 ps. The cases taken: D = 1 for every CLK high point; D = 0 at the
+first slew and D = 1 at the others for CLK low; CLK high for every RESET_B point. Correlate's
+transistor benches will draw pulses the same way.
+
+## Constraint searches
+
+Setup, hold, recovery, removal and the pulse widths share one search (murocor/char/constraint.py).
+Each deck holds 3 copies of the cell, one a candidate value, outputs at 1 fF, so each round
+splits a point's bracket 4 ways; a point is done when its bracket is 0.1 ps wide, and the least
+passing value is written. The bracket comes from the points already measured:
+
+| point | bracket | rounds when it holds |
+|---|---|---|
+| first of a table | -0.8192 to +0.8192 ns (pulse widths 0 to 0.4096 ns) | 7 (6) |
+| one step from the first | 409.6 ps about that point's value | 6 |
+| along the first row or column | the straight step from the last two points, half-width 12.8 ps or a quarter of the step if more | 4 or more |
+| inside a two-axis table | the plane through the three measured corners behind it, the same half-width | 4 or more |
+
+A half-width is rounded up so that the bracket is 0.1 ps times a power of 4, and no round is
+spent on a remainder. A point starts once the points behind it on each axis are measured, and the
+points under way run together, one deck each a round. A bracket whose copies all pass (or all
+fail) is widened four times on that side and searched again; every widening is counted in the
+cell JSON's `search` and in reports/bench.md. The pass/fail pattern must rise monotonically with
+the value, against the earlier rounds too, or the run stops with an error naming the deck. A point
+may take 14 rounds and 5 widenings, and a run that needs more stops with an error. The two
+criteria of recovery and removal share their decks while their brackets overlap. Every deck ends
+4 ns after its last edge under test. A run of the constraint groups with that window at 2 ns
+(a scratch build of the working tree after commit de1c1ee, not kept) moved values by up to
+0.82 ps (removal) and 0.75 ps (hold), more than the resolution, so the window stays at 4 ns.
+
+Decks run with `.options klu`, as every char deck does; reports/bench.md compares the whole cell
+with and without it.
