@@ -449,6 +449,19 @@ def recovery_removal_tables(decks: ConstraintDecks, constrained: list, related: 
     return tables
 
 
+def pulse_cases(prof: dict, pin: str, table: str) -> list:
+    """The cases of ConstraintDecks.PULSES whose worst one min_pulse_width table holds: the
+    clock's rise_constraint is its high pulse and fall_constraint its low pulse, at either data
+    level; the clear pin's table is its active level, at either clock level."""
+    if pin == prof["clock"] and table in ("rise_constraint", "fall_constraint"):
+        level = "high" if table == "rise_constraint" else "low"
+        return [f"clock_{level}.d1", f"clock_{level}.d0"]
+    if pin == prof["clear"] and table == ("fall_constraint" if prof["clear_low"]
+                                          else "rise_constraint"):
+        return ["clear.clock1", "clear.clock0"]
+    raise CharError(f"{prof['cell']} {pin} min_pulse_width {table} is not a table char measures")
+
+
 def pulse_tables(decks: ConstraintDecks, cases: list, slews: list) -> list:
     tables = []
     for case in cases:
@@ -524,14 +537,8 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
     if want["recovery"]:
         tables += recovery_removal_tables(decks, grids["recovery"]["constrained"],
                                           grids["recovery"]["related"])
-    cases = {}
-    for c in want["pulse"]:
-        for tab in c["tables"]:
-            if c["pin"] == p["clock"]:
-                cases[(c["pin"], tab)] = [f"clock_{'high' if tab == 'rise_constraint' else 'low'}"
-                                          f".d{d}" for d in (1, 0)]
-            else:
-                cases[(c["pin"], tab)] = ["clear.clock1", "clear.clock0"]
+    cases = {(c["pin"], tab): pulse_cases(p, c["pin"], tab)
+             for c in want["pulse"] for tab in c["tables"]}
     if cases:
         tables += pulse_tables(decks, [k for v in cases.values() for k in v],
                                grids["pulse"]["constrained"])

@@ -6,7 +6,7 @@ at fixed points off its grid, against direct runs of the kit's own SPICE.
 Each point's table value is Liberty's linear interpolation of the written table; its direct value
 is char's own search (the same decks, criteria, cases and definitions) run at that point. A table
 value must lie within 5% of the direct value or 2 ps, whichever is larger. The points, their
-errors and the worst error of each class go to build/char/unseen/{lib}.json; any miss, and any
+errors and the worst error of each class go to build/unseen/{lib}.json; any miss, and any
 library or table that can't be checked, ends the command with exit status 1.
 """
 from __future__ import annotations
@@ -29,7 +29,7 @@ from .profile import Cell, CharError, cell_profile, constraint_axes, lib_name
 NOM_LIB = "murocor_nom_tt_1p20V_25C"
 KINDS = ("recovery_rising", "removal_rising", "min_pulse_width")
 TABLES = ("rise_constraint", "fall_constraint")
-OUT_DIR = Path("char") / "unseen"
+OUT_DIR = Path("unseen")
 
 
 class UnseenError(RuntimeError):
@@ -240,16 +240,11 @@ def _check_measured(prof: dict, pin: str, related: str, kind: str, table: str) -
 
 
 def pulse_cases(prof: dict, pin: str, table: str) -> list:
-    """The cases of constraint.ConstraintDecks.PULSES char takes the worst of for one
-    min_pulse_width table: CLK's rise_constraint is its high pulse, fall_constraint its low
-    pulse, and the clear pin's table is its active level."""
-    if pin == prof["clock"] and table in TABLES:
-        level = "high" if table == "rise_constraint" else "low"
-        return [f"clock_{level}.d1", f"clock_{level}.d0"]
-    if pin == prof["clear"] and table == ("fall_constraint" if prof["clear_low"]
-                                          else "rise_constraint"):
-        return ["clear.clock1", "clear.clock0"]
-    raise UnseenError(f"{prof['cell']} {pin} min_pulse_width {table} is not a table char measures")
+    """char's cases of one min_pulse_width table (constraint.pulse_cases)."""
+    try:
+        return constraint.pulse_cases(prof, pin, table)
+    except CharError as exc:
+        raise UnseenError(str(exc)) from None
 
 
 # the direct runs
