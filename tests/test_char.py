@@ -345,6 +345,223 @@ def test_a_hold_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
     assert not (m["rc_end"] < 0.6 and m["rc_at"] < 0.6), m
 
 
+def _written(pins, pin, ttype, tab, *slews):
+    """One entry of a written constraint table, at index_1 (and index_2) of the given slews."""
+    t = [t for t in pins[pin].get_groups("timing") if str(t["timing_type"]) == ttype][0]
+    g = t.get_groups(tab)[0]
+    i1 = g.get_array("index_1")[0].tolist()
+    values = g.get_array("values")
+    if len(slews) == 1:
+        return values[0][i1.index(slews[0])]
+    i2 = g.get_array("index_2")[0].tolist()
+    return values[i1.index(slews[0])][i2.index(slews[1])]
+
+
+def _measured(rec_path, pin, ttype):
+    rec = json.loads(rec_path.read_text())
+    return [c for c in rec["constraints"] if c["pin"] == pin and c["timing_type"] == ttype][0]
+
+
+@pytest.mark.spice
+def test_a_recovery_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """Recovery of RESET_B at RESET_B slew 1.263 ns, CLK slew 0.0186 ns, from the written table,
+    by the criterion the record says the table took there: RESET_B released 3 ps more than the
+    value ahead of CLK's 50% point lets Q capture D = 1 (and, for pushout, cross 50% within the
+    relaxed clock-to-Q plus 10%); 3 ps less does not. The transposed entry and the other
+    criterion lie more than 6 ps away, so a transposed table or the other criterion's rule fails
+    this."""
+    rec_path, libfile = nominal_char
+    pins = _pins(read_liberty(libfile))
+    reset_slew, clock_slew = 1.263, 0.0186
+    value = _written(pins, "RESET_B", "recovery_rising", "rise_constraint", reset_slew, clock_slew)
+    transposed = _written(pins, "RESET_B", "recovery_rising", "rise_constraint", clock_slew,
+                          reset_slew)
+    arc = _measured(rec_path, "RESET_B", "recovery_rising")
+    i, j = arc["constrained_slews"].index(reset_slew), arc["related_slews"].index(clock_slew)
+    taken = arc["taken_from"][i][j]
+    other = {"passfail": "pushout", "pushout": "passfail"}[taken]
+    assert abs(value - transposed) > 0.006
+    assert abs(value - arc["criteria"][other][i][j]) > 0.006
+    g = [t for t in pins["Q"].get_groups("timing")
+         if str(t["timing_type"]) == "rising_edge"][0].get_groups("cell_rise")[0]
+    i1, i2 = g.get_array("index_1")[0].tolist(), g.get_array("index_2")[0].tolist()
+    relaxed = g.get_array("values")[i1.index(clock_slew)][i2.index(0.001)]
+
+    t_clock, reset_ramp, clock_ramp = 4.0, reset_slew / 0.6, clock_slew / 0.6
+    skew = {"b": value + 0.003, "c": value - 0.003}
+    release = {k: (t_clock - s - reset_ramp / 2, t_clock - s + reset_ramp / 2)
+               for k, s in skew.items()}
+    t_check = t_clock + 1.1 * relaxed
+    deck = f"""* check deck for sg13g2_dfrbp_1 (murocor tests): recovery of RESET_B, CLK rising
+* RESET_B slew {reset_slew} ns (20-80%, a {reset_ramp:.4f} ns straight ramp), CLK slew
+* {clock_slew} ns (a {clock_ramp:.4f} ns ramp), D at 1, both outputs at 1 fF, on the kit's own
+* cell, steps of 2 ps at most.
+* RESET_B of copies B and C reaches 50% {skew['b']:.5f} ns and {skew['c']:.5f} ns before CLK's
+* 50% point ({t_clock} ns). Copy A is released at 0.5 ns, for the relaxed clock-to-Q.
+.lib cornerMOSlv.lib mos_tt
+.include {kit.cells_spice}
+.options num_threads=1
+.temp 25
+VDD VDD 0 1.2
+VSS VSS 0 0
+VD D 0 1.2
+VC CLK 0 PWL(0 0 {t_clock - clock_ramp / 2:.5f}n 0 {t_clock + clock_ramp / 2:.5f}n 1.2)
+VRA RA 0 PWL(0 0 0.5n 0 0.55n 1.2)
+VRB RB 0 PWL(0 0 {release['b'][0]:.5f}n 0 {release['b'][1]:.5f}n 1.2)
+VRC RC 0 PWL(0 0 {release['c'][0]:.5f}n 0 {release['c'][1]:.5f}n 1.2)
+XA QA QNA CLK D RA VDD VSS sg13g2_dfrbp_1
+XB QB QNB CLK D RB VDD VSS sg13g2_dfrbp_1
+XC QC QNC CLK D RC VDD VSS sg13g2_dfrbp_1
+CQA QA 0 1f
+CQNA QNA 0 1f
+CQB QB 0 1f
+CQNB QNB 0 1f
+CQC QC 0 1f
+CQNC QNC 0 1f
+.tran 1p 12n 0 2p
+.measure tran relaxed TRIG v(CLK) VAL=0.6 RISE=1 TARG v(QA) VAL=0.6 RISE=1
+.measure tran b_end FIND v(QB) AT=11.9n
+.measure tran c_end FIND v(QC) AT=11.9n
+.measure tran b_at FIND v(QB) AT={t_check:.5f}n
+.measure tran c_at FIND v(QC) AT={t_check:.5f}n
+.end
+"""
+    m = run_hand_deck(kit, tmp_path, "recovery", deck)
+    assert abs(m["relaxed"] * 1e9 / relaxed - 1) < 0.01, m        # the table's relaxed delay
+    rules = {"passfail": lambda k: m[f"{k}_end"] > 0.6,
+             "pushout": lambda k: m[f"{k}_end"] > 0.6 and m[f"{k}_at"] > 0.6}
+    assert rules[taken]("b"), (taken, m)                         # 3 ps earlier: passes
+    assert not rules[taken]("c"), (taken, m)                     # 3 ps later: does not
+
+
+@pytest.mark.spice
+def test_a_removal_point_against_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """Removal of RESET_B at RESET_B slew 0.0186 ns, CLK slew 2.5074 ns, from the written table,
+    by the criterion the record says the table took there: RESET_B released 3 ps more than the
+    value after CLK's 50% point keeps Q cleared with D = 1 (Q ends at 0 for pass-fail, stays
+    within 10% of its rail for pushout); 3 ps less does not. The transposed entry and the
+    recovery entry lie more than 6 ps away. Where the two criteria give one value, as in the
+    record this was run against, the criterion is not what this tells apart."""
+    rec_path, libfile = nominal_char
+    pins = _pins(read_liberty(libfile))
+    reset_slew, clock_slew = 0.0186, 2.5074
+    value = _written(pins, "RESET_B", "removal_rising", "rise_constraint", reset_slew, clock_slew)
+    transposed = _written(pins, "RESET_B", "removal_rising", "rise_constraint", clock_slew,
+                          reset_slew)
+    recovery = _written(pins, "RESET_B", "recovery_rising", "rise_constraint", reset_slew,
+                        clock_slew)
+    arc = _measured(rec_path, "RESET_B", "removal_rising")
+    i, j = arc["constrained_slews"].index(reset_slew), arc["related_slews"].index(clock_slew)
+    taken = arc["taken_from"][i][j]
+    assert abs(value - transposed) > 0.006 and abs(value - recovery) > 0.006
+
+    t_clock, reset_ramp, clock_ramp = 4.0, reset_slew / 0.6, clock_slew / 0.6
+    skew = {"b": value + 0.003, "c": value - 0.003}
+    release = {k: (t_clock + s - reset_ramp / 2, t_clock + s + reset_ramp / 2)
+               for k, s in skew.items()}
+    deck = f"""* check deck for sg13g2_dfrbp_1 (murocor tests): removal of RESET_B, CLK rising
+* RESET_B slew {reset_slew} ns (20-80%, a {reset_ramp:.4f} ns straight ramp), CLK slew
+* {clock_slew} ns (a {clock_ramp:.4f} ns ramp), D at 1, both outputs at 1 fF, on the kit's own
+* cell, steps of 2 ps at most.
+* RESET_B of copies B and C reaches 50% {skew['b']:.5f} ns and {skew['c']:.5f} ns after CLK's
+* 50% point ({t_clock} ns). With a 1 ps largest step ngspice stopped this deck at its end
+* time (timestep too small), so 2 ps.
+.lib cornerMOSlv.lib mos_tt
+.include {kit.cells_spice}
+.options num_threads=1
+.temp 25
+VDD VDD 0 1.2
+VSS VSS 0 0
+VD D 0 1.2
+VC CLK 0 PWL(0 0 {t_clock - clock_ramp / 2:.5f}n 0 {t_clock + clock_ramp / 2:.5f}n 1.2)
+VRB RB 0 PWL(0 0 {release['b'][0]:.5f}n 0 {release['b'][1]:.5f}n 1.2)
+VRC RC 0 PWL(0 0 {release['c'][0]:.5f}n 0 {release['c'][1]:.5f}n 1.2)
+XB QB QNB CLK D RB VDD VSS sg13g2_dfrbp_1
+XC QC QNC CLK D RC VDD VSS sg13g2_dfrbp_1
+CQB QB 0 1f
+CQNB QNB 0 1f
+CQC QC 0 1f
+CQNC QNC 0 1f
+.tran 1p 12n 0 2p
+.measure tran b_end FIND v(QB) AT=11.9n
+.measure tran c_end FIND v(QC) AT=11.9n
+.measure tran b_max MAX v(QB) FROM={t_clock - clock_ramp / 2:.5f}n TO=11.9n
+.measure tran c_max MAX v(QC) FROM={t_clock - clock_ramp / 2:.5f}n TO=11.9n
+.end
+"""
+    m = run_hand_deck(kit, tmp_path, "removal", deck)
+    rules = {"passfail": lambda k: m[f"{k}_end"] < 0.6, "pushout": lambda k: m[f"{k}_max"] <= 0.12}
+    assert rules[taken]("b"), (taken, m)                         # 3 ps later: passes
+    assert not rules[taken]("c"), (taken, m)                     # 3 ps earlier: does not
+
+
+@pytest.mark.spice
+def test_a_reset_pulse_width_against_a_hand_written_deck(kit, tmp_path, nominal_char):
+    """RESET_B's min_pulse_width at RESET_B slew 0.51636 ns, from the written table, in the CLK
+    level the record says it took: a low pulse 3 ps wider clears a stored 1, one 3 ps narrower
+    does not. Both are triangles, each edge with the slope of the slew. The other CLK level, the
+    neighbouring slews and CLK's own widths at this slew lie more than 6 ps away."""
+    rec_path, libfile = nominal_char
+    pins = _pins(read_liberty(libfile))
+    # the RESET_B low pulse at 0.51636 ns: there its two CLK levels lie far apart, and it is
+    # narrower than its 0.86 ns ramp, so it is drawn as a triangle
+    slew = 0.51636
+    value = _written(pins, "RESET_B", "min_pulse_width", "fall_constraint", slew)
+    arc = _measured(rec_path, "RESET_B", "min_pulse_width")
+    k = arc["constrained_slews"].index(slew)
+    case = arc["taken_from"]["fall_constraint"][k]
+    other = {"clear.clock1": "clear.clock0", "clear.clock0": "clear.clock1"}[case]
+    assert abs(value - arc["cases"][other][k]) > 0.006
+    for s in (0.0186, 1.263):
+        near = _written(pins, "RESET_B", "min_pulse_width", "fall_constraint", s)
+        assert abs(value - near) > 0.006, s
+    for tab in ("rise_constraint", "fall_constraint"):
+        assert abs(value - _written(pins, "CLK", "min_pulse_width", tab, slew)) > 0.006
+
+    t50, ramp = 4.0, slew / 0.6
+    width = {"b": value + 0.003, "c": value - 0.003}
+    assert max(width.values()) < ramp
+    # both edges at the slew's slope and the 50% points `width` apart: the low point stops short
+    # of 0 V
+    low = {n: 1.2 - 1.2 * (0.5 + w / (2 * ramp)) for n, w in width.items()}
+    pulse = {n: f"{t50 - ramp / 2:.5f}n 1.2 {t50 + w / 2:.5f}n {low[n]:.5f} "
+                f"{t50 + w + ramp / 2:.5f}n 1.2" for n, w in width.items()}
+    clock = {"clear.clock1": "PWL(0 0 1n 0 1.05n 1.2)",
+             "clear.clock0": "PWL(0 0 1n 0 1.05n 1.2 2n 1.2 2.05n 0)"}[case]
+    deck = f"""* check deck for sg13g2_dfrbp_1 (murocor tests): RESET_B low pulse, CLK at {case[-1]}
+* RESET_B slew {slew} ns (20-80%) on both edges, so each edge has the slope of a {ramp:.4f} ns
+* straight ramp. D at 1, both outputs at 1 fF, on the kit's own cell, steps of 2 ps at most.
+* A fast CLK edge at 1 ns stores Q=1 first. The pulses of copies B and C are {width['b']:.5f} ns
+* and {width['c']:.5f} ns wide between their 50% points, the first of which is at {t50} ns.
+.lib cornerMOSlv.lib mos_tt
+.include {kit.cells_spice}
+.options num_threads=1
+.temp 25
+VDD VDD 0 1.2
+VSS VSS 0 0
+VD D 0 1.2
+VC CLK 0 {clock}
+VRB RB 0 PWL(0 0 0.5n 0 0.55n 1.2 {pulse['b']})
+VRC RC 0 PWL(0 0 0.5n 0 0.55n 1.2 {pulse['c']})
+XB QB QNB CLK D RB VDD VSS sg13g2_dfrbp_1
+XC QC QNC CLK D RC VDD VSS sg13g2_dfrbp_1
+CQB QB 0 1f
+CQNB QNB 0 1f
+CQC QC 0 1f
+CQNC QNC 0 1f
+.tran 1p 10n 0 2p
+.measure tran b_set FIND v(QB) AT={t50 - ramp / 2 - 0.1:.5f}n
+.measure tran c_set FIND v(QC) AT={t50 - ramp / 2 - 0.1:.5f}n
+.measure tran b_end FIND v(QB) AT=9.9n
+.measure tran c_end FIND v(QC) AT=9.9n
+.end
+"""
+    m = run_hand_deck(kit, tmp_path, "reset_pulse", deck)
+    assert m["b_set"] > 0.6 and m["c_set"] > 0.6, m              # Q held 1 before the pulse
+    assert m["b_end"] < 0.6, (case, m)                            # 3 ps wider: cleared
+    assert m["c_end"] > 0.6, (case, m)                            # 3 ps narrower: not
+
+
 def test_added_grid_points_missing_or_garbled_fail(kit, tmp_path, monkeypatch):
     axes = {"slew": [0.1, 0.2], "load": [0.001, 0.01]}
     grid_file = tmp_path / "grid_points.json"
