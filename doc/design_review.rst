@@ -101,7 +101,9 @@ landing.
        variables swapped); tests/test_char.py::test_a_hold_point_against_a_hand_written_deck
        (the written index_1, and an off-diagonal point 6 ps or more from its transpose);
        sign-off's arcs check on setup and hold; the unseen-point gate reads recovery and removal
-       back from the written Liberty at an asymmetric point (``make gate``, tests/test_unseen.py)
+       back from the written Liberty at an asymmetric point (``make gate``,
+       tests/test_unseen.py::test_the_mixed_point_is_asymmetric and
+       ::test_a_table_and_its_swapped_template_read_back_the_same)
        and tests/test_char.py::test_a_recovery_point_against_a_hand_written_deck checks a written
        value at an asymmetric grid point.
    * - L4
@@ -131,7 +133,7 @@ landing.
        points.
      - tests/test_search.py::test_a_pulse_is_its_width_wide_at_50_percent_with_the_ramps_slope
        (triangles and trapezoids, times that always rise) and ::test_a_low_pulse_falls_first;
-       tests/test_char.py::test_a_pulse_width_against_a_hand_written_deck.
+       tests/test_char.py::test_a_reset_pulse_width_against_a_hand_written_deck.
    * - L-converged
      - ``converged`` is written but never read.
      - medium
@@ -291,7 +293,8 @@ landing.
      - The unseen-point gate asked for two-axis points on one-axis MPW tables.
      - medium
      - Three off-grid slews for MPW tables; one-axis interpolation tests.
-     - Not built: ``plan:gate:unseen-points``.
+     - tests/test_unseen.py::test_one_axis_points_first_middle_and_last_interval and
+       ::test_a_read_back_pulse_width_interpolates_off_the_grid; ``make gate`` on every landing.
    * - R3-5
      - A ramp-limited pulse width could fail sign-off with no allowed way out.
      - medium
@@ -299,7 +302,7 @@ landing.
        sign-off itself is wrong.
      - tests/test_search.py::test_a_pulse_is_its_width_wide_at_50_percent_with_the_ramps_slope
        (triangles and trapezoids, times that always rise) and ::test_a_low_pulse_falls_first;
-       tests/test_char.py::test_a_pulse_width_against_a_hand_written_deck.
+       tests/test_char.py::test_a_reset_pulse_width_against_a_hand_written_deck.
    * - R4-1
      - The budget's shares did not add up from measured deck counts and seconds a deck (fab's
        364 decks alone needed 31 to 45 core-minutes against a share of 30).

@@ -227,7 +227,7 @@ def constraint_study(a, build: Path) -> int:
              f"{base['recovery']['template']}, min_pulse_width on {base['pulse']['template']}), "
              f"nominal, tt, 1.2 V, 25 C; a midpoint is added where the worst miss > "
              f"{a.share:g} x max(5%, 2 ps)"]
-    for level in (1, 2, 3):
+    for level in (1, 2, 3, 4, 5):
         dx, dy = sorted(set(xs) | set(midpoints(xs))), sorted(set(ys) | set(midpoints(ys)))
         dp = sorted(set(px) | set(midpoints(px)))
         out = build / "gridstudy" / f"{a.cell}.constraints.level{level}.json"
@@ -249,7 +249,7 @@ def constraint_study(a, build: Path) -> int:
         new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
         new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
         new_p = [m for m, r in zip(midpoints(px), sp["worst_x"]) if r > a.share]
-        if level == 3 or not (new_x or new_y or new_p):
+        if level == 5 or not (new_x or new_y or new_p):
             lines.append(f"level {level}: " + ("no further point needed" if not (new_x or new_y or new_p)
                                                else f"still above: {new_x + new_y + new_p}"))
             break

@@ -8,7 +8,7 @@ import numpy as np
 from ..spice import Deck, render
 from .profile import FAST_NS, Cell, CharError, number, pwl
 
-# search
+# search limits
 COPIES = 3                # copies of the cell a deck: each round splits its bracket 4 ways
 RESOLUTION_PS = 0.1
 MARGIN_NS = 0.0128        # half-width of a bracket taken from measured neighbours,
@@ -19,7 +19,7 @@ MAX_ROUNDS = 14           # a point's decks, widenings included
 MAX_WIDENINGS = 5
 WIDE_NS = 0.8192          # first point of a table: +-0.82 ns (pulse widths 0 .. 0.41 ns)
 
-# decks
+# deck windows and criteria
 END_NS = 4.0              # every deck ends this long after its last edge under test
 PUSHOUT = 0.10            # relaxed clock-to-Q plus 10%
 RAIL_SHARE = 0.10         # removal: Q within 10% of its rail
@@ -31,7 +31,7 @@ SH_CASES = {("setup", "rise"): (0, 1), ("setup", "fall"): (1, 0),
             ("hold", "rise"): (1, 0), ("hold", "fall"): (0, 1)}
 
 
-# ---- the search ---------------------------------------------------------------------------
+# the search
 class PointSearch:
     """The bisection of one table point. Values below the threshold fail and values at or
     above it pass; `lo` is the greatest value seen to fail, `hi` the least seen to pass. Each
@@ -226,7 +226,7 @@ def grid_of(table: Table, criterion: str = "value") -> list:
     return [[got[(i, j)] for j in range(len(table.axes[1]))] for i in range(len(table.axes[0]))]
 
 
-# ---- waveforms ----------------------------------------------------------------------------
+# waveforms
 def edge_points(t50: float, ramp: float, v0: float, v1: float) -> list:
     return [(t50 - ramp / 2, v0), (t50 + ramp / 2, v1)]
 
@@ -247,7 +247,7 @@ def pulse_points(t50: float, width: float, ramp: float, base: float, peak: float
             (t50 + width + ramp / 2, base)]
 
 
-# ---- decks --------------------------------------------------------------------------------
+# decks
 class ConstraintDecks:
     """The decks of one cell's constraint searches: one copy of the cell a value, outputs at
     CONSTRAINT_LOAD_PF. `relaxed(captured, clock slew)` is the clock-to-Q the pushout is
@@ -422,7 +422,7 @@ def passes(meas: dict, k: int, captured: int, vdd: float) -> bool:
     return (end > mid and chk > mid) if captured else (end < mid and chk < mid)
 
 
-# ---- the tables of a cell -----------------------------------------------------------------
+# the tables of a cell
 def setup_hold_tables(decks: ConstraintDecks, constrained: list, related: list) -> list:
     tables = []
     for (kind, edge), (_, capt) in SH_CASES.items():
@@ -493,7 +493,7 @@ def worse(grids: dict) -> tuple:
     return values.reshape(shape).tolist(), np.array(pick, dtype=object).reshape(shape).tolist()
 
 
-# ---- a cell's constraint groups -----------------------------------------------------------
+# a cell's constraint groups
 def _definition(kind: str, pos: str) -> str:
     if kind in ("setup", "hold"):
         return (f"least {kind} skew (data 50% to clock 50%) at which {pos} ends at the captured "
