@@ -62,7 +62,8 @@ class PointSearch:
         return self.hi
 
     def values(self) -> list:
-        a, b = (self.lo, self.hi) if self.lo is not None and self.hi is not None else (self.a, self.b)
+        known = self.lo is not None and self.hi is not None
+        a, b = (self.lo, self.hi) if known else (self.a, self.b)
         if self.floor is not None and a < self.floor:
             a = self.floor
         if not b > a:
@@ -523,7 +524,8 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
             "pulse": pulse_width_arcs(p) if "pulse" in groups else []}
     related = sorted({s for g in ("constraints", "recovery") if want[g]
                       for s in grids[g]["related"]})
-    rel_decks = [delay.clk_to_q_deck(cell, cs, [CONSTRAINT_LOAD_PF]) for cs in related]
+    rel_decks = [delay.clk_to_q_deck(cell, cs, [CONSTRAINT_LOAD_PF], ".relaxed")
+                 for cs in related]
     rel = dict(zip(related, runner.run(rel_decks))) if rel_decks else {}
     pos = next(o for o, v in p["outputs"].items() if v["positive"])
 
@@ -573,7 +575,8 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
     for c in want["pulse"]:
         tables_out, by_case, picks, names = {}, {}, {}, []
         for tab in c["tables"]:
-            grids_case = {case: grid_of(by_name[f"pulse.{case}"]) for case in cases[(c["pin"], tab)]}
+            grids_case = {case: grid_of(by_name[f"pulse.{case}"])
+                          for case in cases[(c["pin"], tab)]}
             tables_out[tab], picks[tab] = worse(grids_case)
             by_case.update(grids_case)
             names += [f"pulse.{case}" for case in grids_case]

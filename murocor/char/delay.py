@@ -6,7 +6,7 @@ from .profile import FAST_NS, SETTLE_NS, Cell, CharError, number, pwl
 NS = 1e9
 
 
-def clk_to_q_deck(cell: Cell, slew_ns: float, loads: list) -> Deck:
+def clk_to_q_deck(cell: Cell, slew_ns: float, loads: list, tag: str = "") -> Deck:
     p = cell.prof
     r, V = cell.ramp(slew_ns), cell.vdd
     act, rel = cell.clear_levels()
@@ -36,7 +36,7 @@ def clk_to_q_deck(cell: Cell, slew_ns: float, loads: list) -> Deck:
     text = render("clk_to_q.sp.j2", **cell.common(slew_ns), clock=p["clock"], data=p["data"],
                   clear=p["clear"], clock_pwl=clock, data_pwl=data, clear_pwl=clear,
                   copies=copies, stop_ns=number(stop))
-    return Deck(f"{cell.cell}.clk_to_q.s{slew_ns:g}", text)
+    return Deck(f"{cell.cell}.clk_to_q.s{slew_ns:g}{tag}", text)
 
 SIDES = [(0, 0), (0, 1), (1, 0), (1, 1)]     # (clock level, data level)
 

@@ -306,7 +306,8 @@ class Cell:
     def common(self, slew_ns: float) -> dict:
         return dict(cell=self.cell, netlist=str(self.netlist), models=self.kit.model_lib_line(),
                     temp=number(self.temp), vdd=number(self.vdd), mid=number(self.mid),
-                    lo=number(self.vdd * self.th.slew_lo / 100), hi=number(self.vdd * self.th.slew_hi / 100),
+                    lo=number(self.vdd * self.th.slew_lo / 100),
+                    hi=number(self.vdd * self.th.slew_hi / 100),
                     slew_ns=number(slew_ns), step_ps=STEP_PS, ports=self.ports)
 
     def ramp(self, slew_ns: float) -> float:

@@ -238,7 +238,8 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
     same = {"cell": cell, "lib": lib, "die": die, "kit": kit.name, "corner": kit.corner,
             "vdd": vdd, "temp": temp, "offsets": offsets.as_dict(), "estimate_sha256": None,
             "shipped_liberty": str(kit.shipped_liberty_path().name),
-            "thresholds": {"delay_pct": bench.th.in_rise, "slew_pct": [bench.th.slew_lo, bench.th.slew_hi]},
+            "thresholds": {"delay_pct": bench.th.in_rise,
+                           "slew_pct": [bench.th.slew_lo, bench.th.slew_hi]},
             "netlist_sha256": sha256_file(netlist)}
     out = out_path or build / "char" / lib / f"{cell}.json"
     fields = earlier_groups(out, same, groups, stream)

@@ -259,7 +259,7 @@ def direct_values(kit: Kit, shipped, vdd: float, temp: float, points: list, runn
 
     # relaxed clock-to-Q at each related slew, as constraint.measure takes it
     slews = sorted({(p.cell, p.related) for p in points if p.related is not None})
-    rel_decks = [delay.clk_to_q_deck(benches[c], s, [constraint.CONSTRAINT_LOAD_PF])
+    rel_decks = [delay.clk_to_q_deck(benches[c], s, [constraint.CONSTRAINT_LOAD_PF], ".relaxed")
                  for c, s in slews]
     relaxed = dict(zip(slews, runner.run(rel_decks))) if rel_decks else {}
     decks = {}

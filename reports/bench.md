@@ -58,6 +58,54 @@ Targets missed, and why:
 
 These figures stand on signoff/pending as plan:budget:make-check.
 
+## Constraint searches and KLU in every char deck (issue 19)
+
+Setup, hold, recovery, removal and min_pulse_width share one search (reports/char.md,
+"Constraint searches"): 3 copies of the cell a deck, each round a 4-way split of a bracket taken
+from the measured neighbours, to 0.1 ps. Before it, setup and hold alone took 256 decks of 15
+copies from a bracket of -3 to +3 ns (64 points, 4 rounds), 58 CPU-minutes in the run at commit
+9639284 and most of the 81.3 core-minutes that char took in the clean-clone run at commit d670c06
+(276 decks in all, 17.7 s a deck).
+
+Run: the whole cell, every group, cold, in two scratch build folders side by side on the decks as
+committed at f8e3fba, 3 jobs each (`murocor char --die nominal --cells sg13g2_dfrbp_1 --jobs 3`),
+one with `klu` on the `.options` line of every char deck as committed and one from a copy of the
+sources with it taken out. Seconds are ngspice's, summed over the decks.
+
+| group | points | decks | widenings | seconds a deck, KLU | core-minutes, KLU | core-minutes, without |
+|---|---|---|---|---|---|---|
+| clock-to-Q (and the 9 relaxed decks of the constraints) | | 16 | | 1.95 | 0.5 | 0.6 |
+| RESET_B to Q and Q_N | | 7 | | 28.6 | 3.3 | 4.3 |
+| pin capacitance and leakage | | 2 | | 9.8 | 0.3 | 0.3 |
+| setup and hold, 4 x 4, 4 tables | 64 | 377 | 26 | 1.37 | 8.6 | 8.9 |
+| recovery and removal, 9 x 9, both criteria | 162 | 689 | 16 | 1.42 | 16.3 | 17.1 |
+| min_pulse_width, 9 slews, 6 cases | 54 | 311 | 24 | 1.29 | 6.7 | 6.8 |
+| **the cell** | | **1402** | **66** | 1.53 | **35.8** | **38.1** |
+
+Of the 2750 figures the cell's JSON holds (tables, side states, criteria, cases, capacitance,
+leakage), 2728 came out the same with and without KLU, every constraint among them; the other 22
+differ by 1e-7 ns at most (and leakage by 0.0001 pW). KLU is therefore kept in every char deck: it
+took 0.94 of the cell's ngspice time, and 0.78 on the RESET_B decks of 40 copies.
+
+The setup and hold search now takes 377 decks and 8.6 core-minutes instead of 256 decks and about
+58, with the same definition. A point takes 7 rounds as the first of its table (6 for a pulse
+width), 6 as one step from it, and 4 or 5 elsewhere, unless its bracket misses: 66 widenings in
+all, 26 on the four setup and hold tables (64 points), 16 on recovery and removal (162 points) and
+24 on the six pulse-width tables (54 points).
+
+All of sg13g2_dfrbp_1's groups took 35.8 core-minutes against the 20 that the plan's CI sample
+allows this cell. Two things set it. The recovery and removal tables need 9 x 9 points, not 4 x 4,
+for interpolation between points to meet 5% or 2 ps (reports/char.md, "Added constraint grid
+points"), and the pulse widths 9 slews, not 4; on the shipped grids the constraint groups took
+about 17 core-minutes (the run of `make char JOBS=4` at commit 48ac00d's tree). And each deck
+costs a fixed part before it simulates: with `.options acct`, one 3-copy setup deck (D rising,
+both slews 0.0186 ns, on the tree after commit de1c1ee) took 1.71 s, of which ngspice spent
+0.83 s loading, expanding and parsing the netlist (every kit MOSFET is a subcircuit that includes
+sg13g2_moslv_parm.lib and evaluates its parameters) and 1.07 s in the analysis (0.97 s of it
+evaluating the devices, 300 time points). A deck of one copy took 0.56 s and one of 7 copies
+2.66 s, so fewer copies a deck would save little. The figure stands on signoff/pending with the
+budget row.
+
 ## Ring decks: the reading and three levels, checked (issue 18)
 
 `make ring-check` (`python -m murocor.ring_check --jobs 8`, not run by CI) writes

@@ -173,3 +173,88 @@ criteria of recovery and removal share their decks while their brackets overlap.
 
 Decks run with `.options klu`, as every char deck does; reports/bench.md compares the whole cell
 with and without it.
+
+## Added constraint grid points
+
+The shipped CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4 grids (0.0186, 0.51636, 1.263 and 2.5074 ns)
+are kept whole. Between their first two points, linear interpolation missed ngspice by up to 4.4
+times the allowance (5% or 2 ps) on recovery and removal and 2.6 times on the RESET_B pulse width,
+because each value bends sharply below about 0.3 ns of slew. The study adds the midpoint of every
+interval whose worst miss exceeds half the allowance and checks again, as for the delay grid:
+
+| tables | constrained slews added (ns) | related slews added (ns) | points a table |
+|---|---|---|---|
+| recovery_rising, removal_rising | 0.14304, 0.20526, 0.26748, 0.39192, 0.88968 | 0.08082, 0.14304, 0.26748, 0.88968, 1.8852 | 9 x 9 |
+| min_pulse_width (CLK, RESET_B) | 0.04971, 0.08082, 0.14304, 0.26748, 0.88968 | | 9 |
+
+setup_rising and hold_rising keep the shipped 4 x 4 grid, since the unseen-point gate does not
+judge them and sign-off's arcs check judges them at a grid point.
+
+Study: `python -m murocor.grid --cell sg13g2_dfrbp_1 --constraints --jobs 7` (`make grid-study`
+runs it after the delay study), nominal, tt, 1.2 V, 25 C, on the working tree that became commit
+f8e3fba, which holds the murocor/grid_points.json it wrote. Levels 1 to 3 came from the cache of
+an earlier invocation of the same study that stopped at level 3; the two invocations took about
+2.8 core-hours of ngspice in all. The tables judged are those written (the greater criterion, the
+worst case). Its output:
+
+    constraint grid study of sg13g2_dfrbp_1 (recovery and removal on CONSTRAINT_4x4, min_pulse_width on mpw_CONSTRAINT_4x4), nominal, tt, 1.2 V, 25 C; a midpoint is added where the worst miss > 0.5 x max(5%, 2 ps)
+    level 1: recovery and removal 4 x 4, worst miss per constrained interval 4.39, 0.59, 0.31; per related interval 4.13, 1.29, 1.25; min_pulse_width 4 slews, per interval 2.63, 0.51, 0.32
+      RESET_B/removal_rising/rise_constraint at constrained 0.26748 ns, related 2.5074 ns: 4.39 of the allowance
+      RESET_B/recovery_rising/rise_constraint at constrained 0.0186 ns, related 0.26748 ns: 4.13 of the allowance
+      RESET_B/recovery_rising/rise_constraint at constrained 0.26748 ns, related 2.5074 ns: 3.99 of the allowance
+      RESET_B/min_pulse_width/fall_constraint at constrained 0.26748 ns: 2.63 of the allowance
+    added recovery constrained slews [0.26748, 0.88968], related slews [0.26748, 0.88968, 1.8852]; min_pulse_width slews [0.26748, 0.88968]
+    level 2: recovery and removal 6 x 7, worst miss per constrained interval 1.43, 0.61, 0.25, 0.09, 0.31; per related interval 2.13, 0.36, 0.42, 0.20, 0.37, 0.23; min_pulse_width 6 slews, per interval 1.31, 0.30, 0.20, 0.08, 0.32
+      RESET_B/recovery_rising/rise_constraint at constrained 0.0186 ns, related 0.14304 ns: 2.13 of the allowance
+      RESET_B/removal_rising/rise_constraint at constrained 0.0186 ns, related 0.14304 ns: 1.91 of the allowance
+      RESET_B/recovery_rising/rise_constraint at constrained 0.14304 ns, related 2.5074 ns: 1.43 of the allowance
+      RESET_B/min_pulse_width/fall_constraint at constrained 0.14304 ns: 1.31 of the allowance
+    added recovery constrained slews [0.14304, 0.39192000000000005], related slews [0.14304]; min_pulse_width slews [0.14304]
+    level 3: recovery and removal 8 x 8, worst miss per constrained interval 0.40, 0.65, 0.25, 0.16, 0.27, 0.10, 0.31; per related interval 0.95, 0.23, 0.36, 0.39, 0.22, 0.49, 0.32; min_pulse_width 7 slews, per interval 1.63, 0.27, 0.30, 0.20, 0.08, 0.32
+      CLK/min_pulse_width/fall_constraint at constrained 0.08082 ns: 1.63 of the allowance
+      CLK/min_pulse_width/rise_constraint at constrained 0.08082 ns: 1.08 of the allowance
+      RESET_B/recovery_rising/rise_constraint at constrained 0.0186 ns, related 0.08082 ns: 0.95 of the allowance
+      RESET_B/removal_rising/rise_constraint at constrained 0.0186 ns, related 0.08082 ns: 0.85 of the allowance
+    added recovery constrained slews [0.20526], related slews [0.08082]; min_pulse_width slews [0.08082]
+    level 4: recovery and removal 9 x 9, worst miss per constrained interval 0.40, 0.28, 0.15, 0.30, 0.15, 0.25, 0.09, 0.31; per related interval 0.34, 0.10, 0.20, 0.36, 0.42, 0.20, 0.37, 0.33; min_pulse_width 8 slews, per interval 0.55, 0.20, 0.27, 0.30, 0.20, 0.08, 0.32
+      CLK/min_pulse_width/rise_constraint at constrained 0.04971 ns: 0.55 of the allowance
+      CLK/min_pulse_width/fall_constraint at constrained 0.04971 ns: 0.45 of the allowance
+      RESET_B/recovery_rising/rise_constraint at constrained 0.0186 ns, related 0.70302 ns: 0.42 of the allowance
+      RESET_B/removal_rising/rise_constraint at constrained 0.08082 ns, related 2.5074 ns: 0.40 of the allowance
+    added recovery constrained slews [], related slews []; min_pulse_width slews [0.049710000000000004]
+    level 5: recovery and removal 9 x 9, worst miss per constrained interval 0.40, 0.28, 0.15, 0.30, 0.15, 0.25, 0.09, 0.31; per related interval 0.34, 0.10, 0.20, 0.36, 0.42, 0.20, 0.37, 0.33; min_pulse_width 9 slews, per interval 0.10, 0.18, 0.20, 0.28, 0.30, 0.20, 0.08, 0.32
+      RESET_B/recovery_rising/rise_constraint at constrained 0.0186 ns, related 0.70302 ns: 0.42 of the allowance
+      RESET_B/removal_rising/rise_constraint at constrained 0.08082 ns, related 2.5074 ns: 0.40 of the allowance
+      RESET_B/recovery_rising/rise_constraint at constrained 0.08082 ns, related 1.263 ns: 0.39 of the allowance
+      CLK/min_pulse_width/fall_constraint at constrained 1.8852 ns: 0.32 of the allowance
+    level 5: no further point needed
+
+## The unseen-point gate
+
+`make gate` (`python -m murocor.char.unseen`) reads each recovery, removal and min_pulse_width
+table back from the written library build/lib/murocor_nom_tt_1p20V_25C.lib and compares it at
+three fixed points off its grid with a direct run of char's own search on the kit's SPICE
+(sg13g2_stdcell.spice, never the written netlist). The two-axis tables are judged at the midpoint
+of their first interval in both axes, at an asymmetric point (the last constrained interval with
+the first related one) and at the midpoint of their last interval in both axes; the one-axis
+tables at the midpoints of their first, middle and last intervals. A table value must lie within
+5% of the direct value or 2 ps, whichever is larger. A miss ends `make check` with an error; a cell
+that misses is to be left out of the written library and listed on signoff/pending with its
+error. The gate's points and errors go to build/unseen/{lib}.json.
+
+Run: `python -m murocor.char.unseen --jobs 8` after `make char JOBS=8`, both at commit f8e3fba,
+exit status 0. The worst error of each class, as a share of its allowance:
+
+| class | point | slews (ns) | table (ns) | direct (ns) | error (ps) | allowed (ps) |
+|---|---|---|---|---|---|---|
+| recovery RESET_B | last | RESET_B 1.8852, CLK 2.1963 | 0.32467 | 0.32867 | 4.0 | 16.43 |
+| removal RESET_B | last | RESET_B 1.8852, CLK 2.1963 | -0.31558 | -0.31988 | 4.3 | 15.99 |
+| min_pulse_width CLK (low) | last | 1.8852 | 0.39785 | 0.40434 | 6.5 | 20.22 |
+| min_pulse_width RESET_B | middle | 0.20526 | 0.23104 | 0.23434 | 3.3 | 11.72 |
+
+All 15 points lay within the limit; the largest error was 9.1 ps on RESET_B's pulse width at 1.8852
+ns (0.28 of its 32.83 ps allowance). The gate ran 128 decks (169.4 core-seconds of ngspice, 15
+widenings: each point's first bracket is centred on the written value, which the criterion or case
+not taken lies 10 to 120 ps from). On the shipped 4 x 4 grids before the study, the same gate (at
+commit ef5d85b, on the library of that tree's `make char JOBS=2`) missed on two of its 15 points, both at the first-interval pulse widths: CLK high 13.1 ps against 10.15 ps allowed, RESET_B
+35.0 ps against 13.35 ps.
