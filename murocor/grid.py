@@ -21,45 +21,11 @@ does the same for the recovery and removal tables (both axes) and the min_pulse_
 from __future__ import annotations
 
 import argparse
-import bisect
 import json
 import sys
 from pathlib import Path
 
-ALLOW_PCT, ALLOW_PS = 5.0, 2.0
-
-
-class GridError(RuntimeError):
-    pass
-
-
-def interp1_index(axis: list, x: float) -> tuple[int, float]:
-    """Interval i and weight t with x = axis[i] + t * (axis[i+1] - axis[i]); x must lie on the
-    axis's range (no extrapolation)."""
-    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
-        raise GridError(f"axis {axis} does not rise strictly")
-    if not axis[0] <= x <= axis[-1]:
-        raise GridError(f"{x} lies outside the axis {axis[0]} .. {axis[-1]}")
-    i = min(bisect.bisect_right(axis, x) - 1, len(axis) - 2)
-    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
-
-
-def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:
-    """Liberty's table lookup inside the grid: linear in each axis. table[i][j] is at (xs[i], ys[j])."""
-    if len(table) != len(xs) or any(len(r) != len(ys) for r in table):
-        raise GridError(f"table is {len(table)} x {len(table[0]) if table else 0}, "
-                        f"axes {len(xs)} x {len(ys)}")
-    i, t = interp1_index(xs, x)
-    j, u = interp1_index(ys, y)
-    return ((1 - t) * (1 - u) * table[i][j] + t * (1 - u) * table[i + 1][j]
-            + (1 - t) * u * table[i][j + 1] + t * u * table[i + 1][j + 1])
-
-
-def miss_ratio(table_ns: float, sim_ns: float) -> float:
-    """A table value's miss as a share of the allowance: max(5% of ngspice, 2 ps)."""
-    allow = max(ALLOW_PCT / 100 * abs(sim_ns), ALLOW_PS * 1e-3)
-    return abs(table_ns - sim_ns) / allow
-
+from .char.lookup import ALLOW_PCT, ALLOW_PS, GridError, bilinear, interp1_index, linear, miss_ratio
 
 def midpoints(axis: list) -> list:
     return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
@@ -93,14 +59,6 @@ def refine_study(coarse_x: list, coarse_y: list, dense_x: list, dense_y: list, t
                 detail.append((r, name, x, y))
     detail.sort(reverse=True)
     return {"worst_x": worst_x, "worst_y": worst_y, "top": detail[:8]}
-
-
-def linear(xs: list, values: list, x: float) -> float:
-    """Liberty's lookup of a one-axis table (min_pulse_width) inside its grid."""
-    if len(values) != len(xs):
-        raise GridError(f"{len(values)} values for an axis of {len(xs)} points")
-    i, t = interp1_index(xs, x)
-    return (1 - t) * values[i] + t * values[i + 1]
 
 
 def refine_line(coarse_x: list, dense_x: list, tables: dict) -> dict:
@@ -249,14 +207,16 @@ def constraint_study(a, build: Path) -> int:
         new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
         new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
         new_p = [m for m, r in zip(midpoints(px), sp["worst_x"]) if r > a.share]
-        if level == 5 or not (new_x or new_y or new_p):
-            lines.append(f"level {level}: " + ("no further point needed" if not (new_x or new_y or new_p)
-                                               else f"still above: {new_x + new_y + new_p}"))
+        new = new_x + new_y + new_p
+        if level == 5 or not new:
+            lines.append(f"level {level}: " + (f"still above: {new}" if new
+                                               else "no further point needed"))
             break
         added["recovery"]["constrained"] += new_x
         added["recovery"]["related"] += new_y
         added["pulse"]["constrained"] += new_p
-        xs, ys, px = sorted(set(xs) | set(new_x)), sorted(set(ys) | set(new_y)), sorted(set(px) | set(new_p))
+        xs, ys = sorted(set(xs) | set(new_x)), sorted(set(ys) | set(new_y))
+        px = sorted(set(px) | set(new_p))
         lines.append(f"added recovery constrained slews {new_x}, related slews {new_y}; "
                      f"min_pulse_width slews {new_p}")
     old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}

@@ -810,3 +810,36 @@ def test_bad_groups_are_refused_before_any_deck(tmp_path, capsys, monkeypatch, v
                           "constraints, recovery, pulse, and delay stands for clock, reset and "
                           "pins"), err
     assert ran == [] and not build.exists()
+
+
+@pytest.mark.parametrize("group, added", [
+    ("recovery", {"constrained": ["x"]}), ("recovery", {"related": "0.1"}),
+    ("pulse", {"constrained": [None]}), ("pulse", [0.1])])
+def test_garbled_constraint_grid_points_are_refused_before_any_deck(kit, tmp_path, monkeypatch,
+                                                                    group, added):
+    grid_file = tmp_path / "grid_points.json"
+    monkeypatch.setattr(profile, "GRID_FILE", grid_file)
+    grid_file.write_text(json.dumps({"added": {CELL: {group: added}}}))
+    with pytest.raises(profile.CharError, match="grid_points.json is garbled"):
+        run.check_request(kit, [CELL], "nominal", 1.2, 25.0, (group,))
+    # the other constraint group does not read that entry
+    other = {"recovery": "pulse", "pulse": "recovery"}[group]
+    run.check_request(kit, [CELL], "nominal", 1.2, 25.0, (other,))
+
+
+def test_constraint_grids_take_the_added_points_of_their_own_group(kit, tmp_path, monkeypatch):
+    grid_file = tmp_path / "grid_points.json"
+    monkeypatch.setattr(profile, "GRID_FILE", grid_file)
+    grid_file.write_text(json.dumps({"added": {CELL: {
+        "recovery": {"constrained": [0.2675], "related": [0.0808, 1.8852]},
+        "pulse": {"constrained": [0.0497]}}}}))
+    shipped = kit.shipped_liberty()
+    grids = run.constraint_grids(shipped, profile.cell_profile(shipped, CELL), CELL,
+                                 ("constraints", "recovery", "pulse"))
+    shipped_axis = [0.0186, 0.51636, 1.263, 2.5074]
+    assert grids["constraints"]["constrained"] == grids["constraints"]["related"] == shipped_axis
+    assert grids["recovery"]["constrained"] == [0.0186, 0.2675, 0.51636, 1.263, 2.5074]
+    assert grids["recovery"]["related"] == [0.0186, 0.0808, 0.51636, 1.263, 1.8852, 2.5074]
+    assert grids["pulse"]["constrained"] == [0.0186, 0.0497, 0.51636, 1.263, 2.5074]
+    assert "related" not in grids["pulse"]
+    assert grids["pulse"]["template"] == "mpw_CONSTRAINT_4x4"

@@ -76,3 +76,27 @@ def test_refine_study_finds_the_bent_load_interval():
     for flat in ("a", "z"):
         st2 = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 5 for _ in dx], "t": dense})
         assert st2["worst_y"] == st["worst_y"]
+
+
+@pytest.mark.parametrize("bent", [0, 2], ids=["first-interval", "last-interval"])
+def test_refine_line_finds_the_bent_interval_of_a_one_axis_table(bent):
+    xs, dx = [0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
+    # pulse widths in ns, straight but for a bend inside one interval
+    f = lambda x: 0.1 + 0.1 * x + (0.08 * (x - bent) * (bent + 1 - x) if bent <= x <= bent + 1 else 0)
+    st = gr.refine_line(xs, dx, {"w": [f(x) for x in dx]})
+    others = [r for i, r in enumerate(st["worst_x"]) if i != bent]
+    assert max(others) < 0.05 < 0.5 < st["worst_x"][bent]
+    for flat in ("a", "z"):
+        st2 = gr.refine_line(xs, dx, {flat: [0.1] * len(dx), "w": [f(x) for x in dx]})
+        assert st2["worst_x"] == st["worst_x"]
+
+
+def test_a_one_axis_lookup_off_the_grid_and_in_its_last_interval():
+    xs, values = [0.0186, 0.5, 1.263, 2.5074], [0.11, 0.27, 0.40, 0.53]
+    assert gr.linear(xs, values, 0.25) == pytest.approx(0.11 + (0.25 - 0.0186) / 0.4814 * 0.16)
+    assert gr.linear(xs, values, 2.0) == pytest.approx(0.40 + (2.0 - 1.263) / 1.2444 * 0.13)
+    assert gr.linear(xs, values, 2.5074) == pytest.approx(0.53)
+    with pytest.raises(gr.GridError):
+        gr.linear(xs, values, 2.6)
+    with pytest.raises(gr.GridError):
+        gr.linear(xs, values[:3], 1.0)

@@ -20,7 +20,7 @@ import numpy as np
 
 from ..cmdline import build_folder, default_jobs, guarded, parser, positive_int
 from ..files import source_commit, write_atomic
-from ..grid import ALLOW_PCT, ALLOW_PS, GridError, bilinear, linear
+from .lookup import ALLOW_PCT, ALLOW_PS, GridError, bilinear, linear
 from ..kit import CORNERS, Kit, KitError, read_liberty, sha256_file, unquote
 from ..spice import Runner, SpiceError
 from . import constraint, delay

@@ -22,10 +22,10 @@ Both first make a venv in .venv with Python 3.11 and install the project into it
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
 signoff that is missing. `make check` fails on a failed test, a miss of the unseen-point gate or a SIGNOFF FAIL. With cold caches
-`.ci/run` (that is, `make check`) took 23 minutes and 117.9 core-minutes on an 8-core machine in
-the clean-clone run at commit e14d3de, which reports/bench.md names with its steps; on 2 cores
-that projects to about 61 minutes. Each step prints a progress line every 5% of its decks, and a
-rerun simulates only what changed.
+`.ci/run` (that is, `make check`) took 22 minutes and 109.2 core-minutes on an 8-core machine in
+the clean-clone run at commit 798ddd2, which reports/bench.md names with its steps; on 2 cores
+that projects to about 57 minutes. Each step prints a progress line every 5% of its decks (char's
+constraint search one a round), and a rerun simulates only what changed.
 
 `make check` runs `make test`, `make gate`, `make signoff` and the pending list one after the other, also under
 `make -j`, because sign-off copies build/ for each planted fault and nothing may write there
@@ -45,7 +45,11 @@ timing that is missing or can't be read fails `make check`.
 `JOBS=N` sets the number of ngspice runs at once (`make run JOBS=2`) and of test workers; it
 defaults to the core count, as each command's `--jobs` does. Zero or a negative count is refused. Other targets:
 `make lib` rewrites every cell's Liberty from build/char/{lib}/{cell}.json and merges them into
-build/lib/{lib}.lib (seconds, no ngspice); `make clean` removes build/.
+build/lib/{lib}.lib (seconds, no ngspice); `make gate` runs the unseen-point gate on the written
+library (recovery, removal and min_pulse_width read back at three points off each table's grid
+against direct runs on the kit's SPICE, within 5% or 2 ps; build/unseen/); `make grid-study`
+chooses the points added to the shipped grids again (hours, not run by CI); `make clean` removes
+build/.
 
 ## The commands
 

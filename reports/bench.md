@@ -58,6 +58,34 @@ Targets missed, and why:
 
 These figures stand on signoff/pending as plan:budget:make-check.
 
+## The budget at CI scale after the constraint searches (issue 19)
+
+`bash .ci/run` on a clean clone of commit 798ddd2 beside the specification's lock, with an empty
+HOME and cold caches, on the same 8-core machine with nothing else running, exit status 0, last
+sign-off line `SIGNOFF PASS murocor` (arcs 40 of 40, faults 3 of 3). It ended with `make check:
+109.2 core-minutes (user+sys of every process it started); reference deck
+ring.ro1.1p20.s21.nom: 3.79 s alone`, after 1310 s (21.8 minutes) of wall time.
+
+| step | target, core-minutes | decks | core-minutes |
+|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group (recovery, removal and min_pulse_width now among them) | 20 for this cell | 1402 | 33.5 |
+| sensors, 21 stages | 10 | 155 | 14.3 |
+| fab, main campaign c3-i20-s11-r35-23f494 | | 244 | 28.4 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 124 | 15.4 |
+| unseen-point gate (15 points) | | 128 | 2.8 |
+| pytest, 576 tests | 6 with install | | 90 s wall on 8 workers |
+| sign-off's faults check, one core | under 300 s | | 244 s wall |
+
+The whole comes to 109.2 core-minutes against 110, down from 117.9 at commit e14d3de although
+char now measures three more groups, because the setup and hold search fell from about 58
+core-minutes to 8.6. On 2 cores it projects to about 57 minutes: the 105.1 core-minutes outside
+sign-off's faults check halved, plus that check's 4.1 minutes on one core. The margin is under one
+core-minute, smaller than the spread of the same steps between runs (fab's two campaigns took
+43.8 core-minutes here and 39.2 at e14d3de), and char (33.5 against 20), sensors (14.3 against 10)
+and fab (43.8 against 25) are each over their own targets; estimate, the die library, the latch
+and correlate are not built and not in these figures. The budget therefore stays on
+signoff/pending.
+
 ## Constraint searches and KLU in every char deck (issue 19)
 
 Setup, hold, recovery, removal and min_pulse_width share one search (reports/char.md,
@@ -93,18 +121,21 @@ width), 6 as one step from it, and 4 or 5 elsewhere, unless its bracket misses: 
 all, 26 on the four setup and hold tables (64 points), 16 on recovery and removal (162 points) and
 24 on the six pulse-width tables (54 points).
 
-All of sg13g2_dfrbp_1's groups took 35.8 core-minutes against the 20 that the plan's CI sample
-allows this cell. Two things set it. The recovery and removal tables need 9 x 9 points, not 4 x 4,
-for interpolation between points to meet 5% or 2 ps (reports/char.md, "Added constraint grid
-points"), and the pulse widths 9 slews, not 4; on the shipped grids the constraint groups took
-about 17 core-minutes (the run of `make char JOBS=4` at commit 48ac00d's tree). And each deck
-costs a fixed part before it simulates: with `.options acct`, one 3-copy setup deck (D rising,
-both slews 0.0186 ns, on the tree after commit de1c1ee) took 1.71 s, of which ngspice spent
-0.83 s loading, expanding and parsing the netlist (every kit MOSFET is a subcircuit that includes
-sg13g2_moslv_parm.lib and evaluates its parameters) and 1.07 s in the analysis (0.97 s of it
-evaluating the devices, 300 time points). A deck of one copy took 0.56 s and one of 7 copies
-2.66 s, so fewer copies a deck would save little. The figure stands on signoff/pending with the
-budget row.
+All of sg13g2_dfrbp_1's groups took 35.8 core-minutes against their target of 20 (the CI
+sample's three cell libraries have 35 in the budget, set from this cell). Two things set it.
+The recovery and removal tables need 9 x 9 points, not 4 x 4, for interpolation between points
+to meet 5% or 2 ps (reports/char.md, "Added constraint grid points"), and the pulse widths 9
+slews, not 4; on the shipped grids the constraint groups took 16.5 core-minutes (994 core-seconds
+with their relaxed clock-to-Q decks, in a scratch run of those groups alone on the tree of commit
+de1c1ee, 8 jobs). And each deck costs a fixed part before it simulates: with `.options acct`, one
+3-copy setup deck (D rising, both slews 0.0186 ns, on the tree after commit de1c1ee) took 1.71 s,
+of which ngspice spent 0.83 s loading, expanding and parsing the netlist (every kit MOSFET is a
+subcircuit that includes sg13g2_moslv_parm.lib and evaluates its parameters) and 1.07 s in the
+analysis (0.97 s of it evaluating the devices, 300 time points). The same deck with one copy
+took 0.56 s and with 7 copies 2.66 s (the least of three runs each). A bracket of 25.6 ps thus
+costs 8 one-copy decks (4.5 s), 4 three-copy decks (5.0 s) or 3 seven-copy decks (8.0 s); the
+3 copies, a 4-way split, were kept for the shorter chain of rounds at about 10% more ngspice
+time than one copy. The figure stands on signoff/pending with the budget row.
 
 ## Ring decks: the reading and three levels, checked (issue 18)
 

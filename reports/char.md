@@ -117,7 +117,11 @@ The table holds the greater of the two criteria at each point, and the cell's JS
 working tree, with the machine shared), recovery's pushout value lay 3.9 to 67.9 ps above its
 pass-fail value at the 16 shipped points, so every recovery point is the pushout one; removal's
 two criteria gave the same value at all 16 (a copy whose Q leaves its rail by 10% goes on to
-capture the 1).
+capture the 1). The pushout criterion can never give the lesser value, since a copy that passes it
+passes the pass-fail one too. On the 9 x 9 grid of `make char JOBS=8` at commit f8e3fba the same
+held at all 81 points (recovery's pushout 3.5 to 68.1 ps above its pass-fail value, removal's
+equal), and removal's pass-fail value lay within 0.94 ps of minus recovery's at every point: both
+are the one release time, against the clock edge, at which the cell stops capturing the 1.
 
 ## min_pulse_width on CLK and RESET_B
 
@@ -256,5 +260,6 @@ All 15 points lay within the limit; the largest error was 9.1 ps on RESET_B's pu
 ns (0.28 of its 32.83 ps allowance). The gate ran 128 decks (169.4 core-seconds of ngspice, 15
 widenings: each point's first bracket is centred on the written value, which the criterion or case
 not taken lies 10 to 120 ps from). On the shipped 4 x 4 grids before the study, the same gate (at
-commit ef5d85b, on the library of that tree's `make char JOBS=2`) missed on two of its 15 points, both at the first-interval pulse widths: CLK high 13.1 ps against 10.15 ps allowed, RESET_B
-35.0 ps against 13.35 ps.
+commit ef5d85b, on the library of that tree's `make char JOBS=2`) missed on two of its 15
+points, both at the first-interval pulse widths: CLK high 13.1 ps against 10.15 ps allowed,
+RESET_B 35.0 ps against 13.35 ps.
