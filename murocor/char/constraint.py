@@ -557,7 +557,8 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
         kind = "setup" if c["timing_type"].startswith("setup") else "hold"
         names = {tab: f"{kind}_{tab.split('_')[0]}" for tab in c["tables"]}
         g = grids["constraints"]
-        out.append(dict(c, constrained_slews=g["constrained"], related_slews=g["related"],
+        out.append(dict(c, template=g["template"], constrained_slews=g["constrained"],
+                        related_slews=g["related"],
                         tables={tab: grid_of(by_name[n]) for tab, n in names.items()},
                         definition=_definition(kind, pos) + f"; bisected to {RESOLUTION_PS} ps; "
                         f"outputs at {CONSTRAINT_LOAD_PF} pF", search=stats(names.values())))
@@ -566,7 +567,8 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
         g = grids["recovery"]
         criteria = {cr: grid_of(by_name[kind], cr) for cr in ("passfail", "pushout")}
         table, pick = worse(criteria)
-        out.append(dict(c, constrained_slews=g["constrained"], related_slews=g["related"],
+        out.append(dict(c, template=g["template"], constrained_slews=g["constrained"],
+                        related_slews=g["related"],
                         tables={tab: table for tab in c["tables"]}, criteria=criteria,
                         taken_from=pick,
                         definition=_definition(kind, pos) + f"; bisected to {RESOLUTION_PS} ps; "
@@ -580,7 +582,8 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
             tables_out[tab], picks[tab] = worse(grids_case)
             by_case.update(grids_case)
             names += [f"pulse.{case}" for case in grids_case]
-        out.append(dict(c, constrained_slews=grids["pulse"]["constrained"], tables=tables_out,
+        out.append(dict(c, template=grids["pulse"]["template"],
+                        constrained_slews=grids["pulse"]["constrained"], tables=tables_out,
                         cases=by_case, taken_from=picks,
                         definition=_definition("pulse", pos) + f"; bisected to {RESOLUTION_PS} "
                         f"ps; outputs at {CONSTRAINT_LOAD_PF} pF", search=stats(names)))

@@ -144,8 +144,6 @@ def constraint_grids(shipped, prof: dict, cell: str, groups: tuple, added: bool 
         names = tuple(axes["order"])
         out[g] = dict(table_grid(cell, g, axes, names) if added and g != "constraints"
                       else {k: axes[k] for k in names}, template=template)
-        for c in cons:
-            c["template"] = template
     return out
 
 

@@ -76,15 +76,21 @@ ring.ro1.1p20.s21.nom: 3.79 s alone`, after 1310 s (21.8 minutes) of wall time.
 | pytest, 576 tests | 6 with install | | 90 s wall on 8 workers |
 | sign-off's faults check, one core | under 300 s | | 244 s wall |
 
-The whole comes to 109.2 core-minutes against 110, down from 117.9 at commit e14d3de although
+The whole came to 109.2 core-minutes against 110, down from 117.9 at commit e14d3de although
 char now measures three more groups, because the setup and hold search fell from about 58
 core-minutes to 8.6. On 2 cores it projects to about 57 minutes: the 105.1 core-minutes outside
-sign-off's faults check halved, plus that check's 4.1 minutes on one core. The margin is under one
-core-minute, smaller than the spread of the same steps between runs (fab's two campaigns took
-43.8 core-minutes here and 39.2 at e14d3de), and char (33.5 against 20), sensors (14.3 against 10)
-and fab (43.8 against 25) are each over their own targets; estimate, the die library, the latch
-and correlate are not built and not in these figures. The budget therefore stays on
-signoff/pending.
+sign-off's faults check halved, plus that check's 4.1 minutes on one core.
+
+The next clean-clone run, of commit 476d6fd (the same decks; a table lookup moved between modules,
+tests and reports added), ran the same way with nothing else on the machine and came to 118.2
+core-minutes in 22.6 minutes of wall time (reference deck 3.36 s, exit status 0, `SIGNOFF PASS
+murocor`, 584 tests passed in 109 s, faults check 191 s): char 39.6 core-minutes (2376.5
+core-seconds for the same 1402 decks), sensors 18.5, fab 27.3 and 14.5, the gate 2.7. The same
+decks thus vary by about 10% between runs, more than the margin of the first run, and that run
+projects to about 61 minutes on 2 cores. Char (33.5 to 39.6 against 20), sensors (14.3 to 18.5
+against 10) and fab (41.8 to 43.8 against 25) are each over their own targets, and estimate, the
+die library, the latch and correlate are not built and not in these figures. The budget therefore
+stays on signoff/pending.
 
 ## Constraint searches and KLU in every char deck (issue 19)
 
