@@ -132,9 +132,10 @@ sample's three cell libraries have 35 in the budget, set from this cell). Two th
 The recovery and removal tables need 9 x 9 points, not 4 x 4, for interpolation between points
 to meet 5% or 2 ps (reports/char.md, "Added constraint grid points"), and the pulse widths 9
 slews, not 4; on the shipped grids the constraint groups took 16.5 core-minutes (994 core-seconds
-with their relaxed clock-to-Q decks, in a scratch run of those groups alone on the tree of commit
-de1c1ee, 8 jobs). And each deck costs a fixed part before it simulates: with `.options acct`, one
-3-copy setup deck (D rising, both slews 0.0186 ns, on the tree after commit de1c1ee) took 1.71 s,
+with their relaxed clock-to-Q decks, in a scratch run of those groups alone on the working tree
+that became commit de1c1ee, before its first brackets were narrowed from +-3 ns to +-0.82 ns, 8
+jobs). And each deck costs a fixed part before it simulates: with `.options acct`, one 3-copy
+setup deck (D rising, both slews 0.0186 ns, of that working tree) took 1.71 s,
 of which ngspice spent 0.83 s loading, expanding and parsing the netlist (every kit MOSFET is a
 subcircuit that includes sg13g2_moslv_parm.lib and evaluates its parameters) and 1.07 s in the
 analysis (0.97 s of it evaluating the devices, 300 time points). The same deck with one copy

@@ -171,9 +171,11 @@ cell JSON's `search` and in reports/bench.md. The pass/fail pattern must rise mo
 the value, against the earlier rounds too, or the run stops with an error naming the deck. A point
 may take 14 rounds and 5 widenings, and a run that needs more stops with an error. The two
 criteria of recovery and removal share their decks while their brackets overlap. Every deck ends
-4 ns after its last edge under test. A run of the constraint groups with that window at 2 ns
-(a scratch build of the working tree after commit de1c1ee, not kept) moved values by up to
-0.82 ps (removal) and 0.75 ps (hold), more than the resolution, so the window stays at 4 ns.
+4 ns after its last edge under test. Two scratch runs of the constraint groups on the working
+tree that became commit de1c1ee, not kept, one with that window at 4 ns and first brackets of
++-3 ns, the other with the window at 2 ns and first brackets of +-0.82 ns, differed by up to
+0.82 ps (removal) and 0.75 ps (hold). A bracket alone moves a value by less than the 0.1 ps
+resolution, so the window moved them, and it stays at 4 ns.
 
 Decks run with `.options klu`, as every char deck does; reports/bench.md compares the whole cell
 with and without it.
