@@ -15,7 +15,7 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char sensors sensors-study ring-check fab paper lib gate grid-study \
+.PHONY: all install tools run char sensors sensors-study ring-check fab estimate model paper lib gate grid-study \
   check check-steps test signoff pending clean
 
 all: run
@@ -35,9 +35,9 @@ tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH; murocor needs it" >&2; exit 1; }; \
 	done
 
-# The main job at CI scale: today, char of the nominal library's first cell, the sensors and
-# the two fab campaigns.
-run: install char sensors fab
+# The main job at CI scale: today, char of the nominal library's first cell, the sensors, the
+# two fab campaigns and the committed sensor model's check.
+run: install char sensors fab estimate
 
 # Every group by default. CHAR_GROUPS=reset measures RESET_B to Q and Q_N alone (the XP7 fault's
 # build); groups measured earlier on the same netlist are kept, those of another netlist dropped.
@@ -58,10 +58,21 @@ fab: install sensors
 	$(VENV)/bin/murocor fab --scale ci --chips 3 --seed $(SEED) --jobs $(JOBS) --build $(BUILD)
 	$(VENV)/bin/murocor fab --scale ci --chips 31 --seed $(SEED) --global-only --jobs $(JOBS) --build $(BUILD)
 
+# The committed sensor model (models/{key}.json) against one chip on draws of its own (stream 5);
+# a missing or stale model stops here and names `make model`.
+estimate: install sensors
+	$(VENV)/bin/murocor estimate --check-model --scale ci --jobs $(JOBS) --build $(BUILD)
+
+# Trains the g and h models of the estimation set at CI scale and writes models/{key}.json (not
+# run by CI: about 3,500 ring decks, several core-hours; the result is committed).
+model: install sensors
+	$(VENV)/bin/murocor estimate --train --scale ci --jobs $(JOBS) --build $(BUILD)
+
 # The paper's figures, recomputed outside CI: `make paper` at CI scale, `make paper SCALE=paper`
 # overnight. Fig. 1 is one die at G = 0 with `samples` instances of ro1 and ro2 at the lowest
 # supply that --vdd-from-liberty reads (1.08 V); the Eq. (4) sets' campaigns are for Tables III
-# and IV.
+# and IV, and their sensor models (with the estimation set's at paper scale; `make model` trains
+# it at CI scale) for Tables III to V.
 SCALE ?= ci
 SAMPLES_ci := 50
 SAMPLES_paper := 500
@@ -74,6 +85,9 @@ paper: install
 	  --jobs $(JOBS) --build $(BUILD)
 	$(VENV)/bin/murocor fab --scale $(SCALE) --chips 31 --seed $(SEED) --global-only \
 	  --sets estimation,eq4-best,eq4-worst --jobs $(JOBS) --build $(BUILD)
+	for set in eq4-best eq4-worst $(if $(filter paper,$(SCALE)),estimation); do \
+	  $(VENV)/bin/murocor estimate --train --scale $(SCALE) --set $$set --jobs $(JOBS) --build $(BUILD); \
+	done
 	$(PY) -m murocor.report_paper --build $(BUILD)
 
 # The design studies behind the sensors (not run by CI; their results are committed):

@@ -143,7 +143,11 @@ landing.
      - Models are not keyed by scale, so a CI run could read a paper-scale model.
      - medium
      - One model key over every input that shapes the model, scale among them.
-     - Not built: ``plan:estimate:models``.
+     - tests/test_model.py::test_the_key_changes_with_each_input,
+       ::test_the_key_follows_a_one_byte_change_to_a_ring_template,
+       ::test_the_key_follows_the_command_line_and_design,
+       ::test_a_model_of_another_scale_or_set_is_never_read and
+       ::test_a_committed_model_with_a_stale_key_is_refused.
    * - B1
      - CI over budget: about 1,250 single-step bisection decks a cell and library.
      - medium
@@ -158,7 +162,11 @@ landing.
      - high
      - A cut basis at CI scale, said in the report; held-back chips on fresh draws; the
        standard error of each sample sigma in fit.json.
-     - Not built: ``plan:estimate:training``.
+     - ``make model`` (reports/estimate.md: the cut basis, each training chip's sample sigma
+       with its standard error, two held-back chips on stream 5);
+       tests/test_model.py::test_training_and_check_chips_never_share_a_draw_with_dies and
+       ::test_chip_statistics_by_hand. The sigma_R x G terms wait for a design with chips away
+       from G = 0: ``plan:estimate:sigma-g-terms``.
    * - B3
      - Paper scale fits no issue (9 to 87 core-hours for one fab run); a 50 ps step puts ro1's
        period 20% off.
@@ -195,7 +203,9 @@ landing.
      - A sum of single-parameter sigma terms overstates sigma when all four vary.
      - medium
      - h with sigma_R cross terms and no term free of sigma_R.
-     - Not built: ``plan:estimate:models``.
+     - tests/test_model.py::test_the_fit_recovers_a_known_model_from_its_own_design and
+       ::test_h_is_zero_at_sigma_r_zero; the held-back chip with all four parameters varying
+       (reports/estimate.md, "Held-back chips").
    * - Issue 6, case 1
      - Die libraries named by die number only: two estimates of die 2 write the same library,
        char file and netlist folder, and a merge can mix them.
@@ -233,9 +243,11 @@ landing.
      - medium
      - Under 200 core-minutes in all; the models trained outside CI and committed; CI's fab on
        the estimation set; Fig. 1 in ``make paper``; a smaller CI sample.
-     - reports/bench.md for char, sensors and fab (sensors and fab over their shares of 20 and
-       25 core-minutes, with the reason). Not built or not met: ``plan:budget:make-check``,
-       ``plan:estimate:training``.
+     - reports/bench.md for char, sensors, fab and the model check (sensors and fab over their
+       shares of 20 and 25 core-minutes, with the reason). The committed model:
+       models/{key}.json from ``make model``, read by ``make run`` (``make estimate``), refused
+       when stale (tests/test_bad_input.py::test_bad_input[estimate-stale-model]). Not met:
+       ``plan:budget:make-check``.
    * - R2-2
      - The CI libraries hold two cells and the CI design all five: OpenSTA makes black boxes
        and three cells' rows vanish.
@@ -283,12 +295,19 @@ landing.
      - medium
      - Stream 5 at a fixed seed; three standard errors with the fit's residual scale; only
        ``--train`` and ``make model`` train; one key.
-     - Not built: ``plan:estimate:models``.
+     - ``make estimate`` in ``make run`` on every landing (reports/estimate.md, "The check
+       chip"); tests/test_model.py::test_a_figure_just_inside_three_standard_errors_is_within and
+       ::test_a_figure_just_past_three_standard_errors_is_a_miss;
+       tests/test_model_spice.py::test_the_check_chip_of_the_main_job;
+       tests/test_bad_input.py::test_bad_input[estimate-no-model].
    * - R3-3
      - Five chips cannot fit ten sigma terms, and one level cannot tell a term from its square.
      - high
      - 14 training chips (each parameter at two levels, each pair); all four together held back.
-     - Not built: ``plan:estimate:training``.
+     - tests/test_model.py::test_a_design_that_cannot_separate_two_terms_is_refused (one
+       level a parameter, or two parameters always together) and
+       ::test_a_design_of_fewer_points_than_terms_is_refused; the design is checked before
+       every fit.
    * - R3-4
      - The unseen-point gate asked for two-axis points on one-axis MPW tables.
      - medium

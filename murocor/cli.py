@@ -9,9 +9,8 @@ import sys
 from .cmdline import HelpFormatter, add_run_options, build_folder, guarded
 from .kit import Kit, KitError
 
-NOT_BUILT = {"estimate": "issues 11 and 12", "correlate": "a later issue"}
+NOT_BUILT = {"correlate": "a later issue"}
 SUMMARY = {
-    "estimate": "each die's global offsets and random spread, by mle or the inverse",
     "correlate": "STA on the die libraries against transistor-level failing points",
 }
 
@@ -54,7 +53,8 @@ def build_parser() -> argparse.ArgumentParser:
     add_sensors(sub)
     from .fab import add_parser as add_fab
     add_fab(sub)
-    _add_not_built(sub, "estimate")
+    from .estimate.run import add_parser as add_estimate
+    add_estimate(sub)
     fmt = HelpFormatter
     p = sub.add_parser("char", formatter_class=fmt,
                        help="characterise cells: build/char/{lib}/{cell}.json, build/lib/",

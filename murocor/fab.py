@@ -29,6 +29,8 @@ from .roset import RoSetError
 from .spice import MeasureError, SpiceError
 
 STREAM_GLOBAL, STREAM_INSTANCE = 1, 2
+# the sensor models' own draws (murocor/estimate): training chips, and held-back chips only scored
+STREAM_TRAINING, STREAM_HELD_BACK = 3, 5
 SCALES = {"ci": {"stages": 21, "instances": 20, "samples": 50},
           "paper": {"stages": 101, "instances": 100, "samples": 500}}
 SET_NAMES = ("estimation", "eq4-best", "eq4-worst")
@@ -65,11 +67,11 @@ def global_offsets(seed: int, die: int, sigma_g: dict) -> nl.Offsets:
 
 
 def offsets(seed: int, die: int, ro: str, instance: int, stages: int, devices: list,
-            sigma_r: dict) -> list:
+            sigma_r: dict, stream: int = STREAM_INSTANCE) -> list:
     """The random offsets of one instance: for each stage, {device: (dvth_mV, dl_nm)}, devices
     in the kit's order as (name, 'n' or 'p'). The same at every supply, whatever the job count or
     the order in which decks finish."""
-    z = normals(seed, STREAM_INSTANCE, die, ro_number(ro), instance, (stages, len(devices), 2))
+    z = normals(seed, stream, die, ro_number(ro), instance, (stages, len(devices), 2))
     out = []
     for k in range(stages):
         out.append({name: (float(z[k, j, 0]) * sigma_r[f"vth_{kind}"],

@@ -85,19 +85,19 @@ def _other_campaign(tmp):
     (folder / "campaign.json").write_text(json.dumps({"inputs": {**inputs.as_dict(), "seed": 12}}))
 
 
-def _roset(tmp, designs):
-    from murocor import sensors
+def _roset(tmp, designs, stages=3, sensors=("ro1@1.08", "ro2@1.20", "ro3@1.50", "ro4@1.20")):
+    from murocor import sensors as S
     from murocor.kit import Kit
     kit = Kit.from_env()
-    types = {n: t for n, t in sensors.ro_types().items() if not t.candidate_only}
-    vdds = sorted(v for v, _ in sensors.supplies_from_liberty(kit))
-    key = sensors.run_key(3, vdds, kit.corner, list(types), 4)
+    types = {n: t for n, t in S.ro_types().items() if not t.candidate_only}
+    vdds = sorted(v for v, _ in S.supplies_from_liberty(kit))
+    key = S.run_key(stages, vdds, kit.corner, list(types), 4)
     d = tmp / "build" / "sensors" / key
     d.mkdir(parents=True)
-    record = {"key": key, "sets": {n: {"set": ["ro1@1.08", "ro2@1.20", "ro3@1.50", "ro4@1.20"]}
+    record = {"key": key, "sets": {n: {"set": list(sensors)}
                                    for n in ("estimation", "eq4-best", "eq4-worst")}}
-    if designs:
-        record["designs"] = {n: sensors.design_hash(kit, t) for n, t in types.items()}
+    if designs is not None:
+        record["designs"] = {n: S.design_hash(kit, t) for n, t in types.items()}
         record["designs"].update(designs)
     (d / "roset.json").write_text(json.dumps(record))
 
@@ -110,6 +110,23 @@ def _roset_other_design(tmp):
 def _roset_no_designs(tmp):
     """the sensors run's roset.json has no record of the ring designs"""
     _roset(tmp, None)
+
+
+def _estimation_set(tmp):
+    """the sensors run (21 stages) names the estimation set; models/ is empty"""
+    _roset(tmp, {}, stages=21, sensors=("ro2@1.20", "ro2@1.50", "ro3@1.08", "ro5@1.08"))
+    (tmp / "models").mkdir()
+
+
+def _stale_model(tmp):
+    """models/ holds a CI-scale model of the estimation set trained on another ring template"""
+    from murocor.estimate import model, train
+    from murocor.kit import Kit
+    _estimation_set(tmp)
+    inputs = train.model_inputs(Kit.from_env(), tmp / "build", "ci", "estimation", 11)
+    inputs["templates"]["ring.sp.j2"] = "0" * 64
+    (tmp / "models" / "ci-estimation-000000000000.json").write_text(json.dumps(
+        {"format": model.MODEL_FORMAT, "key": "ci-estimation-000000000000", "inputs": inputs}))
 
 
 # (id, arguments, set-up, exit status, message on stderr); {tmp} is the case's own folder
@@ -159,7 +176,23 @@ CASES = [
     ("fab-other-campaign", [*FAB, "--chips", "2", "--instances", "3", "--sensors", "ro1@1.20"],
      _other_campaign, 1,
      r"holds a campaign of other inputs \(seed differ\): it is never overwritten"),
-    ("estimate-die", ["estimate", "--die", "x"], None, 2, r"murocor estimate: not built yet"),
+    ("estimate-method", ["estimate", "--method", "mle"], None, 2,
+     r"murocor estimate --method mle: not built yet; the estimators come with issue 21"),
+    ("estimate-nothing-asked", ["estimate"], None, 1,
+     r"give one of --train, --check-model or --method"),
+    ("estimate-train-and-check", ["estimate", "--train", "--check-model"], None, 1,
+     r"give one of --train, --check-model or --method"),
+    ("estimate-unknown-set", ["estimate", "--check-model", "--scale", "ci", "--set", "eq4-middle"],
+     None, 1, r"--set 'eq4-middle': give one of estimation, eq4-best, eq4-worst"),
+    ("estimate-no-sensors-run", ["estimate", "--check-model", "--scale", "ci"], None, 1,
+     r"roset\.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty"),
+    ("estimate-no-model", ["estimate", "--check-model", "--scale", "ci", "--models", "{tmp}/models"],
+     _estimation_set, 1, r"models/ci-estimation-\w+\.json is missing: the sensor model for key "
+     r"ci-estimation-\w+ has not been trained; run `make model`"),
+    ("estimate-stale-model", ["estimate", "--check-model", "--scale", "ci", "--models",
+                              "{tmp}/models"], _stale_model, 1,
+     r"ci-estimation-000000000000\.json is stale: it was trained for key ci-estimation-000000000000, "
+     r"the sources give ci-estimation-\w+ now \(templates differ\); run `make model`"),
     ("correlate", ["correlate", "--design", "tests/cases/rst_sync.v"], None, 2,
      r"murocor correlate: not built yet"),
     ("no-such-command", ["nosuch"], None, 2, r"invalid choice: 'nosuch'"),
@@ -256,8 +289,8 @@ def run_case(case, tmp: Path) -> tuple:
     args = [a.format(tmp=tmp) for a in args]
     if args[0] != "-m":
         args = ["-m", "murocor", *args]
-    if "--build" not in args and args[2] in ("char", "sensors", "fab", "murocor.sensors",
-                                              "murocor.grid"):
+    if "--build" not in args and args[2] in ("char", "sensors", "fab", "estimate",
+                                              "murocor.sensors", "murocor.grid"):
         args += ["--build", str(tmp / "build")]
     saved = os.environ.get("PDK_ROOT")
     if cid == "char-no-pdk-root":
@@ -302,7 +335,7 @@ def test_the_command_itself_answers_in_one_line(args, tmp_path):
     assert re.match(rf"murocor {args[0]}: error: ", last), r.stderr
 
 
-@pytest.mark.parametrize("args", [["sensors"], ["fab"], ["char"], ["-m", "murocor.sensors"],
+@pytest.mark.parametrize("args", [["sensors"], ["fab"], ["char"], ["estimate"], ["-m", "murocor.sensors"],
                                   ["-m", "murocor.grid"], ["-m", "murocor.liberty"]])
 def test_help_gives_the_defaults(args, capsys):
     entry, argv = (_entry(args[1]), args[2:]) if args[0] == "-m" else (_entry("murocor"), args)
@@ -324,9 +357,13 @@ def test_help_gives_the_defaults(args, capsys):
                         "sigma_R of L_n and L_p, nm (default 1)"):
             assert default in text, default
         assert "not built yet" not in text
+    if args == ["estimate"]:
+        for default in ("(default: paper)", "(default: estimation)", "(default: 11)",
+                        "(default: models)", "(default: 4)"):
+            assert default in text, default
 
 
-@pytest.mark.parametrize("command", ["estimate", "correlate"])
+@pytest.mark.parametrize("command", ["correlate"])
 def test_unbuilt_commands_say_so_in_their_help(command, capsys):
     from murocor import cli
     with pytest.raises(SystemExit):

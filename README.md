@@ -14,7 +14,8 @@ On a fresh machine of this project's kind (ngspice, Yosys, OpenSTA, `signoff` an
 kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 
     make run      # the main job at CI scale (today: char of the nominal library's first cell,
-                  # the sensors at 21 stages and the two fab campaigns)
+                  # the sensors at 21 stages, the two fab campaigns and the check chip of the
+                  # committed sensor model)
     make check    # the tests, the unseen-point gate, `signoff run signoff/murocor.toml`,
                   # and the pending list
 
@@ -55,7 +56,8 @@ build/.
 
     murocor sensors --stages 101 --vdd-from-liberty  [--scale ci|paper --set-size 4 --jobs N]
     murocor fab --chips 3 --instances 100 --seed 11  [--scale ci|paper --sets estimation --global-only]
-    murocor estimate  ...                            not built yet (exits 2)
+    murocor estimate --train | --check-model         [--scale ci|paper --set estimation --seed 11]
+    murocor estimate --method mle|inverse            not built yet (exits 2)
     murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,recovery --jobs N]
     murocor correlate ...                            not built yet (exits 2)
 
@@ -113,6 +115,27 @@ reports/fab.md from build/fab/.
 overnight): today Fig. 1, one die at G = 0 with 50 (500) instances of ro1 and ro2 at 1.08 V,
 written to reports/paper.md by `python -m murocor.report_paper`, and the fab campaigns of the
 Eq. (4) sets for the tables that come with `estimate`.
+
+`estimate --train` (`make model` at CI scale) fits each sensor's models on simulated chips: g,
+the mean of its dF, a cubic in G (35 terms) plus sigma_R^2 terms, and h, its sigma, second order
+in sigma_R with no term free of it (14 terms), after the paper's Eqs. (6) to (9). The cubic comes
+from 70 points in G at sigma_R = 0 (the centre, each parameter alone at +-3 sigma_G and a Latin
+hypercube of the dies' normal spread), the sigma terms from 14 training chips at G = 0 (each
+parameter alone at 1 and 2 times its nominal sigma_R, each pair together at 1 time) of
+`samples` instances each (50 at CI scale, 500 at paper scale), on seed stream 3, and two held-back
+chips on stream 5 are only scored. Every deck comes from fab's writer and runner, so a rerun is
+served by the cache. Results go to build/model/{key}/ (model.json, fit.json with each chip's
+residuals and the standard error of each sample mean and sigma, samples.csv), and the CI-scale
+model of the estimation set also to models/{key}.json, which is committed. The key is the scale
+and set followed by a hash of every input that shapes the model: stages, sensors, supplies,
+corner, sigmas, seed, the design, the ring reading, and the bytes of the deck templates, the
+stage netlists, ngspice's version and the model files a ring deck includes. Training at CI scale
+is 3,480 ring decks, several core-hours, so CI never trains. `estimate --check-model` (`make
+estimate`, part of `make run`) reads models/{key}.json, refuses a missing one or one of another
+key, scale or set with an error naming `make model`, simulates one chip on draws of its own
+(stream 5, never used in training; 200 decks) and fails when a sensor's sample mean or sigma is
+more than three standard errors (the chip's and the model's together) from the model. `python -m
+murocor.report_estimate` writes reports/estimate.md from both runs.
 
 `char` measures a cell in six groups, all of them by default: `clock` (the clock-to-Q arcs),
 `reset` (RESET_B to Q and Q_N, the clear and preset arcs) and `pins` (pin capacitance and leakage)

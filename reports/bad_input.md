@@ -27,7 +27,13 @@ message, and no deck run.
 | fab-sets-other-design | `murocor fab --stages 3 --chips 1 --instances 1 --jobs 2 --sets estimation` (the sensors run's roset.json was made on another ro2) | 1 | murocor fab: error: {tmp}/build/sensors/s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json was made on other designs of ro2: rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4` |
 | fab-sets-no-designs | `murocor fab --stages 3 --chips 1 --instances 1 --jobs 2 --sets estimation` (the sensors run's roset.json has no record of the ring designs) | 1 | murocor fab: error: {tmp}/build/sensors/s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json has no record of the ring designs (an older murocor): rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4` |
 | fab-other-campaign | `murocor fab --stages 3 --chips 2 --instances 3 --sensors ro1@1.20` (build/fab/ holds a campaign of that name whose campaign.json gives seed 12) | 1 | murocor fab: error: {tmp}/build/fab/c2-i3-s11-r35-24e42c holds a campaign of other inputs (seed differ): it is never overwritten; remove it or change a flag |
-| estimate-die | `murocor estimate --die x` | 2 | murocor estimate: not built yet; it comes with issues 11 and 12 and stands on signoff/pending |
+| estimate-method | `murocor estimate --method mle` | 2 | murocor estimate --method mle: not built yet; the estimators come with issue 21 and stand on signoff/pending |
+| estimate-nothing-asked | `murocor estimate` | 1 | murocor estimate: error: give one of --train, --check-model or --method |
+| estimate-train-and-check | `murocor estimate --train --check-model` | 1 | murocor estimate: error: give one of --train, --check-model or --method |
+| estimate-unknown-set | `murocor estimate --check-model --scale ci --set eq4-middle` | 1 | murocor estimate: error: --set 'eq4-middle': give one of estimation, eq4-best, eq4-worst |
+| estimate-no-sensors-run | `murocor estimate --check-model --scale ci` | 1 | murocor estimate: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty --set-size 4` first |
+| estimate-no-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (the sensors run (21 stages) names the estimation set; models/ is empty) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-f666ae647e15.json is missing: the sensor model for key ci-estimation-f666ae647e15 has not been trained; run `make model` |
+| estimate-stale-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (models/ holds a CI-scale model of the estimation set trained on another ring template) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-000000000000.json is stale: it was trained for key ci-estimation-000000000000, the sources give ci-estimation-f666ae647e15 now (templates differ); run `make model` |
 | correlate | `murocor correlate --design tests/cases/rst_sync.v` | 2 | murocor correlate: not built yet; it comes with a later issue and stands on signoff/pending |
 | no-such-command | `murocor nosuch` | 2 | murocor: error: argument command: invalid choice: 'nosuch' (choose from 'sensors', 'fab', 'estimate', 'char', 'correlate') |
 | char-no-die | `murocor char --cells sg13g2_dfrbp_1` | 2 | murocor char: error: the following arguments are required: --die |

@@ -4,6 +4,33 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## The sensor models (issue 20)
+
+`make model` trains the g and h models of the estimation set at CI scale outside CI; `make run`
+simulates the check chip against the committed model on every landing. Both figures come from
+this issue's runs on the working tree above commit 4b6c72a, on the decks as committed:
+`murocor estimate --train --scale ci --jobs 8` with cold decks, while short test runs of this
+issue shared the machine (load 8 to 9 on 8 cores), then `murocor estimate --check-model --scale
+ci --jobs 8` with nothing else running. Seconds are ngspice's, summed over the decks from the
+cache's records.
+
+| run | decks | seconds a deck | core-minutes |
+|---|---|---|---|
+| `make model`: cubic points, one deck a sensor at sigma_R = 0 | 280 | 5.98 | 27.9 |
+| `make model`: 14 training chips (stream 3), 50 samples of 4 sensors | 2800 | 7.43 | 346.6 |
+| `make model`: 2 held-back chips (stream 5) | 400 | 7.47 | 49.8 |
+| `make model`, all | 3480 | 7.32 | 424.7 (7.1 core-hours, 53 minutes of wall time on 8 jobs) |
+| `make estimate` (in `make run`): the check chip, 50 samples of 4 sensors | 200 | 7.02 | 23.4 |
+| `make estimate`: the 4 nominal rings it checks against the model | 4 | 6.0 | 0.4 (cached in that run) |
+
+The check is 24 core-minutes against its target of 12, about the 20 that the routes in hand were
+expected to reach. Its 200 decks are what the check asks for (50 samples of each of the 4
+sensors), and a sample deck writes every stage flat with its own offsets, which costs 17 to 24%
+more than a deck of global offsets (7.0 to 7.4 s against 6.0 s above). The ring deck itself was
+not made faster in this issue: its reading (2 periods dropped, 3 counted) is that of issue 18,
+whose shorter every-stage reading missed its 50 ppm check. The step stands with the rest of the
+budget on signoff/pending (plan:budget:make-check).
+
 ## The budget at CI scale (issue 18)
 
 `make check` aims at 110 core-minutes in all, so that a 2-core machine ends it within 60 minutes,
