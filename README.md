@@ -22,17 +22,17 @@ kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
-signoff that is missing. `make check` fails on a failed test, a miss of the unseen-point gate or a SIGNOFF FAIL. With cold caches
-`.ci/run` (that is, `make check`) took 22 to 23 minutes and 109.2 to 118.2 core-minutes on an
-8-core machine in the clean-clone runs at commits 798ddd2 and 476d6fd, which reports/bench.md
-names with their steps; on 2 cores that projects to 57 to 61 minutes. Each step prints a progress line every 5% of its decks (char's
+signoff that is missing. `make check` fails on a failed test, a miss of the sensor model's check chip or of the unseen-point gate, or a SIGNOFF FAIL. With cold caches
+`.ci/run` (that is, `make check`) took 27.6 minutes and 152.2 core-minutes on an 8-core machine
+in the clean-clone run at commit 59ba2be, the first with the sensor model's check chip, which
+reports/bench.md names with its steps; on 2 cores that projects to about 78 minutes. Each step prints a progress line every 5% of its decks (char's
 constraint search one a round), and a rerun simulates only what changed.
 
 `make check` runs `make test`, `make gate`, `make signoff` and the pending list one after the other, also under
 `make -j`, because sign-off copies build/ for each planted fault and nothing may write there
 meanwhile. `make test` runs `make run` first (under a minute when its decks are cached) and then
 pytest with one pytest-xdist worker a job. The tests read the main job's outputs in build/ (char's
-cell record and the sensors run) and write only into pytest's temporary folders, which are each
+cell record, the sensors run and the model check's record) and write only into pytest's temporary folders, which are each
 worker's own. A test that reads an output `make run` has not written, or one made from other
 sources (another cell netlist, commit, char groups or sensors run key), fails with an error naming
 `make run`.

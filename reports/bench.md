@@ -4,6 +4,32 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## The budget at CI scale with the model check (issue 20)
+
+`bash .ci/run` on a clean clone of commit 59ba2be beside the specification's lock, with an empty
+HOME and cold caches, on the same 8-core machine with nothing else running: exit status 0, last
+sign-off line `SIGNOFF PASS murocor` (arcs 40 of 40, faults 3 of 3 in 185 s), 639 tests passed in
+111 s. It ended with `make check: 152.2 core-minutes (user+sys of every process it started);
+reference deck ring.ro1.1p20.s21.nom: 2.18 s alone`, after 1656 s (27.6 minutes) of wall time.
+
+| step | target, core-minutes | decks | core-minutes |
+|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group | 20 for this cell | 1402 | 43.0 |
+| sensors, 21 stages | 10 | 155 | 16.3 |
+| fab, main campaign c3-i20-s11-r35-23f494 | | 244 | 29.5 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 124 | 16.7 |
+| estimate: the check chip against the committed model | 12 | 204 | 29.1 (8.6 s a deck) |
+| pytest, 639 tests | 6 with install | | 111 s wall on 8 workers |
+| sign-off's faults check, one core | under 300 s | | 185 s wall |
+
+The check chip is new in this run and accounts for most of the rise from 109.2 to 118.2
+core-minutes in the runs of issue 19. Its decks took 8.6 s each here against 7.0 s in the run
+below, and char's 1402 decks, unchanged since issue 19, took 43.0 core-minutes against 33.5 and
+39.6 there: the same decks vary by up to 25% between runs on this machine. On 2 cores the run
+projects to about 78 minutes (the 149.1 core-minutes outside sign-off's faults check halved, plus
+that check's 3.1 minutes on one core), over the 60 the budget allows and inside the workplace's
+120-minute stop. The budget stays on signoff/pending with these figures.
+
 ## The sensor models (issue 20)
 
 `make model` trains the g and h models of the estimation set at CI scale outside CI; `make run`
@@ -23,8 +49,8 @@ cache's records.
 | `make estimate` (in `make run`): the check chip, 50 samples of 4 sensors | 200 | 7.02 | 23.4 |
 | `make estimate`: the 4 nominal rings it checks against the model | 4 | 6.0 | 0.4 (cached in that run) |
 
-The check is 24 core-minutes against its target of 12, about the 20 that the routes in hand were
-expected to reach. Its 200 decks are what the check asks for (50 samples of each of the 4
+The check took 23.8 core-minutes here and 29.1 in the clean-clone run above, against its target of
+12 and the 20 that the routes in hand were expected to reach. Its 200 decks are what the check asks for (50 samples of each of the 4
 sensors), and a sample deck writes every stage flat with its own offsets, which costs 17 to 24%
 more than a deck of global offsets (7.0 to 7.4 s against 6.0 s above). The ring deck itself was
 not made faster in this issue: its reading (2 periods dropped, 3 counted) is that of issue 18,

@@ -78,7 +78,7 @@ Each figure is allowed three standard errors: the chip's own and the model's at 
 
 ## The check chip
 
-`make run` simulates chip 3 of stream 5 at seed 11 against the committed model (models/ci-estimation-f666ae647e15.json) on every landing and fails when a figure is outside its allowance. In the run at commit 4b6c72a+changes (204 decks, 24.3 core-minutes of ngspice), 8 of its 8 figures were within.
+`make run` simulates chip 3 of stream 5 at seed 11 against the committed model (models/ci-estimation-f666ae647e15.json) on every landing and fails when a figure is outside its allowance. In the run at commit 59ba2be (204 decks, 29.1 core-minutes of ngspice), 8 of its 8 figures were within.
 
 | chip | sensor | figure | sample, % | model, % | residual, % | allowed, % | within |
 |---|---|---|---|---|---|---|---|
@@ -96,4 +96,4 @@ The model's own standard error of sigma at this point is 20% to 37% of its value
 ## Runs
 
 - `make model` (`murocor estimate --train --scale ci`) at commit 4b6c72a+changes: 3480 ring decks, 424.7 core-minutes of ngspice counting the seconds the cache recorded for decks it served.
-- `make estimate` (`murocor estimate --check-model --scale ci`) at commit 4b6c72a+changes: 204 ring decks, 24.3 core-minutes.
+- `make estimate` (`murocor estimate --check-model --scale ci`) at commit 59ba2be: 204 ring decks, 29.1 core-minutes.
