@@ -23,9 +23,10 @@ Both first make a venv in .venv with Python 3.11 and install the project into it
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
 signoff that is missing. `make check` fails on a failed test, a miss of the sensor model's check chip or of the unseen-point gate, or a SIGNOFF FAIL. With cold caches
-`.ci/run` (that is, `make check`) took 27.6 minutes and 152.2 core-minutes on an 8-core machine
-in the clean-clone run at commit 59ba2be, the first with the sensor model's check chip, which
-reports/bench.md names with its steps; on 2 cores that projects to about 78 minutes. Each step prints a progress line every 5% of its decks (char's
+`.ci/run` (that is, `make check`) took 23.7 to 27.6 minutes and 124.3 to 152.2 core-minutes on an
+8-core machine in the clean-clone runs at commits 59ba2be and 7b8b65f, the first with the sensor
+model's check chip, which reports/bench.md names with their steps; on 2 cores that projects to 64
+to 78 minutes. Each step prints a progress line every 5% of its decks (char's
 constraint search one a round), and a rerun simulates only what changed.
 
 `make check` runs `make test`, `make gate`, `make signoff` and the pending list one after the other, also under

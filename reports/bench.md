@@ -28,7 +28,15 @@ below, and char's 1402 decks, unchanged since issue 19, took 43.0 core-minutes a
 39.6 there: the same decks vary by up to 25% between runs on this machine. On 2 cores the run
 projects to about 78 minutes (the 149.1 core-minutes outside sign-off's faults check halved, plus
 that check's 3.1 minutes on one core), over the 60 the budget allows and inside the workplace's
-120-minute stop. The budget stays on signoff/pending with these figures.
+120-minute stop.
+
+The next clean-clone run, of commit 7b8b65f (the same decks; this section's first table, the
+README and the pending list added), ran the same way with nothing else on the machine: exit
+status 0, `SIGNOFF PASS murocor` (faults 3 of 3 in 220 s), 639 tests passed in 93 s, `make check:
+124.3 core-minutes`, reference deck 3.10 s, 1423 s (23.7 minutes) of wall time. Char took 34.4
+core-minutes, sensors 13.1, fab 24.5 and 11.7, and the check chip 22.8 (6.7 s a deck). On 2 cores
+that projects to about 64 minutes. The two runs thus put the whole at 124.3 to 152.2 core-minutes
+and 64 to 78 minutes on 2 cores, and the budget stays on signoff/pending with these figures.
 
 ## The sensor models (issue 20)
 
