@@ -438,3 +438,21 @@ def test_the_check_fails_on_a_miss_and_keeps_its_record(kit, inputs, tmp_path, m
         assert R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1) == 0
     rec = json.loads((tmp_path / "model" / model["key"] / "check.json").read_text())
     assert rec["figures"] - rec["within"] == misses
+
+
+def test_one_figure_past_its_limit_fails_the_check(kit, inputs, tmp_path, monkeypatch):
+    model, _ = fitted(inputs, tmp_path)
+    _saved(model, tmp_path / "models")
+    scores = _scored(model, inputs, 0, 0)
+    scores[5] = M.score(model, {"name": "x", "G_sigma_G": [0, 0, 0, 0],
+                                "sigma_R_nominal": [1, 1, 1, 1]},
+                        {s: {"mean": 0.0, "sigma": 0.0, "se_mean": 0.1, "se_sigma": 0.05}
+                         for s in inputs["sensors"]})[5]
+    assert not scores[5]["within"] and sum(not r["within"] for r in scores) == 1
+
+    def check_chip(kit, inputs, model, build, jobs, stream):
+        return {"key": model["key"], "chip": 3, "stream": 5, "name": "all four x1",
+                "scores": scores, "within": 7, "figures": 8}
+    monkeypatch.setattr(T, "check_chip", check_chip)
+    with pytest.raises(M.ModelError, match=r"on 1 of 8 figures \(ro3@1.08 sigma\)"):
+        R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1)

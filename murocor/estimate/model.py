@@ -18,7 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
-PARAMS = ("vth_n", "vth_p", "l_n", "l_p")
+from ..sensors import PARAMS
+
 # a design whose least singular value is below this share of its largest can't separate its terms
 RANK_TOLERANCE = 1e-9
 SAMPLE_FIELDS = ["kind", "chip", "sensor", "instance", "freq_MHz", "dF_pct"]

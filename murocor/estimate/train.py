@@ -69,7 +69,7 @@ def model_inputs(kit: Kit, build: Path, scale: str, set_name: str, seed: int,
 
 
 def offsets_in(g_sigma_g) -> nl.Offsets:
-    return nl.Offsets(*(float(x) * S.SIGMA_G[p] for x, p in zip(g_sigma_g, S.PARAMS)))
+    return S.offsets_of(dict(zip(S.PARAMS, map(float, g_sigma_g))))
 
 
 class Decks:
@@ -167,8 +167,8 @@ def train(kit: Kit, inputs: dict, build: Path, jobs, models: Path | None, stream
                    f"{inputs['samples']} samples")
     rows = decks.run(plan)
     folder = Path(build) / "model" / decks.key
-    folder.mkdir(parents=True, exist_ok=True)
-    write_atomic(folder / "samples.csv", M.write_samples(rows))
+    table = M.write_samples(rows)
+    write_atomic(folder / "samples.csv", table)
     samples = M.read_samples(folder / "samples.csv", inputs)
     model, record = M.fit(inputs, samples)
     nominal = {r["sensor"]: float(r["freq_MHz"]) for r in rows
@@ -184,7 +184,7 @@ def train(kit: Kit, inputs: dict, build: Path, jobs, models: Path | None, stream
                   held_back=held_back_scores(model, inputs, samples), training=model["training"],
                   nominal_MHz=nominal)
     text = json.dumps(model, indent=1) + "\n"
-    replace_folder(folder, {"samples.csv": M.write_samples(rows), "model.json": text,
+    replace_folder(folder, {"samples.csv": table, "model.json": text,
                             "fit.json": json.dumps(record, indent=1) + "\n"})
     print(f"[estimate] wrote {folder}/model.json, fit.json, samples.csv ({st['simulated']} decks "
           f"simulated, {st['hits']} from cache, {st['seconds'] / 60:.1f} core-minutes; "
