@@ -15,7 +15,7 @@ export MPLBACKEND := Agg
 # the checkout's own sources come first, also in a copy of the project (sign-off's faults)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install tools run char sensors sensors-study ring-check fab estimate model paper lib gate grid-study \
+.PHONY: all install tools run char sensors sensors-study ring-check fab estimate model paper lib gate bar own-test grid-study \
   check check-steps test signoff pending clean
 
 all: run
@@ -59,9 +59,14 @@ fab: install sensors
 	$(VENV)/bin/murocor fab --scale ci --chips 31 --seed $(SEED) --global-only --jobs $(JOBS) --build $(BUILD)
 
 # The committed sensor model (models/{key}.json) against one chip on draws of its own (stream 5);
-# a missing or stale model stops here and names `make model`.
-estimate: install sensors
+# a missing or stale model stops here and names `make model`. Then mle and inverse on every die of
+# both campaigns: est/die{k}.json and est/die{k}.inverse.json for the main one, and
+# est/{campaign}/estimation/{method}/ for the global-only one.
+EST := est
+estimate: install sensors fab
 	$(VENV)/bin/murocor estimate --check-model --scale ci --jobs $(JOBS) --build $(BUILD)
+	$(VENV)/bin/murocor estimate --method mle,inverse --campaign main,global-only --scale ci \
+	  --build $(BUILD) --est $(EST)
 
 # Trains the g and h models of the estimation set at CI scale and writes models/{key}.json (not
 # run by CI: about 3,500 ring decks, several core-hours; the result is committed).
@@ -88,7 +93,11 @@ paper: install
 	for set in eq4-best eq4-worst $(if $(filter paper,$(SCALE)),estimation); do \
 	  $(VENV)/bin/murocor estimate --train --scale $(SCALE) --set $$set --jobs $(JOBS) --build $(BUILD); \
 	done
-	$(PY) -m murocor.report_paper --build $(BUILD)
+	$(VENV)/bin/murocor estimate --method mle,inverse --campaign main,global-only --set eq4-best \
+	  --scale $(SCALE) --build $(BUILD) --est $(EST)
+	$(VENV)/bin/murocor estimate --method mle,inverse --campaign global-only --set eq4-worst \
+	  --scale $(SCALE) --build $(BUILD) --est $(EST)
+	$(PY) -m murocor.report_paper --build $(BUILD) --est $(EST)
 
 # The design studies behind the sensors (not run by CI; their results are committed):
 # the ro4/ro5 sizing sweep (murocor/ro_sizes.json), then the screening (murocor/ro_screening.json).
@@ -112,6 +121,11 @@ grid-study: install
 gate: install run
 	$(PY) -m murocor.char.unseen --jobs $(JOBS) --build $(BUILD)
 
+# The estimate bar: mle's mean absolute error of G on Vth_n and Vth_p over the global-only
+# campaign's 31 dies, under 3.5 mV each; a miss fails unless it stands on signoff/pending.
+bar: install run
+	$(PY) -m murocor.estimate.bar --build $(BUILD) --est $(EST)
+
 # Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.
 lib: install
 	$(PY) -m murocor.liberty --build $(BUILD)
@@ -121,6 +135,10 @@ lib: install
 # ones (worksteal), so the few tests of a minute don't end the run on one worker.
 test: install run
 	$(PY) -m pytest -q -ra -n $(JOBS) --dist worksteal
+
+# One own test, as a planted fault of signoff/murocor.toml runs it in its copy of the project.
+own-test: install
+	$(PY) -m pytest -q -p no:cacheprovider $(TEST)
 
 signoff: install
 	mkdir -p $(BUILD)
@@ -140,8 +158,9 @@ check:
 check-steps:
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory gate
+	$(MAKE) --no-print-directory bar
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(EST)

@@ -37,8 +37,10 @@ landing.
      - tests/test_liberty.py::test_merge_names_both_files (estimate hash, die, offsets, corner,
        kit) and ::test_a_cell_of_another_library_is_refused; fab campaign folders:
        tests/test_fab.py::test_global_only_leaves_the_main_campaign_alone and
-       ::test_a_folder_of_other_inputs_is_refused. The estimate paths are not built:
-       ``plan:estimate:outputs``.
+       ::test_a_folder_of_other_inputs_is_refused. Estimate paths:
+       tests/test_estimate.py::test_path_of_gives_its_three_forms,
+       ::test_estimate_campaign_writes_each_dies_file (each file records both fab files' sha256)
+       and ::test_a_bad_or_stale_estimate_file_is_refused (a changed or missing die json or csv).
    * - O2
      - A timed-path gate on slack cannot see a doubled recovery (5% of a 9.71 ns slack is more
        than the library contributes).
@@ -78,8 +80,9 @@ landing.
        tests/test_sensors.py::test_a_ring_that_stops_raises, ::test_screen_verdict_limits,
        ::test_screening_of_another_corner_is_refused; a stopped fab instance counted, kept and
        given no frequency: tests/test_fab.py::test_an_instance_that_stops_is_counted, and another
-       failure is an error: ::test_a_deck_that_fails_otherwise_is_an_error. Not built:
-       ``plan:estimate:mle``.
+       failure is an error: ::test_a_deck_that_fails_otherwise_is_an_error. mle's bounds are the
+       model's trained box, and an estimate on a bound is flagged:
+       tests/test_estimate.py::test_a_die_outside_the_box_is_flagged_on_its_bound.
    * - L2
      - A double-length fault in the writer is invisible to the named check, and the unseen-point
        runs would use the same patched writer.
@@ -138,7 +141,12 @@ landing.
      - ``converged`` is written but never read.
      - medium
      - char and correlate refuse an unconverged estimate.
-     - Not built: ``plan:command:char-die``.
+     - ``converged`` is SciPy's success with the Newton gain and the gradient at the bounds
+       within their limits: tests/test_estimate.py::test_an_unconverged_scipy_result_is_not_converged,
+       ::test_converged_follows_the_newton_gain_limit and
+       ::test_converged_follows_the_gradient_limit_at_a_bound. The estimate bar reads it
+       (::test_judge_fails_an_unconverged_die_and_refuses_an_inverse). char's and correlate's
+       refusal is not built: ``plan:command:char-die``.
    * - L-cache
      - Models are not keyed by scale, so a CI run could read a paper-scale model.
      - medium
@@ -185,7 +193,9 @@ landing.
      - The 3.5 mV bar can be decided by the seed (relative standard error about 14%).
      - medium
      - Each figure with its standard error, marked marginal within two of the bar.
-     - Not built: ``plan:gate:estimate-bar``.
+     - tests/test_estimate.py::test_the_bar_figure_is_met_below_and_marginal_within_two_standard_errors
+       and ::test_the_verdict_of_each_case; ``make bar`` in ``make check`` prints both figures
+       with their standard errors (reports/estimate.md).
    * - B-threads
      - ngspice takes more than one core without ``num_threads=1``.
      - low
@@ -279,7 +289,10 @@ landing.
        refuses another set.
      - Fig. 1's die takes an explicit sensor list: ``make paper`` runs ``murocor fab --sensors
        ro1@1.08,ro2@1.08``, tests/test_reports.py::test_fig1_is_found_only_when_its_inputs_match.
-       Not built: ``plan:estimate:outputs``, ``plan:command:char-die``.
+       The set is in every estimate path but est/die{k}.json, which holds the estimation set's
+       mle alone: tests/test_estimate.py::test_path_of_gives_its_three_forms and
+       ::test_the_main_campaigns_estimates_go_to_the_top_of_est. char's refusal of another set is
+       not built: ``plan:command:char-die``.
    * - R3-1
      - A project test of what sign-off already checks (RESET_B to Q_N at four side states).
      - low

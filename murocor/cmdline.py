@@ -51,16 +51,23 @@ def non_negative_number(text: str) -> float:
     return v
 
 
-def report_main(name: str, out: str, write, errors: tuple, argv=None) -> int:
-    """The command line of a report writer: --build and --out, then write(build, out)."""
+def report_main(name: str, out: str, write, errors: tuple, argv=None,
+                est: str | None = None) -> int:
+    """The command line of a report writer: --build and --out, then write(build, out). A writer
+    of estimates gives est, the default of --est, and is called as write(build, out, est)."""
     from pathlib import Path as _Path
     ap = parser(f"python -m murocor.{name}", description=f"Write {out}")
     ap.add_argument("--build", default="build", help="the build folder the runs wrote to")
+    if est is not None:
+        ap.add_argument("--est", default=est, help="the folder of estimate files")
     ap.add_argument("--out", default=out, help="the report")
     a = ap.parse_args(argv)
 
     def go() -> int:
-        write(_Path(a.build), _Path(a.out))
+        if est is not None:
+            write(_Path(a.build), _Path(a.out), _Path(a.est))
+        else:
+            write(_Path(a.build), _Path(a.out))
         print(f"wrote {a.out}")
         return 0
     return guarded(f"murocor {name}", go, errors)

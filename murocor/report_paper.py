@@ -1,10 +1,11 @@
 """Write reports/paper.md, the paper's figures recomputed from murocor's own campaigns:
 
-    python -m murocor.report_paper [--build build] [--out reports/paper.md]
+    python -m murocor.report_paper [--build build] [--est est] [--out reports/paper.md]
 
-Today it holds Fig. 1, from every campaign under build/fab/ whose inputs are those of Fig. 1
-(one die, sigma_G 0, sensors ro1 and ro2 at one supply), and a histogram of dF beside the report
-(paper_fig1.png for reports/paper.md).
+It holds Fig. 1, from every campaign under build/fab/ whose inputs are those of Fig. 1 (one die,
+sigma_G 0, sensors ro1 and ro2 at one supply), with a histogram of dF beside the report
+(paper_fig1.png for reports/paper.md), and Tables III to V from the estimate files under --est
+of every campaign and set that has them.
 """
 from __future__ import annotations
 
@@ -13,8 +14,14 @@ import sys
 from pathlib import Path
 
 from . import fab
+from . import netlist as nl
+from . import report_estimate as RE
 from . import sensors as S
 from .cmdline import report_main
+from .estimate import model as M
+from .estimate import record as R
+from .estimate import train as T
+from .kit import Kit, KitError
 from .report_fab import (ReportError, _num, campaign_folders, read_campaign, read_record,
                          run_line, sensor_stats)
 from .report_sensors import _table
@@ -23,6 +30,13 @@ from .report_sensors import _table
 PAPER_FIG1 = {"ro1": {"paper": "RO#1 (normal inverters)", "mean": -1.43, "sigma": 1.23},
               "ro2": {"paper": "RO#2 (Vth_n-sensitive)", "mean": -10.8, "sigma": 3.83}}
 PAPER_SCALE = {"stages": 101, "samples": 500, "vdd": 0.9}
+# the paper, Tables III to V: mean absolute errors in mV, mV, nm, nm (Vth_n, Vth_p, L_n, L_p)
+PAPER_TABLE3 = {"eq4-best": ("Best", (2.19, 4.24, 0.69, 1.00)),
+                "eq4-worst": ("Worst", (63.94, 34.40, 2.79, 2.09))}
+PAPER_TABLE4 = {"mle": ("Proposed", (0.54, 4.03, 1.23, 2.11)),
+                "inverse": ("Conventional", (8.51, 13.71, 1.49, 0.54))}
+PAPER_TABLE5 = (6.30, 2.91, 0.13, 0.10)
+PAPER_DIES = {"global-only": 31, "main": 3}
 
 
 def is_fig1(inputs: dict) -> bool:
@@ -103,10 +117,121 @@ def plot_fig1(campaigns: list, path: Path) -> None:
     plt.close(fig)
 
 
-def write(build: Path, out: Path) -> None:
+# Tables III to V
+def estimated(build: Path, est: Path, word: str) -> list:
+    """The estimates of every campaign of this shape, at each scale and on each set, that has
+    estimate files, as report_estimate reads them."""
+    found = []
+    kit = None
+    for scale, shape in fab.SCALES.items():
+        runs = Path(build) / "sensors"
+        if not any(runs.glob(f"s{shape['stages']}-*-n{T.SET_SIZE}/roset.json")):
+            continue
+        kit = kit or Kit.from_env()
+        sets, _ = RE.roset(build, kit, scale)
+        for set_name in fab.SET_NAMES:
+            try:
+                folder, main = RE.locate(build, kit, scale, word, sets[set_name])
+            except R.EstimateError:
+                continue
+            if RE.has_estimates(est, folder, set_name, main):
+                found.append(RE.read_campaign(build, est, kit, word, set_name, scale))
+    return found
+
+
+def mae_cells(campaign: dict, method: str, what: str = "G") -> list:
+    errs = RE.errors(campaign, method, what)
+    return [RE.with_se(k, errs[k]) for k in nl.PARAMS]
+
+
+def paper_cells(values) -> list:
+    return [f"{v:.2f}" for v in values]
+
+
+PARAMETER_HEADER = [f"{RE.LABELS[k]}, {RE.UNITS[k]}" for k in nl.PARAMS]
+
+
+def run_notes(campaigns: list) -> list:
+    out = []
+    for c in campaigns:
+        out += RE.run_lines(c)
+    return out
+
+
+def table3(build: Path, est: Path) -> list:
+    campaigns = estimated(build, est, "global-only")
+    out = ["## Table III: estimation error with global variation only", "",
+           "Mean absolute error of each G over the dies of a global-only campaign (sigma_R = 0), "
+           "with its standard error, for every set that has estimates. The paper estimates G "
+           "with the mean model of Eq. (5) on its best and worst sets of Eq. (4), 31 dies at "
+           f"{PAPER_SCALE['stages']} stages. murocor gives mle (Eq. (13)) and inverse (Eq. (3)) "
+           "on each set.", ""]
+    rows = [["murocor", c["scale"], c["set"], m, c["chips"], *mae_cells(c, m)]
+            for c in campaigns for m in R.METHODS]
+    rows += [["the paper", f"{PAPER_SCALE['stages']} stages", name, "Eq. (5)",
+              PAPER_DIES["global-only"], *paper_cells(values)]
+             for name, values in PAPER_TABLE3.values()]
+    out += _table(["source", "scale", "set", "method", "dies", *PARAMETER_HEADER], rows)
+    out += [""] + missing_sets(campaigns, ("eq4-best", "eq4-worst"), "global-only")
+    return out + run_notes(campaigns)
+
+
+def table4(campaigns: list) -> list:
+    out = ["## Table IV: mle against inverse", "",
+           "Mean absolute error of each G, with its standard error, over the dies of the main "
+           "campaign (global and random variation, sigma_R nominal). mle is the paper's "
+           "Proposed method and inverse its Conventional one. The paper's figures are on its "
+           f"best set of Eq. (4), 3 dies of {fab.SCALES['paper']['instances']} instances a ring "
+           f"at {PAPER_SCALE['stages']} stages. At CI scale a die has "
+           f"{fab.SCALES['ci']['instances']} instances a ring of {fab.SCALES['ci']['stages']} "
+           "stages.", ""]
+    rows = [["murocor", c["scale"], c["set"], m, c["chips"], *mae_cells(c, m)]
+            for c in campaigns for m in R.METHODS]
+    rows += [["the paper", f"{PAPER_SCALE['stages']} stages", "Best", name, PAPER_DIES["main"],
+              *paper_cells(values)] for name, values in PAPER_TABLE4.values()]
+    out += _table(["source", "scale", "set", "method", "dies", *PARAMETER_HEADER], rows)
+    out += [""] + missing_sets(campaigns, ("eq4-best",), "main")
+    return out + run_notes(campaigns)
+
+
+def table5(campaigns: list) -> list:
+    out = ["## Table V: sigma_R errors", "",
+           "Mean absolute error of mle's sigma_R, with its standard error, over the dies of the "
+           f"main campaign, against the truth of every die ({S.SIGMA_R['vth_n']:g} mV on Vth, "
+           f"{S.SIGMA_R['l_n']:g} nm on L). The "
+           f"paper's figures are over 3 dies at {PAPER_SCALE['stages']} stages.", ""]
+    rows = [["murocor", c["scale"], c["set"], c["chips"], *mae_cells(c, "mle", "sigma_R")]
+            for c in campaigns]
+    rows.append(["the paper", f"{PAPER_SCALE['stages']} stages", "Best", PAPER_DIES["main"],
+                 *paper_cells(PAPER_TABLE5)])
+    out += _table(["source", "scale", "set", "dies", *PARAMETER_HEADER], rows)
+    out += [""] + missing_sets(campaigns, ("eq4-best",), "main")
+    if campaigns:
+        out += ["The mle runs are those named under Table IV.", ""]
+    return out
+
+
+def missing_sets(campaigns: list, wanted: tuple, word: str) -> list:
+    have = {c["set"] for c in campaigns}
+    out = []
+    for sets, command in ((("estimation",), "make run"), (wanted, "make paper")):
+        lacking = [s for s in sets if s not in have]
+        if lacking:
+            out.append(f"The {word} campaign has no estimates on the {' and '.join(lacking)} "
+                       f"set{'s' if len(lacking) > 1 else ''} in this build: `{command}` makes "
+                       "them.")
+    return [" ".join(out), ""] if out else []
+
+
+def table_sections(build: Path, est: Path) -> list:
+    main = estimated(build, est, "main")
+    return table3(build, est) + table4(main) + table5(main)
+
+
+def write(build: Path, out: Path, est: Path = Path("est")) -> None:
     lines = ["# The paper, recomputed", "",
              "Generated by `python -m murocor.report_paper` (murocor/report_paper.py) from "
-             "build/fab/*/; do not edit.", "",
+             f"build/fab/*/ and the estimate files under {est}/; do not edit.", "",
              "Each of the paper's figures is recomputed from murocor's own campaigns on IHP SG13G2 "
              "and printed beside the paper's, which come from its HSPICE runs of its own "
              "process. They are a "
@@ -136,17 +261,16 @@ def write(build: Path, out: Path) -> None:
             lines += fig1_section(folder, rec, stats)
         plot_fig1(campaigns, figure)
         lines += [f"![Histograms of dF, ro1 and ro2]({figure.name})", ""]
-    lines += ["## Table III: estimation error with global variation only", "",
-              "Not made yet: it comes with the estimate command.", "",
-              "## Table IV: mle against inverse", "",
-              "Not made yet: it comes with the estimate command.", "",
-              "## Table V: sigma_R errors", "",
-              "Not made yet: it comes with the estimate command.", ""]
+    try:
+        lines += table_sections(build, est)
+    except (M.ModelError, fab.FabError, KitError) as exc:
+        raise ReportError(str(exc)) from None
     out.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None) -> int:
-    return report_main("report_paper", "reports/paper.md", write, (ReportError, fab.FabError), argv)
+    return report_main("report_paper", "reports/paper.md", write, (ReportError, fab.FabError), argv,
+                       est="est")
 
 
 if __name__ == "__main__":

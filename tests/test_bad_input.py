@@ -129,6 +129,16 @@ def _stale_model(tmp):
         {"format": model.MODEL_FORMAT, "key": "ci-estimation-000000000000", "inputs": inputs}))
 
 
+def _sensitivities(tmp):
+    """the sensors run (21 stages) names the estimation set and gives its slopes; build/fab/ is empty"""
+    from murocor import sensors as S
+    _estimation_set(tmp)
+    folder, = (tmp / "build" / "sensors").iterdir()
+    fields = ["sensor"] + [f"{a}_{p}" for a in ("k", "c") for p in S.PARAMS]
+    rows = [",".join([s] + ["1.0"] * 8) for s in ("ro2@1.20", "ro2@1.50", "ro3@1.08", "ro5@1.08")]
+    (folder / "sensitivity.csv").write_text("\n".join([",".join(fields), *rows]) + "\n")
+
+
 # (id, arguments, set-up, exit status, message on stderr); {tmp} is the case's own folder
 CASES = [
     ("fab-chips-0", [*FAB, "--chips", "0", "--sensors", "ro1@1.20"], None, 2,
@@ -176,8 +186,25 @@ CASES = [
     ("fab-other-campaign", [*FAB, "--chips", "2", "--instances", "3", "--sensors", "ro1@1.20"],
      _other_campaign, 1,
      r"holds a campaign of other inputs \(seed differ\): it is never overwritten"),
-    ("estimate-method", ["estimate", "--method", "mle"], None, 2,
-     r"murocor estimate --method mle: not built yet; the estimators come with issue 21"),
+    ("estimate-method-unknown", ["estimate", "--method", "bayes"], None, 2,
+     r"argument --method: 'bayes' is not a method; give mle, inverse or several, comma-separated"),
+    ("estimate-method-twice", ["estimate", "--method", "mle,mle"], None, 2,
+     r"argument --method: mle,mle: mle is named more than once"),
+    ("estimate-campaign-empty", ["estimate", "--method", "mle", "--campaign", "main,"], None, 2,
+     r"argument --campaign: 'main,' names an empty campaign"),
+    ("estimate-method-and-train", ["estimate", "--method", "mle", "--train"], None, 1,
+     r"give --method alone, or --train or --check-model"),
+    ("estimate-method-no-sensors-run", ["estimate", "--method", "inverse", "--scale", "ci"], None, 1,
+     r"roset\.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty"),
+    ("estimate-method-no-slopes", ["estimate", "--method", "inverse", "--scale", "ci"],
+     _estimation_set, 1, r"sensitivity\.csv is missing: run `murocor sensors` first"),
+    ("estimate-method-no-campaign", ["estimate", "--method", "mle", "--scale", "ci"],
+     _sensitivities, 1, r"no main campaign under \S+/fab holds ro2@1\.20, ro2@1\.50, ro3@1\.08, "
+     r"ro5@1\.08: run `murocor fab --chips 3 --seed 11 --scale ci` first"),
+    ("estimate-method-unknown-campaign", ["estimate", "--method", "mle", "--scale", "ci",
+                                          "--campaign", "c3-nosuch"], _sensitivities, 1,
+     r"--campaign c3-nosuch: \S+/fab/c3-nosuch/campaign\.json is missing; give main, global-only "
+     r"or a campaign under"),
     ("estimate-nothing-asked", ["estimate"], None, 1,
      r"give one of --train, --check-model or --method"),
     ("estimate-train-and-check", ["estimate", "--train", "--check-model"], None, 1,
@@ -359,7 +386,7 @@ def test_help_gives_the_defaults(args, capsys):
         assert "not built yet" not in text
     if args == ["estimate"]:
         for default in ("(default: paper)", "(default: estimation)", "(default: 11)",
-                        "(default: models)", "(default: 4)"):
+                        "(default: models)", "(default: 4)", "(default: main)", "(default: est)"):
             assert default in text, default
 
 

@@ -23,4 +23,4 @@ def test_fault_patch_applies_to_a_copy(patch, tmp_path):
     r = subprocess.run(["patch", "-p1", "--forward", "--batch"], stdin=patch.open(),
                        cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    assert "deliberate test bug" in "".join(p.read_text() for p in (tmp_path / "murocor").glob("*.py"))
+    assert "deliberate test bug" in "".join(p.read_text() for p in (tmp_path / "murocor").rglob("*.py"))

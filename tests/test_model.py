@@ -393,9 +393,7 @@ def _model_folder(kit, inputs, tmp_path):
 def test_the_report_gives_the_design_residuals_and_runs(kit, inputs, tmp_path):
     from murocor import report_estimate
     folder = _model_folder(kit, inputs, tmp_path)
-    out = tmp_path / "estimate.md"
-    report_estimate.write(tmp_path, out)
-    text = out.read_text()
+    text = "\n".join(report_estimate.model_lines(tmp_path, kit))
     assert f"build/model/{folder.name}/fit.json" in text
     assert text.count("| 1: all four x1 | ") == 8 and text.count("| 3: all four x1 | ") == 8
     assert "8 of its 8 figures were within" in text

@@ -319,19 +319,26 @@ def differing_inputs(stored, inputs: dict) -> list:
     return [k for k in sorted(set(stored) | set(now)) if stored.get(k) != now.get(k)]
 
 
-def load_any(path: Path) -> dict:
-    """A model file, whatever its inputs; garbled or foreign files are refused."""
+def read_record(path: Path, form: str, what: str, missing: str, remedy: str,
+                error: type = ModelError) -> dict:
+    """A JSON record of one murocor format; a missing, garbled or foreign file is refused."""
     path = Path(path)
     try:
-        model = json.loads(path.read_text())
+        rec = json.loads(path.read_text())
     except FileNotFoundError:
-        raise ModelError(f"{path} is missing: the sensor model has not been trained; run "
-                         "`make model`") from None
+        raise error(f"{path} is missing: {missing}") from None
     except (ValueError, UnicodeDecodeError) as exc:
-        raise ModelError(f"{path} is garbled ({exc}); run `make model`") from None
-    if not isinstance(model, dict) or model.get("format") != MODEL_FORMAT:
-        raise ModelError(f"{path} is not a murocor sensor model; run `make model`")
-    return model
+        raise error(f"{path} is garbled ({exc}){remedy}") from None
+    if not isinstance(rec, dict) or rec.get("format") != form:
+        raise error(f"{path} is not {what}{remedy}")
+    return rec
+
+
+def load_any(path: Path) -> dict:
+    """A model file, whatever its inputs; garbled or foreign files are refused."""
+    return read_record(path, MODEL_FORMAT, "a murocor sensor model",
+                       "the sensor model has not been trained; run `make model`",
+                       "; run `make model`")
 
 
 def load(path: Path, inputs: dict) -> dict:

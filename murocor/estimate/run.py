@@ -1,7 +1,8 @@
-"""`murocor estimate`: the sensor models (`--train`, `--check-model`); the estimators come with
-`--method`."""
+"""`murocor estimate`: the sensor models (`--train`, `--check-model`) and the estimators of each
+die of a fab campaign (`--method mle|inverse`)."""
 from __future__ import annotations
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -11,15 +12,23 @@ from .. import netlist as nl
 from .. import sensors as S
 from ..cmdline import (HelpFormatter, add_run_options, build_folder, guarded, non_negative_int,
                        positive_int)
-from ..files import write_atomic
-from ..kit import Kit, KitError
+from ..files import source_commit, write_atomic
+from ..kit import Kit, KitError, sha256_file
 from ..roset import RoSetError
 from ..spice import SpiceError
+from . import inverse as I
+from . import mle
 from . import model as M
+from . import record as R
 from . import train as T
 
 ERRORS = (KitError, M.ModelError, fab.FabError, S.SensorError, SpiceError, nl.NetlistError,
           RoSetError)
+
+# the campaigns `make run` makes, by the words --campaign takes for them
+FAB_SEED = 11
+CAMPAIGNS = {"main": {"chips": 3, "global_only": False},
+             "global-only": {"chips": 31, "global_only": True}}
 
 
 def committed_model(models: Path, inputs: dict) -> tuple:
@@ -59,19 +68,199 @@ def check_model(kit: Kit, inputs: dict, models: Path, build: Path, jobs, stream=
     return 0
 
 
+# campaigns
+def campaign_shape(scale: str, word: str) -> dict:
+    shape = CAMPAIGNS[word]
+    sigma_r = {p: 0.0 for p in S.PARAMS} if shape["global_only"] else dict(S.SIGMA_R)
+    return {"stages": fab.SCALES[scale]["stages"], "instances": fab.SCALES[scale]["instances"],
+            "seed": FAB_SEED, "chips": shape["chips"], "global_only": shape["global_only"],
+            "sigma_g": dict(S.SIGMA_G), "sigma_r": sigma_r}
+
+
+def find_campaign(build: Path, scale: str, corner: str, campaign: str, sensors: list) -> Path:
+    """The folder of a campaign named by --campaign: a folder name under build/fab, or `main` or
+    `global-only` for the campaign of that shape that `make run` makes. Campaigns of one shape
+    share their draws, so the one with the fewest sensors that holds the whole set is taken."""
+    fabs = Path(build) / "fab"
+    if campaign not in CAMPAIGNS:
+        folder = fabs / campaign
+        if not (folder / "campaign.json").is_file():
+            raise R.EstimateError(f"--campaign {campaign}: {folder}/campaign.json is missing; give "
+                                  f"{', '.join(CAMPAIGNS)} or a campaign under {fabs}")
+        return folder
+    want = campaign_shape(scale, campaign)
+    found = []
+    for path in sorted(fabs.glob("*/campaign.json")):
+        try:
+            inputs = json.loads(path.read_text())["inputs"]
+            same = all(inputs[k] == v for k, v in want.items()) and inputs["corner"] == corner
+            holds = set(sensors) <= set(inputs["sensors"])
+        except (ValueError, KeyError, TypeError):
+            continue
+        if same and holds:
+            found.append((len(inputs["sensors"]), path.parent.name, path.parent))
+    if not found:
+        flags = (f"--chips {want['chips']} --seed {FAB_SEED} --scale {scale}"
+                 + (" --global-only" if want["global_only"] else ""))
+        raise R.EstimateError(f"no {campaign} campaign under {fabs} holds {', '.join(sensors)}: "
+                              f"run `murocor fab {flags}` first")
+    return min(found)[2]
+
+
+def is_main(build: Path, scale: str, corner: str, folder: Path, sensors: list) -> bool:
+    """Whether a campaign is the one whose estimates go to the top of est/: the main campaign at
+    CI scale, which `make run` makes and char reads. Paper scale keeps to its own folders, so it
+    never overwrites them."""
+    if scale != "ci":
+        return False
+    try:
+        return folder == find_campaign(build, scale, corner, "main", sensors)
+    except R.EstimateError:
+        return False
+
+
+def campaign_dies(folder: Path, sensors: list) -> list:
+    """(die number, die record, {sensor: dF of the instances that ran}, stopped count, fab file)
+    of every die of a campaign."""
+    try:
+        inputs = json.loads((folder / "campaign.json").read_text())["inputs"]
+        chips = int(inputs["chips"])
+    except (ValueError, KeyError, TypeError) as exc:
+        raise R.EstimateError(f"{folder}/campaign.json is garbled ({exc})") from None
+    out = []
+    for die in range(1, chips + 1):
+        path = folder / f"die{die}.json"
+        rec, rows = fab.read_die(path)
+        missing = [s for s in sensors if s not in rec["sensors"]]
+        if missing:
+            raise R.EstimateError(f"{path} has no samples of {', '.join(missing)}")
+        samples = {s: [float(r["dF_pct"]) for r in rows if r["sensor"] == s and r["status"] == "ok"]
+                   for s in sensors}
+        stopped = sum(1 for r in rows if r["sensor"] in sensors and r["status"] == "stopped")
+        out.append((die, rec, samples, stopped, path))
+    return out
+
+
+# the estimators
+def to_units(x_sigma, sigmas: dict) -> dict:
+    return {key: float(v) * sigmas[p] for key, p, v in zip(nl.PARAMS, S.PARAMS, x_sigma)}
+
+
+def estimate_campaign(kit: Kit, build: Path, est: Path, models: Path, scale: str, set_name: str,
+                      seed: int, set_size: int, method: str, campaign: str, stream=None) -> list:
+    """Estimate every die of a campaign by one method on one set, and write each die's file."""
+    stream = stream if stream is not None else sys.stderr
+    stages = fab.SCALES[scale]["stages"]
+    sets, roset_path = fab.roset_of(build, kit, stages, set_size)
+    sensors = list(sets[set_name])
+    table = roset_path.with_name("sensitivity.csv")
+    K, _ = I.read_sensitivities(table, sensors)
+    folder = find_campaign(build, scale, kit.corner, campaign, sensors)
+    main = is_main(build, scale, kit.corner, folder, sensors)
+    stored = json.loads((folder / "campaign.json").read_text())["inputs"]
+    if stored["stages"] != stages or stored["corner"] != kit.corner:
+        raise R.EstimateError(f"{folder} is a campaign of {stored['stages']} stages at corner "
+                              f"{stored['corner']}, not {stages} at {kit.corner} (--scale {scale})")
+    model = model_path = None
+    if method == "mle":
+        inputs = T.model_inputs(kit, build, scale, set_name, seed, set_size)
+        if scale == "ci" and set_name == "estimation":
+            model_path, model = committed_model(models, inputs)
+        else:
+            model_path = Path(build) / "model" / M.model_key(inputs) / "model.json"
+            model = M.load(model_path, inputs)
+    dies = campaign_dies(folder, sensors)
+    print(f"[estimate] {method} on the {set_name} set ({', '.join(sensors)}), campaign "
+          f"{folder.name}: {len(dies)} dies", file=stream)
+    for die, rec, samples, stopped, die_path in dies:
+        nominal = rec["nominal_MHz"] if isinstance(rec["nominal_MHz"], dict) else {}
+        differ = [s for s in sensors
+                  if model is not None and nominal.get(s) != model["nominal_MHz"][s]]
+        if differ:
+            raise R.EstimateError(f"{die_path}: the nominal rings of {', '.join(differ)} ran at "
+                                  "other frequencies than the sensor model's, so their dF can't "
+                                  "be compared; run `murocor fab` again or `make model`")
+
+    # every die is estimated before the first file is written, so a refusal writes nothing
+    results, commit = [], source_commit()
+    for die, rec, samples, stopped, die_path in dies:
+        data = mle.Data(samples, sensors)
+        start = I.linear(K, data.mean)
+        out = {"format": R.FORMAT, "die": die, "method": method, "set": set_name,
+               "sensors": sensors, "campaign": folder.name, "scale": scale,
+               "samples": {s: len(samples[s]) for s in sensors}, "stopped_left_out": stopped}
+        if method == "inverse":
+            out.update(G=to_units(start, S.SIGMA_G), G_sigma_G=start.tolist(),
+                       log_likelihood=None, converged=True, flags=[],
+                       sensitivity={"file": str(table), "sha256": sha256_file(table)})
+        else:
+            fit = mle.estimate(model, data, start)
+            x = fit["x"]
+            se = [None if v is None else v * (S.SIGMA_G if i < 4 else S.SIGMA_R)[S.PARAMS[i % 4]]
+                  for i, v in enumerate(fit["se"])]
+            out.update(G=to_units(x[:4], S.SIGMA_G), sigma_R=to_units(x[4:], S.SIGMA_R),
+                       G_sigma_G=x[:4].tolist(), sigma_R_nominal=x[4:].tolist(),
+                       standard_error={"G": dict(zip(nl.PARAMS, se[:4])),
+                                       "sigma_R": dict(zip(nl.PARAMS, se[4:]))},
+                       log_likelihood=fit["log_likelihood"], converged=fit["converged"],
+                       gradient_norm=fit["gradient_norm"], newton_gain=fit["newton_gain"],
+                       flat_gradient=fit["flat_gradient"], gradient_limit=fit["gradient_limit"],
+                       flags=fit["flags"],
+                       scipy=fit["scipy"], starts=fit["starts"],
+                       model={"key": model["key"], "file": str(model_path)},
+                       resolution_pct=mle.RESOLUTION_PCT)
+        if stopped:
+            out["flags"] = out["flags"] + [f"{stopped} stopped instance(s) left out"]
+        out["fab"] = R.fab_files(die_path)
+        out["generated_by"] = f"murocor estimate --method {method} (murocor/estimate/run.py)"
+        out["commit"] = commit
+        results.append((R.path_of(est, folder.name, set_name, method, die, main), out))
+
+    for path, out in results:
+        write_atomic(path, json.dumps(out, indent=1) + "\n")
+        print(f"[estimate] die {out['die']}: G " + ", ".join(f"{k} {v:+.2f}" for k, v in out["G"].items())
+              + ("" if method == "inverse" else "; sigma_R " + ", ".join(
+                  f"{v:.2f}" for v in out["sigma_R"].values())
+                 + f"; log-likelihood {out['log_likelihood']:.3f}"
+                 + ("" if out["converged"] else "; NOT CONVERGED"))
+              + "".join(f"; {f}" for f in out["flags"]) + f" -> {path}", file=stream)
+    return [path for path, _ in results]
+
+
+def word_list(what: str, allowed: tuple | None = None):
+    """An option of comma-separated words, each named once and, where given, one of `allowed`."""
+    def parse(text: str) -> list:
+        words = [w.strip() for w in text.split(",")]
+        if not all(words):
+            raise argparse.ArgumentTypeError(f"{text!r} names an empty {what}")
+        wrong = [w for w in words if allowed is not None and w not in allowed]
+        if wrong:
+            raise argparse.ArgumentTypeError(f"{wrong[0]!r} is not a {what}; give "
+                                             f"{', '.join(allowed)} or several, comma-separated")
+        twice = sorted({w for w in words if words.count(w) > 1})
+        if twice:
+            raise argparse.ArgumentTypeError(f"{text}: {twice[0]} is named more than once")
+        return words
+    return parse
+
+
 def main_args(args) -> int:
     def go() -> int:
         actions = [a for a in ("train", "check_model") if getattr(args, a)]
         if args.method and actions:
             raise M.ModelError("give --method alone, or --train or --check-model")
-        if args.method:
-            print(f"murocor estimate --method {args.method}: not built yet; the estimators come "
-                  "with issue 21 and stand on signoff/pending", file=sys.stderr)
-            return 2
-        if len(actions) != 1:
+        if not args.method and len(actions) != 1:
             raise M.ModelError("give one of --train, --check-model or --method")
+        if args.set not in fab.SET_NAMES:
+            raise M.ModelError(f"--set {args.set!r}: give one of {', '.join(fab.SET_NAMES)}")
         kit = Kit.from_env(name=args.kit, corner=args.corner)
         build = build_folder(args.build)
+        if args.method:
+            for campaign in args.campaign:
+                for method in args.method:
+                    estimate_campaign(kit, build, Path(args.est), Path(args.models), args.scale,
+                                      args.set, args.seed, args.set_size, method, campaign)
+            return 0
         inputs = T.model_inputs(kit, build, args.scale, args.set, args.seed, args.set_size)
         if args.train:
             committed = args.scale == "ci" and args.set == "estimation"
@@ -83,8 +272,8 @@ def main_args(args) -> int:
 
 def add_parser(sub) -> None:
     p = sub.add_parser("estimate", formatter_class=HelpFormatter,
-                       help="the sensor models g and h (--train, --check-model); the estimators "
-                       "(--method) come later",
+                       help="the sensor models g and h (--train, --check-model) and each die's "
+                       "G and sigma_R (--method)",
                        description="The sensor models of the paper's Eqs. (6) to (9): g, the mean "
                        "of a sensor's dF (a cubic in G plus sigma_R^2 terms), and h, its sigma "
                        "(second order in sigma_R, zero at sigma_R = 0). --train simulates the "
@@ -93,12 +282,22 @@ def add_parser(sub) -> None:
                        "--check-model simulates one chip on draws of its own (stream 5) against "
                        "the committed model and fails when a sensor's sample mean or sigma is "
                        "more than three standard errors from it. Only --train trains: a missing "
-                       "or stale model is an error that names `make model`.")
+                       "or stale model is an error that names `make model`. --method estimates every "
+                       "die of a fab campaign on one set and writes one file a die under --est.")
     p.add_argument("--train", action="store_true", help="simulate the design and fit the models")
     p.add_argument("--check-model", action="store_true",
                    help="simulate the check chip against the committed model")
-    p.add_argument("--method", choices=["mle", "inverse"],
-                   help="estimate each die of a campaign (not built yet; exits 2)")
+    p.add_argument("--method", type=word_list("method", R.METHODS),
+                   help="estimate each die of a campaign: mle maximises the likelihood of Eq. "
+                   "(13) over G and sigma_R, inverse is Eq. (3); mle,inverse runs both")
+    p.add_argument("--campaign", type=word_list("campaign"), default=["main"],
+                   help="the fab campaign: main (3 dies at sigma_R nominal) or global-only (31 "
+                   "dies at sigma_R = 0), as `make run` makes them at seed 11, or a campaign "
+                   "folder's name under build/fab; a comma-separated list runs each (default: "
+                   "main)")
+    p.add_argument("--est", default="est",
+                   help="the folder of estimate files: est/die{k}.json holds the main "
+                   "campaign's mle on the estimation set")
     p.add_argument("--scale", choices=sorted(fab.SCALES), default="paper",
                    help="ci: 21 stages, 50 samples a chip; paper: 101 stages, 500 samples")
     p.add_argument("--set", default="estimation",

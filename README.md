@@ -14,22 +14,22 @@ On a fresh machine of this project's kind (ngspice, Yosys, OpenSTA, `signoff` an
 kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 
     make run      # the main job at CI scale (today: char of the nominal library's first cell,
-                  # the sensors at 21 stages, the two fab campaigns and the check chip of the
-                  # committed sensor model)
-    make check    # the tests, the unseen-point gate, `signoff run signoff/murocor.toml`,
-                  # and the pending list
+                  # the sensors at 21 stages, the two fab campaigns, the check chip of the
+                  # committed sensor model, and mle and inverse on every die of both campaigns)
+    make check    # the tests, the unseen-point gate, the estimate bar,
+                  # `signoff run signoff/murocor.toml`, and the pending list
 
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
-signoff that is missing. `make check` fails on a failed test, a miss of the sensor model's check chip or of the unseen-point gate, or a SIGNOFF FAIL. With cold caches
+signoff that is missing. `make check` fails on a failed test, a miss of the sensor model's check chip or of the unseen-point gate, a miss of the estimate bar that does not stand on signoff/pending (or a bar met while its row still stands), or a SIGNOFF FAIL. With cold caches
 `.ci/run` (that is, `make check`) took 23.7 to 27.6 minutes and 124.3 to 152.2 core-minutes on an
 8-core machine in the clean-clone runs at commits 59ba2be and 7b8b65f, the first with the sensor
 model's check chip, which reports/bench.md names with their steps; on 2 cores that projects to 64
 to 78 minutes. Each step prints a progress line every 5% of its decks (char's
 constraint search one a round), and a rerun simulates only what changed.
 
-`make check` runs `make test`, `make gate`, `make signoff` and the pending list one after the other, also under
+`make check` runs `make test`, `make gate`, `make bar`, `make signoff` and the pending list one after the other, also under
 `make -j`, because sign-off copies build/ for each planted fault and nothing may write there
 meanwhile. `make test` runs `make run` first (under a minute when its decks are cached) and then
 pytest with one pytest-xdist worker a job. The tests read the main job's outputs in build/ (char's
@@ -58,7 +58,7 @@ build/.
     murocor sensors --stages 101 --vdd-from-liberty  [--scale ci|paper --set-size 4 --jobs N]
     murocor fab --chips 3 --instances 100 --seed 11  [--scale ci|paper --sets estimation --global-only]
     murocor estimate --train | --check-model         [--scale ci|paper --set estimation --seed 11]
-    murocor estimate --method mle|inverse            not built yet (exits 2)
+    murocor estimate --method mle,inverse            [--campaign main,global-only --set estimation --est est]
     murocor char --die nominal --cells sg13g2_dfrbp_1 [--groups delay,recovery --jobs N]
     murocor correlate ...                            not built yet (exits 2)
 
@@ -114,8 +114,9 @@ reports/fab.md from build/fab/.
 
 `make paper` recomputes the paper's figures outside CI (`SCALE=ci` by default, `SCALE=paper`
 overnight): today Fig. 1, one die at G = 0 with 50 (500) instances of ro1 and ro2 at 1.08 V,
-written to reports/paper.md by `python -m murocor.report_paper`, and the fab campaigns of the
-Eq. (4) sets for the tables that come with `estimate`.
+written to reports/paper.md by `python -m murocor.report_paper`, and the fab campaigns, sensor
+models and estimates of the Eq. (4) best and worst sets, which join the estimation set's in Tables
+III to V of reports/paper.md. At CI scale the tables hold the estimation set alone.
 
 `estimate --train` (`make model` at CI scale) fits each sensor's models on simulated chips: g,
 the mean of its dF, a cubic in G (35 terms) plus sigma_R^2 terms, and h, its sigma, second order
@@ -137,6 +138,46 @@ key, scale or set with an error naming `make model`, simulates one chip on draws
 (stream 5, never used in training; 200 decks) and fails when a sensor's sample mean or sigma is
 more than three standard errors (the chip's and the model's together) from the model. `python -m
 murocor.report_estimate` writes reports/estimate.md from both runs.
+
+`estimate --method` estimates every die of a fab campaign from the dF of one set's sensors
+(`--set`, default the estimation set). `inverse` is the paper's Eq. (3): G = K+ mean(dF), with K
+the set's slopes from the sensors run's sensitivity.csv (least squares where the set has more
+sensors than parameters), and it gives no sigma_R. `mle` maximises the log-likelihood of Eq. (13)
+over G and sigma_R with SciPy's L-BFGS-B, each sensor's dF normal with mean g and sigma h from the
+sensor model, inside the model's trained box (G within +-3 sigma_G, sigma_R from 0 to 2 times
+nominal). The reading's resolution, 0.005 % of dF (the ring check's 50 ppm), is added to h in
+quadrature, so the likelihood stays finite at sigma_R = 0, where it reduces to Eq. (5). Six starts
+are run (the inverse estimate and G = 0, each with every sigma_R at 0.5, 1 and 1.5 times nominal),
+the highest likelihood wins, and ties go to the smaller parameters, so the order of the starts does
+not matter. An estimate is `converged` only when SciPy reports success, a Newton step along the
+curved directions would gain at most 1e-6 of log-likelihood, and the projected gradient along flat
+directions and at the box's bounds is at most 1e-5 a sample (log-likelihood per sigma_G or per
+nominal sigma_R, times the die's sample count). The gradient alone can't judge it at sigma_R = 0,
+where the resolution makes the curvature steep. Its flags name a
+parameter on a bound of the box, a flat likelihood (a curvature under 1e-9 of the largest, where no
+standard error is given), starts of the best likelihood that end apart, and stopped instances left
+out; the standard errors come from the curvature at the optimum.
+
+`--campaign` takes a campaign folder's name under build/fab, or `main` (3 dies, 20 instances,
+sigma_R nominal) or `global-only` (31 dies, sigma_R = 0) for the campaign of that shape at seed 11
+that `make run` makes: of those holding every sensor of the set, the one with the fewest sensors
+(campaigns of one shape share their draws). The CI-scale main campaign's mle on the estimation set
+goes to est/die{k}.json and its inverse to est/die{k}.inverse.json, and every other campaign, set
+or scale to est/{campaign}/{set}/{method}/die{k}.json (`--est` moves the folder), so a paper-scale
+run never overwrites the files char reads. Each file holds the die, the
+method, set and campaign, G (mV, nm), sigma_R and its standard errors (mle), the log-likelihood,
+`converged`, the flags, and both fab files of the die with their sha256. The truth is not copied
+in. A reader refuses an estimate whose fab files have changed or gone since. `--method` and
+`--campaign` take comma-separated lists, and `make estimate` (part of `make run`) runs both methods
+on both campaigns in one process, because every process parses the six shipped Liberty files
+whole to read their supplies.
+
+`make bar` (part of `make check`) is the estimate bar: mle's mean absolute error of G on Vth_n and
+on Vth_p over the global-only campaign's 31 dies, each under 3.5 mV, printed with its standard
+error over the dies and marked marginal within two standard errors of 3.5 mV. A miss, or a die
+that did not converge, must stand on signoff/pending as `plan:gate:estimate-bar` with its figures;
+the bar fails `make check` when it misses without that row or is met while the row stands. The
+figures go to build/estimate/bar.json.
 
 `char` measures a cell in six groups, all of them by default: `clock` (the clock-to-Q arcs),
 `reset` (RESET_B to Q and Q_N, the clear and preset arcs) and `pins` (pin capacitance and leakage)
@@ -187,6 +228,9 @@ fault of the plan not built yet; it is empty only when all is built.
   murocor/ring_check.py: the check of the ring reading and of three levels (`make ring-check`)
 - murocor/fab.py, murocor/report_fab.py, murocor/report_paper.py: virtual dies, their report, the
   paper's figures
+- murocor/estimate/: the sensor models (model.py, and train.py with their decks), the estimators
+  (inverse.py, mle.py), estimate files (record.py), the estimate bar (bar.py) and the command
+  (run.py); murocor/report_estimate.py, their report
 - murocor/cmdline.py, murocor/files.py: what the commands share, and writing results whole;
   murocor/corebench.py: `make check`'s core-minutes and the reference deck's seconds
 - tests/: pytest; tests/cases/ holds inputs the project writes itself, tests/faults/ planted bugs

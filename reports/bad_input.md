@@ -27,7 +27,14 @@ message, and no deck run.
 | fab-sets-other-design | `murocor fab --stages 3 --chips 1 --instances 1 --jobs 2 --sets estimation` (the sensors run's roset.json was made on another ro2) | 1 | murocor fab: error: {tmp}/build/sensors/s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json was made on other designs of ro2: rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4` |
 | fab-sets-no-designs | `murocor fab --stages 3 --chips 1 --instances 1 --jobs 2 --sets estimation` (the sensors run's roset.json has no record of the ring designs) | 1 | murocor fab: error: {tmp}/build/sensors/s3-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json has no record of the ring designs (an older murocor): rerun `murocor sensors --stages 3 --vdd-from-liberty --set-size 4` |
 | fab-other-campaign | `murocor fab --stages 3 --chips 2 --instances 3 --sensors ro1@1.20` (build/fab/ holds a campaign of that name whose campaign.json gives seed 12) | 1 | murocor fab: error: {tmp}/build/fab/c2-i3-s11-r35-24e42c holds a campaign of other inputs (seed differ): it is never overwritten; remove it or change a flag |
-| estimate-method | `murocor estimate --method mle` | 2 | murocor estimate --method mle: not built yet; the estimators come with issue 21 and stand on signoff/pending |
+| estimate-method-unknown | `murocor estimate --method bayes` | 2 | murocor estimate: error: argument --method: 'bayes' is not a method; give mle, inverse or several, comma-separated |
+| estimate-method-twice | `murocor estimate --method mle,mle` | 2 | murocor estimate: error: argument --method: mle,mle: mle is named more than once |
+| estimate-campaign-empty | `murocor estimate --method mle --campaign main,` | 2 | murocor estimate: error: argument --campaign: 'main,' names an empty campaign |
+| estimate-method-and-train | `murocor estimate --method mle --train` | 1 | murocor estimate: error: give --method alone, or --train or --check-model |
+| estimate-method-no-sensors-run | `murocor estimate --method inverse --scale ci` | 1 | murocor estimate: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty --set-size 4` first |
+| estimate-method-no-slopes | `murocor estimate --method inverse --scale ci` (the sensors run (21 stages) names the estimation set; models/ is empty) | 1 | murocor estimate: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/sensitivity.csv is missing: run `murocor sensors` first |
+| estimate-method-no-campaign | `murocor estimate --method mle --scale ci` (the sensors run (21 stages) names the estimation set and gives its slopes; build/fab/ is empty) | 1 | murocor estimate: error: no main campaign under {tmp}/build/fab holds ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08: run `murocor fab --chips 3 --seed 11 --scale ci` first |
+| estimate-method-unknown-campaign | `murocor estimate --method mle --scale ci --campaign c3-nosuch` (the sensors run (21 stages) names the estimation set and gives its slopes; build/fab/ is empty) | 1 | murocor estimate: error: --campaign c3-nosuch: {tmp}/build/fab/c3-nosuch/campaign.json is missing; give main, global-only or a campaign under {tmp}/build/fab |
 | estimate-nothing-asked | `murocor estimate` | 1 | murocor estimate: error: give one of --train, --check-model or --method |
 | estimate-train-and-check | `murocor estimate --train --check-model` | 1 | murocor estimate: error: give one of --train, --check-model or --method |
 | estimate-unknown-set | `murocor estimate --check-model --scale ci --set eq4-middle` | 1 | murocor estimate: error: --set 'eq4-middle': give one of estimation, eq4-best, eq4-worst |
