@@ -4,8 +4,8 @@ Liberty, checked with Yosys and OpenSTA."""
 import os
 
 # One BLAS thread, set before numpy loads. Beside a full set of ngspice jobs, OpenBLAS's idle
-# threads made one mle fit of eight parameters 25 times slower.
-for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_name, "1")
+# threads made one mle fit of eight parameters 25 times slower. OMP_NUM_THREADS is left alone,
+# because GNU nproc obeys it and make takes its job count from nproc.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 __version__ = "0.1.0"

@@ -40,3 +40,15 @@ def test_make_signoff_makes_the_build_folder(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert (build / "signoff-murocor.txt").read_text().strip() == "SIGNOFF PASS murocor"
+
+
+def test_importing_murocor_keeps_the_job_count_of_its_children():
+    # make takes JOBS from nproc, which obeys OMP_NUM_THREADS
+    code = ("import os, subprocess\n"
+            "count = lambda: subprocess.run(['nproc'], capture_output=True, text=True).stdout\n"
+            "before = count()\n"
+            "import murocor\n"
+            "print(before == count(), os.environ['OPENBLAS_NUM_THREADS'])\n")
+    r = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True,
+                       timeout=60)
+    assert r.stdout.split() == ["True", "1"], r.stdout + r.stderr
