@@ -210,7 +210,7 @@ def _cli(*args, env=None):
                           text=True, env=env)
 
 
-@pytest.mark.parametrize("cmd", [["estimate", "--method", "inverse"], ["correlate"]])
+@pytest.mark.parametrize("cmd", [["correlate"]])
 def test_unbuilt_commands_exit_2(cmd):
     r = _cli(*cmd)
     assert r.returncode == 2 and "not built yet" in r.stderr
