@@ -122,8 +122,10 @@ gate: install run
 	$(PY) -m murocor.char.unseen --jobs $(JOBS) --build $(BUILD)
 
 # The estimate bar: mle's mean absolute error of G on Vth_n and Vth_p over the global-only
-# campaign's 31 dies, under 3.5 mV each; a miss fails unless it stands on signoff/pending.
-bar: install run
+# campaign's 31 dies, under 3.5 mV each; a miss fails unless it stands on signoff/pending. It reads
+# the estimate files `make run` wrote (make check runs it after `make test`), and a missing one
+# stops it naming `make estimate`.
+bar: install
 	$(PY) -m murocor.estimate.bar --build $(BUILD) --est $(EST)
 
 # Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.

@@ -17,6 +17,7 @@ import io
 import itertools
 import json
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -28,7 +29,7 @@ from . import netlist as nl
 from .cmdline import (HelpFormatter, add_run_options, build_folder, default_jobs, guarded,
                       parser, positive_int)
 from .files import replace_folder, source_commit
-from .kit import Kit, KitError, read_liberty
+from .kit import Kit, KitError
 from .roset import RoSetError, estimation_set, score_sets
 from .spice import Deck, MeasureError, Runner, SpiceError, render
 
@@ -213,14 +214,33 @@ def supplies_from_liberty(kit: Kit, vds_max: float = 1.5) -> list:
     files = kit.liberty_files()
     if not files:
         raise SensorError(f"no shipped Liberty (sg13g2_stdcell_*.lib) in {kit.liberty_dir}")
-    found = []
-    for f in files:
-        lib = read_liberty(f)   # a garbled file is an error
-        v = lib.get("nom_voltage")
-        if v is None:
-            raise SensorError(f"{f} has no nom_voltage")
-        found.append((float(v), f))
-    return pick_supplies(found, vds_max)
+    return pick_supplies([(nominal_voltage(f), f) for f in files], vds_max)
+
+
+NOM_VOLTAGE = re.compile(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", re.M)
+
+
+def nominal_voltage(path: Path) -> float:
+    """nom_voltage from a Liberty file's library header. Parsing a shipped file whole took about
+    2 s, and every process that needs the supplies read six, so the cells are skipped. A file
+    whose braces don't balance (one cut short) is still refused."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KitError(f"Liberty file {path} is missing") from None
+    except UnicodeDecodeError as exc:
+        raise KitError(f"Liberty file {path} could not be parsed: {exc}") from None
+    if text.count("{") != text.count("}") or not text.rstrip().endswith("}"):
+        raise KitError(f"Liberty file {path} could not be parsed: its braces don't balance")
+    first_cell = text.find("cell (")
+    found = NOM_VOLTAGE.findall(text[:first_cell] if first_cell >= 0 else text)
+    if len(found) != 1:
+        raise SensorError(f"{path} has {'no' if not found else 'more than one'} nom_voltage")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SensorError(f"{path}: nom_voltage {found[0]!r} is not a number") from None
 
 
 def pick_supplies(found: list, vds_max: float = 1.5) -> list:

@@ -588,6 +588,14 @@ def test_find_campaign_refuses_when_none_holds_the_set(tmp_path, word, flags):
         run.find_campaign(tmp_path, "ci", "tt", word, SET)
 
 
+def test_an_unreadable_campaign_is_named_when_none_holds_the_set(tmp_path):
+    folder = write_campaign(tmp_path, "cut", campaign_inputs(SET))
+    (folder / "campaign.json").write_text('{"inputs": {"stages": 21')
+    with pytest.raises(record.EstimateError, match=r"run `murocor fab .*` first \(.*cut/campaign"
+                       r"\.json can't be read\)"):
+        run.find_campaign(tmp_path, "ci", "tt", "main", SET)
+
+
 def test_a_named_campaign_must_have_its_record(tmp_path):
     folder = write_campaign(tmp_path, "mine", campaign_inputs(SET, chips=2))
     assert run.find_campaign(tmp_path, "ci", "tt", "mine", SET) == folder

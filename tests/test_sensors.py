@@ -55,6 +55,30 @@ def test_missing_or_garbled_liberty_fails(tmp_path, kit):
         S.supplies_from_liberty(_fake_kit(tmp_path / "d", kit, drop="sg13g2_stdcell_typ_1p20V_25C.lib"))
 
 
+def test_nominal_voltage_against_a_whole_parse(kit):
+    from murocor.kit import read_liberty
+    path = kit.shipped_liberty_path()
+    assert S.nominal_voltage(path) == float(read_liberty(path).get("nom_voltage")) == 1.2
+
+
+@pytest.mark.parametrize("header, error, message", [
+    ("  nom_temperature : 25;", S.SensorError, "has no nom_voltage"),
+    ("  nom_voltage : 1.2;\n  nom_voltage : 1.5;", S.SensorError, "more than one nom_voltage"),
+    ("  nom_voltage : high;", S.SensorError, "nom_voltage 'high' is not a number"),
+    ("  nom_voltage : 1.2; {", KitError, "braces don't balance")])
+def test_a_bad_library_header_is_refused(tmp_path, header, error, message):
+    path = tmp_path / "nokit.lib"
+    path.write_text(f"library (nokit) {{\n{header}\n  cell (x) {{\n    nom_voltage : 9;\n  }}\n}}\n")
+    with pytest.raises(error, match=message):
+        S.nominal_voltage(path)
+
+
+def test_a_cell_group_never_gives_the_library_its_voltage(tmp_path):
+    path = tmp_path / "nokit.lib"
+    path.write_text("library (nokit) {\n  nom_voltage : 1.08;\n  cell (x) {\n    nom_voltage : 9;\n  }\n}\n")
+    assert S.nominal_voltage(path) == 1.08
+
+
 def test_fit_time_step_and_offsets():
     k, c = S.fit_sensitivity({x: 2.5 * x - 0.4 * x * x for x in (-1, -0.5, 0, 0.5, 1)})
     assert (k, c) == (pytest.approx(2.5), pytest.approx(-0.4))

@@ -89,13 +89,14 @@ def find_campaign(build: Path, scale: str, corner: str, campaign: str, sensors: 
                                   f"{', '.join(CAMPAIGNS)} or a campaign under {fabs}")
         return folder
     want = campaign_shape(scale, campaign)
-    found = []
+    found, unread = [], []
     for path in sorted(fabs.glob("*/campaign.json")):
         try:
             inputs = json.loads(path.read_text())["inputs"]
             same = all(inputs[k] == v for k, v in want.items()) and inputs["corner"] == corner
             holds = set(sensors) <= set(inputs["sensors"])
-        except (ValueError, KeyError, TypeError):
+        except (ValueError, KeyError, TypeError, UnicodeDecodeError):
+            unread.append(str(path))
             continue
         if same and holds:
             found.append((len(inputs["sensors"]), path.parent.name, path.parent))
@@ -103,7 +104,8 @@ def find_campaign(build: Path, scale: str, corner: str, campaign: str, sensors: 
         flags = (f"--chips {want['chips']} --seed {FAB_SEED} --scale {scale}"
                  + (" --global-only" if want["global_only"] else ""))
         raise R.EstimateError(f"no {campaign} campaign under {fabs} holds {', '.join(sensors)}: "
-                              f"run `murocor fab {flags}` first")
+                              f"run `murocor fab {flags}` first"
+                              + (f" ({', '.join(unread)} can't be read)" if unread else ""))
     return min(found)[2]
 
 
