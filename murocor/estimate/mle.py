@@ -31,6 +31,12 @@ NAMES = [f"G_{p}" for p in PARAMS] + [f"sigma_R_{p}" for p in PARAMS]
 
 _EXPONENTS = np.array(cubic_terms(), float)
 _PAIRS = [(a, b) for a in range(len(PARAMS)) for b in range(a + 1, len(PARAMS))]
+_FIRST, _SECOND = (np.array(side) for side in zip(*_PAIRS))
+# d/dG_j of every cubic monomial: its exponent of G_j times the monomial with that exponent lowered
+_FACTOR = _EXPONENTS.T.copy()
+_LOWERED = np.repeat(_EXPONENTS[None], len(PARAMS), axis=0)
+for _j in range(len(PARAMS)):
+    _LOWERED[_j, :, _j] = np.maximum(_EXPONENTS[:, _j] - 1, 0)
 
 
 class Data:
@@ -69,7 +75,7 @@ class Likelihood:
         g, s = x[:4], x[4:]
         powers = np.prod(g ** _EXPONENTS, axis=1)
         mu = self.cubic @ powers + self.g_sigma @ s ** 2
-        terms = np.concatenate([s, s ** 2, [s[a] * s[b] for a, b in _PAIRS]])
+        terms = np.concatenate([s, s ** 2, s[_FIRST] * s[_SECOND]])
         h = self.h @ terms
         return mu, h, h ** 2 + self.floor
 
@@ -89,18 +95,13 @@ class Likelihood:
         d_mu = n * (m - mu) / var
         d_var = -0.5 * n / var + 0.5 * (q + n * (m - mu) ** 2) / var ** 2
 
-        d_powers = np.empty((4, len(_EXPONENTS)))
-        for j in range(4):
-            e = _EXPONENTS.copy()
-            lower = e[:, j].copy()
-            e[:, j] = np.maximum(lower - 1, 0)
-            d_powers[j] = lower * np.prod(g ** e, axis=1)
+        d_powers = _FACTOR * np.prod(g ** _LOWERED, axis=2)
         d_terms = np.zeros((4, 14))
-        for k in range(4):
-            d_terms[k, k] = 1.0
-            d_terms[k, 4 + k] = 2 * s[k]
-            for i, (a, b) in enumerate(_PAIRS):
-                d_terms[k, 8 + i] = s[b] if a == k else s[a] if b == k else 0.0
+        d_terms[:, :4] = np.eye(4)
+        d_terms[:, 4:8] = np.diag(2 * s)
+        pair = np.arange(len(_PAIRS))
+        d_terms[_FIRST, 8 + pair] = s[_SECOND]
+        d_terms[_SECOND, 8 + pair] = s[_FIRST]
         grad_g = (self.cubic @ d_powers.T).T @ d_mu
         grad_s = (2 * s[:, None] * self.g_sigma.T) @ d_mu + (d_terms @ self.h.T) @ (2 * h * d_var)
         return np.concatenate([grad_g, grad_s])
