@@ -4,6 +4,51 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## The budget at CI scale with the estimators (issue 21)
+
+`bash .ci/run` on a clean clone of commit 4c29fb7 beside the specification's lock, with an empty
+HOME and cold caches, on the 8-core machine with nothing else running: exit status 0, 743 tests
+passed in 157 s, the check chip 8 of 8 within, the estimate bar met (0.19 and 0.17 mV), last
+sign-off line `SIGNOFF PASS murocor` (arcs 40 of 40, faults 5 of 5 in 331 s). It ended with `make
+check: 218.0 core-minutes (user+sys of every process it started); reference deck
+ring.ro1.1p20.s21.nom: 5.08 s alone`, after 2611 s (43.5 minutes) of wall time.
+
+| step | target, core-minutes | decks | core-minutes |
+|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group | 36 | 1402 | 53.9 |
+| sensors, 21 stages | 15 | 155 | 27.8 |
+| fab, main campaign c3-i20-s11-r35-23f494 | 29 with the next | 244 | 48.5 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 124 | 24.0 |
+| estimate: the check chip, then mle and inverse on both campaigns | 2 | 204 | 34.3 for the check chip |
+| pytest, 743 tests | 11 with install | | 157 s wall on 8 workers |
+| sign-off's faults check, one core | under 300 s | | 331 s wall |
+
+The reference deck took 5.08 s against 3.50 s in the run at ff4ab0e (167.3 core-minutes) and
+2.18 to 4.00 s in the runs before it, and the unchanged char decks took 53.9 core-minutes against
+40.5 there, so this was the slowest day yet measured. Scaled by the reference deck to ff4ab0e's
+day the run comes to 150.2 core-minutes, at the CI sample's bound of 150. On 2 cores it projects
+to about 112 minutes (212.5 core-minutes outside sign-off's faults check halved, plus that check's
+5.5 minutes on one core), inside the workplace's 120-minute stop but not with the room the bound
+is meant to leave. The faults check went past its 300 s for the first time (185 to 246 s in the
+runs before). The two new faults run their own tests through `make own-test`, and those two took
+16 s together when `signoff run --only faults` was run on them alone on this issue's working
+tree, so they account for a small part of the rise.
+
+What this issue adds, measured on the same machine with nothing else running, each the median of
+three whole-process runs on the warm build of the working tree above 4c29fb7:
+
+| command | CPU seconds |
+|---|---|
+| `murocor estimate --method mle,inverse --campaign main,global-only --scale ci` (34 dies of mle, 6 starts each, and 34 of inverse) | 24.9 |
+| `python -m murocor.estimate.bar` | 1.3 |
+
+`make run` runs the estimators once and `make check` runs `make run` twice (for the tests and the
+unseen-point gate), and the own tests of the estimators and their reports add about 100 tests.
+Against that, every process that needs the supplies of the shipped Liberty (sensors, both fab
+campaigns, each estimate command, every pytest worker and many tests) parsed six Liberty files
+whole. They are now read from each file's library header with its braces checked: timed side by
+side in one run, three runs each, 0.39 against 14.39 CPU seconds a process (a ratio of 0.027).
+
 ## The budget at CI scale with the model check (issue 20)
 
 `bash .ci/run` on a clean clone of commit 59ba2be beside the specification's lock, with an empty
