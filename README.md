@@ -23,11 +23,11 @@ Both first make a venv in .venv with Python 3.11 and install the project into it
 (`pip install -e ".[test]"`); nothing else is installed by hand. No Debian package is needed beyond
 the tools the machine carries; `make` stops with an error naming any of ngspice, yosys, sta or
 signoff that is missing. `make check` fails on a failed test, a miss of the sensor model's check chip or of the unseen-point gate, a miss of the estimate bar that does not stand on signoff/pending (or a bar met while its row still stands), or a SIGNOFF FAIL. With cold caches
-`.ci/run` (that is, `make check`) took 43.5 minutes and 218.0 core-minutes on an 8-core machine
-in the clean-clone run at commit 4c29fb7, the first with the estimators, on the slowest day yet
-measured (the reference deck took 5.08 s, against 2.18 to 4.00 s in the runs before, which took
-23.7 to 31 minutes and 124.3 to 167.3 core-minutes); reports/bench.md names the runs with their
-steps. On 2 cores the run at 4c29fb7 projects to about 112 minutes. Each step prints a progress line every 5% of its decks (char's
+`.ci/run` (that is, `make check`) took 43.5 and 40.2 minutes and 218.0 and 228.1 core-minutes on
+an 8-core machine in the clean-clone runs at commits 4c29fb7 and fb57ee5, the first with the
+estimators, on days when the unchanged decks ran 30% to 50% slower than in the runs before, which
+took 23.7 to 31 minutes and 124.3 to 167.3 core-minutes; reports/bench.md names the runs with
+their steps. On 2 cores the run at fb57ee5 projects to about 117 minutes. Each step prints a progress line every 5% of its decks (char's
 constraint search one a round), and a rerun simulates only what changed.
 
 `make check` runs `make test`, `make gate`, `make bar`, `make signoff` and the pending list one after the other, also under

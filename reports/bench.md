@@ -34,6 +34,17 @@ runs before). The two new faults run their own tests through `make own-test`, an
 16 s together when `signoff run --only faults` was run on them alone on this issue's working
 tree, so they account for a small part of the rise.
 
+The next clean-clone run, of commit fb57ee5 (the Liberty header read, the vectorised gradient,
+`make bar` without its own `make run`, this section's first table and the README), ran the same
+way: exit status 0, 750 tests passed in 158 s, the bar met with the same figures, `SIGNOFF PASS
+murocor` (faults 5 of 5 in 288 s), `make check: 228.1 core-minutes`, reference deck 3.38 s, 2411 s
+(40.2 minutes) of wall time. The unchanged decks took longer again: char 60.1 core-minutes, sensors
+30.1, fab 49.5 and 24.8, the check chip 38.6. The reference deck, timed alone at the end, was not
+slow this time, so on this machine the day's slowness shows under a full load of 8 ngspice runs
+and not in one deck alone; scaling by the reference deck does not hold for these two runs. On 2
+cores the run projects to about 117 minutes (223.3 core-minutes outside the faults check halved,
+plus its 4.8 minutes), close to the workplace's 120-minute stop.
+
 What this issue adds, measured on the same machine with nothing else running, each the median of
 three whole-process runs on the warm build of the working tree above 4c29fb7:
 
