@@ -45,6 +45,15 @@ and not in one deck alone; scaling by the reference deck does not hold for these
 cores the run projects to about 117 minutes (223.3 core-minutes outside the faults check halved,
 plus its 4.8 minutes), close to the workplace's 120-minute stop.
 
+Right after it, a clean-clone run of ff4ab0e, the commit before this issue, ran the same way for
+a same-day comparison: exit status 0, `SIGNOFF PASS murocor` (faults 3 of 3 in 272 s), `make
+check: 191.2 core-minutes`, reference deck 3.50 s, 2124 s (35.4 minutes) of wall time. Its decks,
+which this issue did not change, took less than the same decks in the run at fb57ee5 just before:
+char 47.6 against 60.1 core-minutes, sensors 21.9 against 30.1, fab 42.2 and 19.7 against 49.5
+and 24.8, the check chip 32.5 against 38.6, 39.2 core-minutes in all. The whole runs differ by
+36.9 (228.1 against 191.2), so the difference lies in those decks' run-to-run spread, and these
+two runs show no cost of this issue's own that stands out of it.
+
 What this issue adds, measured on the same machine with nothing else running, each the median of
 three whole-process runs on the warm build of the working tree above 4c29fb7:
 
