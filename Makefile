@@ -1,5 +1,3 @@
-# murocor: `make run` (the main job at CI scale) and `make check` (the tests and sign-off).
-# Both install what they use first: a venv in .venv with the project and its test tools.
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
@@ -35,49 +33,37 @@ tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH; murocor needs it" >&2; exit 1; }; \
 	done
 
-# The main job at CI scale: today, char of the nominal library's first cell, the sensors, the
-# two fab campaigns and the committed sensor model's check.
+# the main job at CI scale
 run: install char sensors fab estimate
 
-# Every group by default. CHAR_GROUPS=reset measures RESET_B to Q and Q_N alone (the XP7 fault's
-# build); groups measured earlier on the same netlist are kept, those of another netlist dropped.
+# CHAR_GROUPS=reset measures RESET_B to Q and Q_N alone (the XP7 fault's build)
 CHAR_GROUPS ?= clock,reset,pins,constraints,recovery,pulse
 char: install
 	$(VENV)/bin/murocor char --die nominal --cells $(subst $(eval) ,$(comma),$(CELLS)) --groups $(CHAR_GROUPS) --jobs $(JOBS) --build $(BUILD)
 
 comma := ,
 
-# Sensitivities of ro1 to ro5 at the three supplies of the shipped Liberty, and the Eq. (4) set.
 sensors: install
 	$(VENV)/bin/murocor sensors --scale ci --vdd-from-liberty --jobs $(JOBS) --build $(BUILD)
 
-# Virtual dies on the estimation set (needs the sensors run): the main campaign, 3 dies of 20
-# instances, and the 31-die global-only campaign of the estimate bar.
+# the main campaign and the estimate bar's global-only campaign
 SEED := 11
 fab: install sensors
 	$(VENV)/bin/murocor fab --scale ci --chips 3 --seed $(SEED) --jobs $(JOBS) --build $(BUILD)
 	$(VENV)/bin/murocor fab --scale ci --chips 31 --seed $(SEED) --global-only --jobs $(JOBS) --build $(BUILD)
 
-# The committed sensor model (models/{key}.json) against one chip on draws of its own (stream 5);
-# a missing or stale model stops here and names `make model`. Then mle and inverse on every die of
-# both campaigns: est/die{k}.json and est/die{k}.inverse.json for the main one, and
-# est/{campaign}/estimation/{method}/ for the global-only one.
+# the committed model's check chip, then mle and inverse on every die of both campaigns
 EST := est
 estimate: install sensors fab
 	$(VENV)/bin/murocor estimate --check-model --scale ci --jobs $(JOBS) --build $(BUILD)
 	$(VENV)/bin/murocor estimate --method mle,inverse --campaign main,global-only --scale ci \
 	  --build $(BUILD) --est $(EST)
 
-# Trains the g and h models of the estimation set at CI scale and writes models/{key}.json (not
-# run by CI: about 3,500 ring decks, several core-hours; the result is committed).
+# outside CI: several core-hours, and models/{key}.json is committed
 model: install sensors
 	$(VENV)/bin/murocor estimate --train --scale ci --jobs $(JOBS) --build $(BUILD)
 
-# The paper's figures, recomputed outside CI: `make paper` at CI scale, `make paper SCALE=paper`
-# overnight. Fig. 1 is one die at G = 0 with `samples` instances of ro1 and ro2 at the lowest
-# supply that --vdd-from-liberty reads (1.08 V); the Eq. (4) sets' campaigns are for Tables III
-# and IV, and their sensor models (with the estimation set's at paper scale; `make model` trains
-# it at CI scale) for Tables III to V.
+# the paper's figures and tables, outside CI; SCALE=paper runs overnight
 SCALE ?= ci
 SAMPLES_ci := 50
 SAMPLES_paper := 500
@@ -99,36 +85,26 @@ paper: install
 	  --scale $(SCALE) --build $(BUILD) --est $(EST)
 	$(PY) -m murocor.report_paper --build $(BUILD) --est $(EST)
 
-# The design studies behind the sensors (not run by CI; their results are committed):
-# the ro4/ro5 sizing sweep (murocor/ro_sizes.json), then the screening (murocor/ro_screening.json).
+# outside CI: the sizing sweep, then the screening (both committed)
 sensors-study: install
 	$(PY) -m murocor.sensors --sweep --jobs $(JOBS) --build $(BUILD)
 	$(PY) -m murocor.sensors --screen --jobs $(JOBS) --build $(BUILD)
 
-# The ring decks' reading and the three-level sensitivities against their references (not run
-# by CI): reports/ring_check.md.
+# outside CI: reports/ring_check.md
 ring-check: install
 	$(PY) -m murocor.ring_check --jobs $(JOBS) --build $(BUILD)
 
-# The points added to the shipped grids, chosen once on nominal (not run by CI; the result is
-# committed in murocor/grid_points.json): the delay grid, then recovery, removal and pulse widths.
+# outside CI: the delay grid, then the constraint grids (murocor/grid_points.json, committed)
 grid-study: install
 	$(PY) -m murocor.grid --cell $(CELLS) --jobs $(JOBS) --build $(BUILD)
 	$(PY) -m murocor.grid --cell $(CELLS) --constraints --jobs $(JOBS) --build $(BUILD)
 
-# The unseen-point gate: recovery, removal and min_pulse_width read back from the written library
-# at three off-grid points a table, against direct runs on the kit's own SPICE.
 gate: install run
 	$(PY) -m murocor.char.unseen --jobs $(JOBS) --build $(BUILD)
 
-# The estimate bar: mle's mean absolute error of G on Vth_n and Vth_p over the global-only
-# campaign's 31 dies, under 3.5 mV each; a miss fails unless it stands on signoff/pending. It reads
-# the estimate files `make run` wrote (make check runs it after `make test`), and a missing one
-# stops it naming `make estimate`.
 bar: install
 	$(PY) -m murocor.estimate.bar --build $(BUILD) --est $(EST)
 
-# Rewrite every cell's Liberty from build/char/{lib}/*.json and merge them; seconds, no ngspice.
 lib: install
 	$(PY) -m murocor.liberty --build $(BUILD)
 

@@ -2,12 +2,13 @@
 Design review
 =============
 
-Every finding on the architecture is listed here, a row each: the four rounds of "murocor:
-design review" (O, L and B, then R2-1 to R2-5, R3-1 to R3-5 and R4-1 to R4-5), the plan's own tag O-sigma, and
-the four cases of issue 6 ("Cases from a second review of the plan"). The fix of each is in the
-architecture under the same tag. A row names the test or run that covers the fix as far as it is
-built. Where the part is not built yet, the row names its line on signoff/pending, which holds
-it until it is.
+The design was reviewed before it was built, and every finding of those reviews is listed here,
+a row each: the rounds O, L and B, then R2-1 to R6-5 by round and number, the tag
+O-sigma, and the four cases of a second review (issue 6, cases 1 to 4). The findings were made on
+the design documents that preceded the code, and the ids are theirs. A row says what was built
+and names the test or run that covers it; the reference manual describes the part as built.
+Where the part is not built yet, the row names its line on signoff/pending, which holds it until
+it is.
 
 Severity is the harm if the finding had gone unfixed:
 
@@ -387,3 +388,71 @@ landing.
        (68.4 ppm, ro2@1.20 at -1 sigma_G of Vth_p; 3.5 ppm at half the time step) and was not
        adopted; murocor's own reading stayed within 32.8 ppm on all 332 decks. Three levels
        passed and were adopted.
+   * - R5-1
+     - The latch's setup and hold can't be measured with the flip-flop's criterion: Q follows D
+       while GATE is high, so a relaxed GATE-to-Q delay is negative.
+     - high
+     - The latch's setup pushout is the D-to-Q delay through the open latch, 10% over its
+       relaxed value; hold passes while Q keeps its old level within 10% of its rail.
+     - Not built: ``plan:cell:sg13g2_dlhrq_1``.
+   * - R5-2
+     - The latch's RESET_B pulse width has no defined state: with GATE high and D at 1, Q
+       returns to 1 after any pulse.
+     - high
+     - Both GATE levels, the worse kept: GATE low with Q stored at 1 passes when Q ends at 0;
+       GATE high with D at 1 passes when Q falls within 10% of its rail during the pulse.
+     - Not built: ``plan:cell:sg13g2_dlhrq_1``.
+   * - R5-3
+     - OpenSTA takes an ideal clock's edge at slew 0 and reads the constraint table below its
+       first index (recovery 136.4 against 93.8 ps at 0.3 ns).
+     - high
+     - The SDC sets the clock transition to the clock port's slew; the bench takes each check's
+       slews from OpenSTA's report; both sides use Liberty's sign for recovery and removal.
+     - Not built: ``plan:correlate:rst-sync``, ``plan:correlate:sta``,
+       ``plan:correlate:recovery-bench``.
+   * - R5-4
+     - The reset assertion path is never timed, because OpenSTA leaves preset and clear arcs
+       out by default.
+     - high
+     - ``sta_preset_clear_arcs_enabled`` set to 1 and the gate's paths named; "No paths found"
+       fails.
+     - Not built: ``plan:correlate:sta``, ``plan:gate:timed-paths``.
+   * - R5-5
+     - The CI budget can't hold three full cell libraries.
+     - medium
+     - CI's die library holds sg13g2_dfrbp_1's delay, recovery, removal, pulse-width and pin
+       groups; its setup and hold and the six-die study run outside CI.
+     - Not built: ``plan:lib:murocor_die2``, ``plan:study:six-die-correlate``; the budget:
+       ``plan:budget:make-check``.
+   * - R6-1
+     - A die library would apply L estimates worse than the guess G = 0.
+     - high
+     - The applied parameters come from 200 dies of the main campaign's kind drawn from the
+       committed model, and only those whose error beats the guess's are applied.
+     - Not built: ``plan:estimate:applied``.
+   * - R6-2
+     - A converged reference alone would let no ring reading pass, because the production time
+       step's own error on one deck exceeds the window's.
+     - medium
+     - The window is held to 50 ppm against 4+12 at the converged step; at the production step
+       a reading is adopted only if it lies no farther from the converged reference than
+       today's reading plus 10 ppm; the step's own error is listed with its effect on G.
+     - Not built: ``plan:ring-check:converged-reference``.
+   * - R6-3
+     - A check of the model on fab's dies can't see an error of h (20 instances give a sample
+       sigma a standard error of 16%).
+     - high
+     - The check on fab's dies claims the means only; sigmas are printed with their allowance
+       as a share of h; an own test plants a doubled h.
+     - Not built: ``plan:estimate:check-on-fab-dies``.
+   * - R6-4
+     - The budget table's targets did not add up to its total.
+     - medium
+     - One column of targets that sums to its total; the CI sample bounded at 150
+       core-minutes.
+     - Not met: ``plan:budget:make-check``.
+   * - R6-5
+     - The latch does not fit in the CI sample's bound.
+     - medium
+     - The latch is characterised and signed off outside CI until a speed route makes room.
+     - Not built: ``plan:cell:sg13g2_dlhrq_1``.

@@ -1,6 +1,3 @@
-"""murocor: ring-oscillator sensors, per-die parameter estimates and per-die Liberty on IHP
-SG13G2, with ngspice. The commands run in the order listed, each reading what the one before
-wrote."""
 from __future__ import annotations
 
 import argparse
@@ -9,16 +6,12 @@ import sys
 from .cmdline import HelpFormatter, add_run_options, build_folder, guarded
 from .kit import Kit, KitError
 
-NOT_BUILT = {"correlate": "a later issue"}
-SUMMARY = {
-    "correlate": "STA on the die libraries against transistor-level failing points",
-}
+NOT_BUILT = {"correlate": "STA on the die libraries against transistor-level failing points"}
 
 
 def _not_built(name: str):
     def run(args) -> int:
-        print(f"murocor {name}: not built yet; it comes with {NOT_BUILT[name]} "
-              f"and stands on signoff/pending", file=sys.stderr)
+        print(f"murocor {name}: not built yet; it stands on signoff/pending", file=sys.stderr)
         return 2
     return run
 
@@ -47,7 +40,10 @@ def _char(args) -> int:
 
 
 def build_parser() -> argparse.ArgumentParser:
-    ap = argparse.ArgumentParser(prog="murocor", description=__doc__)
+    ap = argparse.ArgumentParser(
+        prog="murocor", description="Ring-oscillator sensors, per-die parameter estimates and "
+        "per-die Liberty on IHP SG13G2, with ngspice. The commands run in the order listed, each "
+        "reading what the one before wrote.")
     sub = ap.add_subparsers(dest="command", required=True, metavar="command")
     from .sensors import add_parser as add_sensors
     add_sensors(sub)
@@ -62,7 +58,8 @@ def build_parser() -> argparse.ArgumentParser:
                        "build/char/{lib}/{cell}.json, build/lib/{lib}/{cell}.lib and the merged "
                        "build/lib/{lib}.lib. Every option is checked before the first deck.")
     p.add_argument("--die", required=True,
-                   help="'nominal' (die estimates come with `murocor estimate`, not built yet)")
+                   help="'nominal', the only value accepted today (char of a die estimate is not "
+                   "built yet)")
     p.add_argument("--cells", required=True, help="comma-separated kit cell names")
     p.add_argument("--vdd", type=float, default=1.2, help="supply, V: that of the corner's "
                    "shipped library")
@@ -82,7 +79,7 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def _add_not_built(sub, name: str) -> None:
-    text = f"not built yet ({NOT_BUILT[name]}): {SUMMARY[name]}; exits 2"
+    text = f"not built yet, on signoff/pending: {NOT_BUILT[name]}; exits 2"
     p = sub.add_parser(name, help=text, description=f"murocor {name}: {text}. Any option is "
                        "accepted and ignored.")
     p.set_defaults(func=_not_built(name), takes_anything=True)

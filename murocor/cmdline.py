@@ -1,4 +1,3 @@
-"""What every murocor command shares: option types, the build folder, and one-line errors."""
 from __future__ import annotations
 
 import argparse
@@ -43,32 +42,31 @@ def non_negative_int(text: str) -> int:
 
 def non_negative_number(text: str) -> float:
     try:
-        v = float(text)
+        value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a number")
-    if not (math.isfinite(v) and v >= 0):
+    if not (math.isfinite(value) and value >= 0):
         raise argparse.ArgumentTypeError(f"{text}: give a finite value, 0 or more")
-    return v
+    return value
 
 
 def report_main(name: str, out: str, write, errors: tuple, argv=None,
                 est: str | None = None) -> int:
     """The command line of a report writer: --build and --out, then write(build, out). A writer
     of estimates gives est, the default of --est, and is called as write(build, out, est)."""
-    from pathlib import Path as _Path
     ap = parser(f"python -m murocor.{name}", description=f"Write {out}")
     ap.add_argument("--build", default="build", help="the build folder the runs wrote to")
     if est is not None:
         ap.add_argument("--est", default=est, help="the folder of estimate files")
     ap.add_argument("--out", default=out, help="the report")
-    a = ap.parse_args(argv)
+    args = ap.parse_args(argv)
 
     def go() -> int:
         if est is not None:
-            write(_Path(a.build), _Path(a.out), _Path(a.est))
+            write(Path(args.build), Path(args.out), Path(args.est))
         else:
-            write(_Path(a.build), _Path(a.out))
-        print(f"wrote {a.out}")
+            write(Path(args.build), Path(args.out))
+        print(f"wrote {args.out}")
         return 0
     return guarded(f"murocor {name}", go, errors)
 

@@ -1,11 +1,3 @@
-"""A command's cost in core-minutes, and the seconds of one reference deck timed alone after it.
-
-Neither figure is a pass mark. The wrapper runs on the system Python with the standard library
-alone, so that the venv the command makes is counted too. Core-minutes are the user plus system
-CPU time of the wrapper and of what getrusage(RUSAGE_CHILDREN) reports. That call counts only
-descendants that were waited for, so a process left running by its parent, or reparented to init
-after its parent ended, is not counted.
-"""
 from __future__ import annotations
 
 import json
@@ -18,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+# `make check` runs the wrapper on the system Python so that the venv's creation is counted.
+# Top-level imports must therefore need nothing outside the standard library.
 from .cmdline import parser
 from .files import write_atomic
 
@@ -31,7 +25,9 @@ class BenchError(RuntimeError):
 
 
 def core_seconds() -> float:
-    """User plus system CPU seconds of this process and every child it has waited for."""
+    """User plus system CPU seconds of this process and every child it has waited for.
+    getrusage counts only waited-for descendants, so a process left running by its parent, or
+    reparented to init after its parent ended, is not counted."""
     total = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
         use = resource.getrusage(who)
@@ -50,19 +46,19 @@ def read_reference(path: Path) -> dict:
     if not path.is_file():
         raise BenchError(f"reference timing {path} is missing")
     try:
-        rec = json.loads(path.read_text())
+        timing = json.loads(path.read_text())
     except (ValueError, UnicodeDecodeError) as exc:
         raise BenchError(f"reference timing {path} is not valid JSON ({exc})") from None
-    if not isinstance(rec, dict):
+    if not isinstance(timing, dict):
         raise BenchError(f"reference timing {path} holds no record")
-    if not isinstance(rec.get("deck"), str) or not rec["deck"]:
+    if not isinstance(timing.get("deck"), str) or not timing["deck"]:
         raise BenchError(f"reference timing {path} names no deck")
-    seconds = rec.get("seconds")
+    seconds = timing.get("seconds")
     if isinstance(seconds, bool) or not isinstance(seconds, (int, float)):
         raise BenchError(f"reference timing {path} gives no seconds ({seconds!r})")
     if not (math.isfinite(seconds) and seconds > 0):
         raise BenchError(f"reference timing {path} gives {seconds!r} seconds")
-    return rec
+    return timing
 
 
 def wrap(name: str, command: list, python: str, build: Path) -> int:
@@ -70,20 +66,21 @@ def wrap(name: str, command: list, python: str, build: Path) -> int:
     reference_json = bench / "reference.json"
     started = time.monotonic()
     try:
-        proc = subprocess.Popen(command)
+        process = subprocess.Popen(command)
     except OSError as exc:
         print(f"corebench: error: can't start {command[0]}: {exc.strerror or exc}", file=sys.stderr)
         return 127
     try:
-        status = exit_status(proc.wait())
+        status = exit_status(process.wait())
     except KeyboardInterrupt:
-        # make stops on the same Ctrl-C; wait for it so that its CPU time is counted
-        proc.wait()
+        # wait for make, which stops on the same Ctrl-C, so that its CPU time is counted
+        process.wait()
         return 130
     wall = time.monotonic() - started
     cpu = core_seconds()
 
-    # reference deck, alone and last; an earlier run's timing must not stand in for it
+    # reference deck, alone and last
+    # an earlier run's timing is removed so that it cannot stand in for a failed step
     bench.mkdir(parents=True, exist_ok=True)
     if reference_json.exists():
         reference_json.unlink()
@@ -150,11 +147,11 @@ def reference_main(argv) -> int:
                 description="Time the reference deck alone, outside the cache")
     ap.add_argument("--build", default="build", help="folder for run folders and cache")
     ap.add_argument("--out", default="build/bench/reference.json", help="the timing's JSON")
-    a = ap.parse_args(argv)
+    args = ap.parse_args(argv)
 
     def go() -> int:
-        rec = reference(build_folder(a.build), Path(a.out))
-        print(f"[reference] {rec['deck']}: {rec['seconds']:.2f} s; wrote {a.out}")
+        timing = reference(build_folder(args.build), Path(args.out))
+        print(f"[reference] {timing['deck']}: {timing['seconds']:.2f} s; wrote {args.out}")
         return 0
     return guarded("murocor corebench reference", go, (SpiceError, KitError, SensorError))
 
@@ -173,11 +170,11 @@ def main(argv=None) -> int:
     if "--" not in argv:
         ap.error("give the command after --")
     split = argv.index("--")
-    a = ap.parse_args(argv[:split])
+    args = ap.parse_args(argv[:split])
     command = argv[split + 1:]
     if not command:
         ap.error("no command after --")
-    return wrap(a.name, command, a.python, Path(a.build))
+    return wrap(args.name, command, args.python, Path(args.build))
 
 
 if __name__ == "__main__":

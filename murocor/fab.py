@@ -1,10 +1,3 @@
-"""`murocor fab`: virtual dies (the plan, section "2. fab"; the paper, Sec. IV-A).
-
-Die k gets one global offset G on every transistor (stream 1) and each instance of each RO type
-one random offset a transistor (stream 2), used at every supply of that type. Each sample is one
-ring deck with every stage written flat by the netlist writer. Random offsets are not stored:
-`offsets()` regenerates them from the seeds.
-"""
 from __future__ import annotations
 
 import csv
@@ -29,13 +22,13 @@ from .roset import RoSetError
 from .spice import MeasureError, SpiceError
 
 STREAM_GLOBAL, STREAM_INSTANCE = 1, 2
-# the sensor models' own draws (murocor/estimate): training chips, and held-back chips only scored
+# sensor-model chips, for training and held back for scoring
 STREAM_TRAINING, STREAM_HELD_BACK = 3, 5
 SCALES = {"ci": {"stages": 21, "instances": 20, "samples": 50},
           "paper": {"stages": 101, "instances": 100, "samples": 500}}
 SET_NAMES = ("estimation", "eq4-best", "eq4-worst")
-# a sample's window; autostop ends a ring at its last counted crossing, so only a ring slower
-# than this pays for it, and such a ring is counted as stopped
+# sample window. Autostop ends a ring at its last counted crossing, so only a ring too slow for
+# this window runs the whole of it, and that ring is counted as stopped.
 WINDOW = S.WINDOW_SCREEN
 CSV_FIELDS = ["sensor", "instance", "freq_MHz", "dF_pct", "status"]
 
@@ -44,9 +37,7 @@ class FabError(RuntimeError):
     pass
 
 
-# --------------------------------------------------------------------------------------------
-# Draws
-# --------------------------------------------------------------------------------------------
+# draws
 def ro_number(ro: str) -> int:
     m = re.fullmatch(r"ro(\d+)", ro)
     if not m:
@@ -61,7 +52,7 @@ def normals(seed: int, stream: int, die: int, ro: int, instance: int, shape) -> 
 
 
 def global_offsets(seed: int, die: int, sigma_g: dict) -> nl.Offsets:
-    """G of die `die`: one draw a parameter, in the plan's order, scaled by sigma_G (mV, nm)."""
+    """G of die `die`: one draw a parameter, scaled by sigma_G (mV, nm)."""
     z = normals(seed, STREAM_GLOBAL, die, 0, 0, len(S.PARAMS))
     return nl.Offsets(*(float(x) * sigma_g[p] for x, p in zip(z, S.PARAMS)))
 
@@ -84,9 +75,7 @@ def devices_of(kit: Kit, t: S.RoType) -> list:
     return [(d.inst, d.kind) for d in t.subckt(kit).devices]
 
 
-# --------------------------------------------------------------------------------------------
-# Campaigns
-# --------------------------------------------------------------------------------------------
+# campaigns
 @dataclass(frozen=True)
 class Inputs:
     """Every resolved input of a campaign; the folder's name carries a hash of them."""
@@ -113,9 +102,10 @@ class Inputs:
 
     @property
     def name(self) -> str:
-        r = self.sigma_r["vth_n"]
+        sigma_r_vth = self.sigma_r["vth_n"]
         flags = "-g" if self.global_only else ""
-        return f"c{self.chips}-i{self.instances}-s{self.seed}-r{r:g}{flags}-{self.digest()}"
+        return (f"c{self.chips}-i{self.instances}-s{self.seed}-r{sigma_r_vth:g}{flags}-"
+                f"{self.digest()}")
 
 
 def parse_sensor(name: str) -> tuple:
@@ -144,11 +134,11 @@ def roset_of(build: Path, kit: Kit, stages: int, set_size: int) -> tuple:
     if not path.exists():
         raise FabError(f"{path} is missing: run `{command}` first")
     try:
-        ro = json.loads(path.read_text())
-        sets = {n: list(ro["sets"][n]["set"]) for n in SET_NAMES}
-        if ro["key"] != key:
-            raise ValueError(f"written for {ro['key']!r}")
-        designs = ro.get("designs")
+        record = json.loads(path.read_text())
+        sets = {n: list(record["sets"][n]["set"]) for n in SET_NAMES}
+        if record["key"] != key:
+            raise ValueError(f"written for {record['key']!r}")
+        designs = record.get("designs")
         if designs is not None and not isinstance(designs, dict):
             raise TypeError("designs is not a map")
     except (ValueError, KeyError, TypeError) as exc:
@@ -227,7 +217,7 @@ def resolve(kit: Kit, build: Path, stages: int, chips: int, instances: int, seed
 
 
 def check_folder(folder: Path, inputs: Inputs) -> None:
-    """A campaign folder that exists must hold these inputs (issue 6, case 4)."""
+    """A campaign folder that exists must hold these inputs."""
     if not folder.exists():
         return
     stored_file = folder / "campaign.json"
@@ -245,9 +235,7 @@ def check_folder(folder: Path, inputs: Inputs) -> None:
                        f"it is never overwritten; remove it or change a flag")
 
 
-# --------------------------------------------------------------------------------------------
-# Running
-# --------------------------------------------------------------------------------------------
+# running
 class Campaign:
     def __init__(self, kit: Kit, inputs: Inputs, build: Path, jobs, stream=None):
         self.kit, self.inputs, self.build = kit, inputs, Path(build)
@@ -297,9 +285,9 @@ class Campaign:
 
     def estimate_core_hours(self, plan: list, nominal_decks: list) -> float:
         """From the seconds of each sensor's nominal deck in this run (or recorded by the cache)."""
-        secs = {s: self.study.runner.recorded_seconds[d.name]
-                for s, d in zip(self.inputs.sensors, nominal_decks)}
-        return sum(secs[sensor] for _, _, sensor, _ in plan) / 3600
+        seconds = {s: self.study.runner.recorded_seconds[d.name]
+                   for s, d in zip(self.inputs.sensors, nominal_decks)}
+        return sum(seconds[sensor] for _, _, sensor, _ in plan) / 3600
 
     def run(self, estimate_only: bool = False) -> Path:
         inputs, stream = self.inputs, self.stream
@@ -327,10 +315,10 @@ class Campaign:
         files = {"campaign.json": json.dumps(self.campaign_record(nominal), indent=1) + "\n"}
         for die in range(1, inputs.chips + 1):
             rows, stopped = [], {}
-            for (deck, d, sensor, insts), r in zip(plan, results):
+            for (deck, d, sensor, instances), r in zip(plan, results):
                 if d != die:
                     continue
-                for i in insts:
+                for i in instances:
                     if isinstance(r, SpiceError):
                         stopped.setdefault(sensor, []).append(i)
                         rows.append({"sensor": sensor, "instance": i, "freq_MHz": "",
@@ -340,9 +328,9 @@ class Campaign:
                     rows.append({"sensor": sensor, "instance": i, "freq_MHz": f"{f / 1e6:.6f}",
                                  "dF_pct": f"{100 * (f / nominal[sensor] - 1):.6f}", "status": "ok"})
             table = io.StringIO(newline="")
-            w = csv.DictWriter(table, fieldnames=CSV_FIELDS, lineterminator="\n")
-            w.writeheader()
-            w.writerows(rows)
+            writer = csv.DictWriter(table, fieldnames=CSV_FIELDS, lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(rows)
             files[f"die{die}.csv"] = table.getvalue()
             files[f"die{die}.json"] = json.dumps(self.die_record(die, nominal, stopped), indent=1) + "\n"
             g = global_offsets(inputs.seed, die, inputs.sigma_g)
@@ -350,18 +338,18 @@ class Campaign:
             print(f"[fab] die {die}: G " + ", ".join(f"{k} {v:+.2f}" for k, v in g.as_dict().items())
                   + (f"; {count} stopped instance(s)" if count else ""), file=stream)
         replace_folder(self.folder, files)
-        st = self.study.runner.stats
-        print(f"[fab] wrote {self.folder}/ ({st['simulated']} decks simulated, {st['hits']} from "
-              f"cache, {st['seconds'] / 60:.1f} core-minutes; {st['seconds_all'] / 60:.1f} with the "
-              "cache's recorded seconds)", file=stream)
+        stats = self.study.runner.stats
+        print(f"[fab] wrote {self.folder}/ ({stats['simulated']} decks simulated, {stats['hits']} "
+              f"from cache, {stats['seconds'] / 60:.1f} core-minutes; "
+              f"{stats['seconds_all'] / 60:.1f} with the cache's recorded seconds)", file=stream)
         return self.folder
 
     def campaign_record(self, nominal: dict) -> dict:
-        st = self.study.runner.stats
+        stats = self.study.runner.stats
         return {"generated_by": "murocor fab (murocor/fab.py)", "campaign": self.inputs.name,
                 "inputs": self.inputs.as_dict(), "hash": self.inputs.digest(),
                 "nominal_MHz": {s: round(f / 1e6, 6) for s, f in nominal.items()},
-                "decks": st["decks"], "core_seconds": round(st["seconds_all"], 1),
+                "decks": stats["decks"], "core_seconds": round(stats["seconds_all"], 1),
                 "commit": source_commit()}
 
     def die_record(self, die: int, nominal: dict, stopped: dict) -> dict:
@@ -379,9 +367,7 @@ class Campaign:
                 "csv": f"die{die}.csv", "commit": source_commit()}
 
 
-# --------------------------------------------------------------------------------------------
-# Reading a die back
-# --------------------------------------------------------------------------------------------
+# reading a die back
 DIE_KEYS = ("campaign", "die", "seed", "truth", "stages", "sets", "sensors", "instances",
             "global_only", "nominal_MHz", "stopped", "stopped_count")
 
@@ -391,17 +377,17 @@ def read_die(path) -> tuple:
     sensor must have a row: a number, or 'stopped' with no number."""
     path = Path(path)
     try:
-        rec = json.loads(path.read_text())
-        missing = [k for k in DIE_KEYS if k not in rec]
+        record = json.loads(path.read_text())
+        missing = [k for k in DIE_KEYS if k not in record]
         if missing:
             raise KeyError(", ".join(missing))
-        counts = (rec["die"], rec["instances"], rec["stopped_count"])
+        counts = (record["die"], record["instances"], record["stopped_count"])
         if not (all(isinstance(n, int) and not isinstance(n, bool) for n in counts)
-                and isinstance(rec["sensors"], list)):
+                and isinstance(record["sensors"], list)):
             raise TypeError("die, instances and stopped_count must be counts and sensors a list")
-        if path.name != f"die{rec['die']}.json":
-            raise ValueError(f"it says die {rec['die']}")
-        table = path.with_name(f"die{rec['die']}.csv")
+        if path.name != f"die{record['die']}.json":
+            raise ValueError(f"it says die {record['die']}")
+        table = path.with_name(f"die{record['die']}.csv")
         rows = list(csv.DictReader(io.StringIO(table.read_text(), newline="")))
     except FileNotFoundError as exc:
         raise FabError(f"{exc.filename} is missing: run `murocor fab` for its campaign") from None
@@ -411,14 +397,14 @@ def read_die(path) -> tuple:
         raise FabError(f"{path} lacks {exc.args[0]}: garbled or from an older murocor") from None
     if not rows or list(rows[0]) != CSV_FIELDS:
         raise FabError(f"{table}: columns {list(rows[0]) if rows else 'none'}, not {CSV_FIELDS}")
-    want = {(s, i) for s in rec["sensors"] for i in range(1, rec["instances"] + 1)}
+    want = {(s, i) for s in record["sensors"] for i in range(1, record["instances"] + 1)}
     seen, stopped = set(), 0
-    for n, r in enumerate(rows, 2):
+    for line_no, r in enumerate(rows, 2):
         try:
             key = (r["sensor"], int(r["instance"]))
             if r["status"] == "ok":
-                vals = float(r["freq_MHz"]), float(r["dF_pct"])
-                if not all(math.isfinite(x) for x in vals) or not vals[0] > 0:
+                values = float(r["freq_MHz"]), float(r["dF_pct"])
+                if not all(math.isfinite(x) for x in values) or not values[0] > 0:
                     raise ValueError(f"freq_MHz {r['freq_MHz']}, dF_pct {r['dF_pct']}")
             elif r["status"] == "stopped":
                 if r["freq_MHz"] or r["dF_pct"]:
@@ -427,22 +413,20 @@ def read_die(path) -> tuple:
             else:
                 raise ValueError(f"status {r['status']!r}")
         except (ValueError, TypeError) as exc:
-            raise FabError(f"{table}, line {n}: {exc}") from None
+            raise FabError(f"{table}, line {line_no}: {exc}") from None
         if key in seen or key not in want:
-            raise FabError(f"{table}, line {n}: {key[0]} instance {key[1]} is "
+            raise FabError(f"{table}, line {line_no}: {key[0]} instance {key[1]} is "
                            + ("repeated" if key in seen else "not in the die's record"))
         seen.add(key)
     if seen != want:
         raise FabError(f"{table} lacks {len(want - seen)} of the die's samples")
-    if stopped != rec["stopped_count"]:
+    if stopped != record["stopped_count"]:
         raise FabError(f"{table} has {stopped} stopped instances, {path.name} says "
-                       f"{rec['stopped_count']}")
-    return rec, rows
+                       f"{record['stopped_count']}")
+    return record, rows
 
 
-# --------------------------------------------------------------------------------------------
-# Command
-# --------------------------------------------------------------------------------------------
+# command
 ERRORS = (KitError, FabError, S.SensorError, SpiceError, nl.NetlistError, RoSetError)
 
 

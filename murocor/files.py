@@ -1,4 +1,3 @@
-"""Writing results so that a reader never sees half of a run."""
 from __future__ import annotations
 
 import os

@@ -1,23 +1,3 @@
-"""Table grids: the shipped template's points plus the points murocor adds (the plan, section
-"4. char", Grids; design review O5), and the study that chooses them.
-
-The shipped 7x7 delay grid is kept whole. Where linear interpolation between its points misses
-ngspice, points are added. They are chosen once, on the nominal cell, by
-
-    python -m murocor.grid --cell sg13g2_dfrbp_1
-
-which simulates every table on the shipped grid with each interval's midpoint added (in both
-axes), compares the bilinear interpolation of the shipped points with the simulated midpoints, and
-adds the midpoint of every interval where the worst miss exceeds `share` of the arcs allowance
-(5% or 2 ps, whichever is larger). It then checks the refined grid the same way once more, and
-writes murocor/grid_points.json (generated; do not edit) and the study's figures to
-reports/char.md's table via stdout.
-
-    python -m murocor.grid --cell sg13g2_dfrbp_1 --constraints
-
-does the same for the recovery and removal tables (both axes) and the min_pulse_width tables
-(their one axis), as written: the greater criterion and the worst case.
-"""
 from __future__ import annotations
 
 import argparse
@@ -25,18 +5,19 @@ import json
 import sys
 from pathlib import Path
 
-from .char.lookup import ALLOW_PCT, ALLOW_PS, GridError, bilinear, interp1_index, linear, miss_ratio
+from .char.lookup import GridError, bilinear, interp1_index, linear, miss_ratio
+
 
 def midpoints(axis: list) -> list:
     return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
 
 
 def refine_study(coarse_x: list, coarse_y: list, dense_x: list, dense_y: list, tables: dict) -> dict:
-    """For each table measured on the dense grid, interpolate the coarse grid's points (a subset
-    of the dense grid) at every dense point that is not a coarse point. An axis's interval is
-    judged on the points that lie off the coarse grid in that axis alone (on a coarse line of the
-    other), so each axis answers for its own bends; points off the grid in both axes are scored
-    in `top` only. Returns the worst miss ratio in each coarse interval of each axis."""
+    """The worst miss ratio in each coarse interval of each axis ('worst_x', 'worst_y'), and the
+    eight worst points ('top'), for tables measured on the dense grid. The coarse grid is a
+    subset of the dense one. An interval is judged on the points off the coarse grid in its own
+    axis alone, so each axis answers for its own bends. Points off the grid in both axes are
+    scored in `top` only."""
     ix = [dense_x.index(v) for v in coarse_x]
     iy = [dense_y.index(v) for v in coarse_y]
     worst_x = [0.0] * (len(coarse_x) - 1)
@@ -80,9 +61,9 @@ def refine_line(coarse_x: list, dense_x: list, tables: dict) -> dict:
     return {"worst_x": worst, "worst_y": [], "top": detail[:8]}
 
 
-def _tables_of(rec: dict) -> dict:
+def _tables_of(record: dict) -> dict:
     out = {}
-    for a in rec["arcs"]:
+    for a in record["arcs"]:
         for tab, grid in a["tables"].items():
             out[f"{a['related_pin']}-{a['pin']}/{tab}"] = grid
     return out
@@ -94,7 +75,10 @@ def main(argv=None) -> int:
     from .kit import KitError
     from .netlist import NetlistError
     from .spice import SpiceError
-    ap = parser("python -m murocor.grid", description=__doc__.split("\n\n")[0])
+    ap = parser("python -m murocor.grid",
+                description="Choose the points added to the shipped delay grid, or with "
+                "--constraints to the recovery, removal and min_pulse_width grids, and write them "
+                "to murocor/grid_points.json")
     ap.add_argument("--cell", default="sg13g2_dfrbp_1", help="the kit cell to study")
     ap.add_argument("--constraints", action="store_true",
                     help="study the recovery, removal and min_pulse_width grids instead")
@@ -103,110 +87,114 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=positive_int, default=None,
                     help="ngspice runs at once (default: the core count)")
     ap.add_argument("--build", default="build", help="folder for run folders and cache")
-    a = ap.parse_args(argv)
-    go = constraint_study if a.constraints else study
-    return guarded("murocor grid study", lambda: go(a, build_folder(a.build)),
+    args = ap.parse_args(argv)
+    go = constraint_study if args.constraints else study
+    return guarded("murocor grid study", lambda: go(args, build_folder(args.build)),
                    (GridError, CharError, KitError, NetlistError, SpiceError))
 
 
-def study(a, build: Path) -> int:
+def study(args, build: Path) -> int:
     from .char.profile import GRID_FILE, cell_profile, template_axes
     from .char.run import characterise
     from .kit import Kit
     kit = Kit.from_env()
     shipped = kit.shipped_liberty()
-    prof = cell_profile(shipped, a.cell)
+    prof = cell_profile(shipped, args.cell)
     first_arc = next(iter(prof["outputs"].values()))["arcs"][0]
     template = next(iter(first_arc["tables"].values()))
     axes = template_axes(shipped, template)
     xs, ys = axes["slew"], axes["load"]
     added = {"slew": [], "load": []}
-    lines = [f"grid study of {a.cell} ({template}), nominal, tt, 1.2 V, 25 C; "
-             f"a midpoint is added where the worst miss > {a.share:g} x max(5%, 2 ps)"]
+    lines = [f"grid study of {args.cell} ({template}), nominal, tt, 1.2 V, 25 C; "
+             f"a midpoint is added where the worst miss > {args.share:g} x max(5%, 2 ps)"]
     for level in (1, 2, 3, 4):
-        dx = sorted(set(xs) | set(midpoints(xs)))
-        dy = sorted(set(ys) | set(midpoints(ys)))
-        out = build / "gridstudy" / f"{a.cell}.level{level}.json"
-        characterise(kit, a.cell, "nominal", build, a.jobs, 1.2, 25.0, slews=dx, loads=dy, out_path=out)
-        rec = json.loads(out.read_text())
-        st = refine_study(xs, ys, dx, dy, _tables_of(rec))
-        lines.append(f"level {level}: slews {len(xs)}, loads {len(ys)}; worst miss per slew interval "
-                     + ", ".join(f"{r:.2f}" for r in st["worst_x"]) + "; per load interval "
-                     + ", ".join(f"{r:.2f}" for r in st["worst_y"]))
-        for r, name, x, y in st["top"][:4]:
+        dense_x = sorted(set(xs) | set(midpoints(xs)))
+        dense_y = sorted(set(ys) | set(midpoints(ys)))
+        out = build / "gridstudy" / f"{args.cell}.level{level}.json"
+        characterise(kit, args.cell, "nominal", build, args.jobs, 1.2, 25.0, slews=dense_x,
+                     loads=dense_y, out_path=out)
+        record = json.loads(out.read_text())
+        found = refine_study(xs, ys, dense_x, dense_y, _tables_of(record))
+        lines.append(f"level {level}: slews {len(xs)}, loads {len(ys)}; worst miss per slew "
+                     "interval " + ", ".join(f"{r:.2f}" for r in found["worst_x"])
+                     + "; per load interval " + ", ".join(f"{r:.2f}" for r in found["worst_y"]))
+        for r, name, x, y in found["top"][:4]:
             lines.append(f"  {name} at slew {x:g} ns, load {y:g} pF: {r:.2f} of the allowance")
-        new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
-        new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
+        new_x = [m for m, r in zip(midpoints(xs), found["worst_x"]) if r > args.share]
+        new_y = [m for m, r in zip(midpoints(ys), found["worst_y"]) if r > args.share]
         if level == 4 or not (new_x or new_y):
-            lines.append(f"level {level}: {'no further point needed' if not (new_x or new_y) else 'still above: ' + str(new_x + new_y)}")
+            verdict = ("no further point needed" if not (new_x or new_y)
+                       else "still above: " + str(new_x + new_y))
+            lines.append(f"level {level}: {verdict}")
             break
         added["slew"] += new_x
         added["load"] += new_y
         xs, ys = sorted(set(xs) | set(new_x)), sorted(set(ys) | set(new_y))
         lines.append(f"added slews {new_x}, loads {new_y}")
+
     data = {"generated_by": "python -m murocor.grid (murocor/grid.py); do not edit",
-            "added": {a.cell: {template: {k: [round(v, 6) for v in vs] for k, vs in added.items()}}},
+            "added": {args.cell: {template: {k: [round(v, 6) for v in vs]
+                                             for k, vs in added.items()}}},
             "study": lines}
     old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}
-    old["added"].update(data["added"])
+    old["added"].setdefault(args.cell, {}).update(data["added"][args.cell])
     old["generated_by"] = data["generated_by"]
-    old.setdefault("study", {})[a.cell] = lines
+    old.setdefault("study", {})[args.cell] = lines
     GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
     print("\n".join(lines))
     return 0
 
 
-def _constraint_tables(rec: dict) -> tuple:
+def _constraint_tables(record: dict) -> tuple:
     """({name: 2-D table}, {name: 1-D table}) of the recovery, removal and pulse-width tables
     as written (the greater criterion, the worst case)."""
     two, one = {}, {}
-    for c in rec["constraints"]:
+    for c in record["constraints"]:
         for tab, grid in c["tables"].items():
             name = f"{c['pin']}/{c['timing_type']}/{tab}"
             (two if c["timing_type"] != "min_pulse_width" else one)[name] = grid
     return two, one
 
 
-def constraint_study(a, build: Path) -> int:
-    """The recovery, removal and min_pulse_width grids, refined as the delay grid is: every
-    table on the grid with each interval's midpoint added, the midpoint of each interval whose
-    worst miss exceeds `share` of the allowance added, then checked again."""
+def constraint_study(args, build: Path) -> int:
+    """The recovery, removal and min_pulse_width grids, refined as the delay grid is."""
     from .char.profile import GRID_FILE, cell_profile
     from .char.run import characterise, constraint_grids
     from .kit import Kit
     kit = Kit.from_env()
     shipped = kit.shipped_liberty()
-    prof = cell_profile(shipped, a.cell)
-    base = constraint_grids(shipped, prof, a.cell, ("recovery", "pulse"), added=False)
+    prof = cell_profile(shipped, args.cell)
+    base = constraint_grids(shipped, prof, args.cell, ("recovery", "pulse"), added=False)
     xs, ys = base["recovery"]["constrained"], base["recovery"]["related"]
     px = base["pulse"]["constrained"]
     added = {"recovery": {"constrained": [], "related": []}, "pulse": {"constrained": []}}
-    lines = [f"constraint grid study of {a.cell} (recovery and removal on "
+    lines = [f"constraint grid study of {args.cell} (recovery and removal on "
              f"{base['recovery']['template']}, min_pulse_width on {base['pulse']['template']}), "
              f"nominal, tt, 1.2 V, 25 C; a midpoint is added where the worst miss > "
-             f"{a.share:g} x max(5%, 2 ps)"]
+             f"{args.share:g} x max(5%, 2 ps)"]
     for level in (1, 2, 3, 4, 5):
-        dx, dy = sorted(set(xs) | set(midpoints(xs))), sorted(set(ys) | set(midpoints(ys)))
-        dp = sorted(set(px) | set(midpoints(px)))
-        out = build / "gridstudy" / f"{a.cell}.constraints.level{level}.json"
-        characterise(kit, a.cell, "nominal", build, a.jobs, 1.2, 25.0, out_path=out,
+        dense_x = sorted(set(xs) | set(midpoints(xs)))
+        dense_y = sorted(set(ys) | set(midpoints(ys)))
+        dense_p = sorted(set(px) | set(midpoints(px)))
+        out = build / "gridstudy" / f"{args.cell}.constraints.level{level}.json"
+        characterise(kit, args.cell, "nominal", build, args.jobs, 1.2, 25.0, out_path=out,
                      groups=("recovery", "pulse"),
-                     constraint_axes_of={"recovery": {"constrained": dx, "related": dy},
-                                         "pulse": {"constrained": dp}})
+                     constraint_axes_of={"recovery": {"constrained": dense_x, "related": dense_y},
+                                         "pulse": {"constrained": dense_p}})
         two, one = _constraint_tables(json.loads(out.read_text()))
-        st = refine_study(xs, ys, dx, dy, two)
-        sp = refine_line(px, dp, one)
+        found = refine_study(xs, ys, dense_x, dense_y, two)
+        pulse_found = refine_line(px, dense_p, one)
         lines.append(f"level {level}: recovery and removal {len(xs)} x {len(ys)}, worst miss per "
-                     "constrained interval " + ", ".join(f"{r:.2f}" for r in st["worst_x"])
-                     + "; per related interval " + ", ".join(f"{r:.2f}" for r in st["worst_y"])
+                     "constrained interval " + ", ".join(f"{r:.2f}" for r in found["worst_x"])
+                     + "; per related interval " + ", ".join(f"{r:.2f}" for r in found["worst_y"])
                      + f"; min_pulse_width {len(px)} slews, per interval "
-                     + ", ".join(f"{r:.2f}" for r in sp["worst_x"]))
-        for r, name, x, y in sorted(st["top"][:3] + sp["top"][:3], reverse=True)[:4]:
+                     + ", ".join(f"{r:.2f}" for r in pulse_found["worst_x"]))
+        for r, name, x, y in sorted(found["top"][:3] + pulse_found["top"][:3], reverse=True)[:4]:
             at = f"constrained {x:g} ns" + (f", related {y:g} ns" if y is not None else "")
             lines.append(f"  {name} at {at}: {r:.2f} of the allowance")
-        new_x = [m for m, r in zip(midpoints(xs), st["worst_x"]) if r > a.share]
-        new_y = [m for m, r in zip(midpoints(ys), st["worst_y"]) if r > a.share]
-        new_p = [m for m, r in zip(midpoints(px), sp["worst_x"]) if r > a.share]
+        new_x = [m for m, r in zip(midpoints(xs), found["worst_x"]) if r > args.share]
+        new_y = [m for m, r in zip(midpoints(ys), found["worst_y"]) if r > args.share]
+        new_p = [m for m, r in zip(midpoints(px), pulse_found["worst_x"]) if r > args.share]
         new = new_x + new_y + new_p
         if level == 5 or not new:
             lines.append(f"level {level}: " + (f"still above: {new}" if new
@@ -219,12 +207,13 @@ def constraint_study(a, build: Path) -> int:
         px = sorted(set(px) | set(new_p))
         lines.append(f"added recovery constrained slews {new_x}, related slews {new_y}; "
                      f"min_pulse_width slews {new_p}")
+
     old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}
-    cell_added = old["added"].setdefault(a.cell, {})
+    cell_added = old["added"].setdefault(args.cell, {})
     for g, axes in added.items():
         cell_added[g] = {k: [round(v, 6) for v in vs] for k, vs in axes.items()}
     old["generated_by"] = "python -m murocor.grid (murocor/grid.py); do not edit"
-    old.setdefault("study", {})[f"{a.cell} constraints"] = lines
+    old.setdefault("study", {})[f"{args.cell} constraints"] = lines
     GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
     print("\n".join(lines))
     return 0

@@ -1,8 +1,3 @@
-"""The process kit: where IHP SG13G2 lies, what ngspice needs from it, and its shipped Liberty.
-
-PDK_ROOT comes from the environment; ngspice gets PDK=ihp-sg13g2 whatever the shell's PDK says,
-and every run folder gets its own copy of the kit's .spiceinit (the plan, section "Kit").
-"""
 from __future__ import annotations
 
 import glob
@@ -17,7 +12,7 @@ from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-# The shipped library whose header, units, thresholds and templates a corner's library takes.
+# shipped library whose header, units, thresholds and templates a corner's library takes
 SHIPPED_LIB_OF_CORNER = {"tt": "typ_1p20V_25C"}
 
 
@@ -31,7 +26,6 @@ class Kit:
     name: str = KIT_NAME
     corner: str = "tt"
 
-    # ---- construction -------------------------------------------------------------------------
     @classmethod
     def from_env(cls, name: str = KIT_NAME, corner: str = "tt") -> "Kit":
         root = os.environ.get("PDK_ROOT", "")
@@ -54,7 +48,7 @@ class Kit:
                            + ", ".join(str(p) for p in missing))
         return kit
 
-    # ---- paths --------------------------------------------------------------------------------
+    # paths
     @property
     def pdk_dir(self) -> Path:
         return self.root / self.name
@@ -95,9 +89,10 @@ class Kit:
     def liberty_files(self) -> list[Path]:
         return sorted(Path(p) for p in glob.glob(str(self.liberty_dir / "sg13g2_stdcell_*.lib")))
 
-    # ---- ngspice ------------------------------------------------------------------------------
+    # ngspice
     def env(self) -> dict:
-        """Environment for ngspice: PDK_ROOT and PDK set for the kit's .spiceinit."""
+        """Environment for ngspice. PDK_ROOT and PDK are set for the kit's .spiceinit, whatever
+        the shell's PDK says."""
         env = dict(os.environ)
         env["PDK_ROOT"] = str(self.root)
         env["PDK"] = self.name
@@ -120,7 +115,7 @@ class Kit:
             out.append(Path(p))
         return out
 
-    # ---- Liberty ------------------------------------------------------------------------------
+    # Liberty
     def shipped_liberty(self, corner_lib: str | None = None):
         """The shipped Liberty library group, read with liberty-parser."""
         return read_liberty(self.shipped_liberty_path(corner_lib))
@@ -143,8 +138,8 @@ def read_liberty(path: Path):
     path = Path(path)
     if not path.exists():
         raise KitError(f"Liberty file {path} is missing")
-    st = path.stat()
-    key = (str(path.resolve()), st.st_size, st.st_mtime_ns)
+    stat = path.stat()
+    key = (str(path.resolve()), stat.st_size, stat.st_mtime_ns)
     if key in _PARSED:
         return _PARSED[key]
     try:

@@ -1,20 +1,3 @@
-"""The one writer of every netlist murocor simulates (the plan, section "Netlists").
-
-Each `sg13_lv_nmos` / `sg13_lv_pmos` instance of a kit cell is rewritten with a series gate source
-for its Vth offset and an edited `l` for its L offset:
-
-    NMOS:  V{inst}_vt {gate} {inst}_g DC {dvth}     X{inst} d {inst}_g s b sg13_lv_nmos ... l={l+dl}
-    PMOS:  V{inst}_vt {inst}_g {gate} DC {dvth}     X{inst} d {inst}_g s b sg13_lv_pmos ... l={l+dl}
-
-Sign (the plan, "Words"): a positive offset makes the device weaker, NMOS and PMOS alike. The NMOS
-source lowers the gate the device sees by dvth; the PMOS source raises it by dvth, so |Vgs| drops
-by dvth for both. A positive dl makes the channel longer.
-
-Two forms: `cell_subckt` writes a per-cell `.subckt` with the kit's name and port order and one
-global offset per device type (for `char` and the die sign-off); `flat_subckt` writes one value a
-transistor (for `fab` samples and `correlate`'s transistor runs). The nominal netlist is the same
-writer with every offset zero.
-"""
 from __future__ import annotations
 
 import re
@@ -33,7 +16,7 @@ class NetlistError(RuntimeError):
 
 @dataclass(frozen=True)
 class Offsets:
-    """Global offsets of one die, in the plan's order and units (mV, nm)."""
+    """Global offsets of one die (mV, nm)."""
     dvth_n_mV: float = 0.0
     dvth_p_mV: float = 0.0
     dl_n_nm: float = 0.0
@@ -117,64 +100,71 @@ def _logical_lines(text: str):
 
 def parse_subckts(text: str) -> dict:
     """Every `.subckt` of a SPICE file, with its MOS devices parsed."""
-    out, cur = {}, None
-    for no, line in _logical_lines(text):
+    out, current = {}, None
+    for line_no, line in _logical_lines(text):
         low = line.lower()
         if low.startswith(".subckt"):
-            f = line.split()
-            if len(f) < 2:
-                raise NetlistError(f"line {no}: .subckt without a name")
-            ports = [p for p in f[2:] if "=" not in p]
-            cur = Subckt(name=f[1], ports=ports, lines=[])
+            words = line.split()
+            if len(words) < 2:
+                raise NetlistError(f"line {line_no}: .subckt without a name")
+            ports = [p for p in words[2:] if "=" not in p]
+            current = Subckt(name=words[1], ports=ports, lines=[])
         elif low.startswith(".ends"):
-            if cur is None:
-                raise NetlistError(f"line {no}: .ends outside a .subckt")
-            out[cur.name] = cur
-            cur = None
-        elif cur is not None:
-            cur.lines.append(line)
-            f = line.split()
-            if f[0][0] in "xX":
-                model = next((t for t in f[1:] if "=" not in t and t.lower() in MOS_MODELS), None)
+            if current is None:
+                raise NetlistError(f"line {line_no}: .ends outside a .subckt")
+            out[current.name] = current
+            current = None
+        elif current is not None:
+            current.lines.append(line)
+            words = line.split()
+            if words[0][0] in "xX":
+                model = next((w for w in words[1:] if "=" not in w and w.lower() in MOS_MODELS),
+                             None)
                 if model is not None:
-                    idx = f.index(model)
-                    if idx != 5:
-                        raise NetlistError(f"line {no}: MOS instance {f[0]} has {idx - 1} nodes, not 4")
+                    at = words.index(model)
+                    if at != 5:
+                        raise NetlistError(f"line {line_no}: MOS instance {words[0]} has {at - 1} "
+                                           "nodes, not 4")
                     params = []
-                    for t in f[idx + 1:]:
-                        if "=" not in t:
-                            raise NetlistError(f"line {no}: unexpected token {t!r} in {f[0]}")
-                        k, v = t.split("=", 1)
+                    for word in words[at + 1:]:
+                        if "=" not in word:
+                            raise NetlistError(f"line {line_no}: unexpected token {word!r} in "
+                                               f"{words[0]}")
+                        k, v = word.split("=", 1)
                         params.append((k, v))
-                    cur.devices.append(Device(inst=f[0][1:], kind=MOS_MODELS[model.lower()],
-                                              drain=f[1], gate=f[2], source=f[3], bulk=f[4],
-                                              model=model, params=params, line_no=no))
-    if cur is not None:
-        raise NetlistError(f".subckt {cur.name} has no .ends")
+                    current.devices.append(Device(inst=words[0][1:],
+                                                  kind=MOS_MODELS[model.lower()], drain=words[1],
+                                                  gate=words[2], source=words[3], bulk=words[4],
+                                                  model=model, params=params, line_no=line_no))
+    if current is not None:
+        raise NetlistError(f".subckt {current.name} has no .ends")
     return out
 
 
-def _fmt(x: float) -> str:
+def _format(x: float) -> str:
     return f"{x:.6g}"
 
 
-def _device_lines(dev: Device, dvth_mV: float, dl_nm: float) -> list:
+def _device_lines(device: Device, dvth_mV: float, dl_nm: float) -> list:
     """The series gate source and the edited instance for one device."""
-    g_int = f"{dev.inst}_g"
-    if dev.kind == "n":
-        src = f"V{dev.inst}_vt {dev.gate} {g_int} DC {_fmt(dvth_mV * 1e-3)}"
+    inner_gate = f"{device.inst}_g"
+    # the NMOS source lowers the gate and the PMOS source raises it, so a positive dvth weakens both
+    volts = _format(dvth_mV * 1e-3)
+    if device.kind == "n":
+        source = f"V{device.inst}_vt {device.gate} {inner_gate} DC {volts}"
     else:
-        src = f"V{dev.inst}_vt {g_int} {dev.gate} DC {_fmt(dvth_mV * 1e-3)}"
+        source = f"V{device.inst}_vt {inner_gate} {device.gate} DC {volts}"
     params = []
-    for k, v in dev.params:
+    for k, v in device.params:
         if k.lower() == "l":
             l_nm = spice_number(v) * 1e9 + dl_nm
             if l_nm <= 0:
-                raise NetlistError(f"X{dev.inst}: l + dl = {l_nm:.3f} nm is not positive")
-            v = f"{_fmt(l_nm)}n"
+                raise NetlistError(f"X{device.inst}: l + dl = {l_nm:.3f} nm is not positive")
+            v = f"{_format(l_nm)}n"
         params.append(f"{k}={v}")
-    inst = f"X{dev.inst} {dev.drain} {g_int} {dev.source} {dev.bulk} {dev.model} {' '.join(params)}"
-    return [src, inst]
+    instance = (f"X{device.inst} {device.drain} {inner_gate} {device.source} {device.bulk} "
+                f"{device.model} {' '.join(params)}")
+    return [source, instance]
 
 
 def _rewrite(sub: Subckt, name: str, per_device) -> str:
@@ -182,12 +172,12 @@ def _rewrite(sub: Subckt, name: str, per_device) -> str:
     by_name = {f"x{d.inst}".lower(): d for d in sub.devices}
     out, done = [f".subckt {name} {' '.join(sub.ports)}"], 0
     for line in sub.lines:
-        d = by_name.get(line.split()[0].lower())
-        if d is None:
+        device = by_name.get(line.split()[0].lower())
+        if device is None:
             out.append(line)
             continue
-        dvth, dl = per_device(d)
-        out.extend(_device_lines(d, dvth, dl))
+        dvth, dl = per_device(device)
+        out.extend(_device_lines(device, dvth, dl))
         done += 1
     if done != len(sub.devices):
         raise NetlistError(f"{sub.name}: rewrote {done} of {len(sub.devices)} devices")
@@ -210,13 +200,13 @@ def flat_subckt(sub: Subckt, name: str, per_transistor: dict, offsets: Offsets =
         raise NetlistError(f"{sub.name} has no device(s) {', '.join(sorted(unknown))}")
 
     def value(d):
-        dv, dl = per_transistor.get(d.inst, (0.0, 0.0))
-        return offsets.vth_mV(d.kind) + dv, offsets.l_nm(d.kind) + dl
+        dvth, dl = per_transistor.get(d.inst, (0.0, 0.0))
+        return offsets.vth_mV(d.kind) + dvth, offsets.l_nm(d.kind) + dl
     return _rewrite(sub, name, value)
 
 
 def write_cell_netlist(kit, cell: str, offsets: Offsets, path: Path, header: str = "") -> Path:
-    """Write build/netlist/{nom|die{k}}/{cell}.sp: the cell's rewritten .subckt alone."""
+    """Write the cell's rewritten .subckt alone to `path`, under a header giving its offsets."""
     text = cell_subckt(kit_subckt(kit, cell), offsets)
     head = [f"* {cell}: written by murocor.netlist (generated; do not edit)",
             f"* global offsets: " + ", ".join(f"{k}={v:g}" for k, v in offsets.as_dict().items())]

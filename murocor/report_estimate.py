@@ -1,12 +1,3 @@
-"""Write reports/estimate.md from the CI-scale sensor model of the estimation set and the
-estimates of `make run`:
-
-    python -m murocor.report_estimate [--build build] [--est est] [--out reports/estimate.md]
-
-It reads build/model/{key}/fit.json (`make model`) and check.json (`make run`) under the key the
-sources give now, and every die's estimate file of the two CI campaigns under --est with the fab
-files each names; a missing, stale or garbled file is an error.
-"""
 from __future__ import annotations
 
 import json
@@ -26,7 +17,7 @@ from .estimate import record as R
 from .estimate import run as E
 from .estimate import train as T
 from .kit import Kit, KitError, sha256_file
-from .report_fab import _num, command
+from .report_fab import _number, command
 from .report_sensors import ReportError, _table
 
 SCALE = "ci"
@@ -34,31 +25,32 @@ LABELS = dict(zip(nl.PARAMS, ("Vth_n", "Vth_p", "L_n", "L_p")))
 UNITS = dict(zip(nl.PARAMS, ("mV", "mV", "nm", "nm")))
 DECIMALS = dict(zip(nl.PARAMS, (2, 2, 3, 3)))
 SIGMA_G = {k: S.SIGMA_G[p] for k, p in zip(nl.PARAMS, S.PARAMS)}
-# the mean absolute error of the guess G = 0 when G is normal of sigma sigma_G
+# mean |G| of a normal G
 GUESS = {k: math.sqrt(2 / math.pi) * s for k, s in SIGMA_G.items()}
 
 
 def _read(path: Path, key: str, command: str) -> dict:
     try:
-        rec = json.loads(path.read_text())
+        record = json.loads(path.read_text())
     except FileNotFoundError:
         raise ReportError(f"{path} is missing: run `{command}`") from None
     except (ValueError, UnicodeDecodeError) as exc:
         raise ReportError(f"{path} is garbled ({exc})") from None
-    if not isinstance(rec, dict) or rec.get("key") != key:
-        raise ReportError(f"{path} is of key {rec.get('key') if isinstance(rec, dict) else None}, "
-                          f"the sources give {key}: run `{command}`")
-    return rec
+    if not isinstance(record, dict) or record.get("key") != key:
+        found = record.get("key") if isinstance(record, dict) else None
+        raise ReportError(f"{path} is of key {found}, the sources give {key}: run `{command}`")
+    return record
 
 
 def _levels(values, unit=""):
-    return ", ".join(f"{_num(v, 2)}{unit}" for v in values)
+    return ", ".join(f"{_number(v, 2)}{unit}" for v in values)
 
 
 def _score_rows(chip: str, scores: list) -> list:
-    return [[chip, r["sensor"], r["figure"], _num(r["sample"], 3), _num(r["model"], 3),
-             _num(r["residual"], 3), _num(r["allowed"], 3), "yes" if r["within"] else "**no**"]
-            for r in scores]
+    return [[chip, score["sensor"], score["figure"], _number(score["sample"], 3),
+             _number(score["model"], 3), _number(score["residual"], 3),
+             _number(score["allowed"], 3), "yes" if score["within"] else "**no**"]
+            for score in scores]
 
 
 SCORE_HEADER = ["chip", "sensor", "figure", "sample, %", "model, %", "residual, %",
@@ -66,7 +58,8 @@ SCORE_HEADER = ["chip", "sensor", "figure", "sample, %", "model, %", "residual, 
 
 
 def model_lines(build: Path, kit: Kit | None = None) -> list:
-    """The sections of the CI-scale sensor model: design, residuals, held-back and check chips."""
+    """The report's lines on the CI-scale sensor model. Raises ReportError when fit.json or
+    check.json is missing, garbled or of another key than the sources give."""
     try:
         kit = kit or Kit.from_env()
         inputs = T.model_inputs(kit, Path(build), "ci", "estimation", 11)
@@ -108,9 +101,10 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
              f"sigmas, the scale ({inputs['scale']}), the design below, seed {inputs['seed']}, "
              "the ring reading and window, and the bytes of the deck templates, the stage "
              "netlists, ngspice's version and the model files a ring deck includes.", "",
-             f"- Cubic points, each one ring deck a sensor at sigma_R = 0: {len(design['cubic_sigma_G'])}. "
-             "They are the centre, each parameter alone at -3 and +3 sigma_G (the trained box's "
-             f"faces), and {len(design['cubic_sigma_G']) - 9} points of a Latin hypercube of "
+             "- Cubic points, each one ring deck a sensor at sigma_R = 0: "
+             f"{len(design['cubic_sigma_G'])}. They are the centre, each parameter alone at -3 "
+             "and +3 sigma_G (the trained box's faces), and "
+             f"{len(design['cubic_sigma_G']) - 9} points of a Latin hypercube of "
              f"N(0, 1) (numpy's default_rng({M.DESIGN_SEED})) clipped to +-3 sigma_G, so the "
              "points follow the dies' own spread.",
              f"- Training chips (seed stream {fab.STREAM_TRAINING}), all at G = 0, "
@@ -137,26 +131,28 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
              "there are zero.", ""]
     rows = []
     for s in sensors:
-        f = fit["sensors"][s]
-        res = [c["g_residual"] for c in f["training_chips"]]
-        z = [c["g_residual"] / math.hypot(c["se_mean"], f["cubic_rms"]) for c in f["training_chips"]]
-        rows.append([s, _num(f["cubic_rms"], 4), _num(f["cubic_max"], 4),
-                     _num(math.sqrt(sum(x * x for x in res) / len(res)), 4),
-                     _num(max(res, key=abs), 4), _num(math.sqrt(sum(x * x for x in z) / len(z)), 2),
-                     _num(max(z, key=abs), 2),
-                     _num(max(abs(c["h_residual"]) for c in f["training_chips"]), 6)])
+        sensor_fit = fit["sensors"][s]
+        trained = sensor_fit["training_chips"]
+        residuals = [c["g_residual"] for c in trained]
+        z = [c["g_residual"] / math.hypot(c["se_mean"], sensor_fit["cubic_rms"]) for c in trained]
+        rows.append([s, _number(sensor_fit["cubic_rms"], 4), _number(sensor_fit["cubic_max"], 4),
+                     _number(math.sqrt(sum(x * x for x in residuals) / len(residuals)), 4),
+                     _number(max(residuals, key=abs), 4),
+                     _number(math.sqrt(sum(x * x for x in z) / len(z)), 2),
+                     _number(max(z, key=abs), 2),
+                     _number(max(abs(c["h_residual"]) for c in trained), 6)])
     lines += _table(["sensor", "cubic rms, %", "cubic largest, %", "g at the training chips, "
                      "rms, %", "largest, %", "rms z", "largest z", "h, largest |residual|, %"],
                     rows)
     lines += ["", "The training chips' sample means and sigmas, each with its standard error "
               "(sigma / sqrt(n) and sigma / sqrt(2 (n - 1))):", ""]
     rows = []
-    for i, c in enumerate(chips):
-        row = [c["name"]]
+    for i, chip in enumerate(chips):
+        row = [chip["name"]]
         for s in sensors:
-            st = fit["sensors"][s]["training_chips"][i]
-            row.append(f"{_num(st['mean'], 2)} ({_num(st['se_mean'], 2)}), "
-                       f"{_num(st['sigma'], 2)} ({_num(st['se_sigma'], 2)})")
+            sample = fit["sensors"][s]["training_chips"][i]
+            row.append(f"{_number(sample['mean'], 2)} ({_number(sample['se_mean'], 2)}), "
+                       f"{_number(sample['sigma'], 2)} ({_number(sample['se_sigma'], 2)})")
         rows.append(row)
     lines += _table(["chip"] + [f"{s}: mean (se), sigma (se), %" for s in sensors], rows)
     lines += ["", "## Held-back chips", "",
@@ -165,8 +161,8 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
               "the mean the cubic's rms residual). A perfect model passes eight such figures "
               "with a probability of about 0.98.", ""]
     rows = []
-    for h in fit["held_back"]:
-        rows += _score_rows(f"{h['chip']}: {h['name']}", h["scores"])
+    for held in fit["held_back"]:
+        rows += _score_rows(f"{held['chip']}: {held['name']}", held["scores"])
     lines += _table(SCORE_HEADER, rows)
     lines += ["", "## The check chip", "",
               f"`make run` simulates chip {check['chip']} of stream {fab.STREAM_HELD_BACK} at "
@@ -175,12 +171,13 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
               f"{check['commit']} ({check['decks']} decks, "
               f"{check['core_seconds'] / 60:.1f} core-minutes of ngspice), {check['within']} of "
               f"its {check['figures']} figures were within.", ""]
-    lines += _table(SCORE_HEADER, _score_rows(f"{check['chip']}: {check['name']}", check["scores"]))
+    lines += _table(SCORE_HEADER,
+                    _score_rows(f"{check['chip']}: {check['name']}", check["scores"]))
     own = []
-    for r in check["scores"]:
-        if r["figure"] == "sigma" and r["model"]:
-            chip_se = check["stats"][r["sensor"]]["se_sigma"]
-            own.append(math.sqrt(max(r["se"] ** 2 - chip_se ** 2, 0.0)) / abs(r["model"]))
+    for score in check["scores"]:
+        if score["figure"] == "sigma" and score["model"]:
+            chip_se = check["stats"][score["sensor"]]["se_sigma"]
+            own.append(math.sqrt(max(score["se"] ** 2 - chip_se ** 2, 0.0)) / abs(score["model"]))
     if own:
         lines += ["", "The model's own standard error of sigma at this point is "
                   f"{100 * min(own):.0f}% to {100 * max(own):.0f}% of its value, against about "
@@ -200,7 +197,7 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
     return lines
 
 
-# the estimates
+# die estimates
 def roset(build: Path, kit: Kit, scale: str = SCALE) -> tuple:
     return fab.roset_of(Path(build), kit, fab.SCALES[scale]["stages"], T.SET_SIZE)
 
@@ -218,8 +215,8 @@ def estimate_paths(est: Path, folder: Path, set_name: str, method: str, chips: i
 
 
 def has_estimates(est: Path, folder: Path, set_name: str, main: bool) -> bool:
-    """Whether a campaign has estimate files on a set. est/die1.json holds the main campaign's
-    estimate at one scale only, so a file there of another campaign is not this one's."""
+    """Whether a campaign has estimate files on a set."""
+    # est/die1.json may hold the main campaign of another scale
     for method in R.METHODS:
         path = estimate_paths(est, folder, set_name, method, 1, main)[0]
         if not path.exists():
@@ -252,24 +249,24 @@ def read_campaign(build: Path, est: Path, kit: Kit, word: str, set_name: str,
                                   f"{chips} dies of campaign {folder.name}")
         estimates[method] = []
         for die, path in enumerate(paths[method], 1):
-            rec = R.read(path)
+            estimate = R.read(path)
             want = {"die": die, "method": method, "set": set_name, "campaign": folder.name,
                     "sensors": sensors, "scale": scale}
-            differ = [f"{k} {rec.get(k)}" for k, v in want.items() if rec.get(k) != v]
+            differ = [f"{k} {estimate.get(k)}" for k, v in want.items() if estimate.get(k) != v]
             if differ:
                 raise R.EstimateError(f"{path} holds {', '.join(differ)}, not die {die} of "
                                       f"{folder.name} by {method} on the {set_name} set")
-            made_from = Path(rec["fab"]["file"])
+            made_from = Path(estimate["fab"]["file"])
             if made_from.resolve() != (folder / f"die{die}.json").resolve():
                 raise R.EstimateError(f"{path} was made from {made_from}, not from "
                                       f"{folder / f'die{die}.json'}")
-            estimates[method].append(rec)
+            estimates[method].append(estimate)
     truth = []
     for die in range(1, chips + 1):
         path = folder / f"die{die}.json"
         try:
-            rec = json.loads(path.read_text())["truth"]
-            truth.append({what: {k: float(rec[what][k]) for k in nl.PARAMS}
+            drawn = json.loads(path.read_text())["truth"]
+            truth.append({what: {k: float(drawn[what][k]) for k in nl.PARAMS}
                           for what in ("G", "sigma_R")})
         except (ValueError, KeyError, TypeError) as exc:
             raise R.EstimateError(f"{path} has no truth of G and sigma_R ({exc})") from None
@@ -280,15 +277,15 @@ def read_campaign(build: Path, est: Path, kit: Kit, word: str, set_name: str,
 
 def errors(campaign: dict, method: str, what: str = "G") -> dict:
     """{parameter: every die's estimate less its truth}"""
-    return {k: [rec[what][k] - t[what][k]
-                for rec, t in zip(campaign["estimates"][method], campaign["truth"])]
+    return {k: [estimate[what][k] - t[what][k]
+                for estimate, t in zip(campaign["estimates"][method], campaign["truth"])]
             for k in nl.PARAMS}
 
 
 def mean_abs(values) -> tuple:
     """(mean absolute value, its standard error) over dies, by the estimate bar's own figure"""
-    f = B.figure(values)
-    return f["mae_mV"], f["se_mV"]
+    figure = B.figure(values)
+    return figure["mae_mV"], figure["se_mV"]
 
 
 def truth_g(campaign: dict) -> dict:
@@ -300,8 +297,8 @@ def curved_errors(campaign: dict) -> dict:
     the sensitivity table the campaign's inverse estimates were made with"""
     table = campaign["roset"].with_name("sensitivity.csv")
     now = sha256_file(table)
-    for rec, path in zip(campaign["estimates"]["inverse"], campaign["paths"]["inverse"]):
-        made_with = rec.get("sensitivity")
+    for estimate, path in zip(campaign["estimates"]["inverse"], campaign["paths"]["inverse"]):
+        made_with = estimate.get("sensitivity")
         if not isinstance(made_with, dict) or made_with.get("sha256") != now:
             raise R.EstimateError(f"{path} was made from another {table} than the one there now: "
                                   "run `murocor estimate --method inverse` again")
@@ -317,7 +314,7 @@ def curved_errors(campaign: dict) -> dict:
 
 def with_se(k: str, values) -> str:
     mean, se = mean_abs(values)
-    return f"{_num(mean, DECIMALS[k])} ({_num(se, DECIMALS[k])})"
+    return f"{_number(mean, DECIMALS[k])} ({_number(se, DECIMALS[k])})"
 
 
 def estimate_command(campaign: dict, method: str) -> str:
@@ -338,8 +335,8 @@ def run_lines(campaign: dict, methods=R.METHODS) -> list:
            f"{record.get('commit', 'not recorded')}), estimated on the {campaign['set']} set "
            f"({', '.join(campaign['sensors'])}) by:", ""]
     for method in methods:
-        commits = sorted({rec.get("commit", "not recorded")
-                          for rec in campaign["estimates"][method]})
+        commits = sorted({estimate.get("commit", "not recorded")
+                          for estimate in campaign["estimates"][method]})
         out.append(f"- {method}: `{estimate_command(campaign, method)}` at commit "
                    f"{', '.join(commits)}")
     return out + [""]
@@ -352,15 +349,16 @@ def main_campaign_lines(campaign: dict) -> list:
     out += run_lines(campaign)
     rows = []
     for i, t in enumerate(campaign["truth"]):
-        mle_rec = campaign["estimates"]["mle"][i]
-        inverse_rec = campaign["estimates"]["inverse"][i]
+        mle = campaign["estimates"]["mle"][i]
+        inverse = campaign["estimates"]["inverse"][i]
         for k in nl.PARAMS:
-            d = DECIMALS[k]
-            rows.append([i + 1, f"{LABELS[k]}, {UNITS[k]}", _num(t["G"][k], d),
-                         _num(mle_rec["G"][k], d), _num(mle_errors[k][i], d),
-                         _num(inverse_rec["G"][k], d), _num(inverse_errors[k][i], d),
-                         _num(t["sigma_R"][k], d), _num(mle_rec["sigma_R"][k], d),
-                         _num(sigma_errors[k][i], d)])
+            decimals = DECIMALS[k]
+            rows.append([i + 1, f"{LABELS[k]}, {UNITS[k]}", _number(t["G"][k], decimals),
+                         _number(mle["G"][k], decimals), _number(mle_errors[k][i], decimals),
+                         _number(inverse["G"][k], decimals),
+                         _number(inverse_errors[k][i], decimals),
+                         _number(t["sigma_R"][k], decimals), _number(mle["sigma_R"][k], decimals),
+                         _number(sigma_errors[k][i], decimals)])
     out += _table(["die", "parameter", "true G", "mle G", "error", "inverse G", "error",
                    "true sigma_R", "mle sigma_R", "error"], rows)
     out += ["", "Each error is the estimate less the truth that fab drew for the die. The "
@@ -374,10 +372,11 @@ def status_rows(campaign: dict) -> list:
     rows = []
     for i in range(campaign["chips"]):
         for method in R.METHODS:
-            rec = campaign["estimates"][method][i]
-            ll = rec["log_likelihood"]
-            rows.append([i + 1, method, "yes" if rec["converged"] else "**no**",
-                         "-" if ll is None else _num(ll, 3), "; ".join(rec["flags"]) or "none"])
+            estimate = campaign["estimates"][method][i]
+            likelihood = estimate["log_likelihood"]
+            rows.append([i + 1, method, "yes" if estimate["converged"] else "**no**",
+                         "-" if likelihood is None else _number(likelihood, 3),
+                         "; ".join(estimate["flags"]) or "none"])
     return rows
 
 
@@ -386,41 +385,44 @@ def global_only_lines(campaign: dict) -> list:
     out += run_lines(campaign)
     rows = []
     for method in R.METHODS:
-        errs = errors(campaign, method)
+        method_errors = errors(campaign, method)
         for k in nl.PARAMS:
-            d = DECIMALS[k]
-            largest = max(range(len(errs[k])), key=lambda i: abs(errs[k][i]))
-            rows.append([f"{LABELS[k]}, {UNITS[k]}", method, with_se(k, errs[k]),
-                         _num(sum(errs[k]) / len(errs[k]), d),
-                         f"{_num(errs[k][largest], d)} (die {largest + 1})"])
+            decimals = DECIMALS[k]
+            die_errors = method_errors[k]
+            largest = max(range(len(die_errors)), key=lambda i: abs(die_errors[i]))
+            rows.append([f"{LABELS[k]}, {UNITS[k]}", method, with_se(k, die_errors),
+                         _number(sum(die_errors) / len(die_errors), decimals),
+                         f"{_number(die_errors[largest], decimals)} (die {largest + 1})"])
     out += _table(["parameter", "method", "mean absolute error (SE)", "mean error",
                    "largest error (die)"], rows)
-    sigma = {k: [rec["sigma_R"][k] for rec in campaign["estimates"]["mle"]] for k in nl.PARAMS}
+    sigma = {k: [estimate["sigma_R"][k] for estimate in campaign["estimates"]["mle"]]
+             for k in nl.PARAMS}
     out += ["", "mle also estimates sigma_R, whose truth on this campaign is 0:", ""]
     rows = []
     for k in nl.PARAMS:
         largest = max(range(len(sigma[k])), key=lambda i: sigma[k][i])
-        rows.append([f"{LABELS[k]}, {UNITS[k]}", _num(sum(sigma[k]) / len(sigma[k]), DECIMALS[k]),
-                     f"{_num(sigma[k][largest], DECIMALS[k])} (die {largest + 1})"])
+        rows.append([f"{LABELS[k]}, {UNITS[k]}",
+                     _number(sum(sigma[k]) / len(sigma[k]), DECIMALS[k]),
+                     f"{_number(sigma[k][largest], DECIMALS[k])} (die {largest + 1})"])
     out += _table(["parameter", "mle sigma_R, mean", "largest (die)"], rows)
     out += ["", status_sentence(campaign), ""]
     return out
 
 
 def status_sentence(campaign: dict) -> str:
-    recs = campaign["estimates"]["mle"]
-    converged = sum(rec["converged"] for rec in recs)
-    text = f"mle converged on {converged} of {len(recs)} dies"
+    estimates = campaign["estimates"]["mle"]
+    converged = sum(estimate["converged"] for estimate in estimates)
+    text = f"mle converged on {converged} of {len(estimates)} dies"
     flagged = {}
-    for die, rec in enumerate(recs, 1):
-        for flag in rec["flags"]:
+    for die, estimate in enumerate(estimates, 1):
+        for flag in estimate["flags"]:
             flagged.setdefault(flag, []).append(die)
     if flagged:
-        text += ", and flagged " + "; ".join(f"{flag} on {which_dies(dies, len(recs))}"
+        text += ", and flagged " + "; ".join(f"{flag} on {which_dies(dies, len(estimates))}"
                                               for flag, dies in flagged.items())
     else:
         text += ", with no flags"
-    inverse_flags = sum(bool(rec["flags"]) for rec in campaign["estimates"]["inverse"])
+    inverse_flags = sum(bool(estimate["flags"]) for estimate in campaign["estimates"]["inverse"])
     if inverse_flags:
         text += f". The inverse flagged {inverse_flags} dies"
     return text + "."
@@ -456,20 +458,22 @@ def bar_lines(build: Path, campaign: dict) -> list:
                   f"{folder}; {saved} is not there, so `make bar` has not been run on this build.")
     out = ["## The estimate bar", "",
            f"mle's mean absolute error of G on Vth_n and Vth_p over the {len(result['dies'])} "
-           f"dies of the global-only campaign must each be under {_num(B.BAR_MV, 1)} mV. A figure "
-           "within two standard errors of the bar, either side, is marked marginal, because the "
+           f"dies of the global-only campaign must each be under {_number(B.BAR_MV, 1)} mV. A "
+           "figure within two standard errors of the bar, either side, is marked marginal, "
+           "because the "
            f"campaign's dies can't tell met from missed there. {source}", ""]
     rows = []
-    for k, f in result["figures"].items():
-        rows.append([LABELS[k], _num(f["mae_mV"]), _num(f["se_mV"]), _num(B.BAR_MV, 1),
-                     f["dies"], "met" if f["met"] else "**missed**",
-                     "yes" if f["marginal"] else "no"])
+    for k, figure in result["figures"].items():
+        rows.append([LABELS[k], _number(figure["mae_mV"]), _number(figure["se_mV"]),
+                     _number(B.BAR_MV, 1), figure["dies"],
+                     "met" if figure["met"] else "**missed**",
+                     "yes" if figure["marginal"] else "no"])
     out += _table(["parameter", "mean absolute error, mV", "standard error, mV", "bar, mV",
                    "dies", "bar", "marginal"], rows)
     if result["unconverged"]:
         out += ["", f"mle did not converge on die {', '.join(map(str, result['unconverged']))}, "
                 "so the bar is missed whatever the figures."]
-    missed = [LABELS[k] for k, f in result["figures"].items() if not f["met"]]
+    missed = [LABELS[k] for k, figure in result["figures"].items() if not figure["met"]]
     if result["met"]:
         out += ["", "The bar is met on both parameters."]
     elif missed:
@@ -486,24 +490,25 @@ def guess_lines(label: str, campaign: dict, columns: dict) -> list:
     for k in nl.PARAMS:
         d, unit = DECIMALS[k], UNITS[k]
         own = mean_abs(truth[k])[0]
-        rows.append([f"{LABELS[k]}, {unit}", _num(GUESS[k], d), with_se(k, truth[k])]
-                    + [with_se(k, errs[k]) for errs in columns.values()])
-        for method, errs in columns.items():
-            value = mean_abs(errs[k])[0]
+        rows.append([f"{LABELS[k]}, {unit}", _number(GUESS[k], d), with_se(k, truth[k])]
+                    + [with_se(k, method_errors[k]) for method_errors in columns.values()])
+        for method, method_errors in columns.items():
+            value = mean_abs(method_errors[k])[0]
             if value > GUESS[k]:
                 sentences.append(
                     f"On the {label}, {method} does worse than the guess G = 0 on {LABELS[k]}: "
-                    f"its mean absolute error of {_num(value, d)} {unit} is above the "
-                    f"{_num(GUESS[k], d)} {unit} that the guess gives for a normal G "
-                    f"({_num(own, d)} {unit} on these dies).")
+                    f"its mean absolute error of {_number(value, d)} {unit} is above the "
+                    f"{_number(GUESS[k], d)} {unit} that the guess gives for a normal G "
+                    f"({_number(own, d)} {unit} on these dies).")
             elif value > own:
                 sentences.append(
                     f"On the {label}, {method}'s mean absolute error on {LABELS[k]} "
-                    f"({_num(value, d)} {unit}) is below the {_num(GUESS[k], d)} {unit} that the "
-                    f"guess G = 0 gives for a normal G, but above the guess's {_num(own, d)} "
+                    f"({_number(value, d)} {unit}) is below the {_number(GUESS[k], d)} {unit} "
+                    "that the guess G = 0 gives for a normal G, but above the guess's "
+                    f"{_number(own, d)} "
                     f"{unit} on these dies.")
     out = _table(["parameter", "G = 0, normal G", "G = 0, these dies (SE)"]
-                 + [f"{m} (SE)" for m in columns], rows)
+                 + [f"{method} (SE)" for method in columns], rows)
     out += ["", " ".join(sentences) or (f"On the {label}, every estimator's mean absolute error "
                                         "is below that of the guess G = 0, on a normal G and on "
                                         "these dies.")]
@@ -513,8 +518,9 @@ def guess_lines(label: str, campaign: dict, columns: dict) -> list:
 def guess_section(main: dict, global_only: dict) -> list:
     out = ["## Against the guess G = 0", "",
            "Guessing G = 0 for every die gives a mean absolute error of sqrt(2/pi) sigma_G for a "
-           f"normal G ({_num(GUESS['dvth_n_mV'], 2)} mV on Vth, {_num(GUESS['dl_n_nm'], 3)} nm "
-           "on L), and on a given campaign the mean |G| of its own dies. The curved inverse fits "
+           f"normal G ({_number(GUESS['dvth_n_mV'], 2)} mV on Vth, "
+           f"{_number(GUESS['dl_n_nm'], 3)} nm on L), and on a given campaign the mean |G| of "
+           "its own dies. The curved inverse fits "
            "dF = K G + C G^2 with each sensor's own diagonal curvature C from the sensors run's "
            "sensitivity.csv, starting from the linear inverse. It is computed here from the fab "
            "files and never written to an estimate file.", "",
@@ -549,7 +555,8 @@ def eq4_section(build: Path, est: Path, kit: Kit, estimation: dict) -> list:
         ours = estimation[best["word"]]
         for k in nl.PARAMS:
             rows.append([best["word"], f"{LABELS[k]}, {UNITS[k]}"]
-                        + [with_se(k, errors(c, m)[k]) for c in (ours, best) for m in R.METHODS])
+                        + [with_se(k, errors(campaign, method)[k])
+                           for campaign in (ours, best) for method in R.METHODS])
     out += ["Mean absolute error of G (standard error) on each campaign:", ""]
     out += _table(["campaign", "parameter", "estimation set, mle", "estimation set, inverse",
                    "eq4-best, mle", "eq4-best, inverse"], rows)
@@ -560,7 +567,8 @@ def eq4_section(build: Path, est: Path, kit: Kit, estimation: dict) -> list:
 
 
 def estimate_lines(build: Path, est: Path, kit: Kit | None = None) -> list:
-    """The sections of the CI campaigns' estimates, the estimate bar and the guess G = 0."""
+    """The report's lines on the CI campaigns' estimates, the estimate bar and the guess G = 0.
+    Raises ReportError on a missing, stale or garbled estimate or fab file."""
     try:
         kit = kit or Kit.from_env()
         campaigns = {word: read_campaign(build, est, kit, word, "estimation")

@@ -1,10 +1,3 @@
-"""Write reports/fab.md from every campaign of `murocor fab`:
-
-    python -m murocor.report_fab [--build build] [--out reports/fab.md]
-
-It reads build/fab/{campaign}/campaign.json and each die's die{k}.json and die{k}.csv (through
-`murocor.fab.read_die`). A folder there that is not a campaign is an error, never skipped.
-"""
 from __future__ import annotations
 
 import json
@@ -17,30 +10,31 @@ import numpy as np
 from . import fab
 from . import sensors as S
 from .cmdline import report_main
-from .report_sensors import ReportError, _f, _table
+from .report_sensors import ReportError, _fixed, _table
 
 CAMPAIGN_KEYS = ("campaign", "inputs", "decks", "core_seconds", "nominal_MHz")
 
 
 def campaign_folders(build: Path) -> list:
-    """Every campaign folder under build/fab, sorted by name. Hidden folders are the staging
-    folders fab renames into place, so they are passed over."""
+    """Every campaign folder under build/fab, sorted by name. Raises ReportError on a folder
+    there that is not a campaign."""
     root = Path(build) / "fab"
     if not root.exists():
         return []
+    # hidden folders are fab's staging folders, not yet renamed into place
     folders = sorted(p for p in root.iterdir() if not p.name.startswith("."))
-    for p in folders:
-        if not p.is_dir() or not (p / "campaign.json").exists():
-            raise ReportError(f"{p} is not a campaign of `murocor fab` (no campaign.json); "
+    for folder in folders:
+        if not folder.is_dir() or not (folder / "campaign.json").exists():
+            raise ReportError(f"{folder} is not a campaign of `murocor fab` (no campaign.json); "
                               "remove it or move it out of build/fab")
     return folders
 
 
-def _num(x, nd=2) -> str:
-    """x to nd decimals, with no sign on a value that rounds to zero; '-' for no number."""
+def _number(x, decimals=2) -> str:
+    """x to the given decimals, with no sign on a value that rounds to zero; '-' for no number."""
     if x is None or not math.isfinite(x):
         return "-"
-    text = f"{x:.{nd}f}"
+    text = f"{x:.{decimals}f}"
     return text.lstrip("-") if text.strip("-0.") == "" else text
 
 
@@ -49,28 +43,29 @@ def read_record(folder: Path) -> dict:
     folder = Path(folder)
     path = folder / "campaign.json"
     try:
-        rec = json.loads(path.read_text())
-        missing = [k for k in CAMPAIGN_KEYS if k not in rec]
+        record = json.loads(path.read_text())
+        missing = [k for k in CAMPAIGN_KEYS if k not in record]
         if missing:
             raise KeyError(", ".join(missing))
-        name = fab.Inputs(**rec["inputs"]).name
+        name = fab.Inputs(**record["inputs"]).name
     except FileNotFoundError:
-        raise ReportError(f"{folder} is not a campaign of `murocor fab` (no campaign.json)") from None
+        raise ReportError(f"{folder} is not a campaign of `murocor fab` (no campaign.json)"
+                          ) from None
     except KeyError as exc:
         raise ReportError(f"{path} lacks {exc.args[0]}: garbled or from an older murocor") from None
     except (ValueError, TypeError, AttributeError) as exc:
         raise ReportError(f"{path} is garbled ({type(exc).__name__}: {exc})") from None
-    if name != folder.name or rec["campaign"] != folder.name:
-        raise ReportError(f"{path}: its inputs give campaign {name}, it names {rec['campaign']}, "
-                          f"the folder is {folder.name}")
-    return rec
+    if name != folder.name or record["campaign"] != folder.name:
+        raise ReportError(f"{path}: its inputs give campaign {name}, it names "
+                          f"{record['campaign']}, the folder is {folder.name}")
+    return record
 
 
 def read_campaign(folder: Path) -> tuple:
     """(campaign record, [(die record, rows)] for dies 1..chips) of one campaign folder."""
     folder = Path(folder)
-    rec = read_record(folder)
-    inputs = rec["inputs"]
+    record = read_record(folder)
+    inputs = record["inputs"]
     chips = inputs["chips"]
     extra = sorted(p.name for p in folder.glob("die*.json")
                    if p.stem[3:] not in {str(k) for k in range(1, chips + 1)})
@@ -86,13 +81,13 @@ def read_campaign(folder: Path) -> tuple:
             raise ReportError(f"{folder / f'die{k}.json'}: {', '.join(differ)} differ from "
                               "campaign.json")
         dies.append((die, rows))
-    return rec, dies
+    return record, dies
 
 
 def command(inputs: dict) -> str:
     """The `murocor fab` command line that makes a campaign of these inputs."""
-    g, r = inputs["sigma_g"], inputs["sigma_r"]
-    for what, sigma in (("sigma_G", g), ("sigma_R", r)):
+    sigma_g, sigma_r = inputs["sigma_g"], inputs["sigma_r"]
+    for what, sigma in (("sigma_G", sigma_g), ("sigma_R", sigma_r)):
         if sigma["vth_n"] != sigma["vth_p"] or sigma["l_n"] != sigma["l_p"]:
             raise ReportError(f"{what} differs between n and p ({sigma}), which no `murocor fab` "
                               "command line gives")
@@ -117,15 +112,15 @@ def command(inputs: dict) -> str:
             flags.append(f"--set-size {size}")
     if inputs["global_only"]:
         flags.append("--global-only")
-    if g["vth_n"] != S.SIGMA_G["vth_n"]:
-        flags.append(f"--sigma-g-vth {g['vth_n']:g}")
-    if g["l_n"] != S.SIGMA_G["l_n"]:
-        flags.append(f"--sigma-g-l {g['l_n']:g}")
+    if sigma_g["vth_n"] != S.SIGMA_G["vth_n"]:
+        flags.append(f"--sigma-g-vth {sigma_g['vth_n']:g}")
+    if sigma_g["l_n"] != S.SIGMA_G["l_n"]:
+        flags.append(f"--sigma-g-l {sigma_g['l_n']:g}")
     if not inputs["global_only"]:
-        if r["vth_n"] != S.SIGMA_R["vth_n"]:
-            flags.append(f"--sigma-r-vth {r['vth_n']:g}")
-        if r["l_n"] != S.SIGMA_R["l_n"]:
-            flags.append(f"--sigma-r-l {r['l_n']:g}")
+        if sigma_r["vth_n"] != S.SIGMA_R["vth_n"]:
+            flags.append(f"--sigma-r-vth {sigma_r['vth_n']:g}")
+        if sigma_r["l_n"] != S.SIGMA_R["l_n"]:
+            flags.append(f"--sigma-r-l {sigma_r['l_n']:g}")
     if inputs["corner"] != "tt":
         flags.append(f"--corner {inputs['corner']}")
     return "murocor fab " + " ".join(flags)
@@ -133,7 +128,7 @@ def command(inputs: dict) -> str:
 
 def sensor_stats(rows: list, sensor: str) -> dict:
     """n, mean and sample sigma of dF (%) over the instances of one sensor that ran, and the
-    instances that stopped, which are counted and never averaged in."""
+    count of those that stopped, which are never averaged in."""
     values = [float(r["dF_pct"]) for r in rows if r["sensor"] == sensor and r["status"] == "ok"]
     stopped = sum(1 for r in rows if r["sensor"] == sensor and r["status"] == "stopped")
     n = len(values)
@@ -143,17 +138,17 @@ def sensor_stats(rows: list, sensor: str) -> dict:
             "values": values}
 
 
-def run_line(rec: dict) -> str:
-    return (f"Run: `{command(rec['inputs'])}` at commit {rec.get('commit', 'not recorded')} "
-            f"({rec['decks']} decks, {rec['core_seconds'] / 60:.1f} core-minutes of ngspice, "
+def run_line(record: dict) -> str:
+    return (f"Run: `{command(record['inputs'])}` at commit {record.get('commit', 'not recorded')} "
+            f"({record['decks']} decks, {record['core_seconds'] / 60:.1f} core-minutes of ngspice, "
             "counting the seconds the cache recorded for decks it served).")
 
 
 def campaign_section(folder: Path) -> list:
-    rec, dies = read_campaign(folder)
-    inputs = rec["inputs"]
+    record, dies = read_campaign(folder)
+    inputs = record["inputs"]
     sensors = inputs["sensors"]
-    g, r = inputs["sigma_g"], inputs["sigma_r"]
+    sigma_g, sigma_r = inputs["sigma_g"], inputs["sigma_r"]
     sets = inputs["sets"]
     chosen = ("sensors named on the command line" if list(sets) == ["sensors"] else
               "the " + " and ".join(sets) + " set" + ("s" if len(sets) > 1 else "")
@@ -163,37 +158,40 @@ def campaign_section(folder: Path) -> list:
                f"all {inputs['instances']} instances.")
     else:
         how = (f"{inputs['instances']} instances of each sensor a die, each with its own random "
-               f"offsets (sigma_R {r['vth_n']:g} mV on Vth, {r['l_n']:g} nm on L).")
+               f"offsets (sigma_R {sigma_r['vth_n']:g} mV on Vth, {sigma_r['l_n']:g} nm on L).")
     dies_text = f"{inputs['chips']} die" + ("s" if inputs["chips"] != 1 else "")
     out = [f"### {dies_text}, {inputs['stages']} stages, seed {inputs['seed']} "
            f"(`{folder.name}`)", "",
            f"{dies_text.capitalize()} at corner {inputs['corner']}, "
-           + ("G = 0 (sigma_G 0)" if not any(g.values()) else
-              f"G drawn with sigma_G {g['vth_n']:g} mV on Vth and {g['l_n']:g} nm on L")
+           + ("G = 0 (sigma_G 0)" if not any(sigma_g.values()) else
+              f"G drawn with sigma_G {sigma_g['vth_n']:g} mV on Vth and {sigma_g['l_n']:g} nm "
+              "on L")
            + f". {how} Sensors: "
            f"{', '.join(sensors)} ({chosen}). Nominal frequencies: "
-           + ", ".join(f"{s} {_f(f, 1)} MHz" for s, f in rec["nominal_MHz"].items()) + ".", "",
-           run_line(rec), ""]
+           + ", ".join(f"{sensor} {_fixed(frequency, 1)} MHz"
+                       for sensor, frequency in record["nominal_MHz"].items())
+           + ".", "", run_line(record), ""]
     cell_head = "dF %" if inputs["global_only"] else "dF % mean (sigma)"
     body = []
     for die, rows in dies:
         G = die["truth"]["G"]
         cells, stopped = [], []
         for s in sensors:
-            st = sensor_stats(rows, s)
+            stats = sensor_stats(rows, s)
             if inputs["global_only"]:
-                if len(set(st["values"])) > 1:
+                if len(set(stats["values"])) > 1:
                     raise ReportError(f"{folder}/die{die['die']}.csv: {s} has unequal dF over "
                                       "the instances of a global-only campaign")
-                cell = _num(st["mean"]) if st["n"] else "-"
+                cell = _number(stats["mean"]) if stats["n"] else "-"
             else:
-                cell = f"{_num(st['mean'])} ({_num(st['sigma'])})" if st["n"] else "-"
-            if st["stopped"]:
-                cell += f", {st['stopped']} stopped"
-                stopped.append(f"{s}: {st['stopped']}")
+                cell = (f"{_number(stats['mean'])} ({_number(stats['sigma'])})" if stats["n"]
+                        else "-")
+            if stats["stopped"]:
+                cell += f", {stats['stopped']} stopped"
+                stopped.append(f"{s}: {stats['stopped']}")
             cells.append(cell)
         count = die["stopped_count"]
-        body.append([die["die"], *(_num(G[k]) for k in ("dvth_n_mV", "dvth_p_mV", "dl_n_nm",
+        body.append([die["die"], *(_number(G[k]) for k in ("dvth_n_mV", "dvth_p_mV", "dl_n_nm",
                                                          "dl_p_nm")), *cells,
                      f"{count} ({', '.join(stopped)})" if count else "0"])
     out += _table(["die", "G vth_n mV", "G vth_p mV", "G l_n nm", "G l_p nm",

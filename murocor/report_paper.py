@@ -1,12 +1,3 @@
-"""Write reports/paper.md, the paper's figures recomputed from murocor's own campaigns:
-
-    python -m murocor.report_paper [--build build] [--est est] [--out reports/paper.md]
-
-It holds Fig. 1, from every campaign under build/fab/ whose inputs are those of Fig. 1 (one die,
-sigma_G 0, sensors ro1 and ro2 at one supply), with a histogram of dF beside the report
-(paper_fig1.png for reports/paper.md), and Tables III to V from the estimate files under --est
-of every campaign and set that has them.
-"""
 from __future__ import annotations
 
 import math
@@ -15,22 +6,22 @@ from pathlib import Path
 
 from . import fab
 from . import netlist as nl
-from . import report_estimate as RE
+from . import report_estimate
 from . import sensors as S
 from .cmdline import report_main
 from .estimate import model as M
 from .estimate import record as R
 from .estimate import train as T
 from .kit import Kit, KitError
-from .report_fab import (ReportError, _num, campaign_folders, read_campaign, read_record,
+from .report_fab import (ReportError, _number, campaign_folders, read_campaign, read_record,
                          run_line, sensor_stats)
 from .report_sensors import _table
 
-# the paper, Fig. 1: mean shift and sigma of dF (%), 101 stages, 500 samples, 0.9 V
+# the paper's Fig. 1
 PAPER_FIG1 = {"ro1": {"paper": "RO#1 (normal inverters)", "mean": -1.43, "sigma": 1.23},
               "ro2": {"paper": "RO#2 (Vth_n-sensitive)", "mean": -10.8, "sigma": 3.83}}
 PAPER_SCALE = {"stages": 101, "samples": 500, "vdd": 0.9}
-# the paper, Tables III to V: mean absolute errors in mV, mV, nm, nm (Vth_n, Vth_p, L_n, L_p)
+# the paper's Tables III to V
 PAPER_TABLE3 = {"eq4-best": ("Best", (2.19, 4.24, 0.69, 1.00)),
                 "eq4-worst": ("Worst", (63.94, 34.40, 2.79, 2.09))}
 PAPER_TABLE4 = {"mle": ("Proposed", (0.54, 4.03, 1.23, 2.11)),
@@ -40,8 +31,8 @@ PAPER_DIES = {"global-only": 31, "main": 3}
 
 
 def is_fig1(inputs: dict) -> bool:
-    """Fig. 1's inputs: sensors exactly ro1 and ro2 at one supply, sigma_G 0 on every parameter
-    (so G = 0), random offsets on, one die."""
+    """Whether a campaign has Fig. 1's inputs: sensors exactly ro1 and ro2 at one supply,
+    sigma_G 0 on every parameter (so G = 0), random offsets on, one die."""
     try:
         parsed = sorted(fab.parse_sensor(s) for s in inputs["sensors"])
     except fab.FabError:
@@ -64,29 +55,30 @@ def standard_errors(sigma: float, n: int) -> tuple:
 
 def fig1_campaign(folder: Path) -> tuple:
     """(record, {ro type: sensor statistics}) of one Fig. 1 campaign."""
-    rec, dies = read_campaign(folder)
+    record, dies = read_campaign(folder)
     _, rows = dies[0]
-    return rec, {fab.parse_sensor(s)[0]: dict(sensor_stats(rows, s), sensor=s)
-                 for s in rec["inputs"]["sensors"]}
+    return record, {fab.parse_sensor(s)[0]: dict(sensor_stats(rows, s), sensor=s)
+                    for s in record["inputs"]["sensors"]}
 
 
-def fig1_section(folder: Path, rec: dict, stats: dict) -> list:
-    inputs = rec["inputs"]
+def fig1_section(folder: Path, record: dict, stats: dict) -> list:
+    inputs = record["inputs"]
     supply = inputs["supplies"][0]
-    r = inputs["sigma_r"]
+    sigma_r = inputs["sigma_r"]
     out = [f"### {inputs['stages']} stages, {inputs['instances']} instances at {supply:g} V "
            f"(`{folder.name}`)", "",
            f"One die with G = 0, so each instance differs from the nominal ring only by its own "
-           f"random offsets (sigma_R {r['vth_n']:g} mV on Vth, {r['l_n']:g} nm on L). Scale: "
+           f"random offsets (sigma_R {sigma_r['vth_n']:g} mV on Vth, {sigma_r['l_n']:g} nm on L). "
+           "Scale: "
            f"{inputs['stages']} stages, {inputs['instances']} instances of each ring.", "",
-           run_line(rec), ""]
+           run_line(record), ""]
     body = []
     for ro in ("ro1", "ro2"):
-        st, paper = stats[ro], PAPER_FIG1[ro]
-        se_mean, se_sigma = standard_errors(st["sigma"], st["n"])
-        body.append([st["sensor"], paper["paper"], st["n"], st["stopped"], _num(st["mean"]),
-                     _num(se_mean), _num(st["sigma"]), _num(se_sigma), f"{paper['mean']:g}",
-                     f"{paper['sigma']:g}"])
+        measured, paper = stats[ro], PAPER_FIG1[ro]
+        se_mean, se_sigma = standard_errors(measured["sigma"], measured["n"])
+        body.append([measured["sensor"], paper["paper"], measured["n"], measured["stopped"],
+                     _number(measured["mean"]), _number(se_mean), _number(measured["sigma"]),
+                     _number(se_sigma), f"{paper['mean']:g}", f"{paper['sigma']:g}"])
     out += _table(["sensor", "paper", "n", "stopped", "mean dF %", "SE", "sigma dF %", "SE",
                    "paper mean %", "paper sigma %"], body)
     return out + [""]
@@ -99,15 +91,16 @@ def plot_fig1(campaigns: list, path: Path) -> None:
     import matplotlib.pyplot as plt
 
     fig, axes = plt.subplots(len(campaigns), 2, figsize=(6, 3 * len(campaigns)), squeeze=False)
-    for row, (rec, stats) in zip(axes, campaigns):
-        inputs = rec["inputs"]
+    for row, (record, stats) in zip(axes, campaigns):
+        inputs = record["inputs"]
         for ax, ro in zip(row, ("ro1", "ro2")):
-            st = stats[ro]
-            if st["n"]:
-                ax.hist(st["values"], bins="auto", color="0.6", edgecolor="0.3")
-                ax.axvline(st["mean"], color="k", label="mean")
+            measured = stats[ro]
+            if measured["n"]:
+                ax.hist(measured["values"], bins="auto", color="0.6", edgecolor="0.3")
+                ax.axvline(measured["mean"], color="k", label="mean")
             ax.axvline(PAPER_FIG1[ro]["mean"], color="k", linestyle="--", label="paper's mean")
-            ax.set_title(f"{st['sensor']}, {inputs['stages']} stages, n = {st['n']}", fontsize=8)
+            ax.set_title(f"{measured['sensor']}, {inputs['stages']} stages, n = {measured['n']}",
+                         fontsize=8)
             ax.set_xlabel("dF %", fontsize=8)
             ax.tick_params(labelsize=7)
         row[0].set_ylabel("instances", fontsize=8)
@@ -119,8 +112,8 @@ def plot_fig1(campaigns: list, path: Path) -> None:
 
 # Tables III to V
 def estimated(build: Path, est: Path, word: str) -> list:
-    """The estimates of every campaign of this shape, at each scale and on each set, that has
-    estimate files, as report_estimate reads them."""
+    """Every campaign of this word, at each scale and on each set, that has estimate files, as
+    report_estimate.read_campaign reads them."""
     found = []
     kit = None
     for scale, shape in fab.SCALES.items():
@@ -128,33 +121,33 @@ def estimated(build: Path, est: Path, word: str) -> list:
         if not any(runs.glob(f"s{shape['stages']}-*-n{T.SET_SIZE}/roset.json")):
             continue
         kit = kit or Kit.from_env()
-        sets, _ = RE.roset(build, kit, scale)
+        sets, _ = report_estimate.roset(build, kit, scale)
         for set_name in fab.SET_NAMES:
             try:
-                folder, main = RE.locate(build, kit, scale, word, sets[set_name])
+                folder, main = report_estimate.locate(build, kit, scale, word, sets[set_name])
             except R.EstimateError:
                 continue
-            if RE.has_estimates(est, folder, set_name, main):
-                found.append(RE.read_campaign(build, est, kit, word, set_name, scale))
+            if report_estimate.has_estimates(est, folder, set_name, main):
+                found.append(report_estimate.read_campaign(build, est, kit, word, set_name, scale))
     return found
 
 
 def mae_cells(campaign: dict, method: str, what: str = "G") -> list:
-    errs = RE.errors(campaign, method, what)
-    return [RE.with_se(k, errs[k]) for k in nl.PARAMS]
+    errors = report_estimate.errors(campaign, method, what)
+    return [report_estimate.with_se(k, errors[k]) for k in nl.PARAMS]
 
 
 def paper_cells(values) -> list:
     return [f"{v:.2f}" for v in values]
 
 
-PARAMETER_HEADER = [f"{RE.LABELS[k]}, {RE.UNITS[k]}" for k in nl.PARAMS]
+PARAMETER_HEADER = [f"{report_estimate.LABELS[k]}, {report_estimate.UNITS[k]}" for k in nl.PARAMS]
 
 
 def run_notes(campaigns: list) -> list:
     out = []
-    for c in campaigns:
-        out += RE.run_lines(c)
+    for campaign in campaigns:
+        out += report_estimate.run_lines(campaign)
     return out
 
 
@@ -166,8 +159,8 @@ def table3(build: Path, est: Path) -> list:
            "with the mean model of Eq. (5) on its best and worst sets of Eq. (4), 31 dies at "
            f"{PAPER_SCALE['stages']} stages. murocor gives mle (Eq. (13)) and inverse (Eq. (3)) "
            "on each set.", ""]
-    rows = [["murocor", c["scale"], c["set"], m, c["chips"], *mae_cells(c, m)]
-            for c in campaigns for m in R.METHODS]
+    rows = [["murocor", campaign["scale"], campaign["set"], method, campaign["chips"],
+             *mae_cells(campaign, method)] for campaign in campaigns for method in R.METHODS]
     rows += [["the paper", f"{PAPER_SCALE['stages']} stages", name, "Eq. (5)",
               PAPER_DIES["global-only"], *paper_cells(values)]
              for name, values in PAPER_TABLE3.values()]
@@ -185,8 +178,8 @@ def table4(campaigns: list) -> list:
            f"at {PAPER_SCALE['stages']} stages. At CI scale a die has "
            f"{fab.SCALES['ci']['instances']} instances a ring of {fab.SCALES['ci']['stages']} "
            "stages.", ""]
-    rows = [["murocor", c["scale"], c["set"], m, c["chips"], *mae_cells(c, m)]
-            for c in campaigns for m in R.METHODS]
+    rows = [["murocor", campaign["scale"], campaign["set"], method, campaign["chips"],
+             *mae_cells(campaign, method)] for campaign in campaigns for method in R.METHODS]
     rows += [["the paper", f"{PAPER_SCALE['stages']} stages", "Best", name, PAPER_DIES["main"],
               *paper_cells(values)] for name, values in PAPER_TABLE4.values()]
     out += _table(["source", "scale", "set", "method", "dies", *PARAMETER_HEADER], rows)
@@ -200,8 +193,8 @@ def table5(campaigns: list) -> list:
            f"main campaign, against the truth of every die ({S.SIGMA_R['vth_n']:g} mV on Vth, "
            f"{S.SIGMA_R['l_n']:g} nm on L). The "
            f"paper's figures are over 3 dies at {PAPER_SCALE['stages']} stages.", ""]
-    rows = [["murocor", c["scale"], c["set"], c["chips"], *mae_cells(c, "mle", "sigma_R")]
-            for c in campaigns]
+    rows = [["murocor", campaign["scale"], campaign["set"], campaign["chips"],
+             *mae_cells(campaign, "mle", "sigma_R")] for campaign in campaigns]
     rows.append(["the paper", f"{PAPER_SCALE['stages']} stages", "Best", PAPER_DIES["main"],
                  *paper_cells(PAPER_TABLE5)])
     out += _table(["source", "scale", "set", "dies", *PARAMETER_HEADER], rows)
@@ -212,7 +205,7 @@ def table5(campaigns: list) -> list:
 
 
 def missing_sets(campaigns: list, wanted: tuple, word: str) -> list:
-    have = {c["set"] for c in campaigns}
+    have = {campaign["set"] for campaign in campaigns}
     out = []
     for sets, command in ((("estimation",), "make run"), (wanted, "make paper")):
         lacking = [s for s in sets if s not in have]
@@ -234,16 +227,15 @@ def write(build: Path, out: Path, est: Path = Path("est")) -> None:
              f"build/fab/*/ and the estimate files under {est}/; do not edit.", "",
              "Each of the paper's figures is recomputed from murocor's own campaigns on IHP SG13G2 "
              "and printed beside the paper's, which come from its HSPICE runs of its own "
-             "process. They are a "
-             "comparison, never a pass mark.", "",
+             "process. They are a comparison, never a pass mark.", "",
              "## Fig. 1: random variability of RO#1 and RO#2", "",
              "Mean shift and sample sigma of dF over the instances that ran, with their standard "
              "errors (sigma/sqrt(n) and sigma/sqrt(2(n-1))). Instances that stopped are counted "
              f"and left out. The paper's figures are at {PAPER_SCALE['stages']} stages, "
-             f"{PAPER_SCALE['samples']} samples and {PAPER_SCALE['vdd']:g} V. murocor's ro2 differs from the paper's RO#2: its "
-             "pass device's output is restored by a weak PMOS, because the unrestored stage "
-             "stopped inside the trained box in screening (reports/sensors.md).",
-             ""]
+             f"{PAPER_SCALE['samples']} samples and {PAPER_SCALE['vdd']:g} V. murocor's ro2 "
+             "differs from the paper's RO#2: its pass device's output is restored by a weak "
+             "PMOS, because the unrestored stage stopped inside the trained box in screening "
+             "(reports/sensors.md).", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     figure = out.with_name(f"{out.stem}_fig1.png")
     folders = fig1_folders(build)
@@ -256,9 +248,9 @@ def write(build: Path, out: Path, est: Path = Path("est")) -> None:
     else:
         campaigns = []
         for folder in folders:
-            rec, stats = fig1_campaign(folder)
-            campaigns.append((rec, stats))
-            lines += fig1_section(folder, rec, stats)
+            record, stats = fig1_campaign(folder)
+            campaigns.append((record, stats))
+            lines += fig1_section(folder, record, stats)
         plot_fig1(campaigns, figure)
         lines += [f"![Histograms of dF, ro1 and ro2]({figure.name})", ""]
     try:

@@ -1,21 +1,3 @@
-"""The check behind the ring decks' reading and the three-level sensitivities:
-
-    python -m murocor.ring_check [--jobs N] [--build build] [--out reports/ring_check.md]
-
-Every deck of the check runs three times: as murocor writes it (2 periods dropped, 3 counted at
-stage 0's node), read at every stage (1 dropped, 1 counted at the full-swing node of every stage,
-averaged), and with the reference reading (4 dropped, 12 counted at stage 0's node), each from
-its own nominal ring. The decks are those of every sensor at 21 stages (nominal, and each
-parameter alone at -1, -0.5, +0.5 and +1 sigma_G), die 1's random-offset samples of every
-estimation-set sensor in the main campaign (seed 11, 20 instances), and the screening's
-weak-device points of ro4 and ro5 at 1.08 V. The every-stage reading may replace murocor's only
-when every dF lies within 50 ppm of frequency (0.005% of dF) of the reference's.
-
-From the sensor decks as murocor reads them, each k from -1, 0 and +1 sigma_G (central
-difference) is set beside the least-squares fit through all four levels; three levels are kept
-when every k lies within 2% (relative) or 0.01% per sigma_G of the fit and the estimation set and
-both Eq. (4) sets come out the same.
-"""
 from __future__ import annotations
 
 import json
@@ -81,8 +63,8 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
     stream = stream if stream is not None else sys.stderr
     vdds = sorted(v for v, _ in S.supplies_from_liberty(kit))
     types, left_out = S.check_request(kit, STAGES, vdds, 4, None)
-    st = S.Study(kit, STAGES, vdds, build, jobs, stream, "ring check")
-    st.chains(types)
+    study = S.Study(kit, STAGES, vdds, build, jobs, stream, "ring check")
+    study.chains(types)
     decks, meta = [], []
 
     def add(key, make):
@@ -93,11 +75,11 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
     sensors = [(t, v) for t in types for v in vdds if S.sensor_name(t.name, v) not in left_out]
     for t, v in sensors:
         name = S.sensor_name(t.name, v)
-        add((name, "nom"), lambda r, t=t, v=v: st.deck(t, v, "nom" + S.reading_suffix(r),
-                                                       "nominal", reading=r))
+        add((name, "nom"), lambda r, t=t, v=v: study.deck(t, v, "nom" + S.reading_suffix(r),
+                                                          "nominal", reading=r))
         for p in S.PARAMS:
             for x in FOUR_LEVELS:
-                add((name, f"{p}{x:+g}"), lambda r, t=t, v=v, p=p, x=x: st.deck(
+                add((name, f"{p}{x:+g}"), lambda r, t=t, v=v, p=p, x=x: study.deck(
                     t, v, f"sens.{p}{x:+g}" + S.reading_suffix(r), f"{p} at {x:+g} sigma_G",
                     offsets=S.offsets_of({p: x}), reading=r))
     by_type = {t.name: t for t in types}
@@ -106,12 +88,12 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
         if name in left_out or ro not in by_type:
             raise CheckError(f"{name} is not a sensor of this run")
         for reading_name, reading in READINGS.items():
-            for lab, deck in S.weak_decks(kit, st, by_type[ro], WEAK_VDD, reading):
+            for label, deck in S.weak_decks(kit, study, by_type[ro], WEAK_VDD, reading):
                 decks.append(deck)
-                meta.append(((name, f"weak.{lab}"), reading_name, reading))
+                meta.append(((name, f"weak.{label}"), reading_name, reading))
     print(f"[ring check] {len(decks)} sensor and screening decks", file=stream, flush=True)
-    res = st.runner.run(decks)
-    freq = {(key, name): st.frequency(m, r) for (key, name, r), m in zip(meta, res)}
+    results = study.runner.run(decks)
+    freq = {(key, name): study.frequency(m, r) for (key, name, r), m in zip(meta, results)}
 
     def df(key, name, nominal_key):
         return 100.0 * (freq[(key, name)] / freq[(nominal_key, name)] - 1.0)
@@ -126,30 +108,30 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
     rows, k_rows, vectors = [], [], {"k3": {}, "k4": {}, "ref4": {}}
     for t, v in sensors:
         name = S.sensor_name(t.name, v)
-        nom = (name, "nom")
+        nominal = (name, "nom")
         rows.append({"part": "nominal", "sensor": name, "deck": "nominal",
-                     **{f"f0_{r}_MHz": freq[(nom, r)] / 1e6 for r in READINGS}})
+                     **{f"f0_{r}_MHz": freq[(nominal, r)] / 1e6 for r in READINGS}})
         for p in S.PARAMS:
-            pts = {r: {0.0: 0.0} for r in READINGS}
+            points = {r: {0.0: 0.0} for r in READINGS}
             for x in FOUR_LEVELS:
                 key = (name, f"{p}{x:+g}")
-                for r in pts:
-                    pts[r][x] = df(key, r, nom)
+                for r in points:
+                    points[r][x] = df(key, r, nominal)
                 rows.append(compared({"part": "sensors", "sensor": name,
                                       "deck": f"{p} {x:+g} sigma_G"},
-                                     {r: pts[r][x] for r in READINGS}))
-            k4, c4 = S.fit_sensitivity(pts["today"])
-            k3, c3 = S.central_sensitivity({x: pts["today"][x] for x in (-1.0, 0.0, 1.0)})
+                                     {r: points[r][x] for r in READINGS}))
+            k4, c4 = S.fit_sensitivity(points["today"])
+            k3, c3 = S.central_sensitivity({x: points["today"][x] for x in (-1.0, 0.0, 1.0)})
             vectors["k4"].setdefault(name, []).append(k4)
             vectors["k3"].setdefault(name, []).append(k3)
-            vectors["ref4"].setdefault(name, []).append(S.fit_sensitivity(pts["ref"])[0])
+            vectors["ref4"].setdefault(name, []).append(S.fit_sensitivity(points["ref"])[0])
             k_rows.append({"sensor": name, "param": p, "k4": k4, "k3": k3, "c4": c4, "c3": c3,
                            "within": k_within(k3, k4)})
     for ro in WEAK_TYPES:
         name = S.sensor_name(ro, WEAK_VDD)
-        for lab, _ in S.weak_decks(kit, st, by_type[ro], WEAK_VDD):
-            key = (name, f"weak.{lab}")
-            rows.append(compared({"part": "screening", "sensor": name, "deck": lab},
+        for label, _ in S.weak_decks(kit, study, by_type[ro], WEAK_VDD):
+            key = (name, f"weak.{label}")
+            rows.append(compared({"part": "screening", "sensor": name, "deck": label},
                                  {r: df(key, r, (name, "nom")) for r in READINGS}))
 
     sets = {k: sets_of(vec) for k, vec in vectors.items()}
@@ -157,21 +139,22 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
     inputs = fab.resolve(kit, build, STAGES, MAIN["chips"], MAIN["instances"], MAIN["seed"],
                          S.SIGMA_G, S.SIGMA_R, False, None, chosen)
     campaign = fab.Campaign(kit, inputs, build, jobs, stream)
-    campaign.study.nominal.update(st.nominal)
-    fdecks, fmeta = [], []
+    campaign.study.nominal.update(study.nominal)
+    sample_decks, sample_meta = [], []
     die = MAIN["die"]
     for sensor in inputs.sensors:
         ro, _ = fab.parse_sensor(sensor)
         for i in range(1, inputs.instances + 1):
             offsets = campaign.instance_offsets(die, ro, i)
             for name, reading in READINGS.items():
-                fdecks.append(campaign.sample_deck(sensor, die, i, offsets, reading=reading))
-                fmeta.append((sensor, i, name, reading))
-    print(f"[ring check] {len(fdecks)} sample decks of die {die} ({', '.join(chosen)})",
+                sample_decks.append(campaign.sample_deck(sensor, die, i, offsets,
+                                                         reading=reading))
+                sample_meta.append((sensor, i, name, reading))
+    print(f"[ring check] {len(sample_decks)} sample decks of die {die} ({', '.join(chosen)})",
           file=stream, flush=True)
-    fres = campaign.study.runner.run(fdecks)
+    sample_results = campaign.study.runner.run(sample_decks)
     got = {}
-    for (sensor, i, name, reading), m in zip(fmeta, fres):
+    for (sensor, i, name, reading), m in zip(sample_meta, sample_results):
         got[(sensor, i, name)] = campaign.study.frequency(m, reading)
     for sensor in inputs.sensors:
         for i in range(1, inputs.instances + 1):
@@ -180,14 +163,15 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
                                   for r in READINGS}))
 
     gated = [r for r in rows if r["part"] != "nominal"]
-    half = half_step(st, sensors, [r for r in gated if r["part"] == "sensors"
-                                   and r["ppm_stages"] > LIMIT_PPM])
+    half = half_step(study, sensors, [r for r in gated if r["part"] == "sensors"
+                                      and r["ppm_stages"] > LIMIT_PPM])
     seconds = {r: [] for r in READINGS}
-    for runner, dl, ml in ((st.runner, decks, meta), (campaign.study.runner, fdecks, fmeta)):
-        for d, m in zip(dl, ml):
-            s = runner.recorded_seconds.get(d.name)
-            if s is not None:
-                seconds[m[-2]].append(s)
+    for runner, deck_list, meta_list in ((study.runner, decks, meta),
+                                         (campaign.study.runner, sample_decks, sample_meta)):
+        for deck, deck_meta in zip(deck_list, meta_list):
+            recorded = runner.recorded_seconds.get(deck.name)
+            if recorded is not None:
+                seconds[deck_meta[-2]].append(recorded)
     return {"generated_by": "python -m murocor.ring_check (murocor/ring_check.py)",
             "commit": source_commit(), "stages": STAGES, "supplies": vdds,
             "readings": {r: S.reading_record(x) for r, x in READINGS.items()},
@@ -197,11 +181,11 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
             "every_stage_kept": within_limit(gated, "stages"),
             "three_levels_kept": (all(r["within"] for r in k_rows)
                                   and sets["k3"] == sets["k4"]),
-            "decks": len(decks) + len(fdecks),
+            "decks": len(decks) + len(sample_decks),
             "core_seconds": {k: round(math.fsum(v), 1) for k, v in seconds.items()}}
 
 
-def half_step(st: S.Study, sensors: list, misses: list) -> list:
+def half_step(study: S.Study, sensors: list, misses: list) -> list:
     """Each sensor deck that the every-stage reading misses, run again with its nominal ring at
     half the time step, every-stage and reference alike: a second simulation of the pair."""
     out = []
@@ -209,16 +193,17 @@ def half_step(st: S.Study, sensors: list, misses: list) -> list:
     for row in misses:
         t, v = by_name[row["sensor"]]
         p, x = row["deck"].split()[:2]
-        step = st.nominal[(t.name, v)]["step_ps"] / 2
+        step = study.nominal[(t.name, v)]["step_ps"] / 2
         decks = []
         for reading in (S.EVERY_STAGE, S.REFERENCE):
             suffix = f".half{S.reading_suffix(reading)}"
-            decks += [st.deck(t, v, "nom" + suffix, "nominal at half step", step=step,
-                              reading=reading),
-                      st.deck(t, v, f"sens.{p}{x}{suffix}", f"{p} at {x} sigma_G, half step",
-                              offsets=S.offsets_of({p: float(x)}), step=step, reading=reading)]
-        res = st.runner.run(decks)
-        f = [st.frequency(m, r) for m, r in zip(res, (S.EVERY_STAGE,) * 2 + (S.REFERENCE,) * 2)]
+            decks += [study.deck(t, v, "nom" + suffix, "nominal at half step", step=step,
+                                 reading=reading),
+                      study.deck(t, v, f"sens.{p}{x}{suffix}", f"{p} at {x} sigma_G, half step",
+                                 offsets=S.offsets_of({p: float(x)}), step=step, reading=reading)]
+        results = study.runner.run(decks)
+        readings = (S.EVERY_STAGE,) * 2 + (S.REFERENCE,) * 2
+        f = [study.frequency(m, r) for m, r in zip(results, readings)]
         stages, ref = 100 * (f[1] / f[0] - 1), 100 * (f[3] / f[2] - 1)
         out.append({"sensor": row["sensor"], "deck": row["deck"], "step_ps": step,
                     "df_stages": stages, "df_ref": ref, "ppm": ppm(stages, ref),
@@ -231,25 +216,26 @@ def _table(header: list, body: list) -> list:
             + ["| " + " | ".join(str(c) for c in r) + " |" for r in body])
 
 
-def _reading(rec: dict, name: str) -> str:
-    r = rec["readings"][name]
+def _reading(check: dict, name: str) -> str:
+    r = check["readings"][name]
     return f"{r['dropped']} dropped and {r['counted']} counted at the node of {r['nodes']}"
 
 
-def report(rec: dict) -> str:
-    gated = [r for r in rec["rows"] if r["part"] != "nominal"]
-    cs = rec["core_seconds"]
+def report(check: dict) -> str:
+    gated = [r for r in check["rows"] if r["part"] != "nominal"]
+    core = check["core_seconds"]
     out = ["# Ring decks: the reading and the three-level sensitivities, checked", "",
-           f"Generated by `{rec['generated_by'].split(' (')[0]}` at commit {rec['commit']} "
-           f"({rec['decks']} decks, {rec['stages']} stages, supplies "
-           f"{', '.join(f'{v:g}' for v in rec['supplies'])} V); do not edit.", "",
-           f"Each deck ran three times: as murocor reads it ({_reading(rec, 'today')}), read at "
-           f"every stage ({_reading(rec, 'stages')}, the periods averaged over the nodes) and "
-           f"with the reference ({_reading(rec, 'ref')}). dF is taken from each reading's own "
+           f"Generated by `{check['generated_by'].split(' (')[0]}` at commit {check['commit']} "
+           f"({check['decks']} decks, {check['stages']} stages, supplies "
+           f"{', '.join(f'{v:g}' for v in check['supplies'])} V); do not edit.", "",
+           f"Each deck ran three times: as murocor reads it ({_reading(check, 'today')}), read at "
+           f"every stage ({_reading(check, 'stages')}, the periods averaged over the nodes) and "
+           f"with the reference ({_reading(check, 'ref')}). dF is taken from each reading's own "
            f"nominal ring. The every-stage reading may replace murocor's only when every dF lies "
-           f"within {rec['limit_ppm']:g} ppm of frequency of the reference's. CPU of ngspice: "
-           f"{cs['today'] / 60:.1f} core-minutes as murocor reads, {cs['stages'] / 60:.1f} read "
-           f"at every stage, {cs['ref'] / 60:.1f} with the reference.", ""]
+           f"within {check['limit_ppm']:g} ppm of frequency of the reference's. CPU of ngspice: "
+           f"{core['today'] / 60:.1f} core-minutes as murocor reads, "
+           f"{core['stages'] / 60:.1f} read at every stage, {core['ref'] / 60:.1f} with the "
+           "reference.", ""]
     body = []
     for part, what in (("sensors", "16 offset decks"), ("fab", "20 instances of die 1"),
                        ("screening", "weak-device points")):
@@ -257,22 +243,22 @@ def report(rec: dict) -> str:
             mine = [r for r in gated if r["part"] == part and r["sensor"] == sensor]
             cells = [part, sensor, f"{len(mine)} ({what})"]
             for name in COMPARED:
-                w = worst(mine, name)
-                cells += [f"{w[f'ppm_{name}']:.1f}", w["deck"]]
+                row = worst(mine, name)
+                cells += [f"{row[f'ppm_{name}']:.1f}", row["deck"]]
             body.append(cells)
     out += _table(["part", "sensor", "decks", "murocor's reading: largest dF change ppm", "at",
                    "every stage: largest dF change ppm", "at"], body)
     out += [""]
     for name, label in (("today", "As murocor reads"), ("stages", "Read at every stage")):
-        w = worst(gated, name)
-        over = [r for r in gated if r[f"ppm_{name}"] > rec["limit_ppm"]]
+        row = worst(gated, name)
+        over = [r for r in gated if r[f"ppm_{name}"] > check["limit_ppm"]]
         out.append(f"{label}, the largest dF change over all {len(gated)} decks is "
-                   f"{w[f'ppm_{name}']:.1f} ppm ({w['sensor']}, {w['deck']}), and "
+                   f"{row[f'ppm_{name}']:.1f} ppm ({row['sensor']}, {row['deck']}), and "
                    + (f"{len(over)} decks lie" if len(over) != 1 else "1 deck lies")
-                   + f" beyond {rec['limit_ppm']:g} ppm.")
-    out += ["", "The every-stage reading is " + ("kept." if rec["every_stage_kept"] else
+                   + f" beyond {check['limit_ppm']:g} ppm.")
+    out += ["", "The every-stage reading is " + ("kept." if check["every_stage_kept"] else
                                                 "not kept."), ""]
-    if rec["half_step"]:
+    if check["half_step"]:
         out += ["Each sensor deck the every-stage reading misses was run again, with its "
                 "nominal ring, at half the time step in both readings:", ""]
         out += _table(["sensor", "deck", "half step ps", "dF every stage %", "dF reference %",
@@ -280,10 +266,10 @@ def report(rec: dict) -> str:
                       [[h["sensor"], h["deck"], f"{h['step_ps']:g}", f"{h['df_stages']:.5f}",
                         f"{h['df_ref']:.5f}", f"{h['ppm']:.1f}",
                         f"{h['df_stages_full']:.5f}, {h['df_ref_full']:.5f}"]
-                       for h in rec["half_step"]])
+                       for h in check["half_step"]])
         out += [""]
     body = []
-    for r in rec["rows"]:
+    for r in check["rows"]:
         if r["part"] == "nominal":
             body.append([r["sensor"], f"{r['f0_today_MHz']:.4f}", f"{r['f0_stages_MHz']:.4f}",
                          f"{r['f0_ref_MHz']:.4f}",
@@ -297,7 +283,7 @@ def report(rec: dict) -> str:
             f"limit {K_REL:.0%} of the four-level k or {K_ABS:g} % per sigma_G, whichever is "
             "larger.", ""]
     body = []
-    for r in rec["k_rows"]:
+    for r in check["k_rows"]:
         body.append([r["sensor"], r["param"], f"{r['k4']:.4f}", f"{r['k3']:.4f}",
                      f"{r['k3'] - r['k4']:+.4f}", f"{r['c4']:.4f}", f"{r['c3']:.4f}",
                      "yes" if r["within"] else "no"])
@@ -305,28 +291,30 @@ def report(rec: dict) -> str:
                    "c, four", "c, three", "within"], body)
     out += ["", "Sets from each table, and from the reference reading's four-level fit:", ""]
     out += _table(["set", "four levels", "three levels", "reference, four levels"],
-                  [[n, ", ".join(rec["sets"]["k4"][n]), ", ".join(rec["sets"]["k3"][n]),
-                    ", ".join(rec["sets"]["ref4"][n])] for n in rec["sets"]["k4"]])
-    out += ["", "Three levels are " + ("kept." if rec["three_levels_kept"] else "not kept."), ""]
+                  [[n, ", ".join(check["sets"]["k4"][n]), ", ".join(check["sets"]["k3"][n]),
+                    ", ".join(check["sets"]["ref4"][n])] for n in check["sets"]["k4"]])
+    out += ["", "Three levels are " + ("kept." if check["three_levels_kept"] else "not kept."), ""]
     return "\n".join(out)
 
 
 def main(argv=None) -> int:
-    ap = parser("python -m murocor.ring_check", description=__doc__.split("\n\n")[0])
+    ap = parser("python -m murocor.ring_check",
+                description="Check the ring decks' reading and the three-level sensitivities "
+                "against a reference reading, and write the report")
     ap.add_argument("--jobs", type=positive_int, default=default_jobs(),
                     help="ngspice runs at once (default: %(default)s, the core count)")
     ap.add_argument("--build", default="build", help="folder for run folders and cache")
     ap.add_argument("--out", default="reports/ring_check.md", help="the report")
-    a = ap.parse_args(argv)
+    args = ap.parse_args(argv)
 
     def go() -> int:
-        build = build_folder(a.build)
-        rec = run(Kit.from_env(), build, a.jobs)
-        write_atomic(build / "ring_check" / "check.json", json.dumps(rec, indent=1) + "\n")
-        write_atomic(Path(a.out), report(rec) + "\n")
-        print(f"wrote {a.out}; every-stage reading "
-              f"{'kept' if rec['every_stage_kept'] else 'not kept'}, three levels "
-              f"{'kept' if rec['three_levels_kept'] else 'not kept'}")
+        build = build_folder(args.build)
+        check = run(Kit.from_env(), build, args.jobs)
+        write_atomic(build / "ring_check" / "check.json", json.dumps(check, indent=1) + "\n")
+        write_atomic(Path(args.out), report(check) + "\n")
+        print(f"wrote {args.out}; every-stage reading "
+              f"{'kept' if check['every_stage_kept'] else 'not kept'}, three levels "
+              f"{'kept' if check['three_levels_kept'] else 'not kept'}")
         return 0
     return guarded("murocor ring_check", go, (CheckError, KitError, S.SensorError, SpiceError,
                                               fab.FabError, RoSetError))

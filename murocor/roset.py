@@ -1,6 +1,3 @@
-"""Choosing RO sets over every subset of a given size: by Eq. (4) of the paper (Sec. II-B), the RMSE
-of the pairwise angles between sensitivity vectors from 90 degrees, and by the Vth error gain of the
-set's least-squares inverse (the estimation set)."""
 from __future__ import annotations
 
 import itertools
@@ -61,11 +58,14 @@ def score_sets(names: list, vectors: dict, size: int) -> list:
                          "the same parameters")
     out = []
     for combo in itertools.combinations(names, size):
-        r, ang = rmse_deg([vectors[c] for c in combo])
+        rmse, angles = rmse_deg([vectors[c] for c in combo])
         K = np.array([vectors[c] for c in combo], float)
-        cond = float(np.linalg.cond(K)) if K.shape[0] == K.shape[1] else float(np.linalg.cond(K.T @ K)) ** 0.5
-        out.append({"set": list(combo), "rmse_deg": r, "cond_K": cond, "vth_gain": vth_gain(K),
-                    "angles_deg": {f"{combo[i]}|{combo[j]}": a for (i, j), a in ang.items()}})
+        if K.shape[0] == K.shape[1]:
+            cond = float(np.linalg.cond(K))
+        else:
+            cond = float(np.linalg.cond(K.T @ K)) ** 0.5
+        out.append({"set": list(combo), "rmse_deg": rmse, "cond_K": cond, "vth_gain": vth_gain(K),
+                    "angles_deg": {f"{combo[i]}|{combo[j]}": a for (i, j), a in angles.items()}})
     out.sort(key=lambda s: (s["rmse_deg"], s["set"]))
     return out
 

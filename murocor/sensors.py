@@ -1,14 +1,3 @@
-"""`murocor sensors`: ring-oscillator sensors at three supplies, their sensitivities, and the RO
-set of Eq. (4) (the plan, section "1. sensors"; the paper, Sec. II-B and IV-A).
-
-Every stage netlist comes out of murocor.netlist's writer: ro1 is the kit's sg13g2_inv_1; ro2 to
-ro5 and the screened-out candidates are transistor-level stages from murocor/decks/ro_stage.subckt.j2.
-A ring's frequency is read at the full-swing node (an inverter's output) of stage 0: two periods
-dropped, then three counted as one span (READING). Its time step is a tenth of its stage delay,
-taken from a driven chain of the same stages; every window is a fixed multiple of the nominal
-ring's time (counts, never seconds). A ring that does not complete its periods in its window
-raises an error, never a frequency; screening counts such rings instead.
-"""
 from __future__ import annotations
 
 import argparse
@@ -33,19 +22,27 @@ from .kit import Kit, KitError
 from .roset import RoSetError, estimation_set, score_sets
 from .spice import Deck, MeasureError, Runner, SpiceError, render
 
-PARAMS = ("vth_n", "vth_p", "l_n", "l_p")          # the plan's order
+PARAMS = ("vth_n", "vth_p", "l_n", "l_p")
 SIGMA_G = {"vth_n": 35.0, "vth_p": 35.0, "l_n": 1.0, "l_p": 1.0}   # mV, mV, nm, nm (Sec. IV-A)
 SIGMA_R = dict(SIGMA_G)
-BOX_G_SIGMAS = 3.0            # the trained box: G within +-3 sigma_G ...
-BOX_SIGMA_R_MAX = 2.0         # ... and sigma_R from 0 to 2 x the nominal sigma_R
-SCREEN_R_SIGMAS = 4.5         # one device at +4.5 sigma_R at the box's largest sigma_R
-SCREEN_SLOW_MAX = 3.0         # a candidate slower than this at a screening point is left out
-WINDOW_NOMINAL = 1.3          # a deck's window: this many times the nominal ring's time ...
-WINDOW_SCREEN = 4.0           # ... and for screening points (so a 3x slower ring still counts)
-SENS_POINTS = (-1.0, 1.0)                          # sigma_G, each parameter alone: 9 decks a sensor
-CHAIN_N, CHAIN_FIRST, CHAIN_M = 9, 2, 4            # driven chain: 9 stages, delay over stages 2..6
+
+# trained box
+BOX_G_SIGMAS = 3.0
+BOX_SIGMA_R_MAX = 2.0         # times the nominal sigma_R
+
+# screening
+SCREEN_R_SIGMAS = 4.5         # one device of stage 0, at the box's largest sigma_R
+SCREEN_SLOW_MAX = 3.0
+
+# windows, in multiples of the nominal ring's time. The screening window is wider so that a ring
+# 3x slower than nominal still completes its periods and is counted.
+WINDOW_NOMINAL = 1.3
+WINDOW_SCREEN = 4.0
+
+SENS_POINTS = (-1.0, 1.0)                          # sigma_G, one parameter at a time
+CHAIN_N, CHAIN_FIRST, CHAIN_M = 9, 2, 4            # delay over stages 2 to 6 of 9
 SCALES = {"ci": 21, "paper": 101}
-INV = {"wn": 740, "wp": 1120}                      # sg13g2_inv_1's device widths, nm
+INV = {"wn": 740, "wp": 1120}                      # sg13g2_inv_1 widths, nm
 SIZES_FILE = Path(__file__).with_name("ro_sizes.json")
 
 
@@ -74,21 +71,21 @@ EVERY_STAGE = Reading(settle=1, count=1, every_stage=True)
 REFERENCE = Reading(settle=4, count=12, every_stage=False)
 
 
-def _diff(w_nm: float) -> dict:
+def _diffusion(w_nm: float) -> dict:
     """Drain area and perimeter as the kit's cells draw them (0.34 um diffusion length)."""
     w = w_nm * 1e-9
     return {"ad": f"{w * 0.34e-6:.4g}", "pd": f"{2 * (w + 0.34e-6):.4g}"}
 
 
-def _dev(wl):
+def _device(wl):
     """A device's w, l (nm) with its drain area and perimeter, or None."""
-    return dict(w=wl[0], l=wl[1], **_diff(wl[0])) if wl else None
+    return dict(w=wl[0], l=wl[1], **_diffusion(wl[0])) if wl else None
 
 
 def _load(w_sw, l_sw, w_cap, l_cap) -> dict:
-    d, c = _diff(w_sw), _diff(w_cap)
-    return {"w_sw": w_sw, "l_sw": l_sw, "w_cap": w_cap, "l_cap": l_cap, "ad": d["ad"], "pd": d["pd"],
-            "adc": c["ad"], "pdc": c["pd"]}
+    switch, cap = _diffusion(w_sw), _diffusion(w_cap)
+    return {"w_sw": w_sw, "l_sw": l_sw, "w_cap": w_cap, "l_cap": l_cap, "ad": switch["ad"],
+            "pd": switch["pd"], "adc": cap["ad"], "pdc": cap["pd"]}
 
 
 def default_sizes() -> dict:
@@ -100,11 +97,12 @@ def default_sizes() -> dict:
     if SIZES_FILE.exists():
         try:
             chosen = json.loads(SIZES_FILE.read_text())["chosen"]
-            for k, v in chosen.items():
-                if k not in sizes:
-                    raise ValueError(f"{k} is not a sized RO type ({', '.join(sizes)})")
-                if {d: len(x) for d, x in v.items()} != {d: len(x) for d, x in sizes[k].items()}:
-                    raise ValueError(f"{k} is {v}, not of the form {sizes[k]}")
+            for ro, given in chosen.items():
+                if ro not in sizes:
+                    raise ValueError(f"{ro} is not a sized RO type ({', '.join(sizes)})")
+                shape = {d: len(x) for d, x in sizes[ro].items()}
+                if {d: len(x) for d, x in given.items()} != shape:
+                    raise ValueError(f"{ro} is {given}, not of the form {sizes[ro]}")
         except (ValueError, KeyError, TypeError, AttributeError) as exc:
             raise SensorError(f"{SIZES_FILE} is garbled: {exc}")
         sizes.update(chosen)
@@ -130,14 +128,14 @@ class RoType:
         """The stage's .subckt as drawn (before the writer): the kit's cell or our template."""
         if self.kit_cell:
             return ""
-        inv = dict(INV, adn=_diff(INV["wn"])["ad"], pdn=_diff(INV["wn"])["pd"],
-                   adp=_diff(INV["wp"])["ad"], pdp=_diff(INV["wp"])["pd"])
+        inv = dict(INV, adn=_diffusion(INV["wn"])["ad"], pdn=_diffusion(INV["wn"])["pd"],
+                   adp=_diffusion(INV["wp"])["ad"], pdp=_diffusion(INV["wp"])["pd"])
         return render("ro_stage.subckt.j2", name=f"{self.name}_stage", about=self.about, inv=inv,
                       nload=_load(*self.nload) if self.nload else None,
                       pload=_load(*self.pload) if self.pload else None,
-                      npass=_dev(self.npass),
-                      pullup=_dev(self.pullup), ppass=_dev(self.ppass),
-                      pulldown=_dev(self.pulldown))
+                      npass=_device(self.npass),
+                      pullup=_device(self.pullup), ppass=_device(self.ppass),
+                      pulldown=_device(self.pulldown))
 
     def subckt(self, kit: Kit) -> nl.Subckt:
         if self.kit_cell:
@@ -147,8 +145,8 @@ class RoType:
     def roles(self, sub: nl.Subckt) -> list:
         """Port roles (in, out, VDD, VSS) in the subckt's port order."""
         if self.kit_cell:
-            m = {"A": "in", "Y": "out", "VDD": "VDD", "VSS": "VSS"}
-            return [m[p] for p in sub.ports]
+            role = {"A": "in", "Y": "out", "VDD": "VDD", "VSS": "VSS"}
+            return [role[p] for p in sub.ports]
         return list(sub.ports)
 
     def probe(self, k: int, stages: int) -> str:
@@ -161,24 +159,26 @@ class RoType:
 
 
 def ro_types(sizes: dict | None = None) -> dict:
-    s = sizes or default_sizes()
+    sizes = sizes or default_sizes()
     return {
         "ro1": RoType("ro1", "RO#1", "sg13g2_inv_1 as the kit draws it", kit_cell="sg13g2_inv_1"),
         "ro2": RoType("ro2", "RO#2", "an inverter followed by a series NMOS pass device (gate at "
                       "VDD) whose output a weak always-on PMOS restores to VDD",
-                      npass=s["ro2"]["npass"], pullup=s["ro2"]["pullup"]),
+                      npass=sizes["ro2"]["npass"], pullup=sizes["ro2"]["pullup"]),
         "ro3": RoType("ro3", "RO#3", "an inverter followed by a series PMOS pass device (gate at "
                       "VSS) whose output a weak always-on NMOS restores to VSS",
-                      ppass=s["ro3"]["ppass"], pulldown=s["ro3"]["pulldown"]),
+                      ppass=sizes["ro3"]["ppass"], pulldown=sizes["ro3"]["pulldown"]),
         "ro4": RoType("ro4", "RO#4", "an inverter followed by CMOS-controlled loads, sized for L_n",
-                      nload=s["ro4"]["nload"], pload=s["ro4"]["pload"]),
+                      nload=sizes["ro4"]["nload"], pload=sizes["ro4"]["pload"]),
         "ro5": RoType("ro5", "RO#5", "an inverter followed by CMOS-controlled loads, sized for L_p",
-                      nload=s["ro5"]["nload"], pload=s["ro5"]["pload"]),
+                      nload=sizes["ro5"]["nload"], pload=sizes["ro5"]["pload"]),
         "ro2pass": RoType("ro2pass", "RO#2 (Fig. 10 read literally)", "an inverter followed by a "
                           "series NMOS pass device, gate at VDD",
                           npass=[740, 130], candidate_only=True,
-                          note="stops or slows more than 3x in screening (design review L1); "
-                          "redesigned as ro2, whose weak PMOS restores the pass device's output"),
+                          note="stops or slows more than 3x in screening at high Vth_n (G at +3 "
+                          "sigma_G, or the pass device at +4.5 sigma_R), because the pass device "
+                          "leaves its output a threshold below VDD; redesigned as ro2, whose weak "
+                          "PMOS restores the pass device's output"),
         "ro2cap": RoType("ro2cap", "RO#2 candidate", "an inverter loaded by an NMOS-switched MOS "
                          "capacitor (switch gate at VDD)", nload=[740, 130, 1000, 500],
                          candidate_only=True,
@@ -205,9 +205,7 @@ def offsets_of(params: dict) -> nl.Offsets:
                       dl_p_nm=params.get("l_p", 0.0) * SIGMA_G["l_p"])
 
 
-# --------------------------------------------------------------------------------------------
-# Supplies from the shipped Liberty
-# --------------------------------------------------------------------------------------------
+# supplies from the shipped Liberty
 def supplies_from_liberty(kit: Kit, vds_max: float = 1.5) -> list:
     """The lowest nom_voltage of the shipped libraries, the typical 1.20 V library's, and the
     highest at or below the lv devices' 1.5 V: [(vdd, file), ...] low to high."""
@@ -246,13 +244,13 @@ def nominal_voltage(path: Path) -> float:
 def pick_supplies(found: list, vds_max: float = 1.5) -> list:
     """From [(nom_voltage, file)]: the lowest, the typical 1.20 V library's, and the highest at
     or below vds_max, low to high. Ties go to the file name first in order."""
-    typ = [x for x in found if Path(x[1]).name == "sg13g2_stdcell_typ_1p20V_25C.lib"]
-    if not typ:
+    typical = [x for x in found if Path(x[1]).name == "sg13g2_stdcell_typ_1p20V_25C.lib"]
+    if not typical:
         raise SensorError("the typical 1.20 V library sg13g2_stdcell_typ_1p20V_25C.lib is missing")
     low = min(found, key=lambda x: (x[0], Path(x[1]).name))
     allowed = [x for x in found if x[0] <= vds_max + 1e-9]
     high = min(allowed, key=lambda x: (-x[0], Path(x[1]).name))
-    out = sorted({low, typ[0], high}, key=lambda x: x[0])
+    out = sorted({low, typical[0], high}, key=lambda x: x[0])
     if len({v for v, _ in out}) != 3:
         raise SensorError(f"the shipped libraries give fewer than three supplies: {out}")
     return out
@@ -266,9 +264,7 @@ def sensor_name(t: str, vdd: float) -> str:
     return f"{t}@{vdd:.2f}"
 
 
-# --------------------------------------------------------------------------------------------
-# Decks
-# --------------------------------------------------------------------------------------------
+# decks
 @dataclass
 class Bench:
     kit: Kit
@@ -282,21 +278,23 @@ class Bench:
     def chain_deck(self, t: RoType, vdd: float) -> Deck:
         sub = t.subckt(self.kit)
         stage = f"{t.name}_stage"
-        text_net = nl.cell_subckt(sub, nl.Offsets(), name=stage)
+        stage_netlist = nl.cell_subckt(sub, nl.Offsets(), name=stage)
         first, last = CHAIN_FIRST, CHAIN_FIRST + CHAIN_M
 
         def probe(k):
             return f"xs{k}.x" if t.has_pass else f"n{k + 1}"
 
-        def dirs(k, rising_input):
-            # output of stage k after a rising input edge: falls for even k
+        def direction(k, rising_input):
+            # stage k's output falls after a rising input edge when k is even
             up = (k % 2 == 1) == rising_input
             return "RISE" if up else "FALL"
-        text = render("chain.sp.j2", **self.common(vdd), stage=stage, netlist=text_net,
+
+        text = render("chain.sp.j2", **self.common(vdd), stage=stage, netlist=stage_netlist,
                       ports=t.roles(sub), n=CHAIN_N, first=first, last=last, t_edge=0.5,
                       t_back=10.5, step_ps=5, stop_ns=21, probe_first=probe(first),
-                      probe_last=probe(last), dir_first=dirs(first, True), dir_last=dirs(last, True),
-                      dir_first_b=dirs(first, False), dir_last_b=dirs(last, False))
+                      probe_last=probe(last), dir_first=direction(first, True),
+                      dir_last=direction(last, True), dir_first_b=direction(first, False),
+                      dir_last_b=direction(last, False))
         return Deck(f"chain.{t.name}.{vdd_tag(vdd)}", text)
 
     def ring_deck(self, t: RoType, vdd: float, name: str, what: str, step_ps: float,
@@ -379,9 +377,7 @@ def fit_sensitivity(points: dict) -> tuple[float, float]:
     return float(k), float(c)
 
 
-# --------------------------------------------------------------------------------------------
-# Phases
-# --------------------------------------------------------------------------------------------
+# studies and the run
 SCREEN_FILE = Path(__file__).with_name("ro_screening.json")
 SCREEN_STAGES = 21     # screening runs at CI scale: one weak device weighs most in a short ring
 
@@ -409,8 +405,8 @@ class Study:
 
     def chains(self, types: list) -> None:
         todo = [(t, v) for t in types for v in self.vdds if (t.name, v) not in self.nominal]
-        res = self.runner.run([self.bench.chain_deck(t, v) for t, v in todo])
-        for (t, v), m in zip(todo, res):
+        results = self.runner.run([self.bench.chain_deck(t, v) for t, v in todo])
+        for (t, v), m in zip(todo, results):
             td_ps = (m["d_a"] + m["d_b"]) / (2 * CHAIN_M) * 1e12
             self.nominal[(t.name, v)] = {"stage_delay_ps": td_ps, "step_ps": time_step_ps(td_ps),
                                          "period_pred_ns": 2 * self.stages * td_ps * 1e-3}
@@ -418,10 +414,10 @@ class Study:
     def deck(self, t: RoType, v: float, tag: str, what: str, window=WINDOW_NOMINAL,
              offsets=nl.Offsets(), weak=None, step=None, per_stage=None,
              reading: Reading = READING) -> Deck:
-        n = self.nominal[(t.name, v)]
+        nominal = self.nominal[(t.name, v)]
         return self.bench.ring_deck(t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.{tag}", what,
-                                    step or n["step_ps"], n["period_pred_ns"], window, offsets, weak,
-                                    per_stage, reading)
+                                    step or nominal["step_ps"], nominal["period_pred_ns"], window,
+                                    offsets, weak, per_stage, reading)
 
     def frequency(self, m: dict, reading: Reading = READING) -> float:
         """Hz, from a ring deck's measures."""
@@ -430,15 +426,15 @@ class Study:
     def estimate(self, plan: list) -> float:
         """Core-hours: a ring deck costs about (its stages / a chain's) x (its steps / a chain's)
         chains, from the chains' own seconds in this run (a chain: 21 ns at 5 ps)."""
-        secs = list(self.runner.deck_seconds.values())
-        chain_s = sum(secs) / len(secs) if secs else 3.0
-        est = 0.0
-        for d, window, t, v, step in plan:
-            n = self.nominal[(t.name, v)]
+        seconds = list(self.runner.deck_seconds.values())
+        chain_seconds = sum(seconds) / len(seconds) if seconds else 3.0
+        total = 0.0
+        for _, window, t, v, step in plan:
+            nominal = self.nominal[(t.name, v)]
             # autostop ends a ring at its last counted crossing, not at its window
-            steps = READING.periods * n["period_pred_ns"] * 1e3 / (step or n["step_ps"])
-            est += chain_s * (self.stages / CHAIN_N) * steps / (21e3 / 5.0)
-        return est / 3600
+            steps = READING.periods * nominal["period_pred_ns"] * 1e3 / (step or nominal["step_ps"])
+            total += chain_seconds * (self.stages / CHAIN_N) * steps / (21e3 / 5.0)
+        return total / 3600
 
     def run_plan(self, plan: list, failures="raise") -> list:
         print(f"[sensors] {len(plan)} ring decks, estimated {self.estimate(plan):.2f} core-hours "
@@ -474,18 +470,19 @@ def pick_sizes(rows: list, share: str) -> dict:
     return min(rows, key=lambda r: (-r[share], json.dumps(r["sizes"])))["sizes"]
 
 
-def weak_decks(kit: Kit, st: "Study", t: RoType, v: float, reading: Reading = READING) -> list:
+def weak_decks(kit: Kit, study: "Study", t: RoType, v: float, reading: Reading = READING) -> list:
     """The screening's weak-device points of one sensor: each device of stage 0 alone at
     +SCREEN_R_SIGMAS sigma_R at the box's largest sigma_R, on Vth and L. [(label, deck)]"""
     out = []
     for d in t.subckt(kit).devices:
-        w = {d.inst: (SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"vth_{d.kind}"],
-                      SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"l_{d.kind}"])}
-        lab = f"X{d.inst}+{SCREEN_R_SIGMAS:g}R"
-        tag = f"screen.{lab}" + reading_suffix(reading)
-        out.append((lab, st.deck(t, v, tag, f"screening: X{d.inst} of stage 0 at "
-                                 f"+{SCREEN_R_SIGMAS:g} sigma_R, sigma_R = {BOX_SIGMA_R_MAX:g} x "
-                                 "nominal, on Vth and L", WINDOW_SCREEN, weak=w, reading=reading)))
+        weak = {d.inst: (SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"vth_{d.kind}"],
+                         SCREEN_R_SIGMAS * BOX_SIGMA_R_MAX * SIGMA_R[f"l_{d.kind}"])}
+        label = f"X{d.inst}+{SCREEN_R_SIGMAS:g}R"
+        tag = f"screen.{label}" + reading_suffix(reading)
+        out.append((label, study.deck(t, v, tag, f"screening: X{d.inst} of stage 0 at "
+                                      f"+{SCREEN_R_SIGMAS:g} sigma_R, sigma_R = "
+                                      f"{BOX_SIGMA_R_MAX:g} x nominal, on Vth and L",
+                                      WINDOW_SCREEN, weak=weak, reading=reading)))
     return out
 
 
@@ -493,46 +490,47 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
     """Every candidate at the trained box's corners (G at +-3 sigma_G, all 16 sign patterns; each
     device of stage 0 alone at +4.5 sigma_R at the box's largest sigma_R, on Vth and L), at each
     supply, at SCREEN_STAGES stages. A point that stops, or slows more than 3x, fails it."""
-    st = Study(kit, SCREEN_STAGES, vdds, build, jobs, stream, "sensors screening")
+    study = Study(kit, SCREEN_STAGES, vdds, build, jobs, stream, "sensors screening")
     types = list(ro_types().values())
-    st.chains(types)
+    study.chains(types)
     plan, meta = [], []
     for t in types:
         for v in vdds:
-            plan.append((st.deck(t, v, "nom", "nominal"), WINDOW_NOMINAL, t, v, None))
+            plan.append((study.deck(t, v, "nom", "nominal"), WINDOW_NOMINAL, t, v, None))
             meta.append((t, v, "nominal"))
             for signs in itertools.product((-1, 1), repeat=4):
-                lab = "G" + "".join("+" if x > 0 else "-" for x in signs)
-                off = offsets_of(dict(zip(PARAMS, (x * BOX_G_SIGMAS for x in signs))))
-                plan.append((st.deck(t, v, f"screen.{lab}", f"screening at G {lab[1:]} 3 sigma_G "
-                                     "(vth_n, vth_p, l_n, l_p)", WINDOW_SCREEN, off),
+                label = "G" + "".join("+" if x > 0 else "-" for x in signs)
+                offsets = offsets_of(dict(zip(PARAMS, (x * BOX_G_SIGMAS for x in signs))))
+                plan.append((study.deck(t, v, f"screen.{label}", f"screening at G {label[1:]} 3 "
+                                        "sigma_G (vth_n, vth_p, l_n, l_p)", WINDOW_SCREEN,
+                                        offsets),
                              WINDOW_SCREEN, t, v, None))
-                meta.append((t, v, lab))
-            for lab, deck in weak_decks(kit, st, t, v):
+                meta.append((t, v, label))
+            for label, deck in weak_decks(kit, study, t, v):
                 plan.append((deck, WINDOW_SCREEN, t, v, None))
-                meta.append((t, v, lab))
-    res = st.run_plan(plan, failures="return")
-    for r in res:
+                meta.append((t, v, label))
+    results = study.run_plan(plan, failures="return")
+    for r in results:
         if isinstance(r, SpiceError) and not (isinstance(r, MeasureError) and r.only_unmet):
             raise SensorError(f"a screening deck failed, and not because its ring stopped: {r}")
     f0 = {}
-    for (t, v, lab), r in zip(meta, res):
-        if lab == "nominal":
+    for (t, v, label), r in zip(meta, results):
+        if label == "nominal":
             if isinstance(r, SpiceError):
                 raise SensorError(f"{t.name} at {v:g} V does not oscillate at nominal: {r}")
-            f0[(t.name, v)] = st.frequency(r)
+            f0[(t.name, v)] = study.frequency(r)
     rows, left_out = [], {}
-    for (t, v, lab), r in zip(meta, res):
-        if lab == "nominal":
+    for (t, v, label), r in zip(meta, results):
+        if label == "nominal":
             continue
-        f = None if isinstance(r, SpiceError) else st.frequency(r)
+        f = None if isinstance(r, SpiceError) else study.frequency(r)
         slow, verdict = screen_verdict(f0[(t.name, v)], f)
-        rows.append({"sensor": sensor_name(t.name, v), "point": lab,
+        rows.append({"sensor": sensor_name(t.name, v), "point": label,
                      "freq_MHz": None if f is None else round(f / 1e6, 3),
                      "f0_MHz": round(f0[(t.name, v)] / 1e6, 3),
                      "slowdown": None if slow is None else round(slow, 4), "verdict": verdict})
         if verdict != "ok":
-            left_out.setdefault(sensor_name(t.name, v), []).append(f"{lab}: {verdict}")
+            left_out.setdefault(sensor_name(t.name, v), []).append(f"{label}: {verdict}")
     worst = worst_points(rows)
     return {"generated_by": "python -m murocor.sensors --screen (murocor/sensors.py); do not edit",
             "stages": SCREEN_STAGES, "supplies": vdds, "corner": kit.corner,
@@ -540,8 +538,8 @@ def screen(kit: Kit, vdds: list, build: Path, jobs, stream=None) -> dict:
             "reading": reading_record(), "left_out": left_out,
             "worst": {k: {"slowdown": None if math.isinf(s) else s, "point": p}
                       for k, (s, p) in sorted(worst.items())},
-            "rows": rows, "decks": len(plan) + len(st.nominal),
-            "core_seconds": round(st.runner.stats["seconds_all"], 1)}
+            "rows": rows, "decks": len(plan) + len(study.nominal),
+            "core_seconds": round(study.runner.stats["seconds_all"], 1)}
 
 
 def sweep(kit: Kit, vdd: float, build: Path, jobs, stream=None) -> dict:
@@ -551,29 +549,29 @@ def sweep(kit: Kit, vdd: float, build: Path, jobs, stream=None) -> dict:
     grid = []
     for wn, ln, wp, lp in itertools.product((300, 1000), (130, 500), (300, 1000), (130, 500)):
         grid.append({"nload": [wn, 130, 1000, ln], "pload": [wp, 130, 1000, lp]})
-    types = [RoType(f"sz{i}", "RO#4/5 candidate", f"switched loads {g}", nload=g["nload"],
-                    pload=g["pload"]) for i, g in enumerate(grid)]
-    st = Study(kit, SCREEN_STAGES, [vdd], build, jobs, stream, "sensors sizing sweep")
-    st.chains(types)
+    types = [RoType(f"sz{i}", "RO#4/5 candidate", f"switched loads {sizes}",
+                    nload=sizes["nload"], pload=sizes["pload"]) for i, sizes in enumerate(grid)]
+    study = Study(kit, SCREEN_STAGES, [vdd], build, jobs, stream, "sensors sizing sweep")
+    study.chains(types)
     plan, meta = [], []
     for t in types:
-        plan.append((st.deck(t, vdd, "nom", "nominal"), WINDOW_NOMINAL, t, vdd, None))
+        plan.append((study.deck(t, vdd, "nom", "nominal"), WINDOW_NOMINAL, t, vdd, None))
         meta.append((t, None, 0))
         for p in PARAMS:
             for x in (-1.0, 1.0):
-                plan.append((st.deck(t, vdd, f"sweep.{p}{x:+g}", f"{p} at {x:+g} sigma_G",
-                                     offsets=offsets_of({p: x})), WINDOW_NOMINAL, t, vdd, None))
+                plan.append((study.deck(t, vdd, f"sweep.{p}{x:+g}", f"{p} at {x:+g} sigma_G",
+                                        offsets=offsets_of({p: x})), WINDOW_NOMINAL, t, vdd, None))
                 meta.append((t, p, x))
-    res = st.run_plan(plan)
+    results = study.run_plan(plan)
     f = {}
-    for (t, p, x), r in zip(meta, res):
-        f[(t.name, p, x)] = st.frequency(r)
+    for (t, p, x), r in zip(meta, results):
+        f[(t.name, p, x)] = study.frequency(r)
     rows = []
-    for t, g in zip(types, grid):
+    for t, sizes in zip(types, grid):
         f0 = f[(t.name, None, 0)]
         k = [100 * (f[(t.name, p, 1.0)] - f[(t.name, p, -1.0)]) / (2 * f0) for p in PARAMS]
         norm = float(np.linalg.norm(k))
-        rows.append({"sizes": g, "f0_MHz": f0 / 1e6, "k": k,
+        rows.append({"sizes": sizes, "f0_MHz": f0 / 1e6, "k": k,
                      "share_l_n": abs(k[2]) / norm, "share_l_p": abs(k[3]) / norm})
     chosen = {"ro4": pick_sizes(rows, "share_l_n"), "ro5": pick_sizes(rows, "share_l_p")}
     return {"generated_by": "python -m murocor.sensors --sweep (murocor/sensors.py); do not edit",
@@ -581,7 +579,7 @@ def sweep(kit: Kit, vdd: float, build: Path, jobs, stream=None) -> dict:
             "sizes_order": "[switch w, switch l, capacitor w, capacitor l] in nm",
             "chosen": chosen, "rows": rows,
             "decks": len(plan) + len(types),
-            "core_seconds": round(st.runner.stats["seconds_all"], 1)}
+            "core_seconds": round(study.runner.stats["seconds_all"], 1)}
 
 
 def load_screening(kit: Kit, types: list, vdds: list) -> dict:
@@ -589,10 +587,11 @@ def load_screening(kit: Kit, types: list, vdds: list) -> dict:
     if not SCREEN_FILE.exists():
         raise SensorError(f"{SCREEN_FILE.name} is missing: run `python -m murocor.sensors --screen`")
     try:
-        rec = json.loads(SCREEN_FILE.read_text())
-        designs, left_out, sup = rec["designs"], rec["left_out"], rec["supplies"]
-        corner = rec["corner"]
-        if not (isinstance(designs, dict) and isinstance(left_out, dict) and isinstance(sup, list)):
+        record = json.loads(SCREEN_FILE.read_text())
+        designs, left_out = record["designs"], record["left_out"]
+        supplies, corner = record["supplies"], record["corner"]
+        if not (isinstance(designs, dict) and isinstance(left_out, dict)
+                and isinstance(supplies, list)):
             raise TypeError("designs and left_out must be maps, supplies a list")
         if not all(isinstance(v, list) and all(isinstance(x, str) for x in v)
                    for v in left_out.values()):
@@ -607,8 +606,8 @@ def load_screening(kit: Kit, types: list, vdds: list) -> dict:
         if designs.get(t.name) != design_hash(kit, t):
             raise SensorError(f"{where} is stale for {t.name} (its "
                               f"design changed): rerun `python -m murocor.sensors --screen`")
-    if any(v not in sup for v in vdds):
-        raise SensorError(f"{where} covers supplies {sup}, not {vdds}")
+    if any(v not in supplies for v in vdds):
+        raise SensorError(f"{where} covers supplies {supplies}, not {vdds}")
     return left_out
 
 
@@ -634,16 +633,16 @@ def check_options(stages: int, set_size: int, types: list | None) -> list:
 def check_request(kit: Kit, stages: int, vdds: list, set_size: int, types: list | None) -> tuple:
     """Every name, count and supply of a sensors run, checked before its first deck. Returns the
     RO types in their own order and the screening's left-out sensors."""
-    tl = check_options(stages, set_size, types)
+    ring_types = check_options(stages, set_size, types)
     if not vdds or any(not v > 0 for v in vdds) or len(set(vdds)) != len(vdds):
         raise SensorError(f"supplies {vdds}: give distinct positive volts")
-    left_out = load_screening(kit, tl, vdds)
-    kept = [sensor_name(t.name, v) for t in tl for v in vdds
+    left_out = load_screening(kit, ring_types, vdds)
+    kept = [sensor_name(t.name, v) for t in ring_types for v in vdds
             if sensor_name(t.name, v) not in left_out]
     if len(kept) < set_size:
         raise SensorError(f"--set-size {set_size}: the run has only {len(kept)} sensors that "
                           f"passed screening ({', '.join(kept) or 'none'})")
-    return tl, left_out
+    return ring_types, left_out
 
 
 def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_size: int = 4,
@@ -652,38 +651,43 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
     outputs go to build/sensors/{key}/ together, once every deck has run."""
     stream = stream if stream is not None else sys.stderr
     vdds = sorted(vdds)
-    tl, left_out = check_request(kit, stages, vdds, set_size, types)
-    key = run_key(stages, vdds, kit.corner, [t.name for t in tl], set_size)
+    ring_types, left_out = check_request(kit, stages, vdds, set_size, types)
+    key = run_key(stages, vdds, kit.corner, [t.name for t in ring_types], set_size)
     out = build / "sensors" / key
-    st = Study(kit, stages, vdds, build, jobs, stream, f"sensors {key}")
-    st.chains(tl)
+    study = Study(kit, stages, vdds, build, jobs, stream, f"sensors {key}")
+    study.chains(ring_types)
+
+    # ring decks
     plan, meta = [], []
-    typ = sorted(vdds)[len(vdds) // 2]
-    for t in tl:
+    typical = sorted(vdds)[len(vdds) // 2]
+    for t in ring_types:
         for v in vdds:
             if sensor_name(t.name, v) in left_out:
                 continue
-            plan.append((st.deck(t, v, "nom", "nominal"), WINDOW_NOMINAL, t, v, None))
+            plan.append((study.deck(t, v, "nom", "nominal"), WINDOW_NOMINAL, t, v, None))
             meta.append((t, v, None, 0.0))
             for p in PARAMS:
                 for x in SENS_POINTS:
-                    plan.append((st.deck(t, v, f"sens.{p}{x:+g}", f"{p} at {x:+g} sigma_G",
-                                         offsets=offsets_of({p: x})), WINDOW_NOMINAL, t, v, None))
+                    plan.append((study.deck(t, v, f"sens.{p}{x:+g}", f"{p} at {x:+g} sigma_G",
+                                            offsets=offsets_of({p: x})),
+                                 WINDOW_NOMINAL, t, v, None))
                     meta.append((t, v, p, x))
-        if sensor_name(t.name, typ) not in left_out:
-            plan.append((st.deck(t, typ, "step2ps", "time-step check at 2 ps", step=2.0),
-                         WINDOW_NOMINAL, t, typ, 2.0))
-            meta.append((t, typ, "step", 2.0))
-    print(f"[sensors] {key}: {len(plan) + len(st.nominal)} decks in all", file=stream)
+        if sensor_name(t.name, typical) not in left_out:
+            plan.append((study.deck(t, typical, "step2ps", "time-step check at 2 ps", step=2.0),
+                         WINDOW_NOMINAL, t, typical, 2.0))
+            meta.append((t, typical, "step", 2.0))
+    print(f"[sensors] {key}: {len(plan) + len(study.nominal)} decks in all", file=stream)
     if estimate_only:
-        print(f"[sensors] estimated {st.estimate(plan):.2f} core-hours; stopping (--estimate-only)",
-              file=stream)
+        print(f"[sensors] estimated {study.estimate(plan):.2f} core-hours; stopping "
+              "(--estimate-only)", file=stream)
         return out
-    res = st.run_plan(plan)     # a ring that stops raises: it has no frequency
-    f = {(t.name, v, p, x): st.frequency(r) for (t, v, p, x), r in zip(meta, res)}
+    # a ring that stops raises here, because it has no frequency
+    results = study.run_plan(plan)
+    f = {(t.name, v, p, x): study.frequency(r) for (t, v, p, x), r in zip(meta, results)}
 
+    # sensitivity table
     rows, vectors = [], {}
-    for t in tl:
+    for t in ring_types:
         for v in vdds:
             name = sensor_name(t.name, v)
             if name in left_out:
@@ -693,43 +697,46 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
             f0 = f[(t.name, v, None, 0.0)]
             row = {"sensor": name, "type": t.name, "paper": t.paper, "vdd": v,
                    "f0_MHz": round(f0 / 1e6, 4),
-                   "stage_delay_ps": round(st.nominal[(t.name, v)]["stage_delay_ps"], 3),
-                   "step_ps": st.nominal[(t.name, v)]["step_ps"]}
-            vec = []
+                   "stage_delay_ps": round(study.nominal[(t.name, v)]["stage_delay_ps"], 3),
+                   "step_ps": study.nominal[(t.name, v)]["step_ps"]}
+            vector = []
             for p in PARAMS:
-                pts = {0.0: 0.0}
+                points = {0.0: 0.0}
                 for x in SENS_POINTS:
-                    pts[x] = 100.0 * (f[(t.name, v, p, x)] / f0 - 1.0)
-                k, c = central_sensitivity(pts)
+                    points[x] = 100.0 * (f[(t.name, v, p, x)] / f0 - 1.0)
+                k, c = central_sensitivity(points)
                 row[f"k_{p}"], row[f"c_{p}"] = round(k, 5), round(c, 5)
-                vec.append(k)
+                vector.append(k)
             for p in PARAMS:
                 for x in SENS_POINTS:
                     row[f"dF_{p}_{x:+g}"] = round(100.0 * (f[(t.name, v, p, x)] / f0 - 1.0), 5)
             row["screening"] = "ok"
             rows.append(row)
-            vectors[name] = vec
+            vectors[name] = vector
     fields = []
     for r in rows:
         fields += [k for k in r if k not in fields]
     table = io.StringIO(newline="")
-    w = csv.DictWriter(table, fieldnames=fields)
-    w.writeheader()
-    w.writerows(rows)
+    writer = csv.DictWriter(table, fieldnames=fields)
+    writer.writeheader()
+    writer.writerows(rows)
+
+    # time-step check
     steps = []
-    for t in tl:
-        if (t.name, typ, "step", 2.0) in f:
-            a, b = f[(t.name, typ, None, 0.0)], f[(t.name, typ, "step", 2.0)]
-            steps.append({"type": t.name, "vdd": typ, "step_ps": st.nominal[(t.name, typ)]["step_ps"],
-                          "f_MHz": round(a / 1e6, 4), "f_2ps_MHz": round(b / 1e6, 4),
-                          "diff_pct": round(100 * (a / b - 1), 4)})
+    for t in ring_types:
+        if (t.name, typical, "step", 2.0) in f:
+            f_own, f_2ps = f[(t.name, typical, None, 0.0)], f[(t.name, typical, "step", 2.0)]
+            steps.append({"type": t.name, "vdd": typical,
+                          "step_ps": study.nominal[(t.name, typical)]["step_ps"],
+                          "f_MHz": round(f_own / 1e6, 4), "f_2ps_MHz": round(f_2ps / 1e6, 4),
+                          "diff_pct": round(100 * (f_own / f_2ps - 1), 4)})
 
     scored = score_sets(list(vectors), vectors, set_size)
     sets = {"estimation": estimation_set(scored), "eq4-best": scored[0], "eq4-worst": scored[-1]}
     roset = {"generated_by": "murocor sensors (murocor/sensors.py)", "key": key,
              "stages": stages, "supplies": vdds, "corner": kit.corner,
-             "types": [t.name for t in tl], "set_size": set_size,
-             "designs": {t.name: design_hash(kit, t) for t in tl},
+             "types": [t.name for t in ring_types], "set_size": set_size,
+             "designs": {t.name: design_hash(kit, t) for t in ring_types},
              "params": list(PARAMS), "units": "% frequency per sigma_G",
              "sigma_G": SIGMA_G, "sigma_R": SIGMA_R,
              "trained_box": {"G": {p: [-BOX_G_SIGMAS * SIGMA_G[p], BOX_G_SIGMAS * SIGMA_G[p]]
@@ -740,8 +747,8 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
              "sets_scored": len(scored), "left_out": left_out, "vectors": vectors,
              "nominal_MHz": {r["sensor"]: r["f0_MHz"] for r in rows if "f0_MHz" in r},
              "reading": reading_record(), "levels_sigma_G": [-1.0, 0.0, 1.0],
-             "decks": len(plan) + len(st.nominal),
-             "core_seconds": round(st.runner.stats["seconds_all"], 1),
+             "decks": len(plan) + len(study.nominal),
+             "core_seconds": round(study.runner.stats["seconds_all"], 1),
              "commit": source_commit()}
     replace_folder(out, {"sensitivity.csv": table.getvalue(),
                          "timestep.json": json.dumps(steps, indent=1) + "\n",
@@ -750,8 +757,8 @@ def run(kit: Kit, stages: int, vdds: list, build: Path, jobs: int | None, set_si
         print(f"[sensors] {label} set: {', '.join(x['set'])}: Vth gain {x['vth_gain']:.3g} sigma_G "
               f"per %, RMSE {x['rmse_deg']:.2f} deg, cond(K) {x['cond_K']:.3g}", file=stream)
     print(f"[sensors] wrote {out}/sensitivity.csv, roset.json, timestep.json "
-          f"({st.runner.stats['simulated']} decks simulated, {st.runner.stats['hits']} from cache, "
-          f"{st.runner.stats['seconds'] / 60:.1f} core-minutes)", file=stream)
+          f"({study.runner.stats['simulated']} decks simulated, {study.runner.stats['hits']} from "
+          f"cache, {study.runner.stats['seconds'] / 60:.1f} core-minutes)", file=stream)
     return out
 
 
@@ -759,10 +766,10 @@ def _supplies(args, kit) -> list:
     if args.vdd_from_liberty and args.vdd:
         raise SensorError("give --vdd-from-liberty or --vdd, not both")
     if args.vdd_from_liberty:
-        sup = supplies_from_liberty(kit)
-        for v, f in sup:
-            print(f"[sensors] supply {v:g} V from {f}", file=sys.stderr)
-        return [v for v, _ in sup]
+        found = supplies_from_liberty(kit)
+        for v, path in found:
+            print(f"[sensors] supply {v:g} V from {path}", file=sys.stderr)
+        return [v for v, _ in found]
     if args.vdd:
         try:
             return sorted(float(x) for x in args.vdd.split(","))
@@ -813,30 +820,29 @@ def add_parser(sub) -> None:
 
 
 def study_main(argv=None) -> int:
-    """python -m murocor.sensors --sweep | --screen: the design studies, recorded in
-    murocor/ro_sizes.json and murocor/ro_screening.json (generated; do not edit)."""
-    ap = parser("python -m murocor.sensors", description=study_main.__doc__)
-    g = ap.add_mutually_exclusive_group(required=True)
-    g.add_argument("--sweep", action="store_true", help="the ro4/ro5 sizing sweep")
-    g.add_argument("--screen", action="store_true", help="every candidate at the trained box's "
-                   "corners, at the corner tt")
+    ap = parser("python -m murocor.sensors", description="The ring design studies, recorded in "
+                "murocor/ro_sizes.json and murocor/ro_screening.json.")
+    group = ap.add_mutually_exclusive_group(required=True)
+    group.add_argument("--sweep", action="store_true", help="the ro4/ro5 sizing sweep")
+    group.add_argument("--screen", action="store_true", help="every candidate at the trained "
+                       "box's corners, at the corner tt")
     ap.add_argument("--jobs", type=positive_int, default=default_jobs(),
                     help="ngspice runs at once (default: %(default)s, the core count)")
     ap.add_argument("--build", default="build", help="folder for run folders and cache")
-    a = ap.parse_args(argv)
+    args = ap.parse_args(argv)
 
     def go() -> int:
         kit = Kit.from_env()
-        build = build_folder(a.build)
+        build = build_folder(args.build)
         vdds = [v for v, _ in supplies_from_liberty(kit)]
-        if a.sweep:
-            rec = sweep(kit, sorted(vdds)[1], build, a.jobs)
-            SIZES_FILE.write_text(json.dumps(rec, indent=1) + "\n")
-            print(f"chosen sizes: {rec['chosen']}")
+        if args.sweep:
+            record = sweep(kit, sorted(vdds)[1], build, args.jobs)
+            SIZES_FILE.write_text(json.dumps(record, indent=1) + "\n")
+            print(f"chosen sizes: {record['chosen']}")
         else:
-            rec = screen(kit, vdds, build, a.jobs)
-            SCREEN_FILE.write_text(json.dumps(rec, indent=1) + "\n")
-            print(f"left out: {json.dumps(rec['left_out'], indent=1)}")
+            record = screen(kit, vdds, build, args.jobs)
+            SCREEN_FILE.write_text(json.dumps(record, indent=1) + "\n")
+            print(f"left out: {json.dumps(record['left_out'], indent=1)}")
         return 0
     return guarded("murocor sensors study", go, ERRORS)
 

@@ -1,19 +1,3 @@
-"""Thin job control for ngspice (the plan, section "Runner").
-
-- Decks are jinja2 templates in murocor/decks/*.sp.j2; every one says `.options num_threads=1`.
-- `jobs` workers, one run folder each (build/run/p{pid}.*/w{NN}/, removed after the batch, so
-  two commands can share a build folder and its cache), one `ngspice -b` a deck.
-- Every `.measure` a deck declares must come back as a number: a failed, missing or non-numeric
-  measure raises SpiceError naming the deck; the deck and its log are kept in build/failed/.
-  No run gets a default value and no failed deck is cached.
-- Cache (build/cache/): keyed by the expanded deck: its text, the bytes of every file it includes
-  (netlists, model libraries, recursively), the .spiceinit and the OSDI models it loads, and the
-  ngspice version (design review L5). Entries are written to a temporary file and renamed, so a
-  stopped command started again reruns only what is missing.
-- Ctrl-C or SIGTERM stops the batch: running decks are killed and are not failed decks (neither
-  cached nor kept in build/failed/). A deck that passes removes its earlier build/failed/ copy.
-- Progress: one stderr line each 5% of a batch's decks (done, failed, cache hits, decks a second).
-"""
 from __future__ import annotations
 
 import hashlib
@@ -37,8 +21,7 @@ import jinja2
 from .kit import Kit, ngspice_version
 
 DECK_DIR = Path(__file__).with_name("decks")
-# A deck still running after this long is stopped and counted as failed: a safety net only, it
-# never turns into a value.
+# a deck still running after this long is killed and counted as failed, never given a value
 DECK_TIMEOUT_S = 3600
 
 
@@ -110,8 +93,8 @@ def included_files(text: str, search: list[Path], seen: set | None = None) -> li
         if line.lstrip().lower().startswith(".lib") and len(line.split()) < 3:
             continue  # a `.lib section` header inside a library, not an include
         p = Path(name)
-        cands = [p] if p.is_absolute() else [*(d / p for d in search)]
-        found = next((c for c in cands if c.is_file()), None)
+        candidates = [p] if p.is_absolute() else [*(d / p for d in search)]
+        found = next((c for c in candidates if c.is_file()), None)
         if found is None:
             raise SpiceError(f"included file {name} is not found (looked in: "
                              + ", ".join(str(d) for d in search) + ")")
@@ -141,7 +124,7 @@ def cache_key(kit: Kit, deck: Deck) -> str:
     return h.hexdigest()
 
 
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def parse_measures(deck: Deck, log: str) -> dict:
@@ -167,7 +150,7 @@ def parse_measures(deck: Deck, log: str) -> dict:
         if len(lines) > 1:
             problems.append(f"{name}: printed {len(lines)} times")
             continue
-        m = re.match(rf"({_NUM})(?:\s|$)", lines[0].strip())
+        m = re.match(rf"({_NUMBER})(?:\s|$)", lines[0].strip())
         if not m:
             problems.append(f"{name}: not a number ({lines[0].strip()[:40]!r})")
             continue
@@ -196,8 +179,8 @@ class Runner:
         self.label = label
         self.use_cache = use_cache
         self.stream = stream if stream is not None else sys.stderr
-        # seconds: ngspice seconds of the decks simulated now; seconds_all adds the seconds the
-        # cache recorded for the decks it served, so a report can give a run's whole cost
+        # seconds_all adds the seconds the cache recorded for the decks it served, so a report can
+        # give a run's whole cost
         self.stats = {"decks": 0, "hits": 0, "simulated": 0, "failed": 0, "seconds": 0.0,
                       "seconds_all": 0.0}
         self.deck_seconds: dict = {}   # ngspice seconds of each deck simulated (not cache hits)
@@ -206,7 +189,7 @@ class Runner:
         self._running: set = set()
         self._running_lock = threading.Lock()
 
-    # -- cache --------------------------------------------------------------------------------
+    # cache
     def _cache_path(self, key: str) -> Path:
         return self.build / "cache" / key[:2] / f"{key}.json"
 
@@ -227,7 +210,7 @@ class Runner:
         tmp.write_text(json.dumps({"deck": deck.name, "measures": measures, "seconds": seconds}))
         tmp.replace(p)
 
-    # -- one deck -----------------------------------------------------------------------------
+    # one deck
     def _failed_folder(self, deck: Deck) -> Path:
         return self.build / "failed" / re.sub(r"[^\w.-]", "_", deck.name)
 
@@ -237,8 +220,8 @@ class Runner:
             shutil.rmtree(folder)
         self.kit.prepare_run_folder(folder)
         (folder / "deck.sp").write_text(deck.text)
-        t0 = time.monotonic()
-        # own session: Ctrl-C in a terminal reaches murocor alone, which stops its decks itself
+        start = time.monotonic()
+        # own session, so Ctrl-C in a terminal reaches murocor alone and murocor stops its decks
         proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.kit.env(),
                                 stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                 stderr=subprocess.PIPE, text=True, start_new_session=True)
@@ -257,22 +240,22 @@ class Runner:
         finally:
             with self._running_lock:
                 self._running.discard(proc)
-        seconds = time.monotonic() - t0
+        seconds = time.monotonic() - start
         if code != 0 and self._stop.is_set():
             return None
         (folder / "deck.log").write_text(log)
         keep = self._failed_folder(deck)
         try:
             if code != 0:
+                errors = [line for line in log.splitlines() if "rror" in line]
                 raise SpiceError(f"deck {deck.name}: ngspice exited {code}: "
-                                 + " | ".join(l for l in log.splitlines() if "rror" in l)[:400])
+                                 + " | ".join(errors)[:400])
             measures = parse_measures(deck, log)
         except SpiceError:
             if keep.exists():
                 shutil.rmtree(keep)
             shutil.copytree(folder, keep)
             raise
-        # a deck that fails no more leaves no stale copy behind
         if keep.exists():
             shutil.rmtree(keep)
         return measures, seconds
@@ -284,7 +267,7 @@ class Runner:
                 if proc.poll() is None:
                     proc.kill()
 
-    # -- a batch ------------------------------------------------------------------------------
+    # a batch
     def run(self, decks: list[Deck], failures: str = "raise", progress: bool = True) -> list:
         """Measures of every deck, in order. Every deck is tried; then, if any failed, one
         SpiceError lists them (the good ones are cached, so a rerun simulates only the rest).
@@ -308,7 +291,7 @@ class Runner:
         n = len(decks)
         results: list = [None] * n
         errors: list = []
-        # run folders of this batch alone: other murocor commands may share the build folder
+        # run folders of this batch alone, because other commands may share the build folder
         (self.build / "run").mkdir(parents=True, exist_ok=True)
         batch = Path(tempfile.mkdtemp(prefix=f"p{os.getpid()}.", dir=self.build / "run"))
         free: queue.Queue = queue.Queue()
@@ -318,17 +301,17 @@ class Runner:
         done = {"n": 0, "failed": 0, "hits": 0, "next": 0.05}
         interrupted: list = []
         self._stop.clear()
-        t_start = time.monotonic()
+        started = time.monotonic()
 
         def report_progress():
             if not progress:
                 return
-            frac = done["n"] / n
-            if frac + 1e-12 >= done["next"] or done["n"] == n:
-                while done["next"] <= frac + 1e-12:
+            share = done["n"] / n
+            if share + 1e-12 >= done["next"] or done["n"] == n:
+                while done["next"] <= share + 1e-12:
                     done["next"] += 0.05
-                rate = done["n"] / max(time.monotonic() - t_start, 1e-9)
-                print(f"[{self.label}] {done['n']}/{n} decks ({100 * frac:.0f}%), "
+                rate = done["n"] / max(time.monotonic() - started, 1e-9)
+                print(f"[{self.label}] {done['n']}/{n} decks ({100 * share:.0f}%), "
                       f"{done['failed']} failed, {done['hits']} from cache, {rate:.2f} decks/s",
                       file=self.stream, flush=True)
 
@@ -338,12 +321,12 @@ class Runner:
             hit = self._cache_get(key)
             if hit is not None:
                 # a cached entry must still hold every measure the deck declares
-                measures, secs = hit
+                measures, seconds = hit
                 if set(measures) == set(deck.measures()):
                     with lock:
                         results[i] = measures
-                        self.stats["seconds_all"] += secs
-                        self.recorded_seconds[deck.name] = round(secs, 3)
+                        self.stats["seconds_all"] += seconds
+                        self.recorded_seconds[deck.name] = round(seconds, 3)
                         done["n"] += 1
                         done["hits"] += 1
                         report_progress()
@@ -356,15 +339,15 @@ class Runner:
                 if got is None:
                     interrupted.append(deck.name)
                     return
-                meas, secs = got
-                self._cache_put(key, deck, meas, secs)
+                measures, seconds = got
+                self._cache_put(key, deck, measures, seconds)
                 with lock:
-                    results[i] = meas
+                    results[i] = measures
                     self.stats["simulated"] += 1
-                    self.stats["seconds"] += secs
-                    self.stats["seconds_all"] += secs
-                    self.deck_seconds[deck.name] = round(secs, 3)
-                    self.recorded_seconds[deck.name] = round(secs, 3)
+                    self.stats["seconds"] += seconds
+                    self.stats["seconds_all"] += seconds
+                    self.deck_seconds[deck.name] = round(seconds, 3)
+                    self.recorded_seconds[deck.name] = round(seconds, 3)
             except SpiceError as exc:
                 with lock:
                     errors.append(str(exc))

@@ -1,6 +1,3 @@
-"""Bad input on the command line: each case gets one line on stderr and an exit status, before any
-deck runs, never a traceback. `python tests/test_bad_input.py` runs every case and writes
-reports/bad_input.md from what the commands print."""
 import json
 import os
 import re

@@ -1,5 +1,3 @@
-"""char and the Liberty writer: points of the written library against a hand-written deck, the
-worst-side pick, the library's header and structure, and bad inputs."""
 import io
 import json
 import re

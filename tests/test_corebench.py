@@ -1,5 +1,3 @@
-"""corebench: the core-minutes of a wrapped command, its exit status, the reference timing it reads
-back and the reference deck itself; and how the tests read the main job's outputs."""
 import io
 import json
 import re
@@ -132,8 +130,8 @@ def test_the_reference_deck_is_ro1_at_1p20_with_21_stages_outside_the_cache(kit,
     deck = out.with_suffix(".sp").read_text()
     assert len(re.findall(r"^XS\d+ .* ro1_stage$", deck, re.M)) == rec["stages"] == 21
     assert re.search(r"^VDD VDD 0 1\.2$", deck, re.M)
-    assert deck.splitlines()[0].startswith("* murocor: ring.ro1.1p20.s21.nom, 21-stage ring of "
-                                           "ro1_stage at 1.2 V: nominal")
+    assert deck.splitlines()[0] == ("* murocor ring.ro1.1p20.s21.nom: 21-stage ring of ro1_stage "
+                                    "at 1.2 V, nominal")
 
 
 # the main job's outputs, as the tests read them

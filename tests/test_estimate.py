@@ -515,6 +515,12 @@ def test_pending_has_the_row_or_not(tmp_path):
         bar.pending_has(tmp_path / "nothing")
 
 
+def test_the_bar_refuses_an_unknown_scale(capsys):
+    with pytest.raises(SystemExit) as stop:
+        bar.main(["--scale", "huge"])
+    assert stop.value.code == 2 and "invalid choice: 'huge'" in capsys.readouterr().err
+
+
 def tiny_campaign(tmp_path, converged=(True, True), method="mle"):
     """Two dies whose Vth_n errors are +2 and -3 mV and Vth_p errors -1 and +4 mV."""
     truths = [(10.0, -5.0), (-20.0, 15.0)]

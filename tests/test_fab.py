@@ -1,6 +1,3 @@
-"""fab: the draws, whatever the job count and the order decks run in; a die's offsets in its
-decks; reruns, stopped rings, global-only campaigns and refused folders; die files read back; the
-sets of a sensors run."""
 import csv
 import io
 import json
@@ -485,7 +482,7 @@ def test_a_deck_that_fails_otherwise_is_an_error(kit, chains, tmp_path, monkeypa
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
-    fake.write_text(f"#!/bin/sh\nif grep -q '\\.die1\\.i3,' deck.sp 2>/dev/null; then\n"
+    fake.write_text(f"#!/bin/sh\nif grep -q '\\.die1\\.i3:' deck.sp 2>/dev/null; then\n"
                     f"  echo 'Error: no such device' >&2\n  exit 1\nfi\nexec {real} \"$@\"\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")

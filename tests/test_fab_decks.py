@@ -1,4 +1,3 @@
-"""fab's sample decks against a hand-written ring."""
 import io
 
 import pytest

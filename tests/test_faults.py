@@ -1,6 +1,3 @@
-"""The planted faults in tests/faults/ stay plantable: each says first that it is a deliberate
-test bug and applies cleanly to a copy of the sources (sign-off plants them; this only keeps the
-patches from going stale as the sources change)."""
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Results written whole: a folder replaced in one rename, and the old one kept when it can't be;
-the commit a run names."""
 from pathlib import Path
 
 import pytest

@@ -1,5 +1,3 @@
-"""Bilinear table lookup, tested off the grid in both axes and in the last interval, on a table
-whose corners all differ; and the refinement study on a known table."""
 import pytest
 
 from murocor import grid as gr

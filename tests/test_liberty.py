@@ -1,5 +1,3 @@
-"""The Liberty writer on made-up cell records: what the library says of its groups, and what a
-failed write leaves behind."""
 import json
 import re
 import shutil

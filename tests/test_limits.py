@@ -1,6 +1,3 @@
-"""Limits and ties: the ring's least stage count, a table lookup just past each end of its axes,
-the three supplies, the set against the sensors that passed screening, the tie rules of the
-picks, the means the Liberty writer takes, and tables written in a template's transposed order."""
 import json
 import math
 

@@ -1,5 +1,3 @@
-"""The netlist writer: its sign and L edit against second simulations, and its zero-offset cell
-against the kit's own."""
 import pytest
 
 from murocor import netlist as nl

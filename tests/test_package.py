@@ -1,5 +1,3 @@
-"""What the project ships and how it is driven: the package's data files, and make's targets on a
-fresh build folder."""
 import os
 import shutil
 import subprocess

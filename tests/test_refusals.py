@@ -1,7 +1,3 @@
-"""Missing, garbled and mismatched inputs below the command line: the screening and sizing
-records, cell records, the shipped library's thresholds and cell group, the cell netlist's ports,
-a ring's period, a batch's deck names and SPICE numbers. Each is refused with an error that names
-the file or the value."""
 import io
 import json
 import math

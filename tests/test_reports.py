@@ -1,7 +1,3 @@
-"""report_fab and report_paper on hand-made campaign folders of known dF, and on one real 3-stage
-campaign: means and sigmas, stopped instances, the command line, folders that are not campaigns,
-and which campaign is Fig. 1. report_estimate's sections of the estimates and Tables III to V of
-report_paper on hand-made campaigns and estimate files of known errors."""
 import csv
 import json
 import math
@@ -16,9 +12,7 @@ import pytest
 from conftest import ROOT
 from murocor import fab
 from murocor import netlist as nl
-from murocor import report_estimate as RE
-from murocor import report_fab as RF
-from murocor import report_paper as RP
+from murocor import report_estimate, report_fab, report_paper
 from murocor import sensors as S
 from murocor.cli import build_parser
 from murocor.estimate import record as R
@@ -90,7 +84,7 @@ def test_known_mean_and_sigma(tmp_path):
     make_campaign(tmp_path, [{"ro1@1.20": [1, 2, 3], "ro2@1.20": [1, 3, 5]},
                              {"ro1@1.20": [-6, -4, -2], "ro2@1.20": [3, 2, 1]}])
     out = tmp_path / "fab.md"
-    RF.write(tmp_path, out)
+    report_fab.write(tmp_path, out)
     rows = table_rows(out.read_text(), "die")
     assert [r[0] for r in rows] == ["1", "2"]
     assert rows[0][5:] == ["2.00 (1.00)", "3.00 (2.00)", "0"]
@@ -103,10 +97,11 @@ def test_known_mean_and_sigma(tmp_path):
 def test_a_stopped_instance_is_counted_and_not_averaged(tmp_path):
     # counted as 0 it would give mean 1.5; the three that ran give mean 2, sigma 1
     make_campaign(tmp_path, [{"ro1@1.20": [1, None, 3, 2], "ro2@1.20": [None, None, 4, 4]}])
-    st = RF.sensor_stats(fab.read_die(next(tmp_path.glob("fab/*/die1.json")))[1], "ro1@1.20")
-    assert (st["n"], st["stopped"], st["mean"], st["sigma"]) == (3, 1, 2.0, 1.0)
+    rows = fab.read_die(next(tmp_path.glob("fab/*/die1.json")))[1]
+    stats = report_fab.sensor_stats(rows, "ro1@1.20")
+    assert (stats["n"], stats["stopped"], stats["mean"], stats["sigma"]) == (3, 1, 2.0, 1.0)
     out = tmp_path / "fab.md"
-    RF.write(tmp_path, out)
+    report_fab.write(tmp_path, out)
     text = out.read_text()
     row = table_rows(text, "die")[0]
     assert row[5:] == ["2.00 (1.00), 1 stopped", "4.00 (0.00), 2 stopped",
@@ -117,7 +112,7 @@ def test_a_stopped_instance_is_counted_and_not_averaged(tmp_path):
 def test_every_instance_stopped_gives_no_number(tmp_path):
     make_campaign(tmp_path, [{"ro1@1.20": [None, None], "ro2@1.20": [5, None]}])
     out = tmp_path / "fab.md"
-    RF.write(tmp_path, out)
+    report_fab.write(tmp_path, out)
     assert table_rows(out.read_text(), "die")[0][5:] == ["-, 2 stopped", "5.00 (-), 1 stopped",
                                                          "3 (ro1@1.20: 2, ro2@1.20: 1)"]
 
@@ -126,21 +121,21 @@ def test_global_only_gives_one_value_and_refuses_unequal_ones(tmp_path):
     make_campaign(tmp_path / "a", [{"ro1@1.20": [1.5] * 3, "ro3@1.50": [-2.25] * 3}],
                   sensors=("ro1@1.20", "ro3@1.50"), global_only=True)
     out = tmp_path / "fab.md"
-    RF.write(tmp_path / "a", out)
+    report_fab.write(tmp_path / "a", out)
     text = out.read_text()
     assert table_rows(text, "die")[0][5:] == ["1.50", "-2.25", "0"]
     assert "--global-only" in text and "ro1@1.20 dF % |" in text
     folder = make_campaign(tmp_path / "b", [{"ro1@1.20": [1.5, 1.5, 1.6], "ro3@1.50": [0] * 3}],
                            sensors=("ro1@1.20", "ro3@1.50"), global_only=True)
     with pytest.raises(ReportError, match=f"{folder.name}/die1.csv: ro1@1.20 has unequal dF"):
-        RF.write(tmp_path / "b", out)
+        report_fab.write(tmp_path / "b", out)
 
 
 def test_campaigns_are_listed_by_name(tmp_path):
     folders = [make_campaign(tmp_path, [{"ro1@1.20": [1, 2], "ro2@1.20": [1, 2]}], seed=s)
                for s in (5, 7, 3, 9)]
     out = tmp_path / "fab.md"
-    RF.write(tmp_path, out)
+    report_fab.write(tmp_path, out)
     text = out.read_text()
     at = [text.index(f"`{f.name}`") for f in sorted(folders, key=lambda f: f.name)]
     assert at == sorted(at)
@@ -151,11 +146,11 @@ def test_a_folder_that_is_not_a_campaign_fails_naming_it(tmp_path, capsys):
     (tmp_path / "fab" / "stray").mkdir()
     (tmp_path / "fab" / ".c1-i2-s11-r35-000000.tmp-1").mkdir()    # fab's staging folder
     with pytest.raises(ReportError, match="fab/stray is not a campaign"):
-        RF.write(tmp_path, tmp_path / "fab.md")
-    assert RF.main(["--build", str(tmp_path), "--out", str(tmp_path / "fab.md")]) == 1
+        report_fab.write(tmp_path, tmp_path / "fab.md")
+    assert report_fab.main(["--build", str(tmp_path), "--out", str(tmp_path / "fab.md")]) == 1
     assert "stray" in capsys.readouterr().err
     with pytest.raises(ReportError, match="stray"):
-        RP.write(tmp_path, tmp_path / "paper.md")
+        report_paper.write(tmp_path, tmp_path / "paper.md")
 
 
 def test_garbled_or_missing_campaign_files_fail_naming_them(tmp_path):
@@ -163,22 +158,22 @@ def test_garbled_or_missing_campaign_files_fail_naming_them(tmp_path):
     out = tmp_path / "fab.md"
     (folder / "die2.csv").unlink()
     with pytest.raises(fab.FabError, match="die2.csv is missing"):
-        RF.write(tmp_path, out)
+        report_fab.write(tmp_path, out)
     (folder / "die2.json").unlink()
     (folder / "die3.json").write_text("{}")
     with pytest.raises(ReportError, match="die3.json beyond the campaign's 2 dies"):
-        RF.write(tmp_path, out)
+        report_fab.write(tmp_path, out)
     (folder / "die3.json").unlink()
     with pytest.raises(fab.FabError, match="die2.json is missing"):
-        RF.write(tmp_path, out)
+        report_fab.write(tmp_path, out)
     record = json.loads((folder / "campaign.json").read_text())
     (folder / "campaign.json").write_text("{not json")
     with pytest.raises(ReportError, match="campaign.json is garbled"):
-        RF.write(tmp_path, out)
+        report_fab.write(tmp_path, out)
     record["inputs"]["seed"] = 12
     (folder / "campaign.json").write_text(json.dumps(record))
     with pytest.raises(ReportError, match=f"the folder is {folder.name}"):
-        RF.write(tmp_path, out)
+        report_fab.write(tmp_path, out)
     assert not out.exists()
 
 
@@ -203,7 +198,7 @@ def test_the_command_line_makes_the_same_campaign(kit, tmp_path, monkeypatch, fl
     args = build_parser().parse_args(["fab", *shlex.split(flags), "--build", str(tmp_path)])
     assert args.func(args) == 0
     inputs = made[0]
-    line = RF.command(json.loads(json.dumps(inputs.as_dict())))
+    line = report_fab.command(json.loads(json.dumps(inputs.as_dict())))
     assert line == f"murocor fab {flags}"
     again = build_parser().parse_args([*shlex.split(line)[1:], "--build", str(tmp_path)])
     assert again.func(again) == 0 and made[1].name == inputs.name
@@ -214,10 +209,11 @@ def test_the_command_line_of_a_set_and_of_unequal_sigmas():
               "sensors": ["ro1@1.20", "ro2@1.08", "ro4@1.50"], "global_only": False,
               "sets": {"estimation": ["ro1@1.20", "ro2@1.08", "ro4@1.50"]},
               "sigma_g": dict(SIGMA), "sigma_r": dict(SIGMA)}
-    assert RF.command(inputs) == "murocor fab --chips 3 --seed 11 --sets estimation --set-size 3"
+    assert report_fab.command(inputs) == ("murocor fab --chips 3 --seed 11 --sets estimation "
+                                          "--set-size 3")
     inputs["sigma_g"]["vth_p"] = 30.0
     with pytest.raises(ReportError, match="sigma_G differs between n and p"):
-        RF.command(inputs)
+        report_fab.command(inputs)
 
 
 FIG1 = {"ro1@1.08": [1, 1, 1, 5], "ro2@1.08": [-8, -12, None, -10]}
@@ -239,16 +235,16 @@ def test_fig1_is_found_only_when_its_inputs_match(tmp_path):
                   sensors=("ro1@1.08", "ro2@1.08"), sigma_g=ZERO, global_only=True)
     make_campaign(tmp_path, [{"ro2@1.08": [1, 2, 3], "ro1@1.08": [1, 2, 3]}],
                   sensors=("ro2@1.08", "ro1@1.08"), sigma_g=ZERO, seed=4)      # other order
-    other_order = [f for f in RF.campaign_folders(tmp_path)
-                   if RF.read_record(f)["inputs"]["sensors"][0] == "ro2@1.08"]
-    assert len(RF.campaign_folders(tmp_path)) == 9
-    assert RP.fig1_folders(tmp_path) == sorted([found, *other_order])
+    other_order = [f for f in report_fab.campaign_folders(tmp_path)
+                   if report_fab.read_record(f)["inputs"]["sensors"][0] == "ro2@1.08"]
+    assert len(report_fab.campaign_folders(tmp_path)) == 9
+    assert report_paper.fig1_folders(tmp_path) == sorted([found, *other_order])
 
 
 def test_fig1_figures_and_standard_errors_by_hand(tmp_path):
     folder = make_campaign(tmp_path, [FIG1], sensors=("ro1@1.08", "ro2@1.08"), sigma_g=ZERO)
     out = tmp_path / "reports" / "paper.md"
-    RP.write(tmp_path, out)
+    report_paper.write(tmp_path, out)
     text = out.read_text()
     rows = table_rows(text, "sensor")
     # ro1: 1, 1, 1, 5 give mean 2, sigma 2, SE 2/sqrt(4) and 2/sqrt(6); ro2: -8, -12, -10 give
@@ -266,9 +262,9 @@ def test_fig1_figures_and_standard_errors_by_hand(tmp_path):
     assert "Not made yet" not in text
     assert text.count("has no estimates on the estimation set in this build: `make run`") == 3
     assert "| the paper | 101 stages | Best | Eq. (5) | 31 | 2.19 | 4.24 | 0.69 | 1.00 |" in text
-    se_mean, se_sigma = RP.standard_errors(2.0, 9)
+    se_mean, se_sigma = report_paper.standard_errors(2.0, 9)
     assert (se_mean, se_sigma) == (pytest.approx(2 / 3), pytest.approx(0.5))
-    assert all(math.isnan(x) for x in RP.standard_errors(2.0, 1))
+    assert all(math.isnan(x) for x in report_paper.standard_errors(2.0, 1))
 
 
 def test_two_fig1_campaigns_each_get_a_section(tmp_path):
@@ -276,7 +272,7 @@ def test_two_fig1_campaigns_each_get_a_section(tmp_path):
         make_campaign(tmp_path, [FIG1], sensors=("ro1@1.08", "ro2@1.08"), sigma_g=ZERO,
                       seed=seed, stages=stages)
     out = tmp_path / "paper.md"
-    RP.write(tmp_path, out)
+    report_paper.write(tmp_path, out)
     text = out.read_text()
     assert "### 3 stages, 4 instances at 1.08 V" in text
     assert "### 5 stages, 4 instances at 1.08 V" in text
@@ -286,13 +282,13 @@ def test_two_fig1_campaigns_each_get_a_section(tmp_path):
 def test_no_fig1_campaign_says_it_has_not_been_run(tmp_path):
     out = tmp_path / "paper.md"
     (tmp_path / "paper_fig1.png").write_bytes(b"an old figure")
-    RP.write(tmp_path / "empty", out)
+    report_paper.write(tmp_path / "empty", out)
     text = out.read_text()
     assert "The Fig. 1 campaign has not been run" in text
     assert not (tmp_path / "paper_fig1.png").exists()
     make_campaign(tmp_path, [{"ro1@1.08": [1, 2], "ro2@1.08": [1, 2]}],
                   sensors=("ro1@1.08", "ro2@1.08"))
-    assert RP.main(["--build", str(tmp_path), "--out", str(out)]) == 0
+    assert report_paper.main(["--build", str(tmp_path), "--out", str(out)]) == 0
     text = out.read_text()
     assert "The Fig. 1 campaign has not been run" in text and "| ro1@1.08 |" not in text
 
@@ -310,14 +306,14 @@ def test_a_real_fig1_campaign(tmp_path):
     folder, = (build / "fab").iterdir()
     rows = list(csv.DictReader(open(folder / "die1.csv")))
     out = tmp_path / "paper.md"
-    RP.write(build, out)
+    report_paper.write(build, out)
     text = out.read_text()
     assert f"`murocor fab {flags}`" in text
     for ro, row in zip(("ro1", "ro2"), table_rows(text, "sensor")):
         values = [float(r["dF_pct"]) for r in rows if r["sensor"] == f"{ro}@1.20"]
         assert row[2:5] == ["3", "0", f"{statistics.mean(values):.2f}"]
         assert row[6] == f"{statistics.stdev(values):.2f}"
-    RF.write(build, tmp_path / "fab.md")
+    report_fab.write(build, tmp_path / "fab.md")
     assert table_rows((tmp_path / "fab.md").read_text(), "die")[0][1:5] == ["0.00"] * 4
 
 
@@ -364,8 +360,8 @@ def truth_of(die):
 
 
 def write_estimates(est, folder, word, set_name, sensors, table, error, sigma_r, converged=True):
-    rec = json.loads((folder / "campaign.json").read_text())
-    for die in range(1, rec["inputs"]["chips"] + 1):
+    record = json.loads((folder / "campaign.json").read_text())
+    for die in range(1, record["inputs"]["chips"] + 1):
         fab_json = folder / f"die{die}.json"
         g = truth_of(die)
         for method in R.METHODS:
@@ -387,9 +383,9 @@ def write_estimates(est, folder, word, set_name, sensors, table, error, sigma_r,
 def set_sigma_r_truth(folder, chips, sigma_r):
     for die in range(1, chips + 1):
         path = folder / f"die{die}.json"
-        rec = json.loads(path.read_text())
-        rec["truth"]["sigma_R"] = sigma_r
-        path.write_text(json.dumps(rec))
+        record = json.loads(path.read_text())
+        record["truth"]["sigma_R"] = sigma_r
+        path.write_text(json.dumps(record))
 
 
 def make_world(kit, tmp_path, error=default_error, eq4=False, converged=True):
@@ -433,7 +429,7 @@ def mae_cell(values, decimals):
 
 
 def estimate_text(kit, build, est):
-    return "\n".join(RE.estimate_lines(build, est, kit))
+    return "\n".join(report_estimate.estimate_lines(build, est, kit))
 
 
 def test_the_main_campaign_beside_its_truth(kit, tmp_path):
@@ -596,19 +592,20 @@ def test_an_estimate_beyond_the_campaign_fails(kit, tmp_path):
 
 def test_the_report_takes_est(kit, tmp_path, monkeypatch):
     build, est, _ = make_world(kit, tmp_path)
-    monkeypatch.setattr(RE, "model_lines", lambda build, kit: ["# models", ""])
+    monkeypatch.setattr(report_estimate, "model_lines", lambda build, kit: ["# models", ""])
     out = tmp_path / "estimate.md"
-    assert RE.main(["--build", str(build), "--est", str(est), "--out", str(out)]) == 0
+    assert report_estimate.main(["--build", str(build), "--est", str(est), "--out", str(out)]) == 0
     text = out.read_text()
     assert text.startswith("# models\n") and "## The estimate bar" in text
     assert f"--scale ci --est {est}`" in text
-    assert RE.main(["--build", str(build), "--est", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert report_estimate.main(["--build", str(build), "--est", str(tmp_path / "none"),
+                                 "--out", str(out)]) == 1
 
 
 def test_tables_3_to_5_beside_the_paper(kit, tmp_path):
     build, est, folders = make_world(kit, tmp_path, eq4=True)
     out = tmp_path / "paper.md"
-    assert RP.main(["--build", str(build), "--est", str(est), "--out", str(out)]) == 0
+    assert report_paper.main(["--build", str(build), "--est", str(est), "--out", str(out)]) == 0
     text = out.read_text()
     three = table_rows(text[text.index("## Table III"):], "source")
     only = {m: [default_error("global-only", m, "dl_n_nm", d) for d in range(1, 32)]
@@ -645,4 +642,4 @@ def test_an_unconverged_die_is_marked_and_misses_the_bar(kit, tmp_path):
 @pytest.mark.parametrize("dies, said", [([1, 2, 3], "every die"), ([1, 3], "every die but die 2"),
                                         ([2], "die 2")])
 def test_flagged_dies_are_named_shortly(dies, said):
-    assert RE.which_dies(dies, 3) == said
+    assert report_estimate.which_dies(dies, 3) == said

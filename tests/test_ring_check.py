@@ -1,4 +1,3 @@
-"""The ring check's own figures: ppm from two dF, the limits, the worst deck, the sets."""
 import pytest
 
 from murocor import ring_check as rc

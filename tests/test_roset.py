@@ -1,5 +1,3 @@
-"""Eq. (4) and the Vth error gain on hand-made vectors, and the best, worst and estimation sets
-whatever order the candidates come in."""
 import itertools
 import math
 import random

@@ -1,5 +1,3 @@
-"""The one constraint search offline: a point's bisection, the neighbour brackets, the verdicts of
-each kind just either side of their limits, the pulse waveform and the worse of two tables."""
 import numpy as np
 import pytest
 

@@ -1,5 +1,3 @@
-"""sensors: supplies from Liberty, a ring's frequency against a driven chain, the signs, a ring
-that stops, bad inputs."""
 import io
 import itertools
 import json

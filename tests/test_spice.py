@@ -1,4 +1,3 @@
-"""The runner: measures that fail, are missing or are garbled; the cache; progress; threads."""
 import io
 import re
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""The unseen-point gate: its points, its limit, the worst of a class, the read-back of written
-tables, bad libraries, and one recovery point run directly against char's grid."""
 import json
 
 import pytest

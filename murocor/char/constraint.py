@@ -177,39 +177,44 @@ def search(tables: list, runner, stream=None) -> dict:
     names = [t.name for t in tables]
     if len(set(names)) != len(names):
         raise CharError(f"tables repeat: {names}")
-    waiting = {(t.name, idx): (t, idx) for t in tables for idx in t.indices()}
+    waiting = {(t.name, index): (t, index) for t in tables for index in t.indices()}
     total, active, rounds = len(waiting), {}, 0
     while waiting or active:
         for key in list(waiting):
-            t, idx = waiting[key]
-            if t.ready(idx):
-                axes = ",".join(number(t.axes[a][i]) for a, i in enumerate(idx))
-                active[key] = (t, idx, {c: PointSearch(f"{t.name}{'' if c == 'value' else '.' + c}"
-                                                       f" at {axes}", *t.bracket(idx, c), t.floor)
-                                        for c in t.criteria})
+            table, index = waiting[key]
+            if table.ready(index):
+                at = ",".join(number(table.axes[a][i]) for a, i in enumerate(index))
+                active[key] = (table, index, {
+                    c: PointSearch(f"{table.name}{'' if c == 'value' else '.' + c} at {at}",
+                                   *table.bracket(index, c), table.floor)
+                    for c in table.criteria})
                 del waiting[key]
         if not active:
             raise CharError("constraint search: no point can start")
-        decks, meta = [], []
-        for key, (t, idx, per) in active.items():
-            vals = sorted({v for ps in per.values() if not ps.done for v in ps.values()})
-            d = t.deck(idx, vals, f"r{max(ps.rounds for ps in per.values())}")
-            decks.append(d)
-            meta.append((key, vals, d))
+
+        # one deck a point under way
+        decks, started = [], []
+        for key, (table, index, bisections) in active.items():
+            values = sorted({v for b in bisections.values() if not b.done for v in b.values()})
+            deck = table.deck(index, values,
+                              f"r{max(b.rounds for b in bisections.values())}")
+            decks.append(deck)
+            started.append((key, values, deck))
         results = runner.run(decks, progress=False)
         rounds += 1
-        for (key, vals, d), m in zip(meta, results):
-            t, idx, per = active[key]
-            verdicts = t.verdicts(idx, m, len(vals))
-            for c, ps in per.items():
-                if not ps.done:
-                    ps.update(vals, verdicts[c], d.name)
-            t.stats["decks"] += 1
-            if all(ps.done for ps in per.values()):
-                for c, ps in per.items():
-                    t.values.setdefault(c, {})[idx] = ps.value
-                    t.stats["widenings"] += ps.widenings
-                t.stats["points"] += 1
+
+        for (key, values, deck), measures in zip(started, results):
+            table, index, bisections = active[key]
+            verdicts = table.verdicts(index, measures, len(values))
+            for c, bisection in bisections.items():
+                if not bisection.done:
+                    bisection.update(values, verdicts[c], deck.name)
+            table.stats["decks"] += 1
+            if all(b.done for b in bisections.values()):
+                for c, bisection in bisections.items():
+                    table.values.setdefault(c, {})[index] = bisection.value
+                    table.stats["widenings"] += bisection.widenings
+                table.stats["points"] += 1
                 del active[key]
         if stream is not None:
             done = total - len(waiting) - len(active)
@@ -266,13 +271,13 @@ class ConstraintDecks:
         c, p = self.cell, self.cell.prof
         copies = []
         for k, pins in enumerate(own):
-            cname = f"k{k}"
-            nodes = {pt: pt for pt in c.ports}
+            copy = f"k{k}"
+            nodes = {port: port for port in c.ports}
             for pin in pins:
-                nodes[pin] = f"{cname}_{pin}"
-            for o in p["outputs"]:
-                nodes[o] = f"{cname}_{o}"
-            copies.append(dict(name=cname, nodes=nodes, loaded=[nodes[o] for o in p["outputs"]],
+                nodes[pin] = f"{copy}_{pin}"
+            for output in p["outputs"]:
+                nodes[output] = f"{copy}_{output}"
+            copies.append(dict(name=copy, nodes=nodes, loaded=[nodes[o] for o in p["outputs"]],
                                sources=[dict(pin=pin, pwl=pwl(pts)) for pin, pts in pins.items()]))
         text = render("constraint.sp.j2", **c.common(slew), title=title, unit=unit,
                       values=", ".join(f"{v:.6f}" for v in values), notes=notes,
@@ -291,36 +296,37 @@ class ConstraintDecks:
         edge's; hold: `skew` after it. A fast clock pulse first stores the level opposite to the
         one the edge under test captures."""
         c, p, V = self.cell, self.cell.prof, self.cell.vdd
-        rd, rc = c.ramp(dslew), c.ramp(cslew)
-        init, capt = SH_CASES[(kind, edge)]
+        data_ramp, clock_ramp = c.ramp(dslew), c.ramp(cslew)
+        stored, captured = SH_CASES[(kind, edge)]
         act, rel = c.clear_levels()
         sign = -1 if kind == "setup" else 1
-        lead = max([rc / 2] + [-sign * s + rd / 2 for s in skews])
-        trail = max([rc / 2] + [sign * s + rd / 2 for s in skews])
-        t_c = READY_NS + lead
-        stop = t_c + trail + END_NS
-        t_check = t_c + (1 + PUSHOUT) * self.relaxed(capt, cslew)
-        before = V * (init if kind == "setup" else capt)
+        lead = max([clock_ramp / 2] + [-sign * s + data_ramp / 2 for s in skews])
+        trail = max([clock_ramp / 2] + [sign * s + data_ramp / 2 for s in skews])
+        t_clock = READY_NS + lead
+        stop = t_clock + trail + END_NS
+        t_check = t_clock + (1 + PUSHOUT) * self.relaxed(captured, cslew)
+        before = V * (stored if kind == "setup" else captured)
         shared = {p["clear"]: [(0, act), (0.5, act), (0.5 + FAST_NS, rel)],
                   p["clock"]: [(0, 0), (1.0, 0), (1.0 + FAST_NS, V), (2.0, V), (2.0 + FAST_NS, 0)]
-                  + edge_points(t_c, rc, 0, V)}
+                  + edge_points(t_clock, clock_ramp, 0, V)}
         own = []
         for s in skews:
-            pts = [(0, V * init)]
+            pts = [(0, V * stored)]
             if kind == "hold":
-                pts += [(2.1, V * init), (2.1 + FAST_NS, before)]
-            own.append({p["data"]: pts + edge_points(t_c + sign * s, rd, before, V - before)})
+                pts += [(2.1, V * stored), (2.1 + FAST_NS, before)]
+            own.append({p["data"]: pts + edge_points(t_clock + sign * s, data_ramp, before,
+                                                     V - before)})
         measures = [m for k in range(len(skews)) for m in
                     (self._find(k, "end", stop - 0.1), self._find(k, "chk", t_check))]
         notes = [f"{p['data']} slew {dslew:g} ns, {p['clock']} slew {cslew:g} ns (20-80%); the "
                  f"copy's {p['data']} edge reaches 50% {'before' if kind == 'setup' else 'after'} "
                  f"the {p['clock']} edge's 50% point by its skew.",
-                 f"A copy passes when its {self.pos} ends at {capt} and has crossed 50% by "
+                 f"A copy passes when its {self.pos} ends at {captured} and has crossed 50% by "
                  f"{number(t_check)} ns (the relaxed clock-to-Q plus {PUSHOUT:.0%})."]
-        d = self._deck(f"{c.cell}.{kind}_{edge}.d{dslew:g}.c{cslew:g}.{tag}",
-                       f"{kind} of {p['data']} ({p['data']} {edge}) against {p['clock']}'s rise",
-                       "skew (ns)", skews, notes, shared, own, measures, stop, cslew)
-        return d, capt
+        deck = self._deck(f"{c.cell}.{kind}_{edge}.d{dslew:g}.c{cslew:g}.{tag}",
+                          f"{kind} of {p['data']} ({p['data']} {edge}) against {p['clock']}'s "
+                          "rise", "skew (ns)", skews, notes, shared, own, measures, stop, cslew)
+        return deck, captured
 
     # recovery and removal on the clear pin
     def recovery_removal(self, kind: str, rslew: float, cslew: float, skews: list,
@@ -329,25 +335,27 @@ class ConstraintDecks:
         (removal) the clock edge's, D held at 1, Q cleared before. Recovery passes when Q
         captures the 1; removal when Q stays at 0. Both criteria are measured."""
         c, p, V = self.cell, self.cell.prof, self.cell.vdd
-        rr, rc = c.ramp(rslew), c.ramp(cslew)
+        clear_ramp, clock_ramp = c.ramp(rslew), c.ramp(cslew)
         act, rel = c.clear_levels()
         sign = -1 if kind == "recovery" else 1
-        lead = max([rc / 2] + [-sign * s + rr / 2 for s in skews])
-        trail = max([rc / 2] + [sign * s + rr / 2 for s in skews])
-        t_c = 1.0 + lead
-        stop = t_c + trail + END_NS
+        lead = max([clock_ramp / 2] + [-sign * s + clear_ramp / 2 for s in skews])
+        trail = max([clock_ramp / 2] + [sign * s + clear_ramp / 2 for s in skews])
+        t_clock = 1.0 + lead
+        stop = t_clock + trail + END_NS
         t_end = stop - 0.1
-        shared = {p["data"]: [(0, V)], p["clock"]: [(0, 0)] + edge_points(t_c, rc, 0, V)}
-        own = [{p["clear"]: [(0, act)] + edge_points(t_c + sign * s, rr, act, rel)}
+        shared = {p["data"]: [(0, V)],
+                  p["clock"]: [(0, 0)] + edge_points(t_clock, clock_ramp, 0, V)}
+        own = [{p["clear"]: [(0, act)] + edge_points(t_clock + sign * s, clear_ramp, act, rel)}
                for s in skews]
         measures = [self._find(k, "end", t_end) for k in range(len(skews))]
         if kind == "recovery":
-            t_check = t_c + (1 + PUSHOUT) * self.relaxed(1, cslew)
+            t_check = t_clock + (1 + PUSHOUT) * self.relaxed(1, cslew)
             measures += [self._find(k, "chk", t_check) for k in range(len(skews))]
             rule = (f"{self.pos} ends at 1 (pass-fail) and has also crossed 50% by "
                     f"{number(t_check)} ns, the relaxed clock-to-Q plus {PUSHOUT:.0%} (pushout)")
         else:
-            measures += [f"k{k}_max MAX v(k{k}_{self.pos}) FROM={number(t_c - rc / 2)}n "
+            t_from = t_clock - clock_ramp / 2
+            measures += [f"k{k}_max MAX v(k{k}_{self.pos}) FROM={number(t_from)}n "
                          f"TO={number(t_end)}n" for k in range(len(skews))]
             rule = (f"{self.pos} ends at 0 (pass-fail) or stays within {RAIL_SHARE:.0%} of its "
                     "rail (pushout)")
@@ -359,13 +367,16 @@ class ConstraintDecks:
                           f"{kind} of {p['clear']} against {p['clock']}'s rise",
                           "skew (ns)", skews, notes, shared, own, measures, stop, cslew)
 
-    def recovery_removal_ok(self, kind: str, m: dict, n: int) -> dict:
-        V, mid = self.cell.vdd, self.cell.mid
+    def recovery_removal_ok(self, kind: str, measures: dict, n: int) -> dict:
+        end = [measures[f"k{k}_end"] for k in range(n)]
+        mid = self.cell.mid
         if kind == "recovery":
-            return {"passfail": [m[f"k{k}_end"] > mid for k in range(n)],
-                    "pushout": [m[f"k{k}_end"] > mid and m[f"k{k}_chk"] > mid for k in range(n)]}
-        return {"passfail": [m[f"k{k}_end"] < mid for k in range(n)],
-                "pushout": [m[f"k{k}_max"] <= RAIL_SHARE * V for k in range(n)]}
+            return {"passfail": [v > mid for v in end],
+                    "pushout": [v > mid and measures[f"k{k}_chk"] > mid
+                                for k, v in enumerate(end)]}
+        return {"passfail": [v < mid for v in end],
+                "pushout": [measures[f"k{k}_max"] <= RAIL_SHARE * self.cell.vdd
+                            for k in range(n)]}
 
     # pulse widths
     PULSES = {  # case: (pin, level of the pulse, level of the other pin, final Q of a long pulse)
@@ -379,21 +390,21 @@ class ConstraintDecks:
         the case's level; the pulse passes when Q ends at 0."""
         c, p, V = self.cell, self.cell.prof, self.cell.vdd
         which, level, other, final = self.PULSES[case]
-        r = c.ramp(slew)
+        ramp = c.ramp(slew)
         act, rel = c.clear_levels()
-        t50 = READY_NS + r / 2
-        stop = t50 + max(widths) + r / 2 + END_NS
+        t50 = READY_NS + ramp / 2
+        stop = t50 + max(widths) + ramp / 2 + END_NS
         clear = [(0, act), (0.5, act), (0.5 + FAST_NS, rel)]
         if which == "clock":
             rest = 0 if level == 1 else V
-            # Q at the opposite of D first: store a 1 with a fast pulse when D ends at 0
+            # Q starts opposite to D, so a 1 is stored first where D ends at 0
             clock = [(0, rest)]
             if other == 0:
                 clock += [(1.0, rest), (1.0 + FAST_NS, V - rest), (2.0, V - rest),
                           (2.0 + FAST_NS, rest)]
             data = [(0, V)] + ([(2.1, V), (2.1 + FAST_NS, 0)] if other == 0 else [])
             shared = {p["clear"]: clear, p["data"]: data}
-            own = [{p["clock"]: clock + pulse_points(t50, w, r, rest, V - rest)}
+            own = [{p["clock"]: clock + pulse_points(t50, w, ramp, rest, V - rest)}
                    for w in widths]
             title = f"{p['clock']} {'high' if level else 'low'} pulse, {p['data']} at {other}"
         else:
@@ -401,7 +412,7 @@ class ConstraintDecks:
             if other == 0:
                 clock += [(2.0, V), (2.0 + FAST_NS, 0)]
             shared = {p["data"]: [(0, V)], p["clock"]: clock}
-            own = [{p["clear"]: clear + pulse_points(t50, w, r, rel, act)} for w in widths]
+            own = [{p["clear"]: clear + pulse_points(t50, w, ramp, rel, act)} for w in widths]
             title = f"{p['clear']} pulse, {p['clock']} at {other}"
         measures = [self._find(k, "end", stop - 0.1) for k in range(len(widths))]
         notes = [f"slew {slew:g} ns (20-80%) on both edges; width between the 50% points.",
@@ -409,30 +420,30 @@ class ConstraintDecks:
         return self._deck(f"{c.cell}.pulse.{case}.s{slew:g}.{tag}", title, "width (ns)",
                           widths, notes, shared, own, measures, stop, slew)
 
-    def pulse_ok(self, case: str, m: dict, n: int) -> dict:
+    def pulse_ok(self, case: str, measures: dict, n: int) -> dict:
         final = self.PULSES[case][3]
         mid = self.cell.mid
-        return {"value": [(m[f"k{k}_end"] > mid) == bool(final) for k in range(n)]}
+        return {"value": [(measures[f"k{k}_end"] > mid) == bool(final) for k in range(n)]}
 
 
-def passes(meas: dict, k: int, captured: int, vdd: float) -> bool:
+def passes(measures: dict, k: int, captured: int, vdd: float) -> bool:
     """A setup or hold copy passes when its output ends at the captured level and had crossed
     50% by the check time (for a falling output: below, for a rising one: above)."""
-    end, chk = meas[f"k{k}_end"], meas[f"k{k}_chk"]
+    end, check = measures[f"k{k}_end"], measures[f"k{k}_chk"]
     mid = vdd / 2
-    return (end > mid and chk > mid) if captured else (end < mid and chk < mid)
+    return (end > mid and check > mid) if captured else (end < mid and check < mid)
 
 
 # the tables of a cell
 def setup_hold_tables(decks: ConstraintDecks, constrained: list, related: list) -> list:
     tables = []
-    for (kind, edge), (_, capt) in SH_CASES.items():
-        def deck(idx, values, tag, kind=kind, edge=edge):
-            return decks.setup_hold(kind, edge, constrained[idx[0]], related[idx[1]], values,
+    for (kind, edge), (_, captured) in SH_CASES.items():
+        def deck(index, values, tag, kind=kind, edge=edge):
+            return decks.setup_hold(kind, edge, constrained[index[0]], related[index[1]], values,
                                     tag)[0]
 
-        def ok(idx, m, n, capt=capt):
-            return {"value": [passes(m, k, capt, decks.cell.vdd) for k in range(n)]}
+        def ok(index, measures, n, captured=captured):
+            return {"value": [passes(measures, k, captured, decks.cell.vdd) for k in range(n)]}
         tables.append(Table(f"{kind}_{edge}", [constrained, related], deck, ok))
     return tables
 
@@ -440,11 +451,12 @@ def setup_hold_tables(decks: ConstraintDecks, constrained: list, related: list) 
 def recovery_removal_tables(decks: ConstraintDecks, constrained: list, related: list) -> list:
     tables = []
     for kind in ("recovery", "removal"):
-        def deck(idx, values, tag, kind=kind):
-            return decks.recovery_removal(kind, constrained[idx[0]], related[idx[1]], values, tag)
+        def deck(index, values, tag, kind=kind):
+            return decks.recovery_removal(kind, constrained[index[0]], related[index[1]], values,
+                                          tag)
 
-        def ok(idx, m, n, kind=kind):
-            return decks.recovery_removal_ok(kind, m, n)
+        def ok(index, measures, n, kind=kind):
+            return decks.recovery_removal_ok(kind, measures, n)
         tables.append(Table(kind, [constrained, related], deck, ok,
                             criteria=("passfail", "pushout")))
     return tables
@@ -466,11 +478,11 @@ def pulse_cases(prof: dict, pin: str, table: str) -> list:
 def pulse_tables(decks: ConstraintDecks, cases: list, slews: list) -> list:
     tables = []
     for case in cases:
-        def deck(idx, values, tag, case=case):
-            return decks.pulse(case, slews[idx[0]], values, tag)
+        def deck(index, values, tag, case=case):
+            return decks.pulse(case, slews[index[0]], values, tag)
 
-        def ok(idx, m, n, case=case):
-            return decks.pulse_ok(case, m, n)
+        def ok(index, measures, n, case=case):
+            return decks.pulse_ok(case, measures, n)
         tables.append(Table(f"pulse.{case}", [slews], deck, ok, wide=(0.0, WIDE_NS / 2),
                             floor=0.0))
     return tables
@@ -516,21 +528,23 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
     """The constraint groups of `groups` that the shipped cell has, as records for the cell's
     JSON. grids: {group: {'constrained': [...], 'related': [...]}}."""
     from . import delay
-    from .profile import (constraint_axes, pulse_width_arcs, recovery_removal_arcs,
-                          setup_hold_arcs)
+    from .profile import pulse_width_arcs, recovery_removal_arcs, setup_hold_arcs
     p = cell.prof
     want = {"constraints": setup_hold_arcs(p) if "constraints" in groups else [],
             "recovery": recovery_removal_arcs(p) if "recovery" in groups else [],
             "pulse": pulse_width_arcs(p) if "pulse" in groups else []}
     related = sorted({s for g in ("constraints", "recovery") if want[g]
                       for s in grids[g]["related"]})
-    rel_decks = [delay.clk_to_q_deck(cell, cs, [CONSTRAINT_LOAD_PF], ".relaxed")
-                 for cs in related]
-    rel = dict(zip(related, runner.run(rel_decks))) if rel_decks else {}
+
+    # relaxed clock-to-Q at each related slew
+    relaxed_decks = [delay.clk_to_q_deck(cell, slew, [CONSTRAINT_LOAD_PF], ".relaxed")
+                     for slew in related]
+    relaxed_runs = dict(zip(related, runner.run(relaxed_decks))) if relaxed_decks else {}
     pos = next(o for o, v in p["outputs"].items() if v["positive"])
 
-    def relaxed(capt, cs):
-        return rel[cs][f"l0_{pos}_cell_{'rise' if capt else 'fall'}".lower()] * delay.NS
+    def relaxed(captured, slew):
+        edge = "rise" if captured else "fall"
+        return relaxed_runs[slew][f"l0_{pos}_cell_{edge}".lower()] * delay.NS
     decks = ConstraintDecks(cell, relaxed)
     tables = []
     if want["constraints"]:
@@ -547,28 +561,30 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
     points = sum(len(t.indices()) for t in tables)
     print(f"[char] {cell.cell}: {len(tables)} constraint tables, {points} points, {COPIES} copies "
           f"a deck, to {RESOLUTION_PS} ps", file=stream, flush=True)
-    found = search(tables, runner, stream)
+    search(tables, runner, stream)
     by_name = {t.name: t for t in tables}
 
     def stats(names):
         return {n: dict(by_name[n].stats) for n in names}
+
+    # records
     out = []
     for c in want["constraints"]:
         kind = "setup" if c["timing_type"].startswith("setup") else "hold"
         names = {tab: f"{kind}_{tab.split('_')[0]}" for tab in c["tables"]}
-        g = grids["constraints"]
-        out.append(dict(c, template=g["template"], constrained_slews=g["constrained"],
-                        related_slews=g["related"],
+        axes = grids["constraints"]
+        out.append(dict(c, template=axes["template"], constrained_slews=axes["constrained"],
+                        related_slews=axes["related"],
                         tables={tab: grid_of(by_name[n]) for tab, n in names.items()},
                         definition=_definition(kind, pos) + f"; bisected to {RESOLUTION_PS} ps; "
                         f"outputs at {CONSTRAINT_LOAD_PF} pF", search=stats(names.values())))
     for c in want["recovery"]:
         kind = c["timing_type"].split("_")[0]
-        g = grids["recovery"]
-        criteria = {cr: grid_of(by_name[kind], cr) for cr in ("passfail", "pushout")}
+        axes = grids["recovery"]
+        criteria = {name: grid_of(by_name[kind], name) for name in ("passfail", "pushout")}
         table, pick = worse(criteria)
-        out.append(dict(c, template=g["template"], constrained_slews=g["constrained"],
-                        related_slews=g["related"],
+        out.append(dict(c, template=axes["template"], constrained_slews=axes["constrained"],
+                        related_slews=axes["related"],
                         tables={tab: table for tab in c["tables"]}, criteria=criteria,
                         taken_from=pick,
                         definition=_definition(kind, pos) + f"; bisected to {RESOLUTION_PS} ps; "

@@ -21,7 +21,8 @@ def interp1_index(axis: list, x: float) -> tuple[int, float]:
 
 
 def bilinear(xs: list, ys: list, table: list, x: float, y: float) -> float:
-    """Liberty's table lookup inside the grid: linear in each axis. table[i][j] is at (xs[i], ys[j])."""
+    """Liberty's table lookup inside the grid, linear in each axis. table[i][j] is at
+    (xs[i], ys[j])."""
     if len(table) != len(xs) or any(len(r) != len(ys) for r in table):
         raise GridError(f"table is {len(table)} x {len(table[0]) if table else 0}, "
                         f"axes {len(xs)} x {len(ys)}")

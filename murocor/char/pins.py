@@ -3,9 +3,9 @@ from __future__ import annotations
 from ..spice import Deck, render
 from .profile import FAST_NS, Cell, CharError, number, pwl
 
-CAP_SLEW_NS = 0.0966      # the input slew of the capacitance runs: the shipped grid's second point
-# Leakage: states are set within 6 ns; internal nodes that charge through devices in
-# subthreshold settle as 1/t, so the supply current is averaged long after, over a fixed window.
+CAP_SLEW_NS = 0.0966      # second point of the shipped slew axis
+# The states are set within 6 ns, but internal nodes that charge through devices in subthreshold
+# settle as 1/t. The supply current is therefore averaged long after, over a fixed window.
 LEAK_AVG_NS = (1500.0, 2000.0)
 LEAK_STEP_PS = 1000
 
@@ -23,32 +23,28 @@ def pin_cap_deck(cell: Cell) -> Deck:
     for pin in p["inputs"]:
         name = f"c_{pin.lower()}"
         base = {p["clock"]: 0.0, p["data"]: 0.0}
-        srcs, nodes = [], {pt: pt for pt in cell.ports}
-        for other in p["outputs"]:
+        sources, nodes = [], {port: port for port in cell.ports}
+        for output in p["outputs"]:
+            nodes[output] = f"{name}_{output}"
+        for other in p["inputs"]:
             nodes[other] = f"{name}_{other}"
-        for q in p["inputs"]:
-            nodes[q] = f"{name}_{q}"
-            if q == pin:
-                if q == p["clear"]:
-                    # clear pin: starts active (clears), released, then asserted again: the
-                    # measured edges are its release and its assertion
-                    lv0, lv1 = act, rel
-                else:
-                    lv0, lv1 = 0.0, V
-                pts = [(0, lv0), (t_rise, lv0), (t_rise + r, lv1), (t_fall, lv1),
-                       (t_fall + r, lv0)]
-            elif q == p["clear"]:
+            if other == pin:
+                # the clear pin is measured on its release and on its assertion
+                start, end = (act, rel) if other == p["clear"] else (0.0, V)
+                pts = [(0, start), (t_rise, start), (t_rise + r, end), (t_fall, end),
+                       (t_fall + r, start)]
+            elif other == p["clear"]:
                 pts = [(0, act), (1.0, act), (1.0 + FAST_NS, rel)]
             else:
-                pts = [(0, base[q]), (1.0, base[q])]
-            srcs.append(dict(pin=q, pwl=pwl(pts)))
-        # rising edge of the pin's voltage first, falling second (for an active-low clear
-        # the release is its rising edge)
+                pts = [(0, base[other]), (1.0, base[other])]
+            sources.append(dict(pin=other, pwl=pwl(pts)))
+
+        # an active-high clear falls first
         rising_first = not (pin == p["clear"] and not p["clear_low"])
-        e1 = (t_rise, t_rise + r + settle)
-        e2 = (t_fall, t_fall + r + settle)
-        rise, fall = (e1, e2) if rising_first else (e2, e1)
-        copies.append(dict(name=name, pin=pin, sources=srcs, nodes=nodes,
+        first = (t_rise, t_rise + r + settle)
+        second = (t_fall, t_fall + r + settle)
+        rise, fall = (first, second) if rising_first else (second, first)
+        copies.append(dict(name=name, pin=pin, sources=sources, nodes=nodes,
                            side_text=", ".join(f"{k}={v:g}" for k, v in base.items()
                                                if k != pin),
                            rise_from=number(rise[0]), rise_to=number(rise[1]),
@@ -84,7 +80,7 @@ def leakage_deck(cell: Cell) -> Deck:
     stop = LEAK_AVG_NS[1]
     states = []
     for s in leakage_states(cell):
-        nodes = {pt: f"{s['name']}_{pt}" for pt in cell.ports}
+        nodes = {port: f"{s['name']}_{port}" for port in cell.ports}
         nodes["VDD"], nodes["VSS"] = f"VDD{s['name']}", "VSS"
         q, ck, d = s["q"], s["clock"], s["data"]
         clear = [(0, act), (0.5, act)] + ([] if s["clear_active"] else [(0.5 + FAST_NS, rel)])
@@ -92,9 +88,9 @@ def leakage_deck(cell: Cell) -> Deck:
         if ck:
             clock += [(3.5, 0), (3.5 + FAST_NS, V)]
         data = [(0, V * q), (5.0, V * q), (5.0 + FAST_NS, V * d)]
-        srcs = [dict(pin=p["clear"], pwl=pwl(clear)), dict(pin=p["clock"], pwl=pwl(clock)),
-                dict(pin=p["data"], pwl=pwl(data))]
-        states.append(dict(name=s["name"], when=s["when"], sources=srcs, nodes=nodes,
+        sources = [dict(pin=p["clear"], pwl=pwl(clear)), dict(pin=p["clock"], pwl=pwl(clock)),
+                   dict(pin=p["data"], pwl=pwl(data))]
+        states.append(dict(name=s["name"], when=s["when"], sources=sources, nodes=nodes,
                            outputs=list(p["outputs"])))
     common = dict(cell.common(0.0), step_ps=LEAK_STEP_PS)
     text = render("leakage.sp.j2", **common, states=states,
@@ -106,27 +102,26 @@ def pin_fields(cell: Cell, decks: list, results: list) -> tuple:
     """(capacitance of each input pin, leakage of each state) from pin_cap_deck and
     leakage_deck."""
     cap_deck, leak_deck = decks
-    capm, lm = results
+    cap_measures, leak_measures = results
     prof, vdd = cell.prof, cell.vdd
-    caps = {}
+    capacitance = {}
     for pin in prof["inputs"]:
         name = f"c_{pin.lower()}"
-        # charge into the pin: the source's current is measured from + to -, so negate
-        qr, qf = -capm[f"{name}_q_rise"], capm[f"{name}_q_fall"]
-        caps[pin] = {"rise_pF": qr / vdd * 1e12, "fall_pF": qf / vdd * 1e12,
-                     "slew_ns": CAP_SLEW_NS, "side": "clock low, data low, clear released"}
+        # ngspice gives a source's current from + to -, so the charge into the pin is negated
+        rise, fall = -cap_measures[f"{name}_q_rise"], cap_measures[f"{name}_q_fall"]
+        capacitance[pin] = {"rise_pF": rise / vdd * 1e12, "fall_pF": fall / vdd * 1e12,
+                            "slew_ns": CAP_SLEW_NS, "side": "clock low, data low, clear released"}
         for k in ("rise_pF", "fall_pF"):
-            if not caps[pin][k] > 0:
-                raise CharError(f"{cell.cell}/{pin}: {k} = {caps[pin][k]:.4g} is not positive; "
-                                f"deck {cap_deck.name}")
-    leak = []
+            if not capacitance[pin][k] > 0:
+                raise CharError(f"{cell.cell}/{pin}: {k} = {capacitance[pin][k]:.4g} is not "
+                                f"positive; deck {cap_deck.name}")
+    leakage = []
+    pos = next(o for o, v in prof["outputs"].items() if v["positive"])
     for s in leakage_states(cell):
-        idd = -lm[f"{s['name']}_idd"]  # supply current out of VDD's + terminal
-        pos_out = next(o for o, v in prof["outputs"].items() if v["positive"])
-        qv = lm[f"{s['name']}_{pos_out}".lower()]
-        want_q = s["q"]
-        if (qv > vdd / 2) != bool(want_q):
-            raise CharError(f"{cell.cell}: leakage state {s['when']} did not reach Q={want_q} "
-                            f"(Q = {qv:.3f} V); deck {leak_deck.name}")
-        leak.append({"when": s["when"], "value_pW": idd * vdd * 1e12})
-    return caps, leak
+        idd = -leak_measures[f"{s['name']}_idd"]  # out of VDD's + terminal
+        q_volts = leak_measures[f"{s['name']}_{pos}".lower()]
+        if (q_volts > vdd / 2) != bool(s["q"]):
+            raise CharError(f"{cell.cell}: leakage state {s['when']} did not reach Q={s['q']} "
+                            f"(Q = {q_volts:.3f} V); deck {leak_deck.name}")
+        leakage.append({"when": s["when"], "value_pW": idd * vdd * 1e12})
+    return capacitance, leakage

@@ -8,12 +8,12 @@ from pathlib import Path
 from .. import netlist as nl
 from ..kit import Kit, KitError, cell_group, unquote
 
-# fixed windows, in nanoseconds
-SETTLE_NS = 6.0           # after an edge's ramp ends, before the next event: outputs settle
-FAST_NS = 0.05            # the 0-100% ramp of set-up edges that are not under test
-# .tran step, ngspice's largest internal step. With reltol=1e-4 and trtol=1 it stayed within
-# 0.86 ps of a 1 ps step on an earlier form of the clock-to-Q decks (reports/char.md,
-# Conventions); no test repeats that comparison.
+# fixed windows
+SETTLE_NS = 6.0           # from the end of a ramp to the next event
+FAST_NS = 0.05            # 0-100% ramp of edges not under test
+# The .tran step is also ngspice's largest internal step. With reltol=1e-4 and trtol=1 it stayed
+# within 0.86 ps of a 1 ps step on an earlier form of the clock-to-Q decks, and no test repeats
+# that comparison.
 STEP_PS = 50
 
 
@@ -25,19 +25,19 @@ CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_r
                     "min_pulse_width")
 
 
-# load points added to the shipped delay grid, chosen once by `python -m murocor.grid`
+# points added to the shipped grids, chosen once by `python -m murocor.grid`
 GRID_FILE = Path(__file__).parent.parent / "grid_points.json"
 
 
 def table_grid(cell: str, template: str, axes: dict, names=("slew", "load")) -> dict:
-    """The shipped template's axes with the points murocor/grid_points.json adds merged in.
-    Its entries are keyed by the delay template, or by the constraint group (recovery, pulse)."""
+    """The shipped template's axes with the points of murocor/grid_points.json merged in. That
+    file is keyed by the delay template's name, or by the constraint group (recovery, pulse)."""
     if not GRID_FILE.exists():
         raise CharError(f"{GRID_FILE} is missing: run `python -m murocor.grid --cell {cell}`")
     try:
-        add = json.loads(GRID_FILE.read_text())["added"].get(cell, {}).get(template, {})
-        out = {ax: sorted(set(axes[ax]) | {float(v) for v in add.get(ax, [])})
-               for ax in names}
+        added = json.loads(GRID_FILE.read_text())["added"].get(cell, {}).get(template, {})
+        out = {axis: sorted(set(axes[axis]) | {float(v) for v in added.get(axis, [])})
+               for axis in names}
     except (ValueError, KeyError, TypeError, AttributeError) as exc:
         raise CharError(f"{GRID_FILE} is garbled: {type(exc).__name__}: {exc}") from None
     return out
@@ -45,9 +45,9 @@ def table_grid(cell: str, template: str, axes: dict, names=("slew", "load")) -> 
 
 def lib_name(die: str, corner: str, vdd: float, temp: float) -> str:
     tag = "nom" if die == "nominal" else die
-    v = f"{vdd:.2f}".replace(".", "p")
-    t = f"{temp:g}".replace("-", "m")
-    return f"murocor_{tag}_{corner}_{v}V_{t}C"
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"{temp:g}".replace("-", "m")
+    return f"murocor_{tag}_{corner}_{volts}V_{degrees}C"
 
 
 def number(x: float) -> str:
@@ -82,72 +82,71 @@ class Thresholds:
 
     @classmethod
     def of(cls, lib) -> "Thresholds":
-        def num(k):
-            v = lib.get(k)
-            if v is None:
-                raise CharError(f"shipped library has no {k}")
-            return float(v)
-        th = cls(num("input_threshold_pct_rise"), num("input_threshold_pct_fall"),
-                 num("output_threshold_pct_rise"), num("output_threshold_pct_fall"),
-                 num("slew_lower_threshold_pct_rise"), num("slew_upper_threshold_pct_rise"),
-                 num("slew_derate_from_library"))
-        lo_f, hi_f = num("slew_lower_threshold_pct_fall"), num("slew_upper_threshold_pct_fall")
-        if (lo_f, hi_f) != (th.slew_lo, th.slew_hi) or len({th.in_rise, th.in_fall, th.out_rise,
-                                                              th.out_fall}) != 1:
+        def value(name):
+            text = lib.get(name)
+            if text is None:
+                raise CharError(f"shipped library has no {name}")
+            return float(text)
+        found = cls(value("input_threshold_pct_rise"), value("input_threshold_pct_fall"),
+                    value("output_threshold_pct_rise"), value("output_threshold_pct_fall"),
+                    value("slew_lower_threshold_pct_rise"), value("slew_upper_threshold_pct_rise"),
+                    value("slew_derate_from_library"))
+        fall_window = (value("slew_lower_threshold_pct_fall"),
+                       value("slew_upper_threshold_pct_fall"))
+        delays = {found.in_rise, found.in_fall, found.out_rise, found.out_fall}
+        if fall_window != (found.slew_lo, found.slew_hi) or len(delays) != 1:
             raise CharError("murocor measures with one delay threshold and one slew window; "
                             "the shipped library uses several")
-        if th.derate != 1.0:
-            raise CharError(f"slew_derate_from_library {th.derate} is not supported (only 1)")
-        return th
+        if found.derate != 1.0:
+            raise CharError(f"slew_derate_from_library {found.derate} is not supported (only 1)")
+        return found
 
 
-_strip = unquote
-
-
-def _floats(v) -> list:
-    s = v[0] if isinstance(v, list) else v
-    return [float(x) for x in _strip(s).replace("\\", "").split(",")]
+def _floats(value) -> list:
+    text = value[0] if isinstance(value, list) else value
+    return [float(x) for x in unquote(text).replace("\\", "").split(",")]
 
 
 def template_axes(lib, name: str) -> dict:
     """Axes of a lu_table_template by its own variables: {'slew': [...], 'load': [...]}."""
     for g in lib.get_groups("lu_table_template"):
-        if _strip(g.args[0]) == name:
+        if unquote(g.args[0]) == name:
             axes = {}
             for k in ("1", "2", "3"):
-                var = g.get(f"variable_{k}")
-                if var is None:
+                variable = g.get(f"variable_{k}")
+                if variable is None:
                     continue
-                var = _strip(var)
-                idx = _floats(g[f"index_{k}"])
-                if var in ("input_net_transition", "related_pin_transition",
-                           "constrained_pin_transition"):
-                    axes.setdefault("slew", idx)
-                    axes.setdefault("order", []).append(("slew", var))
-                elif var == "total_output_net_capacitance":
-                    axes["load"] = idx
-                    axes.setdefault("order", []).append(("load", var))
+                variable = unquote(variable)
+                index = _floats(g[f"index_{k}"])
+                if variable in ("input_net_transition", "related_pin_transition",
+                                "constrained_pin_transition"):
+                    axes.setdefault("slew", index)
+                    axes.setdefault("order", []).append(("slew", variable))
+                elif variable == "total_output_net_capacitance":
+                    axes["load"] = index
+                    axes.setdefault("order", []).append(("load", variable))
                 else:
-                    raise CharError(f"template {name}: variable {var} is not supported")
+                    raise CharError(f"template {name}: variable {variable} is not supported")
             return axes
     raise CharError(f"shipped library has no lu_table_template {name}")
 
 
 def constraint_axes(lib, name: str) -> dict:
     """A constraint template's axes by its own variables: {'constrained': [...], 'related':
-    [...], 'order': [variable_1, variable_2]} (design review L3). A template of one variable
-    (mpw_CONSTRAINT_4x4) gives that axis alone."""
+    [...], 'order': [variable_1, variable_2]}. A template of one variable (mpw_CONSTRAINT_4x4)
+    gives that axis alone."""
     for g in lib.get_groups("lu_table_template"):
-        if _strip(g.args[0]) == name:
+        if unquote(g.args[0]) == name:
             out = {"order": []}
             for k in ("1", "2"):
                 if k == "2" and g.get("variable_2") is None and g.get("index_2") is None:
-                    break    # a pulse-width template names only variable_1
-                var = _strip(g.get(f"variable_{k}") or "")
+                    break    # pulse-width template
+                variable = unquote(g.get(f"variable_{k}") or "")
                 key = {"constrained_pin_transition": "constrained",
-                       "related_pin_transition": "related"}.get(var)
+                       "related_pin_transition": "related"}.get(variable)
                 if key is None:
-                    raise CharError(f"template {name}: variable_{k} {var!r} is not a constraint axis")
+                    raise CharError(f"template {name}: variable_{k} {variable!r} is not a "
+                                    "constraint axis")
                 out[key] = _floats(g[f"index_{k}"])
                 out["order"].append(key)
             return out
@@ -157,59 +156,61 @@ def constraint_axes(lib, name: str) -> dict:
 def cell_profile(lib, cell: str) -> dict:
     """Pins, ff group and the timing arcs murocor builds, read from the shipped cell group."""
     try:
-        c = cell_group(lib, cell)
+        group = cell_group(lib, cell)
     except KitError as exc:
         raise CharError(str(exc))
-    ffs = c.get_groups("ff")
-    if len(ffs) != 1:
+    ff_groups = group.get_groups("ff")
+    if len(ff_groups) != 1:
         raise CharError(f"{cell}: murocor char handles flip-flops with one ff group so far")
-    ff = ffs[0]
-    state_pos, state_neg = (_strip(a) for a in ff.args)
-    clocked_on = _strip(ff["clocked_on"])
-    next_state = _strip(ff["next_state"])
-    clear = _strip(ff.get("clear") or "")
+    ff = ff_groups[0]
+    state_pos, state_neg = (unquote(a) for a in ff.args)
+    clocked_on = unquote(ff["clocked_on"])
+    next_state = unquote(ff["next_state"])
+    clear = unquote(ff.get("clear") or "")
     if not re.fullmatch(r"\w+", clocked_on) or not re.fullmatch(r"\w+", next_state):
         raise CharError(f"{cell}: clocked_on {clocked_on!r} / next_state {next_state!r} not plain pins")
-    m = re.fullmatch(r"(!?)(\w+)", clear.replace(" ", ""))
-    if not m:
+    match = re.fullmatch(r"(!?)(\w+)", clear.replace(" ", ""))
+    if not match:
         raise CharError(f"{cell}: clear {clear!r} is not a single pin")
-    clear_pin, clear_low = m.group(2), m.group(1) == "!"
+    clear_pin, clear_low = match.group(2), match.group(1) == "!"
     if ff.get("preset") is not None:
         raise CharError(f"{cell}: a preset pin is not handled yet")
+
     pins, outputs, inputs, constraints = {}, {}, [], []
-    for p in c.get_groups("pin"):
-        name = _strip(p.args[0])
-        d = _strip(p["direction"])
-        pins[name] = p
-        if d == "output":
-            fn = _strip(p["function"])
-            if fn not in (state_pos, state_neg):
-                raise CharError(f"{cell}: output {name} function {fn} is not the ff state")
-            outputs[name] = {"function": fn, "positive": fn == state_pos, "arcs": []}
-            for t in p.get_groups("timing"):
-                arc = {"related_pin": _strip(t["related_pin"]),
-                       "timing_type": _strip(t["timing_type"]),
-                       "timing_sense": _strip(t["timing_sense"]),
+    for pin in group.get_groups("pin"):
+        name = unquote(pin.args[0])
+        direction = unquote(pin["direction"])
+        pins[name] = pin
+        if direction == "output":
+            function = unquote(pin["function"])
+            if function not in (state_pos, state_neg):
+                raise CharError(f"{cell}: output {name} function {function} is not the ff state")
+            outputs[name] = {"function": function, "positive": function == state_pos, "arcs": []}
+            for timing in pin.get_groups("timing"):
+                arc = {"related_pin": unquote(timing["related_pin"]),
+                       "timing_type": unquote(timing["timing_type"]),
+                       "timing_sense": unquote(timing["timing_sense"]),
                        "tables": {}}
-                for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    for g in t.get_groups(tab):
-                        arc["tables"][tab] = _strip(g.args[0])
+                for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for g in timing.get_groups(table):
+                        arc["tables"][table] = unquote(g.args[0])
                 outputs[name]["arcs"].append(arc)
-        elif d == "input":
+        elif direction == "input":
             inputs.append(name)
-            for t in p.get_groups("timing"):
-                tt = _strip(t["timing_type"])
-                if tt in CONSTRAINT_TYPES:
-                    tabs = {g.group_name: _strip(g.args[0]) for g in t.groups
-                            if g.group_name in ("rise_constraint", "fall_constraint")}
-                    constraints.append({"pin": name, "related_pin": _strip(t["related_pin"]),
-                                        "timing_type": tt, "tables": tabs})
+            for timing in pin.get_groups("timing"):
+                kind = unquote(timing["timing_type"])
+                if kind in CONSTRAINT_TYPES:
+                    tables = {g.group_name: unquote(g.args[0]) for g in timing.groups
+                              if g.group_name in ("rise_constraint", "fall_constraint")}
+                    constraints.append({"pin": name,
+                                        "related_pin": unquote(timing["related_pin"]),
+                                        "timing_type": kind, "tables": tables})
         else:
-            raise CharError(f"{cell}: pin {name} direction {d} is not handled")
-    return {"cell": cell, "group": c, "ff": (state_pos, state_neg), "clock": clocked_on,
+            raise CharError(f"{cell}: pin {name} direction {direction} is not handled")
+    return {"cell": cell, "group": group, "ff": (state_pos, state_neg), "clock": clocked_on,
             "data": next_state, "clear": clear_pin, "clear_low": clear_low, "pins": pins,
             "outputs": outputs, "inputs": inputs, "constraints": constraints,
-            "area": float(c["area"])}
+            "area": float(group["area"])}
 
 
 def delay_arcs(prof: dict) -> tuple:
@@ -218,13 +219,13 @@ def delay_arcs(prof: dict) -> tuple:
     cell = prof["cell"]
     clk_arcs, clr_arcs = {}, {}
     template = None
-    for out, o in prof["outputs"].items():
-        for a in o["arcs"]:
-            tmpl = set(a["tables"].values())
-            if len(tmpl) != 1:
+    for out, output in prof["outputs"].items():
+        for a in output["arcs"]:
+            used = set(a["tables"].values())
+            if len(used) != 1:
                 raise CharError(f"{cell}/{out}: arc from {a['related_pin']} uses several templates")
-            template = template or next(iter(tmpl))
-            if next(iter(tmpl)) != template:
+            template = template or next(iter(used))
+            if next(iter(used)) != template:
                 raise CharError(f"{cell}: delay arcs use more than one template")
             if a["timing_type"] in ("rising_edge", "falling_edge"):
                 if a["related_pin"] != prof["clock"] or a["timing_type"] != "rising_edge":
@@ -290,10 +291,10 @@ class Cell:
         self.lib = shipped if shipped is not None else kit.shipped_liberty()
         self.th = Thresholds.of(self.lib)
         self.prof = cell_profile(self.lib, cell)
-        sub = nl.parse_subckts(self.netlist.read_text())
-        if cell not in sub:
+        subckts = nl.parse_subckts(self.netlist.read_text())
+        if cell not in subckts:
             raise CharError(f"netlist {netlist} has no .subckt {cell}")
-        self.ports = sub[cell].ports
+        self.ports = subckts[cell].ports
         known = set(self.prof["pins"]) | {"VDD", "VSS"}
         if set(self.ports) != known:
             raise CharError(f"{cell}: netlist ports {self.ports} differ from Liberty pins {sorted(known)}")
@@ -315,5 +316,4 @@ class Cell:
 
     def clear_levels(self) -> tuple:
         """(asserted, released) voltage of the clear pin."""
-        v = self.vdd
-        return (0.0, v) if self.prof["clear_low"] else (v, 0.0)
+        return (0.0, self.vdd) if self.prof["clear_low"] else (self.vdd, 0.0)

@@ -23,7 +23,7 @@ TYPE_GROUPS = {"setup_rising": "constraints", "hold_rising": "constraints",
                "recovery_rising": "recovery", "removal_rising": "recovery",
                "min_pulse_width": "pulse"}
 SHORTHANDS = {"delay": ("clock", "reset", "pins")}
-# fields a kept group's record must share with this run's, besides its netlist
+# a kept group must match this run on these and on its netlist
 SAME_RUN_KEYS = ("cell", "lib", "die", "kit", "corner", "vdd", "temp", "offsets",
                  "estimate_sha256", "shipped_liberty", "thresholds")
 
@@ -76,11 +76,10 @@ def group_fields(record: dict, group: str) -> dict:
 
 
 def earlier_groups(path: Path, run: dict, groups: tuple, stream) -> dict:
-    """{group: fields} of the cell's record already at `path` that this run keeps: the groups it
-    does not measure again, measured on the same netlist (sha256 equal to run['netlist_sha256'])
-    and for the same SAME_RUN_KEYS. The groups dropped, and why, go to `stream`. A record that
-    can't be read is an error: it is never overwritten unread, so its groups are not lost
-    without a word."""
+    """{group: fields} of the record already at `path` that this run keeps: the groups it does
+    not measure again, measured on this run's netlist (run['netlist_sha256']) and with equal
+    SAME_RUN_KEYS. Every group dropped is named on `stream` with the reason. A record that can't
+    be read raises CharError rather than being overwritten, to avoid losing its groups unseen."""
     if not path.exists():
         return {}
     cell = run["cell"]
@@ -105,11 +104,11 @@ def earlier_groups(path: Path, run: dict, groups: tuple, stream) -> dict:
         others = [g for g in GROUPS if g in held and g not in groups]
         if not others:
             return {}
-        other_run = [k for k in SAME_RUN_KEYS if old[k] != run[k]]
-        if other_run:
-            k = other_run[0]
-            print(f"[char] {cell}: drops {', '.join(others)} of {path}: measured with {k} "
-                  f"{old[k]!r}, this run has {run[k]!r}", file=stream, flush=True)
+        differ = [key for key in SAME_RUN_KEYS if old[key] != run[key]]
+        if differ:
+            key = differ[0]
+            print(f"[char] {cell}: drops {', '.join(others)} of {path}: measured with {key} "
+                  f"{old[key]!r}, this run has {run[key]!r}", file=stream, flush=True)
             return {}
         kept = {g: dict(group_fields(old, g), netlist_sha256=measured[g]) for g in others
                 if measured[g] == run["netlist_sha256"]}
@@ -152,8 +151,8 @@ def check_request(kit: Kit, cells: list, die: str, vdd: float, temp: float, grou
     """Every name and option of a char run, checked before its first deck (with `grid`, the
     added grid points too). Returns the shipped library of the kit's corner."""
     if die != "nominal":
-        raise CharError(f"--die {die}: char takes 'nominal' so far; a die estimate "
-                        "(est/die{k}.json) needs `murocor estimate`, which is not built yet")
+        raise CharError(f"--die {die}: char takes 'nominal' so far; char of a die estimate "
+                        "(est/die{k}.json) is not built yet and stands on signoff/pending")
     groups = expand_groups(groups)
     if not cells:
         raise CharError("--cells names no cell")
@@ -202,19 +201,11 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
                  temp: float, stream=None, slews=None, loads=None,
                  out_path: Path | None = None, groups: tuple = GROUPS,
                  constraint_axes_of: dict | None = None) -> Path:
-    """Simulate one cell and write build/char/{lib}/{cell}.json. Returns the JSON's path.
-
-    The grid is the shipped template's points plus the points murocor/grid_points.json adds
-    (chosen once on nominal by `python -m murocor.grid`); `slews`/`loads` replace it for that
-    study, which writes to `out_path` instead of build/char, as `constraint_axes_of` ({group:
-    {'constrained': [...], 'related': [...]}}) replaces a constraint group's axes for the
-    constraint grid study. `groups` picks what is measured:
-    clock (clock-to-Q), reset (clear and preset), pins (capacitance, leakage), constraints
-    (setup and hold), recovery (recovery and removal) and pulse (min_pulse_width), with delay
-    standing for the first three. Every group in the JSON carries
-    the sha256 of the netlist it was measured on ('measured'). The groups of the JSON already
-    there that this run does not measure are kept only when they were measured on this run's
-    netlist (earlier_groups); the rest are left out of the JSON and so of its Liberty."""
+    """Simulate the `groups` of one cell and write build/char/{lib}/{cell}.json, or `out_path`.
+    Returns the JSON's path. The grid study passes `slews` and `loads`, or `constraint_axes_of`
+    ({group: {'constrained': [...], 'related': [...]}}), in place of the library's grid. Groups
+    of the JSON already there that this run does not measure are kept only as earlier_groups
+    allows."""
     shipped = check_request(kit, [cell], die, vdd, temp, groups,
                             grid=slews is None or loads is None)
     groups = expand_groups(groups)
@@ -232,7 +223,7 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
         slews = list(slews) if slews is not None else grid["slew"]
         loads = list(loads) if loads is not None else grid["load"]
 
-    # what any kept group must share with this run
+    # what a kept group must match
     same = {"cell": cell, "lib": lib, "die": die, "kit": kit.name, "corner": kit.corner,
             "vdd": vdd, "temp": temp, "offsets": offsets.as_dict(), "estimate_sha256": None,
             "shipped_liberty": str(kit.shipped_liberty_path().name),
@@ -255,24 +246,24 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
           f"({len(slews)} slews x {len(loads)} loads) for {', '.join(groups)}",
           file=stream, flush=True)
     runner = Runner(kit, build, jobs, label=f"char {cell}", stream=stream)
-    t0 = time.monotonic()
+    start = time.monotonic()
     results = runner.run(batch) if batch else []
-    res, k = {}, 0
-    for g, ds in decks.items():
-        res[g] = results[k:k + len(ds)]
-        k += len(ds)
+    by_group, k = {}, 0
+    for g, group_decks in decks.items():
+        by_group[g] = results[k:k + len(group_decks)]
+        k += len(group_decks)
 
     if "clock" in groups:
         fields["clock"] = {"arcs": delay.clock_fields(clk_arcs, template, slews, loads,
-                                                      res["clock"]),
+                                                      by_group["clock"]),
                            "netlist_sha256": same["netlist_sha256"]}
     if "reset" in groups:
         fields["reset"] = {"arcs": delay.reset_fields(clr_arcs, template, slews, loads,
-                                                      res["reset"]),
+                                                      by_group["reset"]),
                            "netlist_sha256": same["netlist_sha256"]}
     if "pins" in groups:
-        caps, leak = pins.pin_fields(bench, decks["pins"], res["pins"])
-        fields["pins"] = {"capacitance": caps, "leakage": leak,
+        capacitance, leakage = pins.pin_fields(bench, decks["pins"], by_group["pins"])
+        fields["pins"] = {"capacitance": capacitance, "leakage": leakage,
                           "netlist_sha256": same["netlist_sha256"]}
 
     for g in CONSTRAINT_GROUPS:
@@ -284,7 +275,7 @@ def characterise(kit: Kit, cell: str, die: str, build: Path, jobs: int | None, v
             grids[g].update(given)
         for con in constraint.measure(bench, shipped, runner, groups, grids, stream):
             fields[con_group(con)]["constraints"].append(con)
-    elapsed = time.monotonic() - t0
+    elapsed = time.monotonic() - start
 
     held = [g for g in GROUPS if g in fields]
     measured = {g: fields[g]["netlist_sha256"] for g in held}

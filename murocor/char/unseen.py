@@ -1,14 +1,3 @@
-"""The unseen-point gate: recovery, removal and min_pulse_width of the written library, read back
-at fixed points off its grid, against direct runs of the kit's own SPICE.
-
-    python -m murocor.char.unseen --build build [--jobs N] [--lib murocor_nom_tt_1p20V_25C]
-
-Each point's table value is Liberty's linear interpolation of the written table; its direct value
-is char's own search (the same decks, criteria, cases and definitions) run at that point. A table
-value must lie within 5% of the direct value or 2 ps, whichever is larger. The points, their
-errors and the worst error of each class go to build/unseen/{lib}.json; any miss, and any
-library or table that can't be checked, ends the command with exit status 1.
-"""
 from __future__ import annotations
 
 import json
@@ -259,9 +248,9 @@ def direct_values(kit: Kit, shipped, vdd: float, temp: float, points: list, runn
 
     # relaxed clock-to-Q at each related slew, as constraint.measure takes it
     slews = sorted({(p.cell, p.related) for p in points if p.related is not None})
-    rel_decks = [delay.clk_to_q_deck(benches[c], s, [constraint.CONSTRAINT_LOAD_PF], ".relaxed")
-                 for c, s in slews]
-    relaxed = dict(zip(slews, runner.run(rel_decks))) if rel_decks else {}
+    relaxed_decks = [delay.clk_to_q_deck(benches[c], s, [constraint.CONSTRAINT_LOAD_PF],
+                                         ".relaxed") for c, s in slews]
+    relaxed = dict(zip(slews, runner.run(relaxed_decks))) if relaxed_decks else {}
     decks = {}
     for c, bench in benches.items():
         pos = next(o for o, v in bench.prof["outputs"].items() if v["positive"])
@@ -273,24 +262,25 @@ def direct_values(kit: Kit, shipped, vdd: float, temp: float, points: list, runn
 
     tables, own = [], []
     for p in points:
-        d = decks[p.cell]
+        cell_decks = decks[p.cell]
         wide = (p.table_ns - constraint.MARGIN_NS, p.table_ns + constraint.MARGIN_NS)
         if p.related is None:
             mine = []
-            for case in pulse_cases(d.cell.prof, p.pin, p.table):
-                def deck(idx, values, tag, case=case, x=p.constrained, d=d):
+            for case in pulse_cases(cell_decks.cell.prof, p.pin, p.table):
+                def deck(index, values, tag, case=case, x=p.constrained, d=cell_decks):
                     return d.pulse(case, x, values, tag)
 
-                def ok(idx, m, n, case=case, d=d):
-                    return d.pulse_ok(case, m, n)
+                def ok(index, measures, n, case=case, d=cell_decks):
+                    return d.pulse_ok(case, measures, n)
                 mine.append(constraint.Table(f"{p.name}/{case}", [[p.constrained]], deck, ok,
                                              wide=wide, floor=0.0))
         else:
-            def deck(idx, values, tag, kind=p.kind, x=p.constrained, y=p.related, d=d):
+            def deck(index, values, tag, kind=p.kind, x=p.constrained, y=p.related,
+                     d=cell_decks):
                 return d.recovery_removal(kind, x, y, values, tag)
 
-            def ok(idx, m, n, kind=p.kind, d=d):
-                return d.recovery_removal_ok(kind, m, n)
+            def ok(index, measures, n, kind=p.kind, d=cell_decks):
+                return d.recovery_removal_ok(kind, measures, n)
             mine = [constraint.Table(p.name, [[p.constrained], [p.related]], deck, ok,
                                      criteria=("passfail", "pushout"), wide=wide)]
         own.append(mine)
@@ -380,11 +370,11 @@ def gate(build: Path, lib: str, jobs: int, stream=None, out=None) -> int:
         rows.append(row)
     worst = worst_by_class(rows)
     misses = [r for r in rows if not r["ok"]]
-    st = runner.stats
-    run = {"points": len(rows), "misses": len(misses), "decks": st["decks"],
-           "simulated": st["simulated"], "cache_hits": st["hits"],
-           "core_seconds": round(st["seconds"], 2),
-           "core_seconds_with_cache": round(st["seconds_all"], 2),
+    stats = runner.stats
+    run = {"points": len(rows), "misses": len(misses), "decks": stats["decks"],
+           "simulated": stats["simulated"], "cache_hits": stats["hits"],
+           "core_seconds": round(stats["seconds"], 2),
+           "core_seconds_with_cache": round(stats["seconds_all"], 2),
            "widenings": sum(r["widenings"] for r in rows), "jobs": runner.jobs,
            "commit": source_commit()}
     record = {"generated_by": "python -m murocor.char.unseen (murocor/char/unseen.py); do not edit",
@@ -409,8 +399,9 @@ def gate(build: Path, lib: str, jobs: int, stream=None, out=None) -> int:
         cells[r["cell"]] = max(cells.get(r["cell"], 0.0), r["error_ps"])
     listed = ", ".join(f"{c} ({e:.2f} ps)" for c, e in sorted(cells.items()))
     print(f"murocor unseen: {len(misses)} of {len(rows)} points miss {ALLOW_PCT:g}% or "
-          f"{ALLOW_PS:g} ps; a cell that misses is to be left out of the written library and "
-          f"listed with its error: {listed}", file=stream)
+          f"{ALLOW_PS:g} ps; a cell that misses is to be left out of the written library, which "
+          f"is not built yet and stands on signoff/pending; the cells that miss: {listed}",
+          file=stream)
     return 1
 
 

@@ -1,6 +1,5 @@
-* murocor: stage delay of {{ stage }} at {{ vdd }} V: a driven chain of {{ n }} stages, each
-* loaded by the next as in the ring; delays measured from stage {{ first }} to stage {{ last }}
-* (full-swing probes), one rising and one falling edge at the chain's input.
+* murocor {{ stage }} chain: {{ n }} stages at {{ vdd }} V, each loaded by the next as in the ring
+* d_a, d_b: stage {{ first }} to stage {{ last }} after a rising and a falling input edge
 {{ models }}
 {{ netlist }}
 .options num_threads=1 reltol=1e-4 trtol=1

@@ -1,7 +1,6 @@
 * murocor: {{ cell }} clock-to-Q at {{ clock }} slew {{ slew_ns }} ns (20-80%), one copy a load
-* All copies share {{ clock }}, {{ data }} and {{ clear }}; a copy loads every output with its
-* load. Sequence: {{ clear }} active at 0 (outputs cleared), released; {{ data }}=1 captured on
-* the first rise of {{ clock }}, {{ data }}=0 on the second.
+* copy l<j> carries load j on every output
+* {{ data }}=1 is captured on the first {{ clock }} rise and {{ data }}=0 on the second
 {{ models }}
 .include {{ netlist }}
 .options num_threads=1 reltol=1e-4 trtol=1 klu

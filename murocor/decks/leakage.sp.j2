@@ -1,6 +1,5 @@
 * murocor: {{ cell }} leakage, one copy a state, each on its own supply
-* Each copy is reset at 0, released, clocked to its Q, then moved to its CLK, D and RESET_B state;
-* the supply current is averaged over a quiet window.
+* each copy stores its Q, then takes its state, and its supply current is averaged from {{ avg_from }} ns
 {{ models }}
 .include {{ netlist }}
 .options num_threads=1 reltol=1e-4 trtol=1 klu

@@ -1,7 +1,5 @@
-* murocor: {{ cell }} input pin capacitance, charge over swing
-* One copy a pin; the pin is driven by its own source with {{ slew_ns }} ns (20-80%) ramps, the
-* other inputs hold the copy's side state. C = charge the pin's source delivers over the edge
-* and {{ settle_ns }} ns after it, divided by the swing.
+* murocor: {{ cell }} input pin capacitance, one copy a pin, {{ slew_ns }} ns ramps (20-80%)
+* <copy>_q_rise and _q_fall integrate the pin source's current over each edge and {{ settle_ns }} ns after it
 {{ models }}
 .include {{ netlist }}
 .options num_threads=1 reltol=1e-4 trtol=1 klu

@@ -1,7 +1,6 @@
-* murocor: {{ cell }} {{ clear }} to outputs (clear, preset) at {{ clear }} slew {{ slew_ns }} ns
-* One copy a side state ({{ clock }}, {{ data }}) and a load on every output. Sequence: {{ clear }}
-* active at 0, released; {{ data }}=1 captured on a fast {{ clock }} rise; {{ clock }} and
-* {{ data }} then move to the copy's side state; {{ clear }} is asserted with the slew under test.
+* murocor: {{ cell }} {{ clear }} to outputs (clear, preset) at {{ clear }} slew {{ slew_ns }} ns (20-80%)
+* copy c<a>d<b>_l<j> has {{ clock }}=<a>, {{ data }}=<b> and load j on every output
+* {{ data }}=1 is captured, the side state is set, then {{ clear }} is asserted
 {{ models }}
 .include {{ netlist }}
 .options num_threads=1 reltol=1e-4 trtol=1 klu

@@ -1,9 +1,6 @@
-* murocor: {{ sensor }}, {{ stages }}-stage ring of {{ stage }} at {{ vdd }} V: {{ what }}
-* Frequency at the full-swing node of {{ "every stage" if probes|length > 1 else "stage 0" }}: {{ settle }} period{{ "s" if settle != 1 }} dropped, then {{ count }} counted
-* as one span between VDD/2 rising crossings at each node; the period is the mean over the nodes.
-* Time step {{ step_ps }} ps, a tenth or less of the stage delay. The run ends at the last counted
-* crossing (autostop); a ring that has not reached it by {{ stop_ns }} ns, {{ window }} times the
-* nominal ring's time, has no frequency.
+* murocor {{ sensor }}: {{ stages }}-stage ring of {{ stage }} at {{ vdd }} V, {{ what }}
+* spanK: {{ count }} period{{ "s" if count != 1 }} at the full-swing node of stage K after {{ settle }} dropped
+* a ring without every span by {{ stop_ns }} ns ({{ window }} times the nominal ring's time) has stopped
 {{ models }}
 {{ netlist }}
 .options num_threads=1 reltol=1e-4 trtol=1 autostop

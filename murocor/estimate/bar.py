@@ -1,5 +1,3 @@
-"""The estimate bar: mle's mean absolute error of G on Vth_n and Vth_p over the 31 dies of the
-global-only campaign, each under 3.5 mV. A miss must stand on signoff/pending as plan:gate:estimate-bar."""
 from __future__ import annotations
 
 import argparse
@@ -22,12 +20,13 @@ ROW = "plan:gate:estimate-bar"
 def figure(errors) -> dict:
     """Mean absolute error and its standard error over dies, and where it stands: met, marginal
     (within two standard errors of the bar, either side), or missed."""
-    e = np.abs(np.asarray(errors, float))
-    if len(e) < 2 or not np.all(np.isfinite(e)):
-        raise R.EstimateError(f"the bar needs the finite errors of two or more dies, not {len(e)}")
-    mean = float(np.mean(e))
-    se = float(np.std(e, ddof=1) / math.sqrt(len(e)))
-    return {"mae_mV": mean, "se_mV": se, "dies": len(e), "met": mean < BAR_MV,
+    absolute = np.abs(np.asarray(errors, float))
+    if len(absolute) < 2 or not np.all(np.isfinite(absolute)):
+        raise R.EstimateError("the bar needs the finite errors of two or more dies, "
+                              f"not {len(absolute)}")
+    mean = float(np.mean(absolute))
+    se = float(np.std(absolute, ddof=1) / math.sqrt(len(absolute)))
+    return {"mae_mV": mean, "se_mV": se, "dies": len(absolute), "met": mean < BAR_MV,
             "marginal": abs(mean - BAR_MV) <= 2 * se}
 
 
@@ -35,12 +34,13 @@ def judge(folder: Path, chips: int) -> dict:
     """Every die's mle estimate of one campaign against its truth."""
     rows, unconverged = [], []
     for die in range(1, chips + 1):
-        rec = R.read(Path(folder) / f"die{die}.json")
-        if rec["method"] != "mle" or rec["die"] != die:
-            raise R.EstimateError(f"{folder}/die{die}.json holds {rec['method']} of die {rec['die']}")
-        truth = json.loads(Path(rec["fab"]["file"]).read_text())["truth"]["G"]
-        rows.append({"die": die, **{p: rec["G"][p] - truth[p] for p in PARAMETERS}})
-        if not rec["converged"]:
+        estimate = R.read(Path(folder) / f"die{die}.json")
+        if estimate["method"] != "mle" or estimate["die"] != die:
+            raise R.EstimateError(f"{folder}/die{die}.json holds {estimate['method']} of die "
+                                  f"{estimate['die']}")
+        truth = json.loads(Path(estimate["fab"]["file"]).read_text())["truth"]["G"]
+        rows.append({"die": die, **{p: estimate["G"][p] - truth[p] for p in PARAMETERS}})
+        if not estimate["converged"]:
             unconverged.append(die)
     out = {"bar_mV": BAR_MV, "folder": str(folder), "unconverged": unconverged, "dies": rows,
            "figures": {p: figure([r[p] for r in rows]) for p in PARAMETERS}}
@@ -72,21 +72,24 @@ def main(argv=None) -> int:
                                  "estimates.")
     ap.add_argument("--build", default="build")
     ap.add_argument("--est", default="est")
-    ap.add_argument("--scale", default="ci")
+    ap.add_argument("--scale", choices=("ci", "paper"), default="ci")
     ap.add_argument("--pending", default="signoff/pending")
-    a = ap.parse_args(argv)
+    args = ap.parse_args(argv)
 
     def go() -> int:
         from ..kit import Kit
         from .run import CAMPAIGNS, find_campaign
+        from .train import SET_SIZE
         from .. import fab
         kit = Kit.from_env()
-        sets, _ = fab.roset_of(Path(a.build), kit, fab.SCALES[a.scale]["stages"], 4)
-        campaign = find_campaign(Path(a.build), a.scale, kit.corner, "global-only",
+        sets, _ = fab.roset_of(Path(args.build), kit, fab.SCALES[args.scale]["stages"],
+                               SET_SIZE)
+        campaign = find_campaign(Path(args.build), args.scale, kit.corner, "global-only",
                                  sets["estimation"])
-        folder = Path(a.est) / campaign.name / "estimation" / "mle"
+        folder = Path(args.est) / campaign.name / "estimation" / "mle"
         result = judge(folder, CAMPAIGNS["global-only"]["chips"])
-        write_atomic(Path(a.build) / "estimate" / "bar.json", json.dumps(result, indent=1) + "\n")
+        write_atomic(Path(args.build) / "estimate" / "bar.json",
+                     json.dumps(result, indent=1) + "\n")
         print(f"== the estimate bar: mle on {campaign.name}, {len(result['dies'])} dies, mean "
               f"absolute error of G under {BAR_MV} mV ==")
         for p, f in result["figures"].items():
@@ -94,7 +97,7 @@ def main(argv=None) -> int:
                   + ("met" if f["met"] else "MISSED") + (", marginal" if f["marginal"] else ""))
         if result["unconverged"]:
             print(f"not converged: die {', '.join(map(str, result['unconverged']))}")
-        status, message = verdict(result, pending_has(Path(a.pending)))
+        status, message = verdict(result, pending_has(Path(args.pending)))
         print(f"estimate bar: {message}", file=sys.stderr if status else sys.stdout)
         return status
     return guarded("estimate bar", go, (R.EstimateError, RuntimeError))

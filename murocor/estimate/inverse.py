@@ -1,4 +1,3 @@
-"""The conventional estimate of the paper's Eq. (3): G = K^+ mean(dF) over the set's sensors."""
 from __future__ import annotations
 
 import csv
@@ -14,8 +13,9 @@ from .model import ModelError
 
 
 def read_sensitivities(path: Path, sensors: list) -> tuple:
-    """(K, C): one row a sensor of `sensors`, columns in PARAMS' order, the slope k in % per
-    sigma_G and the curvature c in % per sigma_G^2, from the sensors run's sensitivity.csv."""
+    """(K, C) from the sensors run's sensitivity.csv, a row for each of `sensors` and a column
+    for each of PARAMS. K holds the slopes in % per sigma_G, C the curvatures in % per
+    sigma_G^2."""
     path = Path(path)
     try:
         rows = {r["sensor"]: r for r in csv.DictReader(io.StringIO(path.read_text(), newline=""))}
@@ -42,7 +42,8 @@ def read_sensitivities(path: Path, sensors: list) -> tuple:
 
 
 def linear(K: np.ndarray, mean_df: np.ndarray) -> np.ndarray:
-    """G in sigma_G from Eq. (3); least squares where there are more sensors than parameters."""
+    """G in sigma_G from Eq. (3), by least squares where there are more sensors than
+    parameters."""
     K = np.asarray(K, float)
     if K.shape[0] < K.shape[1] or np.linalg.matrix_rank(K) < K.shape[1]:
         raise ModelError(f"a set of {K.shape[0]} sensors whose sensitivities have rank "
@@ -51,8 +52,9 @@ def linear(K: np.ndarray, mean_df: np.ndarray) -> np.ndarray:
 
 
 def curved(K: np.ndarray, C: np.ndarray, mean_df: np.ndarray) -> np.ndarray:
-    """G in sigma_G with each sensor's own diagonal curvature, dF = K G + C G^2, from the
-    linear estimate. Reported beside the other estimates, never written to an estimate file."""
+    """G in sigma_G with each sensor's diagonal curvature (dF = K G + C G^2), started from the
+    linear estimate. It is reported beside the other estimates and never written to an estimate
+    file."""
     start = linear(K, mean_df)
     fit = least_squares(lambda g: K @ g + C @ g ** 2 - mean_df, start,
                         jac=lambda g: K + 2 * C * g, xtol=1e-12, ftol=1e-12, max_nfev=200)

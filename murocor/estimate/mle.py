@@ -1,5 +1,3 @@
-"""The maximum-likelihood estimate of the paper's Sec. III: G and sigma_R that maximise Eq. (13),
-with each sensor's dF normal of mean g and sigma h (Eqs. (6) and (7))."""
 from __future__ import annotations
 
 import math
@@ -10,29 +8,28 @@ from scipy.optimize import minimize
 from ..sensors import PARAMS
 from .model import ModelError, cubic_terms
 
-# The ring reading is held to 50 ppm of frequency (reports/ring_check.md), so a sensor's sigma
-# never falls below 0.005 % of dF. It is added to h in quadrature, which keeps the likelihood
-# finite and smooth at sigma_R = 0.
+# The ring reading resolves 50 ppm of frequency (0.005 % of dF). This floor is added to h in
+# quadrature to keep the likelihood finite and smooth at sigma_R = 0.
 RESOLUTION_PCT = 0.005
-# L-BFGS-B limits are counts. At a converged optimum a Newton step along the curved directions
-# gains at most GAIN_LIMIT of log-likelihood. The gradient alone can't judge those, because at
-# sigma_R = 0 the resolution floor makes the curvature steep: die 11 of the global-only campaign
-# stopped with a gradient of 8.5e-4, 3e-11 sigma_G from its optimum. Along flat directions and at
-# a bound, the projected gradient is held to GRADIENT_LIMIT a sample (log-likelihood per sigma_G
-# or nominal sigma_R).
+
+# Convergence is judged by the log-likelihood a Newton step would still gain along the curved
+# directions, not by the gradient. At sigma_R = 0 the resolution floor makes the curvature so steep
+# that die 11 of the global-only campaign stopped with a gradient of 8.5e-4 only 3e-11 sigma_G from
+# its optimum. Along flat directions and at a bound the projected gradient is held to
+# GRADIENT_LIMIT a sample (log-likelihood per sigma_G or per nominal sigma_R).
 MAX_ITERATIONS = 2000
 GAIN_LIMIT = 1e-6
 GRADIENT_LIMIT = 1e-5
 # a curvature below this share of the largest leaves a direction the data can't place
 FLAT_TOLERANCE = 1e-9
-# starts: the inverse estimate and G = 0, each with every sigma_R at these shares of nominal
+# sigma_R of each start, in shares of nominal
 START_SIGMA_R = (0.5, 1.0, 1.5)
 NAMES = [f"G_{p}" for p in PARAMS] + [f"sigma_R_{p}" for p in PARAMS]
 
 _EXPONENTS = np.array(cubic_terms(), float)
 _PAIRS = [(a, b) for a in range(len(PARAMS)) for b in range(a + 1, len(PARAMS))]
 _FIRST, _SECOND = (np.array(side) for side in zip(*_PAIRS))
-# d/dG_j of every cubic monomial: its exponent of G_j times the monomial with that exponent lowered
+# d/dG_j of a cubic monomial is its exponent of G_j times the monomial with that exponent lowered
 _FACTOR = _EXPONENTS.T.copy()
 _LOWERED = np.repeat(_EXPONENTS[None], len(PARAMS), axis=0)
 for _j in range(len(PARAMS)):
@@ -149,19 +146,21 @@ def on_bounds(x: np.ndarray, bounds: list) -> list:
     return out
 
 
-def curvature(like: Likelihood, x: np.ndarray, free: list, step: float = 1e-5) -> np.ndarray:
+def curvature(likelihood: Likelihood, x: np.ndarray, free: list,
+              step: float = 1e-5) -> np.ndarray:
     """The negative Hessian of the log-likelihood over the free parameters, by central
     differences of the gradient."""
-    hess = np.empty((len(free), len(free)))
+    hessian = np.empty((len(free), len(free)))
     for col, i in enumerate(free):
         up, down = x.copy(), x.copy()
         up[i] += step
         down[i] -= step
-        hess[:, col] = -(like.gradient(up)[free] - like.gradient(down)[free]) / (2 * step)
-    return (hess + hess.T) / 2
+        hessian[:, col] = -(likelihood.gradient(up)[free]
+                            - likelihood.gradient(down)[free]) / (2 * step)
+    return (hessian + hessian.T) / 2
 
 
-def at_optimum(like: Likelihood, x: np.ndarray, bounds: list, grad: np.ndarray) -> dict:
+def at_optimum(likelihood: Likelihood, x: np.ndarray, bounds: list, grad: np.ndarray) -> dict:
     """From the curvature at x over the parameters inside the box: the flags of a flat
     likelihood, the standard errors (None on a bound or where the likelihood is flat), the
     log-likelihood a Newton step would still gain along the curved directions, and the largest
@@ -172,7 +171,7 @@ def at_optimum(like: Likelihood, x: np.ndarray, bounds: list, grad: np.ndarray) 
            "rest": float(np.max(np.abs(grad[fixed]), initial=0.0))}
     if not free:
         return out
-    info = curvature(like, x, free)
+    info = curvature(likelihood, x, free)
     values, vectors = np.linalg.eigh(info)
     top = max(float(values[-1]), 0.0)
     curved = values > FLAT_TOLERANCE * top
@@ -192,37 +191,39 @@ def at_optimum(like: Likelihood, x: np.ndarray, bounds: list, grad: np.ndarray) 
 
 
 def estimate(model: dict, data: Data, inverse_g, start_list: list | None = None) -> dict:
-    """G and sigma_R of one die; every start runs to its own optimum and the highest wins, ties
-    going to the smaller parameters, so the order of the starts never matters."""
-    like = Likelihood(model, data)
+    """G and sigma_R of one die. Every start runs to its own optimum and the highest likelihood
+    wins, ties going to the smaller parameters, so the order of the starts does not matter."""
+    likelihood = Likelihood(model, data)
     bounds = box_of(model)
     tried = []
     for x0 in (start_list if start_list is not None else starts(inverse_g, bounds)):
-        res = minimize(lambda x: -like.value(x), np.asarray(x0, float),
-                       jac=lambda x: -like.gradient(x), method="L-BFGS-B", bounds=bounds,
-                       options={"maxiter": MAX_ITERATIONS, "ftol": 1e-15, "gtol": 1e-8})
-        x = np.clip(res.x, [b[0] for b in bounds], [b[1] for b in bounds])
-        tried.append((like.value(x), x, res))
+        result = minimize(lambda x: -likelihood.value(x), np.asarray(x0, float),
+                          jac=lambda x: -likelihood.gradient(x), method="L-BFGS-B", bounds=bounds,
+                          options={"maxiter": MAX_ITERATIONS, "ftol": 1e-15, "gtol": 1e-8})
+        x = np.clip(result.x, [b[0] for b in bounds], [b[1] for b in bounds])
+        tried.append((likelihood.value(x), x, result))
     if not tried:
         raise ModelError("mle was given no start")
+
     best_value = max(t[0] for t in tried)
-    tol = 1e-9 * max(1.0, abs(best_value))
-    value, x, res = min((t for t in tried if t[0] >= best_value - tol),
-                        key=lambda t: tuple(np.round(t[1], 6)))
-    grad = projected_gradient(like.gradient(x), x, bounds)
+    tolerance = 1e-9 * max(1.0, abs(best_value))
+    value, x, result = min((t for t in tried if t[0] >= best_value - tolerance),
+                           key=lambda t: tuple(np.round(t[1], 6)))
+    grad = projected_gradient(likelihood.gradient(x), x, bounds)
     gradient_norm = float(np.max(np.abs(grad)))
     flags = on_bounds(x, bounds)
-    optimum = at_optimum(like, x, bounds, grad)
+    optimum = at_optimum(likelihood, x, bounds, grad)
     flags += optimum["flags"]
     spread = max(float(np.max(np.abs(t[1] - x))) for t in tried
                  if t[0] >= best_value - 1e-6 * max(1.0, abs(best_value)))
     if spread > 1e-3:
         flags.append(f"starts within 1e-6 of the best likelihood end {spread:.3g} apart")
     limit = GRADIENT_LIMIT * float(data.count.sum())
-    converged = bool(res.success and optimum["gain"] <= GAIN_LIMIT and optimum["rest"] <= limit)
+    converged = bool(result.success and optimum["gain"] <= GAIN_LIMIT
+                     and optimum["rest"] <= limit)
     return {"x": x, "log_likelihood": value, "converged": converged,
-            "scipy": {"success": bool(res.success), "message": str(res.message),
-                      "iterations": int(res.nit), "evaluations": int(res.nfev)},
+            "scipy": {"success": bool(result.success), "message": str(result.message),
+                      "iterations": int(result.nit), "evaluations": int(result.nfev)},
             "gradient_norm": gradient_norm, "newton_gain": optimum["gain"],
             "flat_gradient": optimum["rest"], "gradient_limit": limit, "flags": flags,
             "se": optimum["se"], "starts": len(tried), "bounds": bounds}

@@ -1,11 +1,3 @@
-"""The sensor models g_i and h_i: the mean and sigma of a sensor's dF on a die with global offsets
-G and random spread sigma_R (the paper, Sec. III, Eqs. (6) to (9)).
-
-g is a cubic in G (35 terms) plus sigma_R_x^2 terms; h is second order in sigma_R with no term
-free of it (14 terms), so h = 0 at sigma_R = 0. G is written in units of sigma_G and sigma_R in
-units of the nominal sigma_R, so every coefficient is in % of dF. The terms that join sigma_R to G
-need training chips away from G = 0 and are not in this basis.
-"""
 from __future__ import annotations
 
 import csv
@@ -20,7 +12,7 @@ import numpy as np
 
 from ..sensors import PARAMS
 
-# a design whose least singular value is below this share of its largest can't separate its terms
+# a design whose least singular value is below this share of its largest cannot separate its terms
 RANK_TOLERANCE = 1e-9
 SAMPLE_FIELDS = ["kind", "chip", "sensor", "instance", "freq_MHz", "dF_pct"]
 MODEL_FORMAT = "murocor-sensor-model-1"
@@ -79,12 +71,12 @@ def check_design(columns: np.ndarray, names: list, what: str) -> None:
     if n < p:
         raise ModelError(f"{what}: {n} points for {p} terms; a fit needs at least as many "
                          "points as terms")
-    sv = np.linalg.svd(columns, compute_uv=False)
-    if not sv[0] > 0 or sv[-1] < RANK_TOLERANCE * sv[0]:
+    singular = np.linalg.svd(columns, compute_uv=False)
+    if not singular[0] > 0 or singular[-1] < RANK_TOLERANCE * singular[0]:
         _, _, vt = np.linalg.svd(columns)
         mixed = [names[i] for i in np.argsort(-np.abs(vt[-1]))[:2]]
         raise ModelError(f"{what}: the design can't separate {mixed[0]} from {mixed[1]} "
-                         f"(singular values {sv[0]:.3g} to {sv[-1]:.3g})")
+                         f"(singular values {singular[0]:.3g} to {singular[-1]:.3g})")
 
 
 # the design
@@ -93,8 +85,8 @@ AXIAL_SIGMAS = 3.0
 
 
 def latin_hypercube_normal(n: int, seed: int, limit: float) -> np.ndarray:
-    """n points whose every parameter takes one point in each of n equal-probability strata of
-    N(0, 1), clipped to +-limit: the dies' own distribution, cut at the box."""
+    """n points of N(0, 1) per parameter, one in each of n equal-probability strata, clipped to
+    +-limit."""
     from statistics import NormalDist
     rng = np.random.default_rng(seed)
     p = np.empty((n, len(PARAMS)))
@@ -135,7 +127,7 @@ def training_chips() -> list:
 
 HELD_BACK = [("all four x1", [0.0, 0.0, 0.0, 0.0], [1.0, 1.0, 1.0, 1.0]),
              ("all four x1, G away from 0", [1.0, -1.0, 1.0, -1.0], [1.0, 1.0, 1.0, 1.0])]
-# the chip that `make check` simulates against the committed model, on stream 5 after HELD_BACK
+# simulated by --check-model on stream 5, numbered after the held-back chips
 CHECK_CHIP = ("all four x1", [0.0, 0.0, 0.0, 0.0], [1.0, 1.0, 1.0, 1.0])
 
 
@@ -156,9 +148,9 @@ def model_key(inputs: dict) -> str:
 # training files
 def write_samples(rows: list) -> str:
     out = io.StringIO(newline="")
-    w = csv.DictWriter(out, fieldnames=SAMPLE_FIELDS, lineterminator="\n")
-    w.writeheader()
-    w.writerows(rows)
+    writer = csv.DictWriter(out, fieldnames=SAMPLE_FIELDS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
     return out.getvalue()
 
 
@@ -212,9 +204,9 @@ def chip_stats(values: np.ndarray) -> dict:
     n = len(values)
     if n < 2:
         raise ModelError(f"a chip of {n} samples has no sample sigma")
-    sd = float(np.std(values, ddof=1))
-    return {"n": n, "mean": float(np.mean(values)), "sigma": sd,
-            "se_mean": sd / math.sqrt(n), "se_sigma": sd / math.sqrt(2 * (n - 1))}
+    sigma = float(np.std(values, ddof=1))
+    return {"n": n, "mean": float(np.mean(values)), "sigma": sigma,
+            "se_mean": sigma / math.sqrt(n), "se_sigma": sigma / math.sqrt(2 * (n - 1))}
 
 
 # fitting
@@ -249,17 +241,17 @@ def fit(inputs: dict, samples: dict) -> tuple:
         base = float(cubic_columns(np.zeros(len(PARAMS)))[0] @ cubic)
 
         stats = [chip_stats(samples[("training", c + 1)][sensor]) for c in range(len(chips))]
-        mean = np.array([st["mean"] for st in stats]) - base
-        se_mean = np.array([st["se_mean"] for st in stats])
-        w = 1 / se_mean
-        g_sigma, *_ = np.linalg.lstsq(xg * w[:, None], mean * w, rcond=None)
-        g_cov = np.linalg.inv((xg * w[:, None] ** 2).T @ xg)
+        mean = np.array([chip["mean"] for chip in stats]) - base
+        se_mean = np.array([chip["se_mean"] for chip in stats])
+        weight = 1 / se_mean
+        g_sigma, *_ = np.linalg.lstsq(xg * weight[:, None], mean * weight, rcond=None)
+        g_cov = np.linalg.inv((xg * weight[:, None] ** 2).T @ xg)
         g_residual = mean - xg @ g_sigma
 
-        sig = np.array([st["sigma"] for st in stats])
-        se_sig = np.array([st["se_sigma"] for st in stats])
-        h_coef, h_cov = weighted_fit(xh, sig, se_sig)
-        h_residual = sig - xh @ h_coef
+        sigma = np.array([chip["sigma"] for chip in stats])
+        se_sigma = np.array([chip["se_sigma"] for chip in stats])
+        h_coef, h_cov = weighted_fit(xh, sigma, se_sigma)
+        h_residual = sigma - xh @ h_coef
 
         model["sensors"][sensor] = {
             "g_cubic": cubic.tolist(), "g_sigma": g_sigma.tolist(), "g_sigma_cov": g_cov.tolist(),
@@ -267,47 +259,47 @@ def fit(inputs: dict, samples: dict) -> tuple:
         record["sensors"][sensor] = {
             "cubic_residuals": residual.tolist(), "cubic_rms": cubic_rms,
             "cubic_max": float(np.max(np.abs(residual))),
-            "training_chips": [dict(name=c["name"], **st, g_residual=float(gr), h_residual=float(hr))
-                               for c, st, gr, hr in zip(chips, stats, g_residual, h_residual)]}
+            "training_chips": [dict(name=c["name"], **chip, g_residual=float(gr),
+                                    h_residual=float(hr))
+                               for c, chip, gr, hr in zip(chips, stats, g_residual, h_residual)]}
     return model, record
 
 
 def weighted_fit(x: np.ndarray, y: np.ndarray, se: np.ndarray) -> tuple:
     """Least squares weighted by 1/se^2: coefficients and their covariance."""
-    w = 1 / se
-    coef, *_ = np.linalg.lstsq(x * w[:, None], y * w, rcond=None)
-    cov = np.linalg.inv((x * w[:, None] ** 2).T @ x)
+    weight = 1 / se
+    coef, *_ = np.linalg.lstsq(x * weight[:, None], y * weight, rcond=None)
+    cov = np.linalg.inv((x * weight[:, None] ** 2).T @ x)
     return coef, cov
 
 
 # evaluating
 def predict(model: dict, sensor: str, g_sigma_g, s_nominal) -> dict:
-    """Mean and sigma of dF (%) at one point, each with the model's own standard error: the
-    training chips' errors carried through the fit, and for the mean the cubic's residual scale."""
-    m = model["sensors"][sensor]
+    """Mean and sigma of dF (%) at one point, each with its standard error. The mean's error
+    includes the cubic's residual rms."""
+    part = model["sensors"][sensor]
     xc = cubic_columns(g_sigma_g)[0]
     xg = mean_sigma_columns(s_nominal)[0]
     xh = sigma_columns(s_nominal)[0]
-    mean = float(xc @ np.array(m["g_cubic"]) + xg @ np.array(m["g_sigma"]))
-    sigma = float(xh @ np.array(m["h"]))
-    se_mean = math.sqrt(float(xg @ np.array(m["g_sigma_cov"]) @ xg) + m["cubic_rms"] ** 2)
-    se_sigma = math.sqrt(float(xh @ np.array(m["h_cov"]) @ xh))
+    mean = float(xc @ np.array(part["g_cubic"]) + xg @ np.array(part["g_sigma"]))
+    sigma = float(xh @ np.array(part["h"]))
+    se_mean = math.sqrt(float(xg @ np.array(part["g_sigma_cov"]) @ xg) + part["cubic_rms"] ** 2)
+    se_sigma = math.sqrt(float(xh @ np.array(part["h_cov"]) @ xh))
     return {"mean": mean, "sigma": sigma, "se_mean": se_mean, "se_sigma": se_sigma}
 
 
 def score(model: dict, chip: dict, stats: dict) -> list:
-    """Each sensor's sample mean and sigma at a chip against the model: the residual, its
-    allowance (three standard errors of the chip's figure and the model's together), and whether
-    it is within."""
+    """Each sensor's sample mean and sigma at a chip against the model. A figure is within when
+    its residual is at most three standard errors, the chip's and the model's combined."""
     rows = []
     for sensor in model["inputs"]["sensors"]:
-        p = predict(model, sensor, chip["G_sigma_G"], chip["sigma_R_nominal"])
-        st = stats[sensor]
+        predicted = predict(model, sensor, chip["G_sigma_G"], chip["sigma_R_nominal"])
+        measured = stats[sensor]
         for figure in ("mean", "sigma"):
-            residual = st[figure] - p[figure]
-            se = math.sqrt(st[f"se_{figure}"] ** 2 + p[f"se_{figure}"] ** 2)
-            rows.append({"sensor": sensor, "figure": figure, "sample": st[figure],
-                         "model": p[figure], "residual": residual, "se": se,
+            residual = measured[figure] - predicted[figure]
+            se = math.sqrt(measured[f"se_{figure}"] ** 2 + predicted[f"se_{figure}"] ** 2)
+            rows.append({"sensor": sensor, "figure": figure, "sample": measured[figure],
+                         "model": predicted[figure], "residual": residual, "se": se,
                          "allowed": 3 * se, "within": abs(residual) <= 3 * se})
     return rows
 
@@ -321,28 +313,28 @@ def differing_inputs(stored, inputs: dict) -> list:
 
 def read_record(path: Path, form: str, what: str, missing: str, remedy: str,
                 error: type = ModelError) -> dict:
-    """A JSON record of one murocor format; a missing, garbled or foreign file is refused."""
+    """A JSON record of one murocor format. A missing, garbled or foreign file raises `error`."""
     path = Path(path)
     try:
-        rec = json.loads(path.read_text())
+        record = json.loads(path.read_text())
     except FileNotFoundError:
         raise error(f"{path} is missing: {missing}") from None
     except (ValueError, UnicodeDecodeError) as exc:
         raise error(f"{path} is garbled ({exc}){remedy}") from None
-    if not isinstance(rec, dict) or rec.get("format") != form:
+    if not isinstance(record, dict) or record.get("format") != form:
         raise error(f"{path} is not {what}{remedy}")
-    return rec
+    return record
 
 
 def load_any(path: Path) -> dict:
-    """A model file, whatever its inputs; garbled or foreign files are refused."""
+    """A model file, whatever its inputs. Garbled or foreign files are refused."""
     return read_record(path, MODEL_FORMAT, "a murocor sensor model",
                        "the sensor model has not been trained; run `make model`",
                        "; run `make model`")
 
 
 def load(path: Path, inputs: dict) -> dict:
-    """A model written for exactly these inputs; anything else is refused with `make model`."""
+    """The model trained for these inputs. Any other raises ModelError naming `make model`."""
     key = model_key(inputs)
     if not Path(path).exists():
         raise ModelError(f"{path} is missing: the sensor model for key {key} has not been "
@@ -360,13 +352,13 @@ def load(path: Path, inputs: dict) -> dict:
                          "`make model`")
     try:
         for sensor in inputs["sensors"]:
-            m = model["sensors"][sensor]
+            part = model["sensors"][sensor]
             for name, n in (("g_cubic", 35), ("g_sigma", 4), ("h", 14)):
-                if len(m[name]) != n or not all(math.isfinite(x) for x in m[name]):
+                if len(part[name]) != n or not all(math.isfinite(x) for x in part[name]):
                     raise ValueError(f"{sensor} {name}")
-            np.array(m["g_sigma_cov"], float).reshape(4, 4)
-            np.array(m["h_cov"], float).reshape(14, 14)
-            if not math.isfinite(float(m["cubic_rms"])):
+            np.array(part["g_sigma_cov"], float).reshape(4, 4)
+            np.array(part["h_cov"], float).reshape(14, 14)
+            if not math.isfinite(float(part["cubic_rms"])):
                 raise ValueError(f"{sensor} cubic_rms")
             if not float(model["nominal_MHz"][sensor]) > 0:
                 raise ValueError(f"{sensor} nominal_MHz")

@@ -1,4 +1,3 @@
-"""Estimate files: where each goes, and reading one back against the fab files it was made from."""
 from __future__ import annotations
 
 import math
@@ -38,22 +37,23 @@ def read(path: Path) -> dict:
     """An estimate file, refused when it is garbled or when either fab file it was made from
     has changed or gone since."""
     path = Path(path)
-    rec = read_record(path, FORMAT, "a murocor estimate file",
-                      "run `murocor estimate --method mle` (`make estimate`)", "", EstimateError)
-    missing = [k for k in REQUIRED if k not in rec]
+    estimate = read_record(path, FORMAT, "a murocor estimate file",
+                           "run `murocor estimate --method mle` (`make estimate`)", "",
+                           EstimateError)
+    missing = [k for k in REQUIRED if k not in estimate]
     if missing:
         raise EstimateError(f"{path} lacks {', '.join(missing)}")
     try:
-        if rec["method"] not in METHODS:
-            raise ValueError(f"method {rec['method']!r}")
-        if not isinstance(rec["converged"], bool):
+        if estimate["method"] not in METHODS:
+            raise ValueError(f"method {estimate['method']!r}")
+        if not isinstance(estimate["converged"], bool):
             raise ValueError("converged is not true or false")
         for k in KEYS:
-            if not math.isfinite(float(rec["G"][k])):
+            if not math.isfinite(float(estimate["G"][k])):
                 raise ValueError(f"G {k} is not a number")
-            if rec["method"] == "mle" and not math.isfinite(float(rec["sigma_R"][k])):
+            if estimate["method"] == "mle" and not math.isfinite(float(estimate["sigma_R"][k])):
                 raise ValueError(f"sigma_R {k} is not a number")
-        fab = rec["fab"]
+        fab = estimate["fab"]
         pairs = [(fab["file"], fab["sha256"]), (fab["csv"], fab["csv_sha256"])]
     except (KeyError, TypeError, ValueError) as exc:
         raise EstimateError(f"{path} is garbled ({exc})") from None
@@ -66,4 +66,4 @@ def read(path: Path) -> dict:
         if now != recorded:
             raise EstimateError(f"{path} was made from {name} with sha256 {recorded[:12]}..., "
                                 f"which has {now[:12]}... now: run `murocor estimate` again")
-    return rec
+    return estimate

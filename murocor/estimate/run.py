@@ -1,5 +1,3 @@
-"""`murocor estimate`: the sensor models (`--train`, `--check-model`) and the estimators of each
-die of a fab campaign (`--method mle|inverse`)."""
 from __future__ import annotations
 
 import argparse
@@ -25,7 +23,7 @@ from . import train as T
 ERRORS = (KitError, M.ModelError, fab.FabError, S.SensorError, SpiceError, nl.NetlistError,
           RoSetError)
 
-# the campaigns `make run` makes, by the words --campaign takes for them
+# campaigns of `make run`, by their --campaign word
 FAB_SEED = 11
 CAMPAIGNS = {"main": {"chips": 3, "global_only": False},
              "global-only": {"chips": 31, "global_only": True}}
@@ -62,9 +60,9 @@ def check_model(kit: Kit, inputs: dict, models: Path, build: Path, jobs, stream=
     misses = [f"{r['sensor']} {r['figure']}" for r in result["scores"] if not r["within"]]
     if misses:
         raise M.ModelError(f"the check chip misses the committed model {path} on "
-                           f"{len(misses)} of {result['figures']} figures ({', '.join(misses)}), each more "
-                           "than three standard errors from it (reports/estimate.md, \"The check "
-                           "chip\")")
+                           f"{len(misses)} of {result['figures']} figures ({', '.join(misses)}), "
+                           "each more than three standard errors from it (reference manual, "
+                           "\"Sensor model\")")
     return 0
 
 
@@ -132,14 +130,14 @@ def campaign_dies(folder: Path, sensors: list) -> list:
     out = []
     for die in range(1, chips + 1):
         path = folder / f"die{die}.json"
-        rec, rows = fab.read_die(path)
-        missing = [s for s in sensors if s not in rec["sensors"]]
+        die_record, rows = fab.read_die(path)
+        missing = [s for s in sensors if s not in die_record["sensors"]]
         if missing:
             raise R.EstimateError(f"{path} has no samples of {', '.join(missing)}")
         samples = {s: [float(r["dF_pct"]) for r in rows if r["sensor"] == s and r["status"] == "ok"]
                    for s in sensors}
         stopped = sum(1 for r in rows if r["sensor"] in sensors and r["status"] == "stopped")
-        out.append((die, rec, samples, stopped, path))
+        out.append((die, die_record, samples, stopped, path))
     return out
 
 
@@ -174,8 +172,8 @@ def estimate_campaign(kit: Kit, build: Path, est: Path, models: Path, scale: str
     dies = campaign_dies(folder, sensors)
     print(f"[estimate] {method} on the {set_name} set ({', '.join(sensors)}), campaign "
           f"{folder.name}: {len(dies)} dies", file=stream)
-    for die, rec, samples, stopped, die_path in dies:
-        nominal = rec["nominal_MHz"] if isinstance(rec["nominal_MHz"], dict) else {}
+    for die, die_record, samples, stopped, die_path in dies:
+        nominal = die_record["nominal_MHz"] if isinstance(die_record["nominal_MHz"], dict) else {}
         differ = [s for s in sensors
                   if model is not None and nominal.get(s) != model["nominal_MHz"][s]]
         if differ:
@@ -183,9 +181,9 @@ def estimate_campaign(kit: Kit, build: Path, est: Path, models: Path, scale: str
                                   "other frequencies than the sensor model's, so their dF can't "
                                   "be compared; run `murocor fab` again or `make model`")
 
-    # every die is estimated before the first file is written, so a refusal writes nothing
+    # estimate every die before writing any file, to leave est/ untouched on a refusal
     results, commit = [], source_commit()
-    for die, rec, samples, stopped, die_path in dies:
+    for die, _, samples, stopped, die_path in dies:
         data = mle.Data(samples, sensors)
         start = I.linear(K, data.mean)
         out = {"format": R.FORMAT, "die": die, "method": method, "set": set_name,

@@ -1,10 +1,3 @@
-"""Training decks of the sensor models and the held-back chip check, on fab's writer and runner.
-
-A cubic point is one ring deck a sensor with global offsets only. A training or held-back chip is
-`samples` instances of each RO type of the set, each instance one draw of per-transistor offsets
-(stream 3 for training, stream 5 for held-back chips) used at every supply of its type, one deck a
-sample. The cache makes a rerun free.
-"""
 from __future__ import annotations
 
 import hashlib
@@ -137,8 +130,9 @@ class Decks:
               file=self.stream, flush=True)
 
     def run(self, plan: list, nominal: dict | None = None) -> list:
-        """Sample rows of every deck, dF against the plan's own cubic point 0 or `nominal` (Hz).
-        A ring that stops has no dF, so it stops the run."""
+        """Rows of samples.csv for every deck, with dF against `nominal` (Hz) or else against
+        the list's cubic point 0. A ring that stops raises ModelError, because the fit needs every
+        sample."""
         results = self.study.runner.run([p[0] for p in plan], failures="return")
         bad = [(p, r) for p, r in zip(plan, results) if isinstance(r, SpiceError)]
         if bad:
@@ -175,8 +169,8 @@ def train(kit: Kit, inputs: dict, build: Path, jobs, models: Path | None, stream
                if r["kind"] == "cubic" and r["chip"] == 0}
     model["nominal_MHz"] = nominal
     model["trained_box"] = trained_box(inputs)
-    st = decks.study.runner.stats
-    model["training"] = {"decks": len(plan), "core_seconds": round(st["seconds_all"], 1),
+    runner_stats = decks.study.runner.stats
+    model["training"] = {"decks": len(plan), "core_seconds": round(runner_stats["seconds_all"], 1),
                          "commit": source_commit()}
     model["generated_by"] = "murocor estimate --train (murocor/estimate/train.py)"
     record.update(generated_by=model["generated_by"], inputs=inputs,
@@ -186,9 +180,10 @@ def train(kit: Kit, inputs: dict, build: Path, jobs, models: Path | None, stream
     text = json.dumps(model, indent=1) + "\n"
     replace_folder(folder, {"samples.csv": table, "model.json": text,
                             "fit.json": json.dumps(record, indent=1) + "\n"})
-    print(f"[estimate] wrote {folder}/model.json, fit.json, samples.csv ({st['simulated']} decks "
-          f"simulated, {st['hits']} from cache, {st['seconds'] / 60:.1f} core-minutes; "
-          f"{st['seconds_all'] / 60:.1f} with the cache's recorded seconds)", file=stream)
+    print(f"[estimate] wrote {folder}/model.json, fit.json, samples.csv "
+          f"({runner_stats['simulated']} decks simulated, {runner_stats['hits']} from cache, "
+          f"{runner_stats['seconds'] / 60:.1f} core-minutes; "
+          f"{runner_stats['seconds_all'] / 60:.1f} with the cache's recorded seconds)", file=stream)
     if models is not None:
         models.mkdir(parents=True, exist_ok=True)
         prefix = f"{inputs['scale']}-{inputs['set']}-"
@@ -253,13 +248,13 @@ def check_chip(kit: Kit, inputs: dict, model: dict, build: Path, jobs, stream=No
             values.setdefault(r["sensor"], []).append(float(r["dF_pct"]))
     stats = {s: M.chip_stats(np.array(v)) for s, v in values.items()}
     scores = M.score(model, spec, stats)
-    st = decks.study.runner.stats
+    runner_stats = decks.study.runner.stats
     return {"generated_by": "murocor estimate --check-model (murocor/estimate/train.py)",
             "key": decks.key, "chip": chip, "stream": fab.STREAM_HELD_BACK, "seed": inputs["seed"],
             **spec, "stats": stats, "scores": scores,
             "within": sum(r["within"] for r in scores), "figures": len(scores),
             "decks": len(plan) + len(inputs["sensors"]),
-            "core_seconds": round(st["seconds_all"], 1), "commit": source_commit()}
+            "core_seconds": round(runner_stats["seconds_all"], 1), "commit": source_commit()}
 
 
 def print_scores(scores: list, stream) -> None:

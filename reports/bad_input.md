@@ -39,16 +39,16 @@ message, and no deck run.
 | estimate-train-and-check | `murocor estimate --train --check-model` | 1 | murocor estimate: error: give one of --train, --check-model or --method |
 | estimate-unknown-set | `murocor estimate --check-model --scale ci --set eq4-middle` | 1 | murocor estimate: error: --set 'eq4-middle': give one of estimation, eq4-best, eq4-worst |
 | estimate-no-sensors-run | `murocor estimate --check-model --scale ci` | 1 | murocor estimate: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty --set-size 4` first |
-| estimate-no-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (the sensors run (21 stages) names the estimation set; models/ is empty) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-f666ae647e15.json is missing: the sensor model for key ci-estimation-f666ae647e15 has not been trained; run `make model` |
-| estimate-stale-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (models/ holds a CI-scale model of the estimation set trained on another ring template) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-000000000000.json is stale: it was trained for key ci-estimation-000000000000, the sources give ci-estimation-f666ae647e15 now (templates differ); run `make model` |
-| correlate | `murocor correlate --design tests/cases/rst_sync.v` | 2 | murocor correlate: not built yet; it comes with a later issue and stands on signoff/pending |
+| estimate-no-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (the sensors run (21 stages) names the estimation set; models/ is empty) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-fb8f5053296b.json is missing: the sensor model for key ci-estimation-fb8f5053296b has not been trained; run `make model` |
+| estimate-stale-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (models/ holds a CI-scale model of the estimation set trained on another ring template) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-000000000000.json is stale: it was trained for key ci-estimation-000000000000, the sources give ci-estimation-fb8f5053296b now (templates differ); run `make model` |
+| correlate | `murocor correlate --design tests/cases/rst_sync.v` | 2 | murocor correlate: not built yet; it stands on signoff/pending |
 | no-such-command | `murocor nosuch` | 2 | murocor: error: argument command: invalid choice: 'nosuch' (choose from 'sensors', 'fab', 'estimate', 'char', 'correlate') |
 | char-no-die | `murocor char --cells sg13g2_dfrbp_1` | 2 | murocor char: error: the following arguments are required: --die |
 | char-no-cell | `murocor char --die nominal --cells ,` | 1 | murocor char: error: --cells names no cell |
 | char-unknown-cell-last | `murocor char --die nominal --cells sg13g2_dfrbp_1,nokit` | 1 | murocor char: error: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib: cell nokit is not in the shipped library |
 | char-cell-twice | `murocor char --die nominal --cells sg13g2_dfrbp_1,sg13g2_dfrbp_1` | 1 | murocor char: error: --cells names sg13g2_dfrbp_1 more than once |
 | char-not-a-flip-flop | `murocor char --die nominal --cells sg13g2_inv_1` | 1 | murocor char: error: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib: sg13g2_inv_1: murocor char handles flip-flops with one ff group so far |
-| char-die-estimate | `murocor char --die est/die2.json --cells sg13g2_dfrbp_1` | 1 | murocor char: error: --die est/die2.json: char takes 'nominal' so far; a die estimate (est/die{k}.json) needs `murocor estimate`, which is not built yet |
+| char-die-estimate | `murocor char --die est/die2.json --cells sg13g2_dfrbp_1` | 1 | murocor char: error: --die est/die2.json: char takes 'nominal' so far; char of a die estimate (est/die{k}.json) is not built yet and stands on signoff/pending |
 | char-groups-repeated | `murocor char --die nominal --cells sg13g2_dfrbp_1 --groups reset,reset` | 1 | murocor char: error: --groups reset,reset: reset is named more than once; the groups are clock, reset, pins, constraints, recovery, pulse, and delay stands for clock, reset and pins |
 | char-groups-unknown | `murocor char --die nominal --cells sg13g2_dfrbp_1 --groups delay,power` | 1 | murocor char: error: --groups delay,power: power is not a group; the groups are clock, reset, pins, constraints, recovery, pulse, and delay stands for clock, reset and pins |
 | char-corner-ss | `murocor char --die nominal --cells sg13g2_dfrbp_1 --corner ss` | 1 | murocor char: error: no shipped Liberty is known for corner ss |

@@ -4,7 +4,7 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
-## The budget at CI scale with the estimators (issue 21)
+## The budget at CI scale with the estimators (commit 4c29fb7)
 
 `bash .ci/run` on a clean clone of commit 4c29fb7 beside the specification's lock, with an empty
 HOME and cold caches, on the 8-core machine with nothing else running: exit status 0, 743 tests
@@ -31,8 +31,8 @@ to about 112 minutes (212.5 core-minutes outside sign-off's faults check halved,
 5.5 minutes on one core), inside the workplace's 120-minute stop but not with the room the bound
 is meant to leave. The faults check went past its 300 s for the first time (185 to 246 s in the
 runs before). The two new faults run their own tests through `make own-test`, and those two took
-16 s together when `signoff run --only faults` was run on them alone on this issue's working
-tree, so they account for a small part of the rise.
+16 s together when `signoff run --only faults` was run on them alone on a working tree between
+commits 2c9af55 and fb57ee5, so they account for a small part of the rise.
 
 The next clean-clone run, of commit fb57ee5 (the Liberty header read, the vectorised gradient,
 `make bar` without its own `make run`, this section's first table and the README), ran the same
@@ -45,16 +45,16 @@ and not in one deck alone; scaling by the reference deck does not hold for these
 cores the run projects to about 117 minutes (223.3 core-minutes outside the faults check halved,
 plus its 4.8 minutes), close to the workplace's 120-minute stop.
 
-Right after it, a clean-clone run of ff4ab0e, the commit before this issue, ran the same way for
-a same-day comparison: exit status 0, `SIGNOFF PASS murocor` (faults 3 of 3 in 272 s), `make
+Right after it, a clean-clone run of ff4ab0e, the last commit before the estimators, ran the same
+way for a same-day comparison: exit status 0, `SIGNOFF PASS murocor` (faults 3 of 3 in 272 s), `make
 check: 191.2 core-minutes`, reference deck 3.50 s, 2124 s (35.4 minutes) of wall time. Its decks,
-which this issue did not change, took less than the same decks in the run at fb57ee5 just before:
+which the estimators did not change, took less than the same decks in the run at fb57ee5 just before:
 char 47.6 against 60.1 core-minutes, sensors 21.9 against 30.1, fab 42.2 and 19.7 against 49.5
 and 24.8, the check chip 32.5 against 38.6, 39.2 core-minutes in all. The whole runs differ by
 36.9 (228.1 against 191.2), so the difference lies in those decks' run-to-run spread, and these
-two runs show no cost of this issue's own that stands out of it.
+two runs show no cost of the estimators' own that stands out of it.
 
-What this issue adds, measured on the same machine with nothing else running, each the median of
+What the estimators add, measured on the same machine with nothing else running, each the median of
 three whole-process runs on the warm build of the working tree above 4c29fb7:
 
 | command | CPU seconds |
@@ -69,7 +69,7 @@ campaigns, each estimate command, every pytest worker and many tests) parsed six
 whole. They are now read from each file's library header with its braces checked: timed side by
 side in one run, three runs each, 0.39 against 14.39 CPU seconds a process (a ratio of 0.027).
 
-## The budget at CI scale with the model check (issue 20)
+## The budget at CI scale with the model check (commit 59ba2be)
 
 `bash .ci/run` on a clean clone of commit 59ba2be beside the specification's lock, with an empty
 HOME and cold caches, on the same 8-core machine with nothing else running: exit status 0, last
@@ -88,10 +88,10 @@ reference deck ring.ro1.1p20.s21.nom: 2.18 s alone`, after 1656 s (27.6 minutes)
 | sign-off's faults check, one core | under 300 s | | 185 s wall |
 
 The check chip is new in this run and accounts for most of the rise from 109.2 to 118.2
-core-minutes in the runs of issue 19. Its decks took 8.6 s each here against 7.0 s in the run
-below, and char's 1402 decks, unchanged since issue 19, took 43.0 core-minutes against 33.5 and
-39.6 there: the same decks vary by up to 25% between runs on this machine. On 2 cores the run
-projects to about 78 minutes (the 149.1 core-minutes outside sign-off's faults check halved, plus
+core-minutes in the clean-clone runs at 798ddd2 and 476d6fd. Its decks took 8.6 s each here
+against 7.0 s in the run below, and char's 1402 decks, unchanged since the constraint searches,
+took 43.0 core-minutes against 33.5 and 39.6 in those runs. The same decks vary by up to 25%
+between runs on this machine. On 2 cores the run projects to about 78 minutes (the 149.1 core-minutes outside sign-off's faults check halved, plus
 that check's 3.1 minutes on one core), over the 60 the budget allows and inside the workplace's
 120-minute stop.
 
@@ -103,13 +103,13 @@ core-minutes, sensors 13.1, fab 24.5 and 11.7, and the check chip 22.8 (6.7 s a 
 that projects to about 64 minutes. The two runs thus put the whole at 124.3 to 152.2 core-minutes
 and 64 to 78 minutes on 2 cores, and the budget stays on signoff/pending with these figures.
 
-## The sensor models (issue 20)
+## The sensor models
 
 `make model` trains the g and h models of the estimation set at CI scale outside CI; `make run`
 simulates the check chip against the committed model on every landing. Both figures come from
-this issue's runs on the working tree above commit 4b6c72a, on the decks as committed:
-`murocor estimate --train --scale ci --jobs 8` with cold decks, while short test runs of this
-issue shared the machine (load 8 to 9 on 8 cores), then `murocor estimate --check-model --scale
+runs on the working tree above commit 4b6c72a, the one that became commit 59ba2be, on the decks
+as committed: `murocor estimate --train --scale ci --jobs 8` with cold decks, while short test runs
+shared the machine (load 8 to 9 on 8 cores), then `murocor estimate --check-model --scale
 ci --jobs 8` with nothing else running. Seconds are ngspice's, summed over the decks from the
 cache's records.
 
@@ -126,11 +126,12 @@ The check took 23.8 core-minutes here and 29.1 in the clean-clone run above, aga
 12 and the 20 that the routes in hand were expected to reach. Its 200 decks are what the check asks for (50 samples of each of the 4
 sensors), and a sample deck writes every stage flat with its own offsets, which costs 17 to 24%
 more than a deck of global offsets (7.0 to 7.4 s against 6.0 s above). The ring deck itself was
-not made faster in this issue: its reading (2 periods dropped, 3 counted) is that of issue 18,
-whose shorter every-stage reading missed its 50 ppm check. The step stands with the rest of the
-budget on signoff/pending (plan:budget:make-check).
+not made faster for the model: its reading (2 periods dropped, 3 counted) is the one kept after
+`make ring-check`, where the shorter every-stage reading missed its 50 ppm limit (see "Ring decks:
+the reading and three levels, checked"). The step stands with the rest of the budget on
+signoff/pending, in the row `plan:budget:make-check`.
 
-## The budget at CI scale (issue 18)
+## The budget at CI scale with three levels and KLU (commits d670c06 and e14d3de)
 
 `make check` aims at 110 core-minutes in all, so that a 2-core machine ends it within 60 minutes,
 and sign-off's fault builds run on one core on every machine. The table sets each step of the
@@ -150,15 +151,16 @@ char ran, with a test run of another checkout (load 3 to 10 on 8 cores).
 | pytest | 6 with install | 385 tests | | 385 s wall, serial | 481 tests | | 120 s wall on 8 workers |
 | sign-off's faults check, one core | under 300 s | | | 632 s wall | | | 214.5 s wall |
 
-Steps before and after ran the same decks but where this issue changed them. Sensors take each k
+Steps before and after ran the same decks but where the commits between them changed them.
+Sensors take each k
 from three levels (-1, 0 and +1 sigma_G of one parameter) instead of five, 9 ring decks a sensor
 instead of 17, adopted after `make ring-check` (below). The RESET_B-to-Q decks solve with KLU
 (below). The XP7 fault's build measures the 7 RESET_B decks of the patched cell
 (`make char CHAR_GROUPS=reset`) instead of its 16 delay decks. fab ran the same 368 decks, and its
 seconds a deck fell from 8.3 and 9.1 to 6.3 and 6.5 with no change to its decks but the window's
 end (7 periods instead of 6, which `autostop` never reaches on a ring that runs). The same decks
-vary that much from run to run on this machine: issue 10's fab decks took 10 core-seconds on
-average, and the next clean-clone run of this issue's tree, at commit 585ee0d with nothing else
+vary that much from run to run on this machine: the fab decks at commit 9aa294b took 10
+core-seconds on average, and the next clean-clone run, at commit 585ee0d with nothing else
 running, took 30.8 and 14.3 core-minutes for the two campaigns (7.6 and 6.9 s a deck), 18.5 for
 sensors, 48.5 for char, and 121.7 core-minutes for the whole of `make check` (reference deck 2.09 s
 alone, sign-off's faults check 206 s, exit 0, SIGNOFF PASS murocor).
@@ -182,9 +184,9 @@ Targets missed, and why:
   ring deck's time, was not adopted: it missed the 50 ppm limit on one deck of 332 (below).
 - fab, 39.2 against 25, for the same reason: its 368 decks are ring decks read the earlier way.
 
-These figures stand on signoff/pending as plan:budget:make-check.
+These figures stand on signoff/pending in the row `plan:budget:make-check`.
 
-## The budget at CI scale after the constraint searches (issue 19)
+## The budget at CI scale after the constraint searches (commit 798ddd2)
 
 `bash .ci/run` on a clean clone of commit 798ddd2 beside the specification's lock, with an empty
 HOME and cold caches, on the same 8-core machine with nothing else running, exit status 0, last
@@ -218,7 +220,7 @@ against 10) and fab (41.8 to 43.8 against 25) are each over their own targets, a
 die library, the latch and correlate are not built and not in these figures. The budget therefore
 stays on signoff/pending.
 
-## Constraint searches and KLU in every char deck (issue 19)
+## Constraint searches and KLU in every char deck
 
 Setup, hold, recovery, removal and min_pulse_width share one search (reports/char.md,
 "Constraint searches"): 3 copies of the cell a deck, each round a 4-way split of a bracket taken
@@ -270,7 +272,7 @@ costs 8 one-copy decks (4.5 s), 4 three-copy decks (5.0 s) or 3 seven-copy decks
 3 copies, a 4-way split, were kept for the shorter chain of rounds at about 10% more ngspice
 time than one copy. The figure stands on signoff/pending with the budget row.
 
-## Ring decks: the reading and three levels, checked (issue 18)
+## Ring decks: the reading and three levels, checked
 
 `make ring-check` (`python -m murocor.ring_check --jobs 8`, not run by CI) writes
 reports/ring_check.md; its run at commit d4c796d is the one quoted here. It ran 1041 decks: every
@@ -297,7 +299,7 @@ sensors lies within 2% (relative) or 0.01% per sigma_G of the fit (the largest d
 per sigma_G, ro2@1.08's Vth_n, 0.32% of its k), and the estimation set and both Eq. (4) sets come
 out the same. Three levels were adopted.
 
-## RESET_B-to-Q decks with KLU (issue 18)
+## RESET_B-to-Q decks with KLU
 
 The 40-copy RESET_B deck at 0.174 ns slew, as char writes it, timed whole as a process with and
 without `klu` on its `.options` line, three pairs alternated on the machine at load 5 to 6: cpu
@@ -307,7 +309,7 @@ CHAR_GROUPS=reset JOBS=7` at commit c02f9bc without KLU and again with it (commi
 the same 1400 values of the reset group (every table entry and side state of both arcs), in 349.1
 and 257.2 core-seconds of ngspice for the 7 decks.
 
-## char, murocor_nom, sg13g2_dfrbp_1 (issue 2)
+## char, murocor_nom, sg13g2_dfrbp_1 at commit 6d57905
 
 Run: `rm -rf build && make run JOBS=8` at commit 6d57905, on an 8-core machine (ngspice-45,
 ihp-sg13g2 in /opt/pdk), cold cache. Grid: the shipped 7 slews x (the shipped 7 loads + 3 added,
@@ -333,16 +335,16 @@ machine shared with two other runs):
 | 4 clock-to-Q (one a CLK slew of the constraint grid) | 1 copy, outputs at 1 fF: the relaxed delays | a few | |
 | 256 setup/hold (64 points x 4 rounds) | 15 copies, one a skew | 12 to 16 with the machine shared | 58 CPU-minutes (user time of the command), 15 min 36 s wall |
 
-## make check (issue 2)
+## make check at commit 6d57905
 
 `signoff run signoff/murocor.toml` at commit 6d57905, on the same machine after that run: 10 min 4 s wall, of which
 584 s are its faults check (the XP7 fault's build reruns char for the cell in a copy of the project;
 in that run it used about one core) and 19 s its arcs check. pytest: 41 tests in 47 s. Since setup
 and hold were added, the XP7 fault's build reran only the delay groups (`make char
 CHAR_GROUPS=delay`): setup and hold would add about an hour on one core, and the fault concerns
-RESET_B to Q. Since issue 18 it measures the reset group alone.
+RESET_B to Q. Since commit d8f14e5 it measures the reset group alone.
 
-## sensors (issue 3)
+## sensors at commit cc17804
 
 Seconds a deck are ngspice's, from build/cache's record of each deck; core-minutes count every
 deck of the step, whether this run simulated it or the cache served it. Same machine, at commit
@@ -358,7 +360,7 @@ A ring deck's cost grows with the square of its stages (more devices, a longer p
 step); the 101-stage run is estimated at 12.98 core-hours by `--estimate-only`, which read low by
 1.5x on the CI-scale run.
 
-## The whole of `.ci/run` (issues 2 and 3)
+## The whole of `.ci/run` at commit 9639284
 
 `bash .ci/run` on a clean clone of main (commit 9639284) with the specification's lock beside it,
 an empty HOME and cold caches, on an 8-core machine while a niced 101-stage sensors
@@ -367,7 +369,7 @@ sensors at 21 stages, 47.9 core-minutes; pytest, 61 tests in 94 s; `signoff run`
 check took 453 s). Its last sign-off line: SIGNOFF PASS murocor. The core-minutes of the whole
 run were not totalled.
 
-## The whole of `.ci/run` at commit ca1dcf5 (issue 8)
+## The whole of `.ci/run` at commit ca1dcf5
 
 `bash .ci/run` on a clean clone of main at commit ca1dcf5, beside the specification's lock, with
 an empty HOME and cold caches, on an 8-core machine (Intel Xeon at 2.00 GHz, one thread a core),
@@ -390,7 +392,7 @@ of the same tests at commit facc3d4 stopped at pytest: its Ctrl-C test sent SIGI
 that had inherited SIGINT ignored from the backgrounded CI shell; the test now restores the
 default in the child.
 
-## The whole of `.ci/run` at commit a7885ed (issue 9)
+## The whole of `.ci/run` at commit a7885ed
 
 The same recipe at commit a7885ed, on the same machine, with nothing else running: 2805 s wall,
 exit 0, last sign-off line SIGNOFF PASS murocor.
@@ -402,14 +404,14 @@ exit 0, last sign-off line SIGNOFF PASS murocor.
 | pytest | | 292 tests in 371 s wall |
 | `signoff run signoff/murocor.toml` | | arcs 35 of 35 in 24 s; faults 2 of 2 in 877 s |
 
-pytest grew by 139 tests and 156 s since ca1dcf5. Of that, the two hand-written decks this issue
-added at 1 ps steps take most. In `pytest --durations=15` on a checkout of a7885ed (with only the
-sizes-file message of the next commit added) and its cache warm, the hold deck (D rising and
+pytest grew by 139 tests and 156 s since ca1dcf5. Of that, the two hand-written decks at 1 ps
+steps added in 8835b69 and a7885ed take most. In `pytest --durations=15` on a checkout of
+a7885ed (with only the sizes-file message of the next commit added) and its cache warm, the hold deck (D rising and
 falling, six copies of the cell) took 81 s and the setup deck of D falling 34 s, each on one
 core, and the leakage and capacitance decks took 7 and 5 s. The core-minutes of the whole run
 were not totalled.
 
-## Ring decks, sensors and fab (issue 10)
+## The shorter ring window, sensors and fab (commit 9aa294b)
 
 Ring decks used to drop 2 periods, count 5 and run to 1.3 times the nominal ring's time. They now
 drop 2 and count 3, read the 3 periods as one span between two rising crossings (a TRIG/TARG
@@ -447,7 +449,8 @@ Largest dF change over every sensor: 24.4 ppm.
 The window an earlier probe proposed, 1 period dropped and 2 counted, was tried first and not
 adopted: read from two crossing times it moved dF by up to 69.4 ppm (ro3@1.08), and 3 of the 15
 sensors went past 50 ppm. The table of other windows that stood here came from a script that was
-not kept; `make ring-check` (issue 18, below) replaces it.
+not kept. `make ring-check` replaces it (see "Ring decks: the reading and three levels,
+checked").
 
 Sensors at CI scale with the new decks (`murocor sensors --scale ci --vdd-from-liberty --jobs 8`
 on the tree committed as 9aa294b, part of the time beside two test runs of about 4 ngspice jobs
@@ -470,15 +473,15 @@ ro3 and ro5 rings, 4 to 6 devices a stage, 21 stages, about 6 periods of 420 tim
 
 The budget's shares are not met: sensors took 44.4 core-minutes against 20 in the clean-clone run
 at db07a26 below (59.0 in the run above, with other runs beside it), and fab 63.6 against 25 there
-(64.2 above). Each step runs no more decks than the plan asks for (15 sensors of 17 decks with 5 step
-checks; 368 samples), and the one shorter window that would have met more of the share moved
-figures past the 50 ppm limit above. The design review (R2-1) had itself counted at least 24
-core-minutes for sensors with that window, and at least 54.5 for fab with the Fig. 1 die, which now
-runs in `make paper` (12.6 core-minutes at CI scale). With 8 decks at once a deck runs about 1.24
+(64.2 above). Each step runs only the decks its outputs need (15 sensors of 17 decks with 5 step
+checks, and 368 samples), and the one shorter window that would have met more of the share moved
+figures past the 50 ppm limit above. Even with that window, sensors were estimated beforehand to
+need at least 24 core-minutes, and fab with the Fig. 1 die at least 54.5. The Fig. 1 die now runs
+in `make paper` (12.6 core-minutes at CI scale). With 8 decks at once a deck runs about 1.24
 times slower than alone: the ro2@1.20 samples took 8.8 to 11.8 s (mean 10.1 s), against 8.15 s for
-the nominal deck alone. The figures stand on signoff/pending (plan:budget:make-check).
+the nominal deck alone. The figures stand on signoff/pending in the row `plan:budget:make-check`.
 
-## The whole of `.ci/run` at commit db07a26 (issue 10)
+## The whole of `.ci/run` at commit db07a26
 
 The same recipe at commit db07a26 (a clean clone beside the specification's lock, an empty HOME,
 cold caches, nothing else running): 2861 s wall, exit 0, last sign-off line SIGNOFF PASS murocor.

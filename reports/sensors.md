@@ -14,7 +14,7 @@ Supplies (`--vdd-from-liberty`): 1.08 V (sg13g2_stdcell_slow_1p08V_125C.lib), 1.
 | ro3 | RO#3 | an inverter followed by a series PMOS pass device (gate at VSS) whose output a weak always-on NMOS restores to VSS | yes |
 | ro4 | RO#4 | an inverter followed by CMOS-controlled loads, sized for L_n | yes |
 | ro5 | RO#5 | an inverter followed by CMOS-controlled loads, sized for L_p | yes |
-| ro2pass | RO#2 (Fig. 10 read literally) | an inverter followed by a series NMOS pass device, gate at VDD | no: stops or slows more than 3x in screening (design review L1); redesigned as ro2, whose weak PMOS restores the pass device's output |
+| ro2pass | RO#2 (Fig. 10 read literally) | an inverter followed by a series NMOS pass device, gate at VDD | no: stops or slows more than 3x in screening at high Vth_n (G at +3 sigma_G, or the pass device at +4.5 sigma_R), because the pass device leaves its output a threshold below VDD; redesigned as ro2, whose weak PMOS restores the pass device's output |
 | ro2cap | RO#2 candidate | an inverter loaded by an NMOS-switched MOS capacitor (switch gate at VDD) | no: passes screening, but the switch loads the rising edge, so the ring leans on Vth_p, not Vth_n: k = -1.18 (vth_n), -5.02 (vth_p) % per sigma_G at 1.2 V, 21 stages (`make sensors` on the tree before commit cc17804, when it was ro2); replaced by the restored pass device |
 | ro3cap | RO#3 candidate | an inverter loaded by a PMOS-switched MOS capacitor (switch gate at VSS) | no: passes screening, but leans on Vth_n, not Vth_p: k = -6.03 (vth_n), -1.00 (vth_p) % per sigma_G at 1.2 V, 21 stages (`make sensors` on the tree before commit cc17804, when it was ro3); replaced by the restored PMOS pass device |
 
@@ -76,7 +76,7 @@ Supplies (`--vdd-from-liberty`): 1.08 V (sg13g2_stdcell_slow_1p08V_125C.lib), 1.
 
 ### 21 stages (`s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4`)
 
-Run: `make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty` at commit aeb4994 (155 decks, 18.8 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per sigma_G (35 mV, 1 nm): k is the central difference of dF at -1 and +1 sigma_G, and c the curvature from the same three points (% per sigma_G^2).
+Run: `make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty` at commit 5b84fe3+changes (155 decks, 14.1 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per sigma_G (35 mV, 1 nm): k is the central difference of dF at -1 and +1 sigma_G, and c the curvature from the same three points (% per sigma_G^2).
 
 | sensor | paper | f0 MHz | k vth_n (c) | k vth_p (c) | k l_n (c) | k l_p (c) | screening |
 |---|---|---|---|---|---|---|---|
