@@ -8,13 +8,14 @@ with ngspice, builds virtual dies whose transistors carry a global offset G and 
 of spread sigma_R, estimates G and sigma_R of each die from its rings by maximum likelihood, and
 characterises flip-flops into Liberty that sign-off checks against the kit's own SPICE. The
 method is that of "Device-Parameter Estimation with On-chip Variation Sensors Considering Random
-Variability" (the paper below).
+Variability", called the paper below.
 
 The flow
 ========
 
-murocor is run as four commands, each reading what the one before wrote. Every command checks
-its names, counts and options before the first deck and ends with a one-line error on a bad one.
+murocor is run as four commands. ``sensors``, ``fab`` and ``estimate`` each read what the one
+before wrote, and ``char`` measures cells on the nominal die. Every command checks its names,
+counts and options before the first deck and ends with a one-line error on a bad one.
 Every result is written whole, after every deck it needs has run, so a failed or stopped run
 leaves the last good result in place.
 
@@ -309,15 +310,17 @@ plus 2): 1.3 times for the sensitivity decks and 4 times for screening and fab's
 that has not finished its counted periods by then has stopped: it has no frequency.
 
 The sensitivity of a sensor to one parameter is taken from three rings with that parameter
-alone at -1, 0 and +1 sigma_G (9 decks a sensor): k is the central difference of dF and c its
-curvature, both in % per sigma_G. One ring of each type at the typical supply is run again at a
+alone at -1, 0 and +1 sigma_G (9 decks a sensor): k is the central difference of dF in % per
+sigma_G, and c its curvature in % per sigma_G squared. One ring of each type at the typical supply is run again at a
 2 ps step and its frequency difference written to timestep.json.
 
 The ring check (``make ring-check``, not run by CI) runs every sensor's decks, die 1's samples of
 the main campaign and the screening's weak-device points of ro4 and ro5 three ways: as above,
 read at every stage (1 period dropped and 1 counted at each stage's node, averaged), and against
 a reference of 4 dropped and 12 counted periods. It also sets the three-level k beside a
-least-squares fit through four levels. Its tables are in reports/ring_check.md.
+least-squares fit through four levels. Its tables are in reports/ring_check.md. The reading
+above is the one in use: the every-stage reading missed the check's limit on one deck and was not
+adopted, and three levels passed and were.
 
 Sets
 ----
@@ -398,7 +401,7 @@ samples run, and ``--estimate-only`` stops there.
 
    * - scale
      - stages
-     - instances a die (fab)
+     - instances of a type a die (fab)
      - samples a chip (model)
      - use
    * - ``ci``

@@ -43,12 +43,12 @@ def main_job_file(path: Path) -> Path:
 
 def main_job_json(path: Path) -> dict:
     try:
-        rec = json.loads(main_job_file(path).read_text())
+        record = json.loads(main_job_file(path).read_text())
     except (ValueError, UnicodeDecodeError) as exc:
         pytest.fail(f"{path} is not valid JSON ({exc}): run `make run` again", pytrace=False)
-    if not isinstance(rec, dict):
+    if not isinstance(record, dict):
         pytest.fail(f"{path} holds no record: run `make run` again", pytrace=False)
-    return rec
+    return record
 
 
 def expect_fresh(path: Path, what: str, found, now) -> None:
@@ -64,14 +64,14 @@ def main_job_char(kit, own: Path) -> Path:
     from murocor.char.run import GROUPS
     from murocor.kit import sha256_file
     path = MAIN_BUILD / "char" / NOM_LIB / f"{CELL}.json"
-    rec = main_job_json(path)
+    record = main_job_json(path)
     netlist = nl.write_cell_netlist(kit, CELL, nl.Offsets(), own / "netlist" / "nom" / f"{CELL}.sp",
                                     header=f"die nominal, corner {kit.corner}")
-    expect_fresh(path, "netlist_sha256", rec.get("netlist_sha256"), sha256_file(netlist))
-    run = rec.get("run")
+    expect_fresh(path, "netlist_sha256", record.get("netlist_sha256"), sha256_file(netlist))
+    run = record.get("run")
     expect_fresh(path, "commit", run.get("commit") if isinstance(run, dict) else None,
                  source_commit())
-    groups = rec.get("groups")
+    groups = record.get("groups")
     expect_fresh(path, "groups", sorted(groups) if isinstance(groups, list) else groups,
                  sorted(GROUPS))
     return path
@@ -99,11 +99,11 @@ def nominal_char(kit, own_build):
     """The nominal library's measured cell from `make run`, with its Liberty written anew into
     this worker's own build folder (seconds, no ngspice)."""
     from murocor.liberty import write_all
-    rec = own_build / "char" / NOM_LIB / f"{CELL}.json"
-    rec.parent.mkdir(parents=True)
-    shutil.copyfile(main_job_char(kit, own_build), rec)
+    record_path = own_build / "char" / NOM_LIB / f"{CELL}.json"
+    record_path.parent.mkdir(parents=True)
+    shutil.copyfile(main_job_char(kit, own_build), record_path)
     merged, = write_all(own_build, kit, [NOM_LIB])
-    return rec, merged
+    return record_path, merged
 
 
 def cell_record(cell=CELL, **change) -> dict:
@@ -112,18 +112,18 @@ def cell_record(cell=CELL, **change) -> dict:
     given, every group was measured on the record's own netlist."""
     slews = [0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.3294, 2.5074]
     loads = [0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.0648, 0.1, 0.2, 0.3]
-    rec = {"cell": cell, "lib": NOM_LIB, "die": "nominal", "kit": "ihp-sg13g2", "corner": "tt",
-           "vdd": 1.2, "temp": 25.0, "estimate_sha256": None, "groups": ["clock", "pins"],
-           "netlist_sha256": "a" * 64,
-           "offsets": {"dvth_n_mV": 0.0, "dvth_p_mV": 0.0, "dl_n_nm": 0.0, "dl_p_nm": 0.0},
-           "shipped_liberty": "sg13g2_stdcell_typ_1p20V_25C.lib", "leakage": [],
-           "capacitance": {p: {"rise_pF": 0.002, "fall_pF": 0.002} for p in ("CLK", "D", "RESET_B")},
-           "constraints": [],
-           "arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
-                     "timing_sense": "non_unate", "template": "TIMING_DELAY_7x7ds1",
-                     "slews": slews, "loads": loads,
-                     "tables": {"cell_rise": [[0.1 + 0.01 * i + 0.5 * c for c in loads]
-                                              for i in range(len(slews))]}}]}
-    rec.update(change)
-    rec.setdefault("measured", {g: rec["netlist_sha256"] for g in rec["groups"]})
-    return rec
+    record = {"cell": cell, "lib": NOM_LIB, "die": "nominal", "kit": "ihp-sg13g2", "corner": "tt",
+              "vdd": 1.2, "temp": 25.0, "estimate_sha256": None, "groups": ["clock", "pins"],
+              "netlist_sha256": "a" * 64,
+              "offsets": {"dvth_n_mV": 0.0, "dvth_p_mV": 0.0, "dl_n_nm": 0.0, "dl_p_nm": 0.0},
+              "shipped_liberty": "sg13g2_stdcell_typ_1p20V_25C.lib", "leakage": [],
+              "capacitance": {p: {"rise_pF": 0.002, "fall_pF": 0.002} for p in ("CLK", "D", "RESET_B")},
+              "constraints": [],
+              "arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                        "timing_sense": "non_unate", "template": "TIMING_DELAY_7x7ds1",
+                        "slews": slews, "loads": loads,
+                        "tables": {"cell_rise": [[0.1 + 0.01 * i + 0.5 * c for c in loads]
+                                                 for i in range(len(slews))]}}]}
+    record.update(change)
+    record.setdefault("measured", {g: record["netlist_sha256"] for g in record["groups"]})
+    return record

@@ -37,9 +37,9 @@ def _garbled_json(tmp):
 
 def _short_table(tmp):
     """a table of a cell's JSON with 7 loads where the grid has 10"""
-    rec = cell_record()
-    rec["arcs"][0]["tables"]["cell_rise"] = [row[:7] for row in rec["arcs"][0]["tables"]["cell_rise"]]
-    _char_json(tmp, json.dumps(rec))
+    record = cell_record()
+    record["arcs"][0]["tables"]["cell_rise"] = [row[:7] for row in record["arcs"][0]["tables"]["cell_rise"]]
+    _char_json(tmp, json.dumps(record))
 
 
 def _no_capacitance(tmp):

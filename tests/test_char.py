@@ -142,7 +142,7 @@ def test_template_axes_follow_the_variables(kit):
 
 @pytest.mark.spice
 def test_library_header_and_no_copied_table(kit, nominal_char):
-    rec_path, libfile = nominal_char
+    record_path, libfile = nominal_char
     text = libfile.read_text()
     lib = read_liberty(libfile)
     ship = kit.shipped_liberty()
@@ -165,18 +165,18 @@ def test_library_header_and_no_copied_table(kit, nominal_char):
                         out |= {tuple(round(x, 6) for x in r) for r in g.get_array("values").tolist()}
         return out
     assert not rows(cell) & rows(kcell)
-    rec = json.loads(rec_path.read_text())
-    assert rec["netlist"].endswith("netlist/nom/sg13g2_dfrbp_1.sp")
+    record = json.loads(record_path.read_text())
+    assert record["netlist"].endswith("netlist/nom/sg13g2_dfrbp_1.sp")
 
 
 @pytest.mark.spice
 def test_merge_refuses_other_estimates(tmp_path, kit, nominal_char):
-    rec_path, _ = nominal_char
-    rec = json.loads(rec_path.read_text())
-    d = tmp_path / "build" / "char" / rec["lib"]
+    record_path, _ = nominal_char
+    record = json.loads(record_path.read_text())
+    d = tmp_path / "build" / "char" / record["lib"]
     d.mkdir(parents=True)
-    (d / "a.json").write_text(json.dumps(rec))
-    other = dict(rec, cell="sg13g2_dfrbp_1", estimate_sha256="0" * 64)
+    (d / "a.json").write_text(json.dumps(record))
+    other = dict(record, cell="sg13g2_dfrbp_1", estimate_sha256="0" * 64)
     (d / "b.json").write_text(json.dumps(other))
     with pytest.raises(lw.LibertyError, match="estimate_sha256"):
         lw.write_all(tmp_path / "build", kit)
@@ -355,9 +355,9 @@ def _written(pins, pin, ttype, tab, *slews):
     return values[i1.index(slews[0])][i2.index(slews[1])]
 
 
-def _measured(rec_path, pin, ttype):
-    rec = json.loads(rec_path.read_text())
-    return [c for c in rec["constraints"] if c["pin"] == pin and c["timing_type"] == ttype][0]
+def _measured(record_path, pin, ttype):
+    record = json.loads(record_path.read_text())
+    return [c for c in record["constraints"] if c["pin"] == pin and c["timing_type"] == ttype][0]
 
 
 @pytest.mark.spice
@@ -368,13 +368,13 @@ def test_a_recovery_point_against_a_hand_written_deck(kit, tmp_path, nominal_cha
     relaxed clock-to-Q plus 10%); 3 ps less does not. The transposed entry and the other
     criterion lie more than 6 ps away, so a transposed table or the other criterion's rule fails
     this."""
-    rec_path, libfile = nominal_char
+    record_path, libfile = nominal_char
     pins = _pins(read_liberty(libfile))
     reset_slew, clock_slew = 1.263, 0.0186
     value = _written(pins, "RESET_B", "recovery_rising", "rise_constraint", reset_slew, clock_slew)
     transposed = _written(pins, "RESET_B", "recovery_rising", "rise_constraint", clock_slew,
                           reset_slew)
-    arc = _measured(rec_path, "RESET_B", "recovery_rising")
+    arc = _measured(record_path, "RESET_B", "recovery_rising")
     i, j = arc["constrained_slews"].index(reset_slew), arc["related_slews"].index(clock_slew)
     taken = arc["taken_from"][i][j]
     other = {"passfail": "pushout", "pushout": "passfail"}[taken]
@@ -440,7 +440,7 @@ def test_a_removal_point_against_a_hand_written_deck(kit, tmp_path, nominal_char
     within 10% of its rail for pushout); 3 ps less does not. The transposed entry and the
     recovery entry lie more than 6 ps away. Where the two criteria give one value, as in the
     record this was run against, the criterion is not what this tells apart."""
-    rec_path, libfile = nominal_char
+    record_path, libfile = nominal_char
     pins = _pins(read_liberty(libfile))
     reset_slew, clock_slew = 0.0186, 2.5074
     value = _written(pins, "RESET_B", "removal_rising", "rise_constraint", reset_slew, clock_slew)
@@ -448,7 +448,7 @@ def test_a_removal_point_against_a_hand_written_deck(kit, tmp_path, nominal_char
                           reset_slew)
     recovery = _written(pins, "RESET_B", "recovery_rising", "rise_constraint", reset_slew,
                         clock_slew)
-    arc = _measured(rec_path, "RESET_B", "removal_rising")
+    arc = _measured(record_path, "RESET_B", "removal_rising")
     i, j = arc["constrained_slews"].index(reset_slew), arc["related_slews"].index(clock_slew)
     taken = arc["taken_from"][i][j]
     assert abs(value - transposed) > 0.006 and abs(value - recovery) > 0.006
@@ -499,13 +499,13 @@ def test_a_reset_pulse_width_against_a_hand_written_deck(kit, tmp_path, nominal_
     level the record says it took: a low pulse 3 ps wider clears a stored 1, one 3 ps narrower
     does not. Both are triangles, each edge with the slope of the slew. The other CLK level, the
     neighbouring slews and CLK's own widths at this slew lie more than 6 ps away."""
-    rec_path, libfile = nominal_char
+    record_path, libfile = nominal_char
     pins = _pins(read_liberty(libfile))
     # the RESET_B low pulse at 0.51636 ns: there its two CLK levels lie far apart, and it is
     # narrower than its 0.86 ns ramp, so it is drawn as a triangle
     slew = 0.51636
     value = _written(pins, "RESET_B", "min_pulse_width", "fall_constraint", slew)
-    arc = _measured(rec_path, "RESET_B", "min_pulse_width")
+    arc = _measured(record_path, "RESET_B", "min_pulse_width")
     k = arc["constrained_slews"].index(slew)
     case = arc["taken_from"]["fall_constraint"][k]
     other = {"clear.clock1": "clear.clock0", "clear.clock0": "clear.clock1"}[case]
@@ -631,9 +631,9 @@ def test_a_pin_capacitance_not_above_zero_is_refused(kit, tmp_path, monkeypatch,
         with pytest.raises(profile.CharError, match=f"{CELL}/D: rise_pF = .* is not positive"):
             _fake_char(kit, tmp_path, monkeypatch, change)
     else:
-        rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
-        assert 0 < rec["capacitance"]["D"]["rise_pF"] < 1e-7
-        assert rec["capacitance"]["CLK"]["rise_pF"] == pytest.approx(2e-15 / 1.2 * 1e12)
+        record = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
+        assert 0 < record["capacitance"]["D"]["rise_pF"] < 1e-7
+        assert record["capacitance"]["CLK"]["rise_pF"] == pytest.approx(2e-15 / 1.2 * 1e12)
 
 
 @pytest.mark.parametrize("q, refused", [(0.61, False), (0.59, True), (0.0, True)])
@@ -646,9 +646,9 @@ def test_a_leakage_state_that_missed_q_is_refused(kit, tmp_path, monkeypatch, q,
         with pytest.raises(profile.CharError, match=message):
             _fake_char(kit, tmp_path, monkeypatch, change)
     else:
-        rec = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
-        assert len(rec["leakage"]) == 12
-        assert "!CLK&D&RESET_B&Q&!Q_N" in {l["when"] for l in rec["leakage"]}
+        record = json.loads(_fake_char(kit, tmp_path, monkeypatch, change).read_text())
+        assert len(record["leakage"]) == 12
+        assert "!CLK&D&RESET_B&Q&!Q_N" in {l["when"] for l in record["leakage"]}
 
 
 def _fake_run(kit, build, monkeypatch, groups, change=None, comment=None):
@@ -675,8 +675,8 @@ def _fake_run(kit, build, monkeypatch, groups, change=None, comment=None):
 RESET_CHANGE = {"c0d0_l0_q_cell_fall": 2e-10, "c1d1_l0_q_n_cell_rise": 3e-10}
 
 
-def _clear_value(rec):
-    arc = next(a for a in rec["arcs"] if a["timing_type"] == "clear")
+def _clear_value(record):
+    arc = next(a for a in record["arcs"] if a["timing_type"] == "clear")
     return arc["tables"]["cell_fall"][0][0]
 
 
@@ -684,15 +684,15 @@ def test_a_run_of_one_group_on_the_same_netlist_keeps_the_others(kit, tmp_path, 
     build = tmp_path / "build"
     first, _, _ = _fake_run(kit, build, monkeypatch, ("delay",))
     assert first["groups"] == ["clock", "reset", "pins"] and _clear_value(first) == 0.1
-    rec, err, ran = _fake_run(kit, build, monkeypatch, ("reset",), RESET_CHANGE)
+    record, err, ran = _fake_run(kit, build, monkeypatch, ("reset",), RESET_CHANGE)
     assert ran == [f"{CELL}.clear.s0.0966"]
-    assert rec["groups"] == ["clock", "reset", "pins"] and _clear_value(rec) == 0.2
-    assert rec["measured"] == {g: first["netlist_sha256"] for g in rec["groups"]}
+    assert record["groups"] == ["clock", "reset", "pins"] and _clear_value(record) == 0.2
+    assert record["measured"] == {g: first["netlist_sha256"] for g in record["groups"]}
     for key in ("capacitance", "leakage"):
-        assert rec[key] == first[key]
-    clock = [a for a in rec["arcs"] if a["timing_type"] == "rising_edge"]
+        assert record[key] == first[key]
+    clock = [a for a in record["arcs"] if a["timing_type"] == "rising_edge"]
     assert clock == [a for a in first["arcs"] if a["timing_type"] == "rising_edge"]
-    assert len(clock) == 2 and len(rec["arcs"]) == 4
+    assert len(clock) == 2 and len(record["arcs"]) == 4
     assert "keeps clock, pins of" in err and "drops" not in err
 
 
@@ -701,13 +701,13 @@ def test_a_run_of_one_group_on_another_netlist_drops_the_others(kit, tmp_path, m
     of the earlier netlist go, and the library holds RESET_B's arcs alone."""
     build = tmp_path / "build"
     first, _, _ = _fake_run(kit, build, monkeypatch, ("delay",))
-    rec, err, ran = _fake_run(kit, build, monkeypatch, ("reset",), RESET_CHANGE, "another netlist")
+    record, err, ran = _fake_run(kit, build, monkeypatch, ("reset",), RESET_CHANGE, "another netlist")
     assert ran == [f"{CELL}.clear.s0.0966"]
-    assert rec["netlist_sha256"] != first["netlist_sha256"]
-    assert rec["groups"] == ["reset"] and rec["measured"] == {"reset": rec["netlist_sha256"]}
-    assert {a["timing_type"] for a in rec["arcs"]} == {"clear", "preset"}
-    assert _clear_value(rec) == 0.2
-    assert rec["capacitance"] == {} and rec["leakage"] == [] and rec["constraints"] == []
+    assert record["netlist_sha256"] != first["netlist_sha256"]
+    assert record["groups"] == ["reset"] and record["measured"] == {"reset": record["netlist_sha256"]}
+    assert {a["timing_type"] for a in record["arcs"]} == {"clear", "preset"}
+    assert _clear_value(record) == 0.2
+    assert record["capacitance"] == {} and record["leakage"] == [] and record["constraints"] == []
     for g in ("clock", "pins"):
         assert f"drops {g} of {build / 'char' / NOM_LIB / CELL}.json: measured on netlist" in err
     assert "keeps" not in err
@@ -733,8 +733,8 @@ def test_groups_of_another_run_are_never_kept(kit, tmp_path, monkeypatch, key, v
     old = json.loads(path.read_text())
     assert old[key] != value
     path.write_text(json.dumps(dict(old, **{key: value})))
-    rec, err, _ = _fake_run(kit, build, monkeypatch, ("reset",))
-    assert rec["groups"] == ["reset"] and rec[key] == old[key]
+    record, err, _ = _fake_run(kit, build, monkeypatch, ("reset",))
+    assert record["groups"] == ["reset"] and record[key] == old[key]
     assert f"drops clock, pins of {path}: measured with {key}" in err
 
 
@@ -745,8 +745,8 @@ def test_an_earlier_record_without_netlist_hashes_is_dropped(kit, tmp_path, monk
     old = json.loads(path.read_text())
     del old["measured"]
     path.write_text(json.dumps(dict(old, groups=["delay"])))
-    rec, err, _ = _fake_run(kit, build, monkeypatch, ("reset",))
-    assert rec["groups"] == ["reset"]
+    record, err, _ = _fake_run(kit, build, monkeypatch, ("reset",))
+    assert record["groups"] == ["reset"]
     assert f"drops delay of {path}: that record carries no netlist sha256 per group" in err
 
 

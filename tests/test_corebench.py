@@ -122,13 +122,13 @@ def test_the_reference_deck_is_ro1_at_1p20_with_21_stages_outside_the_cache(kit,
     """Timed twice in one build folder: the second run simulates the deck again."""
     build, out = tmp_path / "build", tmp_path / "bench" / "reference.json"
     cb.reference(build, out, io.StringIO())
-    rec = cb.reference(build, out, io.StringIO())
-    assert json.loads(out.read_text()) == rec
-    assert rec["deck"] == "ring.ro1.1p20.s21.nom"
-    assert rec["simulated"] == 1 and rec["cache"] is False and rec["jobs"] == 1
-    assert rec["seconds"] > 0
+    reference = cb.reference(build, out, io.StringIO())
+    assert json.loads(out.read_text()) == reference
+    assert reference["deck"] == "ring.ro1.1p20.s21.nom"
+    assert reference["simulated"] == 1 and reference["cache"] is False and reference["jobs"] == 1
+    assert reference["seconds"] > 0
     deck = out.with_suffix(".sp").read_text()
-    assert len(re.findall(r"^XS\d+ .* ro1_stage$", deck, re.M)) == rec["stages"] == 21
+    assert len(re.findall(r"^XS\d+ .* ro1_stage$", deck, re.M)) == reference["stages"] == 21
     assert re.search(r"^VDD VDD 0 1\.2$", deck, re.M)
     assert deck.splitlines()[0] == ("* murocor ring.ro1.1p20.s21.nom: 21-stage ring of ro1_stage "
                                     "at 1.2 V, nominal")
@@ -152,12 +152,12 @@ def _char_record(kit, tmp_path, **change):
     from murocor.kit import sha256_file
     netlist = nl.write_cell_netlist(kit, CELL, nl.Offsets(), tmp_path / "today.sp",
                                     header=f"die nominal, corner {kit.corner}")
-    rec = {"netlist_sha256": sha256_file(netlist), "run": {"commit": source_commit()},
-           "groups": ["clock", "reset", "pins", "constraints", "recovery", "pulse"]}
-    rec.update(change)
+    record = {"netlist_sha256": sha256_file(netlist), "run": {"commit": source_commit()},
+              "groups": ["clock", "reset", "pins", "constraints", "recovery", "pulse"]}
+    record.update(change)
     path = tmp_path / "main" / "char" / NOM_LIB / f"{CELL}.json"
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(rec))
+    path.write_text(json.dumps(record))
     return path
 
 

@@ -390,14 +390,14 @@ def write_die(folder, die, g_sigma_g, df, nominal, stopped=(), campaign="c"):
     w.writerows(rows)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"die{die}.csv").write_text(table.getvalue())
-    rec = {"campaign": campaign, "die": die, "seed": 11,
-           "truth": {"G": run.to_units(g_sigma_g, S.SIGMA_G),
-                     "sigma_R": run.to_units([1, 1, 1, 1], S.SIGMA_R)},
-           "stages": 21, "sets": {"estimation": sensors}, "sensors": sensors,
-           "instances": instances, "global_only": False, "nominal_MHz": dict(nominal),
-           "stopped": stopped_map, "stopped_count": len(stopped), "csv": f"die{die}.csv"}
+    die_record = {"campaign": campaign, "die": die, "seed": 11,
+                  "truth": {"G": run.to_units(g_sigma_g, S.SIGMA_G),
+                            "sigma_R": run.to_units([1, 1, 1, 1], S.SIGMA_R)},
+                  "stages": 21, "sets": {"estimation": sensors}, "sensors": sensors,
+                  "instances": instances, "global_only": False, "nominal_MHz": dict(nominal),
+                  "stopped": stopped_map, "stopped_count": len(stopped), "csv": f"die{die}.csv"}
     path = folder / f"die{die}.json"
-    path.write_text(json.dumps(rec, indent=1) + "\n")
+    path.write_text(json.dumps(die_record, indent=1) + "\n")
     return path
 
 
@@ -407,21 +407,21 @@ def flat_die(folder, die, g_sigma_g=(0.0, 0.0, 0.0, 0.0)):
 
 
 def write_estimate(path, die_json, die, G, method="mle", converged=True):
-    rec = {"format": record.FORMAT, "die": die, "method": method, "set": "estimation",
-           "sensors": SET, "campaign": "c", "G": G, "sigma_R": dict.fromkeys(nl.PARAMS, 1.0),
-           "log_likelihood": -10.0, "converged": converged, "flags": [],
-           "fab": record.fab_files(die_json)}
+    estimate = {"format": record.FORMAT, "die": die, "method": method, "set": "estimation",
+                "sensors": SET, "campaign": "c", "G": G, "sigma_R": dict.fromkeys(nl.PARAMS, 1.0),
+                "log_likelihood": -10.0, "converged": converged, "flags": [],
+                "fab": record.fab_files(die_json)}
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(rec))
+    path.write_text(json.dumps(estimate))
     return path
 
 
 def test_an_estimate_file_reads_back(tmp_path):
     die_json = flat_die(tmp_path / "fab", 1)
     path = write_estimate(tmp_path / "est" / "die1.json", die_json, 1, dict.fromkeys(nl.PARAMS, 2.0))
-    rec = record.read(path)
-    assert rec["fab"]["sha256"] == sha256_file(die_json)
-    assert rec["fab"]["csv_sha256"] == sha256_file(tmp_path / "fab" / "die1.csv")
+    estimate = record.read(path)
+    assert estimate["fab"]["sha256"] == sha256_file(die_json)
+    assert estimate["fab"]["csv_sha256"] == sha256_file(tmp_path / "fab" / "die1.csv")
 
 
 @pytest.mark.parametrize("case, change, message", [
@@ -654,18 +654,18 @@ def test_estimate_campaign_writes_each_dies_file(kit, tmp_path, method):
         [f"{folder.name}/estimation/{method}/die{die}.json" for die in (1, 2)]
     for die, path in enumerate(written, 1):
         text = path.read_text()
-        rec = record.read(path)
-        assert rec["method"] == method and rec["die"] == die and rec["sensors"] == SET
+        estimate = record.read(path)
+        assert estimate["method"] == method and estimate["die"] == die and estimate["sensors"] == SET
         assert "truth" not in text
         truth = json.loads((folder / f"die{die}.json").read_text())["truth"]["G"]
         assert not any(repr(v) in text for v in truth.values())
-        assert rec["fab"] == {"file": str(folder / f"die{die}.json"),
-                              "sha256": sha256_file(folder / f"die{die}.json"),
-                              "csv": str(folder / f"die{die}.csv"),
-                              "csv_sha256": sha256_file(folder / f"die{die}.csv")}
+        assert estimate["fab"] == {"file": str(folder / f"die{die}.json"),
+                                   "sha256": sha256_file(folder / f"die{die}.json"),
+                                   "csv": str(folder / f"die{die}.csv"),
+                                   "csv_sha256": sha256_file(folder / f"die{die}.csv")}
         if method == "mle":
-            assert set(rec["sigma_R"]) == set(nl.PARAMS) and isinstance(rec["converged"], bool)
-            assert rec["model"]["key"] == model["key"]
+            assert set(estimate["sigma_R"]) == set(nl.PARAMS) and isinstance(estimate["converged"], bool)
+            assert estimate["model"]["key"] == model["key"]
     second = json.loads(written[1].read_text())
     assert second["samples"]["ro3@1.08"] == 19 and second["stopped_left_out"] == 1
     assert "1 stopped instance(s) left out" in second["flags"]
@@ -695,9 +695,9 @@ def test_only_the_ci_main_campaign_is_main(tmp_path):
 def test_a_die_whose_nominal_rings_differ_from_the_models_is_refused(kit, tmp_path):
     build, folder, model = tmp_build(kit, tmp_path)
     path = folder / "die2.json"
-    rec = json.loads(path.read_text())
-    rec["nominal_MHz"]["ro5@1.08"] = model["nominal_MHz"]["ro5@1.08"] + 1e-6
-    path.write_text(json.dumps(rec))
+    die = json.loads(path.read_text())
+    die["nominal_MHz"]["ro5@1.08"] = model["nominal_MHz"]["ro5@1.08"] + 1e-6
+    path.write_text(json.dumps(die))
     with pytest.raises(record.EstimateError, match="die2.json: the nominal rings of ro5@1.08 ran "
                        "at other frequencies than the sensor model's"):
         run.estimate_campaign(kit, build, tmp_path / "est", tmp_path / "models", "ci", "estimation",
@@ -706,10 +706,10 @@ def test_a_die_whose_nominal_rings_differ_from_the_models_is_refused(kit, tmp_pa
 
 def test_a_die_that_cannot_be_estimated_writes_no_file(kit, tmp_path):
     build, folder, model = tmp_build(kit, tmp_path)
-    rec = json.loads((folder / "die2.json").read_text())
+    die = json.loads((folder / "die2.json").read_text())
     df = {s: [0.1] * 20 for s in SET}
     write_die(folder, 2, [0.2, -0.1, 0.0, 0.1], df, model["nominal_MHz"],
-              stopped={("ro5@1.08", i) for i in range(1, 21)}, campaign=rec["campaign"])
+              stopped={("ro5@1.08", i) for i in range(1, 21)}, campaign=die["campaign"])
     est = tmp_path / "est"
     with pytest.raises(M.ModelError, match="ro5@1.08: no finite dF to estimate from"):
         run.estimate_campaign(kit, build, est, tmp_path / "models", "ci", "estimation", 11, 4,

@@ -221,8 +221,8 @@ def test_the_job_count_changes_nothing(kit, chains, reference, tmp_path, capsys)
     assert sorted(p.name for p in folder.iterdir()) == sorted(p.name for p in ref.iterdir()) == [
         "campaign.json", "die1.csv", "die1.json", "die2.csv", "die2.json"]
     for k in (1, 2):
-        (rec, table), (ref_rec, ref_table) = _die(folder, k), _die(ref, k)
-        assert table == ref_table and _without(rec, "commit") == _without(ref_rec, "commit")
+        (die, table), (ref_die, ref_table) = _die(folder, k), _die(ref, k)
+        assert table == ref_table and _without(die, "commit") == _without(ref_die, "commit")
     assert (_without(json.loads((folder / "campaign.json").read_text()), "commit", "core_seconds")
             == _without(json.loads((ref / "campaign.json").read_text()), "commit", "core_seconds"))
 
@@ -266,8 +266,8 @@ def test_decks_finishing_last_to_first_change_nothing(kit, chains, reference, tm
     assert len(batches) == 3 and len(batches[2]) == 12
     assert finished == batches[1][::-1] + batches[2][::-1]
     for k in (1, 2):
-        (rec, table), (ref_rec, ref_table) = _die(folder, k), _die(ref, k)
-        assert table == ref_table and _without(rec, "commit") == _without(ref_rec, "commit")
+        (die, table), (ref_die, ref_table) = _die(folder, k), _die(ref, k)
+        assert table == ref_table and _without(die, "commit") == _without(ref_die, "commit")
 
 
 @pytest.mark.spice
@@ -288,10 +288,10 @@ def test_global_only_leaves_the_main_campaign_alone(kit, reference, tmp_path):
     assert c.study.runner.stats["simulated"] == 2 * 2
 
     for k in (1, 2):
-        rec, rows = fab.read_die(folder / f"die{k}.json")
-        assert rec["global_only"] is True and rec["decks_per_sensor"] == 1
-        assert rec["truth"]["sigma_R"] == {p: 0.0 for p in nl.PARAMS}
-        assert rec["truth"]["G"] == json.loads((main / f"die{k}.json").read_text())["truth"]["G"]
+        die, rows = fab.read_die(folder / f"die{k}.json")
+        assert die["global_only"] is True and die["decks_per_sensor"] == 1
+        assert die["truth"]["sigma_R"] == {p: 0.0 for p in nl.PARAMS}
+        assert die["truth"]["G"] == json.loads((main / f"die{k}.json").read_text())["truth"]["G"]
         for sensor in SENSORS:
             mine = [r for r in rows if r["sensor"] == sensor]
             assert [r["instance"] for r in mine] == ["1", "2", "3"]
@@ -334,9 +334,9 @@ def _rewrite_csv(folder, change):
 
 def _rewrite_json(folder, change):
     path = folder / "die1.json"
-    rec = json.loads(path.read_text())
-    change(rec)
-    path.write_text(json.dumps(rec))
+    die = json.loads(path.read_text())
+    change(die)
+    path.write_text(json.dumps(die))
 
 
 def _row(n, **change):
@@ -394,8 +394,8 @@ GARBLED = {
 
 @pytest.mark.spice
 def test_a_die_file_reads_back(reference):
-    rec, rows = fab.read_die(reference[1] / "die1.json")
-    assert rec["die"] == 1 and rec["stopped_count"] == 0 and len(rows) == 6
+    die, rows = fab.read_die(reference[1] / "die1.json")
+    assert die["die"] == 1 and die["stopped_count"] == 0 and len(rows) == 6
     assert all(r["status"] == "ok" and float(r["freq_MHz"]) > 0 for r in rows)
 
 
@@ -443,8 +443,8 @@ def test_a_rerun_simulates_only_what_is_missing(kit, chains, reference, tmp_path
 
     again = _campaign(kit, build, jobs=3)
     again.run()
-    st = again.study.runner.stats
-    assert (st["simulated"], st["hits"], st["decks"]) == (7, 9, 16)
+    stats = again.study.runner.stats
+    assert (stats["simulated"], stats["hits"], stats["decks"]) == (7, 9, 16)
     for k in (1, 2):
         assert _die(again.folder, k)[1] == _die(reference[1], k)[1]
 
@@ -462,8 +462,8 @@ def test_an_instance_that_stops_is_counted(kit, chains, reference, tmp_path, mon
     build = _build(tmp_path, chains)
     folder = _campaign(kit, build).run()
 
-    rec, rows = fab.read_die(folder / "die1.json")
-    assert rec["stopped"] == {s: [2] for s in SENSORS} and rec["stopped_count"] == 2
+    die, rows = fab.read_die(folder / "die1.json")
+    assert die["stopped"] == {s: [2] for s in SENSORS} and die["stopped_count"] == 2
     ref_rows = fab.read_die(reference[1] / "die1.json")[1]
     assert len(rows) == len(ref_rows) == 6
     for r, ref_row in zip(rows, ref_rows):

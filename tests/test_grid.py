@@ -54,12 +54,12 @@ def test_refine_study_finds_the_bent_interval():
     # linear in the first x interval, a bend in the second (values in ns)
     f = lambda x, y: 0.1 + 0.1 * x + (0.2 * (x - 1) ** 2 if x > 1 else 0) + 0.01 * y
     dense = [[f(x, y) for y in dy] for x in dx]
-    st = gr.refine_study(xs, ys, dx, dy, {"t": dense})
-    assert st["worst_x"][0] < 0.05 < 0.5 < st["worst_x"][1]
+    study = gr.refine_study(xs, ys, dx, dy, {"t": dense})
+    assert study["worst_x"][0] < 0.05 < 0.5 < study["worst_x"][1]
     # a flat table before or after the bent one does not change the worst
     for flat in ("a", "z"):
-        st2 = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 3 for _ in dx], "t": dense})
-        assert st2["worst_x"] == st["worst_x"]
+        with_flat = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 3 for _ in dx], "t": dense})
+        assert with_flat["worst_x"] == study["worst_x"]
 
 
 def test_refine_study_finds_the_bent_load_interval():
@@ -68,12 +68,12 @@ def test_refine_study_finds_the_bent_load_interval():
     dx, dy = [0.0, 0.5, 1.0], [0.0, 0.5, 1.0, 1.5, 2.0]
     f = lambda x, y: 0.1 + 0.01 * x + 0.1 * y + (0.2 * (y - 1) ** 2 if y > 1 else 0)
     dense = [[f(x, y) for y in dy] for x in dx]
-    st = gr.refine_study(xs, ys, dx, dy, {"t": dense})
-    assert st["worst_y"][0] < 0.05 < 0.5 < st["worst_y"][1]
-    assert max(st["worst_x"]) < 0.05
+    study = gr.refine_study(xs, ys, dx, dy, {"t": dense})
+    assert study["worst_y"][0] < 0.05 < 0.5 < study["worst_y"][1]
+    assert max(study["worst_x"]) < 0.05
     for flat in ("a", "z"):
-        st2 = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 5 for _ in dx], "t": dense})
-        assert st2["worst_y"] == st["worst_y"]
+        with_flat = gr.refine_study(xs, ys, dx, dy, {flat: [[0.1] * 5 for _ in dx], "t": dense})
+        assert with_flat["worst_y"] == study["worst_y"]
 
 
 @pytest.mark.parametrize("bent", [0, 2], ids=["first-interval", "last-interval"])
@@ -81,12 +81,12 @@ def test_refine_line_finds_the_bent_interval_of_a_one_axis_table(bent):
     xs, dx = [0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
     # pulse widths in ns, straight but for a bend inside one interval
     f = lambda x: 0.1 + 0.1 * x + (0.08 * (x - bent) * (bent + 1 - x) if bent <= x <= bent + 1 else 0)
-    st = gr.refine_line(xs, dx, {"w": [f(x) for x in dx]})
-    others = [r for i, r in enumerate(st["worst_x"]) if i != bent]
-    assert max(others) < 0.05 < 0.5 < st["worst_x"][bent]
+    study = gr.refine_line(xs, dx, {"w": [f(x) for x in dx]})
+    others = [r for i, r in enumerate(study["worst_x"]) if i != bent]
+    assert max(others) < 0.05 < 0.5 < study["worst_x"][bent]
     for flat in ("a", "z"):
-        st2 = gr.refine_line(xs, dx, {flat: [0.1] * len(dx), "w": [f(x) for x in dx]})
-        assert st2["worst_x"] == st["worst_x"]
+        with_flat = gr.refine_line(xs, dx, {flat: [0.1] * len(dx), "w": [f(x) for x in dx]})
+        assert with_flat["worst_x"] == study["worst_x"]
 
 
 def test_a_one_axis_lookup_off_the_grid_and_in_its_last_interval():

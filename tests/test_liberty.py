@@ -9,11 +9,11 @@ from murocor import liberty as lw
 from murocor.kit import read_liberty
 
 
-def _put(build, rec, name=None):
-    d = build / "char" / rec["lib"]
+def _put(build, record, name=None):
+    d = build / "char" / record["lib"]
     d.mkdir(parents=True, exist_ok=True)
-    (d / f"{name or rec['cell']}.json").write_text(json.dumps(rec))
-    return d / f"{name or rec['cell']}.json"
+    (d / f"{name or record['cell']}.json").write_text(json.dumps(record))
+    return d / f"{name or record['cell']}.json"
 
 
 def test_library_says_which_groups_it_holds(tmp_path, kit):
@@ -137,8 +137,8 @@ def test_a_reset_only_library_holds_only_the_reset_arcs(tmp_path, kit):
      "holds min_pulse_width of CLK outside"),
 ], ids=["clock-arc", "capacitance", "leakage", "setup", "removal", "pulse-width"])
 def test_figures_outside_the_record_groups_are_refused(tmp_path, kit, change, message):
-    rec = cell_record(groups=["reset"], **dict({"arcs": _reset_arcs(), "capacitance": {}}, **change))
-    path = _put(tmp_path / "build", rec)
+    record = cell_record(groups=["reset"], **dict({"arcs": _reset_arcs(), "capacitance": {}}, **change))
+    path = _put(tmp_path / "build", record)
     with pytest.raises(lw.LibertyError, match=re.escape(f"{path}: {CELL}: {message} its groups "
                                                         "['reset']")):
         lw.write_all(tmp_path / "build", kit)
@@ -150,9 +150,9 @@ def test_a_failed_write_removes_the_library(tmp_path, kit):
     merged, = lw.write_all(build, kit)
     cell_lib = build / "lib" / NOM_LIB / f"{CELL}.lib"
     assert merged.exists() and cell_lib.exists()
-    rec = cell_record()
-    rec["arcs"][0]["tables"]["cell_rise"].pop()      # the JSON changes and no longer writes
-    path.write_text(json.dumps(rec))
+    record = cell_record()
+    record["arcs"][0]["tables"]["cell_rise"].pop()      # the JSON changes and no longer writes
+    path.write_text(json.dumps(record))
     with pytest.raises(lw.LibertyError, match=rf"{CELL}\.json: CLK to Q cell_rise: 6 rows") as e:
         lw.write_all(build, kit)
     assert "removed" in str(e.value)
@@ -205,17 +205,17 @@ def test_a_cell_of_another_library_is_refused(tmp_path, kit):
 
 def test_a_record_without_its_fields_names_the_file(tmp_path, kit):
     build = tmp_path / "build"
-    rec = cell_record()
-    del rec["groups"]
-    path = _put(build, rec)
+    record = cell_record()
+    del record["groups"]
+    path = _put(build, record)
     with pytest.raises(lw.LibertyError, match=rf"{path} has no 'groups'"):
         lw.write_all(build, kit)
     path.write_text("[1, 2]")
     with pytest.raises(lw.LibertyError, match="holds no cell record"):
         lw.write_all(build, kit)
-    rec = cell_record()
-    del rec["arcs"][0]["slews"]
-    path.write_text(json.dumps(rec))
+    record = cell_record()
+    del record["arcs"][0]["slews"]
+    path.write_text(json.dumps(record))
     with pytest.raises(lw.LibertyError, match=rf"{CELL}\.json: garbled cell record \(KeyError"):
         lw.write_all(build, kit)
 

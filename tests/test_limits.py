@@ -68,10 +68,10 @@ def test_fewer_than_three_supplies_are_refused():
 
 # the set against the sensors that passed screening
 def test_a_sensor_left_out_by_screening_is_not_counted(kit, tmp_path, monkeypatch):
-    rec = json.loads(S.SCREEN_FILE.read_text())
-    rec["left_out"]["ro1@1.08"] = ["G++++: slows 3.10x"]
+    screening = json.loads(S.SCREEN_FILE.read_text())
+    screening["left_out"]["ro1@1.08"] = ["G++++: slows 3.10x"]
     path = tmp_path / "ro_screening.json"
-    path.write_text(json.dumps(rec))
+    path.write_text(json.dumps(screening))
     monkeypatch.setattr(S, "SCREEN_FILE", path)
     _, left_out = S.check_request(kit, 21, VDDS, 5, ["ro1", "ro2"])
     assert "ro1@1.08" in left_out
@@ -123,10 +123,10 @@ def test_size_ties_go_to_the_first_sizes(order):
 
 
 # means written to the Liberty
-def _cell(build, kit, rec):
+def _cell(build, kit, record):
     d = build / "char" / NOM_LIB
     d.mkdir(parents=True)
-    (d / f"{rec['cell']}.json").write_text(json.dumps(rec))
+    (d / f"{record['cell']}.json").write_text(json.dumps(record))
     merged, = lw.write_all(build, kit)
     return read_liberty(merged).get_groups("cell")[0]
 
@@ -135,9 +135,9 @@ def test_leakage_and_capacitance_are_written_as_means(kit, tmp_path):
     leak = {"!CLK&!D&!RESET_B&!Q&Q_N": 400.0, "CLK&D&RESET_B&Q&!Q_N": 700.0,
             "!CLK&D&RESET_B&!Q&Q_N": 520.0}
     caps = {"CLK": (0.0031, 0.0024), "D": (0.0012, 0.0020), "RESET_B": (0.0060, 0.0044)}
-    rec = cell_record(leakage=[{"when": w, "value_pW": v} for w, v in leak.items()],
-                      capacitance={p: {"rise_pF": r, "fall_pF": f} for p, (r, f) in caps.items()})
-    cell = _cell(tmp_path / "build", kit, rec)
+    record = cell_record(leakage=[{"when": w, "value_pW": v} for w, v in leak.items()],
+                         capacitance={p: {"rise_pF": r, "fall_pF": f} for p, (r, f) in caps.items()})
+    cell = _cell(tmp_path / "build", kit, record)
     assert float(cell["cell_leakage_power"]) == pytest.approx(540.0, rel=1e-6)
     assert {str(g["when"]).strip('"'): float(g["value"])
             for g in cell.get_groups("leakage_power")} == leak
@@ -191,17 +191,17 @@ def _written(cell, pin, timing_type, table):
 def test_tables_follow_the_template_axis_order(kit, tmp_path, swapped):
     """Every value of each table differs (1 + row + column / 100), so the value at row 1, column
     3 (counting from 0) tells a transposed table from one that is not."""
-    rec = cell_record(groups=["clock", "pins", "constraints"])
-    arc = rec["arcs"][0]
+    record = cell_record(groups=["clock", "pins", "constraints"])
+    arc = record["arcs"][0]
     slews, loads = arc["slews"], arc["loads"]
     arc["tables"] = {"cell_rise": [[1 + i + j / 100 for j in range(len(loads))]
                                    for i in range(len(slews))]}
     setup = [[1 + i + j / 100 for j in range(len(RELATED))] for i in range(len(CONSTRAINED))]
-    rec["constraints"] = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
-                           "template": "CONSTRAINT_4x4", "constrained_slews": CONSTRAINED,
-                           "related_slews": RELATED, "tables": {"rise_constraint": setup}}]
+    record["constraints"] = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                              "template": "CONSTRAINT_4x4", "constrained_slews": CONSTRAINED,
+                              "related_slews": RELATED, "tables": {"rise_constraint": setup}}]
     path = tmp_path / "out.lib"
-    path.write_text(lw.library_text(NOM_LIB, [rec], _shipped(kit, tmp_path, swapped), "test"))
+    path.write_text(lw.library_text(NOM_LIB, [record], _shipped(kit, tmp_path, swapped), "test"))
     cell = read_liberty(path).get_groups("cell")[0]
 
     delay = arc["tables"]["cell_rise"]

@@ -159,10 +159,10 @@ def test_the_models_standard_error_at_a_training_chip_is_that_chips(inputs, tmp_
 
 
 def test_chip_statistics_by_hand():
-    st = M.chip_stats(np.array([1.0, 2.0, 3.0, 4.0]))
-    sd = math.sqrt(5 / 3)
-    assert st == pytest.approx({"n": 4, "mean": 2.5, "sigma": sd, "se_mean": sd / 2,
-                                "se_sigma": sd / math.sqrt(6)})
+    stats = M.chip_stats(np.array([1.0, 2.0, 3.0, 4.0]))
+    sigma = math.sqrt(5 / 3)
+    assert stats == pytest.approx({"n": 4, "mean": 2.5, "sigma": sigma, "se_mean": sigma / 2,
+                                   "se_sigma": sigma / math.sqrt(6)})
     with pytest.raises(M.ModelError, match="no sample sigma"):
         M.chip_stats(np.array([1.0]))
 
@@ -434,8 +434,8 @@ def test_the_check_fails_on_a_miss_and_keeps_its_record(kit, inputs, tmp_path, m
             R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1)
     else:
         assert R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1) == 0
-    rec = json.loads((tmp_path / "model" / model["key"] / "check.json").read_text())
-    assert rec["figures"] - rec["within"] == misses
+    check = json.loads((tmp_path / "model" / model["key"] / "check.json").read_text())
+    assert check["figures"] - check["within"] == misses
 
 
 def test_one_figure_past_its_limit_fails_the_check(kit, inputs, tmp_path, monkeypatch):

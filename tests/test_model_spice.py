@@ -51,12 +51,12 @@ def test_g_off_the_design_against_a_direct_deck(kit, committed, own_build, capsy
 def test_the_check_chip_of_the_main_job(kit, committed):
     inputs, model = committed
     path = MAIN_BUILD / "model" / model["key"] / "check.json"
-    rec = main_job_json(path)
-    expect_fresh(path, "commit", rec.get("commit"), source_commit())
-    assert rec["key"] == model["key"] and rec["stream"] == fab.STREAM_HELD_BACK
-    assert rec["chip"] == len(inputs["design"]["held_back"]) + 1
-    assert rec["figures"] == 2 * len(inputs["sensors"]) == len(rec["scores"])
-    assert rec["within"] == rec["figures"], json.dumps(rec["scores"], indent=1)
+    check = main_job_json(path)
+    expect_fresh(path, "commit", check.get("commit"), source_commit())
+    assert check["key"] == model["key"] and check["stream"] == fab.STREAM_HELD_BACK
+    assert check["chip"] == len(inputs["design"]["held_back"]) + 1
+    assert check["figures"] == 2 * len(inputs["sensors"]) == len(check["scores"])
+    assert check["within"] == check["figures"], json.dumps(check["scores"], indent=1)
 
 
 @pytest.mark.spice

@@ -97,11 +97,11 @@ def test_garbled_sizes_are_refused(tmp_path, monkeypatch, text):
 
 
 # cell records
-def _put(build, rec):
+def _put(build, record):
     d = build / "char" / NOM_LIB
     d.mkdir(parents=True, exist_ok=True)
     path = d / f"{CELL}.json"
-    path.write_text(json.dumps(rec))
+    path.write_text(json.dumps(record))
     return path
 
 
@@ -122,9 +122,9 @@ def test_garbled_cell_record_is_refused(tmp_path, kit, change):
 
 
 def test_a_table_value_that_is_not_a_number_is_refused(tmp_path, kit):
-    rec = cell_record()
-    rec["arcs"][0]["tables"]["cell_rise"][2][3] = math.nan
-    path = _put(tmp_path / "build", rec)
+    record = cell_record()
+    record["arcs"][0]["tables"]["cell_rise"][2][3] = math.nan
+    path = _put(tmp_path / "build", record)
     with pytest.raises(lw.LibertyError, match=re.escape(f"{path}: nan is not a number")):
         lw.write_all(tmp_path / "build", kit)
     assert not (tmp_path / "build" / "lib" / f"{NOM_LIB}.lib").exists()
@@ -348,8 +348,8 @@ def test_numbers_read_as_ngspice_reads_them(ngspice_reads, text):
 
 
 def test_a_leakage_of_zero_is_written(tmp_path, kit):
-    rec = cell_record(leakage=[{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 0.0},
-                               {"when": "CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 2.0}])
-    _put(tmp_path / "build", rec)
+    record = cell_record(leakage=[{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 0.0},
+                                  {"when": "CLK&!D&!RESET_B&!Q&Q_N", "value_pW": 2.0}])
+    _put(tmp_path / "build", record)
     merged, = lw.write_all(tmp_path / "build", kit)
     assert float(read_liberty(merged).get_groups("cell")[0]["cell_leakage_power"]) == 1.0

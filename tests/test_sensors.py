@@ -32,17 +32,17 @@ def _fake_kit(tmp_path, kit, garble=None, drop=None):
     k = root / kit.name
     (k / "libs.tech").mkdir(parents=True)
     os.symlink(kit.pdk_dir / "libs.tech" / "ngspice", k / "libs.tech" / "ngspice")
-    sc = k / "libs.ref" / "sg13g2_stdcell"
-    sc.mkdir(parents=True)
-    os.symlink(kit.cells_spice.parent, sc / "spice")
-    (sc / "lib").mkdir()
+    stdcell = k / "libs.ref" / "sg13g2_stdcell"
+    stdcell.mkdir(parents=True)
+    os.symlink(kit.cells_spice.parent, stdcell / "spice")
+    (stdcell / "lib").mkdir()
     for f in kit.liberty_files():
         if f.name == drop:
             continue
         text = f.read_text()
         if f.name == garble:
             text = text[: len(text) // 2]
-        (sc / "lib" / f.name).write_text(text)
+        (stdcell / "lib" / f.name).write_text(text)
     return Kit.at(root)
 
 
@@ -103,23 +103,23 @@ def test_even_stages_and_nokit_fail(tmp_path):
 def test_ring_frequency_against_a_driven_chain(kit, tmp_path):
     """The ring's period against 2N stage delays of a driven chain of the same stages: a second
     simulation, within 2%."""
-    st = S.Study(kit, 21, [1.2], tmp_path, 4, io.StringIO(), "t")
+    study = S.Study(kit, 21, [1.2], tmp_path, 4, io.StringIO(), "t")
     t = S.ro_types()["ro1"]
-    st.chains([t])
-    n = st.nominal[("ro1", 1.2)]
-    r = st.run_plan([(st.deck(t, 1.2, "nom", "nominal"), 2.0, t, 1.2, None)])[0]
-    period = 1e9 / st.frequency(r)
+    study.chains([t])
+    n = study.nominal[("ro1", 1.2)]
+    r = study.run_plan([(study.deck(t, 1.2, "nom", "nominal"), 2.0, t, 1.2, None)])[0]
+    period = 1e9 / study.frequency(r)
     assert abs(period / n["period_pred_ns"] - 1) < 0.02, (period, n)
 
 
 @pytest.mark.spice
 def test_a_ring_that_stops_raises(kit, tmp_path):
-    st = S.Study(kit, 5, [1.08], tmp_path, 2, io.StringIO(), "t")
+    study = S.Study(kit, 5, [1.08], tmp_path, 2, io.StringIO(), "t")
     t = S.ro_types()["ro2pass"]
-    st.chains([t])
-    dead = st.deck(t, 1.08, "dead", "every NMOS at +600 mV", offsets=S.nl.Offsets(dvth_n_mV=600))
+    study.chains([t])
+    dead = study.deck(t, 1.08, "dead", "every NMOS at +600 mV", offsets=S.nl.Offsets(dvth_n_mV=600))
     with pytest.raises(SpiceError, match="span"):
-        st.run_plan([(dead, 2.0, t, 1.08, None)])
+        study.run_plan([(dead, 2.0, t, 1.08, None)])
 
 
 @pytest.mark.spice
@@ -128,17 +128,17 @@ def test_ring_reading_against_the_reference(kit, tmp_path):
     and 3 counted at stage 0's node, the run ending at the last counted crossing) against the
     reference reading of the same ring (4 dropped and 12 counted): a second simulation, within
     50 ppm."""
-    st = S.Study(kit, 21, [1.2], tmp_path, 2, io.StringIO(), "t")
+    study = S.Study(kit, 21, [1.2], tmp_path, 2, io.StringIO(), "t")
     t = S.ro_types()["ro2"]
-    st.chains([t])
-    deck = st.deck(t, 1.2, "nom", "nominal")
-    reference = st.deck(t, 1.2, "nom.ref", "nominal, reference", reading=S.REFERENCE)
+    study.chains([t])
+    deck = study.deck(t, 1.2, "nom", "nominal")
+    reference = study.deck(t, 1.2, "nom.ref", "nominal, reference", reading=S.REFERENCE)
 
     assert " autostop\n" in deck.text and deck.measures() == ["span0"]
     assert "RISE=3 TARG v(xs0.x) VAL=0.6 RISE=6" in deck.text
     assert reference.measures() == ["span0"] and "RISE=5 TARG v(xs0.x) VAL=0.6 RISE=17" in reference.text
-    m, m_ref = st.runner.run([deck, reference])
-    f, f_ref = st.frequency(m), st.frequency(m_ref, S.REFERENCE)
+    m, m_ref = study.runner.run([deck, reference])
+    f, f_ref = study.frequency(m), study.frequency(m_ref, S.REFERENCE)
     print(f"\nreading {f / 1e6:.5f} MHz, reference {f_ref / 1e6:.5f} MHz, "
           f"{1e6 * (f / f_ref - 1):+.1f} ppm")
     assert abs(f / f_ref - 1) < 50e-6
@@ -440,7 +440,7 @@ def test_screening_counts_only_a_ring_that_misses_its_crossings(monkeypatch, tmp
         with pytest.raises(S.SensorError, match=re.escape(f"deck {FAILED_DECK}: ")):
             S.screen(kit, [1.2], tmp_path, 1, io.StringIO())
         return
-    rec = S.screen(kit, [1.2], tmp_path, 1, io.StringIO())
-    assert list(rec["left_out"]) == ["ro3@1.20"]
-    assert rec["left_out"]["ro3@1.20"] == ["G+-+-: " + S.screen_verdict(1.0, None)[1]]
-    assert rec["worst"]["ro3@1.20"] == {"slowdown": None, "point": "G+-+-"}
+    screening = S.screen(kit, [1.2], tmp_path, 1, io.StringIO())
+    assert list(screening["left_out"]) == ["ro3@1.20"]
+    assert screening["left_out"]["ro3@1.20"] == ["G+-+-: " + S.screen_verdict(1.0, None)[1]]
+    assert screening["worst"]["ro3@1.20"] == {"slowdown": None, "point": "G+-+-"}

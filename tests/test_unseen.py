@@ -107,10 +107,10 @@ def test_a_table_and_its_swapped_template_read_back_the_same():
     and give the same value at the mixed point (0.4425 ns, the mean of rows 3 and 4, columns 1 and
     2)."""
     tables = _tables()
-    rec = tables[("RESET_B", "CLK", "recovery_rising", "rise_constraint")]
-    rem = tables[("RESET_B", "CLK", "removal_rising", "rise_constraint")]
-    assert rem["template"] == "CONSTRAINT_4x4_swapped"
-    for t in (rec, rem):
+    recovery = tables[("RESET_B", "CLK", "recovery_rising", "rise_constraint")]
+    removal = tables[("RESET_B", "CLK", "removal_rising", "rise_constraint")]
+    assert removal["template"] == "CONSTRAINT_4x4_swapped"
+    for t in (recovery, removal):
         assert t["constrained"] == SLEWS and t["related"] == RELATED
         assert t["values"] == RECOVERY
         x, y = U.choose_points(t["constrained"], t["related"])["mixed"]
@@ -228,24 +228,24 @@ def test_a_recovery_point_off_the_grid_lies_between_its_grid_neighbours(kit, tmp
     would lie near the written table's first row, far below both. Each constrained interval is
     wider than the gap between the two criteria, so the value must also lie nearer the line
     between the written criterion's neighbours than the line between the other criterion's."""
-    rec = json.loads(main_job_char(kit, own_build).read_text())
-    con = next(c for c in rec["constraints"] if c["timing_type"] == "recovery_rising")
-    cs, rs = con["constrained_slews"], con["related_slews"]
-    k, j = len(cs) - 2, rs.index(0.0186)
-    written = {con["taken_from"][k][j], con["taken_from"][k + 1][j]}
+    record = json.loads(main_job_char(kit, own_build).read_text())
+    constraint = next(c for c in record["constraints"] if c["timing_type"] == "recovery_rising")
+    constrained, related = constraint["constrained_slews"], constraint["related_slews"]
+    k, j = len(constrained) - 2, related.index(0.0186)
+    written = {constraint["taken_from"][k][j], constraint["taken_from"][k + 1][j]}
     assert len(written) == 1, written
     written, = written
-    other, = set(con["criteria"]) - {written}
+    other, = set(constraint["criteria"]) - {written}
 
     def line(criterion):
-        grid = con["criteria"][criterion]
+        grid = constraint["criteria"][criterion]
         return grid[k][j], grid[k + 1][j]
     lo, hi = sorted(line(written))
-    assert (lo, hi) == tuple(sorted((con["tables"]["rise_constraint"][k][j],
-                                     con["tables"]["rise_constraint"][k + 1][j])))
+    assert (lo, hi) == tuple(sorted((constraint["tables"]["rise_constraint"][k][j],
+                                     constraint["tables"]["rise_constraint"][k + 1][j])))
     point = U.Point(CELL, "RESET_B", "CLK", "recovery_rising", "rise_constraint", "test",
-                    (cs[k] + cs[k + 1]) / 2, 0.0186, (lo + hi) / 2)
-    found, = U.direct_values(kit, kit.shipped_liberty(), rec["vdd"], rec["temp"], [point],
+                    (constrained[k] + constrained[k + 1]) / 2, 0.0186, (lo + hi) / 2)
+    found, = U.direct_values(kit, kit.shipped_liberty(), record["vdd"], record["temp"], [point],
                              Runner(kit, tmp_path, jobs=2, label="unseen test"))
     value = found["value"]
     assert lo < value < hi, (lo, found, hi)
