@@ -236,7 +236,7 @@ Vth offset and an edited ``l`` for its L offset:
    V{inst}_vt {inst}_g {gate} DC {dvth}
    X{inst} d {inst}_g s b sg13_lv_pmos ... l={l+dl}
 
-A positive offset makes the device weaker, NMOS and PMOS alike: a positive dvth lowers |Vgs| by
+A positive offset makes the device weaker, NMOS and PMOS alike: a positive dvth lowers the magnitude of Vgs by
 dvth, and a positive dl makes the channel longer. An offset that leaves a channel of 0 nm or
 less is refused, and offsets are written with 6 significant digits. With every offset zero the
 writer gives the kit's own cell, which a test simulates against the kit's netlist.
@@ -518,7 +518,7 @@ for the campaign of that shape at seed 11: of those holding every sensor of the 
 with the fewest sensors (campaigns of one shape share their draws). The CI-scale main campaign's
 mle on the estimation set goes to est/die{k}.json, its inverse to est/die{k}.inverse.json, and
 every other campaign, set, method or scale to est/{campaign}/{set}/{method}/die{k}.json, so a
-paper-scale run never overwrites the files a die library is built from. An estimate file holds
+paper-scale run never overwrites the CI-scale main campaign's files. An estimate file holds
 no truth. A die whose nominal frequencies differ from the model's is refused, and a reader
 refuses an estimate whose fab files have changed or gone since it was made.
 
