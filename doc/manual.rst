@@ -385,7 +385,9 @@ recorded screening, and a roset.json made on other ring designs than today's is 
 The campaign's folder under build/fab/ is named after its inputs:
 ``c{chips}-i{instances}-s{seed}-r{sigma_R of Vth}`` with ``-g`` for a global-only campaign, then
 the first 6 hex digits of the sha256 of every resolved input (stages, sensors, supplies, corner,
-sigma_G, sigma_R, instances, seed, chips, global-only and the sets). A folder that holds a
+sigma_G, sigma_R, instances, seed, chips, global-only and the sets). ``make run`` names its main
+campaign c3-i20-s11-r35-23f494 and its global-only campaign c31-i20-s11-r0-g-3581ec. A folder
+that holds a
 campaign of other inputs, or no campaign.json, is refused and never overwritten.
 
 The nominal ring of each sensor (G = 0, no random offset) is run first, and each sample's dF is
