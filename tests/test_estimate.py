@@ -240,11 +240,11 @@ def test_another_order_of_starts_gives_the_same_optimum():
     assert forward["log_likelihood"] == pytest.approx(backward["log_likelihood"], abs=1e-9)
 
 
-def canned(monkeypatch, success=True, moved=None):
+def canned(monkeypatch, success=True, moved=None, message="canned"):
     """mle.minimize ends every start where it began, or at `moved`."""
     def minimize(fun, x0, **options):
         x = np.array(x0 if moved is None else moved, float)
-        return SimpleNamespace(x=x, success=success, message="canned", nit=1, nfev=1)
+        return SimpleNamespace(x=x, success=success, message=message, nit=1, nfev=1)
     monkeypatch.setattr(mle, "minimize", minimize)
 
 
@@ -314,6 +314,31 @@ def test_an_unconverged_scipy_result_is_not_converged(monkeypatch):
     fit = mle.estimate(model, data, linear_start(model, data))
     assert fit["gradient_norm"] <= fit["gradient_limit"]
     assert not fit["converged"] and not fit["scipy"]["success"]
+
+
+@pytest.mark.parametrize("share, converged", [(1.001, True), (0.999, False)])
+def test_a_line_search_stop_converges_only_within_the_gain_limit(monkeypatch, share, converged):
+    model = synthetic_model()
+    data = draw(model, TRUE_G, TRUE_S, count=500)
+    x = np.concatenate([TRUE_G + 0.01, TRUE_S])
+    bounds = mle.box_of(model)
+    like = mle.Likelihood(model, data)
+    grad = mle.projected_gradient(like.gradient(x), x, bounds)
+    gain = mle.at_optimum(like, x, bounds, grad)["gain"]
+    canned(monkeypatch, success=False, moved=x, message="ABNORMAL: ")
+    monkeypatch.setattr(mle, "GAIN_LIMIT", gain * share)
+    fit = mle.estimate(model, data, TRUE_G)
+    assert not fit["scipy"]["success"] and fit["scipy"]["message"] == "ABNORMAL: "
+    assert fit["converged"] is converged
+
+
+def test_a_line_search_stop_at_the_optimum_converges(monkeypatch):
+    model = synthetic_model()
+    data = draw(model, TRUE_G, TRUE_S, count=500)
+    best = mle.estimate(model, data, linear_start(model, data))
+    canned(monkeypatch, success=False, moved=best["x"], message="ABNORMAL: ")
+    fit = mle.estimate(model, data, linear_start(model, data))
+    assert fit["converged"] and fit["newton_gain"] <= mle.GAIN_LIMIT
 
 
 @pytest.mark.parametrize("share, converged", [(1.001, True), (0.999, False)])

@@ -3,6 +3,7 @@ from __future__ import annotations
 import math
 
 import numpy as np
+from scipy import __version__ as scipy_version
 from scipy.optimize import minimize
 
 from ..sensors import PARAMS
@@ -20,6 +21,11 @@ RESOLUTION_PCT = 0.005
 MAX_ITERATIONS = 2000
 GAIN_LIMIT = 1e-6
 GRADIENT_LIMIT = 1e-5
+# SciPy's L-BFGS-B can end ABNORMAL at the optimum itself, when its line search finds no step that
+# lowers the likelihood within rounding (SciPy 1.17.1 on dies 13 and 28 of the global-only
+# campaign, Newton gains of 1e-19 and less). Such a stop counts as SciPy's success, and the Newton
+# gain and the projected gradient judge the point.
+LINE_SEARCH_STOP = "ABNORMAL"
 # a curvature below this share of the largest leaves a direction the data can't place
 FLAT_TOLERANCE = 1e-9
 # sigma_R of each start, in shares of nominal
@@ -219,11 +225,12 @@ def estimate(model: dict, data: Data, inverse_g, start_list: list | None = None)
     if spread > 1e-3:
         flags.append(f"starts within 1e-6 of the best likelihood end {spread:.3g} apart")
     limit = GRADIENT_LIMIT * float(data.count.sum())
-    converged = bool(result.success and optimum["gain"] <= GAIN_LIMIT
-                     and optimum["rest"] <= limit)
+    stopped = bool(result.success) or str(result.message).startswith(LINE_SEARCH_STOP)
+    converged = bool(stopped and optimum["gain"] <= GAIN_LIMIT and optimum["rest"] <= limit)
     return {"x": x, "log_likelihood": value, "converged": converged,
             "scipy": {"success": bool(result.success), "message": str(result.message),
-                      "iterations": int(result.nit), "evaluations": int(result.nfev)},
+                      "iterations": int(result.nit), "evaluations": int(result.nfev),
+                      "version": scipy_version},
             "gradient_norm": gradient_norm, "newton_gain": optimum["gain"],
             "flat_gradient": optimum["rest"], "gradient_limit": limit, "flags": flags,
             "se": optimum["se"], "starts": len(tried), "bounds": bounds}
