@@ -1264,6 +1264,8 @@ The tables below give every column or top-level key of the files the flow reads 
      - their ngspice CPU time
    * - ``commit``
      - the sources' commit
+   * - ``model``
+     - the committed model's file
 
 .. list-table:: est/die{k}.json
    :header-rows: 1
