@@ -4,6 +4,38 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## The reference manual and the sensor model trained again (commit 4bea62a)
+
+`bash .ci/run` on a clean clone of commit 4bea62a beside the specification's lock, with an empty
+HOME and cold caches, on the 8-core machine with nothing else running: exit status 0, 773 tests
+passed in 115 s, the check chip 8 of 8 within, the estimate bar met (0.19 and 0.17 mV), last
+sign-off line `SIGNOFF PASS murocor` (arcs 40 of 40, faults 5 of 5 in 214 s). It ended with `make
+check: 137.7 core-minutes (user+sys of every process it started); reference deck
+ring.ro1.1p20.s21.nom: 2.30 s alone`, after 1523 s (25.4 minutes) of wall time.
+
+| step | target, core-minutes | decks | core-minutes |
+|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group | 36 | 1402 | 36.7 |
+| sensors, 21 stages | 15 | 155 | 16.9 |
+| fab, main campaign c3-i20-s11-r35-23f494 | 29 with the next | 253 | 32.1 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 137 | 14.3 |
+| estimate: the check chip, then mle and inverse on both campaigns | 2 | 204 | 20.3 for the check chip |
+| pytest, 773 tests | 11 with install | | 115 s wall on 8 workers |
+| sign-off's faults check, one core | under 300 s | | 214 s wall |
+
+The decks are those of the runs below with new comment lines only (the deck headers), so every
+step ran cold. The reference deck took 2.30 s against 3.38 and 5.08 s in the runs at fb57ee5 and
+4c29fb7, and every step took 59% to 68% of its figure at 4c29fb7: this was a fast day on this machine,
+not a faster flow. The fab rows count the cache's recorded seconds for the few decks the two
+campaigns share.
+
+The ring and chain templates are part of the sensor model's key, so their new headers made the
+committed model stale. `make model` (`murocor estimate --train --scale ci`) trained it again on the
+working tree above 5b84fe3 with the new templates, beside short test runs of 2 workers: 3480 ring
+decks, 381.6 core-minutes, 48 minutes of wall time. The model it wrote, ci-estimation-fb8f5053296b,
+has the coefficients, nominal frequencies and trained box of ci-estimation-f666ae647e15 that it
+replaced, value for value.
+
 ## The budget at CI scale with the estimators (commit 4c29fb7)
 
 `bash .ci/run` on a clean clone of commit 4c29fb7 beside the specification's lock, with an empty
