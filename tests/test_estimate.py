@@ -316,22 +316,6 @@ def test_an_unconverged_scipy_result_is_not_converged(monkeypatch):
     assert not fit["converged"] and not fit["scipy"]["success"]
 
 
-@pytest.mark.parametrize("share, converged", [(1.001, True), (0.999, False)])
-def test_a_line_search_stop_converges_only_within_the_gain_limit(monkeypatch, share, converged):
-    model = synthetic_model()
-    data = draw(model, TRUE_G, TRUE_S, count=500)
-    x = np.concatenate([TRUE_G + 0.01, TRUE_S])
-    bounds = mle.box_of(model)
-    like = mle.Likelihood(model, data)
-    grad = mle.projected_gradient(like.gradient(x), x, bounds)
-    gain = mle.at_optimum(like, x, bounds, grad)["gain"]
-    canned(monkeypatch, success=False, moved=x, message="ABNORMAL: ")
-    monkeypatch.setattr(mle, "GAIN_LIMIT", gain * share)
-    fit = mle.estimate(model, data, TRUE_G)
-    assert not fit["scipy"]["success"] and fit["scipy"]["message"] == "ABNORMAL: "
-    assert fit["converged"] is converged
-
-
 def test_a_line_search_stop_at_the_optimum_converges(monkeypatch):
     model = synthetic_model()
     data = draw(model, TRUE_G, TRUE_S, count=500)
@@ -341,8 +325,9 @@ def test_a_line_search_stop_at_the_optimum_converges(monkeypatch):
     assert fit["converged"] and fit["newton_gain"] <= mle.GAIN_LIMIT
 
 
+@pytest.mark.parametrize("success, message", [(True, "canned"), (False, "ABNORMAL: ")])
 @pytest.mark.parametrize("share, converged", [(1.001, True), (0.999, False)])
-def test_converged_follows_the_newton_gain_limit(monkeypatch, share, converged):
+def test_converged_follows_the_newton_gain_limit(monkeypatch, share, converged, success, message):
     model = synthetic_model()
     data = draw(model, TRUE_G, TRUE_S, count=500)
     x = np.concatenate([TRUE_G + 0.01, TRUE_S])
@@ -350,10 +335,11 @@ def test_converged_follows_the_newton_gain_limit(monkeypatch, share, converged):
     like = mle.Likelihood(model, data)
     grad = mle.projected_gradient(like.gradient(x), x, bounds)
     gain = mle.at_optimum(like, x, bounds, grad)["gain"]
-    canned(monkeypatch, moved=x)
+    canned(monkeypatch, success=success, moved=x, message=message)
     monkeypatch.setattr(mle, "GAIN_LIMIT", gain * share)
     fit = mle.estimate(model, data, TRUE_G)
     assert fit["newton_gain"] == gain and fit["flat_gradient"] == 0.0
+    assert fit["scipy"]["success"] is success and fit["scipy"]["message"] == message
     assert fit["converged"] is converged
 
 
