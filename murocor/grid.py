@@ -132,17 +132,21 @@ def study(args, build: Path) -> int:
         xs, ys = sorted(set(xs) | set(new_x)), sorted(set(ys) | set(new_y))
         lines.append(f"added slews {new_x}, loads {new_y}")
 
-    data = {"generated_by": "python -m murocor.grid (murocor/grid.py); do not edit",
-            "added": {args.cell: {template: {k: [round(v, 6) for v in vs]
-                                             for k, vs in added.items()}}},
-            "study": lines}
-    old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}
-    old["added"].setdefault(args.cell, {}).update(data["added"][args.cell])
-    old["generated_by"] = data["generated_by"]
-    old.setdefault("study", {})[args.cell] = lines
-    GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
+    write_points(GRID_FILE, args.cell, {template: added}, args.cell, lines)
     print("\n".join(lines))
     return 0
+
+
+def write_points(path: Path, cell: str, entries: dict, study: str, lines: list) -> None:
+    """Set a cell's entries ({template or group: {axis: points}}) and one study's output in
+    grid_points.json, keeping the cell's other entries and every other cell."""
+    points = json.loads(path.read_text()) if path.exists() else {"added": {}}
+    cell_added = points["added"].setdefault(cell, {})
+    for name, axes in entries.items():
+        cell_added[name] = {k: [round(v, 6) for v in vs] for k, vs in axes.items()}
+    points["generated_by"] = "python -m murocor.grid (murocor/grid.py); do not edit"
+    points.setdefault("study", {})[study] = lines
+    path.write_text(json.dumps(points, indent=1) + "\n")
 
 
 def _constraint_tables(record: dict) -> tuple:
@@ -208,13 +212,7 @@ def constraint_study(args, build: Path) -> int:
         lines.append(f"added recovery constrained slews {new_x}, related slews {new_y}; "
                      f"min_pulse_width slews {new_p}")
 
-    old = json.loads(GRID_FILE.read_text()) if GRID_FILE.exists() else {"added": {}}
-    cell_added = old["added"].setdefault(args.cell, {})
-    for g, axes in added.items():
-        cell_added[g] = {k: [round(v, 6) for v in vs] for k, vs in axes.items()}
-    old["generated_by"] = "python -m murocor.grid (murocor/grid.py); do not edit"
-    old.setdefault("study", {})[f"{args.cell} constraints"] = lines
-    GRID_FILE.write_text(json.dumps(old, indent=1) + "\n")
+    write_points(GRID_FILE, args.cell, added, f"{args.cell} constraints", lines)
     print("\n".join(lines))
     return 0
 

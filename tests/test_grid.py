@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from murocor import grid as gr
@@ -98,3 +100,18 @@ def test_a_one_axis_lookup_off_the_grid_and_in_its_last_interval():
         gr.linear(xs, values, 2.6)
     with pytest.raises(gr.GridError):
         gr.linear(xs, values[:3], 1.0)
+
+
+def test_a_study_rewrites_only_its_own_entries_of_the_grid_points(tmp_path):
+    path = tmp_path / "grid_points.json"
+    path.write_text(json.dumps({"added": {"other_cell": {"T": {"load": [0.5]}}}}))
+    gr.write_points(path, "cell", {"recovery": {"constrained": [0.1234567], "related": []},
+                                     "pulse": {"constrained": [0.2]}}, "cell constraints", ["c"])
+    gr.write_points(path, "cell", {"T": {"slew": [], "load": [0.0038]}}, "cell", ["a"])
+    gr.write_points(path, "cell", {"T": {"slew": [], "load": [0.0066]}}, "cell", ["b"])
+    points = json.loads(path.read_text())
+    assert points["added"] == {"other_cell": {"T": {"load": [0.5]}},
+                               "cell": {"recovery": {"constrained": [0.123457], "related": []},
+                                        "pulse": {"constrained": [0.2]},
+                                        "T": {"slew": [], "load": [0.0066]}}}
+    assert points["study"] == {"cell constraints": ["c"], "cell": ["b"]}
