@@ -246,7 +246,8 @@ class Campaign:
                              f"fab {inputs.name}")
 
     def sample_deck(self, sensor: str, die: int, instance: int | None, per_stage=None,
-                    offsets: nl.Offsets | None = None, reading: S.Reading = S.READING):
+                    offsets: nl.Offsets | None = None, reading: S.Reading = S.READING,
+                    halvings: int = 0):
         """One sample, or with instance None the die's one deck of a global-only campaign."""
         t, v = parse_sensor(sensor)
         g = offsets if offsets is not None else global_offsets(self.inputs.seed, die,
@@ -259,7 +260,7 @@ class Campaign:
                 f"{g.dl_p_nm:.4g} nm)"
                 + (", every instance (sigma_R = 0)" if instance is None else f", instance {instance}"))
         return self.study.deck(self.types[t], v, tag, what, window=WINDOW, offsets=g,
-                               per_stage=per_stage, reading=reading)
+                               per_stage=per_stage, reading=reading, halvings=halvings)
 
     def instance_offsets(self, die: int, ro: str, instance: int) -> list:
         return offsets(self.inputs.seed, die, ro, instance, self.inputs.stages,

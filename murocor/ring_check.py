@@ -3,7 +3,10 @@ from __future__ import annotations
 import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import fab
 from . import sensors as S
@@ -34,92 +37,142 @@ def k_within(k3: float, k4: float) -> bool:
     return abs(k3 - k4) <= max(K_REL * abs(k4), K_ABS)
 
 
-def within_limit(rows: list, reading: str) -> bool:
-    """Every row's dF in `reading` lies within LIMIT_PPM of the reference's."""
-    if not rows:
-        raise CheckError("no decks to judge")
-    return all(r[f"ppm_{reading}"] <= LIMIT_PPM for r in rows)
-
-
 def sets_of(vectors: dict, size: int = 4) -> dict:
     scored = score_sets(list(vectors), vectors, size)
     return {"estimation": estimation_set(scored)["set"], "eq4-best": scored[0]["set"],
             "eq4-worst": scored[-1]["set"]}
 
 
-def worst(rows: list, reading: str) -> dict:
-    """The row whose dF in `reading` lies furthest from the reference's; ties go to the first
-    deck name in order."""
-    if not rows:
-        raise CheckError("no rows to pick the worst from")
-    return max(sorted(rows, key=lambda r: r["deck"]), key=lambda r: r[f"ppm_{reading}"])
-
-
 READINGS = {"today": S.READING, "stages": S.EVERY_STAGE, "ref": S.REFERENCE}
-COMPARED = ("today", "stages")
+HALVINGS = 3             # of the production step, at most, for the converged reference
+CONVERGED_PPM = 10.0     # one more halving moves the reference's dF by less than this
+STEP_MARGIN_PPM = 10.0   # a new reading may lie this much farther from it than murocor's
+
+
+@dataclass
+class Item:
+    """One deck of the check under every reading and step: make(reading, halvings) -> Deck."""
+    part: str
+    sensor: str
+    deck: str
+    make: object
+
+    @property
+    def key(self) -> tuple:
+        return (self.part, self.sensor, self.deck)
+
+
+def converged_at(track: list) -> int | None:
+    """The halvings of a deck's converged reference, from its dF at the production step and at
+    each halving so far (track[j] at the step halved j times): the first j whose dF lies under
+    CONVERGED_PPM from the dF at one halving fewer, or None."""
+    for j in range(1, len(track)):
+        if ppm(track[j], track[j - 1]) < CONVERGED_PPM:
+            return j
+    return None
+
+
+def step_within(error_new: float, error_today: float) -> bool:
+    """At the production step, a new reading lies no farther from the converged reference than
+    murocor's reading plus STEP_MARGIN_PPM."""
+    return error_new <= error_today + STEP_MARGIN_PPM
+
+
+def effect_on_g(gain: dict, chosen: list, sensor: str, df_error: float) -> dict | None:
+    """The change of the four G estimates (mV, mV, nm, nm) when one sensor's dF is off by
+    `df_error` % and the others are not, through the linear inverse of the set's gain (k in %
+    per sigma_G); None for a sensor outside the set."""
+    if sensor not in chosen:
+        return None
+    k = np.array([gain[s] for s in chosen], float)
+    column = np.linalg.solve(k, np.eye(len(chosen))[:, chosen.index(sensor)])
+    return {p: float(column[i] * df_error * S.SIGMA_G[p]) for i, p in enumerate(S.PARAMS)}
+
+
+class Measured:
+    """Frequencies of the check's decks by (item, reading, halvings), with their nominal rings,
+    run a batch at a time through one runner; core-seconds by reading and halvings."""
+
+    def __init__(self, runner, frequency, nominal: dict, stream):
+        self.runner, self.frequency, self.nominal, self.stream = runner, frequency, nominal, stream
+        self.freq: dict = {}
+        self.seconds: dict = {}
+        self.decks = 0
+
+    def run(self, wanted: list, label: str) -> None:
+        todo = []
+        for item, reading, halvings in wanted:
+            for it in (self.nominal[item.sensor], item):
+                key = (it.key, reading, halvings)
+                if key not in self.freq and (it, reading, halvings) not in todo:
+                    todo.append((it, reading, halvings))
+        if not todo:
+            return
+        decks = [it.make(READINGS[reading], halvings) for it, reading, halvings in todo]
+        print(f"[ring check] {label}: {len(decks)} decks", file=self.stream, flush=True)
+        results = self.runner.run(decks)
+        for (it, reading, halvings), deck, m in zip(todo, decks, results):
+            self.freq[(it.key, reading, halvings)] = self.frequency(m, READINGS[reading])
+            seconds = self.runner.recorded_seconds.get(deck.name)
+            if seconds is not None:
+                tag = f"{reading}/{halvings}"
+                self.seconds[tag] = self.seconds.get(tag, 0.0) + seconds
+        self.decks += len(decks)
+
+    def df(self, item: Item, reading: str, halvings: int = 0) -> float:
+        nominal = self.nominal[item.sensor].key
+        return 100.0 * (self.freq[(item.key, reading, halvings)]
+                        / self.freq[(nominal, reading, halvings)] - 1.0)
 
 
 def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
     stream = stream if stream is not None else sys.stderr
+    commit = source_commit()
     vdds = sorted(v for v, _ in S.supplies_from_liberty(kit))
     types, left_out = S.check_request(kit, STAGES, vdds, 4, None)
     study = S.Study(kit, STAGES, vdds, build, jobs, stream, "ring check")
     study.chains(types)
-    decks, meta = [], []
+    steps = {S.sensor_name(t.name, v): study.nominal[(t.name, v)]["step_ps"]
+             for t in types for v in vdds}
 
-    def add(key, make):
-        for name, reading in READINGS.items():
-            decks.append(make(reading))
-            meta.append((key, name, reading))
-
+    # sensor and screening decks
     sensors = [(t, v) for t in types for v in vdds if S.sensor_name(t.name, v) not in left_out]
+    nominal, items = {}, []
     for t, v in sensors:
         name = S.sensor_name(t.name, v)
-        add((name, "nom"), lambda r, t=t, v=v: study.deck(t, v, "nom" + S.reading_suffix(r),
-                                                          "nominal", reading=r))
+        nominal[name] = Item("nominal", name, "nominal", lambda r, j, t=t, v=v: study.deck(
+            t, v, "nom" + S.reading_suffix(r), "nominal", reading=r, halvings=j))
         for p in S.PARAMS:
             for x in FOUR_LEVELS:
-                add((name, f"{p}{x:+g}"), lambda r, t=t, v=v, p=p, x=x: study.deck(
-                    t, v, f"sens.{p}{x:+g}" + S.reading_suffix(r), f"{p} at {x:+g} sigma_G",
-                    offsets=S.offsets_of({p: x}), reading=r))
+                items.append(Item("sensors", name, f"{p} {x:+g} sigma_G",
+                                  lambda r, j, t=t, v=v, p=p, x=x: study.deck(
+                                      t, v, f"sens.{p}{x:+g}" + S.reading_suffix(r),
+                                      f"{p} at {x:+g} sigma_G", offsets=S.offsets_of({p: x}),
+                                      reading=r, halvings=j)))
     by_type = {t.name: t for t in types}
     for ro in WEAK_TYPES:
         name = S.sensor_name(ro, WEAK_VDD)
         if name in left_out or ro not in by_type:
             raise CheckError(f"{name} is not a sensor of this run")
-        for reading_name, reading in READINGS.items():
-            for label, deck in S.weak_decks(kit, study, by_type[ro], WEAK_VDD, reading):
-                decks.append(deck)
-                meta.append(((name, f"weak.{label}"), reading_name, reading))
-    print(f"[ring check] {len(decks)} sensor and screening decks", file=stream, flush=True)
-    results = study.runner.run(decks)
-    freq = {(key, name): study.frequency(m, r) for (key, name, r), m in zip(meta, results)}
+        for index, (label, _) in enumerate(S.weak_decks(kit, study, by_type[ro], WEAK_VDD)):
+            items.append(Item("screening", name, label, lambda r, j, ro=ro, index=index:
+                              S.weak_decks(kit, study, by_type[ro], WEAK_VDD, r, j)[index][1]))
+    measured = Measured(study.runner, study.frequency, nominal, stream)
+    measured.run([(it, r, 0) for it in items for r in READINGS],
+                 "sensor and screening decks, three readings at the production step")
 
-    def df(key, name, nominal_key):
-        return 100.0 * (freq[(key, name)] / freq[(nominal_key, name)] - 1.0)
-
-    def compared(row: dict, figures: dict) -> dict:
-        for name in COMPARED:
-            row[f"df_{name}"] = figures[name]
-            row[f"ppm_{name}"] = ppm(figures[name], figures["ref"])
-        row["df_ref"] = figures["ref"]
-        return row
-
+    # sensitivities and sets from the production step
     rows, k_rows, vectors = [], [], {"k3": {}, "k4": {}, "ref4": {}}
     for t, v in sensors:
         name = S.sensor_name(t.name, v)
-        nominal = (name, "nom")
         rows.append({"part": "nominal", "sensor": name, "deck": "nominal",
-                     **{f"f0_{r}_MHz": freq[(nominal, r)] / 1e6 for r in READINGS}})
+                     **{f"f0_{r}_MHz": measured.freq[(nominal[name].key, r, 0)] / 1e6
+                        for r in READINGS}})
         for p in S.PARAMS:
-            points = {r: {0.0: 0.0} for r in READINGS}
-            for x in FOUR_LEVELS:
-                key = (name, f"{p}{x:+g}")
-                for r in points:
-                    points[r][x] = df(key, r, nominal)
-                rows.append(compared({"part": "sensors", "sensor": name,
-                                      "deck": f"{p} {x:+g} sigma_G"},
-                                     {r: points[r][x] for r in READINGS}))
+            mine = {it.deck.split()[1]: it for it in items
+                    if it.part == "sensors" and it.sensor == name and it.deck.startswith(p + " ")}
+            points = {r: {0.0: 0.0, **{float(x): measured.df(it, r) for x, it in mine.items()}}
+                      for r in READINGS}
             k4, c4 = S.fit_sensitivity(points["today"])
             k3, c3 = S.central_sensitivity({x: points["today"][x] for x in (-1.0, 0.0, 1.0)})
             vectors["k4"].setdefault(name, []).append(k4)
@@ -127,88 +180,94 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
             vectors["ref4"].setdefault(name, []).append(S.fit_sensitivity(points["ref"])[0])
             k_rows.append({"sensor": name, "param": p, "k4": k4, "k3": k3, "c4": c4, "c3": c3,
                            "within": k_within(k3, k4)})
-    for ro in WEAK_TYPES:
-        name = S.sensor_name(ro, WEAK_VDD)
-        for label, _ in S.weak_decks(kit, study, by_type[ro], WEAK_VDD):
-            key = (name, f"weak.{label}")
-            rows.append(compared({"part": "screening", "sensor": name, "deck": label},
-                                 {r: df(key, r, (name, "nom")) for r in READINGS}))
-
     sets = {k: sets_of(vec) for k, vec in vectors.items()}
     chosen = sets["k3"]["estimation"]
+
+    # die 1's samples of the estimation set
     inputs = fab.resolve(kit, build, STAGES, MAIN["chips"], MAIN["instances"], MAIN["seed"],
                          S.SIGMA_G, S.SIGMA_R, False, None, chosen)
     campaign = fab.Campaign(kit, inputs, build, jobs, stream)
     campaign.study.nominal.update(study.nominal)
-    sample_decks, sample_meta = [], []
     die = MAIN["die"]
+    samples = []
     for sensor in inputs.sensors:
         ro, _ = fab.parse_sensor(sensor)
         for i in range(1, inputs.instances + 1):
             offsets = campaign.instance_offsets(die, ro, i)
-            for name, reading in READINGS.items():
-                sample_decks.append(campaign.sample_deck(sensor, die, i, offsets,
-                                                         reading=reading))
-                sample_meta.append((sensor, i, name, reading))
-    print(f"[ring check] {len(sample_decks)} sample decks of die {die} ({', '.join(chosen)})",
-          file=stream, flush=True)
-    sample_results = campaign.study.runner.run(sample_decks)
-    got = {}
-    for (sensor, i, name, reading), m in zip(sample_meta, sample_results):
-        got[(sensor, i, name)] = campaign.study.frequency(m, reading)
-    for sensor in inputs.sensors:
-        for i in range(1, inputs.instances + 1):
-            rows.append(compared({"part": "fab", "sensor": sensor, "deck": f"die {die} instance {i}"},
-                                 {r: 100.0 * (got[(sensor, i, r)] / freq[((sensor, "nom"), r)] - 1.0)
-                                  for r in READINGS}))
+            samples.append(Item("fab", sensor, f"die {die} instance {i}",
+                                lambda r, j, sensor=sensor, i=i, offsets=offsets:
+                                campaign.sample_deck(sensor, die, i, offsets, reading=r,
+                                                     halvings=j)))
+    measured.run([(it, r, 0) for it in samples for r in READINGS],
+                 f"samples of die {die} ({', '.join(chosen)}), three readings at the production "
+                 "step")
+    sensor_items = [it for it in items if it.part == "sensors"]
+    screening_items = [it for it in items if it.part == "screening"]
+    gated = sensor_items + samples + screening_items
 
-    gated = [r for r in rows if r["part"] != "nominal"]
-    half = half_step(study, sensors, [r for r in gated if r["part"] == "sensors"
-                                      and r["ppm_stages"] > LIMIT_PPM])
-    seconds = {r: [] for r in READINGS}
-    for runner, deck_list, meta_list in ((study.runner, decks, meta),
-                                         (campaign.study.runner, sample_decks, sample_meta)):
-        for deck, deck_meta in zip(deck_list, meta_list):
-            recorded = runner.recorded_seconds.get(deck.name)
-            if recorded is not None:
-                seconds[deck_meta[-2]].append(recorded)
+    # the reference at a converged step
+    track = {it.key: [measured.df(it, "ref")] for it in gated}
+    halved = {}
+    waiting = list(gated)
+    for j in range(1, HALVINGS + 1):
+        measured.run([(it, "ref", j) for it in waiting],
+                     f"reference at the step halved {j} time{'s' if j != 1 else ''}")
+        still = []
+        for it in waiting:
+            track[it.key].append(measured.df(it, "ref", j))
+            found = converged_at(track[it.key])
+            if found is None:
+                still.append(it)
+            else:
+                halved[it.key] = found
+        waiting = still
+        if not waiting:
+            break
+    measured.run([(it, "stages", halved[it.key]) for it in gated if it.key in halved],
+                 "every-stage reading at each deck's converged step")
+
+    # judged deck by deck
+    gain = vectors["k3"]
+    for it in gated:
+        moves = [ppm(b, a) for a, b in zip(track[it.key], track[it.key][1:])]
+        row = {"part": it.part, "sensor": it.sensor, "deck": it.deck,
+               "step_ps": steps[it.sensor], "moves_ppm": moves,
+               **{f"df_{r}": measured.df(it, r) for r in READINGS}}
+        j = halved.get(it.key)
+        if j is None:
+            row.update(converged=False)
+            rows.append(row)
+            continue
+        conv = track[it.key][j]
+        row.update(converged=True, halvings=j, converged_step_ps=steps[it.sensor] / 2 ** j,
+                   df_converged=conv, df_stages_converged=measured.df(it, "stages", j))
+        row["window_ppm"] = ppm(row["df_stages_converged"], conv)
+        row["error_today_ppm"] = ppm(row["df_today"], conv)
+        row["error_stages_ppm"] = ppm(row["df_stages"], conv)
+        row["step_excess_ppm"] = row["error_stages_ppm"] - row["error_today_ppm"]
+        row["step_error_ppm"] = ppm(row["df_ref"], conv)
+        row["window_within"] = row["window_ppm"] <= LIMIT_PPM
+        row["step_within"] = step_within(row["error_stages_ppm"], row["error_today_ppm"])
+        row["step_error_G"] = effect_on_g(gain, chosen, it.sensor, row["df_ref"] - conv)
+        rows.append(row)
+
+    judged = [r for r in rows if r["part"] != "nominal"]
+    unconverged = [r for r in judged if not r["converged"]]
+    kept = (not unconverged and all(r["window_within"] for r in judged)
+            and all(r["step_within"] for r in judged))
     return {"generated_by": "python -m murocor.ring_check (murocor/ring_check.py)",
-            "commit": source_commit(), "stages": STAGES, "supplies": vdds,
+            "commit": commit, "stages": STAGES, "supplies": vdds,
             "readings": {r: S.reading_record(x) for r, x in READINGS.items()},
-            "limit_ppm": LIMIT_PPM, "rows": rows, "k_rows": k_rows, "sets": sets,
-            "half_step": half,
+            "limit_ppm": LIMIT_PPM, "converged_ppm": CONVERGED_PPM, "halvings": HALVINGS,
+            "step_margin_ppm": STEP_MARGIN_PPM, "steps_ps": steps,
+            "rows": rows, "k_rows": k_rows, "sets": sets,
             "estimation_set_sampled": chosen,
-            "every_stage_kept": within_limit(gated, "stages"),
+            "unconverged": [f"{r['sensor']} {r['deck']}" for r in unconverged],
+            "every_stage_kept": kept,
             "three_levels_kept": (all(r["within"] for r in k_rows)
                                   and sets["k3"] == sets["k4"]),
-            "decks": len(decks) + len(sample_decks),
-            "core_seconds": {k: round(math.fsum(v), 1) for k, v in seconds.items()}}
-
-
-def half_step(study: S.Study, sensors: list, misses: list) -> list:
-    """Each sensor deck that the every-stage reading misses, run again with its nominal ring at
-    half the time step, every-stage and reference alike: a second simulation of the pair."""
-    out = []
-    by_name = {S.sensor_name(t.name, v): (t, v) for t, v in sensors}
-    for row in misses:
-        t, v = by_name[row["sensor"]]
-        p, x = row["deck"].split()[:2]
-        step = study.nominal[(t.name, v)]["step_ps"] / 2
-        decks = []
-        for reading in (S.EVERY_STAGE, S.REFERENCE):
-            suffix = f".half{S.reading_suffix(reading)}"
-            decks += [study.deck(t, v, "nom" + suffix, "nominal at half step", step=step,
-                                 reading=reading),
-                      study.deck(t, v, f"sens.{p}{x}{suffix}", f"{p} at {x} sigma_G, half step",
-                                 offsets=S.offsets_of({p: float(x)}), step=step, reading=reading)]
-        results = study.runner.run(decks)
-        readings = (S.EVERY_STAGE,) * 2 + (S.REFERENCE,) * 2
-        f = [study.frequency(m, r) for m, r in zip(results, readings)]
-        stages, ref = 100 * (f[1] / f[0] - 1), 100 * (f[3] / f[2] - 1)
-        out.append({"sensor": row["sensor"], "deck": row["deck"], "step_ps": step,
-                    "df_stages": stages, "df_ref": ref, "ppm": ppm(stages, ref),
-                    "df_stages_full": row["df_stages"], "df_ref_full": row["df_ref"]})
-    return out
+            "decks": measured.decks,
+            "core_seconds": {k: round(v, 1) for k, v in sorted(measured.seconds.items())}}
 
 
 def _table(header: list, body: list) -> list:
@@ -221,53 +280,101 @@ def _reading(check: dict, name: str) -> str:
     return f"{r['dropped']} dropped and {r['counted']} counted at the node of {r['nodes']}"
 
 
+def largest(rows: list, field: str) -> dict:
+    """The row with the greatest `field`; ties go to the first deck name in order."""
+    if not rows:
+        raise CheckError("no rows to pick the largest from")
+    return max(sorted(rows, key=lambda r: r["deck"]), key=lambda r: r[field])
+
+
+def _effect(row: dict) -> str:
+    g = row.get("step_error_G")
+    if g is None:
+        return "not in the set"
+    return ", ".join(f"{g[p]:+.3f}" for p in S.PARAMS)
+
+
 def report(check: dict) -> str:
-    gated = [r for r in check["rows"] if r["part"] != "nominal"]
+    judged = [r for r in check["rows"] if r["part"] != "nominal"]
+    done = [r for r in judged if r["converged"]]
     core = check["core_seconds"]
+    limit, margin = check["limit_ppm"], check["step_margin_ppm"]
     out = ["# Ring decks: the reading and the three-level sensitivities, checked", "",
            f"Generated by `{check['generated_by'].split(' (')[0]}` at commit {check['commit']} "
            f"({check['decks']} decks, {check['stages']} stages, supplies "
            f"{', '.join(f'{v:g}' for v in check['supplies'])} V); do not edit.", "",
-           f"Each deck ran three times: as murocor reads it ({_reading(check, 'today')}), read at "
-           f"every stage ({_reading(check, 'stages')}, the periods averaged over the nodes) and "
-           f"with the reference ({_reading(check, 'ref')}). dF is taken from each reading's own "
-           f"nominal ring. The every-stage reading may replace murocor's only when every dF lies "
-           f"within {check['limit_ppm']:g} ppm of frequency of the reference's. CPU of ngspice: "
-           f"{core['today'] / 60:.1f} core-minutes as murocor reads, "
-           f"{core['stages'] / 60:.1f} read at every stage, {core['ref'] / 60:.1f} with the "
-           "reference.", ""]
+           f"Each of the {len(judged)} decks below ran with its nominal ring in three readings at "
+           f"the production step: as murocor reads it ({_reading(check, 'today')}), read at every "
+           f"stage ({_reading(check, 'stages')}, the periods averaged over the nodes) and with the "
+           f"reference ({_reading(check, 'ref')}). The reference then ran at the step halved "
+           f"until one more halving moved dF by under {check['converged_ppm']:g} ppm of "
+           f"frequency, at most {check['halvings']} halvings; the finer step of that pair is the "
+           "deck's converged step, and the every-stage reading ran there too. dF is taken from "
+           "each reading's own nominal ring at the same step.", "",
+           "Two conditions hold the errors of the window and of the step apart. The window: at "
+           f"the converged step the every-stage reading lies within {limit:g} ppm of the "
+           f"reference. The step: at the production step the every-stage reading lies no farther "
+           f"from the converged reference than murocor's reading plus {margin:g} ppm. The "
+           "every-stage reading replaces murocor's only when both hold on every deck.", ""]
     body = []
     for part, what in (("sensors", "16 offset decks"), ("fab", "20 instances of die 1"),
                        ("screening", "weak-device points")):
-        for sensor in dict.fromkeys(r["sensor"] for r in gated if r["part"] == part):
-            mine = [r for r in gated if r["part"] == part and r["sensor"] == sensor]
+        for sensor in dict.fromkeys(r["sensor"] for r in judged if r["part"] == part):
+            mine = [r for r in done if r["part"] == part and r["sensor"] == sensor]
             cells = [part, sensor, f"{len(mine)} ({what})"]
-            for name in COMPARED:
-                row = worst(mine, name)
-                cells += [f"{row[f'ppm_{name}']:.1f}", row["deck"]]
+            if not mine:
+                body.append(cells + ["not converged"] + [""] * 6)
+                continue
+            steps = sorted({r["converged_step_ps"] for r in mine})
+            cells.append(", ".join(f"{x:g}" for x in steps))
+            for field in ("window_ppm", "step_excess_ppm", "step_error_ppm"):
+                row = largest(mine, field)
+                cells += [f"{row[field]:+.1f}" if field == "step_excess_ppm"
+                          else f"{row[field]:.1f}", row["deck"]]
             body.append(cells)
-    out += _table(["part", "sensor", "decks", "murocor's reading: largest dF change ppm", "at",
-                   "every stage: largest dF change ppm", "at"], body)
-    out += [""]
-    for name, label in (("today", "As murocor reads"), ("stages", "Read at every stage")):
-        row = worst(gated, name)
-        over = [r for r in gated if r[f"ppm_{name}"] > check["limit_ppm"]]
-        out.append(f"{label}, the largest dF change over all {len(gated)} decks is "
-                   f"{row[f'ppm_{name}']:.1f} ppm ({row['sensor']}, {row['deck']}), and "
-                   + (f"{len(over)} decks lie" if len(over) != 1 else "1 deck lies")
-                   + f" beyond {check['limit_ppm']:g} ppm.")
+    out += _table(["part", "sensor", "decks", "converged step ps", "window: largest ppm", "at",
+                   "step: largest excess ppm", "at", "production step's own error ppm", "at"],
+                  body)
+    out += ["", "The step's excess is the every-stage reading's distance from the converged "
+            "reference less murocor's, both at the production step.", ""]
+    if check["unconverged"]:
+        out += [f"{len(check['unconverged'])} decks did not converge in "
+                f"{check['halvings']} halvings: {', '.join(check['unconverged'])}. The "
+                "every-stage reading cannot be judged on them.", ""]
+    if done:
+        window = largest(done, "window_ppm")
+        over = [r for r in done if not r["window_within"]]
+        out.append(f"The window: the largest difference is {window['window_ppm']:.1f} ppm "
+                   f"({window['sensor']}, {window['deck']}), and {len(over)} of {len(done)} "
+                   f"decks lie beyond {limit:g} ppm.")
+        excess = largest(done, "step_excess_ppm")
+        over = [r for r in done if not r["step_within"]]
+        out.append(f"The step: the largest excess is {excess['step_excess_ppm']:+.1f} ppm "
+                   f"({excess['sensor']}, {excess['deck']}), and {len(over)} of {len(done)} "
+                   f"decks lie beyond {margin:g} ppm.")
     out += ["", "The every-stage reading is " + ("kept." if check["every_stage_kept"] else
                                                 "not kept."), ""]
-    if check["half_step"]:
-        out += ["Each sensor deck the every-stage reading misses was run again, with its "
-                "nominal ring, at half the time step in both readings:", ""]
-        out += _table(["sensor", "deck", "half step ps", "dF every stage %", "dF reference %",
-                       "change ppm", "at the deck's own step: every stage %, reference %"],
-                      [[h["sensor"], h["deck"], f"{h['step_ps']:g}", f"{h['df_stages']:.5f}",
-                        f"{h['df_ref']:.5f}", f"{h['ppm']:.1f}",
-                        f"{h['df_stages_full']:.5f}, {h['df_ref_full']:.5f}"]
-                       for h in check["half_step"]])
-        out += [""]
+    out += ["## The production step's own error", "",
+            "The reference at the production step against the converged reference, deck by deck, "
+            "and what that error alone would move in the four G estimates (mV, mV, nm, nm of "
+            "vth_n, vth_p, l_n, l_p) through the linear inverse of the estimation set's "
+            f"three-level gain ({', '.join(check['estimation_set_sampled'])}).", ""]
+    if done:
+        worst_step = largest(done, "step_error_ppm")
+        over = [r for r in done if r["step_error_ppm"] > limit]
+        out += [f"The largest is {worst_step['step_error_ppm']:.1f} ppm ({worst_step['sensor']}, "
+                f"{worst_step['deck']}), and {len(over)} of {len(done)} decks lie beyond "
+                f"{limit:g} ppm.", ""]
+    out += _table(["part", "sensor", "deck", "step ps", "converged step ps",
+                   "reference moves per halving ppm", "own error ppm", "effect on G"],
+                  [[r["part"], r["sensor"], r["deck"], f"{r['step_ps']:g}",
+                    f"{r['converged_step_ps']:g}" if r["converged"] else "not converged",
+                    ", ".join(f"{m:.1f}" for m in r["moves_ppm"]),
+                    f"{r['step_error_ppm']:.1f}" if r["converged"] else "",
+                    _effect(r) if r["converged"] else ""] for r in judged])
+    out += ["", "## Nominal rings", "",
+            "Nominal frequencies (MHz) at the production step and their change from the "
+            "reference's there (ppm):", ""]
     body = []
     for r in check["rows"]:
         if r["part"] == "nominal":
@@ -275,10 +382,11 @@ def report(check: dict) -> str:
                          f"{r['f0_ref_MHz']:.4f}",
                          f"{1e6 * (r['f0_today_MHz'] / r['f0_ref_MHz'] - 1):+.1f}",
                          f"{1e6 * (r['f0_stages_MHz'] / r['f0_ref_MHz'] - 1):+.1f}"])
-    out += ["Nominal frequencies (MHz) and their change from the reference (ppm):", ""]
     out += _table(["sensor", "murocor's", "every stage", "reference", "murocor's ppm",
                    "every stage ppm"], body)
-    out += ["", "## k from three levels against four", "",
+    out += ["", "CPU of ngspice by reading and halvings of the step (core-minutes): "
+            + ", ".join(f"{k} {v / 60:.1f}" for k, v in core.items()) + ".", ""]
+    out += ["## k from three levels against four", "",
             f"From the decks as murocor reads them; k in % per sigma_G, c in % per sigma_G^2; "
             f"limit {K_REL:.0%} of the four-level k or {K_ABS:g} % per sigma_G, whichever is "
             "larger.", ""]
@@ -315,6 +423,10 @@ def main(argv=None) -> int:
         print(f"wrote {args.out}; every-stage reading "
               f"{'kept' if check['every_stage_kept'] else 'not kept'}, three levels "
               f"{'kept' if check['three_levels_kept'] else 'not kept'}")
+        if check["unconverged"]:
+            raise CheckError(f"{len(check['unconverged'])} decks did not converge in "
+                             f"{HALVINGS} halvings of the step: "
+                             + ", ".join(check["unconverged"]))
         return 0
     return guarded("murocor ring_check", go, (CheckError, KitError, S.SensorError, SpiceError,
                                               fab.FabError, RoSetError))

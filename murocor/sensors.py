@@ -413,10 +413,17 @@ class Study:
 
     def deck(self, t: RoType, v: float, tag: str, what: str, window=WINDOW_NOMINAL,
              offsets=nl.Offsets(), weak=None, step=None, per_stage=None,
-             reading: Reading = READING) -> Deck:
+             reading: Reading = READING, halvings: int = 0) -> Deck:
+        """`halvings` runs the deck at its time step halved that many times, under a name of its
+        own."""
         nominal = self.nominal[(t.name, v)]
+        step = step or nominal["step_ps"]
+        if halvings:
+            step /= 2 ** halvings
+            tag += f".halved{halvings}"
+            what += f", time step halved {halvings} time{'s' if halvings != 1 else ''}"
         return self.bench.ring_deck(t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.{tag}", what,
-                                    step or nominal["step_ps"], nominal["period_pred_ns"], window,
+                                    step, nominal["period_pred_ns"], window,
                                     offsets, weak, per_stage, reading)
 
     def frequency(self, m: dict, reading: Reading = READING) -> float:
@@ -470,7 +477,8 @@ def pick_sizes(rows: list, share: str) -> dict:
     return min(rows, key=lambda r: (-r[share], json.dumps(r["sizes"])))["sizes"]
 
 
-def weak_decks(kit: Kit, study: "Study", t: RoType, v: float, reading: Reading = READING) -> list:
+def weak_decks(kit: Kit, study: "Study", t: RoType, v: float, reading: Reading = READING,
+               halvings: int = 0) -> list:
     """The screening's weak-device points of one sensor: each device of stage 0 alone at
     +SCREEN_R_SIGMAS sigma_R at the box's largest sigma_R, on Vth and L. [(label, deck)]"""
     out = []
@@ -482,7 +490,8 @@ def weak_decks(kit: Kit, study: "Study", t: RoType, v: float, reading: Reading =
         out.append((label, study.deck(t, v, tag, f"screening: X{d.inst} of stage 0 at "
                                       f"+{SCREEN_R_SIGMAS:g} sigma_R, sigma_R = "
                                       f"{BOX_SIGMA_R_MAX:g} x nominal, on Vth and L",
-                                      WINDOW_SCREEN, weak=weak, reading=reading)))
+                                      WINDOW_SCREEN, weak=weak, reading=reading,
+                                      halvings=halvings)))
     return out
 
 
