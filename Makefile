@@ -52,7 +52,8 @@ fab: install sensors
 	$(VENV)/bin/murocor fab --scale ci --chips 3 --seed $(SEED) --jobs $(JOBS) --build $(BUILD)
 	$(VENV)/bin/murocor fab --scale ci --chips 31 --seed $(SEED) --global-only --jobs $(JOBS) --build $(BUILD)
 
-# the committed model's check chip, then mle and inverse on every die of both campaigns
+# the committed model's check on the main campaign's dies, then mle and inverse on every
+# die of both campaigns
 EST := est
 estimate: install sensors fab
 	$(VENV)/bin/murocor estimate --check-model --scale ci --jobs $(JOBS) --build $(BUILD)

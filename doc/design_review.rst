@@ -173,7 +173,7 @@ landing.
        standard error of each sample sigma in fit.json.
      - ``make model`` (reports/estimate.md: the cut basis, each training chip's sample sigma
        with its standard error, two held-back chips on stream 5);
-       tests/test_model.py::test_training_and_check_chips_never_share_a_draw_with_dies and
+       tests/test_model.py::test_training_and_held_back_chips_never_share_a_draw_with_dies and
        ::test_chip_statistics_by_hand. The sigma_R x G terms wait for a design with chips away
        from G = 0: ``plan:estimate:sigma-g-terms``.
    * - B3
@@ -309,10 +309,11 @@ landing.
      - medium
      - Stream 5 at a fixed seed; three standard errors with the fit's residual scale; only
        ``--train`` and ``make model`` train; one key.
-     - ``make estimate`` in ``make run`` on every landing (reports/estimate.md, "The check
-       chip"); tests/test_model.py::test_a_figure_just_inside_three_standard_errors_is_within and
-       ::test_a_figure_just_past_three_standard_errors_is_a_miss;
-       tests/test_model_spice.py::test_the_check_chip_of_the_main_job;
+     - ``make estimate`` in ``make run`` on every landing (reports/estimate.md, "The check on
+       the main campaign's dies"); tests/test_model.py::test_a_figure_just_inside_three_standard_errors_is_within,
+       ::test_a_figure_just_past_three_standard_errors_is_a_miss and
+       ::test_one_mean_just_past_its_allowance_fails_the_check;
+       tests/test_model_spice.py::test_the_models_check_of_the_main_job;
        tests/test_bad_input.py::test_bad_input[estimate-no-model].
    * - R3-3
      - Five chips cannot fit ten sigma terms, and one level cannot tell a term from its square.

@@ -55,6 +55,36 @@ def _score_rows(chip: str, scores: list) -> list:
 
 SCORE_HEADER = ["chip", "sensor", "figure", "sample, %", "model, %", "residual, %",
                 "allowed, %", "within"]
+CHECK_KEYS = ("model", "campaign", "dies", "means", "sigmas", "within", "figures", "worst",
+              "commit")
+
+
+def read_check(path: Path, key: str, build: Path, kit: Kit, sensors: list) -> dict:
+    """check.json of the committed model, refused when it is of another key or campaign than
+    the main one now, or when a die file it judged has changed since."""
+    check = _read(path, key, "make estimate")
+    missing = [k for k in CHECK_KEYS if k not in check]
+    if missing:
+        raise ReportError(f"{path} lacks {', '.join(missing)} (an older murocor): run "
+                          "`make estimate`")
+    try:
+        folder = E.find_campaign(Path(build), SCALE, kit.corner, "main", sensors)
+    except M.ModelError as exc:
+        raise ReportError(str(exc)) from None
+    if check["campaign"] != folder.name:
+        raise ReportError(f"{path} judged campaign {check['campaign']}, the main campaign is "
+                          f"{folder.name} now: run `make estimate`")
+    for die in check["dies"]:
+        try:
+            pairs = [(die["fab"]["file"], die["fab"]["sha256"]),
+                     (die["fab"]["csv"], die["fab"]["csv_sha256"])]
+        except (KeyError, TypeError) as exc:
+            raise ReportError(f"{path} is garbled ({exc})") from None
+        for name, recorded in pairs:
+            if not Path(name).is_file() or sha256_file(Path(name)) != recorded:
+                raise ReportError(f"{path} judged {name}, which has changed or gone since: run "
+                                  "`make estimate`")
+    return check
 
 
 def model_lines(build: Path, kit: Kit | None = None) -> list:
@@ -68,7 +98,7 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
     key = M.model_key(inputs)
     folder = Path(build) / "model" / key
     fit = _read(folder / "fit.json", key, "make model")
-    check = _read(folder / "check.json", key, "make estimate")
+    check = read_check(folder / "check.json", key, build, kit, inputs["sensors"])
     design = inputs["design"]
     sensors = inputs["sensors"]
     training = fit["training"]
@@ -111,14 +141,14 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
              f"{inputs['samples']} instances each, one deck a sample: each parameter alone at 1 "
              "and 2 times its nominal sigma_R (8 chips) and each pair together at 1 time (6 "
              "chips). Fourteen chips for fourteen terms of h, so h passes through every training "
-             "chip and its residuals there are zero by construction. The held-back chips carry "
-             "the check.",
+             "chip and its residuals there are zero by construction. The held-back chips test "
+             "the fit instead.",
              f"- Held-back chips (seed stream {fab.STREAM_HELD_BACK}, fresh draws, only scored): "
              + "; ".join(f"{c['name']} at G = ({_levels(c['G_sigma_G'])}) sigma_G"
                          for c in design["held_back"]) + ".",
-             f"- The check chip of `make run` (stream {fab.STREAM_HELD_BACK}, chip "
-             f"{check['chip']}, never used in training): {check['name']} at G = "
-             f"({_levels(check['G_sigma_G'])}) sigma_G.", "",
+             f"- The check of `make run`: the {len(check['dies'])} dies of the main fab "
+             f"campaign ({check['campaign']}), each at the G and sigma_R that fab drew for it, "
+             "never used in training.", "",
              "Trained box: G within +-3 sigma_G of every parameter, sigma_R from 0 to 2 times "
              "its nominal value.", "",
              "## Residuals on the design", "",
@@ -164,36 +194,65 @@ def model_lines(build: Path, kit: Kit | None = None) -> list:
     for held in fit["held_back"]:
         rows += _score_rows(f"{held['chip']}: {held['name']}", held["scores"])
     lines += _table(SCORE_HEADER, rows)
-    lines += ["", "## The check chip", "",
-              f"`make run` simulates chip {check['chip']} of stream {fab.STREAM_HELD_BACK} at "
-              f"seed {check['seed']} against the committed model (models/{key}.json) on every "
-              f"landing and fails when a figure is outside its allowance. In the run at commit "
-              f"{check['commit']} ({check['decks']} decks, "
-              f"{check['core_seconds'] / 60:.1f} core-minutes of ngspice), {check['within']} of "
-              f"its {check['figures']} figures were within.", ""]
-    lines += _table(SCORE_HEADER,
-                    _score_rows(f"{check['chip']}: {check['name']}", check["scores"]))
-    own = []
-    for score in check["scores"]:
-        if score["figure"] == "sigma" and score["model"]:
-            chip_se = check["stats"][score["sensor"]]["se_sigma"]
-            own.append(math.sqrt(max(score["se"] ** 2 - chip_se ** 2, 0.0)) / abs(score["model"]))
-    if own:
-        lines += ["", "The model's own standard error of sigma at this point is "
-                  f"{100 * min(own):.0f}% to {100 * max(own):.0f}% of its value, against about "
-                  f"{100 / math.sqrt(2 * (inputs['samples'] - 1)):.0f}% for a chip's sample "
-                  "sigma. h at all four parameters together is the sum of the pair chips' sigmas "
-                  "less twice those of the single chips at 1 time, so the errors of ten chips "
-                  "add there, and the allowance on each sigma is that wide. The check sees an "
-                  "error in h only beyond it."]
+    lines += check_lines(check, key)
     lines += ["", "## Runs", "",
               f"- `make model` (`murocor estimate --train --scale ci`) at commit "
               f"{training['commit']}: {training['decks']} ring decks, "
               f"{training['core_seconds'] / 60:.1f} core-minutes of ngspice counting the seconds "
               "the cache recorded for decks it served.",
               f"- `make estimate` (`murocor estimate --check-model --scale ci`) at commit "
-              f"{check['commit']}: {check['decks']} ring decks, "
-              f"{check['core_seconds'] / 60:.1f} core-minutes.", ""]
+              f"{check['commit']}: no ring deck; it read the {len(check['dies'])} dies of "
+              f"campaign {check['campaign']}.", ""]
+    return lines
+
+
+def check_lines(check: dict, key: str) -> list:
+    dies = check["dies"]
+    lines = ["", "## The check on the main campaign's dies", "",
+             f"`make run` holds the committed model (models/{key}.json) against the "
+             f"{len(dies)} dies of the main fab campaign ({check['campaign']}), each at the G "
+             "and sigma_R that fab drew for it, and runs no deck for it. A sensor's sample mean "
+             "on a die must lie within three standard errors of g there, the die's own and the "
+             "model's together (the training chips' errors carried through the fit, and the "
+             "cubic's rms residual). A miss fails `make run`. In the run at commit "
+             f"{check['commit']}, {check['within']} of the {check['figures']} figures were "
+             "within.", ""]
+    rows = []
+    for die in dies:
+        rows.append([die["die"]] + [_number(x, 2) for x in die["G_sigma_G"]]
+                    + [_number(x, 2) for x in die["sigma_R_nominal"]])
+    lines += _table(["die"] + [f"G {LABELS[k]}, sigma_G" for k in nl.PARAMS]
+                    + [f"sigma_R {LABELS[k]}, nominal" for k in nl.PARAMS], rows)
+    lines += [""]
+    rows = [[r["die"], r["sensor"], _number(r["sample"], 3), _number(r["model"], 3),
+             _number(r["residual"], 3), _number(r["allowed"], 3),
+             "yes" if r["within"] else "**no**"] for r in check["means"]]
+    lines += _table(["die", "sensor", "sample mean, %", "g, %", "residual, %", "allowed, %",
+                     "within"], rows)
+    worst = check["worst"]
+    lines += ["", f"The figure nearest its limit is {worst['sensor']} on die {worst['die']}, at "
+              f"{_number(100 * worst['share_of_allowed'], 0)}% of its allowance.", "",
+              "The sample sigmas are set beside h with the same allowance of three standard "
+              "errors. They are printed and recorded, and they never fail the check.", ""]
+    rows, shares = [], []
+    for r in check["sigmas"]:
+        share = r["allowed_share_of_h"]
+        if share is not None:
+            shares.append(share)
+        rows.append([r["die"], r["sensor"], _number(r["sample"], 3), _number(r["model"], 3),
+                     _number(r["residual"], 3), _number(r["allowed"], 3),
+                     "-" if share is None else f"{100 * share:.0f}%"])
+    lines += _table(["die", "sensor", "sample sigma, %", "h, %", "residual, %", "allowed, %",
+                     "allowed, share of h"], rows)
+    if shares:
+        instances = next(iter(dies[0]["stats"].values()))["n"]
+        text = (f"At {instances} instances a sensor, the allowance on a sigma is "
+                f"{100 * min(shares):.0f}% to {100 * max(shares):.0f}% of h.")
+        doubled = sum(abs(r["sample"] - 2 * r["model"]) <= r["allowed"] for r in check["sigmas"])
+        if doubled:
+            text += (f" Against h doubled, {doubled} of the {len(check['sigmas'])} sample sigmas "
+                     "would still lie within their allowance.")
+        lines += ["", text]
     return lines
 
 

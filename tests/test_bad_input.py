@@ -126,6 +126,15 @@ def _stale_model(tmp):
         {"format": model.MODEL_FORMAT, "key": "ci-estimation-000000000000", "inputs": inputs}))
 
 
+def _committed_model(tmp):
+    """the sensors run (21 stages) names the estimation set; models/ holds the committed model;
+    build/fab/ is empty"""
+    import shutil
+    _estimation_set(tmp)
+    for path in (ROOT / "models").glob("ci-estimation-*.json"):
+        shutil.copyfile(path, tmp / "models" / path.name)
+
+
 def _sensitivities(tmp):
     """the sensors run (21 stages) names the estimation set and gives its slopes; build/fab/ is empty"""
     from murocor import sensors as S
@@ -217,6 +226,10 @@ CASES = [
                               "{tmp}/models"], _stale_model, 1,
      r"ci-estimation-000000000000\.json is stale: it was trained for key ci-estimation-000000000000, "
      r"the sources give ci-estimation-\w+ now \(templates differ\); run `make model`"),
+    ("estimate-check-no-campaign", ["estimate", "--check-model", "--scale", "ci", "--models",
+                                    "{tmp}/models"], _committed_model, 1,
+     r"no main campaign under \S+/fab holds ro2@1\.20, ro2@1\.50, ro3@1\.08, ro5@1\.08: run "
+     r"`murocor fab --chips 3 --seed 11 --scale ci` first"),
     ("correlate", ["correlate", "--design", "tests/cases/rst_sync.v"], None, 2,
      r"murocor correlate: not built yet"),
     ("no-such-command", ["nosuch"], None, 2, r"invalid choice: 'nosuch'"),

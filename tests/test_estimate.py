@@ -9,14 +9,14 @@ import numpy as np
 import pytest
 from scipy.optimize import fsolve
 
-from conftest import ROOT
+from conftest import MAIN_BUILD, ROOT, main_job_file, main_job_json
 from murocor import fab
 from murocor import netlist as nl
 from murocor import sensors as S
 from murocor.estimate import bar, inverse, mle, record, run
 from murocor.estimate import model as M
 from murocor.kit import sha256_file
-from test_model import SET, fake_roset
+from test_model import SET, campaign_inputs, fake_roset, write_campaign, write_die
 
 KNOWN_K = np.array([[-2.0, 0.4, -0.6, 0.2],
                     [0.3, -1.8, 0.2, -0.5],
@@ -380,38 +380,6 @@ def test_the_projected_gradient_drops_only_what_pushes_out_of_the_box():
 
 
 # fab files and estimate files
-def write_die(folder, die, g_sigma_g, df, nominal, stopped=(), campaign="c"):
-    """die{k}.json and die{k}.csv of fab's form; `df` holds every instance's dF of each sensor."""
-    sensors = list(df)
-    instances = len(df[sensors[0]])
-    rows, stopped_map = [], {}
-    for s in sensors:
-        for i, v in enumerate(df[s], 1):
-            if (s, i) in stopped:
-                stopped_map.setdefault(s, []).append(i)
-                rows.append({"sensor": s, "instance": i, "freq_MHz": "", "dF_pct": "",
-                             "status": "stopped"})
-            else:
-                rows.append({"sensor": s, "instance": i,
-                             "freq_MHz": f"{nominal[s] * (1 + v / 100):.6f}",
-                             "dF_pct": f"{v:.6f}", "status": "ok"})
-    table = io.StringIO(newline="")
-    w = csv.DictWriter(table, fieldnames=fab.CSV_FIELDS, lineterminator="\n")
-    w.writeheader()
-    w.writerows(rows)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"die{die}.csv").write_text(table.getvalue())
-    die_record = {"campaign": campaign, "die": die, "seed": 11,
-                  "truth": {"G": run.to_units(g_sigma_g, S.SIGMA_G),
-                            "sigma_R": run.to_units([1, 1, 1, 1], S.SIGMA_R)},
-                  "stages": 21, "sets": {"estimation": sensors}, "sensors": sensors,
-                  "instances": instances, "global_only": False, "nominal_MHz": dict(nominal),
-                  "stopped": stopped_map, "stopped_count": len(stopped), "csv": f"die{die}.csv"}
-    path = folder / f"die{die}.json"
-    path.write_text(json.dumps(die_record, indent=1) + "\n")
-    return path
-
-
 def flat_die(folder, die, g_sigma_g=(0.0, 0.0, 0.0, 0.0)):
     return write_die(folder, die, g_sigma_g, {s: [0.1, -0.2, 0.3] for s in SET},
                      {s: 100.0 for s in SET})
@@ -564,21 +532,6 @@ def test_judge_fails_an_unconverged_die_and_refuses_an_inverse(tmp_path):
 
 
 # campaigns
-def campaign_inputs(sensors, chips=3, global_only=False, corner="tt"):
-    supplies = sorted({fab.parse_sensor(s)[1] for s in sensors})
-    sigma_r = {p: 0.0 for p in S.PARAMS} if global_only else dict(S.SIGMA_R)
-    return fab.Inputs(stages=21, sensors=tuple(sensors), supplies=tuple(supplies), corner=corner,
-                      sigma_g=dict(S.SIGMA_G), sigma_r=sigma_r, instances=20, seed=11,
-                      chips=chips, global_only=global_only, sets={"estimation": list(sensors)})
-
-
-def write_campaign(build, name, inputs):
-    folder = build / "fab" / name
-    folder.mkdir(parents=True)
-    (folder / "campaign.json").write_text(json.dumps({"inputs": inputs.as_dict()}))
-    return folder
-
-
 @pytest.mark.parametrize("wide, narrow", [("a-wide", "b-narrow"), ("b-wide", "a-narrow")])
 def test_find_campaign_takes_the_fewest_sensors_of_the_right_shape(tmp_path, wide, narrow):
     write_campaign(tmp_path, wide, campaign_inputs(SET + EXTRA + ["ro3@1.50"]))
@@ -744,3 +697,89 @@ def test_at_sigma_r_zero_mle_solves_the_mean_model():
     assert np.max(np.abs(residual(solved))) < 1e-10
     assert np.max(np.abs(fit["x"][:4] - solved)) < 1e-6, (fit["x"][:4], solved)
     assert np.all(fit["x"][4:] == 0.0) and fit["converged"]
+
+
+# the model's check on the main campaign of `make run`
+MAIN_CAMPAIGN = "c3-i20-s11-r35-23f494"
+# sigma_G and nominal sigma_R: 35 mV on Vth, 1 nm on L
+SIGMA_MV_NM = {"vth_n": 35.0, "vth_p": 35.0, "l_n": 1.0, "l_p": 1.0}
+TRUTH_KEYS = {"vth_n": "dvth_n_mV", "vth_p": "dvth_p_mV", "l_n": "dl_n_nm", "l_p": "dl_p_nm"}
+
+
+def term_value(name, values, prefix):
+    """A term of the model by its name, as `G_vth_n^2*G_l_p` or `sR_vth_n*sR_l_p`."""
+    if name == "1":
+        return 1.0
+    out = 1.0
+    for factor in name.split("*"):
+        base, _, power = factor.partition("^")
+        out *= values[base.removeprefix(prefix)] ** int(power or 1)
+    return out
+
+
+def quadratic_form(x, matrix):
+    return sum(x[i] * matrix[i][j] * x[j] for i in range(len(x)) for j in range(len(x)))
+
+
+def main_model_check(kit):
+    from murocor.estimate import train as T
+    inputs = T.model_inputs(kit, MAIN_BUILD, "ci", "estimation", 11)
+    return inputs, run.check_record(kit.corner, inputs, ROOT / "models", MAIN_BUILD)
+
+
+def test_one_die_of_the_check_by_hand(kit):
+    _, check = main_model_check(kit)
+    assert check["campaign"] == MAIN_CAMPAIGN and check["figures"] == 12
+    folder = MAIN_BUILD / "fab" / MAIN_CAMPAIGN
+    die, sensor = 2, "ro3@1.08"
+    with open(main_job_file(folder / f"die{die}.csv"), newline="") as f:
+        rows = [r for r in csv.DictReader(f) if r["sensor"] == sensor]
+    assert len(rows) == 20 and all(r["status"] == "ok" for r in rows)
+    values = [float(r["dF_pct"]) for r in rows]
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
+    truth = main_job_json(folder / f"die{die}.json")["truth"]
+    g_point = {p: truth["G"][k] / SIGMA_MV_NM[p] for p, k in TRUTH_KEYS.items()}
+    s_point = {p: truth["sigma_R"][k] / SIGMA_MV_NM[p] for p, k in TRUTH_KEYS.items()}
+
+    # the committed model, each term evaluated from its own name
+    _, model = committed_model()
+    part, terms = model["sensors"][sensor], model["terms"]
+    cubic = sum(c * term_value(name, g_point, "G_")
+                for name, c in zip(terms["g_cubic"], part["g_cubic"]))
+    square = [term_value(name, s_point, "sR_") for name in terms["g_sigma"]]
+    g = cubic + sum(c * x for c, x in zip(part["g_sigma"], square))
+    g_se = math.sqrt(quadratic_form(square, part["g_sigma_cov"]) + part["cubic_rms"] ** 2)
+    h_columns = [term_value(name, s_point, "sR_") for name in terms["h"]]
+    h = sum(c * x for c, x in zip(part["h"], h_columns))
+    h_se = math.sqrt(quadratic_form(h_columns, part["h_cov"]))
+    mean_allowed = 3 * math.sqrt(sigma ** 2 / n + g_se ** 2)
+    sigma_allowed = 3 * math.sqrt(sigma ** 2 / (2 * (n - 1)) + h_se ** 2)
+
+    figure, = [r for r in check["means"] if (r["die"], r["sensor"]) == (die, sensor)]
+    assert figure["sample"] == pytest.approx(mean, rel=1e-12)
+    assert figure["model"] == pytest.approx(g, rel=1e-9)
+    assert figure["allowed"] == pytest.approx(mean_allowed, rel=1e-9)
+    assert figure["within"] == (abs(mean - g) <= mean_allowed)
+    beside, = [r for r in check["sigmas"] if (r["die"], r["sensor"]) == (die, sensor)]
+    assert beside["sample"] == pytest.approx(sigma, rel=1e-12)
+    assert beside["model"] == pytest.approx(h, rel=1e-9)
+    assert beside["allowed"] == pytest.approx(sigma_allowed, rel=1e-9)
+    assert beside["allowed_share_of_h"] == pytest.approx(sigma_allowed / h, rel=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="the model's check judges the sample means alone; the "
+                   "sample sigmas are printed beside h and claim nothing, and at 20 instances "
+                   "their allowance is of the order of h, so one sensor's h doubled passes "
+                   "(signoff/pending: plan:estimate:check-sigmas)")
+def test_the_check_catches_one_sensors_h_doubled(kit, tmp_path):
+    inputs, _ = main_model_check(kit)
+    path, model = run.committed_model(ROOT / "models", inputs)
+    part = model["sensors"]["ro2@1.20"]
+    part["h"] = [2 * c for c in part["h"]]
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / path.name).write_text(json.dumps(model))
+    with pytest.raises(M.ModelError, match=r"ro2@1\.20 sigma"):
+        run.check_model(kit, inputs, tmp_path / "models", MAIN_BUILD, stream=io.StringIO(),
+                        out=tmp_path / "check.json")

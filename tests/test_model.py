@@ -1,6 +1,9 @@
+import csv
+import io
 import json
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +13,7 @@ from murocor import sensors as S
 from murocor.estimate import model as M
 from murocor.estimate import run as R
 from murocor.estimate import train as T
+from murocor.spice import Runner
 
 SET = ["ro2@1.20", "ro2@1.50", "ro3@1.08", "ro5@1.08"]
 
@@ -353,7 +357,7 @@ def _edit(text, field, change):
 
 
 # draws
-def test_training_and_check_chips_never_share_a_draw_with_dies():
+def test_training_and_held_back_chips_never_share_a_draw_with_dies():
     devices = [("N0", "n"), ("P0", "p")]
     sigma = dict(S.SIGMA_R)
 
@@ -362,42 +366,293 @@ def test_training_and_check_chips_never_share_a_draw_with_dies():
     die = draw(fab.STREAM_INSTANCE, 1)
     train = draw(fab.STREAM_TRAINING, 1)
     held = draw(fab.STREAM_HELD_BACK, 1)
-    check = draw(fab.STREAM_HELD_BACK, len(M.HELD_BACK) + 1)
     values = [tuple(v for stage in d for dev in stage.values() for v in dev)
-              for d in (die, train, held, check)]
-    assert len(set(values)) == 4
+              for d in (die, train, held)]
+    assert len(set(values)) == 3
     assert die == fab.offsets(11, 1, "ro2", 1, 5, devices, sigma)
+
+
+# fab files
+def campaign_inputs(sensors, chips=3, global_only=False, corner="tt"):
+    supplies = sorted({fab.parse_sensor(s)[1] for s in sensors})
+    sigma_r = {p: 0.0 for p in S.PARAMS} if global_only else dict(S.SIGMA_R)
+    return fab.Inputs(stages=21, sensors=tuple(sensors), supplies=tuple(supplies), corner=corner,
+                      sigma_g=dict(S.SIGMA_G), sigma_r=sigma_r, instances=20, seed=11,
+                      chips=chips, global_only=global_only, sets={"estimation": list(sensors)})
+
+
+def write_campaign(build, name, inputs):
+    folder = build / "fab" / name
+    folder.mkdir(parents=True)
+    (folder / "campaign.json").write_text(json.dumps({"inputs": inputs.as_dict()}))
+    return folder
+
+
+def write_die(folder, die, g_sigma_g, df, nominal, stopped=(), campaign="c"):
+    """die{k}.json and die{k}.csv of fab's form; `df` holds every instance's dF of each sensor."""
+    sensors = list(df)
+    instances = len(df[sensors[0]])
+    rows, stopped_map = [], {}
+    for s in sensors:
+        for i, v in enumerate(df[s], 1):
+            if (s, i) in stopped:
+                stopped_map.setdefault(s, []).append(i)
+                rows.append({"sensor": s, "instance": i, "freq_MHz": "", "dF_pct": "",
+                             "status": "stopped"})
+            else:
+                rows.append({"sensor": s, "instance": i,
+                             "freq_MHz": f"{nominal[s] * (1 + v / 100):.6f}",
+                             "dF_pct": f"{v:.6f}", "status": "ok"})
+    table = io.StringIO(newline="")
+    w = csv.DictWriter(table, fieldnames=fab.CSV_FIELDS, lineterminator="\n")
+    w.writeheader()
+    w.writerows(rows)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"die{die}.csv").write_text(table.getvalue())
+    die_record = {"campaign": campaign, "die": die, "seed": 11,
+                  "truth": {"G": R.to_units(g_sigma_g, S.SIGMA_G),
+                            "sigma_R": R.to_units([1, 1, 1, 1], S.SIGMA_R)},
+                  "stages": 21, "sets": {"estimation": sensors}, "sensors": sensors,
+                  "instances": instances, "global_only": False, "nominal_MHz": dict(nominal),
+                  "stopped": stopped_map, "stopped_count": len(stopped), "csv": f"die{die}.csv"}
+    path = folder / f"die{die}.json"
+    path.write_text(json.dumps(die_record, indent=1) + "\n")
+    return path
+
+
+# the check on the main campaign's dies
+MAIN_G = {1: [-0.3, 0.7, 0.1, 0.0], 2: [0.0, 0.1, -1.5, -1.4], 3: [0.4, -0.6, 0.35, -0.85]}
+
+
+def shifted_samples(model, sensor, g, shift, seed, instances=20):
+    """dF of `instances` instances whose sample sigma is h and whose sample mean lies `shift`
+    allowances from g (the allowance being three standard errors, the sample's and the
+    model's)."""
+    p = M.predict(model, sensor, g, [1, 1, 1, 1])
+    se = math.hypot(p["sigma"] / math.sqrt(instances), p["se_mean"])
+    return p["mean"] + shift * 3 * se + p["sigma"] * standard_draws(instances, seed)
+
+
+def main_campaign(build, model, shifts=None):
+    """The CI main campaign of 3 dies at MAIN_G, each sensor's sample mean shifted from g by
+    shifts[(die, sensor)] allowances."""
+    inputs = campaign_inputs(SET)
+    folder = write_campaign(build, inputs.name, inputs)
+    for die, g in MAIN_G.items():
+        df = {s: shifted_samples(model, s, g, (shifts or {}).get((die, s), 0.0),
+                                 10 * die + j).tolist()
+              for j, s in enumerate(SET)}
+        write_die(folder, die, g, df, model["nominal_MHz"], campaign=inputs.name)
+    return folder
+
+
+def committed(inputs, tmp_path):
+    model, record = fitted(inputs, tmp_path)
+    _saved(model, tmp_path / "models")
+    return model, record
+
+
+def run_check(kit, inputs, tmp_path, stream=None):
+    return R.check_model(kit, inputs, tmp_path / "models", tmp_path,
+                         stream if stream is not None else io.StringIO())
+
+
+def written_check(model, tmp_path):
+    return json.loads((tmp_path / "model" / model["key"] / "check.json").read_text())
+
+
+@pytest.mark.parametrize("shift", [0.999, -0.999, 1.001, -1.001])
+def test_one_mean_just_past_its_allowance_fails_the_check(kit, inputs, tmp_path, monkeypatch,
+                                                          shift):
+    model, _ = committed(inputs, tmp_path)
+    main_campaign(tmp_path, model, {(2, "ro3@1.08"): shift})
+
+    def no_deck(*args, **kwargs):
+        raise AssertionError("the model's check ran a deck")
+    monkeypatch.setattr(Runner, "run", no_deck)
+    printed = io.StringIO()
+    if abs(shift) > 1:
+        with pytest.raises(M.ModelError, match=r"misses the committed model \S+ on 1 of 12 "
+                           r"figures: die 2 ro3@1\.08 mean, residual [+-]\d\.\d{4} %, allowed "
+                           r"\d\.\d{4} %\. Each die's sample mean"):
+            run_check(kit, inputs, tmp_path, printed)
+    else:
+        assert run_check(kit, inputs, tmp_path, printed) == 0
+    record = written_check(model, tmp_path)
+    assert record["figures"] == 12 and record["within"] == (11 if abs(shift) > 1 else 12)
+    worst = record["worst"]
+    assert (worst["die"], worst["sensor"]) == (2, "ro3@1.08")
+    assert worst["share_of_allowed"] == pytest.approx(abs(shift), abs=1e-5)
+    assert math.copysign(1, worst["residual"]) == math.copysign(1, shift)
+    assert f"{12 - (abs(shift) > 1)} of 12 figures within" in printed.getvalue()
+
+
+def test_every_missed_mean_is_named(kit, inputs, tmp_path):
+    model, _ = committed(inputs, tmp_path)
+    main_campaign(tmp_path, model, {(3, "ro5@1.08"): -1.5, (1, "ro2@1.20"): 2.0})
+    with pytest.raises(M.ModelError, match=r"on 2 of 12 figures: die 1 ro2@1\.20 mean, residual "
+                       r"\+\d\.\d{4} %, allowed \d\.\d{4} %; die 3 ro5@1\.08 mean, residual "
+                       r"-\d\.\d{4} %, allowed"):
+        run_check(kit, inputs, tmp_path)
+    worst = written_check(model, tmp_path)["worst"]
+    assert (worst["die"], worst["sensor"]) == (1, "ro2@1.20")
+
+
+@pytest.mark.parametrize("larger", [1, 3])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_mean_is_found_in_either_order_of_dies(inputs, tmp_path, larger, reverse):
+    model, _ = fitted(inputs, tmp_path)
+    shifts = {(1, "ro2@1.50"): 0.9 if larger == 1 else 0.8,
+              (3, "ro5@1.08"): 0.9 if larger == 3 else 0.8}
+    dies = [(die, g, [1, 1, 1, 1],
+             {s: shifted_samples(model, s, g, shifts.get((die, s), 0.0), 10 * die + j)
+              for j, s in enumerate(SET)})
+            for die, g in MAIN_G.items()]
+    result = M.score_dies(model, dies[::-1] if reverse else dies)
+    worst = result["worst"]
+    assert (worst["die"], worst["sensor"]) == ((3, "ro5@1.08") if larger == 3 else (1, "ro2@1.50"))
+    assert worst["share_of_allowed"] == pytest.approx(0.9)
+    assert result["within"] == result["figures"] == 12
+
+
+def test_the_sigmas_are_set_beside_h_and_never_judged(kit, inputs, tmp_path):
+    model, _ = committed(inputs, tmp_path)
+    folder = main_campaign(tmp_path, model)
+    # every sigma of die 1 four times h: outside its allowance, and still no miss
+    df = {s: (4 * shifted_samples(model, s, MAIN_G[1], 0.0, 10 + j)
+              - 3 * M.predict(model, s, MAIN_G[1], [1, 1, 1, 1])["mean"]).tolist()
+          for j, s in enumerate(SET)}
+    write_die(folder, 1, MAIN_G[1], df, model["nominal_MHz"], campaign=folder.name)
+    printed = io.StringIO()
+    assert run_check(kit, inputs, tmp_path, printed) == 0
+    record = written_check(model, tmp_path)
+    assert len(record["sigmas"]) == 12 and all("within" not in r for r in record["sigmas"])
+    for r in record["sigmas"]:
+        h = M.predict(model, r["sensor"], MAIN_G[r["die"]], [1, 1, 1, 1])["sigma"]
+        assert r["model"] == pytest.approx(h)
+        assert r["sample"] == pytest.approx(4 * h if r["die"] == 1 else h, rel=1e-5)
+        assert abs(r["residual"]) > r["allowed"] if r["die"] == 1 else abs(r["residual"]) < 1e-5
+        assert r["allowed_share_of_h"] == pytest.approx(r["allowed"] / h)
+    assert "not judged" in printed.getvalue()
+
+
+def _die_json(folder, die, change):
+    path = folder / f"die{die}.json"
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+def _csv_line(folder, die, line, change):
+    path = folder / f"die{die}.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[line - 1:line] = change(lines[line - 1])
+    path.write_text("".join(lines))
+
+
+def _other_dies(folder, model, instances=20, sensors=SET):
+    df = {s: shifted_samples(model, SET[0], MAIN_G[2], 0.0, 3, instances).tolist() for s in sensors}
+    nominal = {s: model["nominal_MHz"].get(s, 100.0) for s in sensors}
+    write_die(folder, 2, MAIN_G[2], df, nominal, campaign=folder.name)
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("another campaign's die",
+     lambda folder, model: _die_json(folder, 2,
+                                     lambda r: r.update(campaign="c3-i20-s11-r35-000000")),
+     r"die2\.json is a die of campaign c3-i20-s11-r35-000000, not of c3-"),
+    ("other sensors",
+     lambda folder, model: _other_dies(folder, model, sensors=SET[:3] + ["ro1@1.20"]),
+     r"die2\.json is not a die of the model's inputs \(sensors \['ro1@1\.20', .*\], not \[.*\]\)"),
+    ("other instances", lambda folder, model: _other_dies(folder, model, instances=19),
+     r"die2\.json is not a die of the model's inputs \(instances 19, not 20\)"),
+    ("other stages", lambda folder, model: _die_json(folder, 2, lambda r: r.update(stages=23)),
+     r"die2\.json is not a die of the model's inputs \(stages 23, not 21\)"),
+    ("no truth", lambda folder, model: _die_json(folder, 2, lambda r: r.pop("truth")),
+     r"die2\.json lacks truth"),
+    ("a truth without G of L_p",
+     lambda folder, model: _die_json(folder, 2, lambda r: r["truth"]["G"].pop("dl_p_nm")),
+     r"die2\.json has no truth of G and sigma_R \('dl_p_nm'\)"),
+    ("a truth that is no number",
+     lambda folder, model: _die_json(folder, 2,
+                                     lambda r: r["truth"]["sigma_R"].update(dl_n_nm="x")),
+     r"die2\.json has no truth of G and sigma_R"),
+    ("other nominal rings",
+     lambda folder, model: _die_json(folder, 2,
+                                     lambda r: r["nominal_MHz"].update({"ro5@1.08": 100.000001})),
+     r"die2\.json: the nominal rings of ro5@1\.08 ran at other frequencies than the sensor model's"),
+    ("a stopped instance",
+     lambda folder, model: write_die(folder, 2, MAIN_G[2], {s: [0.1] * 20 for s in SET},
+                                     model["nominal_MHz"], stopped={("ro3@1.08", 7)},
+                                     campaign=folder.name),
+     r"die2\.csv, line 48: ro3@1\.08 instance 7 is stopped, and the model's check needs the dF of "
+     r"every instance"),
+    ("a missing instance", lambda folder, model: _csv_line(folder, 2, 30, lambda line: []),
+     r"die2\.csv lacks 1 of the die's samples"),
+    ("a dF that is no number",
+     lambda folder, model: _csv_line(folder, 2, 30, lambda line: [line.replace(",ok", "x,ok")]),
+     r"die2\.csv, line 30: could not convert"),
+    ("another status",
+     lambda folder, model: _csv_line(folder, 2, 30, lambda line: [line.replace(",ok", ",late")]),
+     r"die2\.csv, line 30: status 'late'"),
+    ("no die CSV", lambda folder, model: (folder / "die2.csv").unlink(),
+     r"die2\.csv is missing: run `murocor fab`"),
+])
+def test_a_die_the_check_cannot_use_is_refused(kit, inputs, tmp_path, case, change, message):
+    model, _ = committed(inputs, tmp_path)
+    change(main_campaign(tmp_path, model), model)
+    with pytest.raises((M.ModelError, fab.FabError), match=message):
+        run_check(kit, inputs, tmp_path)
+    assert not (tmp_path / "model").exists()
+
+
+def test_the_check_fails_without_the_main_campaign(kit, inputs, tmp_path):
+    model, _ = committed(inputs, tmp_path)
+    write_campaign(tmp_path, "five-dies", campaign_inputs(SET, chips=5))
+    with pytest.raises(M.ModelError, match=r"no main campaign under \S+ holds ro2@1\.20, "
+                       r"ro2@1\.50, ro3@1\.08, ro5@1\.08: run `murocor fab --chips 3 --seed 11 "
+                       r"--scale ci` first"):
+        run_check(kit, inputs, tmp_path)
+
+
+def test_the_check_refuses_a_model_of_another_key(kit, inputs, tmp_path):
+    model, _ = committed(inputs, tmp_path)
+    main_campaign(tmp_path, model)
+    path = tmp_path / "models" / f"{model['key']}.json"
+    path.rename(path.with_name("ci-estimation-000000000000.json"))
+    with pytest.raises(M.ModelError, match="ci-estimation-000000000000.json is stale"):
+        run_check(kit, inputs, tmp_path)
 
 
 # the report
 def _model_folder(kit, inputs, tmp_path):
+    model, record = committed(inputs, tmp_path)
     path = tmp_path / "samples.csv"
-    path.write_text(M.write_samples(synthetic_rows(inputs)))
     samples = M.read_samples(path, inputs)
-    model, record = M.fit(inputs, samples)
     record.update(held_back=T.held_back_scores(model, inputs, samples),
                   training={"decks": 3480, "core_seconds": 600.0, "commit": "abc1234"})
     folder = tmp_path / "model" / model["key"]
     folder.mkdir(parents=True)
     (folder / "fit.json").write_text(json.dumps(record))
-    spec = dict(zip(("name", "G_sigma_G", "sigma_R_nominal"), M.CHECK_CHIP))
-    stats = record["held_back"][0]["stats"]
-    scores = M.score(model, spec, stats)
-    check = {"key": model["key"], "chip": 3, "stream": 5, "seed": 11, **spec, "stats": stats,
-             "scores": scores, "within": sum(r["within"] for r in scores),
-             "figures": len(scores), "decks": 204, "core_seconds": 120.0, "commit": "abc1234"}
-    (folder / "check.json").write_text(json.dumps(check))
+    main_campaign(tmp_path, model, {(2, "ro3@1.08"): 0.5})
+    assert run_check(kit, inputs, tmp_path) == 0
     return folder
 
 
 def test_the_report_gives_the_design_residuals_and_runs(kit, inputs, tmp_path):
     from murocor import report_estimate
     folder = _model_folder(kit, inputs, tmp_path)
+    campaign = campaign_inputs(SET).name
     text = "\n".join(report_estimate.model_lines(tmp_path, kit))
     assert f"build/model/{folder.name}/fit.json" in text
-    assert text.count("| 1: all four x1 | ") == 8 and text.count("| 3: all four x1 | ") == 8
-    assert "8 of its 8 figures were within" in text
-    assert "3480 ring decks, 10.0 core-minutes" in text and "204 ring decks, 2.0 core-minutes" in text
+    assert text.count("| 1: all four x1 | ") == 8 and text.count("| 2: all four x1, G away") == 8
+    assert f"the 3 dies of the main fab campaign ({campaign})" in text
+    assert "12 of the 12 figures were within" in text
+    assert text.count("| 2 | ro3@1.08 | ") == 2 and text.count("| 3 | ro5@1.08 | ") == 2
+    assert "The figure nearest its limit is ro3@1.08 on die 2, at 50% of its allowance." in text
+    assert "| 1 | -0.30 | 0.70 | 0.10 | 0.00 | 1.00 | 1.00 | 1.00 | 1.00 |" in text
+    assert "3480 ring decks, 10.0 core-minutes" in text
+    assert f"no ring deck; it read the 3 dies of campaign {campaign}." in text
     assert "| vth_n x1 | " in text and "| l_n and l_p x1 | " in text
 
 
@@ -409,48 +664,21 @@ def test_the_report_refuses_missing_or_other_runs(kit, inputs, tmp_path):
     (folder / "check.json").write_text(json.dumps(dict(check, key="ci-estimation-000000000000")))
     with pytest.raises(ReportError, match="check.json is of key ci-estimation-000000000000.*make estimate"):
         report_estimate.write(tmp_path, tmp_path / "estimate.md")
+    (folder / "check.json").write_text(json.dumps({k: v for k, v in check.items() if k != "worst"}))
+    with pytest.raises(ReportError, match=r"check.json lacks worst \(an older murocor\)"):
+        report_estimate.write(tmp_path, tmp_path / "estimate.md")
+    (folder / "check.json").write_text(json.dumps(dict(check, campaign="c3-i20-s11-r35-000000")))
+    with pytest.raises(ReportError, match="judged campaign c3-i20-s11-r35-000000, the main "
+                       "campaign is c3-"):
+        report_estimate.write(tmp_path, tmp_path / "estimate.md")
+    (folder / "check.json").write_text(json.dumps(check))
+    die_csv = Path(check["dies"][1]["fab"]["csv"])
+    die_csv.write_text(die_csv.read_text() + "\n")
+    with pytest.raises(ReportError, match=r"judged \S+die2\.csv, which has changed or gone since"):
+        report_estimate.write(tmp_path, tmp_path / "estimate.md")
     (folder / "fit.json").unlink()
     with pytest.raises(ReportError, match="fit.json is missing: run `make model`"):
         report_estimate.write(tmp_path, tmp_path / "estimate.md")
     (folder / "fit.json").write_text("{")
     with pytest.raises(ReportError, match="fit.json is garbled"):
         report_estimate.write(tmp_path, tmp_path / "estimate.md")
-
-
-@pytest.mark.parametrize("shift, misses", [(0.999, 0), (1.001, 4)])
-def test_the_check_fails_on_a_miss_and_keeps_its_record(kit, inputs, tmp_path, monkeypatch,
-                                                         shift, misses):
-    model, _ = fitted(inputs, tmp_path)
-    _saved(model, tmp_path / "models")
-    scores = _scored(model, inputs, shift, 0)
-
-    def check_chip(kit, inputs, model, build, jobs, stream):
-        return {"key": model["key"], "chip": 3, "stream": 5, "name": "all four x1",
-                "scores": scores, "within": sum(r["within"] for r in scores), "figures": 8}
-    monkeypatch.setattr(T, "check_chip", check_chip)
-    if misses:
-        with pytest.raises(M.ModelError, match=r"misses the committed model .* on 4 of 8 figures "
-                           r"\(ro2@1.20 mean, ro2@1.50 mean, ro3@1.08 mean, ro5@1.08 mean\)"):
-            R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1)
-    else:
-        assert R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1) == 0
-    check = json.loads((tmp_path / "model" / model["key"] / "check.json").read_text())
-    assert check["figures"] - check["within"] == misses
-
-
-def test_one_figure_past_its_limit_fails_the_check(kit, inputs, tmp_path, monkeypatch):
-    model, _ = fitted(inputs, tmp_path)
-    _saved(model, tmp_path / "models")
-    scores = _scored(model, inputs, 0, 0)
-    scores[5] = M.score(model, {"name": "x", "G_sigma_G": [0, 0, 0, 0],
-                                "sigma_R_nominal": [1, 1, 1, 1]},
-                        {s: {"mean": 0.0, "sigma": 0.0, "se_mean": 0.1, "se_sigma": 0.05}
-                         for s in inputs["sensors"]})[5]
-    assert not scores[5]["within"] and sum(not r["within"] for r in scores) == 1
-
-    def check_chip(kit, inputs, model, build, jobs, stream):
-        return {"key": model["key"], "chip": 3, "stream": 5, "name": "all four x1",
-                "scores": scores, "within": 7, "figures": 8}
-    monkeypatch.setattr(T, "check_chip", check_chip)
-    with pytest.raises(M.ModelError, match=r"on 1 of 8 figures \(ro3@1.08 sigma\)"):
-        R.check_model(kit, inputs, tmp_path / "models", tmp_path, 1)

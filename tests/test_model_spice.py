@@ -48,15 +48,15 @@ def test_g_off_the_design_against_a_direct_deck(kit, committed, own_build, capsy
 
 
 @pytest.mark.spice
-def test_the_check_chip_of_the_main_job(kit, committed):
+def test_the_models_check_of_the_main_job(kit, committed):
     inputs, model = committed
     path = MAIN_BUILD / "model" / model["key"] / "check.json"
     check = main_job_json(path)
     expect_fresh(path, "commit", check.get("commit"), source_commit())
-    assert check["key"] == model["key"] and check["stream"] == fab.STREAM_HELD_BACK
-    assert check["chip"] == len(inputs["design"]["held_back"]) + 1
-    assert check["figures"] == 2 * len(inputs["sensors"]) == len(check["scores"])
-    assert check["within"] == check["figures"], json.dumps(check["scores"], indent=1)
+    assert check["key"] == model["key"] and len(check["dies"]) == 3
+    assert check["figures"] == 3 * len(inputs["sensors"]) == len(check["means"])
+    assert len(check["sigmas"]) == check["figures"]
+    assert check["within"] == check["figures"], json.dumps(check["means"], indent=1)
 
 
 @pytest.mark.spice

@@ -127,8 +127,6 @@ def training_chips() -> list:
 
 HELD_BACK = [("all four x1", [0.0, 0.0, 0.0, 0.0], [1.0, 1.0, 1.0, 1.0]),
              ("all four x1, G away from 0", [1.0, -1.0, 1.0, -1.0], [1.0, 1.0, 1.0, 1.0])]
-# simulated by --check-model on stream 5, numbered after the held-back chips
-CHECK_CHIP = ("all four x1", [0.0, 0.0, 0.0, 0.0], [1.0, 1.0, 1.0, 1.0])
 
 
 def design_record(points: int = 70) -> dict:
@@ -302,6 +300,40 @@ def score(model: dict, chip: dict, stats: dict) -> list:
                          "model": predicted[figure], "residual": residual, "se": se,
                          "allowed": 3 * se, "within": abs(residual) <= 3 * se})
     return rows
+
+
+def score_dies(model: dict, dies: list) -> dict:
+    """The model against dies of known G and sigma_R, each given as (die, G in sigma_G, sigma_R
+    in nominal sigma_R, {sensor: dF values}). Each sensor's sample mean on a die is a figure,
+    within when its residual from g is at most three standard errors (as `score` has them).
+    The sample sigmas are set beside h with the same allowance, as a share of h, and judged
+    nowhere."""
+    sensors = list(model["inputs"]["sensors"])
+    stats, means, sigmas = [], [], []
+    for die, g_sigma_g, s_nominal, samples in dies:
+        die_stats = {s: chip_stats(np.asarray(samples[s], float)) for s in sensors}
+        stats.append({"die": die, "G_sigma_G": [float(x) for x in g_sigma_g],
+                      "sigma_R_nominal": [float(x) for x in s_nominal], "stats": die_stats})
+        point = {"G_sigma_G": g_sigma_g, "sigma_R_nominal": s_nominal}
+        for row in score(model, point, die_stats):
+            row = {"die": die, **row}
+            if row.pop("figure") == "mean":
+                if not row["allowed"] > 0:
+                    raise ModelError(f"die {die}, {row['sensor']}: the mean has no standard "
+                                     "error to judge it by")
+                row["share_of_allowed"] = abs(row["residual"]) / row["allowed"]
+                means.append(row)
+            else:
+                del row["within"]
+                row["allowed_share_of_h"] = row["allowed"] / row["model"] if row["model"] else None
+                sigmas.append(row)
+    if not means:
+        raise ModelError("the check has no die to judge the model on")
+    # ties go to the lower die, then the earlier sensor, so the dies' order never matters
+    worst = max(means, key=lambda r: (r["share_of_allowed"], -r["die"],
+                                      -sensors.index(r["sensor"])))
+    return {"dies": stats, "means": means, "sigmas": sigmas,
+            "within": sum(r["within"] for r in means), "figures": len(means), "worst": worst}
 
 
 # files

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -43,27 +44,6 @@ def committed_model(models: Path, inputs: dict) -> tuple:
                                f"{stored.get('key', others[0].stem)}, the sources give {key} now "
                                f"({', '.join(diff) or 'key'} differ); run `make model`")
     return path, M.load(path, inputs)
-
-
-def check_model(kit: Kit, inputs: dict, models: Path, build: Path, jobs, stream=None) -> int:
-    stream = stream if stream is not None else sys.stderr
-    path, model = committed_model(models, inputs)
-    result = T.check_chip(kit, inputs, model, build, jobs, stream)
-    result["model"] = str(path)
-    out = Path(build) / "model" / result["key"] / "check.json"
-    write_atomic(out, json.dumps(result, indent=1) + "\n")
-    print(f"[estimate] check chip {result['chip']} (stream {result['stream']}, {result['name']}) "
-          f"against {path}:", file=stream)
-    T.print_scores(result["scores"], stream)
-    print(f"[estimate] {result['within']} of {result['figures']} figures within three standard "
-          f"errors (the chip's and the model's); wrote {out}", file=stream)
-    misses = [f"{r['sensor']} {r['figure']}" for r in result["scores"] if not r["within"]]
-    if misses:
-        raise M.ModelError(f"the check chip misses the committed model {path} on "
-                           f"{len(misses)} of {result['figures']} figures ({', '.join(misses)}), "
-                           "each more than three standard errors from it (reference manual, "
-                           "\"Sensor model\")")
-    return 0
 
 
 # campaigns
@@ -139,6 +119,118 @@ def campaign_dies(folder: Path, sensors: list) -> list:
         stopped = sum(1 for r in rows if r["sensor"] in sensors and r["status"] == "stopped")
         out.append((die, die_record, samples, stopped, path))
     return out
+
+
+# the committed model's check
+def main_dies(build: Path, corner: str, inputs: dict, model: dict) -> tuple:
+    """(folder, dies) of the main campaign that `make run` makes at the model's scale, each die
+    as (die, G in sigma_G, sigma_R in nominal sigma_R, {sensor: dF of every instance}, die file).
+    A die of another campaign or other inputs, without its truth, with a stopped instance or run
+    on other nominal rings than the model's is refused."""
+    sensors = list(inputs["sensors"])
+    shape = campaign_shape(inputs["scale"], "main")
+    folder = find_campaign(build, inputs["scale"], corner, "main", sensors)
+    want = {"sensors": sorted(sensors), "instances": shape["instances"], "stages": inputs["stages"]}
+    dies = []
+    for die in range(1, shape["chips"] + 1):
+        path = folder / f"die{die}.json"
+        record, rows = fab.read_die(path)
+        if record["campaign"] != folder.name:
+            raise R.EstimateError(f"{path} is a die of campaign {record['campaign']}, not of "
+                                  f"{folder.name}, whose dies the model's check reads")
+        have = {"sensors": sorted(record["sensors"]), "instances": record["instances"],
+                "stages": record["stages"]}
+        differ = [f"{k} {have[k]}, not {want[k]}" for k in want if have[k] != want[k]]
+        if differ:
+            raise R.EstimateError(f"{path} is not a die of the model's inputs "
+                                  f"({'; '.join(differ)}): it is of another campaign than "
+                                  f"{folder.name}")
+        try:
+            truth = record["truth"]
+            g = [float(truth["G"][k]) / S.SIGMA_G[p] for k, p in zip(nl.PARAMS, S.PARAMS)]
+            s = [float(truth["sigma_R"][k]) / S.SIGMA_R[p] for k, p in zip(nl.PARAMS, S.PARAMS)]
+            if not all(math.isfinite(x) for x in g + s):
+                raise ValueError("not a finite number")
+        except (KeyError, TypeError, ValueError) as exc:
+            raise R.EstimateError(f"{path} has no truth of G and sigma_R ({exc}), so the model "
+                                  "can't be checked on it") from None
+        nominal = record["nominal_MHz"] if isinstance(record["nominal_MHz"], dict) else {}
+        other = [x for x in sensors if nominal.get(x) != model["nominal_MHz"][x]]
+        if other:
+            raise R.EstimateError(f"{path}: the nominal rings of {', '.join(other)} ran at other "
+                                  "frequencies than the sensor model's, so their dF can't be "
+                                  "compared; run `murocor fab` again or `make model`")
+        table = path.with_name(f"die{die}.csv")
+        samples = {x: [] for x in sensors}
+        for line, r in enumerate(rows, 2):
+            if r["status"] != "ok":
+                raise R.EstimateError(f"{table}, line {line}: {r['sensor']} instance "
+                                      f"{r['instance']} is {r['status']}, and the model's check "
+                                      "needs the dF of every instance")
+            samples[r["sensor"]].append(float(r["dF_pct"]))
+        dies.append((die, g, s, samples, path))
+    return folder, dies
+
+
+def check_record(corner: str, inputs: dict, models: Path, build: Path) -> dict:
+    """The check record of the committed model against the main campaign's dies. It runs no
+    deck."""
+    path, model = committed_model(models, inputs)
+    folder, dies = main_dies(build, corner, inputs, model)
+    result = M.score_dies(model, [die[:4] for die in dies])
+    for entry, die in zip(result["dies"], dies):
+        entry["fab"] = R.fab_files(die[4])
+    return {"generated_by": "murocor estimate --check-model (murocor/estimate/run.py)",
+            "key": model["key"], "model": str(path), "campaign": folder.name,
+            "scale": inputs["scale"], **result, "commit": source_commit()}
+
+
+def check_model(kit: Kit, inputs: dict, models: Path, build: Path, stream=None,
+                out: Path | None = None) -> int:
+    """Write the check record (build/model/{key}/check.json unless `out` is given), print it,
+    and fail on every sample mean outside its allowance."""
+    stream = stream if stream is not None else sys.stderr
+    record = check_record(kit.corner, inputs, models, build)
+    out = Path(out) if out is not None else Path(build) / "model" / record["key"] / "check.json"
+    write_atomic(out, json.dumps(record, indent=1) + "\n")
+    print_check(record, stream)
+    worst = record["worst"]
+    print(f"[estimate] {record['within']} of {record['figures']} figures within three standard "
+          f"errors (the die's and the model's); the closest, die {worst['die']} {worst['sensor']}, "
+          f"at {worst['share_of_allowed']:.2f} of its allowance; no deck run; wrote {out}",
+          file=stream)
+    misses = [r for r in record["means"] if not r["within"]]
+    if misses:
+        raise M.ModelError(
+            f"the main campaign {record['campaign']} misses the committed model {record['model']} "
+            f"on {len(misses)} of {record['figures']} figures: "
+            + "; ".join(f"die {r['die']} {r['sensor']} mean, residual {r['residual']:+.4f} %, "
+                        f"allowed {r['allowed']:.4f} %" for r in misses)
+            + ". Each die's sample mean must lie within three standard errors of g at its true G "
+            "and sigma_R (reference manual, \"Sensor model\")")
+    return 0
+
+
+def print_check(record: dict, stream) -> None:
+    count = len(record["dies"])
+    instances = record["dies"][0]["stats"][record["means"][0]["sensor"]]["n"]
+    print(f"[estimate] the committed model {record['model']} against the main campaign "
+          f"{record['campaign']} ({count} dies, {instances} instances a sensor), each die at its "
+          "true G and sigma_R:", file=stream)
+    print(f"{'die':>3}  {'sensor':<10} {'sample %':>9} {'g %':>9} {'residual':>9} "
+          f"{'allowed':>8}", file=stream)
+    for r in record["means"]:
+        print(f"{r['die']:>3}  {r['sensor']:<10} {r['sample']:>9.4f} {r['model']:>9.4f} "
+              f"{r['residual']:>+9.4f} {r['allowed']:>8.4f}{'' if r['within'] else '  MISS'}",
+              file=stream)
+    print("[estimate] the sample sigmas beside h with three standard errors, not judged:",
+          file=stream)
+    print(f"{'die':>3}  {'sensor':<10} {'sample %':>9} {'h %':>9} {'residual':>9} "
+          f"{'allowed':>8} {'of h':>6}", file=stream)
+    for r in record["sigmas"]:
+        share = "-" if r["allowed_share_of_h"] is None else f"{100 * r['allowed_share_of_h']:.0f}%"
+        print(f"{r['die']:>3}  {r['sensor']:<10} {r['sample']:>9.4f} {r['model']:>9.4f} "
+              f"{r['residual']:>+9.4f} {r['allowed']:>8.4f} {share:>6}", file=stream)
 
 
 # the estimators
@@ -266,7 +358,7 @@ def main_args(args) -> int:
             committed = args.scale == "ci" and args.set == "estimation"
             T.train(kit, inputs, build, args.jobs, Path(args.models) if committed else None)
             return 0
-        return check_model(kit, inputs, Path(args.models), build, args.jobs)
+        return check_model(kit, inputs, Path(args.models), build)
     return guarded("murocor estimate", go, ERRORS)
 
 
@@ -279,14 +371,17 @@ def add_parser(sub) -> None:
                        "(second order in sigma_R, zero at sigma_R = 0). --train simulates the "
                        "design and writes build/model/{key}/ (model.json, fit.json, samples.csv), "
                        "and for the CI-scale model of the estimation set also models/{key}.json. "
-                       "--check-model simulates one chip on draws of its own (stream 5) against "
-                       "the committed model and fails when a sensor's sample mean or sigma is "
-                       "more than three standard errors from it. Only --train trains: a missing "
-                       "or stale model is an error that names `make model`. --method estimates every "
-                       "die of a fab campaign on one set and writes one file a die under --est.")
+                       "--check-model holds the committed model against the dies of the main "
+                       "fab campaign at their true G and sigma_R, running no deck, and fails when "
+                       "a sensor's sample mean on a die is more than three standard errors from "
+                       "g; the sample sigmas are printed beside h and not judged. Only --train "
+                       "trains: a missing or stale model is an error that names `make model`. "
+                       "--method estimates every die of a fab campaign on one set and writes one "
+                       "file a die under --est.")
     p.add_argument("--train", action="store_true", help="simulate the design and fit the models")
     p.add_argument("--check-model", action="store_true",
-                   help="simulate the check chip against the committed model")
+                   help="hold the committed model against the main campaign's dies (run "
+                   "`murocor fab` for it first)")
     p.add_argument("--method", type=word_list("method", R.METHODS),
                    help="estimate each die of a campaign: mle maximises the likelihood of Eq. "
                    "(13) over G and sigma_R, inverse is Eq. (3); mle,inverse runs both")

@@ -228,39 +228,3 @@ def check_nominal(decks: Decks, model: dict) -> dict:
                                f"the model was trained at {model['nominal_MHz'][r['sensor']]} MHz; "
                                "run `make model`")
     return {r["sensor"]: float(r["freq_MHz"]) * 1e6 for r in rows}
-
-
-def check_chip(kit: Kit, inputs: dict, model: dict, build: Path, jobs, stream=None) -> dict:
-    """Simulate the check chip (stream 5, after the held-back chips) against a model."""
-    stream = stream if stream is not None else sys.stderr
-    decks = Decks(kit, inputs, build, jobs, stream)
-    name, g, s = M.CHECK_CHIP
-    spec = {"name": name, "G_sigma_G": g, "sigma_R_nominal": s}
-    chip = len(inputs["design"]["held_back"]) + 1
-    plan = decks.chip_plan("check", fab.STREAM_HELD_BACK, chip, spec)
-    nominal = check_nominal(decks, model)
-    decks.announce(plan, f"the check chip (stream {fab.STREAM_HELD_BACK}, chip {chip}, "
-                   f"{inputs['samples']} samples a sensor)")
-    rows = decks.run(plan, nominal)
-    values = {}
-    for r in rows:
-        if r["kind"] == "check":
-            values.setdefault(r["sensor"], []).append(float(r["dF_pct"]))
-    stats = {s: M.chip_stats(np.array(v)) for s, v in values.items()}
-    scores = M.score(model, spec, stats)
-    runner_stats = decks.study.runner.stats
-    return {"generated_by": "murocor estimate --check-model (murocor/estimate/train.py)",
-            "key": decks.key, "chip": chip, "stream": fab.STREAM_HELD_BACK, "seed": inputs["seed"],
-            **spec, "stats": stats, "scores": scores,
-            "within": sum(r["within"] for r in scores), "figures": len(scores),
-            "decks": len(plan) + len(inputs["sensors"]),
-            "core_seconds": round(runner_stats["seconds_all"], 1), "commit": source_commit()}
-
-
-def print_scores(scores: list, stream) -> None:
-    print(f"{'sensor':<10} {'figure':<6} {'sample %':>9} {'model %':>9} {'residual':>9} "
-          f"{'allowed':>8}", file=stream)
-    for r in scores:
-        print(f"{r['sensor']:<10} {r['figure']:<6} {r['sample']:>9.4f} {r['model']:>9.4f} "
-              f"{r['residual']:>+9.4f} {r['allowed']:>8.4f}{'' if r['within'] else '  MISS'}",
-              file=stream)

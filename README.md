@@ -17,15 +17,16 @@ On a fresh machine of this project's kind (ngspice, Yosys, OpenSTA, `signoff` an
 kit in `$PDK_ROOT`, default /opt/pdk), from the project's root:
 
     make run      # the main job at CI scale: char of the nominal library's first cell, the
-                  # sensors at 21 stages, the two fab campaigns, the check chip of the
-                  # committed sensor model, and mle and inverse on every die of both campaigns
+                  # sensors at 21 stages, the two fab campaigns, the committed sensor
+                  # model's check on the main campaign's dies, and mle and inverse on every
+                  # die of both campaigns
     make check    # make run, the tests, the unseen-point gate, the estimate bar,
                   # `signoff run signoff/murocor.toml`, and the pending list
 
 Both first make a venv in .venv with Python 3.11 and install the project into it from PyPI
 (`pip install -e ".[test]"`); nothing else is installed by hand. `make` stops with an error naming
 any of ngspice, yosys, sta or signoff that is missing. `make check` fails on a failed test, a miss
-of the sensor model's check chip or of the unseen-point gate, a miss of the estimate bar that does
+of the sensor model's check or of the unseen-point gate, a miss of the estimate bar that does
 not stand on signoff/pending (or a bar met while its row still stands), or a SIGNOFF FAIL. It ends
 with one line giving its core-minutes and the seconds of a reference deck. reports/bench.md gives
 the clean-clone runs of `.ci/run` with their steps; the last, at commit 4bea62a on 8 cores, took
