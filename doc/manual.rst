@@ -315,12 +315,21 @@ sigma_G, and c its curvature in % per sigma_G squared. One ring of each type at 
 2 ps step and its frequency difference written to timestep.json.
 
 The ring check (``make ring-check``, not run by CI) runs every sensor's decks, die 1's samples of
-the main campaign and the screening's weak-device points of ro4 and ro5 three ways: as above,
-read at every stage (1 period dropped and 1 counted at each stage's node, averaged), and against
-a reference of 4 dropped and 12 counted periods. It also sets the three-level k beside a
-least-squares fit through four levels. Its tables are in reports/ring_check.md. The reading
-above is the one in use: the every-stage reading missed the check's limit on one deck and was not
-adopted, and three levels passed and were.
+the main campaign and the screening's weak-device points of ro4 and ro5 in three readings: as
+above, read at every stage (1 period dropped and 1 counted at each stage's node, averaged), and a
+reference of 4 dropped and 12 counted periods. The reference is then run again with the time step
+halved until one more halving moves dF by under 10 ppm of frequency, at most three halvings. The
+finer step of that pair is the deck's converged step, and a deck that has not converged after the
+third halving is an error naming it. The every-stage reading is run at the converged step too.
+
+Two conditions keep the error of the window apart from the error of the step. At the converged
+step, the every-stage reading must lie within 50 ppm of the reference. At the production step, it
+must lie no farther from the converged reference than the reading above plus 10 ppm. Both must
+hold on every deck before the every-stage reading replaces the one above. The check also lists
+each deck's production-step error (the reference at the production step against the converged
+reference) with what that error alone would move in G through the linear inverse of the
+estimation set's gain, and sets the three-level k beside a least-squares fit through four
+levels. Its tables are in reports/ring_check.md.
 
 Sets
 ----
@@ -375,7 +384,7 @@ offsets are not stored.
    * - 3
      - the sensor model's training chips
    * - 5
-     - the sensor model's held-back chips and its check chip
+     - the sensor model's held-back chips
 
 A campaign simulates the sensors of the sets named by ``--sets`` (the estimation set by default)
 from the sensors run at the same stages, the shipped Liberty's supplies, every RO type and the
@@ -470,14 +479,25 @@ stage netlists, ngspice's version and the bytes of the .spiceinit, OSDI models a
 ring deck includes. A change to any of them changes the key, and a command that needs the model
 then stops with an error naming ``make model``.
 
-``murocor estimate --check-model`` (in ``make run``) first runs the nominal ring of each sensor,
-whose frequency must equal the model's to the last of its 6 decimals in MHz (another would mean
-the decks are not those the model was trained on). It then simulates one more chip on stream 5,
-all four parameters at nominal sigma_R and G = 0, with 50 samples a sensor, and compares each
-sensor's sample mean and sigma with the committed model. Each of the 8 figures must lie within
-three standard errors, the chip's and the model's together (the training chips' errors carried
-through the fit, plus the cubic's rms for the mean). A miss fails ``make run`` after
-build/model/{key}/check.json is written.
+``murocor estimate --check-model`` (in ``make run``) holds the committed model against the dies
+of the main campaign, the one ``--campaign main`` names at the model's scale, and runs no deck.
+Each die is taken at the G and sigma_R that fab drew for it (its ``truth``), and for each sensor
+of the set the sample mean of dF over the die's 20 instances is compared with g there. Every such
+figure (12 for 3 dies and 4 sensors) must lie within three standard errors, the die's and the
+model's together (the training chips' errors carried through the fit, plus the cubic's rms). A
+miss fails ``make run`` after build/model/{key}/check.json is written, and the error names each
+missed die and sensor with its residual and allowance.
+
+The sample sigmas are printed beside h with the same allowance, given as a share of h, and never
+fail the check. At 20 instances that allowance is of the order of h itself (reports/estimate.md
+gives it for each die and sensor), so a doubled h would still pass on many of them.
+
+The check refuses a die of another campaign (its ``campaign``, sensors, instances or stages
+differ from those of the model and the main campaign), a die without its ``truth``, a die whose
+nominal rings ran at other frequencies than the model's, and a die CSV with a stopped instance,
+a missing instance or a value that is not a number. fab records no hash of a die CSV, so
+check.json records the sha256 of each die file and CSV it judged, and the report of the model
+refuses a check whose files have changed since.
 
 Estimators
 ==========
@@ -642,7 +662,8 @@ before the first deck. These four are taken by every command that runs decks:
      - simulate the model's design and fit g and h (see "Sensor model")
    * - ``--check-model``
      - off
-     - simulate the check chip against the committed model
+     - hold the committed model against the main campaign's dies (run ``murocor fab`` for it
+       first)
    * - ``--method M,M``
      - none
      - estimate every die of each campaign with mle, inverse or both
@@ -663,7 +684,7 @@ before the first deck. These four are taken by every command that runs decks:
      - the set size of the sensors run
    * - ``--seed N``
      - ``11``
-     - the seed of the model's training, held-back and check chips (the campaigns ``main`` and
+     - the seed of the model's training and held-back chips (the campaigns ``main`` and
        ``global-only`` are those at seed 11)
    * - ``--models DIR``
      - ``models``
@@ -756,8 +777,9 @@ Every char deck runs with ``.options num_threads=1 reltol=1e-4 trtol=1 klu`` and
 Constraint definitions
 ----------------------
 
-A constraint deck holds 3 copies of the cell, one a candidate value, with every output at 1 fF.
-A fast clock pulse first stores the level opposite to the one under test.
+A constraint deck holds 3 copies of the cell for each criterion it searches, one a candidate
+value, with every output at 1 fF. A fast clock pulse first stores the level opposite to the one
+under test.
 
 Setup and hold
    The least skew between the data's and the clock's 50% points (setup: data before the clock;
@@ -767,8 +789,8 @@ Setup and hold
 
 Recovery
    The least time from RESET_B's 50% point to CLK's at which Q captures the 1 (D held at 1).
-   Under the pass-fail criterion Q ends at 1; under the pushout criterion it has also crossed 50%
-   by CLK's 50% point plus the relaxed clock-to-Q plus 10%.
+   Under the pass-fail criterion Q does not end at 0; under the pushout criterion it ends at 1
+   and has crossed 50% by CLK's 50% point plus the relaxed clock-to-Q plus 10%.
 
 Removal
    The least time from CLK's 50% point to RESET_B's at which Q stays cleared. Under the pass-fail
@@ -814,10 +836,10 @@ keeps both (``criteria``) and which was taken (``taken_from``).
 Constraint searches
 -------------------
 
-Setup, hold, recovery, removal and the pulse widths share one search. Each round runs one deck of
-3 candidates, which splits a point's bracket 4 ways, and a point is done when its bracket is
-0.1 ps wide. The least passing value is written. The bracket comes from the points already
-measured:
+Setup, hold, recovery, removal and the pulse widths share one search. Each round runs one deck a
+point with 3 candidates for each criterion, which splits the criterion's bracket 4 ways, and a
+point is done when every bracket is 0.1 ps wide. The least passing value is written. The
+bracket comes from the points already measured:
 
 .. list-table:: Brackets
    :header-rows: 1
@@ -847,8 +869,39 @@ each a round. A bracket whose candidates all pass, or all fail, is widened 4 tim
 and searched again. The pass-fail pattern must rise monotonically with the value, against the
 earlier rounds too, or the run stops with an error naming the deck. A point may take 14 rounds
 and 5 widenings, and a point that needs more stops the run with an error. Every widening is
-counted in the cell JSON's ``search``. The two criteria of recovery and removal share their decks while their
-brackets overlap. Every deck ends 4 ns after its last edge under test.
+counted in the cell JSON's ``search``. Every deck ends 4 ns after its last edge under test.
+
+Note that 0.1 ps is the search's resolution, not its accuracy. The copies of a deck share
+ngspice's time steps, so the boundary a copy sees can move by about 1 ps with the other
+candidates in its deck.
+
+Recovery and removal of a point are searched together, one deck a round, on the time from CLK's
+50% point to RESET_B's (negative when RESET_B leads). Three criteria are bisected in these decks:
+
+.. list-table:: Recovery and removal criteria
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - criterion
+     - a copy passes when
+     - gives
+   * - cleared
+     - Q ends at 0, from some time up
+     - removal's pass-fail, the least time seen to pass; recovery's pass-fail, the greatest time
+       seen to fail, negated
+   * - rail
+     - Q stays within 10% of its rail, from some time up
+     - removal's pushout
+   * - pushout
+     - Q ends at 1 and has crossed 50% in time, from some time down
+     - recovery's pushout, searched in the negated time
+
+A copy either captures the 1 or leaves Q cleared, so one boundary gives both pass-fail values.
+They come from the two ends of one bracket of at most 0.1 ps, so recovery's and removal's
+pass-fail values at a point add up to more than 0 and at most 0.1 ps. A candidate that two
+criteria propose is simulated once, so while the rail boundary is the cleared one, a round runs
+6 copies. The recovery and removal records both carry the counts of the shared search
+(``recovery_removal`` in ``search``).
 
 Grids
 -----
@@ -960,7 +1013,8 @@ add ``klu`` and ring decks ``autostop``. Times below are those of a deck's own t
      - RESET_B to Q and Q_N (clear and preset), one copy a side state and load
      - every output at the copy's load
    * - constraint.sp.j2
-     - a constraint's pass or fail at 3 candidate values, one copy each
+     - a constraint's pass or fail at 3 candidate values a criterion, one copy each (up to 9
+       in a recovery and removal deck, each copy with the measures of all three criteria)
      - every output at 1 fF; ends 4 ns after the last edge under test
    * - pin_cap.sp.j2
      - the charge a pin's source delivers over a rise and a fall, one copy a pin
@@ -1238,34 +1292,30 @@ The tables below give every column or top-level key of the files the flow reads 
      - the command
    * - ``key``
      - the model's key
-   * - ``chip``
-     - the check chip's number on stream 5, after the held-back chips
-   * - ``stream``
-     - 5
-   * - ``seed``
-     - the seed
-   * - ``name``
-     - the chip's description
-   * - ``G_sigma_G``
-     - the chip's G, in sigma_G
-   * - ``sigma_R_nominal``
-     - its sigma_R, in nominal sigma_R
-   * - ``stats``
-     - each sensor's sample count, mean, sigma and their standard errors
-   * - ``scores``
-     - each figure's sample value, model value, residual, allowance and verdict
+   * - ``model``
+     - the committed model's file
+   * - ``campaign``
+     - the main campaign whose dies were judged
+   * - ``scale``
+     - ``ci`` or ``paper``
+   * - ``dies``
+     - each die's number, G in sigma_G and sigma_R in nominal sigma_R (its truth), each
+       sensor's sample count, mean, sigma and their standard errors, and ``fab``, the die file
+       and CSV with their sha256
+   * - ``means``
+     - each die and sensor's sample mean, g, residual, standard error, allowance (three standard
+       errors), its share of the allowance and the verdict
+   * - ``sigmas``
+     - each die and sensor's sample sigma, h, residual, standard error, allowance and the
+       allowance as a share of h; no verdict
    * - ``within``
      - figures within their allowance
    * - ``figures``
-     - figures judged (8)
-   * - ``decks``
-     - decks run
-   * - ``core_seconds``
-     - their ngspice CPU time
+     - figures judged, the sample means (12 for 3 dies and 4 sensors)
+   * - ``worst``
+     - the figure with the largest share of its allowance
    * - ``commit``
      - the sources' commit
-   * - ``model``
-     - the committed model's file
 
 .. list-table:: est/die{k}.json
    :header-rows: 1
@@ -1414,7 +1464,8 @@ The tables below give every column or top-level key of the files the flow reads 
      - the clock and reset arcs with their tables, ns and pF
    * - ``constraints``
      - setup, hold, recovery, removal and min_pulse_width with their tables, both criteria and
-       the search's counts
+       the search's counts (recovery and removal each carry the counts of their one shared
+       search)
    * - ``capacitance``
      - each input pin's rise and fall capacitance, pF
    * - ``leakage``
@@ -1453,9 +1504,10 @@ table; the sections above describe how the figure is made.
      - ``make bar``, in ``make check``
      - the row ``plan:gate:estimate-bar`` must stand on signoff/pending, else ``make check``
        fails; a bar met while the row stands fails too
-   * - sensor model's check chip
-     - each sensor's sample mean and sigma (8 figures): within three standard errors of the
-       model
+   * - sensor model's check
+     - each set sensor's sample mean on each die of the main campaign (12 figures): within three
+       standard errors of g at the die's true G and sigma_R; the sample sigmas are printed beside
+       h and not judged
      - ``make estimate``, in ``make run``
      - ``make run`` fails naming the figures
    * - model design
@@ -1467,9 +1519,15 @@ table; the sections above describe how the figure is made.
      - ``make sensors-study``
      - the candidate is left out of the sensors
    * - ring reading
-     - dF of each deck as read, against 4 dropped and 12 counted periods: within 50 ppm
+     - on every deck, the every-stage reading within 50 ppm of 4 dropped and 12 counted periods,
+       both at the converged step, and at the production step no farther from the converged
+       reference than the reading in use plus 10 ppm
      - ``make ring-check``, outside CI
      - the reading is not adopted (reports/ring_check.md)
+   * - converged step
+     - one more halving of the reference's step moves dF by under 10 ppm, within three halvings
+     - ``make ring-check``, outside CI
+     - the check fails naming the decks
    * - three-level sensitivity
      - k from -1, 0 and +1 sigma_G against a least-squares fit through -1, -0.5, 0, +0.5 and +1:
        within 2% or 0.01 % per sigma_G, whichever is larger, and the same three sets chosen

@@ -26,6 +26,16 @@ RAIL_SHARE = 0.10         # removal: Q within 10% of its rail
 CONSTRAINT_LOAD_PF = 0.001   # every output, as the delay tables' first load
 READY_NS = 2.6            # set-up pulses are over and the data is set by then
 
+# Recovery and removal share one search, whose skew is the clear release's 50% point after the
+# clock edge's. Q stays cleared and near its rail from some skew up, but captures D in time from
+# some skew down, so pushout is searched in the negated skew. Recovery's pass-fail is the cleared
+# boundary read from its failing side.
+RR_SIGNS = {"cleared": 1, "rail": 1, "pushout": -1}
+RR_MIRRORS = {"captured": "cleared"}
+RR_READS = {"recovery": {"passfail": "captured", "pushout": "pushout"},
+            "removal": {"passfail": "cleared", "pushout": "rail"}}
+RR_KIND_SIGNS = {"recovery": -1, "removal": 1}   # each kind's skew in the deck's sense
+
 # (kind, data edge): (stored level before the edge, captured level)
 SH_CASES = {("setup", "rise"): (0, 1), ("setup", "fall"): (1, 0),
             ("hold", "rise"): (1, 0), ("hold", "fall"): (0, 1)}
@@ -106,17 +116,31 @@ class PointSearch:
 class Table:
     """One table to search: its axes (one or two), the deck of a point and its verdicts.
     deck(index, values, tag) -> Deck; verdicts(index, measures, count) -> {criterion: [bool]}.
-    A table of several criteria (recovery's pass-fail and pushout) searches each to its own
-    value, and one deck serves them all while their brackets overlap."""
+    A table of several criteria (recovery and removal) searches each to its own value, and one
+    deck serves them all, its copies shared where their brackets coincide.
+
+    A criterion of sign -1 passes at or below its threshold in the deck's values: it is
+    bisected, bracketed, floored and stored in the opposite sense, and the deck gets its values
+    negated. `wide` is one first bracket or {criterion: bracket}. `mirrors` ({name: criterion})
+    also stores, under name, the criterion's greatest failing value negated: the least value at
+    which the opposite verdict holds, read the other way."""
     name: str
     axes: list
     deck: object
     verdicts: object
     criteria: tuple = ("value",)
-    wide: tuple = (-WIDE_NS, WIDE_NS)
+    wide: tuple | dict = (-WIDE_NS, WIDE_NS)
     floor: float | None = None
-    values: dict = field(default_factory=dict)     # {criterion: {index: value}}
+    signs: dict = field(default_factory=dict)
+    mirrors: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)     # {criterion or mirror: {index: value}}
     stats: dict = field(default_factory=lambda: {"decks": 0, "widenings": 0, "points": 0})
+
+    def sign(self, criterion: str) -> int:
+        sign = self.signs.get(criterion, 1)
+        if sign not in (1, -1):
+            raise CharError(f"{self.name}: criterion {criterion} has sign {sign!r}, not 1 or -1")
+        return sign
 
     def indices(self) -> list:
         if len(self.axes) == 1:
@@ -145,7 +169,7 @@ class Table:
         got = self.values.get(criterion, {})
         src = self.sources(index)
         if not src:
-            return self.wide
+            return self.wide[criterion] if isinstance(self.wide, dict) else self.wide
         if len(src) == 2:
             (i, j) = index
             near = [got[(i - 1, j)], got[(i, j - 1)]]
@@ -177,6 +201,14 @@ def search(tables: list, runner, stream=None) -> dict:
     names = [t.name for t in tables]
     if len(set(names)) != len(names):
         raise CharError(f"tables repeat: {names}")
+    for t in tables:
+        unknown = sorted((set(t.signs) | set(t.mirrors.values())) - set(t.criteria))
+        if unknown:
+            raise CharError(f"{t.name}: signs or mirrors name {', '.join(unknown)}, not among "
+                            f"its criteria {', '.join(t.criteria)}")
+        if set(t.mirrors) & set(t.criteria):
+            raise CharError(f"{t.name}: a mirror takes the name of a criterion "
+                            f"({', '.join(sorted(set(t.mirrors) & set(t.criteria)))})")
     waiting = {(t.name, index): (t, index) for t in tables for index in t.indices()}
     total, active, rounds = len(waiting), {}, 0
     while waiting or active:
@@ -195,7 +227,8 @@ def search(tables: list, runner, stream=None) -> dict:
         # one deck a point under way
         decks, started = [], []
         for key, (table, index, bisections) in active.items():
-            values = sorted({v for b in bisections.values() if not b.done for v in b.values()})
+            values = sorted({table.sign(c) * v for c, b in bisections.items() if not b.done
+                             for v in b.values()})
             deck = table.deck(index, values,
                               f"r{max(b.rounds for b in bisections.values())}")
             decks.append(deck)
@@ -208,12 +241,15 @@ def search(tables: list, runner, stream=None) -> dict:
             verdicts = table.verdicts(index, measures, len(values))
             for c, bisection in bisections.items():
                 if not bisection.done:
-                    bisection.update(values, verdicts[c], deck.name)
+                    sign = table.sign(c)
+                    bisection.update([sign * v for v in values], verdicts[c], deck.name)
             table.stats["decks"] += 1
             if all(b.done for b in bisections.values()):
                 for c, bisection in bisections.items():
                     table.values.setdefault(c, {})[index] = bisection.value
                     table.stats["widenings"] += bisection.widenings
+                for name, c in table.mirrors.items():
+                    table.values.setdefault(name, {})[index] = -bisections[c].lo
                 table.stats["points"] += 1
                 del active[key]
         if stream is not None:
@@ -329,54 +365,47 @@ class ConstraintDecks:
         return deck, captured
 
     # recovery and removal on the clear pin
-    def recovery_removal(self, kind: str, rslew: float, cslew: float, skews: list,
-                         tag: str) -> Deck:
-        """The clear pin is released with its 50% point `skew` before (recovery) or after
-        (removal) the clock edge's, D held at 1, Q cleared before. Recovery passes when Q
-        captures the 1; removal when Q stays at 0. Both criteria are measured."""
+    def recovery_removal(self, rslew: float, cslew: float, skews: list, tag: str) -> Deck:
+        """The clear pin is released with its 50% point `skew` after the clock edge's (before
+        it when negative), D held at 1, Q cleared before. Every copy carries the measures of
+        all three criteria of RR_SIGNS."""
         c, p, V = self.cell, self.cell.prof, self.cell.vdd
         clear_ramp, clock_ramp = c.ramp(rslew), c.ramp(cslew)
         act, rel = c.clear_levels()
-        sign = -1 if kind == "recovery" else 1
-        lead = max([clock_ramp / 2] + [-sign * s + clear_ramp / 2 for s in skews])
-        trail = max([clock_ramp / 2] + [sign * s + clear_ramp / 2 for s in skews])
+        lead = max([clock_ramp / 2] + [-s + clear_ramp / 2 for s in skews])
+        trail = max([clock_ramp / 2] + [s + clear_ramp / 2 for s in skews])
         t_clock = 1.0 + lead
         stop = t_clock + trail + END_NS
         t_end = stop - 0.1
+        t_check = t_clock + (1 + PUSHOUT) * self.relaxed(1, cslew)
+        t_from = t_clock - clock_ramp / 2
         shared = {p["data"]: [(0, V)],
                   p["clock"]: [(0, 0)] + edge_points(t_clock, clock_ramp, 0, V)}
-        own = [{p["clear"]: [(0, act)] + edge_points(t_clock + sign * s, clear_ramp, act, rel)}
+        own = [{p["clear"]: [(0, act)] + edge_points(t_clock + s, clear_ramp, act, rel)}
                for s in skews]
-        measures = [self._find(k, "end", t_end) for k in range(len(skews))]
-        if kind == "recovery":
-            t_check = t_clock + (1 + PUSHOUT) * self.relaxed(1, cslew)
-            measures += [self._find(k, "chk", t_check) for k in range(len(skews))]
-            rule = (f"{self.pos} ends at 1 (pass-fail) and has also crossed 50% by "
-                    f"{number(t_check)} ns, the relaxed clock-to-Q plus {PUSHOUT:.0%} (pushout)")
-        else:
-            t_from = t_clock - clock_ramp / 2
-            measures += [f"k{k}_max MAX v(k{k}_{self.pos}) FROM={number(t_from)}n "
-                         f"TO={number(t_end)}n" for k in range(len(skews))]
-            rule = (f"{self.pos} ends at 0 (pass-fail) or stays within {RAIL_SHARE:.0%} of its "
-                    "rail (pushout)")
+        measures = [m for k in range(len(skews)) for m in
+                    (self._find(k, "end", t_end), self._find(k, "chk", t_check),
+                     f"k{k}_max MAX v(k{k}_{self.pos}) FROM={number(t_from)}n "
+                     f"TO={number(t_end)}n")]
         notes = [f"{p['clear']} slew {rslew:g} ns, {p['clock']} slew {cslew:g} ns (20-80%); "
-                 f"{p['data']} at 1; the copy's {p['clear']} release reaches 50% "
-                 f"{'before' if kind == 'recovery' else 'after'} the {p['clock']} edge's 50% "
-                 "point by its skew.", f"A copy passes when {rule}."]
-        return self._deck(f"{c.cell}.{kind}.r{rslew:g}.c{cslew:g}.{tag}",
-                          f"{kind} of {p['clear']} against {p['clock']}'s rise",
+                 f"{p['data']} at 1; the copy's {p['clear']} release reaches 50% its skew after "
+                 f"the {p['clock']} edge's 50% point, before it when the skew is negative.",
+                 f"Recovery: a copy passes when {self.pos} ends at 1 (pass-fail) and has also "
+                 f"crossed 50% by {number(t_check)} ns, the relaxed clock-to-Q plus "
+                 f"{PUSHOUT:.0%} (pushout).",
+                 f"Removal: a copy passes when {self.pos} ends at 0 (pass-fail) and stays within "
+                 f"{RAIL_SHARE:.0%} of its rail from {number(t_from)} ns (pushout)."]
+        return self._deck(f"{c.cell}.recovery_removal.r{rslew:g}.c{cslew:g}.{tag}",
+                          f"recovery and removal of {p['clear']} against {p['clock']}'s rise",
                           "skew (ns)", skews, notes, shared, own, measures, stop, cslew)
 
-    def recovery_removal_ok(self, kind: str, measures: dict, n: int) -> dict:
+    def recovery_removal_ok(self, measures: dict, n: int) -> dict:
+        """Each copy's verdict on the criteria of RR_SIGNS, in the deck's sense of the skew."""
         end = [measures[f"k{k}_end"] for k in range(n)]
         mid = self.cell.mid
-        if kind == "recovery":
-            return {"passfail": [v > mid for v in end],
-                    "pushout": [v > mid and measures[f"k{k}_chk"] > mid
-                                for k, v in enumerate(end)]}
-        return {"passfail": [v < mid for v in end],
-                "pushout": [measures[f"k{k}_max"] <= RAIL_SHARE * self.cell.vdd
-                            for k in range(n)]}
+        return {"cleared": [v < mid for v in end],
+                "rail": [measures[f"k{k}_max"] <= RAIL_SHARE * self.cell.vdd for k in range(n)],
+                "pushout": [v > mid and measures[f"k{k}_chk"] > mid for k, v in enumerate(end)]}
 
     # pulse widths
     PULSES = {  # case: (pin, level of the pulse, level of the other pin, final Q of a long pulse)
@@ -448,18 +477,46 @@ def setup_hold_tables(decks: ConstraintDecks, constrained: list, related: list) 
     return tables
 
 
-def recovery_removal_tables(decks: ConstraintDecks, constrained: list, related: list) -> list:
-    tables = []
-    for kind in ("recovery", "removal"):
-        def deck(index, values, tag, kind=kind):
-            return decks.recovery_removal(kind, constrained[index[0]], related[index[1]], values,
-                                          tag)
+def recovery_removal_table(decks: ConstraintDecks, name: str, constrained: list, related: list,
+                           kinds: tuple = ("recovery", "removal"),
+                           near: float | None = None) -> Table:
+    """One search of the criteria that `kinds` read (RR_READS). With `near`, a value of the one
+    kind named, in that kind's sense, every criterion's first bracket lies MARGIN_NS either side
+    of it. A search of one kind names it in its decks' tags, so that a recovery and a removal
+    point at the same slews can run in one batch."""
+    unknown = [kind for kind in kinds if kind not in RR_READS]
+    if unknown or not kinds:
+        raise CharError(f"{name}: kinds {', '.join(kinds) or 'none'}; recovery and removal are "
+                        "the kinds of this search")
+    wanted = {RR_MIRRORS.get(key, key) for kind in kinds for key in RR_READS[kind].values()}
+    criteria = tuple(c for c in RR_SIGNS if c in wanted)
+    mirrors = {m: c for m, c in RR_MIRRORS.items()
+               if any(m in RR_READS[kind].values() for kind in kinds)}
+    wide = (-WIDE_NS, WIDE_NS)
+    if near is not None:
+        if len(kinds) != 1:
+            raise CharError(f"{name}: a first bracket near {near:g} ns is for one kind, not "
+                            f"{', '.join(kinds)}")
+        centre = {c: RR_SIGNS[c] * RR_KIND_SIGNS[kinds[0]] * near for c in criteria}
+        wide = {c: (v - MARGIN_NS, v + MARGIN_NS) for c, v in centre.items()}
 
-        def ok(index, measures, n, kind=kind):
-            return decks.recovery_removal_ok(kind, measures, n)
-        tables.append(Table(kind, [constrained, related], deck, ok,
-                            criteria=("passfail", "pushout")))
-    return tables
+    both = set(kinds) == set(RR_READS)
+
+    def deck(index, values, tag):
+        return decks.recovery_removal(constrained[index[0]], related[index[1]], values,
+                                      tag if both else f"{kinds[0]}.{tag}")
+
+    def ok(index, measures, n):
+        return decks.recovery_removal_ok(measures, n)
+    return Table(name, [constrained, related], deck, ok, criteria=criteria, wide=wide,
+                 signs={c: RR_SIGNS[c] for c in criteria}, mirrors=mirrors)
+
+
+def recovery_removal_values(table: Table, kind: str, index: tuple | None = None) -> dict:
+    """{passfail, pushout} of one kind from a searched table: grids, or one point's values."""
+    if index is None:
+        return {name: grid_of(table, key) for name, key in RR_READS[kind].items()}
+    return {name: table.values[key][index] for name, key in RR_READS[kind].items()}
 
 
 def pulse_cases(prof: dict, pin: str, table: str) -> list:
@@ -513,12 +570,15 @@ def _definition(kind: str, pos: str) -> str:
                 f"level and crosses 50% within the relaxed clock-to-Q plus {PUSHOUT:.0%}")
     if kind == "recovery":
         return ("least time from the clear release's 50% point to the clock edge's at which "
-                f"{pos} captures D = 1: pass-fail, {pos} ends at 1; pushout, {pos} also crosses "
-                f"50% within the relaxed clock-to-Q plus {PUSHOUT:.0%}; the greater is written")
+                f"{pos} captures D = 1: pass-fail, {pos} does not end at 0, the failing side of "
+                f"removal's pass-fail boundary in the decks they share; pushout, {pos} ends at 1 "
+                f"and crosses 50% within the relaxed clock-to-Q plus {PUSHOUT:.0%}; the greater "
+                "is written")
     if kind == "removal":
         return ("least time from the clock edge's 50% point to the clear release's at which "
-                f"{pos} stays cleared with D = 1: pass-fail, {pos} ends at 0; pushout, {pos} "
-                f"stays within {RAIL_SHARE:.0%} of its rail; the greater is written")
+                f"{pos} stays cleared with D = 1: pass-fail, {pos} ends at 0, searched in the "
+                f"decks recovery shares; pushout, {pos} stays within {RAIL_SHARE:.0%} of its "
+                "rail; the greater is written")
     return ("least width between the pulse's 50% points, each edge with the slope of its slew "
             "(a triangle short of the far rail when narrower than the ramp), after which the "
             "cell ends as after a long pulse; the worst case is written")
@@ -551,8 +611,9 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
         tables += setup_hold_tables(decks, grids["constraints"]["constrained"],
                                     grids["constraints"]["related"])
     if want["recovery"]:
-        tables += recovery_removal_tables(decks, grids["recovery"]["constrained"],
-                                          grids["recovery"]["related"])
+        tables.append(recovery_removal_table(decks, "recovery_removal",
+                                             grids["recovery"]["constrained"],
+                                             grids["recovery"]["related"]))
     cases = {(c["pin"], tab): pulse_cases(p, c["pin"], tab)
              for c in want["pulse"] for tab in c["tables"]}
     if cases:
@@ -581,7 +642,7 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
     for c in want["recovery"]:
         kind = c["timing_type"].split("_")[0]
         axes = grids["recovery"]
-        criteria = {name: grid_of(by_name[kind], name) for name in ("passfail", "pushout")}
+        criteria = recovery_removal_values(by_name["recovery_removal"], kind)
         table, pick = worse(criteria)
         out.append(dict(c, template=axes["template"], constrained_slews=axes["constrained"],
                         related_slews=axes["related"],
@@ -589,7 +650,7 @@ def measure(cell: Cell, shipped, runner, groups: tuple, grids: dict, stream) -> 
                         taken_from=pick,
                         definition=_definition(kind, pos) + f"; bisected to {RESOLUTION_PS} ps; "
                         f"outputs at {CONSTRAINT_LOAD_PF} pF",
-                        search=stats([kind])))
+                        search=stats(["recovery_removal"])))
     for c in want["pulse"]:
         tables_out, by_case, picks, names = {}, {}, {}, []
         for tab in c["tables"]:

@@ -275,14 +275,8 @@ def direct_values(kit: Kit, shipped, vdd: float, temp: float, points: list, runn
                 mine.append(constraint.Table(f"{p.name}/{case}", [[p.constrained]], deck, ok,
                                              wide=wide, floor=0.0))
         else:
-            def deck(index, values, tag, kind=p.kind, x=p.constrained, y=p.related,
-                     d=cell_decks):
-                return d.recovery_removal(kind, x, y, values, tag)
-
-            def ok(index, measures, n, kind=p.kind, d=cell_decks):
-                return d.recovery_removal_ok(kind, measures, n)
-            mine = [constraint.Table(p.name, [[p.constrained], [p.related]], deck, ok,
-                                     criteria=("passfail", "pushout"), wide=wide)]
+            mine = [constraint.recovery_removal_table(cell_decks, p.name, [p.constrained],
+                                                      [p.related], (p.kind,), near=p.table_ns)]
         own.append(mine)
         tables += mine
     constraint.search(tables, runner, stream)
@@ -292,7 +286,7 @@ def direct_values(kit: Kit, shipped, vdd: float, temp: float, points: list, runn
         if p.related is None:
             values = {t.name.rsplit("/", 1)[1]: t.values["value"][(0,)] for t in mine}
         else:
-            values = {c: mine[0].values[c][(0, 0)] for c in mine[0].criteria}
+            values = constraint.recovery_removal_values(mine[0], p.kind, (0, 0))
         (value,), (pick,) = constraint.worse({k: [v] for k, v in values.items()})
         out.append({"value": value, "taken_from": pick, "values": values,
                     "decks": sum(t.stats["decks"] for t in mine),
