@@ -475,9 +475,12 @@ models/{key}.json.
 The model's key is its scale and set, then the first 12 hex digits of the sha256 of every input
 that shapes it: stages, sensors, supplies, kit and corner, sigma_G and sigma_R, seed and streams,
 the design, the ring reading, the window, the bytes of the ring, chain and stage templates, the
-stage netlists, ngspice's version and the bytes of the .spiceinit, OSDI models and every file a
-ring deck includes. A change to any of them changes the key, and a command that needs the model
-then stops with an error naming ``make model``.
+stage netlists, ngspice's version, the bytes of the .spiceinit, OSDI models and every file a
+ring deck includes, and the text of one ring deck of each type with fixed global offsets (0.7,
+-1.3, 0.9 and -0.6 sigma_G) and the per-transistor offsets of a training chip's first instance.
+The last covers the code that draws offsets and writes them into a deck, which changes every
+training deck but no nominal one. A change to any of them changes the key, and a command that
+needs the model then stops with an error naming ``make model``.
 
 ``murocor estimate --check-model`` (in ``make run``) holds the committed model against the dies
 of the main campaign, the one ``--campaign main`` names at the model's scale, and runs no deck.

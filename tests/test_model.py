@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from murocor import fab
+from murocor import netlist as nl
 from murocor import sensors as S
 from murocor.estimate import model as M
 from murocor.estimate import run as R
@@ -267,6 +268,44 @@ def test_the_key_follows_a_one_byte_change_to_a_ring_template(kit, tmp_path, mon
     ring.write_bytes(ring.read_bytes().replace(b"ring of", b"ring  of", 1))
     monkeypatch.setattr(T, "DECKS", copy)
     assert M.model_key(T.model_inputs(kit, tmp_path, "ci", "estimation", 11)) != key
+
+
+def _one_l_from_its_vth(original):
+    """fab.offsets with one device's L taken from its Vth's normal draw."""
+    def offsets(*args, **kwargs):
+        out = original(*args, **kwargs)
+        (name, (dvth, _)), = list(out[0].items())[:1]
+        out[0][name] = (dvth, dvth / S.SIGMA_R["vth_n"] * S.SIGMA_R["l_n"])
+        return out
+    return offsets
+
+
+@pytest.mark.parametrize("change", ["none", "draw", "writer"])
+def test_the_key_follows_how_offsets_are_drawn_and_written(kit, tmp_path, monkeypatch, change):
+    """The nominal decks and the templates are the same in all three cases; only the offset
+    decks differ."""
+    fake_roset(kit, tmp_path)
+    inputs = T.model_inputs(kit, tmp_path, "ci", "estimation", 11)
+    assert sorted(inputs["offset_decks"]) == sorted({fab.parse_sensor(x)[0]
+                                                     for x in inputs["sensors"]})
+    if change == "draw":
+        monkeypatch.setattr(fab, "offsets", _one_l_from_its_vth(fab.offsets))
+    elif change == "writer":
+        monkeypatch.setattr(nl, "_format", lambda x: f"{x:.8g}")
+    again = T.model_inputs(kit, tmp_path, "ci", "estimation", 11)
+    assert {k: v for k, v in again.items() if k != "offset_decks"} == \
+        {k: v for k, v in inputs.items() if k != "offset_decks"}
+    if change == "none":
+        assert M.model_key(again) == M.model_key(inputs)
+    else:
+        assert all(again["offset_decks"][t] != inputs["offset_decks"][t]
+                   for t in inputs["offset_decks"])
+        assert M.model_key(again) != M.model_key(inputs)
+
+
+def test_the_key_offsets_are_away_from_zero():
+    assert all(abs(x) >= 0.5 for x in T.KEY_G_SIGMA_G)
+    assert len(set(T.KEY_G_SIGMA_G)) == len(T.KEY_G_SIGMA_G) == len(S.PARAMS)
 
 
 @pytest.mark.parametrize("change", [dict(seed=12), dict(scale="paper"), dict(set_name="eq4-best"),

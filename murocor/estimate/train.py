@@ -18,6 +18,7 @@ from . import model as M
 DECKS = Path(S.__file__).with_name("decks")
 DECK_TEMPLATES = ("ring.sp.j2", "chain.sp.j2", "ro_stage.subckt.j2")
 CUBIC_POINTS = 70
+KEY_G_SIGMA_G = (0.7, -1.3, 0.9, -0.6)   # the key's offset decks
 SET_SIZE = 4
 
 
@@ -33,6 +34,21 @@ def simulator_files(kit: Kit, stages: int, types: list, vdd: float) -> dict:
         deck = bench.ring_deck(t, vdd, "key", "key", 1.0, 1.0, 1.0)
         files += [f for f in included_files(deck.text, kit.sourcepath()) if f not in files]
     return {f.name: hashlib.sha256(f.read_bytes()).hexdigest() for f in files}
+
+
+def offset_deck_hashes(kit: Kit, stages: int, types: list, vdd: float, seed: int) -> dict:
+    """sha256 of one ring deck of each type with fixed non-zero global offsets and per-transistor
+    offsets drawn as a training chip's first instance draws them, so that a change in how offsets
+    are drawn or written into a deck moves the key."""
+    bench = S.Bench(kit, stages)
+    g = offsets_in(KEY_G_SIGMA_G)
+    out = {}
+    for t in types:
+        draw = fab.offsets(seed, 1, t.name, 1, stages, fab.devices_of(kit, t), dict(S.SIGMA_R),
+                           stream=fab.STREAM_TRAINING)
+        deck = bench.ring_deck(t, vdd, "key", "key", 1.0, 1.0, 1.0, offsets=g, per_stage=draw)
+        out[t.name] = hashlib.sha256(deck.text.encode()).hexdigest()
+    return out
 
 
 def model_inputs(kit: Kit, build: Path, scale: str, set_name: str, seed: int,
@@ -58,7 +74,9 @@ def model_inputs(kit: Kit, build: Path, scale: str, set_name: str, seed: int,
             "stage_netlists": {n: S.design_hash(kit, all_types[n]) for n in names},
             "simulator": ngspice_version(),
             "simulator_files": simulator_files(kit, stages, [all_types[n] for n in names],
-                                               supplies[0])}
+                                               supplies[0]),
+            "offset_decks": offset_deck_hashes(kit, stages, [all_types[n] for n in names],
+                                               supplies[0], seed)}
 
 
 def offsets_in(g_sigma_g) -> nl.Offsets:
