@@ -445,7 +445,13 @@ landing.
      - high
      - The check on fab's dies claims the means only; sigmas are printed with their allowance
        as a share of h; an own test plants a doubled h.
-     - Not built: ``plan:estimate:check-on-fab-dies``.
+     - ``make estimate`` in ``make run`` (12 means of the main campaign's 3 dies, no deck run;
+       reports/estimate.md, "The check on the main campaign's dies");
+       tests/test_model.py::test_one_mean_just_past_its_allowance_fails_the_check,
+       ::test_the_worst_mean_is_found_in_either_order_of_dies and
+       ::test_a_die_the_check_cannot_use_is_refused; tests/test_estimate.py::test_one_die_of_the_check_by_hand;
+       the doubled h, tests/test_estimate.py::test_the_check_catches_one_sensors_h_doubled, is a
+       listed miss: ``plan:estimate:check-sigmas``.
    * - R6-4
      - The budget table's targets did not add up to its total.
      - medium

@@ -96,6 +96,63 @@ held at all 81 points (recovery's pushout 3.5 to 68.1 ps above its pass-fail val
 equal), and removal's pass-fail value lay within 0.94 ps of minus recovery's at every point: both
 are the one release time, against the clock edge, at which the cell stops capturing the 1.
 
+### One search for both
+
+Recovery and removal now share one search (reference manual, "Characterisation"). Its tables
+were compared with the two separate searches, whole, on the 9 x 9 grid: the old ones from `make
+run` at commit e1c16cb (8 jobs), the new from `make char JOBS=2` at commit 442e2c1 (its working
+tree differed in murocor/estimate/train.py alone, which char does not import). A separate rerun of
+the new code with 2 jobs in a build folder of its own gave the same values. The written recovery
+values (pushout at every point) agree within the search's 0.1 ps at 66 of 81 points and differ by
+at most 0.39 ps; the written removal values (pass-fail, equal to the rail criterion at every
+point) agree at 23 of 81 and differ by at most 1.09 ps, +0.19 ps on average. The shared search
+took 345 decks against 345 and 344, and 7 widenings against 6 and 10.
+
+Recovery, new minus old (ps); rows RESET_B slew, columns CLK slew (ns):
+
+| RESET_B \ CLK | 0.0186 | 0.08082 | 0.14304 | 0.26748 | 0.51636 | 0.88968 | 1.263 | 1.8852 | 2.5074 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | -0.00 | +0.02 | +0.05 | -0.01 | -0.02 | -0.03 | +0.09 | -0.00 | -0.00 |
+| 0.14304 | -0.06 | -0.04 | -0.01 | -0.07 | -0.08 | -0.02 | +0.23 | -0.18 | +0.06 |
+| 0.20526 | +0.01 | +0.03 | +0.06 | +0.00 | -0.00 | -0.00 | -0.06 | -0.11 | -0.00 |
+| 0.26748 | -0.02 | -0.30 | +0.23 | -0.03 | -0.03 | +0.01 | +0.04 | -0.19 | +0.03 |
+| 0.39192 | -0.08 | +0.34 | -0.03 | -0.09 | -0.09 | +0.02 | -0.02 | -0.08 | +0.01 |
+| 0.51636 | -0.04 | -0.01 | +0.01 | -0.05 | -0.05 | +0.04 | -0.00 | +0.17 | -0.04 |
+| 0.88968 | -0.00 | +0.02 | -0.06 | -0.11 | -0.02 | +0.07 | -0.08 | -0.04 | +0.39 |
+| 1.263 | +0.16 | -0.02 | +0.00 | +0.05 | +0.04 | +0.03 | -0.02 | -0.01 | +0.33 |
+| 2.5074 | -0.00 | +0.22 | -0.06 | -0.21 | +0.18 | +0.08 | +0.02 | +0.03 | +0.03 |
+
+Removal, new minus old (ps); rows RESET_B slew, columns CLK slew (ns):
+
+| RESET_B \ CLK | 0.0186 | 0.08082 | 0.14304 | 0.26748 | 0.51636 | 0.88968 | 1.263 | 1.8852 | 2.5074 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | +0.00 | -0.06 | +0.12 | +0.31 | +0.02 | -0.07 | +0.05 | -0.06 | -0.04 |
+| 0.14304 | -0.37 | +0.07 | +0.45 | +0.24 | -0.15 | -0.14 | -0.24 | +0.06 | +0.11 |
+| 0.20526 | -0.15 | +0.18 | +0.17 | -0.04 | -0.13 | +0.17 | -0.26 | -0.17 | +0.36 |
+| 0.26748 | +0.26 | +0.40 | +0.59 | +0.47 | +0.58 | +0.39 | -0.05 | +0.31 | +0.19 |
+| 0.39192 | +0.09 | -0.27 | +0.62 | +0.60 | +0.41 | +0.32 | +0.08 | -0.10 | -0.21 |
+| 0.51636 | +0.12 | -0.04 | +0.55 | +0.73 | +0.94 | +0.15 | +0.02 | +0.38 | +0.19 |
+| 0.88968 | -0.19 | -0.25 | +0.14 | +0.73 | +0.84 | +0.74 | +0.71 | +0.28 | -0.22 |
+| 1.263 | +0.10 | +0.04 | +0.23 | +0.92 | +0.93 | +0.63 | +0.40 | +0.17 | +0.01 |
+| 2.5074 | -0.13 | +0.00 | -0.21 | +0.58 | +1.09 | -0.00 | -0.04 | +0.03 | +0.07 |
+
+The differences are the decks' own, not the search's. The copies of a deck share ngspice's time
+steps, so the boundary one copy sees moves with the other candidates in its deck: at RESET_B
+slew 2.5074 ns and CLK slew 0.51636 ns, a release 466.0, 466.3 or 466.6 ps before CLK stays
+cleared when its copy runs alone and captures when one more copy, released 503.3 ps before CLK,
+runs beside it. Single-copy decks in the old recovery form, the old removal form and the new form
+agree with each other there. The separate searches showed the same effect: their two pass-fail
+values should add up to more than 0 and at most 0.1 ps at every point, because they are the two
+sides of one capture boundary, but they summed to -0.94 to +0.47 ps and lay outside that range at
+64 of 81 points. The shared search reads both from one bracket, so its sums lie between 0.027 and
+0.100 ps. Each removal difference above is minus recovery's pass-fail difference plus the change
+of that sum. The 0.1 ps resolution is therefore finer than the decks resolve, by about a
+picosecond; this stands on signoff/pending as `plan:char:copies-share-steps`.
+
+The unseen-point gate on the new search's library (`python -m murocor.char.unseen --jobs 2`, the
+separate build folder) found 15 points, none missed, in 128 decks; recovery's errors there were
+1.10, 4.50 and 3.90 ps and removal's 1.20, 4.60 and 4.40 ps, within 0.2 ps of the old search's.
+
 ## min_pulse_width on CLK and RESET_B
 
 A table holds the cell's own least width, so a pulse 30% shorter disturbs the cell.
