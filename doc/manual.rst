@@ -315,17 +315,22 @@ sigma_G, and c its curvature in % per sigma_G squared. One ring of each type at 
 2 ps step and its frequency difference written to timestep.json.
 
 The ring check (``make ring-check``, not run by CI) runs every sensor's decks, die 1's samples of
-the main campaign and the screening's weak-device points of ro4 and ro5 in three readings: as
-above, read at every stage (1 period dropped and 1 counted at each stage's node, averaged), and a
-reference of 4 dropped and 12 counted periods. The reference is then run again with the time step
-halved until one more halving moves dF by under 10 ppm of frequency, at most three halvings. The
-finer step of that pair is the deck's converged step, and a deck that has not converged after the
-third halving is an error naming it. The every-stage reading is run at the converged step too.
+the main campaign and the screening's weak-device points of ro4 and ro5 in the reading above and
+in two candidates to replace it: read at every stage (1 period dropped and 1 counted at each
+stage's node, averaged), and started from the running state (every node that no source drives,
+the ring's own and each stage's internal ones, set by ``.ic`` to its volts in the nominal ring
+when stage 0's node falls through VDD/2 for the third time; then 1 period dropped and 3 counted
+at stage 0's node). The nominal ring's state comes from one deck a sensor at the production step.
+Each deck also runs with a reference of 4 dropped and 12 counted periods, and the reference is
+run again with the time step halved until one more halving moves dF by under 10 ppm of
+frequency, at most three halvings. The finer step of that pair is the deck's converged step, and
+a deck that has not converged after the third halving is an error naming it. Both candidates are
+run at the converged step too.
 
 Two conditions keep the error of the window apart from the error of the step. At the converged
-step, the every-stage reading must lie within 50 ppm of the reference. At the production step, it
-must lie no farther from the converged reference than the reading above plus 10 ppm. Both must
-hold on every deck before the every-stage reading replaces the one above. The check also lists
+step, a candidate must lie within 50 ppm of the reference. At the production step, it must lie no
+farther from the converged reference than the reading above plus 10 ppm. Both must hold on every
+deck before a candidate replaces the reading above, the every-stage reading first. The check also lists
 each deck's production-step error (the reference at the production step against the converged
 reference) with what that error alone would move in G through the linear inverse of the
 estimation set's gain, and sets the three-level k beside a least-squares fit through four
@@ -474,7 +479,7 @@ models/{key}.json.
 
 The model's key is its scale and set, then the first 12 hex digits of the sha256 of every input
 that shapes it: stages, sensors, supplies, kit and corner, sigma_G and sigma_R, seed and streams,
-the design, the ring reading, the window, the bytes of the ring, chain and stage templates, the
+the design, the ring reading and its start, the window, the bytes of the ring, chain and stage templates, the
 stage netlists, ngspice's version, the bytes of the .spiceinit, OSDI models and every file a
 ring deck includes, and the text of one ring deck of each type with fixed global offsets (0.7,
 -1.3, 0.9 and -0.6 sigma_G) and the per-transistor offsets of a training chip's first instance.
@@ -1522,9 +1527,9 @@ table; the sections above describe how the figure is made.
      - ``make sensors-study``
      - the candidate is left out of the sensors
    * - ring reading
-     - on every deck, the every-stage reading within 50 ppm of 4 dropped and 12 counted periods,
-       both at the converged step, and at the production step no farther from the converged
-       reference than the reading in use plus 10 ppm
+     - on every deck, a candidate reading (every stage, or the running start) within 50 ppm of
+       4 dropped and 12 counted periods, both at the converged step, and at the production step
+       no farther from the converged reference than the reading in use plus 10 ppm
      - ``make ring-check``, outside CI
      - the reading is not adopted (reports/ring_check.md)
    * - converged step

@@ -43,7 +43,10 @@ def sets_of(vectors: dict, size: int = 4) -> dict:
             "eq4-worst": scored[-1]["set"]}
 
 
-READINGS = {"today": S.READING, "stages": S.EVERY_STAGE, "ref": S.REFERENCE}
+READINGS = {"today": S.READING, "stages": S.EVERY_STAGE, "running": S.RUNNING,
+            "ref": S.REFERENCE}
+CANDIDATES = ("stages", "running")    # in the order they would be adopted
+CANDIDATE_NAMES = {"stages": "the every-stage reading", "running": "the running start"}
 HALVINGS = 3             # of the production step, at most, for the converged reference
 CONVERGED_PPM = 10.0     # one more halving moves the reference's dF by less than this
 STEP_MARGIN_PPM = 10.0   # a new reading may lie this much farther from it than murocor's
@@ -159,7 +162,7 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
                               S.weak_decks(kit, study, by_type[ro], WEAK_VDD, r, j)[index][1]))
     measured = Measured(study.runner, study.frequency, nominal, stream)
     measured.run([(it, r, 0) for it in items for r in READINGS],
-                 "sensor and screening decks, three readings at the production step")
+                 "sensor and screening decks, four readings at the production step")
 
     # sensitivities and sets from the production step
     rows, k_rows, vectors = [], [], {"k3": {}, "k4": {}, "ref4": {}}
@@ -188,6 +191,7 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
                          S.SIGMA_G, S.SIGMA_R, False, None, chosen)
     campaign = fab.Campaign(kit, inputs, build, jobs, stream)
     campaign.study.nominal.update(study.nominal)
+    campaign.study.states.update(study.states)
     die = MAIN["die"]
     samples = []
     for sensor in inputs.sensors:
@@ -199,7 +203,7 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
                                 campaign.sample_deck(sensor, die, i, offsets, reading=r,
                                                      halvings=j)))
     measured.run([(it, r, 0) for it in samples for r in READINGS],
-                 f"samples of die {die} ({', '.join(chosen)}), three readings at the production "
+                 f"samples of die {die} ({', '.join(chosen)}), four readings at the production "
                  "step")
     sensor_items = [it for it in items if it.part == "sensors"]
     screening_items = [it for it in items if it.part == "screening"]
@@ -223,8 +227,8 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
         waiting = still
         if not waiting:
             break
-    measured.run([(it, "stages", halved[it.key]) for it in gated if it.key in halved],
-                 "every-stage reading at each deck's converged step")
+    measured.run([(it, c, halved[it.key]) for it in gated if it.key in halved
+                  for c in CANDIDATES], "the candidate readings at each deck's converged step")
 
     # judged deck by deck
     gain = vectors["k3"]
@@ -240,21 +244,23 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
             continue
         conv = track[it.key][j]
         row.update(converged=True, halvings=j, converged_step_ps=steps[it.sensor] / 2 ** j,
-                   df_converged=conv, df_stages_converged=measured.df(it, "stages", j))
-        row["window_ppm"] = ppm(row["df_stages_converged"], conv)
+                   df_converged=conv)
         row["error_today_ppm"] = ppm(row["df_today"], conv)
-        row["error_stages_ppm"] = ppm(row["df_stages"], conv)
-        row["step_excess_ppm"] = row["error_stages_ppm"] - row["error_today_ppm"]
+        for c in CANDIDATES:
+            row[f"df_{c}_converged"] = measured.df(it, c, j)
+            row[f"window_{c}_ppm"] = ppm(row[f"df_{c}_converged"], conv)
+            row[f"error_{c}_ppm"] = ppm(row[f"df_{c}"], conv)
+            row[f"excess_{c}_ppm"] = row[f"error_{c}_ppm"] - row["error_today_ppm"]
+            row[f"window_{c}_within"] = row[f"window_{c}_ppm"] <= LIMIT_PPM
+            row[f"step_{c}_within"] = step_within(row[f"error_{c}_ppm"], row["error_today_ppm"])
         row["step_error_ppm"] = ppm(row["df_ref"], conv)
-        row["window_within"] = row["window_ppm"] <= LIMIT_PPM
-        row["step_within"] = step_within(row["error_stages_ppm"], row["error_today_ppm"])
         row["step_error_G"] = effect_on_g(gain, chosen, it.sensor, row["df_ref"] - conv)
         rows.append(row)
 
     judged = [r for r in rows if r["part"] != "nominal"]
     unconverged = [r for r in judged if not r["converged"]]
-    kept = (not unconverged and all(r["window_within"] for r in judged)
-            and all(r["step_within"] for r in judged))
+    kept = {c: (not unconverged and all(r[f"window_{c}_within"] for r in judged)
+                and all(r[f"step_{c}_within"] for r in judged)) for c in CANDIDATES}
     return {"generated_by": "python -m murocor.ring_check (murocor/ring_check.py)",
             "commit": commit, "stages": STAGES, "supplies": vdds,
             "readings": {r: S.reading_record(x) for r, x in READINGS.items()},
@@ -263,7 +269,7 @@ def run(kit: Kit, build: Path, jobs: int, stream=None) -> dict:
             "rows": rows, "k_rows": k_rows, "sets": sets,
             "estimation_set_sampled": chosen,
             "unconverged": [f"{r['sensor']} {r['deck']}" for r in unconverged],
-            "every_stage_kept": kept,
+            "kept": kept, "adopted": next((c for c in CANDIDATES if kept[c]), None),
             "three_levels_kept": (all(r["within"] for r in k_rows)
                                   and sets["k3"] == sets["k4"]),
             "decks": measured.decks,
@@ -303,57 +309,65 @@ def report(check: dict) -> str:
            f"Generated by `{check['generated_by'].split(' (')[0]}` at commit {check['commit']} "
            f"({check['decks']} decks, {check['stages']} stages, supplies "
            f"{', '.join(f'{v:g}' for v in check['supplies'])} V); do not edit.", "",
-           f"Each of the {len(judged)} decks below ran with its nominal ring in three readings at "
+           f"Each of the {len(judged)} decks below ran with its nominal ring in four readings at "
            f"the production step: as murocor reads it ({_reading(check, 'today')}), read at every "
-           f"stage ({_reading(check, 'stages')}, the periods averaged over the nodes) and with the "
-           f"reference ({_reading(check, 'ref')}). The reference then ran at the step halved "
-           f"until one more halving moved dF by under {check['converged_ppm']:g} ppm of "
-           f"frequency, at most {check['halvings']} halvings; the finer step of that pair is the "
-           "deck's converged step, and the every-stage reading ran there too. dF is taken from "
-           "each reading's own nominal ring at the same step.", "",
+           f"stage ({_reading(check, 'stages')}, the periods averaged over the nodes), from the "
+           f"running state ({_reading(check, 'running')}, every node of the ring starting at its "
+           "volts in the nominal ring, taken when stage 0's node falls through VDD/2 for the "
+           f"third time) and with the reference ({_reading(check, 'ref')}). The reference then ran "
+           f"at the step halved until one more halving moved dF by under "
+           f"{check['converged_ppm']:g} ppm of frequency, at most {check['halvings']} halvings; "
+           "the finer step of that pair is the deck's converged step, and both candidate "
+           "readings ran there too. dF is taken from each reading's own nominal ring at the same "
+           "step.", "",
            "Two conditions hold the errors of the window and of the step apart. The window: at "
-           f"the converged step the every-stage reading lies within {limit:g} ppm of the "
-           f"reference. The step: at the production step the every-stage reading lies no farther "
-           f"from the converged reference than murocor's reading plus {margin:g} ppm. The "
-           "every-stage reading replaces murocor's only when both hold on every deck.", ""]
-    body = []
-    for part, what in (("sensors", "16 offset decks"), ("fab", "20 instances of die 1"),
-                       ("screening", "weak-device points")):
-        for sensor in dict.fromkeys(r["sensor"] for r in judged if r["part"] == part):
-            mine = [r for r in done if r["part"] == part and r["sensor"] == sensor]
-            cells = [part, sensor, f"{len(mine)} ({what})"]
-            if not mine:
-                body.append(cells + ["not converged"] + [""] * 6)
-                continue
-            steps = sorted({r["converged_step_ps"] for r in mine})
-            cells.append(", ".join(f"{x:g}" for x in steps))
-            for field in ("window_ppm", "step_excess_ppm", "step_error_ppm"):
-                row = largest(mine, field)
-                cells += [f"{row[field]:+.1f}" if field == "step_excess_ppm"
-                          else f"{row[field]:.1f}", row["deck"]]
-            body.append(cells)
-    out += _table(["part", "sensor", "decks", "converged step ps", "window: largest ppm", "at",
-                   "step: largest excess ppm", "at", "production step's own error ppm", "at"],
-                  body)
-    out += ["", "The step's excess is the every-stage reading's distance from the converged "
-            "reference less murocor's, both at the production step.", ""]
+           f"the converged step a candidate lies within {limit:g} ppm of the reference. The step: "
+           "at the production step it lies no farther from the converged reference than "
+           f"murocor's reading plus {margin:g} ppm. A candidate replaces murocor's reading only "
+           "when both hold on every deck, the every-stage reading first.", ""]
     if check["unconverged"]:
         out += [f"{len(check['unconverged'])} decks did not converge in "
-                f"{check['halvings']} halvings: {', '.join(check['unconverged'])}. The "
-                "every-stage reading cannot be judged on them.", ""]
-    if done:
-        window = largest(done, "window_ppm")
-        over = [r for r in done if not r["window_within"]]
-        out.append(f"The window: the largest difference is {window['window_ppm']:.1f} ppm "
-                   f"({window['sensor']}, {window['deck']}), and {len(over)} of {len(done)} "
-                   f"decks lie beyond {limit:g} ppm.")
-        excess = largest(done, "step_excess_ppm")
-        over = [r for r in done if not r["step_within"]]
-        out.append(f"The step: the largest excess is {excess['step_excess_ppm']:+.1f} ppm "
-                   f"({excess['sensor']}, {excess['deck']}), and {len(over)} of {len(done)} "
-                   f"decks lie beyond {margin:g} ppm.")
-    out += ["", "The every-stage reading is " + ("kept." if check["every_stage_kept"] else
-                                                "not kept."), ""]
+                f"{check['halvings']} halvings: {', '.join(check['unconverged'])}. No candidate "
+                "can be judged on them.", ""]
+    for c in CANDIDATES:
+        name = CANDIDATE_NAMES[c]
+        out += [f"## {name[0].upper() + name[1:]}", ""]
+        body = []
+        for part, what in (("sensors", "16 offset decks"), ("fab", "20 instances of die 1"),
+                           ("screening", "weak-device points")):
+            for sensor in dict.fromkeys(r["sensor"] for r in judged if r["part"] == part):
+                mine = [r for r in done if r["part"] == part and r["sensor"] == sensor]
+                cells = [part, sensor, f"{len(mine)} ({what})"]
+                if not mine:
+                    body.append(cells + ["not converged"] + [""] * 4)
+                    continue
+                cells.append(", ".join(f"{x:g}" for x in sorted({r["converged_step_ps"]
+                                                                  for r in mine})))
+                row = largest(mine, f"window_{c}_ppm")
+                cells += [f"{row[f'window_{c}_ppm']:.1f}", row["deck"]]
+                row = largest(mine, f"excess_{c}_ppm")
+                cells += [f"{row[f'excess_{c}_ppm']:+.1f}", row["deck"]]
+                body.append(cells)
+        out += _table(["part", "sensor", "decks", "converged step ps", "window: largest ppm",
+                       "at", "step: largest excess ppm", "at"], body)
+        out += ["", f"The step's excess is {name}'s distance from the converged reference less "
+                "murocor's, both at the production step.", ""]
+        if done:
+            window = largest(done, f"window_{c}_ppm")
+            over = [r for r in done if not r[f"window_{c}_within"]]
+            excess = largest(done, f"excess_{c}_ppm")
+            beyond = [r for r in done if not r[f"step_{c}_within"]]
+            out += [f"The window: the largest difference is {window[f'window_{c}_ppm']:.1f} ppm "
+                    f"({window['sensor']}, {window['deck']}), and {len(over)} of {len(done)} "
+                    f"decks lie beyond {limit:g} ppm. The step: the largest excess is "
+                    f"{excess[f'excess_{c}_ppm']:+.1f} ppm ({excess['sensor']}, "
+                    f"{excess['deck']}), and {len(beyond)} of {len(done)} decks lie beyond "
+                    f"{margin:g} ppm.", ""]
+        out += [f"{name[0].upper() + name[1:]} is "
+                + ("kept." if check["kept"][c] else "not kept."), ""]
+    adopted = check["adopted"]
+    out += ["Murocor's reading " + ("stays as it is." if adopted is None else
+                                    f"is replaced by {CANDIDATE_NAMES[adopted]}."), ""]
     out += ["## The production step's own error", "",
             "The reference at the production step against the converged reference, deck by deck, "
             "and what that error alone would move in the four G estimates (mV, mV, nm, nm of "
@@ -376,14 +390,15 @@ def report(check: dict) -> str:
             "Nominal frequencies (MHz) at the production step and their change from the "
             "reference's there (ppm):", ""]
     body = []
+    shown = ("today", *CANDIDATES)
     for r in check["rows"]:
         if r["part"] == "nominal":
-            body.append([r["sensor"], f"{r['f0_today_MHz']:.4f}", f"{r['f0_stages_MHz']:.4f}",
+            body.append([r["sensor"], *(f"{r[f'f0_{x}_MHz']:.4f}" for x in shown),
                          f"{r['f0_ref_MHz']:.4f}",
-                         f"{1e6 * (r['f0_today_MHz'] / r['f0_ref_MHz'] - 1):+.1f}",
-                         f"{1e6 * (r['f0_stages_MHz'] / r['f0_ref_MHz'] - 1):+.1f}"])
-    out += _table(["sensor", "murocor's", "every stage", "reference", "murocor's ppm",
-                   "every stage ppm"], body)
+                         *(f"{1e6 * (r[f'f0_{x}_MHz'] / r['f0_ref_MHz'] - 1):+.1f}"
+                           for x in shown)])
+    out += _table(["sensor", "murocor's", "every stage", "running start", "reference",
+                   "murocor's ppm", "every stage ppm", "running start ppm"], body)
     out += ["", "CPU of ngspice by reading and halvings of the step (core-minutes): "
             + ", ".join(f"{k} {v / 60:.1f}" for k, v in core.items()) + ".", ""]
     out += ["## k from three levels against four", "",
@@ -420,8 +435,9 @@ def main(argv=None) -> int:
         check = run(Kit.from_env(), build, args.jobs)
         write_atomic(build / "ring_check" / "check.json", json.dumps(check, indent=1) + "\n")
         write_atomic(Path(args.out), report(check) + "\n")
-        print(f"wrote {args.out}; every-stage reading "
-              f"{'kept' if check['every_stage_kept'] else 'not kept'}, three levels "
+        print(f"wrote {args.out}; "
+              + ", ".join(f"{CANDIDATE_NAMES[c]} {'kept' if check['kept'][c] else 'not kept'}"
+                          for c in CANDIDATES) + ", three levels "
               f"{'kept' if check['three_levels_kept'] else 'not kept'}")
         if check["unconverged"]:
             raise CheckError(f"{len(check['unconverged'])} decks did not converge in "

@@ -57,6 +57,7 @@ class Reading:
     settle: int
     count: int
     every_stage: bool
+    start: str = "kick"    # kick: .ic v(n0)=0; running: every node at the nominal ring's state
 
     @property
     def periods(self) -> int:
@@ -69,6 +70,8 @@ READING = Reading(settle=2, count=3, every_stage=False)
 # checked against REFERENCE by python -m murocor.ring_check and not adopted (reports/ring_check.md)
 EVERY_STAGE = Reading(settle=1, count=1, every_stage=True)
 REFERENCE = Reading(settle=4, count=12, every_stage=False)
+RUNNING = Reading(settle=1, count=3, every_stage=False, start="running")
+STATE_EDGE = 3    # the nominal ring's state is taken at stage 0's third falling crossing
 
 
 def _diffusion(w_nm: float) -> dict:
@@ -300,9 +303,13 @@ class Bench:
     def ring_deck(self, t: RoType, vdd: float, name: str, what: str, step_ps: float,
                   period_ns: float, window: float, offsets: nl.Offsets = nl.Offsets(),
                   weak: dict | None = None, per_stage: list | None = None,
-                  reading: Reading = READING) -> Deck:
+                  reading: Reading = READING, state: dict | None = None,
+                  state_nodes: list | None = None) -> Deck:
         """A ring with global `offsets`. `weak` = {device: (dvth_mV, dl_nm)} adds offsets to
-        stage 0 only; `per_stage` (one such map a stage) gives every stage its own."""
+        stage 0 only; `per_stage` (one such map a stage) gives every stage its own. A reading
+        that starts from the running state takes every node's volts from `state`;
+        `state_nodes` adds a measure of each node's volts at stage 0's STATE_EDGE falling
+        crossing."""
         sub = t.subckt(self.kit)
         stage = f"{t.name}_stage"
         stage_of = [stage] * self.stages
@@ -319,12 +326,33 @@ class Bench:
             stage_of[0] = f"{t.name}_weak"
         stop = window * reading.periods * period_ns
         probes = [t.probe(k, self.stages) for k in range(self.stages if reading.every_stage else 1)]
+        running = reading.start == "running"
+        if running:
+            missing = [n for n in self.state_nodes(t) if n not in (state or {})]
+            if missing:
+                raise SensorError(f"{name}: the running state has no volts for "
+                                  f"{', '.join(missing[:3])}")
+            ics = [f"v({n})={state[n]:.6g}" for n in self.state_nodes(t)]
+        else:
+            ics = ["v(n0)=0"]
         text = render("ring.sp.j2", **self.common(vdd), sensor=name, stages=self.stages,
                       stage=stage, what=what, probes=probes, settle=reading.settle,
                       count=reading.count, step_ps=f"{step_ps:g}", stop_ns=f"{stop:.6g}",
                       window=f"{window:g}", netlist="\n".join(texts), ports=t.roles(sub),
-                      stage_of=stage_of)
+                      stage_of=stage_of, ics=ics, running=running, state=state_nodes or [],
+                      state_edge=STATE_EDGE)
         return Deck(name, text)
+
+
+    def state_nodes(self, t: RoType) -> list:
+        """Every node of a ring that no source drives: the ring's own, then each stage's
+        internal nodes."""
+        sub = t.subckt(self.kit)
+        ports = {p.lower() for p in sub.ports}
+        inner = sorted({net.lower() for d in sub.devices for net in (d.drain, d.gate, d.source)}
+                       - ports)
+        return ([f"n{k}" for k in range(self.stages)]
+                + [f"xs{k}.{net}" for k in range(self.stages) for net in inner])
 
 
 def period_from(m: dict, nodes: int, reading: Reading = READING) -> float:
@@ -344,13 +372,15 @@ def period_from(m: dict, nodes: int, reading: Reading = READING) -> float:
 
 def reading_suffix(reading: Reading) -> str:
     """What a deck's name adds for a reading other than murocor's own."""
-    return {READING: "", EVERY_STAGE: ".stages", REFERENCE: ".ref"}[reading]
+    return {READING: "", EVERY_STAGE: ".stages", REFERENCE: ".ref", RUNNING: ".running"}[reading]
 
 
 def reading_record(reading: Reading = READING) -> dict:
     """The reading as run records state it."""
     return {"dropped": reading.settle, "counted": reading.count,
-            "nodes": "every stage" if reading.every_stage else "stage 0"}
+            "nodes": "every stage" if reading.every_stage else "stage 0",
+            "start": ("the nominal ring's running state" if reading.start == "running"
+                      else "stage 0's input at 0 V")}
 
 
 def time_step_ps(stage_delay_ps: float) -> float:
@@ -402,6 +432,7 @@ class Study:
         self.bench = Bench(kit, stages)
         self.runner = Runner(kit, build, jobs, label=label, stream=self.stream)
         self.nominal: dict = {}
+        self.states: dict = {}
 
     def chains(self, types: list) -> None:
         todo = [(t, v) for t in types for v in self.vdds if (t.name, v) not in self.nominal]
@@ -417,6 +448,7 @@ class Study:
         """`halvings` runs the deck at its time step halved that many times, under a name of its
         own."""
         nominal = self.nominal[(t.name, v)]
+        state = self.running_state(t, v) if reading.start == "running" else None
         step = step or nominal["step_ps"]
         if halvings:
             step /= 2 ** halvings
@@ -424,7 +456,20 @@ class Study:
             what += f", time step halved {halvings} time{'s' if halvings != 1 else ''}"
         return self.bench.ring_deck(t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.{tag}", what,
                                     step, nominal["period_pred_ns"], window,
-                                    offsets, weak, per_stage, reading)
+                                    offsets, weak, per_stage, reading, state)
+
+    def running_state(self, t: RoType, v: float) -> dict:
+        """Every node's volts in the nominal ring at stage 0's STATE_EDGE falling crossing, from
+        one nominal deck at the production step (run once a sensor)."""
+        if (t.name, v) not in self.states:
+            nominal = self.nominal[(t.name, v)]
+            nodes = self.bench.state_nodes(t)
+            deck = self.bench.ring_deck(
+                t, v, f"ring.{t.name}.{vdd_tag(v)}.s{self.stages}.state", "the running state",
+                nominal["step_ps"], nominal["period_pred_ns"], WINDOW_NOMINAL, state_nodes=nodes)
+            m = self.runner.run([deck], progress=False)[0]
+            self.states[(t.name, v)] = {n: m[f"state{i}"] for i, n in enumerate(nodes)}
+        return self.states[(t.name, v)]
 
     def frequency(self, m: dict, reading: Reading = READING) -> float:
         """Hz, from a ring deck's measures."""

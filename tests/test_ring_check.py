@@ -107,7 +107,7 @@ def test_sets_of_a_table_whose_sensors_differ():
 class _StubRunner:
     """Made-up ring periods: each deck's own offset, plus an error of its reading that shrinks
     to a quarter with each halving of the step."""
-    ERROR = {"": 1e-5, ".stages": 3e-5, ".ref": 2e-5}
+    ERROR = {"": 1e-5, ".stages": 3e-5, ".running": 0.5e-5, ".ref": 2e-5}
 
     def __init__(self, kit, build, jobs, label="", stream=None, **kwargs):
         self.recorded_seconds, self.deck_seconds = {}, {}
@@ -119,7 +119,7 @@ class _StubRunner:
         halvings = int(re.search(r"\.halved(\d)$", deck.name).group(1)) if ".halved" in deck.name \
             else 0
         base = re.sub(r"\.halved\d$", "", deck.name)
-        suffix = next((x for x in (".stages", ".ref") if base.endswith(x)), "")
+        suffix = next((x for x in (".stages", ".running", ".ref") if base.endswith(x)), "")
         base = base[:len(base) - len(suffix)] if suffix else base
         own = 0.0 if base.endswith(".nom") else int(hashlib.sha256(base.encode()).hexdigest()[:6], 16) / 2 ** 24
         period = 5e-9 * (1 + 1e-3 * own) * (1 + self.ERROR[suffix] * (0.5 + own) / 4 ** halvings)
@@ -127,6 +127,8 @@ class _StubRunner:
         for name, first, last in re.findall(r"\.measure tran (span\d+) .*?RISE=(\d+) .*?RISE=(\d+)",
                                             deck.text):
             out[name] = period * (int(last) - int(first))
+        for name in re.findall(r"\.measure tran (state\d+) FIND", deck.text):
+            out[name] = 0.6
         return out
 
     def run(self, decks, progress=True, failures="raise"):
@@ -151,19 +153,33 @@ def test_the_whole_check_on_a_stubbed_runner(kit, tmp_path, monkeypatch):
     # 10 to 24 ppm at the first halving, under 10 at the second
     assert {r["halvings"] for r in judged} <= {1, 2}
     names = [n for runner in runners for n in runner.names if not n.startswith("chain.")]
+    states = [n for n in names if n.endswith(".state")]
+    assert len(states) == len(set(states)) == 15
+    names = [n for n in names if not n.endswith(".state")]
     assert len(names) == len(set(names)) == check["decks"]
     assert not any(".halved3" in n for n in names)
     assert sum(".halved1" in n and n.endswith(".ref.halved1") for n in names) >= 332
-    # the every-stage reading at each deck's converged step, never at the production step twice
-    stages_converged = [n for n in names if ".stages.halved" in n]
-    assert stages_converged and all(n.endswith((".halved1", ".halved2")) for n in stages_converged)
+    # both candidates at each deck's converged step, never at the production step twice
+    for c in rc.CANDIDATES:
+        converged = [n for n in names if f".{c}.halved" in n]
+        assert len(converged) >= 332
+        assert all(n.endswith((".halved1", ".halved2")) for n in converged)
     for r in judged:
-        assert r["window_ppm"] == pytest.approx(rc.ppm(r["df_stages_converged"], r["df_converged"]))
-        assert r["step_within"] is (r["error_stages_ppm"] <= r["error_today_ppm"] + 10.0)
+        for c in rc.CANDIDATES:
+            assert r[f"window_{c}_ppm"] == pytest.approx(rc.ppm(r[f"df_{c}_converged"],
+                                                                r["df_converged"]))
+            assert r[f"step_{c}_within"] is (r[f"error_{c}_ppm"] <= r["error_today_ppm"] + 10.0)
         assert (r["step_error_G"] is None) is (r["sensor"] not in check["estimation_set_sampled"])
-    assert check["every_stage_kept"] is all(r["window_within"] and r["step_within"] for r in judged)
+    for c in rc.CANDIDATES:
+        assert check["kept"][c] is all(r[f"window_{c}_within"] and r[f"step_{c}_within"]
+                                       for r in judged)
+    # the stub's every-stage error is three times murocor's, its running start's half
+    assert check["kept"] == {"stages": False, "running": True}
+    assert check["adopted"] == "running"
     text = rc.report(check)
     assert "## The production step's own error" in text
+    assert "## The every-stage reading" in text and "## The running start" in text
+    assert "Murocor's reading is replaced by the running start." in text
     assert text.count("\n| sensors |") + text.count("\n| fab |") + text.count("\n| screening |") \
         >= 332
 
@@ -173,12 +189,13 @@ def test_a_deck_that_never_converges_is_named(kit, tmp_path, monkeypatch, capsys
     at the third halving: the report and check.json are written, and the command fails naming
     them."""
     class Slow(_StubRunner):
-        ERROR = {"": 1e-5, ".stages": 3e-5, ".ref": 2e-3}
+        ERROR = {"": 1e-5, ".stages": 3e-5, ".running": 1e-5, ".ref": 2e-3}
     monkeypatch.setattr(rc.S, "Runner", Slow)
     out = tmp_path / "ring_check.md"
     assert rc.main(["--jobs", "1", "--build", str(tmp_path / "build"), "--out", str(out)]) == 1
     check = json.loads((tmp_path / "build" / "ring_check" / "check.json").read_text())
-    assert len(check["unconverged"]) > 250 and not check["every_stage_kept"]
+    assert len(check["unconverged"]) > 250 and check["adopted"] is None
+    assert check["kept"] == {"stages": False, "running": False}
     assert "ro1@1.08 vth_n -1 sigma_G" in check["unconverged"]
     assert "did not converge in 3 halvings" in out.read_text()
     assert re.search(r"\d+ decks did not converge in 3 halvings of the step: ro1@1\.08 vth_n -1 "

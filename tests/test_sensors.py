@@ -444,3 +444,35 @@ def test_screening_counts_only_a_ring_that_misses_its_crossings(monkeypatch, tmp
     assert list(screening["left_out"]) == ["ro3@1.20"]
     assert screening["left_out"]["ro3@1.20"] == ["G+-+-: " + S.screen_verdict(1.0, None)[1]]
     assert screening["worst"]["ro3@1.20"] == {"slowdown": None, "point": "G+-+-"}
+
+
+def test_a_running_start_sets_every_undriven_node(kit):
+    """ro2's stage has one node of its own (x, the inverter's output before the pass devices):
+    21 ring nodes and 21 inner ones; the gate sources' nodes follow their sources and are left
+    out. A missing node's volts refuse the deck; a kick start keeps its one .ic."""
+    bench = S.Bench(kit, 21)
+    t = S.ro_types()["ro2"]
+    nodes = bench.state_nodes(t)
+    assert nodes[:21] == [f"n{k}" for k in range(21)] and len(nodes) == 42
+    assert "xs0.x" in nodes and not any(n.endswith("_g") for n in nodes)
+    state = {n: 0.01 * i for i, n in enumerate(nodes)}
+    deck = bench.ring_deck(t, 1.2, "run", "w", 13.0, 5.0, 1.3, reading=S.RUNNING, state=state)
+    ics = [line for line in deck.text.splitlines() if line.startswith(".ic ")]
+    assert ics[0] == ".ic v(n0)=0" and ics[-1] == ".ic v(xs20.x)=0.41" and len(ics) == 42
+    assert "RISE=2 TARG v(xs0.x) VAL=0.6 RISE=5" in deck.text
+    with pytest.raises(S.SensorError, match=r"running state has no volts for xs20\.x"):
+        bench.ring_deck(t, 1.2, "run", "w", 13.0, 5.0, 1.3, reading=S.RUNNING,
+                        state={n: v for n, v in state.items() if n != "xs20.x"})
+    kick = bench.ring_deck(t, 1.2, "kick", "w", 13.0, 5.0, 1.3)
+    assert [line for line in kick.text.splitlines() if line.startswith(".ic ")] == [".ic v(n0)=0"]
+    assert "running state" not in kick.text
+
+
+def test_the_state_deck_measures_every_node_at_one_falling_crossing(kit):
+    bench = S.Bench(kit, 21)
+    t = S.ro_types()["ro1"]
+    nodes = bench.state_nodes(t)
+    assert nodes == [f"n{k}" for k in range(21)]
+    deck = bench.ring_deck(t, 1.08, "state", "w", 3.3, 5.0, 1.3, state_nodes=nodes)
+    assert sorted(deck.measures()) == sorted(["span0"] + [f"state{i}" for i in range(21)])
+    assert ".measure tran state20 FIND v(n20) WHEN v(n1)=0.54 FALL=3" in deck.text
