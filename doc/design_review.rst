@@ -438,7 +438,14 @@ landing.
      - The window is held to 50 ppm against 4+12 at the converged step; at the production step
        a reading is adopted only if it lies no farther from the converged reference than
        today's reading plus 10 ppm; the step's own error is listed with its effect on G.
-     - Not built: ``plan:ring-check:converged-reference``.
+     - ``make ring-check`` at commit 00e7900 (reports/ring_check.md): both candidates, the
+       every-stage reading and the running start, lie within 6.8 ppm of the reference at the
+       converged step and miss the step condition on 16 and 28 of 323 decks, so neither is
+       adopted; tests/test_ring_check.py::test_halving_rule_just_either_side_of_10_ppm,
+       ::test_step_rule_just_either_side, ::test_effect_on_g_by_hand,
+       ::test_the_whole_check_on_a_stubbed_runner and
+       ::test_a_deck_that_never_converges_is_named. Open: ``plan:ring-check:unconverged`` and
+       ``plan:ring-check:step-error``.
    * - R6-3
      - A check of the model on fab's dies can't see an error of h (20 instances give a sample
        sigma a standard error of 16%).
