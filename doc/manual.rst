@@ -479,7 +479,7 @@ models/{key}.json.
 
 The model's key is its scale and set, then the first 12 hex digits of the sha256 of every input
 that shapes it: stages, sensors, supplies, kit and corner, sigma_G and sigma_R, seed and streams,
-the design, the ring reading and its start, the window, the bytes of the ring, chain and stage templates, the
+the design, the ring reading, the window, the bytes of the ring, chain and stage templates, the
 stage netlists, ngspice's version, the bytes of the .spiceinit, OSDI models and every file a
 ring deck includes, and the text of one ring deck of each type with fixed global offsets (0.7,
 -1.3, 0.9 and -0.6 sigma_G) and the per-transistor offsets of a training chip's first instance.

@@ -377,10 +377,12 @@ def reading_suffix(reading: Reading) -> str:
 
 def reading_record(reading: Reading = READING) -> dict:
     """The reading as run records state it."""
-    return {"dropped": reading.settle, "counted": reading.count,
-            "nodes": "every stage" if reading.every_stage else "stage 0",
-            "start": ("the nominal ring's running state" if reading.start == "running"
-                      else "stage 0's input at 0 V")}
+    record = {"dropped": reading.settle, "counted": reading.count,
+              "nodes": "every stage" if reading.every_stage else "stage 0"}
+    # records from before the running start read as the kick start they used
+    if reading.start == "running":
+        record["start"] = "the nominal ring's running state"
+    return record
 
 
 def time_step_ps(stage_delay_ps: float) -> float:

@@ -476,3 +476,10 @@ def test_the_state_deck_measures_every_node_at_one_falling_crossing(kit):
     deck = bench.ring_deck(t, 1.08, "state", "w", 3.3, 5.0, 1.3, state_nodes=nodes)
     assert sorted(deck.measures()) == sorted(["span0"] + [f"state{i}" for i in range(21)])
     assert ".measure tran state20 FIND v(n20) WHEN v(n1)=0.54 FALL=3" in deck.text
+
+
+def test_a_reading_record_names_only_a_running_start():
+    assert S.reading_record(S.READING) == {"dropped": 2, "counted": 3, "nodes": "stage 0"}
+    assert S.reading_record(S.RUNNING) == {"dropped": 1, "counted": 3, "nodes": "stage 0",
+                                           "start": "the nominal ring's running state"}
+    assert S.reading_record(S.EVERY_STAGE)["nodes"] == "every stage"
