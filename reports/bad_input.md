@@ -39,8 +39,8 @@ message, and no deck run.
 | estimate-train-and-check | `murocor estimate --train --check-model` | 1 | murocor estimate: error: give one of --train, --check-model or --method |
 | estimate-unknown-set | `murocor estimate --check-model --scale ci --set eq4-middle` | 1 | murocor estimate: error: --set 'eq4-middle': give one of estimation, eq4-best, eq4-worst |
 | estimate-no-sensors-run | `murocor estimate --check-model --scale ci` | 1 | murocor estimate: error: {tmp}/build/sensors/s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4/roset.json is missing: run `murocor sensors --stages 21 --vdd-from-liberty --set-size 4` first |
-| estimate-no-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (the sensors run (21 stages) names the estimation set; models/ is empty) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-beb7f1aa1216.json is missing: the sensor model for key ci-estimation-beb7f1aa1216 has not been trained; run `make model` |
-| estimate-stale-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (models/ holds a CI-scale model of the estimation set trained on another ring template) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-000000000000.json is stale: it was trained for key ci-estimation-000000000000, the sources give ci-estimation-beb7f1aa1216 now (templates differ); run `make model` |
+| estimate-no-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (the sensors run (21 stages) names the estimation set; models/ is empty) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-899667635bd2.json is missing: the sensor model for key ci-estimation-899667635bd2 has not been trained; run `make model` |
+| estimate-stale-model | `murocor estimate --check-model --scale ci --models {tmp}/models` (models/ holds a CI-scale model of the estimation set trained on another ring template) | 1 | murocor estimate: error: {tmp}/models/ci-estimation-000000000000.json is stale: it was trained for key ci-estimation-000000000000, the sources give ci-estimation-899667635bd2 now (templates differ); run `make model` |
 | estimate-check-no-campaign | `murocor estimate --check-model --scale ci --models {tmp}/models` (the sensors run (21 stages) names the estimation set; models/ holds the committed model;
     build/fab/ is empty) | 1 | murocor estimate: error: no main campaign under {tmp}/build/fab holds ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08: run `murocor fab --chips 3 --seed 11 --scale ci` first |
 | correlate | `murocor correlate --design tests/cases/rst_sync.v` | 2 | murocor correlate: not built yet; it stands on signoff/pending |

@@ -34,10 +34,10 @@ Mean absolute error of each G over the dies of a global-only campaign (sigma_R =
 
 The global-only campaign has no estimates on the eq4-best and eq4-worst sets in this build: `make paper` makes them.
 
-The dies are those of `murocor fab --chips 31 --scale ci --seed 11 --sets estimation --global-only` (campaign `c31-i20-s11-r0-g-3581ec`, scale ci, fab seed 11, at commit 96370c8), estimated on the estimation set (ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08) by:
+The dies are those of `murocor fab --chips 31 --scale ci --seed 11 --sets estimation --global-only` (campaign `c31-i20-s11-r0-g-3581ec`, scale ci, fab seed 11, at commit 310168d), estimated on the estimation set (ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08) by:
 
-- mle: `murocor estimate --method mle --campaign global-only --scale ci` at commit 96370c8
-- inverse: `murocor estimate --method inverse --campaign global-only --scale ci` at commit 96370c8
+- mle: `murocor estimate --method mle --campaign global-only --scale ci` at commit 310168d
+- inverse: `murocor estimate --method inverse --campaign global-only --scale ci` at commit 310168d
 
 ## Table IV: mle against inverse
 
@@ -52,10 +52,10 @@ Mean absolute error of each G, with its standard error, over the dies of the mai
 
 The main campaign has no estimates on the eq4-best set in this build: `make paper` makes them.
 
-The dies are those of `murocor fab --chips 3 --scale ci --seed 11 --sets estimation` (campaign `c3-i20-s11-r35-23f494`, scale ci, fab seed 11, at commit 96370c8), estimated on the estimation set (ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08) by:
+The dies are those of `murocor fab --chips 3 --scale ci --seed 11 --sets estimation` (campaign `c3-i20-s11-r35-23f494`, scale ci, fab seed 11, at commit 310168d), estimated on the estimation set (ro2@1.20, ro2@1.50, ro3@1.08, ro5@1.08) by:
 
-- mle: `murocor estimate --method mle --campaign main --scale ci` at commit 96370c8
-- inverse: `murocor estimate --method inverse --campaign main --scale ci` at commit 96370c8
+- mle: `murocor estimate --method mle --campaign main --scale ci` at commit 310168d
+- inverse: `murocor estimate --method inverse --campaign main --scale ci` at commit 310168d
 
 ## Table V: sigma_R errors
 

@@ -76,7 +76,7 @@ Supplies (`--vdd-from-liberty`): 1.08 V (sg13g2_stdcell_slow_1p08V_125C.lib), 1.
 
 ### 21 stages (`s21-1p08_1p20_1p50-tt-ro1_ro2_ro3_ro4_ro5-n4`)
 
-Run: `make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty` at commit 96370c8 (155 decks, 14.1 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per sigma_G (35 mV, 1 nm): k is the central difference of dF at -1 and +1 sigma_G, and c the curvature from the same three points (% per sigma_G^2).
+Run: `make sensors`, that is `murocor sensors --scale ci --vdd-from-liberty` at commit 310168d (155 decks, 14.1 core-minutes of ngspice, counting the seconds the cache recorded for decks it served). Sensitivities in % frequency per sigma_G (35 mV, 1 nm): k is the central difference of dF at -1 and +1 sigma_G, and c the curvature from the same three points (% per sigma_G^2).
 
 | sensor | paper | f0 MHz | k vth_n (c) | k vth_p (c) | k l_n (c) | k l_p (c) | screening |
 |---|---|---|---|---|---|---|---|
