@@ -170,6 +170,13 @@ def test_the_whole_check_on_a_stubbed_runner(kit, tmp_path, monkeypatch):
                                                                 r["df_converged"]))
             assert r[f"step_{c}_within"] is (r[f"error_{c}_ppm"] <= r["error_today_ppm"] + 10.0)
         assert (r["step_error_G"] is None) is (r["sensor"] not in check["estimation_set_sampled"])
+    # the step's error moves G with the sign of the production step's dF less the converged one
+    gain = {}
+    for k in check["k_rows"]:
+        gain.setdefault(k["sensor"], []).append(k["k3"])
+    row = next(r for r in judged if r["step_error_G"] and r["df_ref"] != r["df_converged"])
+    assert row["step_error_G"] == pytest.approx(rc.effect_on_g(
+        gain, check["estimation_set_sampled"], row["sensor"], row["df_ref"] - row["df_converged"]))
     for c in rc.CANDIDATES:
         assert check["kept"][c] is all(r[f"window_{c}_within"] and r[f"step_{c}_within"]
                                        for r in judged)
@@ -197,6 +204,8 @@ def test_a_deck_that_never_converges_is_named(kit, tmp_path, monkeypatch, capsys
     assert len(check["unconverged"]) > 250 and check["adopted"] is None
     assert check["kept"] == {"stages": False, "running": False}
     assert "ro1@1.08 vth_n -1 sigma_G" in check["unconverged"]
+    # the third halving ran, and no fourth
+    assert "ref/3" in check["core_seconds"] and "ref/4" not in check["core_seconds"]
     assert "did not converge in 3 halvings" in out.read_text()
     assert re.search(r"\d+ decks did not converge in 3 halvings of the step: ro1@1\.08 vth_n -1 "
                      r"sigma_G, ", capsys.readouterr().err)

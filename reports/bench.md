@@ -4,6 +4,38 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## Budget round 2: the model's check on fab's dies and one recovery and removal search (commit 1deac75)
+
+Two clean clones ran `bash .ci/run` back to back on the 8-core machine with nothing else running,
+each with an empty HOME and cold caches: commit e02327f (before this round) from 22:22 to 22:39,
+then commit 1deac75 (after it) from 22:40 to 22:55 UTC on 2026-12-21. Both exited 0 with `SIGNOFF
+PASS murocor` (arcs 40 of 40, faults 5 of 5 in 144 s each) and the estimate bar met. The reference
+deck took 1.74 and 1.73 s, so the day was the fastest yet measured on this machine (3.50 s at
+ff4ab0e).
+
+| step | target, core-minutes | before (e02327f): decks | core-minutes | after (1deac75): decks | core-minutes |
+|---|---|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group | 36 | 1402 | 22.4 | 1058 | 19.0 |
+| sensors, 21 stages | 15 | 155 | 10.2 | 155 | 10.7 |
+| fab, main campaign c3-i20-s11-r35-23f494 | 29 with the next | 253 | 17.6 | 253 | 18.1 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 137 | 10.0 | 137 | 9.8 |
+| estimate: the model's check | 2 | 204 (the check chip) | 14.9 | 0 (fab's dies) | 0 |
+| pytest | 11 with install | 774 tests | 62 s wall on 8 workers | 833 tests and 1 listed miss | 76 s wall on 8 workers |
+| sign-off's faults check, one core | under 300 s | | 144 s wall | | 144 s wall |
+| `make check` in all | 110 (150 bound) | | 87.1, 17.5 minutes wall | | 69.8, 15.3 minutes wall |
+
+The difference of 17.3 core-minutes is mostly the check chip (14.9) and char's one recovery and
+removal search (344 decks fewer, 3.4 core-minutes less for the whole cell). The ring decks are the
+same in both and took within 5% of each other (0.8 core-minutes more after), and the tests ran 59
+more cases. Scaled by the reference deck to ff4ab0e's day (3.50 s), the after
+state would be about 141 core-minutes, under the bound of 150 and over the 110 of the user's 60
+minutes on 2 cores. The 2-core run of the after state is below.
+
+The ring check of this round (`python -m murocor.ring_check --jobs 8` at commit 00e7900, outside
+CI, reports/ring_check.md) adopted neither candidate reading, so the sensors and fab steps keep
+their decks. Its 2795 decks took 623 core-minutes with the cache's recorded seconds, 444 of them
+for the reference at the production step and at up to three halvings of it.
+
 ## The reference manual and the sensor model trained again (commit 4bea62a)
 
 `bash .ci/run` on a clean clone of commit 4bea62a beside the specification's lock, with an empty
