@@ -464,7 +464,9 @@ landing.
      - medium
      - One column of targets that sums to its total; the CI sample bounded at 150
        core-minutes.
-     - Not met: ``plan:budget:make-check``.
+     - Clean-clone runs back to back at e02327f and 1deac75 (87.1 and 69.8 core-minutes on 8
+       cores) and at 1deac75 on 2 cores (66.6 core-minutes, 35.4 minutes), all on a fast day
+       (reports/bench.md). Not met: ``plan:budget:make-check``.
    * - R6-5
      - The latch does not fit in the CI sample's bound.
      - medium

@@ -29,7 +29,15 @@ removal search (344 decks fewer, 3.4 core-minutes less for the whole cell). The 
 same in both and took within 5% of each other (0.8 core-minutes more after), and the tests ran 59
 more cases. Scaled by the reference deck to ff4ab0e's day (3.50 s), the after
 state would be about 141 core-minutes, under the bound of 150 and over the 110 of the user's 60
-minutes on 2 cores. The 2-core run of the after state is below.
+minutes on 2 cores.
+
+A third clean clone of commit 1deac75 ran `taskset -c 0,1 bash .ci/run` right after, from 22:56
+to 23:31 UTC, with an empty HOME: exit status 0, 833 tests passed and 1 listed miss in 159 s on 2
+workers, `SIGNOFF PASS murocor` (faults 5 of 5 in 130 s), `make check: 66.6 core-minutes;
+reference deck ring.ro1.1p20.s21.nom: 1.76 s alone`, 35.4 minutes of wall time. Char took 18.9
+core-minutes, sensors 10.6, fab 17.3 and 9.3. Short test runs of another branch shared cores 4 to
+7 of the machine during it, never cores 0 and 1. At ff4ab0e the same command took 1 h 48 min 44 s
+and 206.6 core-minutes with the reference deck at 3.50 s.
 
 The ring check of this round (`python -m murocor.ring_check --jobs 8` at commit 00e7900, outside
 CI, reports/ring_check.md) adopted neither candidate reading, so the sensors and fab steps keep
