@@ -11,6 +11,7 @@ import numpy as np
 from . import fab
 from . import sensors as S
 from .cmdline import build_folder, default_jobs, guarded, parser, positive_int
+from .estimate import inverse
 from .files import source_commit, write_atomic
 from .kit import Kit, KitError
 from .roset import RoSetError, estimation_set, score_sets
@@ -84,12 +85,13 @@ def step_within(error_new: float, error_today: float) -> bool:
 def effect_on_g(gain: dict, chosen: list, sensor: str, df_error: float) -> dict | None:
     """The change of the four G estimates (mV, mV, nm, nm) when one sensor's dF is off by
     `df_error` % and the others are not, through the linear inverse of the set's gain (k in %
-    per sigma_G); None for a sensor outside the set."""
+    per sigma_G), the estimator's own Eq. (3); None for a sensor outside the set."""
     if sensor not in chosen:
         return None
-    k = np.array([gain[s] for s in chosen], float)
-    column = np.linalg.solve(k, np.eye(len(chosen))[:, chosen.index(sensor)])
-    return {p: float(column[i] * df_error * S.SIGMA_G[p]) for i, p in enumerate(S.PARAMS)}
+    error = np.zeros(len(chosen))
+    error[chosen.index(sensor)] = df_error
+    moved = inverse.linear(np.array([gain[s] for s in chosen], float), error)
+    return {p: float(moved[i] * S.SIGMA_G[p]) for i, p in enumerate(S.PARAMS)}
 
 
 class Measured:

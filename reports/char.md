@@ -149,9 +149,10 @@ sides of one capture boundary, but they summed to -0.94 to +0.47 ps and lay outs
 of that sum. The 0.1 ps resolution is therefore finer than the decks resolve, by about a
 picosecond; this stands on signoff/pending as `plan:char:copies-share-steps`.
 
-The unseen-point gate on the new search's library (`python -m murocor.char.unseen --jobs 2`, the
-separate build folder) found 15 points, none missed, in 128 decks; recovery's errors there were
-1.10, 4.50 and 3.90 ps and removal's 1.20, 4.60 and 4.40 ps, within 0.2 ps of the old search's.
+The unseen-point gate of the clean-clone `bash .ci/run` at commit 1deac75 (reports/bench.md)
+found 15 points, none missed, on the shared search's library: recovery's errors at the first,
+mixed and last points were 1.1, 4.5 and 3.9 ps and removal's 1.2, 4.6 and 4.4 ps, against 0.9,
+4.9 and 4.0 ps and 1.1, 4.6 and 4.3 ps in the run at commit e02327f with the separate searches.
 
 ## min_pulse_width on CLK and RESET_B
 
