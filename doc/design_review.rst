@@ -71,7 +71,8 @@ landing.
        between points; tests/test_grid.py (lookups off the grid, each axis's bent interval found)
        and tests/test_limits.py::test_a_lookup_just_past_each_end_fails. Recovery, removal and
        min_pulse_width: ``python -m murocor.grid --constraints`` (reports/char.md) and the
-       unseen-point gate, ``make gate``, which ``make check`` runs.
+       unseen-point gate, ``make gate``, which ``make check`` runs. Setup and hold miss between
+       points, and nothing judges them there: ``plan:char:setup-hold-off-grid``.
    * - L1
      - The literal RO#2 (an unrestored NMOS pass device) stops inside the trained box.
      - high

@@ -728,8 +728,9 @@ Characterisation
 
 ``murocor char`` measures kit cells at one corner, supply and temperature, those of the corner's
 shipped library, and writes them into the library murocor_nom_tt_1p20V_25C (``lib`` below).
-The cell netlist is written by the netlist writer with every offset zero. A cell is measured in
-six groups, all of them by default:
+The cell netlist is written by the netlist writer with every offset zero from the kit's
+schematic SPICE. It carries no layout parasitics, so the library describes the cell before
+layout. A cell is measured in six groups, all of them by default:
 
 .. list-table:: Groups
    :header-rows: 1
@@ -934,7 +935,8 @@ reports/char.md.
      - loads 0.0038, 0.0066 and 0.0122 pF
    * - setup and hold
      - CONSTRAINT_4x4
-     - none
+     - none. The grid study does not judge these tables, and between the shipped points they
+       miss 5% or 2 ps (setup and hold of D rising fail at D slew 0.2 ns, CLK slew 0.9 ns)
    * - recovery and removal
      - CONSTRAINT_4x4
      - constrained slews 0.14304, 0.20526, 0.26748, 0.39192 and 0.88968 ns; related slews

@@ -192,7 +192,9 @@ interval whose worst miss exceeds half the allowance and checks again, as for th
 | min_pulse_width (CLK, RESET_B) | 0.04971, 0.08082, 0.14304, 0.26748, 0.88968 | | 9 |
 
 setup_rising and hold_rising keep the shipped 4 x 4 grid, since the unseen-point gate does not
-judge them and sign-off's arcs check judges them at a grid point.
+judge them and sign-off's arcs check judges them at a grid point. Between its points they miss 5%
+or 2 ps of direct runs: setup and hold fail at D slew 0.2 ns, CLK slew 0.9 ns, and hold at D slew
+1.9 ns, CLK slew 0.3 ns (plan:char:setup-hold-off-grid on signoff/pending).
 
 Study: `python -m murocor.grid --cell sg13g2_dfrbp_1 --constraints --jobs 7` (`make grid-study`
 runs it after the delay study), nominal, tt, 1.2 V, 25 C, on the working tree that became commit
