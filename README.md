@@ -29,9 +29,10 @@ any of ngspice, yosys, sta or signoff that is missing. `make check` fails on a f
 of the sensor model's check or of the unseen-point gate, a miss of the estimate bar that does
 not stand on signoff/pending (or a bar met while its row still stands), or a SIGNOFF FAIL. It ends
 with one line giving its core-minutes and the seconds of a reference deck. reports/bench.md gives
-the clean-clone runs of `.ci/run` with their steps; the last, at commit 1deac75, took 15.3 minutes
-and 69.8 core-minutes on 8 cores and 35.4 minutes and 66.6 core-minutes on 2 cores, on a day when
-the reference deck ran fast (1.73 s against 3.50 s at ff4ab0e).
+the clean-clone runs of `.ci/run` with their steps; the last, at commit ac23564, took 34.8 minutes
+and 172.6 core-minutes on 8 cores and 79.1 minutes and 148.8 core-minutes on 2 cores (the
+reference deck at 2.98 and 3.84 s), while the same decks at commit 1deac75, on the fastest day yet
+measured, took 15.3 minutes and 69.8 core-minutes on 8 cores and 35.4 minutes on 2.
 
 `JOBS=N` sets the ngspice runs and test workers at once (`make run JOBS=2`); it defaults to the
 core count. Each step prints a progress line every 5% of its decks, and a rerun simulates only

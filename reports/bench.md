@@ -4,6 +4,32 @@ Each figure names the run that made it. A run "at commit X" was made on the work
 then committed as X; a clean-clone run says so. Seconds are ngspice's wall seconds per deck, each deck on
 one thread (`.options num_threads=1`), so their sum is core-seconds.
 
+## A slow day: commit ac23564 on 8 and on 2 cores (2026-12-22)
+
+Commit ac23564 changed documents alone, so its decks are those of 1deac75. A clean clone ran `bash
+.ci/run` on the 8-core machine with an empty HOME, CI=true and nothing else running, from 05:58 to
+06:33 UTC, and a second clean clone ran `taskset -c 0,1 bash .ci/run` right after, from 06:37 to
+07:56 UTC. Both exited 0 with 833 tests passed and 1 listed miss, the unseen-point gate's 15 points
+within, the estimate bar met (0.19 and 0.17 mV) and `SIGNOFF PASS murocor` (arcs 40 of 40, faults
+5 of 5).
+
+| step | target, core-minutes | decks | 8 cores: core-minutes | 2 cores: core-minutes |
+|---|---|---|---|---|
+| char, sg13g2_dfrbp_1, every group | 36 | 1058 | 55.5 | 39.7 |
+| sensors, 21 stages | 15 | 155 | 32.9 | 24.5 |
+| fab, main campaign c3-i20-s11-r35-23f494 | 29 with the next | 244 (9 from the cache) | 44.4 | 40.5 |
+| fab, global-only campaign c31-i20-s11-r0-g-3581ec | | 124 (13 from the cache) | 20.7 | 17.9 |
+| pytest | 11 with install | 833 tests and 1 listed miss | 184 s wall on 8 workers | 378 s wall on 2 workers |
+| sign-off's faults check, one core | under 300 s | | 296 s wall | 291 s wall |
+| `make check` in all | 110 (150 bound) | | 172.6, 34.8 minutes wall | 148.8, 79.1 minutes wall |
+
+The reference deck took 2.98 s after the 8-core run and 3.84 s after the 2-core one. On 8 cores
+the steps took 2.1 to 3.1 times their core-minutes at 1deac75 (the table above this one) while the
+reference deck alone took 1.72 times as long, so scaling by the reference deck, which gave about
+141 core-minutes for a day like ff4ab0e's, does not hold: with the reference deck at 2.98 s,
+faster than ff4ab0e's 3.50 s, `make check` took 172.6 core-minutes on 8 cores, over the bound of
+150, and on 2 cores `.ci/run` took 79 minutes, over the 60 that the user asks for.
+
 ## Budget round 2: the model's check on fab's dies and one recovery and removal search (commit 1deac75)
 
 Two clean clones ran `bash .ci/run` back to back on the 8-core machine with nothing else running,
