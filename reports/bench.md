@@ -24,11 +24,11 @@ within, the estimate bar met (0.19 and 0.17 mV) and `SIGNOFF PASS murocor` (arcs
 | `make check` in all | 110 (150 bound) | | 172.6, 34.8 minutes wall | 148.8, 79.1 minutes wall |
 
 The reference deck took 2.98 s after the 8-core run and 3.84 s after the 2-core one. On 8 cores
-the steps took 2.1 to 3.1 times their core-minutes at 1deac75 (the table above this one) while the
+the steps took 2.1 to 3.1 times their core-minutes at 1deac75 (the table below) while the
 reference deck alone took 1.72 times as long, so scaling by the reference deck, which gave about
 141 core-minutes for a day like ff4ab0e's, does not hold: with the reference deck at 2.98 s,
 faster than ff4ab0e's 3.50 s, `make check` took 172.6 core-minutes on 8 cores, over the bound of
-150, and on 2 cores `.ci/run` took 79 minutes, over the 60 that the user asks for.
+150, and on 2 cores `.ci/run` took 79 minutes, over the budget's 60.
 
 ## Budget round 2: the model's check on fab's dies and one recovery and removal search (commit 1deac75)
 
