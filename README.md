@@ -29,7 +29,7 @@ any of ngspice, yosys, sta or signoff that is missing. `make check` fails on a f
 of the sensor model's check or of the unseen-point gate, a miss of the estimate bar that does
 not stand on signoff/pending (or a bar met while its row still stands), or a SIGNOFF FAIL. It ends
 with one line giving its core-minutes and the seconds of a reference deck. reports/bench.md gives
-the clean-clone runs of `.ci/run` with their steps; the last, at commit ac23564, took 34.8 minutes
+the clean-clone runs of `.ci/run` with their steps; the pair at commit ac23564 took 34.8 minutes
 and 172.6 core-minutes on 8 cores and 79.1 minutes and 148.8 core-minutes on 2 cores (the
 reference deck at 2.98 and 3.84 s), while the same decks at commit 1deac75, on the fastest day yet
 measured, took 15.3 minutes and 69.8 core-minutes on 8 cores and 35.4 minutes on 2.
